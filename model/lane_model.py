@@ -1,0 +1,672 @@
+"""Statistical model of the lane: line A's receiver pad from even, odd and static step responses."""
+
+import math
+from dataclasses import dataclass, field, replace
+from functools import lru_cache
+
+import numpy as np
+from scipy.ndimage import maximum_filter1d, minimum_filter1d
+from scipy.special import ndtr, ndtri
+
+from model import channel as board
+from model import responses
+from model.responses import Responses, ResponseError, StepTable
+
+UI = 500e-12
+CLOCK_PERIOD = 2 * UI
+MODES = ("even", "static", "odd")
+COMPENSATION_CODES = 10
+INTERP_CODES = 64
+EDGE_OFFSET = 16
+VREF_CODES = 64
+BER = 1e-12
+
+# Random jitter that the specification assumes, rms, each on data and on the clock
+DATA_JITTER = 1.5e-12
+CLOCK_JITTER = 1.5e-12
+
+# The lane's channel deck: 50 ohm sources with 50 ps (0-100 %) ramps into the far pad, whose
+# mid-level crossings give blocks["channel"]["arrival"]
+CHANNEL_DECK_SOURCE = 50.0
+CHANNEL_DECK_RAMP = 50e-12
+# The delay and driver decks load the TX pad with 50 ohm to VDD
+TX_DECK_LOAD = 50.0
+
+# Estimates used only where the lane bench gives no figure (see DEFAULTS in the docs)
+DEFAULT_PREAMP_GAIN = 1.0
+DEFAULT_SAMPLER_OFFSET = 0.0
+# One pole at the preamp's 2.0 GHz bandwidth
+DEFAULT_PREAMP_DELAY = 1.0 / (2 * math.pi * 2.0e9)
+# I_IN to I through tx_clock_buffer (about 250 ps) and the clock driver (about 50 ps),
+# before the clock pair's own delay
+DEFAULT_CLOCK_TX_DELAY = 300e-12
+
+# Statistical eye: bits enumerated before and after the sampled one, and the time grid
+PAST_BITS = 4
+FUTURE_BITS = 1
+EYE_GRID = 1e-12
+EYE_MARGIN_UI = 0.3
+TAIL_BITS = 48
+
+
+class ModelError(Exception):
+    """Block figures the model cannot use, or a request outside its codes."""
+
+
+@dataclass(frozen=True)
+class Eye:
+    """Statistical eye of line A's receiver pad at one compensation code.
+
+    Times are model time (the I_IN edge that launches victim bit 0 is t = 0), for the eye of
+    bit 0. The bathtub is the bit error ratio against the sampling time at `threshold_v`.
+    """
+
+    dc: int
+    ber: float
+    width_ui: float
+    height_v: float
+    centre: tuple
+    centre_height_v: float
+    threshold_v: float
+    bathtub_time_s: np.ndarray
+    bathtub_ber: np.ndarray
+    height_time_s: np.ndarray
+    height_profile_v: np.ndarray
+
+    @property
+    def centre_phase_ui(self):
+        return (self.centre[0] / UI) % 1.0
+
+
+def widest(eyes):
+    """The eye with the largest width, then the largest height; the first wins a full tie."""
+    eyes = list(eyes)
+    if not eyes:
+        raise ModelError("no eye to choose from")
+    best = eyes[0]
+    for eye in eyes[1:]:
+        if (eye.width_ui, eye.height_v) > (best.width_ui, best.height_v):
+            best = eye
+    return best
+
+
+def slot_modes(delta_a, delta_b):
+    """Mode index per slot (0 even, 1 static, 2 odd) from the two lines' changes (-1, 0, +1)."""
+    both = (delta_a != 0) & (delta_b != 0)
+    return np.where(both & (delta_a == delta_b), 0, np.where(both, 2, 1))
+
+
+@dataclass
+class LaneModel:
+    """Line A of the coupled pair, from the TX clock edge to the sampler decision."""
+
+    responses: Responses
+    tx_delay: np.ndarray            # [code, mode, parity], s, I_IN edge to source ramp centre
+    high: float                     # receiver pad with line A high, V
+    vref: np.ndarray                # [vref code], V
+    clock_latency: np.ndarray       # [interpolator code], RX clock pad to CLK, s
+    clock_forward: float            # I_IN edge to RX clock pad, s
+    preamp_delay: float = DEFAULT_PREAMP_DELAY
+    preamp_gain: float = DEFAULT_PREAMP_GAIN
+    sampler_offset: float = DEFAULT_SAMPLER_OFFSET
+    data_jitter: float = DATA_JITTER
+    clock_jitter: float = CLOCK_JITTER
+    notes: dict = field(default_factory=dict)
+    _eyes: dict = field(default_factory=dict, repr=False)
+
+    def __post_init__(self):
+        self.tx_delay = np.asarray(self.tx_delay, dtype=float)
+        self.vref = np.asarray(self.vref, dtype=float)
+        self.clock_latency = np.asarray(self.clock_latency, dtype=float)
+        if self.tx_delay.shape != (COMPENSATION_CODES, 3, 2) or not np.all(np.isfinite(self.tx_delay)):
+            raise ModelError(f"TX delay table must be finite, shape (10, 3, 2), got {self.tx_delay.shape}")
+        if self.vref.shape != (VREF_CODES,) or self.clock_latency.shape != (INTERP_CODES,):
+            raise ModelError("Vref and clock latency tables must hold 64 codes each")
+        self.frame = self._choose_frame()
+        self.window = self._window()
+
+    # Construction from the lane bench's block figures
+
+    @classmethod
+    def from_blocks(cls, blocks, mode_delay_s=None):
+        """Model from blocks.json of the lane bench; mode_delay_s overrides the channel's
+        even-minus-odd mode delay (channel-skew cases). Missing or garbled figures raise ModelError."""
+        figures = read_blocks(blocks)
+        if mode_delay_s is not None:
+            mode_delay_s = number(mode_delay_s, "mode_delay_s", -0.5e-9, 0.5e-9)
+        driver = figures["driver"]
+        termination = driver["z_high"]
+        source = (driver["z_high"] + driver["z_low"]) / 2
+        pad = board.PAD_CAPACITANCE
+
+        # Mode steps calibrated on the channel deck's own arrivals
+        arrival = figures["channel"]["arrival"]
+        try:
+            even_deck, odd_deck = responses.channel_modes(CHANNEL_DECK_SOURCE, termination, pad,
+                                                          CHANNEL_DECK_RAMP, 1.0)
+            shift_even = arrival["even"] - even_deck.crossing()
+            shift_odd = arrival["odd"] - odd_deck.crossing()
+        except ResponseError as error:
+            raise ModelError(f"channel: {error}") from None
+        measured_delay = arrival["even"] - arrival["odd"]
+        if mode_delay_s is not None:
+            shift_even += (mode_delay_s - measured_delay) / 2
+            shift_odd -= (mode_delay_s - measured_delay) / 2
+
+        # Driver as a Thevenin source: its mean impedance, and the step that gives the
+        # measured swing into the decks' 50 ohm
+        height = driver["swing"] * (source + TX_DECK_LOAD) / TX_DECK_LOAD
+        steps = {}
+        for edge in ("rise", "fall"):
+            ramp = driver[edge] / 0.6
+            even, odd = responses.channel_modes(source, termination, pad, ramp, height)
+            steps[edge] = (even.shifted(shift_even), odd.shifted(shift_odd))
+        model_responses = Responses.from_modes(steps["rise"][0], steps["rise"][1],
+                                               steps["fall"][0], steps["fall"][1])
+
+        # Pad delays are mid-level crossings into the deck's lumped 50 ohm and pad capacitance
+        lumped = (source * TX_DECK_LOAD / (source + TX_DECK_LOAD)) * pad
+        pad_delay = figures["delay"]["pad"]
+        tx_delay = np.stack([pad_delay[mode] for mode in MODES], axis=1) - lumped
+
+        clock = figures.get("clock", {})
+        forward = clock.get("forward")
+        notes = {"mode_delay_measured_s": measured_delay,
+                 "mode_delay_model_s": measured_delay if mode_delay_s is None else mode_delay_s,
+                 "source_ohms": source, "termination_ohms": termination}
+        if forward is None:
+            forward = DEFAULT_CLOCK_TX_DELAY + clock_pair_delay()
+            notes["clock_forward"] = "estimated"
+        preamp = figures.get("preamp", {})
+        sampler = figures.get("sampler", {})
+        for key, present in (("preamp_gain", "gain" in preamp), ("preamp_delay", "delay" in preamp),
+                             ("sampler_offset", "offset" in sampler)):
+            notes[key] = "measured" if present else "default"
+        return cls(responses=model_responses, tx_delay=tx_delay, high=driver["high"],
+                   vref=figures["vref"]["vref"], clock_latency=figures["interp"]["latency"],
+                   clock_forward=forward,
+                   preamp_delay=preamp.get("delay", DEFAULT_PREAMP_DELAY),
+                   preamp_gain=preamp.get("gain", DEFAULT_PREAMP_GAIN),
+                   sampler_offset=sampler.get("offset", DEFAULT_SAMPLER_OFFSET), notes=notes)
+
+    def with_jitter(self, data=None, clock=None):
+        """A copy with other random jitter (rms, s)."""
+        return replace(self, data_jitter=self.data_jitter if data is None else data,
+                       clock_jitter=self.clock_jitter if clock is None else clock, _eyes={})
+
+    # Levels and timing
+
+    @property
+    def swing(self):
+        return self.responses.swing
+
+    @property
+    def low(self):
+        return self.high - self.swing
+
+    def check_dc(self, dc):
+        if not (isinstance(dc, (int, np.integer)) and 0 <= dc < COMPENSATION_CODES):
+            raise ModelError(f"compensation code {dc!r} is out of 0..9")
+        return int(dc)
+
+    def tau(self, code):
+        """Sampling time of instant 0 at an interpolator code; codes past 0..63 count whole turns."""
+        if not isinstance(code, (int, np.integer)):
+            raise ModelError(f"interpolator code {code!r} is not an integer")
+        turns, code = divmod(int(code), INTERP_CODES)
+        return (self.clock_forward + self.clock_latency[code] - self.preamp_delay
+                + (turns - self.frame) * CLOCK_PERIOD)
+
+    def bit_zero_centre(self):
+        """Model time of the centre of victim bit 0 at the pad, static transitions, code 0."""
+        crossing = self.tx_delay[0, 1].mean() + self.responses.self_rise.crossing()
+        return crossing + UI / 2
+
+    def _choose_frame(self):
+        # Whole clocks taken off every sampling time, so that each data instant decides a bit
+        # sent at least one UI earlier and the decisions of a block never need later bits
+        centre = self.bit_zero_centre()
+        raw = [self.clock_forward + self.clock_latency[c] - self.preamp_delay for c in range(INTERP_CODES)]
+        leads = [round((t - centre) / UI) for t in raw]
+        return math.ceil((1 + max(leads)) / 2)
+
+    def latency_ui(self, data_code):
+        """data[k] of sample() decides victim bit k - latency_ui(data_code)."""
+        return -round((self.tau(data_code) - self.bit_zero_centre()) / UI)
+
+    def edge_times(self, bits_a, bits_b, dc):
+        """Source edges of both lines: change per slot (-1, 0, +1) and model time of each slot's edge."""
+        dc = self.check_dc(dc)
+        delta_a = np.diff(bits_a, prepend=bits_a[:1])
+        delta_b = np.diff(bits_b, prepend=bits_b[:1])
+        modes = slot_modes(delta_a, delta_b)
+        slots = np.arange(bits_a.size)
+        return delta_a, delta_b, slots * UI + self.tx_delay[dc, modes, slots % 2]
+
+    # Deterministic and sampled pad voltage
+
+    def _window(self):
+        last = max(self.responses.self_rise.times[-1], self.responses.cross_rise.times[-1])
+        return int(math.ceil((last + self.tx_delay.max()) / UI)) + 2
+
+    def pad_voltage(self, times, bits_a, bits_b, dc, jitter_a=None, jitter_b=None):
+        """Line A's receiver pad at model times; bits before the first are taken as the first, and
+        after the last as the last."""
+        bits_a = as_bits(bits_a, "victim")
+        bits_b = as_bits(bits_b, "neighbour")
+        if bits_a.size != bits_b.size:
+            raise ModelError(f"victim and neighbour streams differ in length ({bits_a.size}, {bits_b.size})")
+        times = np.asarray(times, dtype=float)
+        delta_a, delta_b, edge_time = self.edge_times(bits_a, bits_b, dc)
+        time_a = edge_time if jitter_a is None else edge_time + jitter_a
+        time_b = edge_time if jitter_b is None else edge_time + jitter_b
+
+        # Edges older than the window have settled into the level of the bit before it
+        window = self.window
+        newest = np.floor(times / UI).astype(np.int64) + 1
+        slots = newest[..., None] - np.arange(window + 1)[::-1]
+        inside = (slots >= 0) & (slots < bits_a.size)
+        index = np.clip(slots, 0, bits_a.size - 1)
+        before = np.clip(newest - window - 1, 0, bits_a.size - 1)
+        voltage = self.low + self.swing * bits_a[before]
+
+        # One gather over the four tables: rows self fall, self rise, cross fall, cross rise
+        delta_a, delta_b = delta_a[index], delta_b[index]
+        ages = np.stack([times[..., None] - time_a[index], times[..., None] - time_b[index]])
+        rows = np.stack([(delta_a > 0).astype(np.int64), 2 + (delta_b > 0)])
+        steps = self.responses.lookup(rows, ages)
+        voltage = voltage + np.sum(np.where(inside, delta_a * steps[0] + delta_b * steps[1], 0.0), axis=-1)
+        return voltage
+
+    def waveform(self, victim_bits, neighbour_bits, dc, t):
+        """Deterministic receiver-pad voltage of line A at model times t (no jitter)."""
+        return self.pad_voltage(t, victim_bits, neighbour_bits, dc)
+
+    def sample(self, victim_bits, neighbour_bits, dc, data_code, vref_code, rng):
+        """Data and edge decisions of the victim, one per instant k.
+
+        data[k] is taken at k*UI + tau(data_code) and edge[k] at the edge clock (code + 16),
+        half a UI later. Codes past 0..63 count whole turns of the interpolator, so a caller
+        that unwraps its code keeps the instants moving as RXCLK250 does in silicon. data[k]
+        decides victim bit k - latency_ui(data_code). Random jitter on every source edge and
+        every sampling instant is drawn from rng.
+        """
+        victim = as_bits(victim_bits, "victim")
+        neighbour = as_bits(neighbour_bits, "neighbour")
+        if not isinstance(vref_code, (int, np.integer)) or not 0 <= vref_code < VREF_CODES:
+            raise ModelError(f"Vref code {vref_code!r} is out of 0..63")
+        if not isinstance(rng, np.random.Generator):
+            raise ModelError("sample() needs a numpy Generator with its seed fixed by the caller")
+        count = victim.size
+        jitter_a = rng.normal(0.0, self.data_jitter, count)
+        jitter_b = rng.normal(0.0, self.data_jitter, count)
+        instants = np.arange(count) * UI
+        times = np.concatenate([instants + self.tau(data_code), instants + self.tau(int(data_code) + EDGE_OFFSET)])
+        times = times + rng.normal(0.0, self.clock_jitter, times.size)
+        voltage = self.pad_voltage(times, victim, neighbour, dc, jitter_a, jitter_b)
+        decisions = (voltage > self.vref[vref_code] + self.sampler_offset).astype(np.int8)
+        return decisions[:count], decisions[count:]
+
+    # Statistical eye
+
+    def statistical_eye(self, dc, ber=BER, threshold=None):
+        """Eye at the given bit error ratio: width from the bathtub at the threshold (by default
+        the vertical centre of the eye), height at the best phase with the jitter at that ratio."""
+        dc = self.check_dc(dc)
+        if not 0 < ber < 0.5:
+            raise ModelError(f"bit error ratio {ber!r} is out of (0, 0.5)")
+        key = (dc, ber, threshold)
+        if key not in self._eyes:
+            self._eyes[key] = self._statistical_eye(dc, ber, threshold)
+        return self._eyes[key]
+
+    def timing_margin_ui(self, dc, ber=BER):
+        """Bathtub width at the ratio, UI (an estimate with the assumed random jitter)."""
+        return self.statistical_eye(dc, ber).width_ui
+
+    def best_dc(self):
+        """Compensation code 0..9 with the widest statistical eye."""
+        return widest(self.statistical_eye(dc) for dc in range(COMPENSATION_CODES)).dc
+
+    def _statistical_eye(self, dc, ber, threshold):
+        grid, voltages, ones, low, high = self.pattern_voltages(dc)
+        sigma = math.hypot(self.data_jitter, self.clock_jitter)
+
+        # Height: each pattern held at its worst over the jitter that the ratio allows
+        reach = max(1, int(round(float(-ndtri(ber)) * sigma / EYE_GRID))) if sigma > 0 else 0
+        worst_one = sliding(voltages[ones].min(axis=0) + low, reach, np.min)
+        worst_zero = sliding(voltages[~ones].max(axis=0) + high, reach, np.max)
+        profile = worst_one - worst_zero
+        best = int(np.argmax(profile))
+        if threshold is None:
+            threshold = float((worst_one[best] + worst_zero[best]) / 2)
+
+        # Width: error ratio against the sampling time at that threshold
+        bathtub = bathtub_ber(grid, voltages, ones, low, high, threshold, sigma)
+        width, start, stop = open_region(grid, bathtub, ber)
+        centre_time = (start + stop) / 2 if width > 0 else float(grid[best])
+        centre_index = int(np.argmin(np.abs(grid - centre_time)))
+        return Eye(dc=dc, ber=ber, width_ui=width / UI, height_v=float(max(profile[best], 0.0)),
+                   centre=(centre_time, float((worst_one[centre_index] + worst_zero[centre_index]) / 2)),
+                   centre_height_v=float(profile[centre_index]), threshold_v=threshold,
+                   bathtub_time_s=grid, bathtub_ber=bathtub, height_time_s=grid, height_profile_v=profile)
+
+    def pattern_voltages(self, dc, past=PAST_BITS, future=FUTURE_BITS):
+        """Pad voltage over bit 0 for every pattern of both lines from bit -past to bit +future.
+
+        Returns the time grid, voltages [pattern, time], whether bit 0 is a one, and the lowest
+        and highest offset [time] that all older and later bits can add.
+        """
+        dc = self.check_dc(dc)
+        count = past + future + 1
+        codes = np.arange(1 << (2 * count))
+        bits = (codes[:, None] >> np.arange(2 * count)) & 1
+        bits_a, bits_b = bits[:, :count], bits[:, count:]
+        slots = np.arange(-past, future + 1)
+
+        r = self.responses
+        crossing = self.tx_delay[dc, 1].mean() + r.self_rise.crossing()
+        grid = np.arange(crossing - EYE_MARGIN_UI * UI, crossing + (1 + EYE_MARGIN_UI) * UI, EYE_GRID)
+
+        # Edges inside the pattern, with their mode's timing. A slot's edge takes one of three
+        # times, so each table is looked up once a mode and gathered for every pattern.
+        voltage = np.repeat((self.low + self.swing * bits_a[:, 0])[:, None], grid.size, axis=1)
+        for j in range(1, count):
+            slot = slots[j]
+            delta_a = bits_a[:, j] - bits_a[:, j - 1]
+            delta_b = bits_b[:, j] - bits_b[:, j - 1]
+            modes = slot_modes(delta_a, delta_b)
+            ages = grid[None, :] - (slot * UI + self.tx_delay[dc, :, slot % 2])[:, None]
+            for delta, rise, fall in ((delta_a, r.self_rise, r.self_fall), (delta_b, r.cross_rise, r.cross_fall)):
+                steps = np.concatenate([fall(ages), rise(ages)])
+                chosen = steps[3 * (delta > 0) + modes]
+                voltage += delta[:, None] * chosen
+
+        # Older and later bits, each free, through the settled tails of their steps
+        low = np.zeros(grid.size)
+        high = np.zeros(grid.size)
+        for tables, line_bits, settled in (((r.self_rise, r.self_fall), bits_a, True),
+                                           ((r.cross_rise, r.cross_fall), bits_b, False)):
+            tail_old, spread_old = self.tail_range(dc, grid, tables, -past, settled, older=True)
+            tail_new, spread_new = self.tail_range(dc, grid, tables, future, settled, older=False)
+            voltage += line_bits[:, :1] * tail_old[None, :] + line_bits[:, -1:] * tail_new[None, :]
+            low += spread_old[0] + spread_new[0]
+            high += spread_old[1] + spread_new[1]
+        return grid, voltage, bits_a[:, past] == 1, low, high
+
+    def tail_range(self, dc, grid, tables, edge_slot, settled, older):
+        """Sum over the edges beyond the pattern, by parts: the part fixed by the pattern's end bit
+        and the least and most that the free bits add, on the grid.
+
+        Older edges (slots up to edge_slot) use their step's distance from its settled value;
+        later ones (from edge_slot + 1) their step itself. Both use static timing, the later
+        edges at their earliest mode, and the mean of the rising and falling tables.
+        """
+        def step(slot):
+            if older:
+                when = slot * UI + self.tx_delay[dc, 1, slot % 2]
+            else:
+                when = slot * UI + self.tx_delay[dc, :, slot % 2].min()
+            value = (tables[0](grid - when) + tables[1](grid - when)) / 2
+            return (self.swing - value) if settled and older else value
+
+        if older:
+            levels = [step(edge_slot - n) for n in range(TAIL_BITS)] + [np.zeros_like(grid)]
+            sign = -1.0 if settled else 1.0
+            fixed = sign * levels[0]
+            parts = [sign * (levels[n] - levels[n - 1]) for n in range(1, TAIL_BITS + 1)]
+        else:
+            levels = [step(edge_slot + 1 + n) for n in range(TAIL_BITS)] + [np.zeros_like(grid)]
+            fixed = -levels[0]
+            parts = [levels[n] - levels[n + 1] for n in range(TAIL_BITS)]
+        parts = np.array(parts)
+        return fixed, (np.minimum(parts, 0).sum(axis=0), np.maximum(parts, 0).sum(axis=0))
+
+
+def sliding(values, reach, reduce):
+    """Running minimum or maximum over +-reach samples."""
+    if reach == 0:
+        return values
+    filter_1d = minimum_filter1d if reduce is np.min else maximum_filter1d
+    return filter_1d(values, 2 * reach + 1, axis=-1, mode="nearest")
+
+
+def bathtub_ber(grid, voltages, ones, low, high, threshold, sigma):
+    """Error ratio against sampling time: each pattern's wrong intervals under Gaussian timing."""
+    margin = np.where(ones[:, None], voltages + low[None, :] - threshold, threshold - voltages - high[None, :])
+    wrong = margin <= 0
+    patterns = wrong.shape[0]
+
+    # Interval ends, linear between grid points; the grid's ends stand for +-infinity
+    change = np.flatnonzero(np.diff(wrong.astype(np.int8), axis=1).ravel() != 0)
+    row, column = np.divmod(change, wrong.shape[1] - 1)
+    m0, m1 = margin[row, column], margin[row, column + 1]
+    at = grid[column] + m0 / (m0 - m1) * (grid[1] - grid[0])
+    starts = list(zip(row[wrong[row, column + 1]], at[wrong[row, column + 1]]))
+    ends = list(zip(row[~wrong[row, column + 1]], at[~wrong[row, column + 1]]))
+    starts += [(p, -np.inf) for p in np.flatnonzero(wrong[:, 0])]
+    ends += [(p, np.inf) for p in np.flatnonzero(wrong[:, -1])]
+    starts.sort()
+    ends.sort()
+    if len(starts) != len(ends):
+        raise ModelError("unpaired error intervals in the bathtub")
+    if len(starts) == 0:
+        return np.zeros(grid.size)
+    rows = np.array([p for p, _ in starts])
+    if np.any(rows != np.array([p for p, _ in ends])):
+        raise ModelError("error intervals out of order in the bathtub")
+    u1 = np.array([u for _, u in starts])[:, None]
+    u2 = np.array([u for _, u in ends])[:, None]
+    if np.any(u2 < u1):
+        raise ModelError("error intervals out of order in the bathtub")
+    if sigma == 0:
+        return ((grid[None, :] > u1) & (grid[None, :] < u2)).sum(axis=0) / patterns
+
+    # Probability of landing inside each interval from the two small tails, so that a ratio
+    # of 1e-12 keeps its digits: a > 0 gives Q(a) - Q(b), b < 0 gives Q(-b) - Q(-a), and an
+    # interval around the sampling time 1 - Q(-a) - Q(b).
+    with np.errstate(invalid="ignore"):
+        a = (u1 - grid) / sigma
+        b = (u2 - grid) / sigma
+    tail_a = ndtr(-np.abs(a))
+    tail_b = ndtr(-np.abs(b))
+    total = np.where(a > 0, tail_a - tail_b, np.where(b < 0, tail_b - tail_a, 1.0 - tail_a - tail_b)).sum(axis=0)
+    return total / patterns
+
+
+def open_region(grid, ber_values, ber):
+    """Widest run of the grid with the error ratio at or under ber: width, start and stop times."""
+    good = ber_values <= ber
+    if not good.any():
+        return 0.0, float("nan"), float("nan")
+    edges = np.flatnonzero(np.diff(np.concatenate([[0], good.astype(np.int8), [0]])))
+    starts, stops = edges[::2], edges[1::2] - 1
+    longest = int(np.argmax(stops - starts))
+    start, stop = starts[longest], stops[longest]
+
+    # Ends between grid points, on the log of the ratio
+    def between(inside, outside):
+        if outside < 0 or outside >= grid.size:
+            return grid[inside]
+        a, b = np.log10(max(ber_values[inside], 1e-300)), np.log10(max(ber_values[outside], 1e-300))
+        x = (np.log10(ber) - a) / (b - a) if b != a else 0.0
+        return grid[inside] + x * (grid[outside] - grid[inside])
+
+    left, right = between(start, start - 1), between(stop, stop + 1)
+    return float(right - left), float(left), float(right)
+
+
+def as_bits(bits, name):
+    array = np.asarray(bits)
+    if array.ndim != 1 or array.size == 0:
+        raise ModelError(f"{name} bits must be a non-empty 1-D sequence")
+    if not np.all((array == 0) | (array == 1)):
+        raise ModelError(f"{name} bits must be 0 or 1")
+    return array.astype(np.int64)
+
+
+@lru_cache(maxsize=1)
+def clock_pair_delay():
+    """Delay of the forwarded clock pair (its odd mode), s."""
+    return float(board.Channel(board.CLOCK_PAIR).mode_delays()[1])
+
+
+# Block figures
+
+def number(value, name, low, high):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
+        raise ModelError(f"{name} is not a number: {value!r}")
+    value = float(value)
+    if not (np.isfinite(value) and low <= value <= high):
+        raise ModelError(f"{name} = {value!r} is outside {low:g} to {high:g} (wrong unit?)")
+    return value
+
+
+def table(value, name, shape, low, high):
+    try:
+        array = np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} is not a table of numbers") from None
+    if array.shape != shape:
+        raise ModelError(f"{name} has shape {array.shape}, expected {shape}")
+    if not (np.all(np.isfinite(array)) and np.all((array >= low) & (array <= high))):
+        raise ModelError(f"{name} holds a value outside {low:g} to {high:g} or not finite (wrong unit?)")
+    return array
+
+
+def section(blocks, name):
+    if not isinstance(blocks, dict) or name not in blocks or not isinstance(blocks[name], dict):
+        raise ModelError(f"block figures lack the {name!r} section")
+    return blocks[name]
+
+
+def entry(part, name, where):
+    if name not in part:
+        raise ModelError(f"block figures lack {where}.{name}")
+    return part[name]
+
+
+def read_blocks(blocks):
+    """Check the lane bench's block figures and return them in SI units as floats and arrays."""
+    figures = {}
+
+    channel = section(blocks, "channel")
+    arrival = entry(channel, "arrival", "channel")
+    if not isinstance(arrival, dict):
+        raise ModelError("channel.arrival is not a table of modes")
+    arrival = {mode: number(entry(arrival, mode, "channel.arrival"), f"channel.arrival.{mode}", 0.2e-9, 3e-9)
+               for mode in MODES}
+    mode_delay = number(entry(channel, "mode_delay", "channel"), "channel.mode_delay", -0.3e-9, 0.3e-9)
+    if abs(mode_delay - (arrival["even"] - arrival["odd"])) > 1e-12:
+        raise ModelError("channel.mode_delay disagrees with its own even and odd arrivals")
+    figures["channel"] = {"arrival": arrival, "mode_delay": mode_delay}
+
+    delay = section(blocks, "delay")
+    figures["delay"] = {}
+    for name, high in (("clkt", 1e-9), ("pad", 2e-9)):
+        part = entry(delay, name, "delay")
+        if not isinstance(part, dict):
+            raise ModelError(f"delay.{name} is not a table of modes")
+        figures["delay"][name] = {mode: table(entry(part, mode, f"delay.{name}"), f"delay.{name}.{mode}",
+                                              (COMPENSATION_CODES, 2), 0.0, high) for mode in MODES}
+
+    driver = section(blocks, "driver")
+    values = {"high": (0.3, 1.5), "low": (0.0, 1.5), "swing": (0.02, 1.5), "z_high": (5.0, 500.0),
+              "z_low": (5.0, 500.0), "rise": (5e-12, 400e-12), "fall": (5e-12, 400e-12)}
+    figures["driver"] = {key: number(entry(driver, key, "driver"), f"driver.{key}", *limits)
+                         for key, limits in values.items()}
+    d = figures["driver"]
+    if not d["high"] > d["low"] or abs(d["swing"] - (d["high"] - d["low"])) > 1e-3:
+        raise ModelError("driver swing disagrees with its high and low levels")
+
+    interp = section(blocks, "interp")
+    figures["interp"] = {"latency": table(entry(interp, "latency", "interp"), "interp.latency",
+                                          (INTERP_CODES,), 0.0, 3e-9)}
+    vref = section(blocks, "vref")
+    figures["vref"] = {"vref": table(entry(vref, "vref", "vref"), "vref.vref", (VREF_CODES,), 0.0, 1.5)}
+
+    # Optional figures, defaults in the model's constants where absent
+    if "preamp" in blocks:
+        preamp = section(blocks, "preamp")
+        figures["preamp"] = {}
+        if "gain" in preamp:
+            figures["preamp"]["gain"] = number(preamp["gain"], "preamp.gain", 0.5, 100.0)
+        if "delay" in preamp:
+            figures["preamp"]["delay"] = number(preamp["delay"], "preamp.delay", 0.0, 0.5e-9)
+    if "sampler" in blocks:
+        sampler = section(blocks, "sampler")
+        figures["sampler"] = {}
+        if "offset" in sampler:
+            figures["sampler"]["offset"] = number(sampler["offset"], "sampler.offset", -0.2, 0.2)
+    if "clock" in blocks:
+        clock = section(blocks, "clock")
+        if "forward" in clock:
+            figures["clock"] = {"forward": number(clock["forward"], "clock.forward", 0.0, 5e-9)}
+    return figures
+
+
+class LaneStream:
+    """One lane's receiver fed a few bits at a time, as a bench of the logic drives it.
+
+    It keeps the sent bits and their edge jitter, so every edge keeps one time across calls,
+    and unwraps the interpolator code (a step of at most half a turn between calls), so the
+    instants turn with the code. Each call returns the decisions of as many instants as bits
+    were given, `delay` instants behind the newest bit.
+    """
+
+    def __init__(self, model, rng, history=64, delay=8):
+        if not isinstance(rng, np.random.Generator):
+            raise ModelError("a stream needs a numpy Generator with its seed fixed by the caller")
+        self.model = model
+        self.rng = rng
+        self.history = max(history, model.window + delay + 4)
+        self.delay = delay
+        self.bits_a = np.zeros(0, dtype=np.int64)
+        self.bits_b = np.zeros(0, dtype=np.int64)
+        self.jitter_a = np.zeros(0)
+        self.jitter_b = np.zeros(0)
+        self.first = 0
+        self.code = None
+
+    def unwrap(self, code):
+        if not isinstance(code, (int, np.integer)) or not 0 <= code < INTERP_CODES:
+            raise ModelError(f"interpolator code {code!r} is out of 0..63")
+        if self.code is None:
+            self.code = int(code)
+        else:
+            step = (int(code) - self.code) % INTERP_CODES
+            self.code += step - INTERP_CODES if step >= INTERP_CODES // 2 else step
+        return self.code
+
+    def latency_ui(self, data_code):
+        """Bits between a sent bit and the decision of it among this stream's returns."""
+        return self.model.latency_ui(data_code) + self.delay
+
+    def step(self, victim_bits, neighbour_bits, dc, data_code, vref_code):
+        victim = as_bits(victim_bits, "victim")
+        neighbour = as_bits(neighbour_bits, "neighbour")
+        if victim.size != neighbour.size:
+            raise ModelError("victim and neighbour blocks differ in length")
+        code = self.unwrap(data_code)
+        if not isinstance(vref_code, (int, np.integer)) or not 0 <= vref_code < VREF_CODES:
+            raise ModelError(f"Vref code {vref_code!r} is out of 0..63")
+        count = victim.size
+        model = self.model
+        self.bits_a = np.concatenate([self.bits_a, victim])
+        self.bits_b = np.concatenate([self.bits_b, neighbour])
+        self.jitter_a = np.concatenate([self.jitter_a, self.rng.normal(0.0, model.data_jitter, count)])
+        self.jitter_b = np.concatenate([self.jitter_b, self.rng.normal(0.0, model.data_jitter, count)])
+        excess = self.bits_a.size - self.history - count
+        if excess > 0:
+            self.bits_a, self.bits_b = self.bits_a[excess:], self.bits_b[excess:]
+            self.jitter_a, self.jitter_b = self.jitter_a[excess:], self.jitter_b[excess:]
+            self.first += excess
+
+        # Instants in this stream's own count, shifted to the kept bits
+        newest = self.first + self.bits_a.size
+        instants = np.arange(newest - count - self.delay, newest - self.delay) - self.first
+        times = np.concatenate([instants * UI + model.tau(code), instants * UI + model.tau(code + EDGE_OFFSET)])
+        times = times + self.rng.normal(0.0, model.clock_jitter, times.size)
+        voltage = model.pad_voltage(times, self.bits_a, self.bits_b, dc, self.jitter_a, self.jitter_b)
+        decisions = (voltage > model.vref[vref_code] + model.sampler_offset).astype(np.int8)
+        return decisions[:count], decisions[count:]
