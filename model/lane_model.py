@@ -111,6 +111,8 @@ class LaneModel:
     sampler_offset: float = DEFAULT_SAMPLER_OFFSET
     data_jitter: float = DATA_JITTER
     clock_jitter: float = CLOCK_JITTER
+    past_bits: int = PAST_BITS
+    future_bits: int = FUTURE_BITS
     notes: dict = field(default_factory=dict)
     _eyes: dict = field(default_factory=dict, repr=False)
 
@@ -351,13 +353,14 @@ class LaneModel:
                    centre_height_v=float(profile[centre_index]), threshold_v=threshold,
                    bathtub_time_s=grid, bathtub_ber=bathtub, height_time_s=grid, height_profile_v=profile)
 
-    def pattern_voltages(self, dc, past=PAST_BITS, future=FUTURE_BITS):
+    def pattern_voltages(self, dc):
         """Pad voltage over bit 0 for every pattern of both lines from bit -past to bit +future.
 
         Returns the time grid, voltages [pattern, time], whether bit 0 is a one, and the lowest
         and highest offset [time] that all older and later bits can add.
         """
         dc = self.check_dc(dc)
+        past, future = self.past_bits, self.future_bits
         count = past + future + 1
         codes = np.arange(1 << (2 * count))
         bits = (codes[:, None] >> np.arange(2 * count)) & 1

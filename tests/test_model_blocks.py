@@ -1,0 +1,148 @@
+import copy
+
+import numpy as np
+import pytest
+
+from measure import crossings
+from measure.eye import edge_reference
+from measure.prbs import sent_bits
+from model.lane_model import UI, LaneModel, ModelError
+
+
+def blocks(spread_code9=144e-12):
+    """Block figures shaped as the lane bench writes them, with round first-lane values."""
+    codes = np.arange(10)
+    clkt, pad = {}, {}
+    for mode, share in (("even", 0.0), ("static", 0.5), ("odd", 1.0)):
+        delay = 260e-12 + share * spread_code9 * codes / 9
+        clkt[mode] = np.stack([delay, delay + 2e-12], axis=1).tolist()
+        pad[mode] = np.stack([delay + 400e-12, delay + 404e-12], axis=1).tolist()
+    return {
+        "channel": {"arrival": {"even": 746e-12, "static": 731e-12, "odd": 687e-12}, "mode_delay": 59e-12},
+        "delay": {"clkt": clkt, "pad": pad},
+        "driver": {"high": 1.195, "low": 0.745, "swing": 0.45, "z_high": 50.0, "z_low": 23.0,
+                   "rise": 51e-12, "fall": 50e-12, "r_term": 50.0, "r_pull": 41.0},
+        "lineb": {"ramp": 85e-12, "offset": 30e-12, "edge": 50e-12},
+        "interp": {"latency": ((420e-12 + np.arange(64) * 1e-9 / 64) % 1e-9 + 0.2e-9).tolist()},
+        "vref": {"vref": np.linspace(0.65, 1.2, 64).tolist()},
+    }
+
+
+@pytest.fixture(scope="module")
+def model():
+    return LaneModel.from_blocks(blocks())
+
+
+def crossing_centres(model, dc):
+    a = np.array(sent_bits(0x7F, periods=1, preamble=8, flush=8).bits)
+    b = np.array(sent_bits(0x35, periods=1, preamble=8, flush=8).bits)
+    t = np.arange(0.0, (a.size + 6) * UI, 1e-12)
+    threshold = (model.high + model.low) / 2
+    v = model.waveform(a, b, dc, t)
+    reference = edge_reference(t, v, UI, 0.0, threshold, a, 10, 120, 20)
+    found = crossings.crossing_clusters(t, v, threshold, UI, reference.t_edge, a, b, 10, 120)
+    return {mode: cluster.centre_ps for mode, cluster in found.clusters.items()}
+
+
+def test_levels_follow_the_driver(model):
+    assert model.high == pytest.approx(1.195)
+    # the line's DC resistance takes a little of the 450 mV swing
+    assert 0.42 < model.swing < 0.45
+
+
+def test_channel_arrivals_set_the_mode_clusters_at_code_zero(model):
+    centres = crossing_centres(model, 0)
+    assert centres["even"] - centres["odd"] == pytest.approx(59.0, abs=8.0)
+    assert centres["odd"] < centres["static"] < centres["even"]
+
+
+def test_mode_delay_override_moves_the_clusters_apart():
+    wide = LaneModel.from_blocks(blocks(), mode_delay_s=139e-12)
+    base = crossing_centres(LaneModel.from_blocks(blocks()), 0)
+    centres = crossing_centres(wide, 0)
+    grown = (centres["even"] - centres["odd"]) - (base["even"] - base["odd"])
+    assert grown == pytest.approx(80.0, abs=6.0)
+
+
+def test_trained_code_opens_the_eye_against_code_zero(model):
+    assert model.timing_margin_ui(3) > model.timing_margin_ui(0) + 0.04
+    assert model.timing_margin_ui(3) > model.timing_margin_ui(9) + 0.04
+
+
+def test_absent_optional_figures_take_defaults_and_say_so(model):
+    assert model.sampler_offset == 0.0 and model.preamp_gain == 1.0
+    assert model.notes["sampler_offset"] == "default"
+    assert model.notes["clock_forward"] == "estimated"
+
+
+def test_sampler_offset_moves_the_decision_threshold():
+    figures = blocks()
+    figures["sampler"] = {"offset": 0.3}
+    with pytest.raises(ModelError):
+        LaneModel.from_blocks(figures)
+    figures["sampler"] = {"offset": 0.012}
+    figures["preamp"] = {"gain": 4.0}
+    shifted = LaneModel.from_blocks(figures)
+    assert shifted.sampler_offset == pytest.approx(0.012)
+    assert shifted.notes["sampler_offset"] == "measured"
+
+
+def drop(path):
+    def change(figures):
+        *parents, last = path
+        for key in parents:
+            figures = figures[key]
+        del figures[last]
+    return change
+
+
+def put(path, value):
+    def change(figures):
+        *parents, last = path
+        for key in parents:
+            figures = figures[key]
+        figures[last] = value
+    return change
+
+
+GARBLED = {
+    "no channel": drop(["channel"]),
+    "no odd arrival": drop(["channel", "arrival", "odd"]),
+    "mode delay against arrivals": put(["channel", "mode_delay"], 30e-12),
+    "arrival in ps": put(["channel", "arrival", "even"], 746.0),
+    "no pad delays": drop(["delay", "pad"]),
+    "short clkt table": put(["delay", "clkt", "odd"], [[1e-10, 1e-10]] * 9),
+    "NaN pad delay": put(["delay", "pad", "static"], [[float("nan"), 1e-10]] * 10),
+    "swing in mV": put(["driver", "swing"], 450.0),
+    "swing against levels": put(["driver", "swing"], 0.3),
+    "inverted driver": put(["driver", "low"], 1.3),
+    "impedance as text": put(["driver", "z_high"], "50"),
+    "no rise time": drop(["driver", "rise"]),
+    "63 latencies": put(["interp", "latency"], [1e-10] * 63),
+    "latency in ps": put(["interp", "latency"], [500.0] * 64),
+    "vref missing": drop(["vref"]),
+    "gain not a number": put(["preamp"], {"gain": None}),
+}
+
+
+@pytest.mark.parametrize("name", sorted(GARBLED))
+def test_missing_or_garbled_figures_fail(name):
+    figures = copy.deepcopy(blocks())
+    figures.setdefault("preamp", {})
+    GARBLED[name](figures)
+    with pytest.raises(ModelError):
+        LaneModel.from_blocks(figures)
+
+
+@pytest.mark.parametrize("override", [float("nan"), 1.0, "60e-12"])
+def test_garbled_mode_delay_override_fails(override):
+    with pytest.raises(ModelError):
+        LaneModel.from_blocks(blocks(), mode_delay_s=override)
+
+
+def test_blocks_that_are_no_table_fail():
+    with pytest.raises(ModelError):
+        LaneModel.from_blocks(None)
+    with pytest.raises(ModelError):
+        LaneModel.from_blocks({"channel": []})
+
