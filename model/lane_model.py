@@ -2,7 +2,6 @@
 
 import math
 from dataclasses import dataclass, field, replace
-from functools import lru_cache
 
 import numpy as np
 from scipy.ndimage import maximum_filter1d, minimum_filter1d
@@ -37,9 +36,10 @@ DEFAULT_PREAMP_GAIN = 1.0
 DEFAULT_SAMPLER_OFFSET = 0.0
 # One pole at the preamp's 2.0 GHz bandwidth
 DEFAULT_PREAMP_DELAY = 1.0 / (2 * math.pi * 2.0e9)
-# I_IN to I through tx_clock_buffer (about 250 ps) and the clock driver (about 50 ps),
-# before the clock pair's own delay
-DEFAULT_CLOCK_TX_DELAY = 300e-12
+# I_IN rising to the RX clock pad rising, modulo one clock: 125 ps in the first lane's
+# interpolator deck at typical. With it and the preamp delay above, the model puts the eye
+# centre at PC 18 or 50, where the first lane's transistor search found PC 17 or 49.
+DEFAULT_CLOCK_FORWARD = 1.125e-9
 
 # Statistical eye: bits enumerated before and after the sampled one, and the time grid
 PAST_BITS = 4
@@ -119,7 +119,9 @@ class LaneModel:
     def __post_init__(self):
         self.tx_delay = np.asarray(self.tx_delay, dtype=float)
         self.vref = np.asarray(self.vref, dtype=float)
-        self.clock_latency = np.asarray(self.clock_latency, dtype=float)
+        # The bench reads each latency modulo one clock; the codes turn it once, so unwrap
+        latency = np.unwrap(np.asarray(self.clock_latency, dtype=float), period=CLOCK_PERIOD)
+        self.clock_latency = latency - np.floor(latency[0] / CLOCK_PERIOD) * CLOCK_PERIOD
         if self.tx_delay.shape != (COMPENSATION_CODES, 3, 2) or not np.all(np.isfinite(self.tx_delay)):
             raise ModelError(f"TX delay table must be finite, shape (10, 3, 2), got {self.tx_delay.shape}")
         if self.vref.shape != (VREF_CODES,) or self.clock_latency.shape != (INTERP_CODES,):
@@ -171,14 +173,15 @@ class LaneModel:
         pad_delay = figures["delay"]["pad"]
         tx_delay = np.stack([pad_delay[mode] for mode in MODES], axis=1) - lumped
 
-        clock = figures.get("clock", {})
-        forward = clock.get("forward")
+        forward = figures["interp"].get("forward")
         notes = {"mode_delay_measured_s": measured_delay,
                  "mode_delay_model_s": measured_delay if mode_delay_s is None else mode_delay_s,
                  "source_ohms": source, "termination_ohms": termination}
         if forward is None:
-            forward = DEFAULT_CLOCK_TX_DELAY + clock_pair_delay()
-            notes["clock_forward"] = "estimated"
+            forward = DEFAULT_CLOCK_FORWARD
+            notes["clock_forward"] = "default"
+        else:
+            notes["clock_forward"] = "measured"
         preamp = figures.get("preamp", {})
         sampler = figures.get("sampler", {})
         for key, present in (("preamp_gain", "gain" in preamp), ("preamp_delay", "delay" in preamp),
@@ -508,12 +511,6 @@ def as_bits(bits, name):
     return array.astype(np.int64)
 
 
-@lru_cache(maxsize=1)
-def clock_pair_delay():
-    """Delay of the forwarded clock pair (its odd mode), s."""
-    return float(board.Channel(board.CLOCK_PAIR).mode_delays()[1])
-
-
 # Block figures
 
 def number(value, name, low, high):
@@ -585,6 +582,8 @@ def read_blocks(blocks):
     interp = section(blocks, "interp")
     figures["interp"] = {"latency": table(entry(interp, "latency", "interp"), "interp.latency",
                                           (INTERP_CODES,), 0.0, 3e-9)}
+    if "forward" in interp:
+        figures["interp"]["forward"] = number(interp["forward"], "interp.forward", 0.0, 5e-9)
     vref = section(blocks, "vref")
     figures["vref"] = {"vref": table(entry(vref, "vref", "vref"), "vref.vref", (VREF_CODES,), 0.0, 1.5)}
 
@@ -601,10 +600,6 @@ def read_blocks(blocks):
         figures["sampler"] = {}
         if "offset" in sampler:
             figures["sampler"]["offset"] = number(sampler["offset"], "sampler.offset", -0.2, 0.2)
-    if "clock" in blocks:
-        clock = section(blocks, "clock")
-        if "forward" in clock:
-            figures["clock"] = {"forward": number(clock["forward"], "clock.forward", 0.0, 5e-9)}
     return figures
 
 

@@ -1,4 +1,6 @@
 import copy
+import json
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,6 +9,8 @@ from measure import crossings
 from measure.eye import edge_reference
 from measure.prbs import sent_bits
 from model.lane_model import UI, LaneModel, ModelError
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def blocks(spread_code9=144e-12):
@@ -72,7 +76,7 @@ def test_trained_code_opens_the_eye_against_code_zero(model):
 def test_absent_optional_figures_take_defaults_and_say_so(model):
     assert model.sampler_offset == 0.0 and model.preamp_gain == 1.0
     assert model.notes["sampler_offset"] == "default"
-    assert model.notes["clock_forward"] == "estimated"
+    assert model.notes["clock_forward"] == "default"
 
 
 def test_sampler_offset_moves_the_decision_threshold():
@@ -146,3 +150,24 @@ def test_blocks_that_are_no_table_fail():
     with pytest.raises(ModelError):
         LaneModel.from_blocks({"channel": []})
 
+
+@pytest.fixture(scope="module")
+def typical():
+    path = CASES / "blocks_typical.json"
+    if not path.is_file():
+        pytest.fail("tests/cases/blocks_typical.json is missing")
+    return LaneModel.from_blocks(json.loads(path.read_text()))
+
+
+def test_typical_best_code_brackets_the_mode_delay(typical):
+    # the measured CLKT spread is 52 ps at code 3 and 70 ps at code 4 against a 60 ps mode delay
+    assert typical.best_dc() in (3, 4)
+    assert 0.8 < typical.timing_margin_ui(typical.best_dc()) < 0.95
+
+
+def test_typical_eye_centre_sits_where_the_transistor_search_found_it(typical):
+    centre = typical.statistical_eye(3).centre[0]
+    offsets = [abs(((typical.tau(code) - centre) / UI + 0.5) % 1 - 0.5) for code in range(64)]
+    # the first lane's search on transistors put the data clock at PC 17 or 49
+    assert min(offsets[16:19]) * UI < 20e-12
+    assert min(offsets[48:51]) * UI < 20e-12
