@@ -44,7 +44,7 @@ DEFAULT_CLOCK_FORWARD = 1.125e-9
 # Statistical eye: bits enumerated before and after the sampled one, and the time grid
 PAST_BITS = 4
 FUTURE_BITS = 1
-EYE_GRID = 1e-12
+EYE_GRID = 2e-12
 EYE_MARGIN_UI = 0.3
 TAIL_BITS = 48
 
@@ -334,20 +334,26 @@ class LaneModel:
         return widest(self.statistical_eye(dc) for dc in range(COMPENSATION_CODES)).dc
 
     def _statistical_eye(self, dc, ber, threshold):
-        grid, voltages, ones, low, high = self.pattern_voltages(dc)
+        # Bits of both slot parities are sampled at one phase (CLK and CLKB), so the eye folds
+        # the two: a duty error of the TX clock narrows it
         sigma = math.hypot(self.data_jitter, self.clock_jitter)
+        reach = max(1, int(round(float(-ndtri(ber)) * sigma / EYE_GRID))) if sigma > 0 else 0
+        parities = [self.pattern_voltages(dc, parity) for parity in (0, 1)]
+        grid = parities[0][0]
 
         # Height: each pattern held at its worst over the jitter that the ratio allows
-        reach = max(1, int(round(float(-ndtri(ber)) * sigma / EYE_GRID))) if sigma > 0 else 0
-        worst_one = sliding(voltages[ones].min(axis=0) + low, reach, np.min)
-        worst_zero = sliding(voltages[~ones].max(axis=0) + high, reach, np.max)
+        worst_one = np.min([sliding(v[ones].min(axis=0) + low, reach, np.min)
+                            for _, v, ones, low, _ in parities], axis=0)
+        worst_zero = np.max([sliding(v[~ones].max(axis=0) + high, reach, np.max)
+                             for _, v, ones, _, high in parities], axis=0)
         profile = worst_one - worst_zero
         best = int(np.argmax(profile))
         if threshold is None:
             threshold = float((worst_one[best] + worst_zero[best]) / 2)
 
         # Width: error ratio against the sampling time at that threshold
-        bathtub = bathtub_ber(grid, voltages, ones, low, high, threshold, sigma)
+        bathtub = np.mean([bathtub_ber(grid, v, ones, low, high, threshold, sigma)
+                           for _, v, ones, low, high in parities], axis=0)
         width, start, stop = open_region(grid, bathtub, ber)
         centre_time = (start + stop) / 2 if width > 0 else float(grid[best])
         centre_index = int(np.argmin(np.abs(grid - centre_time)))
@@ -356,11 +362,13 @@ class LaneModel:
                    centre_height_v=float(profile[centre_index]), threshold_v=threshold,
                    bathtub_time_s=grid, bathtub_ber=bathtub, height_time_s=grid, height_profile_v=profile)
 
-    def pattern_voltages(self, dc):
-        """Pad voltage over bit 0 for every pattern of both lines from bit -past to bit +future.
+    def pattern_voltages(self, dc, parity=0):
+        """Pad voltage over the bit of slot `parity` (0 or 1) for every pattern of both lines,
+        from `past_bits` before it to `future_bits` after it.
 
-        Returns the time grid, voltages [pattern, time], whether bit 0 is a one, and the lowest
-        and highest offset [time] that all older and later bits can add.
+        Returns the time grid (model time of bit 0's slot: the bit of slot 1 is shifted back by
+        one UI onto it), voltages [pattern, time], whether the bit is a one, and the lowest and
+        highest offset [time] that all older and later bits can add.
         """
         dc = self.check_dc(dc)
         past, future = self.past_bits, self.future_bits
@@ -368,11 +376,12 @@ class LaneModel:
         codes = np.arange(1 << (2 * count))
         bits = (codes[:, None] >> np.arange(2 * count)) & 1
         bits_a, bits_b = bits[:, :count], bits[:, count:]
-        slots = np.arange(-past, future + 1)
+        slots = np.arange(-past, future + 1) + parity
 
         r = self.responses
         crossing = self.tx_delay[dc, 1].mean() + r.self_rise.crossing()
-        grid = np.arange(crossing - EYE_MARGIN_UI * UI, crossing + (1 + EYE_MARGIN_UI) * UI, EYE_GRID)
+        relative = np.arange(crossing - EYE_MARGIN_UI * UI, crossing + (1 + EYE_MARGIN_UI) * UI, EYE_GRID)
+        grid = relative + parity * UI
 
         # Edges inside the pattern, with their mode's timing. A slot's edge takes one of three
         # times, so each table is looked up once a mode and gathered for every pattern.
@@ -393,12 +402,12 @@ class LaneModel:
         high = np.zeros(grid.size)
         for tables, line_bits, settled in (((r.self_rise, r.self_fall), bits_a, True),
                                            ((r.cross_rise, r.cross_fall), bits_b, False)):
-            tail_old, spread_old = self.tail_range(dc, grid, tables, -past, settled, older=True)
-            tail_new, spread_new = self.tail_range(dc, grid, tables, future, settled, older=False)
+            tail_old, spread_old = self.tail_range(dc, grid, tables, slots[0], settled, older=True)
+            tail_new, spread_new = self.tail_range(dc, grid, tables, slots[-1], settled, older=False)
             voltage += line_bits[:, :1] * tail_old[None, :] + line_bits[:, -1:] * tail_new[None, :]
             low += spread_old[0] + spread_new[0]
             high += spread_old[1] + spread_new[1]
-        return grid, voltage, bits_a[:, past] == 1, low, high
+        return relative, voltage, bits_a[:, past] == 1, low, high
 
     def tail_range(self, dc, grid, tables, edge_slot, settled, older):
         """Sum over the edges beyond the pattern, by parts: the part fixed by the pattern's end bit
@@ -468,15 +477,23 @@ def bathtub_ber(grid, voltages, ones, low, high, threshold, sigma):
     if sigma == 0:
         return ((grid[None, :] > u1) & (grid[None, :] < u2)).sum(axis=0) / patterns
 
-    # Probability of landing inside each interval from the two small tails, so that a ratio
-    # of 1e-12 keeps its digits: a > 0 gives Q(a) - Q(b), b < 0 gives Q(-b) - Q(-a), and an
-    # interval around the sampling time 1 - Q(-a) - Q(b).
-    with np.errstate(invalid="ignore"):
-        a = (u1 - grid) / sigma
-        b = (u2 - grid) / sigma
-    tail_a = ndtr(-np.abs(a))
-    tail_b = ndtr(-np.abs(b))
-    total = np.where(a > 0, tail_a - tail_b, np.where(b < 0, tail_b - tail_a, 1.0 - tail_a - tail_b)).sum(axis=0)
+
+    # Probability of landing inside each interval. Open intervals need one tail each; a
+    # closed one is taken from its two small tails so that 1e-12 keeps its digits: a > 0
+    # gives Q(a) - Q(b), b < 0 gives Q(-b) - Q(-a), and one around the sampling time
+    # 1 - Q(-a) - Q(b).
+    u1, u2 = u1[:, 0], u2[:, 0]
+    left = np.isinf(u1) & np.isfinite(u2)
+    right = np.isfinite(u1) & np.isinf(u2)
+    closed = np.isfinite(u1) & np.isfinite(u2)
+    total = np.full(grid.size, float(np.sum(np.isinf(u1) & np.isinf(u2))))
+    total += ndtr((u2[left, None] - grid[None, :]) / sigma).sum(axis=0)
+    total += ndtr((grid[None, :] - u1[right, None]) / sigma).sum(axis=0)
+    if closed.any():
+        a = (u1[closed, None] - grid[None, :]) / sigma
+        b = (u2[closed, None] - grid[None, :]) / sigma
+        tail_a, tail_b = ndtr(-np.abs(a)), ndtr(-np.abs(b))
+        total += np.where(a > 0, tail_a - tail_b, np.where(b < 0, tail_b - tail_a, 1.0 - tail_a - tail_b)).sum(axis=0)
     return total / patterns
 
 

@@ -5,7 +5,7 @@ from scipy.special import ndtri
 from measure import crossings
 from measure.eye import edge_reference, eye_opening
 from measure.prbs import sent_bits
-from model.lane_model import UI, Eye, LaneModel, LaneStream, ModelError, widest
+from model.lane_model import EYE_GRID, UI, Eye, LaneModel, LaneStream, ModelError, widest
 from model.responses import Responses, StepTable, ramp_step
 
 SPACING = 0.5e-12
@@ -64,7 +64,8 @@ def test_lossless_line_gives_the_full_eye_less_the_jitter():
 
 def test_lossless_line_without_jitter_opens_one_whole_ui():
     model = make_model(plain(ramp(ARRIVAL)), data_jitter=0.0, clock_jitter=0.0)
-    assert model.timing_margin_ui(0) == pytest.approx(1.0, abs=0.002)
+    # without jitter the ends fall between grid points
+    assert model.timing_margin_ui(0) == pytest.approx(1.0, abs=2 * EYE_GRID / UI)
 
 
 def test_margin_shrinks_as_jitter_grows():
@@ -74,10 +75,19 @@ def test_margin_shrinks_as_jitter_grows():
     assert margins[2] == pytest.approx(lossless_margin(3e-12, 3e-12), abs=0.002)
 
 
+@pytest.mark.parametrize("duty", [100e-12, -100e-12])
+def test_duty_error_narrows_the_folded_eye_either_way(duty):
+    model = make_model(plain(ramp(ARRIVAL)))
+    model.tx_delay[:, :, 1] += duty
+    # the short slot of the two is 400 ps, less the jitter at 1e-12
+    expected = lossless_margin(1.5e-12, 1.5e-12) - abs(duty) / UI
+    assert model.timing_margin_ui(0) == pytest.approx(expected, abs=0.003)
+
+
 def test_bathtub_reads_the_gaussian_tail():
     model = make_model(plain(ramp(ARRIVAL)))
     eye = model.statistical_eye(0)
-    # a quarter of the bits change into bit 0, and the crossing sits on the ramp's centre
+    # half of the bits change into bit 0, and the crossing sits on the ramp's centre
     crossing = 100e-12 + ARRIVAL
     sigma = np.hypot(1.5e-12, 1.5e-12)
     at = np.argmin(np.abs(eye.bathtub_time_s - (crossing + 5 * sigma)))
