@@ -72,6 +72,8 @@ class Eye:
     bathtub_ber: np.ndarray
     height_time_s: np.ndarray
     height_profile_v: np.ndarray
+    worst_one_v: np.ndarray
+    worst_zero_v: np.ndarray
 
     @property
     def centre_phase_ui(self):
@@ -333,6 +335,48 @@ class LaneModel:
         """Compensation code 0..9 with the widest statistical eye."""
         return widest(self.statistical_eye(dc) for dc in range(COMPENSATION_CODES)).dc
 
+    def instant_in_eye(self, eye, code):
+        """Model time in the eye's frame (bit 0's slot) of the data instant at a code."""
+        offset = ((self.tau(code) - eye.centre[0]) / UI + 0.5) % 1.0 - 0.5
+        return eye.centre[0] + offset * UI
+
+    def scan_prediction(self, dc, data_code, ber):
+        """What a margin scan around data_code should find at a given error ratio (1 / bits a point).
+
+        Returns the interpolator codes next to and including data_code whose data instants stay
+        inside the bathtub's opening (at most 32, one UI), and the Vref codes inside the
+        vertical opening at the instant of data_code, with the sampler offset.
+        """
+        eye = self.statistical_eye(dc, ber)
+
+        def inside(code):
+            at = self.instant_in_eye(eye, code)
+            return np.interp(at, eye.bathtub_time_s, eye.bathtub_ber) <= ber
+
+        # Codes half a turn apart sample the same phase, so an eye open all round reads 32
+        width = 0
+        if inside(data_code):
+            width = 1
+            for direction in (1, -1):
+                code = data_code + direction
+                while inside(code) and width < INTERP_CODES // 2:
+                    width += 1
+                    code += direction
+        at = self.instant_in_eye(eye, data_code)
+        top = np.interp(at, eye.height_time_s, eye.worst_one_v)
+        bottom = np.interp(at, eye.height_time_s, eye.worst_zero_v)
+        thresholds = self.vref + self.sampler_offset
+        height = int(np.sum((thresholds > bottom) & (thresholds < top)))
+        return {"width_codes": width, "height_codes": height, "instant_s": float(at),
+                "top_v": float(top), "bottom_v": float(bottom)}
+
+    def figures(self, dc, ber=BER):
+        """The model's figures at one compensation code, named as the benches print them."""
+        eye = self.statistical_eye(dc, ber)
+        return {"timing_margin_ui": eye.width_ui, "model_eye_height_mv": eye.height_v * 1e3,
+                "model_eye_centre_height_mv": eye.centre_height_v * 1e3,
+                "model_threshold_v": eye.threshold_v, "model_dc": dc}
+
     def _statistical_eye(self, dc, ber, threshold):
         # Bits of both slot parities are sampled at one phase (CLK and CLKB), so the eye folds
         # the two: a duty error of the TX clock narrows it
@@ -360,7 +404,8 @@ class LaneModel:
         return Eye(dc=dc, ber=ber, width_ui=width / UI, height_v=float(max(profile[best], 0.0)),
                    centre=(centre_time, float((worst_one[centre_index] + worst_zero[centre_index]) / 2)),
                    centre_height_v=float(profile[centre_index]), threshold_v=threshold,
-                   bathtub_time_s=grid, bathtub_ber=bathtub, height_time_s=grid, height_profile_v=profile)
+                   bathtub_time_s=grid, bathtub_ber=bathtub, height_time_s=grid, height_profile_v=profile,
+                   worst_one_v=worst_one, worst_zero_v=worst_zero)
 
     def pattern_voltages(self, dc, parity=0):
         """Pad voltage over the bit of slot `parity` (0 or 1) for every pattern of both lines,

@@ -153,7 +153,8 @@ def test_compensation_code_merges_the_clusters():
 def eye(dc, width, height):
     return Eye(dc=dc, ber=1e-12, width_ui=width, height_v=height, centre=(0.0, 0.0), centre_height_v=height,
                threshold_v=0.0, bathtub_time_s=np.zeros(1), bathtub_ber=np.zeros(1),
-               height_time_s=np.zeros(1), height_profile_v=np.zeros(1))
+               height_time_s=np.zeros(1), height_profile_v=np.zeros(1), worst_one_v=np.zeros(1),
+               worst_zero_v=np.zeros(1))
 
 
 def test_widest_eye_wins_in_either_order():
@@ -237,3 +238,36 @@ def test_sample_rejects_garbled_requests(bad):
         request["neighbour_bits"] = [0] * len(bad["victim_bits"])
     with pytest.raises(ModelError):
         model.sample(**request)
+
+
+# Margin-scan prediction
+
+def centred_code(model, eye):
+    return int(np.argmin([abs(model.instant_in_eye(eye, c) - eye.centre[0]) for c in range(64)]))
+
+
+@pytest.mark.parametrize("duty, codes", [(0.0, (31, 32)), (100e-12, (24, 25))])
+def test_scan_prediction_counts_the_codes_of_a_known_eye(duty, codes):
+    # at 1e-3 the lossless eye is 500 (or 400) ps less 2 x 3.09 sigma, in 15.6 ps codes
+    model = make_model(plain(ramp(ARRIVAL)))
+    model.tx_delay[:, :, 1] += duty
+    eye = model.statistical_eye(0, 1e-3)
+    assert model.scan_prediction(0, centred_code(model, eye), 1e-3)["width_codes"] in codes
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.1, -0.1])
+def test_scan_prediction_counts_the_vref_steps_inside_the_levels(offset):
+    model = make_model(plain(ramp(ARRIVAL)), sampler_offset=offset)
+    eye = model.statistical_eye(0, 1e-3)
+    found = model.scan_prediction(0, centred_code(model, eye), 1e-3)
+    thresholds = VREF + offset
+    assert found["height_codes"] == int(np.sum((thresholds > HIGH - SWING) & (thresholds < HIGH)))
+
+
+def test_scan_width_shrinks_with_jitter():
+    model = make_model(plain(ramp(ARRIVAL)))
+    eye = model.statistical_eye(0, 1e-3)
+    code = centred_code(model, eye)
+    wide = model.scan_prediction(0, code, 1e-3)["width_codes"]
+    narrow = model.with_jitter(6e-12, 6e-12).scan_prediction(0, code, 1e-3)["width_codes"]
+    assert narrow < wide
