@@ -9,7 +9,7 @@ from scipy.special import ndtr, ndtri
 
 from model import channel as board
 from model import responses
-from model.responses import Responses, ResponseError, StepTable
+from model.responses import Responses, ResponseError
 
 UI = 500e-12
 CLOCK_PERIOD = 2 * UI
@@ -31,7 +31,7 @@ CHANNEL_DECK_RAMP = 50e-12
 # The delay and driver decks load the TX pad with 50 ohm to VDD
 TX_DECK_LOAD = 50.0
 
-# Estimates used only where the lane bench gives no figure (see DEFAULTS in the docs)
+# Taken where the block figures leave these out
 DEFAULT_PREAMP_GAIN = 1.0
 DEFAULT_SAMPLER_OFFSET = 0.0
 # One pole at the preamp's 2.0 GHz bandwidth
@@ -57,8 +57,9 @@ class ModelError(Exception):
 class Eye:
     """Statistical eye of line A's receiver pad at one compensation code.
 
-    Times are model time (the I_IN edge that launches victim bit 0 is t = 0), for the eye of
-    bit 0. The bathtub is the bit error ratio against the sampling time at `threshold_v`.
+    Times are model time in the frame of bit 0 (the I_IN edge that launches it is t = 0), with
+    the bits of odd slots folded onto it. The bathtub is the bit error ratio against the
+    sampling time at `threshold_v`; worst_one_v and worst_zero_v bound the levels at the ratio.
     """
 
     dc: int
@@ -130,6 +131,7 @@ class LaneModel:
             raise ModelError("Vref and clock latency tables must hold 64 codes each")
         self.frame = self._choose_frame()
         self.window = self._window()
+        self.window_offsets = np.arange(self.window + 1)[::-1]
 
     # Construction from the lane bench's block figures
 
@@ -243,7 +245,6 @@ class LaneModel:
 
     def edge_times(self, bits_a, bits_b, dc):
         """Source edges of both lines: change per slot (-1, 0, +1) and model time of each slot's edge."""
-        dc = self.check_dc(dc)
         delta_a = np.diff(bits_a, prepend=bits_a[:1])
         delta_b = np.diff(bits_b, prepend=bits_b[:1])
         modes = slot_modes(delta_a, delta_b)
@@ -263,27 +264,29 @@ class LaneModel:
         bits_b = as_bits(bits_b, "neighbour")
         if bits_a.size != bits_b.size:
             raise ModelError(f"victim and neighbour streams differ in length ({bits_a.size}, {bits_b.size})")
-        times = np.asarray(times, dtype=float)
+        return self._pad_voltage(np.asarray(times, dtype=float), bits_a, bits_b, self.check_dc(dc),
+                                 jitter_a, jitter_b)
+
+    def _pad_voltage(self, times, bits_a, bits_b, dc, jitter_a, jitter_b):
         delta_a, delta_b, edge_time = self.edge_times(bits_a, bits_b, dc)
         time_a = edge_time if jitter_a is None else edge_time + jitter_a
         time_b = edge_time if jitter_b is None else edge_time + jitter_b
 
         # Edges older than the window have settled into the level of the bit before it
-        window = self.window
+        last = bits_a.size - 1
         newest = np.floor(times / UI).astype(np.int64) + 1
-        slots = newest[..., None] - np.arange(window + 1)[::-1]
-        inside = (slots >= 0) & (slots < bits_a.size)
-        index = np.clip(slots, 0, bits_a.size - 1)
-        before = np.clip(newest - window - 1, 0, bits_a.size - 1)
-        voltage = self.low + self.swing * bits_a[before]
+        slots = newest[..., None] - self.window_offsets
+        inside = (slots >= 0) & (slots <= last)
+        index = np.clip(slots, 0, last)
+        voltage = self.low + self.swing * bits_a[np.clip(newest - self.window - 1, 0, last)]
 
         # One gather over the four tables: rows self fall, self rise, cross fall, cross rise
-        delta_a, delta_b = delta_a[index], delta_b[index]
+        delta_a = np.where(inside, delta_a[index], 0)
+        delta_b = np.where(inside, delta_b[index], 0)
         ages = np.stack([times[..., None] - time_a[index], times[..., None] - time_b[index]])
-        rows = np.stack([(delta_a > 0).astype(np.int64), 2 + (delta_b > 0)])
+        rows = np.stack([delta_a > 0, 2 + (delta_b > 0)])
         steps = self.responses.lookup(rows, ages)
-        voltage = voltage + np.sum(np.where(inside, delta_a * steps[0] + delta_b * steps[1], 0.0), axis=-1)
-        return voltage
+        return voltage + np.sum(delta_a * steps[0] + delta_b * steps[1], axis=-1)
 
     def waveform(self, victim_bits, neighbour_bits, dc, t):
         """Deterministic receiver-pad voltage of line A at model times t (no jitter)."""
@@ -296,7 +299,8 @@ class LaneModel:
         half a UI later. Codes past 0..63 count whole turns of the interpolator, so a caller
         that unwraps its code keeps the instants moving as RXCLK250 does in silicon. data[k]
         decides victim bit k - latency_ui(data_code). Random jitter on every source edge and
-        every sampling instant is drawn from rng.
+        every sampling instant is drawn from rng. The sampler offset of the block figures is
+        a fixed shift of the threshold, the same for every call.
         """
         victim = as_bits(victim_bits, "victim")
         neighbour = as_bits(neighbour_bits, "neighbour")
@@ -375,6 +379,7 @@ class LaneModel:
         eye = self.statistical_eye(dc, ber)
         return {"timing_margin_ui": eye.width_ui, "model_eye_height_mv": eye.height_v * 1e3,
                 "model_eye_centre_height_mv": eye.centre_height_v * 1e3,
+                "model_sampler_eye_height_mv": eye.height_v * self.preamp_gain * 1e3,
                 "model_threshold_v": eye.threshold_v, "model_dc": dc}
 
     def _statistical_eye(self, dc, ber, threshold):
@@ -727,6 +732,7 @@ class LaneStream:
         instants = np.arange(newest - count - self.delay, newest - self.delay) - self.first
         times = np.concatenate([instants * UI + model.tau(code), instants * UI + model.tau(code + EDGE_OFFSET)])
         times = times + self.rng.normal(0.0, model.clock_jitter, times.size)
-        voltage = model.pad_voltage(times, self.bits_a, self.bits_b, dc, self.jitter_a, self.jitter_b)
+        voltage = model._pad_voltage(times, self.bits_a, self.bits_b, model.check_dc(dc),
+                                     self.jitter_a, self.jitter_b)
         decisions = (voltage > model.vref[vref_code] + model.sampler_offset).astype(np.int8)
         return decisions[:count], decisions[count:]

@@ -108,10 +108,11 @@ class Responses:
             object.__setattr__(self, "_stack", self.stacked())
         start, spacing, values = self._stack
         last = values.shape[1] - 1
-        position = np.clip((x - start) / spacing, 0.0, last)
-        index = np.minimum(position.astype(np.int64), last - 1)
+        position = np.clip((x - start) / spacing, 0.0, last - 1e-9)
+        index = position.astype(np.int64)
         fraction = position - index
-        return values[row, index] * (1.0 - fraction) + values[row, index + 1] * fraction
+        low = values[row, index]
+        return low + (values[row, index + 1] - low) * fraction
 
     def pulses(self, ui, rise=True):
         """Even, static and odd pulse responses of one UI, on the tables' grid."""
