@@ -736,3 +736,39 @@ class LaneStream:
                                      self.jitter_a, self.jitter_b)
         decisions = (voltage > model.vref[vref_code] + model.sampler_offset).astype(np.int8)
         return decisions[:count], decisions[count:]
+
+
+def main(argv=None):
+    import argparse
+    import json
+    import sys
+    from pathlib import Path
+
+    parser = argparse.ArgumentParser(description="Statistical eye of the lane from a blocks.json of the lane bench")
+    parser.add_argument("blocks", type=Path)
+    parser.add_argument("--mode-delay-ps", type=float, help="override the channel's even-minus-odd mode delay")
+    parser.add_argument("--ber", type=float, default=BER)
+    args = parser.parse_args(argv)
+    try:
+        figures = json.loads(args.blocks.read_text())
+        override = None if args.mode_delay_ps is None else args.mode_delay_ps * 1e-12
+        model = LaneModel.from_blocks(figures, mode_delay_s=override)
+    except (OSError, ValueError, ModelError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print("code  width_ui  height_mv  centre_ps")
+    eyes = []
+    for dc in range(COMPENSATION_CODES):
+        eye = model.statistical_eye(dc, args.ber)
+        eyes.append(eye)
+        print(f"{dc:4d}  {eye.width_ui:8.3f}  {eye.height_v * 1e3:9.1f}  {eye.centre[0] * 1e12:9.1f}")
+    best = widest(eyes)
+    print(f"best_dc = {best.dc}")
+    print(f"timing_margin_ui = {best.width_ui:.4f}")
+    for key, value in model.notes.items():
+        print(f"# {key}: {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

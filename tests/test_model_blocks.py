@@ -171,3 +171,14 @@ def test_typical_eye_centre_sits_where_the_transistor_search_found_it(typical):
     # the first lane's search on transistors put the data clock at PC 17 or 49
     assert min(offsets[16:19]) * UI < 20e-12
     assert min(offsets[48:51]) * UI < 20e-12
+
+
+def test_command_line_fails_on_a_missing_or_garbled_file(tmp_path, capsys):
+    from model.lane_model import main
+    assert main([str(tmp_path / "none.json")]) == 1
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"channel": {"arrival": 1}}')
+    assert main([str(garbled)]) == 1
+    garbled.write_text("{not json")
+    assert main([str(garbled)]) == 1
+    assert "model:" in capsys.readouterr().err
