@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from functools import lru_cache
 
 import numpy as np
+import skrf
 
 from model import channel as board
 
@@ -129,11 +130,16 @@ class Responses:
 # Channel transfer
 #
 # Every port of the pair carries the same single-ended parts (source, pad capacitance,
-# termination), so the even and odd modes stay uncoupled and each is one two-port with
-# the line's mode chain matrix in the middle:
+# termination), so the even and odd modes stay uncoupled. Each mode is a two-port of S
+# parameters (50 ohm reference) made from the line's mode chain matrix and the pad shunts,
+# and a Thevenin source behind R_s into R_rx sees
 #
-#   H = V_rx / V_source = 1 / (alpha (1 + R_s Y_tx) + R_s beta),
-#   alpha = A + B Y_rx,  beta = C + D Y_rx,  Y_tx = jwC_pad,  Y_rx = 1/R_rx + jwC_pad
+#   H = V_rx / V_s = S21 (1 - G_s)(1 + G_rx) / (2 ((1 - S11 G_s)(1 - S22 G_rx) - S12 S21 G_s G_rx))
+#
+# with G = (R - 50) / (R + 50) at each end.
+
+REFERENCE_OHMS = 50.0
+
 
 @lru_cache(maxsize=2)
 def dq_channel():
@@ -152,14 +158,21 @@ def mode_chains():
     return tuple(channel.mode_chains(fft_frequencies(), sections=board.section_count(channel.pair)))
 
 
+def mode_network(chain, f, pad_farads):
+    """S parameters of one mode of the line between its two pad shunts."""
+    frequency = skrf.Frequency.from_f(f, unit="hz")
+    line = skrf.Network(frequency=frequency, s=skrf.network.a2s(chain, REFERENCE_OHMS), z0=REFERENCE_OHMS)
+    pad = skrf.media.DefinedGammaZ0(frequency=frequency, z0=REFERENCE_OHMS).shunt_capacitor(pad_farads)
+    return pad ** line ** pad
+
+
 def mode_transfer(chain, f, source_ohms, load_ohms, pad_farads):
-    w = 2.0 * np.pi * f
-    y_tx = 1j * w * pad_farads
-    y_rx = 1.0 / load_ohms + 1j * w * pad_farads
-    a, b, c, d = chain[:, 0, 0], chain[:, 0, 1], chain[:, 1, 0], chain[:, 1, 1]
-    alpha = a + b * y_rx
-    beta = c + d * y_rx
-    return 1.0 / (alpha * (1.0 + source_ohms * y_tx) + source_ohms * beta)
+    s = mode_network(chain, f, pad_farads).s
+    g_source = (source_ohms - REFERENCE_OHMS) / (source_ohms + REFERENCE_OHMS)
+    g_load = (load_ohms - REFERENCE_OHMS) / (load_ohms + REFERENCE_OHMS)
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    return (s21 * (1 - g_source) * (1 + g_load)
+            / (2 * ((1 - s11 * g_source) * (1 - s22 * g_load) - s12 * s21 * g_source * g_load)))
 
 
 def transfer_step(transfer, ramp, height):

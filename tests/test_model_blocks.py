@@ -182,3 +182,20 @@ def test_command_line_fails_on_a_missing_or_garbled_file(tmp_path, capsys):
     garbled.write_text("{not json")
     assert main([str(garbled)]) == 1
     assert "model:" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("source, load", [(37.0, 50.0), (50.0, 100.0), (20.0, 45.0)])
+def test_mode_transfer_from_s_parameters_matches_the_chain_matrix(source, load):
+    from model import responses
+    f = responses.fft_frequencies()[::50]
+    for chain in responses.mode_chains():
+        chain = chain[::50]
+        w = 2 * np.pi * f
+        y_tx, y_rx = 1j * w * 200e-15, 1 / load + 1j * w * 200e-15
+        alpha = chain[:, 0, 0] + chain[:, 0, 1] * y_rx
+        beta = chain[:, 1, 0] + chain[:, 1, 1] * y_rx
+        expected = 1 / (alpha * (1 + source * y_tx) + source * beta)
+        found = responses.mode_transfer(chain, f, source, load, 200e-15)
+        assert np.max(np.abs(found - expected)) < 1e-9
+    # a matched 50 ohm pair keeps half the source at DC, less the line's resistance
+    assert 0.45 < abs(responses.mode_transfer(chain[:1], f[:1], 50.0, 50.0, 200e-15)[0]) < 0.5
