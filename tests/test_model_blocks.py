@@ -199,3 +199,41 @@ def test_mode_transfer_from_s_parameters_matches_the_chain_matrix(source, load):
         assert np.max(np.abs(found - expected)) < 1e-9
     # a matched 50 ohm pair keeps half the source at DC, less the line's resistance
     assert 0.45 < abs(responses.mode_transfer(chain[:1], f[:1], 50.0, 50.0, 200e-15)[0]) < 0.5
+
+
+def test_sampled_errors_follow_the_statistical_bathtub(typical):
+    # With 12 ps rms on data and clock the eye edges carry error ratios that 20000 sampled
+    # bits can count. The statistical eye takes bits outside its window at their worst, so it
+    # may read up to a few times high there, never low.
+    model = typical.with_jitter(12e-12, 12e-12)
+    vref_code = int(np.argmin(np.abs(model.vref - 0.983)))
+    eye = model.statistical_eye(3, threshold=float(model.vref[vref_code]))
+    rng = np.random.default_rng(11)
+    a, b = rng.integers(0, 2, 20000), rng.integers(0, 2, 20000)
+    checked = 0
+    for code in range(64):
+        at = model.instant_in_eye(eye, code)
+        predicted = np.interp(at, eye.bathtub_time_s, eye.bathtub_ber)
+        if not (3e-3 < predicted < 0.1 and abs(at - eye.centre[0]) < 0.45 * UI):
+            continue
+        data, _ = model.sample(a, b, 3, code, vref_code, rng)
+        latency = model.latency_ui(code)
+        counted = np.mean(data[latency + 50:] != a[50:a.size - latency])
+        assert 0.2 * predicted < counted < 1.2 * predicted
+        checked += 1
+    assert checked >= 4
+
+
+def test_late_falling_pad_edges_take_the_margin_under_the_limit():
+    # The planted predriver fault, as a driver deck at typical measured it: falling pad
+    # edges 255 ps later (and rising ones 8 ps earlier), falling 20-80 % time 80 ps
+    figures = json.loads((CASES / "blocks_typical.json").read_text())
+    healthy = LaneModel.from_blocks(figures).timing_margin_ui(3)
+    for mode in ("even", "static", "odd"):
+        pad = np.array(figures["delay"]["pad"][mode])
+        pad[:, 1] += 263e-12
+        figures["delay"]["pad"][mode] = pad.tolist()
+    figures["driver"]["fall"] = 80e-12
+    faulty = LaneModel.from_blocks(figures).timing_margin_ui(3)
+    assert healthy > 0.5 > faulty
+    assert healthy - faulty == pytest.approx(263e-12 / UI, abs=0.05)
