@@ -1,6 +1,6 @@
 """Step responses of line A at its receiver pad, from the coupled channel and the block figures."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from functools import lru_cache
 
 import numpy as np
@@ -79,6 +79,16 @@ class Responses:
     self_fall: StepTable
     cross_rise: StepTable
     cross_fall: StepTable
+    stack: tuple = field(init=False, repr=False, compare=False)
+
+    def __post_init__(self):
+        # The four tables as rows (self fall, self rise, cross fall, cross rise) of one grid
+        tables = (self.self_fall, self.self_rise, self.cross_fall, self.cross_rise)
+        first = tables[0]
+        if any(t.start != first.start or t.spacing != first.spacing or t.values.size != first.values.size
+               for t in tables):
+            raise ResponseError("response tables must share one time grid")
+        object.__setattr__(self, "stack", (first.start, first.spacing, np.stack([t.values for t in tables])))
 
     @classmethod
     def from_modes(cls, even_rise, odd_rise, even_fall, odd_fall):
@@ -94,20 +104,9 @@ class Responses:
     def swing(self):
         return self.self_rise.final
 
-    def stacked(self):
-        """The four tables as rows (self fall, self rise, cross fall, cross rise) of one grid."""
-        tables = (self.self_fall, self.self_rise, self.cross_fall, self.cross_rise)
-        first = tables[0]
-        if any(t.start != first.start or t.spacing != first.spacing or t.values.size != first.values.size
-               for t in tables):
-            raise ResponseError("response tables must share one time grid")
-        return first.start, first.spacing, np.stack([t.values for t in tables])
-
     def lookup(self, row, x):
-        """Values of table `row` (see stacked) at x, both arrays of one shape."""
-        if not hasattr(self, "_stack"):
-            object.__setattr__(self, "_stack", self.stacked())
-        start, spacing, values = self._stack
+        """Values of table `row` (0 self fall, 1 self rise, 2 cross fall, 3 cross rise) at x."""
+        start, spacing, values = self.stack
         last = values.shape[1] - 1
         position = np.clip((x - start) / spacing, 0.0, last - 1e-9)
         index = position.astype(np.int64)

@@ -130,6 +130,18 @@ def cluster_centres(model, dc):
     return {mode: cluster.centre_ps for mode, cluster in found.clusters.items()}
 
 
+def test_pulses_of_the_three_modes():
+    responses = mode_responses(30e-12, -30e-12)
+    t, pulses = responses.pulses(UI)
+    spacing = t[1] - t[0]
+    for pulse in pulses.values():
+        assert np.sum(pulse) * spacing == pytest.approx(SWING * UI, rel=1e-3)
+    assert np.allclose(pulses["static"], (pulses["even"] + pulses["odd"]) / 2)
+    # the even pulse starts 60 ps after the odd one
+    rise = {mode: t[np.argmax(pulse > SWING / 2)] for mode, pulse in pulses.items()}
+    assert rise["even"] - rise["odd"] == pytest.approx(60e-12, abs=1e-12)
+
+
 def test_late_even_mode_puts_the_even_cluster_late():
     centres = cluster_centres(make_model(mode_responses(30e-12, -30e-12)), 0)
     assert centres["even"] - centres["odd"] == pytest.approx(60.0, abs=2.0)
