@@ -25,9 +25,11 @@ DATA_JITTER = 1.5e-12
 CLOCK_JITTER = 1.5e-12
 
 # The lane's channel deck: 50 ohm sources with 50 ps (0-100 %) ramps into the far pad, whose
-# mid-level crossings give blocks["channel"]["arrival"]
+# mid-level crossings give blocks["channel"]["arrival"]. Its pads hold pad_shunt alone, without
+# the ESD diodes' share of the 200 fF that the lane's pads carry.
 CHANNEL_DECK_SOURCE = 50.0
 CHANNEL_DECK_RAMP = 50e-12
+CHANNEL_DECK_PAD = board.PAD_CAPACITANCE - board.esd_capacitance()
 # The delay and driver decks load the TX pad with 50 ohm to VDD
 TX_DECK_LOAD = 50.0
 
@@ -150,7 +152,7 @@ class LaneModel:
         # Mode steps calibrated on the channel deck's own arrivals
         arrival = figures["channel"]["arrival"]
         try:
-            even_deck, odd_deck = responses.channel_modes(CHANNEL_DECK_SOURCE, termination, pad,
+            even_deck, odd_deck = responses.channel_modes(CHANNEL_DECK_SOURCE, termination, CHANNEL_DECK_PAD,
                                                           CHANNEL_DECK_RAMP, 1.0)
             shift_even = arrival["even"] - even_deck.crossing()
             shift_odd = arrival["odd"] - odd_deck.crossing()
