@@ -238,12 +238,12 @@ class LaneModel:
         # sent at least one UI earlier and the decisions of a block never need later bits
         centre = self.bit_zero_centre()
         raw = [self.clock_forward + self.clock_latency[c] - self.preamp_delay for c in range(INTERP_CODES)]
-        leads = [round((t - centre) / UI) for t in raw]
+        leads = [int(round((t - centre) / UI)) for t in raw]
         return math.ceil((1 + max(leads)) / 2)
 
     def latency_ui(self, data_code):
         """data[k] of sample() decides victim bit k - latency_ui(data_code)."""
-        return -round((self.tau(data_code) - self.bit_zero_centre()) / UI)
+        return -int(round((self.tau(data_code) - self.bit_zero_centre()) / UI))
 
     def edge_times(self, bits_a, bits_b, dc):
         """Source edges of both lines: change per slot (-1, 0, +1) and model time of each slot's edge."""
