@@ -678,7 +678,8 @@ class LaneStream:
     It keeps the sent bits and their edge jitter, so every edge keeps one time across calls,
     and unwraps the interpolator code (a step of at most half a turn between calls), so the
     instants turn with the code. Each call returns the decisions of as many instants as bits
-    were given, `delay` instants behind the newest bit.
+    were given, `delay` instants behind the newest bit. Every turn upward brings the instants
+    two bits nearer the newest, and bits not sent yet are taken as the newest one.
     """
 
     def __init__(self, model, rng, history=64, delay=8):
