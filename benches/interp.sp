@@ -25,62 +25,37 @@ rqn sqn qn 50
 * receivers and the data interpolator
 xri ip in nbias ri rib vrx 0 rx_clock_receiver
 xrq qp qn nbias rq rqb vrx 0 rx_clock_receiver
-xpi ri rib rq rqb pc0 pc1 pc2 pc3 pc4 pc5 nbias clk clkb vpi 0 rx_interpolator
+xpi ri rib rq rqb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 si sq
++ nbias clk clkb vpi 0 rx_interpolator
 
 * sampler and deserializer clock inputs
 cclk clk 0 18f
 cclkb clkb 0 12f
 
-* Gray code from the logic, 1 kohm and 50 ps edges; the pulses below count up one code each tc
-.param tc=2.5n t0=4n
-.param l0=0 h0={vdd} d0={t0+tc} w0={2*tc-50p} p0={4*tc}
-.param l1=0 h1={vdd} d1={t0+2*tc} w1={4*tc-50p} p1={8*tc}
-.param l2=0 h2={vdd} d2={t0+4*tc} w2={8*tc-50p} p2={16*tc}
-.param l3=0 h3={vdd} d3={t0+8*tc} w3={16*tc-50p} p3={32*tc}
-.param l4=0 h4={vdd} d4={t0+16*tc} w4={32*tc-50p} p4={64*tc}
-.param l5=0 h5={vdd} d5={t0+32*tc} w5={32*tc-50p} p5={64*tc}
-vg0 sg0 0 pulse({l0} {h0} {d0} 50p 50p {w0} {p0})
-vg1 sg1 0 pulse({l1} {h1} {d1} 50p 50p {w1} {p1})
-vg2 sg2 0 pulse({l2} {h2} {d2} 50p 50p {w2} {p2})
-vg3 sg3 0 pulse({l3} {h3} {d3} 50p 50p {w3} {p3})
-vg4 sg4 0 pulse({l4} {h4} {d4} 50p 50p {w4} {p4})
-vg5 sg5 0 pulse({l5} {h5} {d5} 50p 50p {w5} {p5})
-rg0 sg0 pc0 1k
-rg1 sg1 pc1 1k
-rg2 sg2 pc2 1k
-rg3 sg3 pc3 1k
-rg4 sg4 pc4 1k
-rg5 sg5 pc5 1k
-cg0 pc0 0 5f
-cg1 pc1 0 5f
-cg2 pc2 0 5f
-cg3 pc3 0 5f
-cg4 pc4 0 5f
-cg5 pc5 0 5f
+* Unit and sign lines. Code k is held from 6 ns + k*2 ns + floor(k/16)*14 ns, and the 14 ns
+* after codes 15, 31, 47 and 63 toggle across the quadrant boundary eight times, at 1.618 ns
+* spacing so the toggles fall at unrelated clock phases, with the sign line 40 or 80 ps before
+* or after the unit line.
+.include $ROOT/benches/interp_lines.spice
 
 .control
 set num_threads=1
-
-* Sweep: code k reaches the units two or three clocks after its change at t0 + k*tc and
-* holds for tc, so the first CLK rise after t0 + k*tc + 3.3 ns carries code k.
-* Code 64 is code 0 again, after the wrap.
 save v(clk) v(clkb) v(ri) v(xpi.sp) v(xpi.bp) v(vdd) i(vrx) i(vpi)
-tran 20p 169.5n
+tran 20p 193.5n
 let vsup = v(vdd)[0]
-set vs = "$&vsup"
 set bad = 0
+
+* phase of each code: the first CLK rise 1 ns or more after the code starts; code 64 is 0
 let phase = vector(65)
-let edge = vector(65)
 let k = 0
 let prev = 0
 while k < 65
-  let tfrom = 4n + k*2.5n + 3.3n
+  let tfrom = 6n + k*2n + floor(k/16)*14n + 1n
   let tk = -1
   meas tran tk when v(clk)=0.6 rise=1 from=$&tfrom
   if tk < 0
     set bad = 1
   end
-  let edge[$&k] = tk
   let x = (tk - 1.0325n)/1n
   let p = 360*(x - floor(x))
   if k > 0
@@ -100,6 +75,7 @@ let ph = phase[0,63]
 let slope = (mean(code*ph) - mean(code)*mean(ph))/(mean(code*code) - mean(code)^2)
 let fit = mean(ph) + slope*(code - mean(code))
 let step_min = vecmin(step)
+let step_max = vecmax(step)
 let inl_max = vecmax(abs(ph - fit))
 let phase0 = phase[0]
 if $bad > 0
@@ -108,18 +84,14 @@ if $bad > 0
 end
 
 * CML swings: receiver output, summing node and buffer, at code 0 and at code 8 (mid-quadrant)
-let w0a = 4n + 3.3n
-let w0b = w0a + 2n
-let w8a = 4n + 8*2.5n + 3.3n
-let w8b = w8a + 2n
-meas tran rx_hi max v(ri) from=$&w0a to=$&w0b
-meas tran rx_lo min v(ri) from=$&w0a to=$&w0b
-meas tran s0_hi max v(xpi.sp) from=$&w0a to=$&w0b
-meas tran s0_lo min v(xpi.sp) from=$&w0a to=$&w0b
-meas tran s8_hi max v(xpi.sp) from=$&w8a to=$&w8b
-meas tran s8_lo min v(xpi.sp) from=$&w8a to=$&w8b
-meas tran b8_hi max v(xpi.bp) from=$&w8a to=$&w8b
-meas tran b8_lo min v(xpi.bp) from=$&w8a to=$&w8b
+meas tran rx_hi max v(ri) from=6.5n to=8n
+meas tran rx_lo min v(ri) from=6.5n to=8n
+meas tran s0_hi max v(xpi.sp) from=6.5n to=8n
+meas tran s0_lo min v(xpi.sp) from=6.5n to=8n
+meas tran s8_hi max v(xpi.sp) from=22.5n to=24n
+meas tran s8_lo min v(xpi.sp) from=22.5n to=24n
+meas tran b8_hi max v(xpi.bp) from=22.5n to=24n
+meas tran b8_lo min v(xpi.bp) from=22.5n to=24n
 let rx_swing = 1000*(rx_hi - rx_lo)
 let sum_swing = 1000*(s8_hi - s8_lo)
 if s0_hi - s0_lo < s8_hi - s8_lo
@@ -132,33 +104,72 @@ let swings[1] = sum_swing
 let swings[2] = buf_swing
 let cml_swing = vecmin(swings)
 
-* supply power of both receivers and one interpolator over the sweep
-meas tran irx avg i(vrx) from=7n to=167n
-meas tran ipi avg i(vpi) from=7n to=167n
+* supply power of both receivers and one interpolator over the run
+meas tran irx avg i(vrx) from=7n to=192n
+meas tran ipi avg i(vpi) from=7n to=192n
 let rx_power = -1000*vsup*irx
 let pi_power = -1000*vsup*ipi
 
-* CLK rises and CLKB falls at 30, 50 and 70 % of VDD over the whole sweep; the phase grows
-* by one period, so there is one edge fewer than whole periods
-let n = length(time)
-let win = (time gt (edge[0] + 0.5n))*(time le (edge[64] + 0.5n))
-let expect = floor((edge[64] - edge[0])/1n + 0.5) - 1
-let worst = 0
-let clkrise = v(clk)
-let clkbar = vsup - v(clkb)
-foreach node clkrise clkbar
+* Every CLK rise and CLKB fall at 30, 50 and 70 % of VDD from 5.5 to 192 ns, sweep and
+* boundary toggles alike. The code moves two steps at most between edges, so every period
+* lies within 1 ns +- 0.25 ns unless an edge is extra or missing, and the phase grows by one
+* period over the run, so there is one edge fewer than whole periods.
+let glitch = 0
+let bad_periods = 0
+foreach rising 1 0
   foreach frac 0.3 0.5 0.7
-    let above = $node gt $frac*vsup
-    let rise = (above[1,n-1] - above[0,n-2]) gt 0.5
-    let miss = abs(mean(rise*win[1,n-1])*(n-1) - expect)
-    if miss > worst
-      let worst = miss
+    let level = $frac*vsup
+    let tprev = -1
+    if $rising > 0
+      meas tran tprev when v(clk)=$&level rise=1 from=5.5n
+    else
+      meas tran tprev when v(clkb)=$&level fall=1 from=5.5n
     end
+    if tprev < 0
+      set bad = 1
+    end
+    let tfirst = tprev
+    let count = 1
+    let short_long = 0
+    while tprev < 190.5n
+      let tf = tprev + 1p
+      let tnext = -1
+      if $rising > 0
+        meas tran tnext when v(clk)=$&level rise=1 from=$&tf
+      else
+        meas tran tnext when v(clkb)=$&level fall=1 from=$&tf
+      end
+      if tnext < 0
+        set bad = 1
+        break
+      end
+      let period = tnext - tprev
+      if (period lt 0.75n) or (period gt 1.25n)
+        let short_long = short_long + 1
+      end
+      let tprev = tnext
+      let count = count + 1
+    end
+    let expect = floor((tprev - tfirst)/1n + 0.5)
+    let miss = abs(count - expect)
+    if short_long > 2*miss
+      let miss = ceil(short_long/2)
+    end
+    if miss > glitch
+      let glitch = miss
+    end
+    let bad_periods = bad_periods + short_long
+    echo "edges counted at $frac of VDD (rising $rising): $&count, expected $&expect"
   end
 end
-set glitches = "$&worst"
+
+let glitch_edges = glitch
+if $bad > 0
+  let glitch_edges = 999
+end
 
 echo "step_min_deg = $&step_min"
+echo "step_max_deg = $&step_max"
 echo "inl_max_deg = $&inl_max"
 echo "phase_code0_deg = $&phase0"
 echo "cml_swing_mv = $&cml_swing"
@@ -167,105 +178,15 @@ echo "sum_swing_mv = $&sum_swing"
 echo "buf_swing_mv = $&buf_swing"
 echo "rx_power_mw = $&rx_power"
 echo "interp_power_mw = $&pi_power"
-echo "sweep_glitch_edges = $&worst"
+echo "bad_periods = $&bad_periods"
+echo "glitch_edges = $&glitch_edges"
 let k = 0
 while k < 65
   let p = phase[$&k]
   echo "phase_deg_$&k = $&p"
   let k = k + 1
 end
-destroy all
-
-* Boundary runs: hold the code on one side of a quadrant boundary and toggle the one Gray bit
-* that crosses it every 2.43 ns, so six crossings land at six phases of the clock.
-* Each window starts and ends on the same code, so it holds one rise a period.
-alterparam h0 = 0
-alterparam h1 = 0
-alterparam h2 = 0
-let run = 0
-while run < 4
-  if run eq 0
-*   15 and 16: G3 held high, G4 toggles
-    alterparam l3 = $vs
-    alterparam h3 = $vs
-    alterparam h4 = $vs
-    alterparam d4 = 6.5n
-    alterparam w4 = 2.38n
-    alterparam p4 = 4.86n
-    alterparam h5 = 0
-  end
-  if run eq 1
-*   31 and 32: G4 held high, G5 toggles
-    alterparam l3 = 0
-    alterparam h3 = 0
-    alterparam l4 = $vs
-    alterparam h4 = $vs
-    alterparam h5 = $vs
-    alterparam d5 = 6.75n
-    alterparam w5 = 2.38n
-    alterparam p5 = 4.86n
-  end
-  if run eq 2
-*   47 and 48: G5 and G3 held high, G4 toggles
-    alterparam l3 = $vs
-    alterparam h3 = $vs
-    alterparam h4 = 0
-    alterparam d4 = 7n
-    alterparam l5 = $vs
-    alterparam h5 = $vs
-  end
-  if run eq 3
-*   63 and 0: G5 toggles alone
-    alterparam l3 = 0
-    alterparam h3 = 0
-    alterparam l4 = 0
-    alterparam h4 = 0
-    alterparam h5 = 0
-    alterparam d5 = 7.25n
-  end
-  reset
-  save v(clk) v(clkb)
-  tran 20p 24.5n
-  let t_start = -1
-  let t_end = -1
-  meas tran t_start when v(clk)=0.6 rise=1 from=5.5n
-  let tfrom = 6.5n + 0.25n*run + 15.45n
-  meas tran t_end when v(clk)=0.6 rise=1 from=$&tfrom
-  if t_start < 0
-    set bad = 1
-  end
-  if t_end < 0
-    set bad = 1
-  end
-  let n = length(time)
-  let win = (time gt (t_start + 0.5n))*(time le (t_end + 0.5n))
-  let expect = floor((t_end - t_start)/1n + 0.5)
-  let worst = 0
-  let clkrise = v(clk)
-  let clkbar = $vs - v(clkb)
-  foreach node clkrise clkbar
-    foreach frac 0.3 0.5 0.7
-      let above = $node gt $frac*$vs
-      let rise = (above[1,n-1] - above[0,n-2]) gt 0.5
-      let miss = abs(mean(rise*win[1,n-1])*(n-1) - expect)
-      if miss > worst
-        let worst = miss
-      end
-    end
-  end
-  let total = $glitches + worst
-  set glitches = "$&total"
-  echo "boundary_run_$&run = $&worst"
-  destroy all
-  let run = run + 1
-end
-
-* a lost edge anywhere fails the row
-let glitch_edges = floor($glitches + 0.5)
-if $bad > 0
-  let glitch_edges = 999
-end
-echo "glitch_edges = $&glitch_edges"
+rusage time
 .endc
 
 .end

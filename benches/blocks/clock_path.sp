@@ -53,35 +53,63 @@ cp8 rxqn 0 147f
 * receivers and the data interpolator, loaded by two samplers and the deserializer
 xri rxip rxin nbias ri rib vrx 0 rx_clock_receiver
 xrq rxqp rxqn nbias rq rqb vrx 0 rx_clock_receiver
-xpi ri rib rq rqb pc0 pc1 pc2 pc3 pc4 pc5 nbias clk clkb vpi 0 rx_interpolator
+xpi ri rib rq rqb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 si sq
++ nbias clk clkb vpi 0 rx_interpolator
 cclk clk 0 18f
 cclkb clkb 0 12f
 
-* Gray code through 1 kohm: codes 0, 8, 16 ... 56, each held for ts from t0
-.param ts=4n t0=8n
-vg0 sg0 0 0
-vg1 sg1 0 0
-vg2 sg2 0 pulse(0 {vdd} {t0+ts} 50p 50p {ts-50p} {2*ts})
-vg3 sg3 0 pulse(0 {vdd} {t0+ts} 50p 50p {2*ts-50p} {4*ts})
-vg4 sg4 0 pulse(0 {vdd} {t0+2*ts} 50p 50p {4*ts-50p} {8*ts})
-vg5 sg5 0 pulse(0 {vdd} {t0+4*ts} 50p 50p {4*ts-50p} {8*ts})
-rg0 sg0 pc0 1k
-rg1 sg1 pc1 1k
-rg2 sg2 pc2 1k
-rg3 sg3 pc3 1k
-rg4 sg4 pc4 1k
-rg5 sg5 pc5 1k
-cg0 pc0 0 5f
-cg1 pc1 0 5f
-cg2 pc2 0 5f
-cg3 pc3 0 5f
-cg4 pc4 0 5f
-cg5 pc5 0 5f
+* unit and sign lines through 1 kohm, as from the logic's flops: codes 0, 8, 16 ... 56,
+* each held for ts from tstart. T0..T7 are high at every code but 0 and 32, T8..T15 at 16 and 48,
+* SI from 16 to 40 and SQ from 32 on.
+.param ts=4n tstart=8n
+vlo slo 0 pwl(0 0 {tstart+ts} 0 {tstart+ts+50p} {vdd} {tstart+4*ts} {vdd} {tstart+4*ts+50p} 0
++ {tstart+5*ts} 0 {tstart+5*ts+50p} {vdd})
+vhi shi 0 pwl(0 0 {tstart+2*ts} 0 {tstart+2*ts+50p} {vdd} {tstart+3*ts} {vdd} {tstart+3*ts+50p} 0
++ {tstart+6*ts} 0 {tstart+6*ts+50p} {vdd} {tstart+7*ts} {vdd} {tstart+7*ts+50p} 0)
+vsi ssi 0 pwl(0 0 {tstart+2*ts} 0 {tstart+2*ts+50p} {vdd} {tstart+6*ts} {vdd} {tstart+6*ts+50p} 0)
+vsq ssq 0 pwl(0 0 {tstart+4*ts} 0 {tstart+4*ts+50p} {vdd})
+rt0 slo t0 1k
+ct0 t0 0 5f
+rt1 slo t1 1k
+ct1 t1 0 5f
+rt2 slo t2 1k
+ct2 t2 0 5f
+rt3 slo t3 1k
+ct3 t3 0 5f
+rt4 slo t4 1k
+ct4 t4 0 5f
+rt5 slo t5 1k
+ct5 t5 0 5f
+rt6 slo t6 1k
+ct6 t6 0 5f
+rt7 slo t7 1k
+ct7 t7 0 5f
+rt8 shi t8 1k
+ct8 t8 0 5f
+rt9 shi t9 1k
+ct9 t9 0 5f
+rt10 shi t10 1k
+ct10 t10 0 5f
+rt11 shi t11 1k
+ct11 t11 0 5f
+rt12 shi t12 1k
+ct12 t12 0 5f
+rt13 shi t13 1k
+ct13 t13 0 5f
+rt14 shi t14 1k
+ct14 t14 0 5f
+rt15 shi t15 1k
+ct15 t15 0 5f
+rsi ssi si 1k
+csi si 0 5f
+rsq ssq sq 1k
+csq sq 0 5f
 
 .control
 set num_threads=1
 save v(i) v(txip) v(txin) v(rxip) v(rxin) v(ri) v(rib) v(clk) v(clkb) v(vdd) i(vtx) i(vrx) i(vpi)
 tran 20p 41.5n
+rusage time
 let vsup = v(vdd)[0]
 set bad = 0
 let dtx = v(txip) - v(txin)
@@ -119,7 +147,7 @@ let tx_to_pad = 1e12*(tpad - tin)
 let s = 0
 let base = 0
 while s < 8
-  let tfrom = 8n + s*4n + 3.3n
+  let tfrom = 8n + s*4n + 2n
   let tclk = -1
   meas tran tclk when v(clk)=0.6 rise=1 from=$&tfrom
   let tp = -1

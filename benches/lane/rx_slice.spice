@@ -1,5 +1,6 @@
 * rx_slice: line A receiver with its clock path
-.subckt rx_slice PAD CKP CKN CQP CQN PC0 PC1 PC2 PC3 PC4 PC5 PE0 PE1 PE2 PE3 PE4 PE5
+.subckt rx_slice PAD CKP CKN CQP CQN TD0 TD1 TD2 TD3 TD4 TD5 TD6 TD7 TD8 TD9 TD10 TD11 TD12 TD13 TD14 TD15 SDI SDQ
++ TE0 TE1 TE2 TE3 TE4 TE5 TE6 TE7 TE8 TE9 TE10 TE11 TE12 TE13 TE14 TE15 SEI SEQ
 + VC0 VC1 VC2 VC3 VC4 VC5 RSTB RXD0 RXD1 RXD2 RXD3 RXD4 RXD5 RXD6 RXD7
 + RXE0 RXE1 RXE2 RXE3 RXE4 RXE5 RXE6 RXE7 RXCLK250 VREF OUTP OUTN CLK VDD VSS
 
@@ -13,8 +14,10 @@ xpre PAD VREF NBIAS OUTP OUTN VDD VSS rx_preamp
 * forwarded clocks
 xcri CKP CKN NBIAS IP IN VDD VSS rx_clock_receiver
 xcrq CQP CQN NBIAS QP QN VDD VSS rx_clock_receiver
-xintd IP IN QP QN PC0 PC1 PC2 PC3 PC4 PC5 NBIAS CLK CLKB VDD VSS rx_interpolator
-xinte IP IN QP QN PE0 PE1 PE2 PE3 PE4 PE5 NBIAS ECLK ECLKB VDD VSS rx_interpolator
+xintd IP IN QP QN TD0 TD1 TD2 TD3 TD4 TD5 TD6 TD7 TD8 TD9 TD10 TD11 TD12 TD13 TD14 TD15 SDI SDQ
++ NBIAS CLK CLKB VDD VSS rx_interpolator
+xinte IP IN QP QN TE0 TE1 TE2 TE3 TE4 TE5 TE6 TE7 TE8 TE9 TE10 TE11 TE12 TE13 TE14 TE15 SEI SEQ
++ NBIAS ECLK ECLKB VDD VSS rx_interpolator
 
 * samplers and 1:4
 xsd0 OUTP OUTN CLK SD0 SD0B VDD VSS rx_sampler
