@@ -53,21 +53,21 @@ cp8 rxqn 0 147f
 * receivers and the data interpolator, loaded by two samplers and the deserializer
 xri rxip rxin nbias ri rib vrx 0 rx_clock_receiver
 xrq rxqp rxqn nbias rq rqb vrx 0 rx_clock_receiver
-xpi ri rib rq rqb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 si sq
+xpi ri rib rq rqb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 li lq
 + nbias clk clkb vpi 0 rx_interpolator
 cclk clk 0 18f
 cclkb clkb 0 12f
 
 * unit and sign lines through 1 kohm, as from the logic's flops: codes 0, 8, 16 ... 56,
 * each held for ts from tstart. T0..T7 are high at every code but 0 and 32, T8..T15 at 16 and 48,
-* SI from 16 to 40 and SQ from 32 on.
+* the SI line (li) from 16 to 40 and the SQ line (lq) from 32 on.
 .param ts=4n tstart=8n
 vlo slo 0 pwl(0 0 {tstart+ts} 0 {tstart+ts+50p} {vdd} {tstart+4*ts} {vdd} {tstart+4*ts+50p} 0
 + {tstart+5*ts} 0 {tstart+5*ts+50p} {vdd})
 vhi shi 0 pwl(0 0 {tstart+2*ts} 0 {tstart+2*ts+50p} {vdd} {tstart+3*ts} {vdd} {tstart+3*ts+50p} 0
 + {tstart+6*ts} 0 {tstart+6*ts+50p} {vdd} {tstart+7*ts} {vdd} {tstart+7*ts+50p} 0)
-vsi ssi 0 pwl(0 0 {tstart+2*ts} 0 {tstart+2*ts+50p} {vdd} {tstart+6*ts} {vdd} {tstart+6*ts+50p} 0)
-vsq ssq 0 pwl(0 0 {tstart+4*ts} 0 {tstart+4*ts+50p} {vdd})
+vli sli 0 pwl(0 0 {tstart+2*ts} 0 {tstart+2*ts+50p} {vdd} {tstart+6*ts} {vdd} {tstart+6*ts+50p} 0)
+vlq slq 0 pwl(0 0 {tstart+4*ts} 0 {tstart+4*ts+50p} {vdd})
 rt0 slo t0 1k
 ct0 t0 0 5f
 rt1 slo t1 1k
@@ -100,10 +100,10 @@ rt14 shi t14 1k
 ct14 t14 0 5f
 rt15 shi t15 1k
 ct15 t15 0 5f
-rsi ssi si 1k
-csi si 0 5f
-rsq ssq sq 1k
-csq sq 0 5f
+rli sli li 1k
+cli li 0 5f
+rlq slq lq 1k
+clq lq 0 5f
 
 .control
 set num_threads=1
