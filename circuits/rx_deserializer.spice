@@ -1,4 +1,4 @@
-* rx_deserializer: 1:4 of the four sampler streams with its own divide by 4
+* rx_deserializer: 1:4 of the four sampler streams with its own divide by 4, hand-written flops
 
 .subckt rx_deserializer SD0 SD1 SE0 SE1 CLK RSTB RXD0 RXD1 RXD2 RXD3 RXD4 RXD5 RXD6 RXD7
 + RXE0 RXE1 RXE2 RXE3 RXE4 RXE5 RXE6 RXE7 RXCLK250 VDD VSS
@@ -18,7 +18,7 @@ XMNC5 ckc ckb VSS VSS sg13_lv_nmos w=0.35u l=0.13u as=0.1015p ad=0.1015p ps=1.28
 XMPC5 ckc ckb VDD VDD sg13_lv_pmos w=0.7u l=0.13u as=0.203p ad=0.203p ps=1.98u pd=1.98u
 
 * clock drivers: ckp follows CLK, ckn is its complement
-XMNC6 ckn ckb VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u ; about 60 fF: nineteen flops and wire
+XMNC6 ckn ckb VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u ; about 60 fF: 21 flops and wire
 XMPC6 ckn ckb VDD VDD sg13_lv_pmos w=4.2u l=0.13u as=1.218p ad=1.218p ps=8.98u pd=8.98u
 XMNC7 ckp ckc VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMPC7 ckp ckc VDD VDD sg13_lv_pmos w=4.2u l=0.13u as=1.218p ad=1.218p ps=8.98u pd=8.98u
@@ -27,11 +27,30 @@ XMPC8 ckp ckn VDD VDD sg13_lv_pmos w=1.4u l=0.13u as=0.406p ad=0.406p ps=3.38u p
 XMNC9 ckn ckp VSS VSS sg13_lv_nmos w=0.7u l=0.13u as=0.203p ad=0.203p ps=1.98u pd=1.98u
 XMPC9 ckn ckp VDD VDD sg13_lv_pmos w=1.4u l=0.13u as=0.406p ad=0.406p ps=3.38u pd=3.38u
 
-* divide by 4 on CLK rising
-xdv0 n0 n0b ckp n0b RSTB VDD VSS sg13g2_dfrbp_1
-xdv1 n1 n1b ckp t1 RSTB VDD VSS sg13g2_dfrbp_1
-xdx1 t1 n1 n0 VDD VSS sg13g2_xor2_1
-xbld ld n1 VDD VSS sg13g2_buf_2
+* divide by 4 on CLK rising: a two-flop Johnson counter, cleared on the clock edges while RSTB
+* is low, so the clock must run during reset (it does, from the interpolator)
+XMNR1 rst RSTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; two gate loads
+XMPR1 rst RSTB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMNA1 d0 n1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; d0 = not n1, held low in reset
+XMNA2 d0 rst VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMPA1 d0a n1 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMPA2 d0 rst d0a VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMNB0 n0b n0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMPB0 n0b n0 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMNB1 d1 n0b VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; d1 = n0, held low in reset
+XMNB2 d1 rst VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMPB1 d1a n0b VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMPB2 d1 rst d1a VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xdv0 d0 n0 ckp ckn VDD VSS rx_deserializer_flop
+xdv1 d1 n1 ckp ckn VDD VSS rx_deserializer_flop
+
+* word register load pair, from n1
+XMNL1 ldb n1 VSS VSS sg13_lv_nmos w=0.7u l=0.13u as=0.203p ad=0.203p ps=1.98u pd=1.98u
+XMPL1 ldb n1 VDD VDD sg13_lv_pmos w=1.4u l=0.13u as=0.406p ad=0.406p ps=3.38u pd=3.38u
+XMNL2 ldp ldb VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u ; sixteen flops and wire
+XMPL2 ldp ldb VDD VDD sg13_lv_pmos w=4.2u l=0.13u as=1.218p ad=1.218p ps=8.98u pd=8.98u
+XMNL3 ldn ldp VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMPL3 ldn ldp VDD VDD sg13_lv_pmos w=4.2u l=0.13u as=1.218p ad=1.218p ps=8.98u pd=8.98u
 
 * RXCLK250 rises 2 ns after the word register loads
 XMNK1 RXCLK250 n1 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; logic clock input and wire
@@ -65,31 +84,33 @@ xf2 f1 f2 ckn ckp VDD VSS rx_deserializer_flop
 xf3 f2 f3 ckn ckp VDD VSS rx_deserializer_flop
 
 * word register
-* The word register loads on CLK rising edges 4j+2 after RSTB rises and settles about 0.9 ns later.
-* It holds the SD0 samples of CLK rising edges 4j-3 to 4j and the SD1 samples of the falling edges
-* after each, and the edge samples taken 250 ps after each of those. RXCLK250 rises about 0.5 ns
-* after CLK rising edge 4j+4 and reads it, 7.5 ns after the RXD0 sample (typical).
-xwd0 RXD0 ld a4 RSTB VDD VSS sg13g2_dfrbpq_1
-xwd1 RXD1 ld b3 RSTB VDD VSS sg13g2_dfrbpq_1
-xwd2 RXD2 ld a3 RSTB VDD VSS sg13g2_dfrbpq_1
-xwd3 RXD3 ld b2 RSTB VDD VSS sg13g2_dfrbpq_1
-xwd4 RXD4 ld a2 RSTB VDD VSS sg13g2_dfrbpq_1
-xwd5 RXD5 ld b1 RSTB VDD VSS sg13g2_dfrbpq_1
-xwd6 RXD6 ld a1 RSTB VDD VSS sg13g2_dfrbpq_1
-xwd7 RXD7 ld b0 RSTB VDD VSS sg13g2_dfrbpq_1
-xwe0 RXE0 ld e3 RSTB VDD VSS sg13g2_dfrbpq_1
-xwe1 RXE1 ld f3 RSTB VDD VSS sg13g2_dfrbpq_1
-xwe2 RXE2 ld e2 RSTB VDD VSS sg13g2_dfrbpq_1
-xwe3 RXE3 ld f2 RSTB VDD VSS sg13g2_dfrbpq_1
-xwe4 RXE4 ld e1 RSTB VDD VSS sg13g2_dfrbpq_1
-xwe5 RXE5 ld f1 RSTB VDD VSS sg13g2_dfrbpq_1
-xwe6 RXE6 ld e0 RSTB VDD VSS sg13g2_dfrbpq_1
-xwe7 RXE7 ld f0 RSTB VDD VSS sg13g2_dfrbpq_1
+* The word register loads on CLK rising edges 4j+2 after RSTB rises and settles about 0.7 ns
+* later. It has no reset, so the word read at the first RXCLK250 rise after reset is not valid.
+* It holds the SD0 samples of CLK rising edges 4j-3 to 4j and the SD1 samples of the falling
+* edges after each, and the edge samples taken 250 ps after each of those. RXCLK250 rises about
+* 0.45 ns after CLK rising edge 4j+4 and reads it, 7.5 ns after the RXD0 sample (typical).
+xwd0 a4 RXD0 ldp ldn VDD VSS rx_deserializer_flop
+xwd1 b3 RXD1 ldp ldn VDD VSS rx_deserializer_flop
+xwd2 a3 RXD2 ldp ldn VDD VSS rx_deserializer_flop
+xwd3 b2 RXD3 ldp ldn VDD VSS rx_deserializer_flop
+xwd4 a2 RXD4 ldp ldn VDD VSS rx_deserializer_flop
+xwd5 b1 RXD5 ldp ldn VDD VSS rx_deserializer_flop
+xwd6 a1 RXD6 ldp ldn VDD VSS rx_deserializer_flop
+xwd7 b0 RXD7 ldp ldn VDD VSS rx_deserializer_flop
+xwe0 e3 RXE0 ldp ldn VDD VSS rx_deserializer_flop
+xwe1 f3 RXE1 ldp ldn VDD VSS rx_deserializer_flop
+xwe2 e2 RXE2 ldp ldn VDD VSS rx_deserializer_flop
+xwe3 f2 RXE3 ldp ldn VDD VSS rx_deserializer_flop
+xwe4 e1 RXE4 ldp ldn VDD VSS rx_deserializer_flop
+xwe5 f1 RXE5 ldp ldn VDD VSS rx_deserializer_flop
+xwe6 e0 RXE6 ldp ldn VDD VSS rx_deserializer_flop
+xwe7 f0 RXE7 ldp ldn VDD VSS rx_deserializer_flop
 
 * wire
 C1 ckp VSS 8f
 C2 ckn VSS 8f
-C3 ld VSS 8f
+C3 ldp VSS 8f
+C4 ldn VSS 8f
 
 .ends rx_deserializer
 

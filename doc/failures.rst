@@ -188,6 +188,12 @@ Edge counts on the window ends
    CLKB rising edges fell exactly on the ends of the counting windows and gave a false count of
    five glitch edges. The bench now counts CLKB falling edges, which sit mid-window.
 
+Sign lines tied to the clock sources in the clock path deck
+   When the interpolator's lines became ports, the deck named its SI and SQ line nodes si and
+   sq, which were already the I and Q source nodes of the transmitter's clock drivers. The
+   1 kohm line resistors loaded the clock sources and CLK stopped for several ns at a time, so a
+   latency measure failed. The lines now sit on nodes of their own (li, lq).
+
 Lane bench
 ----------
 

@@ -61,6 +61,7 @@ crxclk rxclk250 0 15f
 .control
 set num_threads=1
 run
+rusage time
 
 * RXCLK250 rise 1 after reset reads a partial word, rises 2 to 4 read the three words
 compose exp_rxd0 values 1 0 1
