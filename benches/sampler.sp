@@ -67,6 +67,7 @@ echo "preamp_bw_ghz = $&bw_ghz"
 * ramp: Q rises at the first clock edge above the threshold on the way up,
 * and falls at the first edge below it on the way down
 tran 1p 104n 0 10p
+rusage time
 let half = vdd/2
 meas tran tclk0 when v(clk)=half rise=1
 meas tran tup when v(q)=half rise=1 from=5n
