@@ -113,9 +113,11 @@ let pi_power = -1000*vsup*ipi
 * Every CLK rise and CLKB fall at 30, 50 and 70 % of VDD from 5.5 to 192 ns, sweep and
 * boundary toggles alike. The code moves two steps at most between edges, so every period
 * lies within 1 ns +- 0.25 ns unless an edge is extra or missing, and the phase grows by one
-* period over the run, so there is one edge fewer than whole periods.
+* period over the run, so there is one edge fewer than whole periods. The largest period
+* error shows how far a boundary toggle's mixed states move the phase.
 let glitch = 0
 let bad_periods = 0
+let deviation = 0
 foreach rising 1 0
   foreach frac 0.3 0.5 0.7
     let level = $frac*vsup
@@ -147,6 +149,9 @@ foreach rising 1 0
       if (period lt 0.75n) or (period gt 1.25n)
         let short_long = short_long + 1
       end
+      if abs(period - 1n) > deviation
+        let deviation = abs(period - 1n)
+      end
       let tprev = tnext
       let count = count + 1
     end
@@ -164,6 +169,7 @@ foreach rising 1 0
 end
 
 let glitch_edges = glitch
+let period_deviation = 1e12*deviation
 if $bad > 0
   let glitch_edges = 999
 end
@@ -179,6 +185,7 @@ echo "buf_swing_mv = $&buf_swing"
 echo "rx_power_mw = $&rx_power"
 echo "interp_power_mw = $&pi_power"
 echo "bad_periods = $&bad_periods"
+echo "period_deviation_max_ps = $&period_deviation"
 echo "glitch_edges = $&glitch_edges"
 let k = 0
 while k < 65

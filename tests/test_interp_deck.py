@@ -89,6 +89,7 @@ def run_measures(tmp_path, clk, clkb):
         'echo "step_min_deg = $&step_min"',
         'echo "inl_max_deg = $&inl_max"',
         'echo "glitch_edges = $&glitch_edges"',
+        'echo "period_deviation_max_ps = $&period_deviation"',
         ".endc",
         ".end",
         "",
@@ -97,8 +98,9 @@ def run_measures(tmp_path, clk, clkb):
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
                             cwd=tmp_path, timeout=600)
-    figures = dict(re.findall(r"^(step_min_deg|inl_max_deg|glitch_edges) = (\S+)", result.stdout, re.M))
-    if len(figures) != 3:
+    names = "step_min_deg|inl_max_deg|glitch_edges|period_deviation_max_ps"
+    figures = dict(re.findall(rf"^({names}) = (\S+)", result.stdout, re.M))
+    if len(figures) != 4:
         raise AssertionError(f"the measures printed {figures}\n{result.stdout[-2000:]}")
     return {name: float(value) for name, value in figures.items()}
 
@@ -132,6 +134,8 @@ def test_clean_clock_reads_its_steps_and_no_glitch(tmp_path, kinked):
     assert figures["step_min_deg"] == pytest.approx(step_min, abs=0.05)
     assert figures["inl_max_deg"] == pytest.approx(inl, abs=0.05)
     assert figures["glitch_edges"] == 0
+    # the largest step, 9.625 degrees into code 20, lengthens one period
+    assert figures["period_deviation_max_ps"] == pytest.approx(9.625 / 360 * 1000, abs=0.5)
 
 
 def test_runt_on_clk_at_a_low_threshold_only(tmp_path, kinked):
