@@ -34,7 +34,7 @@ cclkb clkb 0 12f
 
 * Unit and sign lines. Code k is held from 6 ns + k*2 ns + floor(k/16)*14 ns, and the 14 ns
 * after codes 15, 31, 47 and 63 toggle across the quadrant boundary eight times, at 1.618 ns
-* spacing so the toggles fall at unrelated clock phases, with the sign line 40 or 80 ps before
+* spacing so the toggles fall at unrelated clock phases, with the sign line 40 or 200 ps before
 * or after the unit line.
 .include $ROOT/benches/interp_lines.spice
 

@@ -23,8 +23,10 @@ TOGGLE_SPACING = 1.618e-9
 RAMP = 50e-12
 
 # Sign edge minus unit edge for the eight toggles of a segment (up, down, up, down ...):
-# sign first and unit first, by 40 and by 80 ps, in both directions.
-SKEWS = [-40e-12, -40e-12, 40e-12, 40e-12, -80e-12, -80e-12, 80e-12, 80e-12]
+# sign first and unit first, by 40 and by 200 ps, in both directions. Inside the block the sign
+# switches lag the unit switches by about 0.1 ns (two inverters into 40 fF of switch gate), so
+# only the 200 ps skew turns the sign switches first.
+SKEWS = [-40e-12, -40e-12, 40e-12, 40e-12, -200e-12, -200e-12, 200e-12, 200e-12]
 
 SOURCE_OHMS = 1000
 WIRE_FARADS = 5e-15
