@@ -194,6 +194,14 @@ Sign lines tied to the clock sources in the clock path deck
    1 kohm line resistors loaded the clock sources and CLK stopped for several ns at a time, so a
    latency measure failed. The lines now sit on nodes of their own (li, lq).
 
+Sign switches lag the unit switches
+   Each sign line drives about 40 fF of switch gate through two inverters, so inside the block
+   the sign switches move 65 to 130 ps after their line at slow, while a unit's Q switch follows
+   its line directly. A bench skew of 40 or 80 ps with the sign line first still switched the
+   unit first, so the sign-first order was never exercised. The bench now also skews the lines
+   by 200 ps. Either order leaves the mixed state one step beyond the old code, and the largest
+   single-period phase move, from that state to the new code, is about two steps.
+
 Lane bench
 ----------
 
