@@ -5,7 +5,8 @@
 
 * Every line comes straight from its own flop in the logic, so the block holds no decoder.
 * A step moves one unit line, and the sign that flips at a quadrant boundary is on the side
-* that carries no unit current, so any skew between lines gives a state within one step.
+* that carries no unit current, so whatever the skew between lines, every state on the way is
+* within one step of the old or the new code.
 
 * unit currents, 50 uA each; Tn high steers unit n to Q
 xu0 U0 NBIAS VSS VSS sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u     ; half the reference
