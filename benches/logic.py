@@ -1,0 +1,267 @@
+#!/usr/bin/env python3
+"""Logic bench: training around the lane model, encoder steps and reset test in Icarus."""
+
+import argparse
+import json
+import os
+import resource
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+BENCH = HERE / "logic"
+sys.path.insert(0, str(BENCH))
+sys.path.insert(0, str(ROOT))
+
+from checks import CheckError, search_code_error  # noqa: E402
+
+SOURCES = sorted((ROOT / "logic").glob("*.sv"))
+STATES = ("CLOCKS", "CDR_LOCK", "CODE_SEARCH", "VREF_CENTER", "VERIFY", "READY", "TIMED_OUT")
+
+# Short time-outs and a narrow shmoo, so that a run of four pairs costs well under a minute
+BENCH_PARAMETERS = {
+    "SEARCH_SETTLE": 32,
+    "SEARCH_CYCLES": 32,
+    "VERIFY_CYCLES": 256,
+    "VREF_START": 32,
+    "SCAN_HALF_SPAN": 16,
+    "SCAN_VREF_LOW": 31,
+    "SCAN_VREF_HIGH": 33,
+    "SCAN_SETTLE": 10,
+    "SCAN_DWELL": 2,
+    "LOCK_REVERSALS": 8,
+    "TIMEOUT_CLOCKS": 1024,
+    "TIMEOUT_LOCK": 4096,
+    "TIMEOUT_SEARCH": 6500,
+    "TIMEOUT_VREF": 3000,
+    "TIMEOUT_VERIFY": 2048,
+}
+MAX_CYCLES = 9000
+
+# Four pairs a run; mode delays inside the code range unless named over-range
+RUNS = [
+    [
+        {"name": "nominal", "mode_delay_s": 60e-12},
+        {"name": "skew_20ps", "mode_delay_s": 20e-12},
+        {"name": "skew_100ps", "mode_delay_s": 100e-12},
+        {"name": "over_range_200ps", "mode_delay_s": 200e-12, "over_range": True},
+    ],
+    [
+        {"name": "lanes_1_bit_apart", "mode_delay_s": 60e-12, "offset_b": 1},
+        {"name": "lanes_2_bits_apart", "mode_delay_s": 60e-12, "offset_b": 2},
+        {"name": "lanes_8_bits_apart", "mode_delay_s": 40e-12, "offset_b": 8},
+        {"name": "skew_120ps", "mode_delay_s": 120e-12},
+    ],
+]
+
+
+class BenchError(RuntimeError):
+    """A simulation that did not run to its result."""
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def runner_for(build_dir, toplevel, parameters=None, extra_sources=()):
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    runner.build(
+        sources=[*SOURCES, *extra_sources],
+        hdl_toplevel=toplevel,
+        build_dir=build_dir,
+        parameters=parameters or {},
+        build_args=["-g2012"],
+        timescale=("1ns", "1ps"),
+        always=True,
+    )
+    return runner
+
+
+def simulate(runner, build_dir, toplevel, module, env):
+    from cocotb_tools.runner import get_results
+
+    results_xml = Path(build_dir) / f"{module}.xml"
+    environment = {"PYTHONPATH": os.pathsep.join([str(BENCH), str(ROOT)]), **env}
+    runner.test(hdl_toplevel=toplevel, test_module=module, test_dir=str(BENCH),
+                build_dir=build_dir, extra_env=environment, results_xml=str(results_xml))
+    tests, failed = get_results(results_xml)
+    if tests == 0 or failed:
+        raise BenchError(f"{module}: {failed} of {tests} cocotb tests failed")
+
+
+def run_training(run_dir, pairs, blocks=None, seed=1, name="training", build=None):
+    """Run up to four pair cases in one simulation and return the bench's result."""
+    run_dir = Path(run_dir).resolve()
+    build_dir = run_dir / "tb_top"
+    runner = build or runner_for(build_dir, "tb_top", BENCH_PARAMETERS, [BENCH / "tb_top.sv"])
+    case_file = run_dir / f"{name}.case.json"
+    result_file = run_dir / f"{name}.result.json"
+    result_file.unlink(missing_ok=True)
+    case_file.write_text(json.dumps({"pairs": pairs, "seed": seed, "max_cycles": MAX_CYCLES,
+                                     "blocks": blocks, "result": str(result_file)}))
+    simulate(runner, build_dir, "tb_top", "test_training", {"ODICIJ_LOGIC_CASE": str(case_file)})
+    if not result_file.exists():
+        raise BenchError(f"{name}: the training case wrote no result")
+    return json.loads(result_file.read_text()), runner
+
+
+def judge(case, result):
+    """Return the reasons a pair case failed (empty when it passed)."""
+    reasons = []
+    if case.get("over_range"):
+        if not (result["timed_out"] and result["timed_out_state"] == "CODE_SEARCH"):
+            reasons.append(f"ended in {result['state']} without the search time-out")
+        return reasons
+    if result["state"] != "READY" or result["timed_out"]:
+        reasons.append(f"ended in {result['state']} (time-out in {result['timed_out_state']})"
+                       if result["timed_out"] else f"ended in {result['state']}")
+    if result["verify_errors"] or result["errors_a"] or result["errors_b"]:
+        reasons.append(f"errors since VERIFY: A {result['errors_a']}, B {result['errors_b']}")
+    if abs(result["dc"] - result["best_dc"]) > 1:
+        reasons.append(f"code {result['dc']} against the model's best {result['best_dc']}")
+    offset = case.get("offset_b", 0) - case.get("offset_a", 0)
+    if offset and (result["delay_b"] - result["delay_a"] - offset) % 8:
+        reasons.append(f"delays A {result['delay_a']} B {result['delay_b']} for lanes {offset} bits apart")
+    return reasons
+
+
+def write_trace(path, trace):
+    lines = ["cycle,pair,state,dc,code_a,code_b,vref"]
+    lines += [",".join(str(value) for value in row) for row in trace]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def plot_trace(path, trace, pair=0):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    rows = [row for row in trace if row[1] == pair]
+    if not rows:
+        raise BenchError("no trace rows to plot")
+    time_us = [row[0] * 8e-3 for row in rows]
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(5, 3.6), dpi=100)
+    axes[0].step(time_us, [row[2] for row in rows], where="post")
+    axes[0].set_yticks(range(len(STATES)), STATES, fontsize=6)
+    axes[1].step(time_us, [row[3] for row in rows], where="post", label="DC")
+    axes[1].set_ylabel("DC", fontsize=7)
+    axes[2].plot(time_us, [row[4] for row in rows], label="PC lane A", lw=0.8)
+    axes[2].plot(time_us, [row[6] for row in rows], label="Vref code", lw=0.8)
+    axes[2].legend(fontsize=6)
+    axes[2].set_xlabel("time (us)", fontsize=7)
+    for axis in axes:
+        axis.tick_params(labelsize=6)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def encoder_case(run_dir):
+    build_dir = Path(run_dir) / "encoder"
+    result_file = Path(run_dir) / "encoder.result.json"
+    result_file.unlink(missing_ok=True)
+    runner = runner_for(build_dir, "interpolator_encoder")
+    simulate(runner, build_dir, "interpolator_encoder", "test_encoder",
+             {"ODICIJ_LOGIC_RESULT": str(result_file)})
+    return json.loads(result_file.read_text())
+
+
+def reset_case(run_dir):
+    build_dir = Path(run_dir) / "reset"
+    result_file = Path(run_dir) / "reset.result.json"
+    result_file.unlink(missing_ok=True)
+    runner = runner_for(build_dir, "odicij_logic")
+    simulate(runner, build_dir, "odicij_logic", "test_reset", {"ODICIJ_LOGIC_RESULT": str(result_file)})
+    return json.loads(result_file.read_text())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run-dir", default=os.environ.get("SIGNOFF_RUN_DIR", "build/logic"))
+    parser.add_argument("--plot", help="write the nominal training trace to this PNG")
+    args = parser.parse_args(argv)
+    run_dir = Path(args.run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+
+    failed = []
+    figures = {}
+
+    # Training runs, four pairs each
+    trained, best = [], []
+    trace = None
+    runner = None
+    results = []
+    for index, pairs in enumerate(RUNS):
+        result, runner = run_training(run_dir, pairs, seed=index + 1, name=f"run{index}", build=runner)
+        results.append(result)
+        for case, outcome in zip(pairs, result["pairs"]):
+            reasons = judge(case, outcome)
+            state = outcome["state"]
+            print(f"# {case['name']}: {state}, DC {outcome['dc']} (vote {outcome['vote_dc']}, "
+                  f"model best {outcome['best_dc']}), PC {outcome['pc']}, VC {outcome['vc']}, "
+                  f"delays {outcome['delay_a']}/{outcome['delay_b']}, eye {outcome['eye_width']} x "
+                  f"{outcome['eye_height']} codes, {outcome['search_rounds']} search rounds"
+                  + (f"; FAILED: {'; '.join(reasons)}" if reasons else ""))
+            if reasons:
+                failed.append(case["name"])
+            if case["name"] == "nominal":
+                figures["trained_nominal"] = int(not reasons)
+            if case.get("over_range"):
+                figures["timeout_flagged"] = int(not reasons)
+            elif outcome["state"] == "READY":
+                trained.append(outcome["dc"])
+                best.append(outcome["best_dc"])
+            else:
+                trained.append(None)
+                best.append(outcome["best_dc"])
+        if result["underflow"]:
+            failed.append(f"run{index}_sample_underflow")
+        if result["line_errors"]:
+            failed.append(f"run{index}_invalid_lines")
+        if index == 0:
+            trace = result["trace"]
+    training_steps = sum(result["step_violations"] for result in results)
+    if training_steps:
+        failed.append("training_one_step")
+    try:
+        figures["search_code_error"] = search_code_error(trained, best)
+    except CheckError as error:
+        print(f"# search_code_error: {error}")
+        figures["search_code_error"] = 10
+    write_trace(run_dir / "training_trace.csv", trace)
+    if args.plot:
+        plot_trace(args.plot, trace)
+
+    encoder = encoder_case(run_dir)
+    if encoder["violations"] or encoder["wrong_codes"] or encoder["updates"] != 129:
+        failed.append("encoder_one_step")
+
+    reset = reset_case(run_dir)
+    if reset["unknown_bits"]:
+        failed.append("reset_unknown")
+
+    print(f"trained_nominal = {figures.get('trained_nominal', 0)}")
+    print(f"search_code_error = {figures['search_code_error']}")
+    print(f"timeout_flagged = {figures.get('timeout_flagged', 0)}")
+    print(f"reset_unknown_bits = {reset['unknown_bits']}")
+    print(f"encoder_step_violations = {encoder['violations']}")
+    print(f"encoder_wrong_codes = {encoder['wrong_codes']}")
+    print(f"training_step_violations = {training_steps}")
+    print(f"training_cycles = {sum(result['cycles'] for result in results)}")
+    print(f"stand_in_model = {max(result['stand_in_model'] for result in results)}")
+    print(f"failed_cases = {len(failed)}")
+    if failed:
+        print("# failed: " + ", ".join(failed))
+    print(f"cpu_s = {child_cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,58 @@
+"""Reset test: every output of the logic must be known while and after reset is applied."""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, Timer
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+from checks import unknown_bits  # noqa: E402
+
+OUTPUTS = ("tx_data", "data_units", "data_sign_i", "data_sign_q", "edge_units", "edge_sign_i",
+           "edge_sign_q", "vref_code", "dc_lines", "bus_read_data")
+
+
+def count_unknown(dut):
+    return {name: unknown_bits(str(getattr(dut, name).value)) for name in OUTPUTS}
+
+
+async def receive_clocks(dut):
+    # Every RXCLK250 at 250 MHz, odd lanes half a period after even ones
+    while True:
+        dut.rx_clk.value = 0x55
+        await Timer(2, unit="ns")
+        dut.rx_clk.value = 0xAA
+        await Timer(2, unit="ns")
+
+
+@cocotb.test()
+async def outputs_known_after_reset(dut):
+    # Inputs other than clocks and reset are left undriven until reset is released
+    cocotb.start_soon(Clock(dut.clk, 8, unit="ns").start())
+    cocotb.start_soon(Clock(dut.clk250, 4, unit="ns").start())
+    dut.reset.value = 1
+    await Timer(1, unit="ns")
+    during = count_unknown(dut)
+    cocotb.start_soon(receive_clocks(dut))
+    await Timer(60, unit="ns")
+    dut.rx_data.value = 0
+    dut.rx_edge.value = 0
+    dut.bus_address.value = 0
+    dut.bus_write_data.value = 0
+    dut.bus_write.value = 0
+    dut.bus_read.value = 1
+    await FallingEdge(dut.clk)
+    dut.reset.value = 0
+    for _ in range(64):
+        await FallingEdge(dut.clk)
+    after = count_unknown(dut)
+
+    result = {"during_reset": during, "after_reset": after,
+              "unknown_bits": sum(during.values()) + sum(after.values())}
+    Path(os.environ["ODICIJ_LOGIC_RESULT"]).write_text(json.dumps(result))

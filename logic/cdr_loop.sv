@@ -1,0 +1,99 @@
+// Second-order bang-bang loop on the interpolator code.
+// Each clock the sixteen early and late votes give one decision, which moves a phase
+// accumulator by the proportional step plus the integral term. The increment is clamped to
+// one code, and the output code then follows its target (loop code plus scan offset) by at
+// most one step a clock, so no update ever moves the interpolator by more than one code.
+module cdr_loop #(
+  parameter int FRACTION = 4,
+  parameter int PROPORTIONAL = 2,
+  parameter int INTEGRAL_SHIFT = 4,
+  parameter int INTEGRAL_LIMIT = 16,
+  parameter int LOCK_REVERSALS = 8
+) (
+  input  logic              clk,
+  input  logic              reset,
+  input  logic              enable,
+  input  logic              freeze,
+  input  logic              restart,
+  input  logic [15:0]       early,
+  input  logic [15:0]       late,
+  input  logic signed [6:0] offset,
+  output logic [5:0]        code,
+  output logic              locked
+);
+  localparam int PHASE_BITS = 6 + FRACTION;
+  localparam int INTEGRAL_BITS = FRACTION + INTEGRAL_SHIFT + 2;
+  localparam int ONE_CODE = 1 << FRACTION;
+
+  logic [PHASE_BITS-1:0]           phase;
+  logic signed [INTEGRAL_BITS-1:0] integral;
+  logic signed [1:0]               last_step;
+  logic [3:0]                      reversals;
+
+  // Vote
+  logic [4:0] early_count, late_count;
+  logic signed [1:0] vote;
+
+  assign early_count = 5'($countones(early));
+  assign late_count  = 5'($countones(late));
+  assign vote = (early_count > late_count) ? 2'sd1 : (late_count > early_count) ? -2'sd1 : 2'sd0;
+
+  // Loop filter
+  logic signed [INTEGRAL_BITS-1:0] integral_next;
+  logic signed [INTEGRAL_BITS:0]   increment;
+
+  always_comb begin
+    integral_next = integral + INTEGRAL_BITS'(vote);
+    if (integral_next > INTEGRAL_BITS'(INTEGRAL_LIMIT)) integral_next = INTEGRAL_BITS'(INTEGRAL_LIMIT);
+    if (integral_next < -INTEGRAL_BITS'(INTEGRAL_LIMIT)) integral_next = -INTEGRAL_BITS'(INTEGRAL_LIMIT);
+    increment = (INTEGRAL_BITS + 1)'(vote) * (INTEGRAL_BITS + 1)'(PROPORTIONAL)
+              + (INTEGRAL_BITS + 1)'(integral_next >>> INTEGRAL_SHIFT);
+    if (increment > (INTEGRAL_BITS + 1)'(ONE_CODE)) increment = (INTEGRAL_BITS + 1)'(ONE_CODE);
+    if (increment < -(INTEGRAL_BITS + 1)'(ONE_CODE)) increment = -(INTEGRAL_BITS + 1)'(ONE_CODE);
+  end
+
+  always_ff @(posedge clk or posedge reset)
+    if (reset) begin
+      phase    <= '0;
+      integral <= '0;
+    end else if (restart) begin
+      phase    <= '0;
+      integral <= '0;
+    end else if (enable && !freeze) begin
+      phase    <= phase + PHASE_BITS'(increment);
+      integral <= integral_next;
+    end
+
+  // Output code, one step a clock towards its target by the shorter way round
+  logic [5:0]        target;
+  logic signed [5:0] distance;
+  logic signed [1:0] step;
+
+  assign target   = phase[PHASE_BITS-1:FRACTION] + 6'(offset);
+  assign distance = target - code;
+  assign step     = (distance > 0) ? 2'sd1 : (distance < 0) ? -2'sd1 : 2'sd0;
+
+  always_ff @(posedge clk or posedge reset)
+    if (reset) begin
+      code <= '0;
+    end else if (restart) begin
+      code <= '0;
+    end else begin
+      code <= code + 6'(step);
+    end
+
+  // Lock once the code has turned back often enough
+  always_ff @(posedge clk or posedge reset)
+    if (reset) begin
+      last_step <= '0;
+      reversals <= '0;
+    end else if (restart || freeze || !enable) begin
+      last_step <= '0;
+      reversals <= '0;
+    end else if (step != 0) begin
+      last_step <= step;
+      if (last_step == -step && reversals != '1) reversals <= reversals + 1'b1;
+    end
+
+  assign locked = reversals >= 4'(LOCK_REVERSALS);
+endmodule

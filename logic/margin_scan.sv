@@ -1,0 +1,189 @@
+// Margin scan with the loop frozen: interpolator offset outside, Vref inside, serpentine.
+// Every move is one step of offset or one step of Vref, on the way out, through the shmoo
+// and back, so the FIFO sees RXCLK250 drift by one code at a time. Each point's error count
+// is put out as it is made; only the clean run along the reference Vref row (width) and the
+// clean run down the centre column (height) are kept.
+module margin_scan #(
+  parameter int HALF_SPAN = 16,
+  parameter int VREF_LOW = 16,
+  parameter int VREF_HIGH = 48,
+  parameter int SETTLE = 10,
+  parameter int DWELL = 2
+) (
+  input  logic              clk,
+  input  logic              reset,
+  input  logic              start,
+  input  logic              abort,
+  input  logic [5:0]        vref_reference,
+  input  logic [4:0]        errors_a,
+  input  logic [4:0]        errors_b,
+
+  output logic              busy,
+  output logic              done,
+  output logic              freeze,
+  output logic signed [6:0] offset,
+  output logic [5:0]        vref,
+
+  output logic              point_valid,
+  output logic [7:0]        point_errors,
+  output logic [15:0]       point_count,
+  output logic [6:0]        width,
+  output logic [6:0]        height,
+  output logic [5:0]        height_low,
+  output logic [5:0]        height_high
+);
+  localparam logic [2:0] IDLE = 3'd0, OUTWARD = 3'd1, SETTLING = 3'd2, COUNTING = 3'd3,
+                         NEXT = 3'd4, RETURNING = 3'd5, RESTING = 3'd6;
+
+  logic [2:0]  phase;
+  logic [7:0]  timer;
+  logic        rising;
+  logic [6:0]  row_run, column_run;
+  logic [5:0]  column_start;
+  logic [7:0]  total;
+
+  logic signed [6:0] first_offset, last_offset;
+  assign first_offset = -7'(HALF_SPAN);
+  assign last_offset  = 7'(HALF_SPAN);
+
+  assign busy   = phase != IDLE;
+  assign freeze = busy;
+
+  // Errors of both lanes, saturating
+  logic [8:0] sum;
+  assign sum = {1'b0, total} + {4'b0, errors_a} + {4'b0, errors_b};
+
+  always_ff @(posedge clk or posedge reset)
+    if (reset) begin
+      phase        <= IDLE;
+      timer        <= '0;
+      rising       <= 1'b1;
+      offset       <= '0;
+      vref         <= 6'(VREF_LOW);
+      done         <= 1'b0;
+      point_valid  <= 1'b0;
+      point_errors <= '0;
+      point_count  <= '0;
+      total        <= '0;
+      width        <= '0;
+      height       <= '0;
+      height_low   <= '0;
+      height_high  <= '0;
+      row_run      <= '0;
+      column_run   <= '0;
+      column_start <= '0;
+    end else begin
+      done        <= 1'b0;
+      point_valid <= 1'b0;
+
+      if (abort) begin
+        phase  <= IDLE;
+        offset <= '0;
+      end else case (phase)
+        IDLE:
+          if (start) begin
+            phase      <= OUTWARD;
+            rising     <= 1'b1;
+            width      <= '0;
+            height     <= '0;
+            height_low <= '0;
+            height_high <= '0;
+            row_run    <= '0;
+            column_run <= '0;
+            vref       <= vref_reference;
+          end
+
+        // Out to the first point by single steps
+        OUTWARD: begin
+          if (offset > first_offset) offset <= offset - 1'b1;
+          if (vref > 6'(VREF_LOW)) vref <= vref - 1'b1;
+          else if (vref < 6'(VREF_LOW)) vref <= vref + 1'b1;
+          if (offset == first_offset && vref == 6'(VREF_LOW)) begin
+            phase <= SETTLING;
+            timer <= 8'(SETTLE);
+          end
+        end
+
+        SETTLING:
+          if (timer == 0) begin
+            phase <= COUNTING;
+            timer <= 8'(DWELL - 1);
+            total <= '0;
+          end else begin
+            timer <= timer - 1'b1;
+          end
+
+        COUNTING: begin
+          total <= sum[8] ? 8'hFF : sum[7:0];
+          if (timer == 0) phase <= NEXT;
+          else timer <= timer - 1'b1;
+        end
+
+        // Record the point, then one step of Vref, or of offset at the end of a column
+        NEXT: begin
+          point_valid  <= 1'b1;
+          point_errors <= total;
+          point_count  <= point_count + 1'b1;
+
+          if (vref == vref_reference) begin
+            if (total == 0) begin
+              row_run <= row_run + 1'b1;
+              if (row_run + 1'b1 > width) width <= row_run + 1'b1;
+            end else begin
+              row_run <= '0;
+            end
+          end
+
+          if (offset == 0) begin
+            if (total == 0) begin
+              column_run <= column_run + 1'b1;
+              if (column_run == 0) column_start <= vref;
+              if (column_run + 1'b1 > height) begin
+                height      <= column_run + 1'b1;
+                height_low  <= (column_run == 0) ? vref : column_start;
+                height_high <= vref;
+              end
+            end else begin
+              column_run <= '0;
+            end
+          end
+
+          phase <= SETTLING;
+          timer <= 8'(SETTLE);
+          if (rising && vref != 6'(VREF_HIGH)) begin
+            vref <= vref + 1'b1;
+          end else if (!rising && vref != 6'(VREF_LOW)) begin
+            vref <= vref - 1'b1;
+          end else if (offset != last_offset) begin
+            offset     <= offset + 1'b1;
+            rising     <= ~rising;
+            column_run <= '0;
+          end else begin
+            phase <= RETURNING;
+          end
+        end
+
+        // Back to the locked code and the reference Vref by single steps
+        RETURNING: begin
+          if (offset > 0) offset <= offset - 1'b1;
+          else if (offset < 0) offset <= offset + 1'b1;
+          if (vref > vref_reference) vref <= vref - 1'b1;
+          else if (vref < vref_reference) vref <= vref + 1'b1;
+          if (offset == 0 && vref == vref_reference) begin
+            phase <= RESTING;
+            timer <= 8'(SETTLE);
+          end
+        end
+
+        RESTING:
+          if (timer == 0) begin
+            phase <= IDLE;
+            done  <= 1'b1;
+          end else begin
+            timer <= timer - 1'b1;
+          end
+
+        default: phase <= IDLE;
+      endcase
+    end
+endmodule

@@ -1,0 +1,214 @@
+// Logic of the slice: eight lanes as four pairs, with a register bus.
+// Every lane runs its own PRBS, 16:8 and 8:16, checker and interpolator loop. Every pair runs
+// its own sequencer, alignment, code search and margin scan. Lanes 2p and 2p+1 form pair p,
+// the even lane being lane A. Registers are read one clock after the read strobe.
+module odicij_logic #(
+  parameter int SEARCH_SETTLE = 64,
+  parameter int SEARCH_CYCLES = 64,
+  parameter int VERIFY_CYCLES = 256,
+  parameter int VREF_START = 32,
+  parameter int SCAN_HALF_SPAN = 16,
+  parameter int SCAN_VREF_LOW = 16,
+  parameter int SCAN_VREF_HIGH = 48,
+  parameter int SCAN_SETTLE = 10,
+  parameter int SCAN_DWELL = 2,
+  parameter int LOCK_REVERSALS = 8,
+  parameter int TIMEOUT_CLOCKS = 1024,
+  parameter int TIMEOUT_LOCK = 8192,
+  parameter int TIMEOUT_SEARCH = 65536,
+  parameter int TIMEOUT_VREF = 65536,
+  parameter int TIMEOUT_VERIFY = 4096
+) (
+  input  logic         clk,
+  input  logic         clk250,
+  input  logic         reset,
+
+  // Transmit words on clk250, eight bits a lane, bit 0 first
+  output logic [63:0]  tx_data,
+
+  // Receive words on each lane's RXCLK250
+  input  logic [7:0]   rx_clk,
+  input  logic [63:0]  rx_data,
+  input  logic [63:0]  rx_edge,
+
+  // Interpolator lines, sixteen units a lane, and Vref codes
+  output logic [127:0] data_units,
+  output logic [7:0]   data_sign_i,
+  output logic [7:0]   data_sign_q,
+  output logic [127:0] edge_units,
+  output logic [7:0]   edge_sign_i,
+  output logic [7:0]   edge_sign_q,
+  output logic [47:0]  vref_code,
+
+  // Compensation thermometer, DC0..DC8 a pair
+  output logic [35:0]  dc_lines,
+
+  // Register bus
+  input  logic [7:0]   bus_address,
+  input  logic [15:0]  bus_write_data,
+  input  logic         bus_write,
+  input  logic         bus_read,
+  output logic [15:0]  bus_read_data
+);
+  // Lane 0 first
+  localparam logic [55:0] SEEDS = {7'h0E, 7'h5C, 7'h29, 7'h66, 7'h12, 7'h4B, 7'h35, 7'h7F};
+
+  // Resets
+  logic       core_reset, tx_reset;
+  logic [7:0] rx_reset;
+
+  reset_sync core_sync (.clk, .reset_in(reset), .reset_out(core_reset));
+  reset_sync tx_sync (.clk(clk250), .reset_in(reset), .reset_out(tx_reset));
+
+  // Lane signals
+  logic [7:0]        running, valid, slipped, locked, position_done, position_found;
+  logic [7:0]        aligned_previous_data, aligned_previous_edge;
+  logic [5:0]        code [8];
+  logic [4:0]        errors [8];
+  logic [15:0]       error_count [8];
+  logic [6:0]        position [8];
+  logic [15:0]       aligned_data [8];
+  logic [15:0]       aligned_edge [8];
+
+  // Pair signals
+  logic [3:0]        recentre, loop_enable, loop_restart, freeze, position_start, clear_errors;
+  logic [3:0]        timed_out, align_failed, point_valid;
+  logic signed [6:0] offset [4];
+  logic [4:0]        delay_a [4];
+  logic [4:0]        delay_b [4];
+  logic [5:0]        vref [4];
+  logic [2:0]        state [4];
+  logic [2:0]        timed_out_state [4];
+  logic [3:0]        dc [4];
+  logic [3:0]        vote_dc [4];
+  logic [7:0]        search_rounds [4];
+  logic [15:0]       verify_errors [4];
+  logic signed [6:0] point_offset [4];
+  logic [5:0]        point_vref [4];
+  logic [7:0]        point_errors [4];
+  logic [15:0]       point_count [4];
+  logic [6:0]        eye_width [4];
+  logic [6:0]        eye_height [4];
+  logic [3:0]        restart;
+  logic [3:0]        clear_requested;
+
+  for (genvar lane = 0; lane < 8; lane++) begin : lanes
+    localparam int PAIR = lane / 2;
+
+    logic [4:0] delay;
+    logic       clear;
+
+    assign delay = (lane % 2 == 0) ? delay_a[PAIR] : delay_b[PAIR];
+    assign clear = clear_errors[PAIR] || clear_requested[PAIR];
+
+    reset_sync rx_sync (.clk(rx_clk[lane]), .reset_in(reset), .reset_out(rx_reset[lane]));
+
+    lane_logic #(.SEED(SEEDS[7*lane +: 7]), .LOCK_REVERSALS(LOCK_REVERSALS)) lane_unit (
+      .clk, .reset(core_reset), .clk250, .reset250(tx_reset),
+      .rx_clk(rx_clk[lane]), .rx_reset(rx_reset[lane]),
+      .tx_data(tx_data[8*lane +: 8]),
+      .rx_data(rx_data[8*lane +: 8]), .rx_edge(rx_edge[8*lane +: 8]),
+      .recentre(recentre[PAIR]), .loop_enable(loop_enable[PAIR]),
+      .loop_restart(loop_restart[PAIR]), .freeze(freeze[PAIR]), .offset(offset[PAIR]),
+      .delay, .position_start(position_start[PAIR]), .clear_errors(clear),
+      .running(running[lane]), .valid(valid[lane]), .slipped(slipped[lane]),
+      .locked(locked[lane]), .code(code[lane]), .errors(errors[lane]),
+      .error_count(error_count[lane]),
+      .position_done(position_done[lane]), .position_found(position_found[lane]),
+      .position(position[lane]),
+      .aligned_data(aligned_data[lane]), .aligned_edge(aligned_edge[lane]),
+      .aligned_previous_data(aligned_previous_data[lane]),
+      .aligned_previous_edge(aligned_previous_edge[lane]),
+      .data_units(data_units[16*lane +: 16]), .data_sign_i(data_sign_i[lane]),
+      .data_sign_q(data_sign_q[lane]),
+      .edge_units(edge_units[16*lane +: 16]), .edge_sign_i(edge_sign_i[lane]),
+      .edge_sign_q(edge_sign_q[lane])
+    );
+
+    assign vref_code[6*lane +: 6] = vref[PAIR];
+  end
+
+  for (genvar pair = 0; pair < 4; pair++) begin : pairs
+    localparam int A = 2 * pair;
+    localparam int B = 2 * pair + 1;
+
+    pair_control #(
+      .SEARCH_SETTLE(SEARCH_SETTLE), .SEARCH_CYCLES(SEARCH_CYCLES), .VERIFY_CYCLES(VERIFY_CYCLES),
+      .VREF_START(VREF_START), .SCAN_HALF_SPAN(SCAN_HALF_SPAN), .SCAN_VREF_LOW(SCAN_VREF_LOW),
+      .SCAN_VREF_HIGH(SCAN_VREF_HIGH), .SCAN_SETTLE(SCAN_SETTLE), .SCAN_DWELL(SCAN_DWELL),
+      .TIMEOUT_CLOCKS(TIMEOUT_CLOCKS), .TIMEOUT_LOCK(TIMEOUT_LOCK),
+      .TIMEOUT_SEARCH(TIMEOUT_SEARCH), .TIMEOUT_VREF(TIMEOUT_VREF),
+      .TIMEOUT_VERIFY(TIMEOUT_VERIFY)
+    ) pair_unit (
+      .clk, .reset(core_reset), .restart(restart[pair]),
+      .running_a(running[A]), .running_b(running[B]), .valid_a(valid[A]), .valid_b(valid[B]),
+      .locked_a(locked[A]), .locked_b(locked[B]), .errors_a(errors[A]), .errors_b(errors[B]),
+      .position_done_a(position_done[A]), .position_done_b(position_done[B]),
+      .position_found_a(position_found[A]), .position_found_b(position_found[B]),
+      .position_a(position[A]), .position_b(position[B]),
+      .data_a(aligned_data[A]), .edge_a(aligned_edge[A]),
+      .previous_data_a(aligned_previous_data[A]), .previous_edge_a(aligned_previous_edge[A]),
+      .data_b(aligned_data[B]), .edge_b(aligned_edge[B]),
+      .previous_data_b(aligned_previous_data[B]), .previous_edge_b(aligned_previous_edge[B]),
+      .recentre(recentre[pair]), .loop_enable(loop_enable[pair]),
+      .loop_restart(loop_restart[pair]), .freeze(freeze[pair]), .offset(offset[pair]),
+      .delay_a(delay_a[pair]), .delay_b(delay_b[pair]), .position_start(position_start[pair]),
+      .clear_errors(clear_errors[pair]), .vref(vref[pair]), .dc_lines(dc_lines[9*pair +: 9]),
+      .state(state[pair]), .dc(dc[pair]), .vote_dc(vote_dc[pair]),
+      .timed_out(timed_out[pair]), .timed_out_state(timed_out_state[pair]),
+      .align_failed(align_failed[pair]), .search_rounds(search_rounds[pair]),
+      .verify_errors(verify_errors[pair]), .point_valid(point_valid[pair]),
+      .point_offset(point_offset[pair]), .point_vref(point_vref[pair]),
+      .point_errors(point_errors[pair]), .point_count(point_count[pair]),
+      .eye_width(eye_width[pair]), .eye_height(eye_height[pair])
+    );
+  end
+
+  // Register bus
+  logic [1:0] bus_pair;
+  logic [3:0] bus_register;
+
+  assign bus_pair     = bus_address[5:4];
+  assign bus_register = bus_address[3:0];
+
+  always_ff @(posedge clk or posedge core_reset)
+    if (core_reset) begin
+      restart         <= '0;
+      clear_requested <= '0;
+    end else begin
+      restart         <= '0;
+      clear_requested <= '0;
+      if (bus_write && bus_address[7:6] == 2'b00 && bus_register == 4'hF) begin
+        restart[bus_pair]         <= bus_write_data[0];
+        clear_requested[bus_pair] <= bus_write_data[1];
+      end
+    end
+
+  always_ff @(posedge clk or posedge core_reset)
+    if (core_reset) begin
+      bus_read_data <= '0;
+    end else if (bus_read) begin
+      bus_read_data <= '0;
+      if (bus_address[7:6] == 2'b00)
+        case (bus_register)
+          4'h0: bus_read_data <= {4'b0, dc[bus_pair], 1'b0, timed_out_state[bus_pair],
+                                  align_failed[bus_pair], timed_out[bus_pair], 1'b0, state[bus_pair]};
+          4'h1: bus_read_data <= {vote_dc[bus_pair], 6'b0, vref[bus_pair]};
+          4'h2: bus_read_data <= {4'b0, code[2*bus_pair + 1], code[2*bus_pair]};
+          4'h3: bus_read_data <= error_count[2*bus_pair];
+          4'h4: bus_read_data <= error_count[2*bus_pair + 1];
+          4'h5: bus_read_data <= {6'b0, delay_b[bus_pair], delay_a[bus_pair]};
+          4'h6: bus_read_data <= {8'b0, search_rounds[bus_pair]};
+          4'h7: bus_read_data <= verify_errors[bus_pair];
+          4'h8: bus_read_data <= {1'b0, eye_height[bus_pair], 1'b0, eye_width[bus_pair]};
+          4'h9: bus_read_data <= {3'b0, point_offset[bus_pair], point_vref[bus_pair]};
+          4'hA: bus_read_data <= {8'b0, point_errors[bus_pair]};
+          4'hB: bus_read_data <= point_count[bus_pair];
+          4'hC: bus_read_data <= {running[2*bus_pair +: 2], valid[2*bus_pair +: 2],
+                                  slipped[2*bus_pair +: 2], locked[2*bus_pair +: 2], 8'b0};
+          default: ;
+        endcase
+      else if (bus_address == 8'hFF)
+        bus_read_data <= 16'h0D1C;
+    end
+endmodule

@@ -1,0 +1,112 @@
+// Re-centres both FIFOs, then delays the lane with the shorter latency so that the pair's
+// received bits line up with the bits that were sent together. Latencies come from the
+// lanes' PRBS positions modulo 127, taken in a clock where both lanes check clean.
+module pair_align #(
+  parameter int MAX_DELAY = 31,
+  parameter int WAIT_CYCLES = 8
+) (
+  input  logic       clk,
+  input  logic       reset,
+  input  logic       start,
+  input  logic       abort,
+  input  logic [4:0] errors_a,
+  input  logic [4:0] errors_b,
+  input  logic       valid_a,
+  input  logic       valid_b,
+  input  logic       done_a,
+  input  logic       done_b,
+  input  logic       found_a,
+  input  logic       found_b,
+  input  logic [6:0] position_a,
+  input  logic [6:0] position_b,
+
+  output logic       recentre,
+  output logic       position_start,
+  output logic       busy,
+  output logic       done,
+  output logic       failed,
+  output logic [4:0] delay_a,
+  output logic [4:0] delay_b
+);
+  localparam logic [2:0] IDLE = 3'd0, WAITING = 3'd1, QUIET = 3'd2, SEARCHING = 3'd3, SETTING = 3'd4;
+
+  logic [2:0] phase;
+  logic [7:0] timer;
+  logic [1:0] clean;
+
+  assign busy = phase != IDLE;
+
+  // Signed latency difference folded into -63..63
+  logic [7:0] difference;
+  assign difference = ({1'b0, position_a} >= {1'b0, position_b})
+                    ? {1'b0, position_a} - {1'b0, position_b}
+                    : {1'b0, position_a} + 8'd127 - {1'b0, position_b};
+
+  always_ff @(posedge clk or posedge reset)
+    if (reset) begin
+      phase          <= IDLE;
+      timer          <= '0;
+      clean          <= '0;
+      recentre       <= 1'b0;
+      position_start <= 1'b0;
+      done           <= 1'b0;
+      failed         <= 1'b0;
+      delay_a        <= '0;
+      delay_b        <= '0;
+    end else begin
+      recentre       <= 1'b0;
+      position_start <= 1'b0;
+      done           <= 1'b0;
+
+      if (abort) begin
+        phase <= IDLE;
+      end else case (phase)
+        IDLE:
+          if (start) begin
+            phase    <= WAITING;
+            recentre <= 1'b1;
+            timer    <= 8'(WAIT_CYCLES);
+            failed   <= 1'b0;
+          end
+
+        WAITING:
+          if (timer == 0) begin
+            phase <= QUIET;
+            clean <= '0;
+          end else begin
+            timer <= timer - 1'b1;
+          end
+
+        // Two clean clocks on both lanes, so the received PRBS state is a true one
+        QUIET: begin
+          if (valid_a && valid_b && errors_a == 0 && errors_b == 0) clean <= {clean[0], 1'b1};
+          else clean <= '0;
+          if (clean == 2'b11) begin
+            phase          <= SEARCHING;
+            position_start <= 1'b1;
+          end
+        end
+
+        SEARCHING:
+          if (done_a && done_b && !position_start) phase <= SETTING;
+
+        SETTING: begin
+          phase <= IDLE;
+          done  <= 1'b1;
+          if (!found_a || !found_b) begin
+            failed <= 1'b1;
+          end else if (difference <= 8'd63) begin
+            failed  <= difference > 8'(MAX_DELAY);
+            delay_a <= '0;
+            delay_b <= 5'(difference);
+          end else begin
+            failed  <= 8'd127 - difference > 8'(MAX_DELAY);
+            delay_a <= 5'(8'd127 - difference);
+            delay_b <= '0;
+          end
+        end
+
+        default: phase <= IDLE;
+      endcase
+    end
+endmodule

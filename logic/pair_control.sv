@@ -1,0 +1,428 @@
+// Bring-up sequencer and compensation-code search of one pair.
+// The sequencer walks CLOCKS, CDR_LOCK, CODE_SEARCH, VREF_CENTER, VERIFY and READY, each
+// under its own time-out; a time-out sets a flag, records the state and parks the pair.
+// The search counts early and late votes of even-mode and odd-mode transitions apart and
+// steps the compensation code while the odd cluster leads. The margin scan then judges the
+// code found and its two neighbours, and the widest eye wins, the vote's code on a tie.
+module pair_control #(
+  parameter int SEARCH_SETTLE = 64,
+  parameter int SEARCH_CYCLES = 64,
+  parameter int VERIFY_CYCLES = 256,
+  parameter int VREF_START = 32,
+  parameter int SCAN_HALF_SPAN = 16,
+  parameter int SCAN_VREF_LOW = 16,
+  parameter int SCAN_VREF_HIGH = 48,
+  parameter int SCAN_SETTLE = 10,
+  parameter int SCAN_DWELL = 2,
+  parameter int MAX_DELAY = 31,
+  parameter int TIMEOUT_CLOCKS = 1024,
+  parameter int TIMEOUT_LOCK = 8192,
+  parameter int TIMEOUT_SEARCH = 65536,
+  parameter int TIMEOUT_VREF = 65536,
+  parameter int TIMEOUT_VERIFY = 4096
+) (
+  input  logic              clk,
+  input  logic              reset,
+  input  logic              restart,
+
+  // Lanes A and B
+  input  logic              running_a,
+  input  logic              running_b,
+  input  logic              valid_a,
+  input  logic              valid_b,
+  input  logic              locked_a,
+  input  logic              locked_b,
+  input  logic [4:0]        errors_a,
+  input  logic [4:0]        errors_b,
+  input  logic              position_done_a,
+  input  logic              position_done_b,
+  input  logic              position_found_a,
+  input  logic              position_found_b,
+  input  logic [6:0]        position_a,
+  input  logic [6:0]        position_b,
+  input  logic [15:0]       data_a,
+  input  logic [15:0]       edge_a,
+  input  logic              previous_data_a,
+  input  logic              previous_edge_a,
+  input  logic [15:0]       data_b,
+  input  logic [15:0]       edge_b,
+  input  logic              previous_data_b,
+  input  logic              previous_edge_b,
+
+  output logic              recentre,
+  output logic              loop_enable,
+  output logic              loop_restart,
+  output logic              freeze,
+  output logic signed [6:0] offset,
+  output logic [4:0]        delay_a,
+  output logic [4:0]        delay_b,
+  output logic              position_start,
+  output logic              clear_errors,
+  output logic [5:0]        vref,
+  output logic [8:0]        dc_lines,
+
+  // Status
+  output logic [2:0]        state,
+  output logic [3:0]        dc,
+  output logic [3:0]        vote_dc,
+  output logic              timed_out,
+  output logic [2:0]        timed_out_state,
+  output logic              align_failed,
+  output logic [7:0]        search_rounds,
+  output logic [15:0]       verify_errors,
+  output logic              point_valid,
+  output logic signed [6:0] point_offset,
+  output logic [5:0]        point_vref,
+  output logic [7:0]        point_errors,
+  output logic [15:0]       point_count,
+  output logic [6:0]        eye_width,
+  output logic [6:0]        eye_height
+);
+  localparam logic [2:0] CLOCKS = 3'd0, CDR_LOCK = 3'd1, CODE_SEARCH = 3'd2, VREF_CENTER = 3'd3,
+                         VERIFY = 3'd4, READY = 3'd5, TIMED_OUT = 3'd6;
+
+  localparam logic [3:0] STEP_ENTER = 4'd0, STEP_WAIT = 4'd1, STEP_COUNT = 4'd2, STEP_DECIDE = 4'd3,
+                         STEP_SCAN_SET = 4'd4, STEP_SCAN = 4'd5, STEP_SCAN_ALIGN = 4'd6,
+                         STEP_JUDGE = 4'd7, STEP_VREF_MOVE = 4'd8, STEP_ALIGN = 4'd9,
+                         STEP_DONE = 4'd10;
+
+  logic [3:0]  step;
+  logic [15:0] timer;
+  logic [23:0] state_time;
+  logic [23:0] state_limit;
+
+  // Mode-resolved votes over both victims
+  logic [15:0] early_a, late_a, early_b, late_b;
+
+  phase_detector detector_a (
+    .data(data_a), .edge_samples(edge_a), .previous_data(previous_data_a),
+    .previous_edge(previous_edge_a), .early(early_a), .late(late_a)
+  );
+
+  phase_detector detector_b (
+    .data(data_b), .edge_samples(edge_b), .previous_data(previous_data_b),
+    .previous_edge(previous_edge_b), .early(early_b), .late(late_b)
+  );
+
+  logic [15:0] moves_a, moves_b, even, odd;
+  logic [5:0]  early_even_now, late_even_now, early_odd_now, late_odd_now;
+
+  assign moves_a = {data_a[14:0], previous_data_a} ^ data_a;
+  assign moves_b = {data_b[14:0], previous_data_b} ^ data_b;
+  assign even    = moves_a & moves_b & ~(data_a ^ data_b);
+  assign odd     = moves_a & moves_b & (data_a ^ data_b);
+
+  assign early_even_now = 6'($countones(even & early_a)) + 6'($countones(even & early_b));
+  assign late_even_now  = 6'($countones(even & late_a)) + 6'($countones(even & late_b));
+  assign early_odd_now  = 6'($countones(odd & early_a)) + 6'($countones(odd & early_b));
+  assign late_odd_now   = 6'($countones(odd & late_a)) + 6'($countones(odd & late_b));
+
+  logic        counting;
+  logic [11:0] early_even, late_even, early_odd, late_odd;
+
+  always_ff @(posedge clk or posedge reset)
+    if (reset) begin
+      early_even <= '0;
+      late_even  <= '0;
+      early_odd  <= '0;
+      late_odd   <= '0;
+    end else if (step == STEP_WAIT && state == CODE_SEARCH) begin
+      early_even <= '0;
+      late_even  <= '0;
+      early_odd  <= '0;
+      late_odd   <= '0;
+    end else if (counting) begin
+      early_even <= early_even + 12'(early_even_now);
+      late_even  <= late_even + 12'(late_even_now);
+      early_odd  <= early_odd + 12'(early_odd_now);
+      late_odd   <= late_odd + 12'(late_odd_now);
+    end
+
+  assign counting = state == CODE_SEARCH && step == STEP_COUNT && valid_a && valid_b;
+
+  // The odd cluster leads while its late share exceeds the even cluster's:
+  // (late_odd - early_odd) / votes_odd > (late_even - early_even) / votes_even
+  logic signed [12:0] odd_lead, even_lead;
+  logic signed [26:0] odd_side, even_side;
+  logic               odd_leads;
+
+  assign odd_lead  = 13'(late_odd) - 13'(early_odd);
+  assign even_lead = 13'(late_even) - 13'(early_even);
+  assign odd_side  = 27'(odd_lead) * 27'(signed'({1'b0, 13'(early_even) + 13'(late_even)}));
+  assign even_side = 27'(even_lead) * 27'(signed'({1'b0, 13'(early_odd) + 13'(late_odd)}));
+  assign odd_leads = odd_side > even_side;
+
+  // Margin scan and alignment
+  logic       scan_start, scan_busy, scan_done, align_start, align_busy, align_done, align_fail;
+  logic       abort;
+  logic [5:0] vref_locked, scan_vref, height_low, height_high;
+  logic [6:0] scan_width, scan_height;
+
+  margin_scan #(
+    .HALF_SPAN(SCAN_HALF_SPAN), .VREF_LOW(SCAN_VREF_LOW), .VREF_HIGH(SCAN_VREF_HIGH),
+    .SETTLE(SCAN_SETTLE), .DWELL(SCAN_DWELL)
+  ) scan (
+    .clk, .reset, .start(scan_start), .abort, .vref_reference(vref_locked),
+    .errors_a, .errors_b, .busy(scan_busy), .done(scan_done), .freeze, .offset,
+    .vref(scan_vref), .point_valid, .point_errors, .point_count,
+    .width(scan_width), .height(scan_height), .height_low, .height_high
+  );
+
+  assign point_offset = offset;
+  assign point_vref   = scan_vref;
+  assign vref         = scan_busy ? scan_vref : vref_locked;
+
+  pair_align #(.MAX_DELAY(MAX_DELAY)) align (
+    .clk, .reset, .start(align_start), .abort, .errors_a, .errors_b, .valid_a, .valid_b,
+    .done_a(position_done_a), .done_b(position_done_b),
+    .found_a(position_found_a), .found_b(position_found_b),
+    .position_a, .position_b, .recentre(recentre), .position_start,
+    .busy(align_busy), .done(align_done), .failed(align_fail), .delay_a, .delay_b
+  );
+
+  // Candidates after the vote: its code, then the one below, then the one above
+  logic [1:0]  candidate;
+  logic [3:0]  candidate_dc;
+  logic [3:0]  best_dc;
+  logic [6:0]  best_width, best_height;
+  logic [5:0]  vref_target;
+
+  always_comb
+    case (candidate)
+      2'd0:    candidate_dc = vote_dc;
+      2'd1:    candidate_dc = (vote_dc == 0) ? 4'd1 : vote_dc - 1'b1;
+      default: candidate_dc = (vote_dc == 0 || vote_dc == 4'd9) ? vote_dc : vote_dc + 1'b1;
+    endcase
+
+  always_comb
+    case (state)
+      CLOCKS:      state_limit = 24'(TIMEOUT_CLOCKS);
+      CDR_LOCK:    state_limit = 24'(TIMEOUT_LOCK);
+      CODE_SEARCH: state_limit = 24'(TIMEOUT_SEARCH);
+      VREF_CENTER: state_limit = 24'(TIMEOUT_VREF);
+      VERIFY:      state_limit = 24'(TIMEOUT_VERIFY);
+      default:     state_limit = '1;
+    endcase
+
+  assign abort = state_time >= state_limit && (state != READY) && (state != TIMED_OUT);
+
+  // Thermometer lines, each from its own flop
+  always_ff @(posedge clk or posedge reset)
+    if (reset) dc_lines <= '0;
+    else for (int k = 0; k < 9; k++) dc_lines[k] <= 4'(k) < dc;
+
+  // Sequencer
+  task automatic enter(input logic [2:0] next);
+    state      <= next;
+    step       <= STEP_ENTER;
+    state_time <= '0;
+  endtask
+
+  always_ff @(posedge clk or posedge reset)
+    if (reset) begin
+      state           <= CLOCKS;
+      step            <= STEP_ENTER;
+      timer           <= '0;
+      state_time      <= '0;
+      dc              <= '0;
+      vote_dc         <= '0;
+      timed_out       <= 1'b0;
+      timed_out_state <= '0;
+      align_failed    <= 1'b0;
+      search_rounds   <= '0;
+      verify_errors   <= '0;
+      loop_enable     <= 1'b0;
+      loop_restart    <= 1'b0;
+      clear_errors    <= 1'b0;
+      scan_start      <= 1'b0;
+      align_start     <= 1'b0;
+      candidate       <= '0;
+      best_dc         <= '0;
+      best_width      <= '0;
+      best_height     <= '0;
+      vref_locked     <= 6'(VREF_START);
+      vref_target     <= 6'(VREF_START);
+      eye_width       <= '0;
+      eye_height      <= '0;
+    end else begin
+      scan_start   <= 1'b0;
+      align_start  <= 1'b0;
+      loop_restart <= 1'b0;
+      clear_errors <= 1'b0;
+      if (state_time != '1) state_time <= state_time + 1'b1;
+
+      if (restart) begin
+        enter(CLOCKS);
+        loop_enable     <= 1'b0;
+        loop_restart    <= 1'b1;
+        timed_out       <= 1'b0;
+        timed_out_state <= '0;
+        align_failed    <= 1'b0;
+        search_rounds   <= '0;
+        dc              <= '0;
+        vref_locked     <= 6'(VREF_START);
+      end else if (abort) begin
+        timed_out       <= 1'b1;
+        timed_out_state <= state;
+        state           <= TIMED_OUT;
+        step            <= STEP_ENTER;
+      end else case (state)
+        CLOCKS:
+          case (step)
+            STEP_ENTER:
+              if (running_a && running_b && !align_busy) begin
+                align_start <= 1'b1;
+                step        <= STEP_WAIT;
+                timer       <= 16'd16;
+              end
+            default:
+              if (timer == 0) begin
+                enter(CDR_LOCK);
+                loop_enable <= 1'b1;
+              end else begin
+                timer <= timer - 1'b1;
+              end
+          endcase
+
+        CDR_LOCK:
+          case (step)
+            STEP_ENTER:
+              if (locked_a && locked_b) begin
+                align_start <= 1'b1;
+                step        <= STEP_ALIGN;
+              end
+            default:
+              if (align_done) begin
+                align_failed <= align_fail;
+                if (align_fail) step <= STEP_ENTER;
+                else begin
+                  enter(CODE_SEARCH);
+                  dc <= '0;
+                end
+              end
+          endcase
+
+        CODE_SEARCH:
+          case (step)
+            STEP_ENTER: begin
+              step  <= STEP_WAIT;
+              timer <= 16'(SEARCH_SETTLE);
+            end
+            STEP_WAIT:
+              if (timer == 0) begin
+                step  <= STEP_COUNT;
+                timer <= 16'(SEARCH_CYCLES - 1);
+              end else begin
+                timer <= timer - 1'b1;
+              end
+            STEP_COUNT:
+              if (timer == 0) step <= STEP_DECIDE;
+              else if (valid_a && valid_b) timer <= timer - 1'b1;
+            STEP_DECIDE:
+              if (odd_leads && dc == 4'd9) begin
+                // No balance within the range: start again from code 0 until the time-out
+                dc            <= '0;
+                search_rounds <= search_rounds + 1'b1;
+                step          <= STEP_ENTER;
+              end else if (odd_leads) begin
+                dc   <= dc + 1'b1;
+                step <= STEP_ENTER;
+              end else begin
+                vote_dc   <= dc;
+                candidate <= '0;
+                step      <= STEP_SCAN_SET;
+              end
+            STEP_SCAN_SET: begin
+              dc    <= candidate_dc;
+              timer <= 16'(SEARCH_SETTLE);
+              step  <= STEP_SCAN;
+            end
+            STEP_SCAN:
+              if (timer != 0) begin
+                timer <= timer - 1'b1;
+                if (timer == 1) scan_start <= 1'b1;
+              end else if (scan_done) begin
+                align_start <= 1'b1;
+                step        <= STEP_SCAN_ALIGN;
+              end
+            STEP_SCAN_ALIGN:
+              if (align_done) begin
+                align_failed <= align_fail;
+                if (align_fail) align_start <= 1'b1;
+                else step <= STEP_JUDGE;
+              end
+            STEP_JUDGE: begin
+              if (candidate == 0 || scan_width > best_width
+                  || (scan_width == best_width && scan_height > best_height)) begin
+                best_dc     <= dc;
+                best_width  <= scan_width;
+                best_height <= scan_height;
+              end
+              if (candidate == 2'd2) begin
+                enter(VREF_CENTER);
+              end else begin
+                candidate <= candidate + 1'b1;
+                step      <= STEP_SCAN_SET;
+              end
+            end
+            default: step <= STEP_ENTER;
+          endcase
+
+        VREF_CENTER:
+          case (step)
+            STEP_ENTER: begin
+              dc    <= best_dc;
+              timer <= 16'(SEARCH_SETTLE);
+              step  <= STEP_SCAN;
+            end
+            STEP_SCAN:
+              if (timer != 0) begin
+                timer <= timer - 1'b1;
+                if (timer == 1) scan_start <= 1'b1;
+              end else if (scan_done) begin
+                eye_width  <= scan_width;
+                eye_height <= scan_height;
+                vref_target <= (scan_height != 0)
+                             ? 6'((7'(height_low) + 7'(height_high)) >> 1) : vref_locked;
+                step <= STEP_VREF_MOVE;
+              end
+            STEP_VREF_MOVE:
+              if (vref_locked < vref_target) vref_locked <= vref_locked + 1'b1;
+              else if (vref_locked > vref_target) vref_locked <= vref_locked - 1'b1;
+              else begin
+                align_start <= 1'b1;
+                step        <= STEP_ALIGN;
+              end
+            STEP_ALIGN:
+              if (align_done) begin
+                align_failed <= align_fail;
+                if (align_fail) align_start <= 1'b1;
+                else enter(VERIFY);
+              end
+            default: step <= STEP_ENTER;
+          endcase
+
+        VERIFY:
+          case (step)
+            STEP_ENTER: begin
+              clear_errors  <= 1'b1;
+              verify_errors <= '0;
+              timer         <= 16'(VERIFY_CYCLES - 1);
+              step          <= STEP_COUNT;
+            end
+            STEP_COUNT: begin
+              if (valid_a && valid_b)
+                verify_errors <= verify_errors + 16'(errors_a) + 16'(errors_b);
+              if (timer == 0) step <= STEP_DECIDE;
+              else timer <= timer - 1'b1;
+            end
+            STEP_DECIDE:
+              if (verify_errors == 0) enter(READY);
+              else step <= STEP_ENTER;
+            default: step <= STEP_ENTER;
+          endcase
+
+        default: ;
+      endcase
+    end
+endmodule
