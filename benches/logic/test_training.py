@@ -109,6 +109,8 @@ class Bench:
             partner = lane ^ 1
             # Four words a model call, so the model runs every other clock
             first = self.next_instant[lane] + CHUNK + 2 * self.turns[lane] - WINDOW
+            if self.pairs[pair].get("idle"):
+                first = -1
             if level < QUEUE_TARGET and first >= 0 and first + WINDOW + LEAD_BITS <= self.sent_count:
                 data, edge = self.models[pair].sample(
                     self.sent[lane, first:first + WINDOW], self.sent[partner, first:first + WINDOW],
