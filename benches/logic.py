@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 from checks import CheckError, search_code_error  # noqa: E402
 
 SOURCES = sorted((ROOT / "logic").glob("*.sv"))
+BLOCKS_TYPICAL = ROOT / "tests" / "cases" / "blocks_typical.json"
 STATES = ("CLOCKS", "CDR_LOCK", "CODE_SEARCH", "VREF_CENTER", "VERIFY", "READY", "TIMED_OUT")
 
 # Short time-outs and a narrow shmoo, so that a run of four pairs costs well under a minute
@@ -26,8 +27,9 @@ BENCH_PARAMETERS = {
     "VERIFY_CYCLES": 256,
     "VREF_START": 32,
     "SCAN_HALF_SPAN": 16,
-    "SCAN_VREF_LOW": 31,
-    "SCAN_VREF_HIGH": 33,
+    "SCAN_VREF_ROWS": 1,
+    "VREF_LOW": 8,
+    "VREF_HIGH": 60,
     "SCAN_SETTLE": 10,
     "SCAN_DWELL": 2,
     "LOCK_REVERSALS": 8,
@@ -39,17 +41,18 @@ BENCH_PARAMETERS = {
 }
 MAX_CYCLES = 9000
 
-# Four pairs a run; mode delays inside the code range unless named over-range
+# Four pairs a run; the nominal channel's own mode delay where none is given, every other
+# delay inside the code range unless named over-range
 RUNS = [
     [
-        {"name": "nominal", "mode_delay_s": 60e-12},
+        {"name": "nominal", "mode_delay_s": None},
         {"name": "skew_20ps", "mode_delay_s": 20e-12},
         {"name": "skew_100ps", "mode_delay_s": 100e-12},
         {"name": "over_range_200ps", "mode_delay_s": 200e-12, "over_range": True},
     ],
     [
-        {"name": "lanes_1_bit_apart", "mode_delay_s": 60e-12, "offset_b": 1},
-        {"name": "lanes_2_bits_apart", "mode_delay_s": 60e-12, "offset_b": 2},
+        {"name": "lanes_1_bit_apart", "mode_delay_s": None, "offset_b": 1},
+        {"name": "lanes_2_bits_apart", "mode_delay_s": None, "offset_b": 2},
         {"name": "lanes_8_bits_apart", "mode_delay_s": 40e-12, "offset_b": 8},
         {"name": "skew_120ps", "mode_delay_s": 120e-12},
     ],
@@ -63,6 +66,12 @@ class BenchError(RuntimeError):
 def child_cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def cpu_seconds():
+    """CPU time of this process and of the simulations it ran."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return own.ru_utime + own.ru_stime + child_cpu_seconds()
 
 
 def runner_for(build_dir, toplevel, parameters=None, extra_sources=()):
@@ -95,23 +104,25 @@ def simulate(runner, build_dir, toplevel, module, env):
         raise BenchError(f"{module}: {failed} of {tests} cocotb tests failed")
 
 
-def run_training(run_dir, pairs, blocks=None, seed=1, name="training", build=None):
+def run_training(run_dir, pairs, blocks, seed=1, name="training", build=None):
     """Run up to four pair cases in one simulation and return the bench's result."""
     run_dir = Path(run_dir).resolve()
     build_dir = run_dir / "tb_top"
     runner = build or runner_for(build_dir, "tb_top", BENCH_PARAMETERS, [BENCH / "tb_top.sv"])
     case_file = run_dir / f"{name}.case.json"
+    blocks_file = run_dir / f"{name}.blocks.json"
     result_file = run_dir / f"{name}.result.json"
     result_file.unlink(missing_ok=True)
+    blocks_file.write_text(json.dumps(blocks))
     case_file.write_text(json.dumps({"pairs": pairs, "seed": seed, "max_cycles": MAX_CYCLES,
-                                     "blocks": blocks, "result": str(result_file)}))
+                                     "blocks": str(blocks_file), "result": str(result_file)}))
     simulate(runner, build_dir, "tb_top", "test_training", {"ODICIJ_LOGIC_CASE": str(case_file)})
     if not result_file.exists():
         raise BenchError(f"{name}: the training case wrote no result")
     return json.loads(result_file.read_text()), runner
 
 
-def judge(case, result):
+def judge(case, result, model):
     """Return the reasons a pair case failed (empty when it passed)."""
     reasons = []
     if case.get("over_range"):
@@ -125,9 +136,12 @@ def judge(case, result):
         reasons.append(f"errors since VERIFY: A {result['errors_a']}, B {result['errors_b']}")
     if abs(result["dc"] - result["best_dc"]) > 1:
         reasons.append(f"code {result['dc']} against the model's best {result['best_dc']}")
-    offset = case.get("offset_b", 0) - case.get("offset_a", 0)
-    if offset and (result["delay_b"] - result["delay_a"] - offset) % 8:
-        reasons.append(f"delays A {result['delay_a']} B {result['delay_b']} for lanes {offset} bits apart")
+    # Lane B's words run ahead of A's by its start offset and by the bits that its own data
+    # clock decides earlier; FIFO and 8:16 framing add whole bytes
+    ahead = (case.get("offset_b", 0) - model.latency_ui(result["unwrapped_b"])
+             - case.get("offset_a", 0) + model.latency_ui(result["unwrapped_a"]))
+    if (result["delay_b"] - result["delay_a"] - ahead) % 8:
+        reasons.append(f"delays A {result['delay_a']} B {result['delay_b']} with lane B {ahead} bits ahead")
     return reasons
 
 
@@ -192,16 +206,30 @@ def main(argv=None):
     failed = []
     figures = {}
 
+    # The model's best code for every channel of the bench, at typical
+    from model.lane_model import LaneModel
+
+    blocks = json.loads(BLOCKS_TYPICAL.read_text())
+    models, best_by_delay = {}, {}
+    for pairs in RUNS:
+        for case in pairs:
+            delay = case.get("mode_delay_s")
+            if delay not in models:
+                models[delay] = LaneModel.from_blocks(blocks, mode_delay_s=delay)
+                best_by_delay[delay] = models[delay].best_dc()
+
     # Training runs, four pairs each
     trained, best = [], []
     trace = None
     runner = None
     results = []
     for index, pairs in enumerate(RUNS):
-        result, runner = run_training(run_dir, pairs, seed=index + 1, name=f"run{index}", build=runner)
+        result, runner = run_training(run_dir, pairs, blocks, seed=index + 1, name=f"run{index}",
+                                      build=runner)
         results.append(result)
         for case, outcome in zip(pairs, result["pairs"]):
-            reasons = judge(case, outcome)
+            outcome["best_dc"] = best_by_delay[case.get("mode_delay_s")]
+            reasons = judge(case, outcome, models[case.get("mode_delay_s")])
             state = outcome["state"]
             print(f"# {case['name']}: {state}, DC {outcome['dc']} (vote {outcome['vote_dc']}, "
                   f"model best {outcome['best_dc']}), PC {outcome['pc']}, VC {outcome['vc']}, "
@@ -254,11 +282,10 @@ def main(argv=None):
     print(f"encoder_wrong_codes = {encoder['wrong_codes']}")
     print(f"training_step_violations = {training_steps}")
     print(f"training_cycles = {sum(result['cycles'] for result in results)}")
-    print(f"stand_in_model = {max(result['stand_in_model'] for result in results)}")
     print(f"failed_cases = {len(failed)}")
     if failed:
         print("# failed: " + ", ".join(failed))
-    print(f"cpu_s = {child_cpu_seconds():.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

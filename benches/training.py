@@ -33,7 +33,7 @@ def train(blocks, run_dir, corner):
     run_dir = Path(run_dir) / f"training_{corner}"
     run_dir.mkdir(parents=True, exist_ok=True)
     pairs = [{"name": f"lane_{corner}"}] + [{"name": "idle", "idle": True}] * 3
-    result, _ = logic.run_training(run_dir, pairs, blocks=plain(blocks), seed=7, name="training")
+    result, _ = logic.run_training(run_dir, pairs, plain(blocks), seed=7, name="training")
     outcome = result["pairs"][0]
     codes = {"dc": outcome["dc"], "pc": outcome["pc"], "vc": outcome["vc"], "state": outcome["state"],
              "cycles": result["cycles"]}

@@ -3,6 +3,8 @@
 // accumulator by the proportional step plus the integral term. The increment is clamped to
 // one code, and the output code then follows its target (loop code plus scan offset) by at
 // most one step a clock, so no update ever moves the interpolator by more than one code.
+// A kick moves the loop half a UI, out of the dead zone where the edge clock sits at the eye
+// centre and the votes cancel; the output code still walks there one step at a time.
 module cdr_loop #(
   parameter int FRACTION = 4,
   parameter int PROPORTIONAL = 2,
@@ -15,6 +17,7 @@ module cdr_loop #(
   input  logic              enable,
   input  logic              freeze,
   input  logic              restart,
+  input  logic              kick,
   input  logic [15:0]       early,
   input  logic [15:0]       late,
   input  logic signed [6:0] offset,
@@ -59,6 +62,9 @@ module cdr_loop #(
     end else if (restart) begin
       phase    <= '0;
       integral <= '0;
+    end else if (kick) begin
+      phase    <= phase + PHASE_BITS'(16 * ONE_CODE);
+      integral <= '0;
     end else if (enable && !freeze) begin
       phase    <= phase + PHASE_BITS'(increment);
       integral <= integral_next;
@@ -87,7 +93,7 @@ module cdr_loop #(
     if (reset) begin
       last_step <= '0;
       reversals <= '0;
-    end else if (restart || freeze || !enable) begin
+    end else if (restart || kick || freeze || !enable) begin
       last_step <= '0;
       reversals <= '0;
     end else if (step != 0) begin

@@ -23,6 +23,7 @@ module lane_logic #(
   input  logic              recentre,
   input  logic              loop_enable,
   input  logic              loop_restart,
+  input  logic              loop_kick,
   input  logic              freeze,
   input  logic signed [6:0] offset,
   input  logic [4:0]        delay,
@@ -105,6 +106,7 @@ module lane_logic #(
 
   cdr_loop #(.LOCK_REVERSALS(LOCK_REVERSALS)) loop (
     .clk, .reset, .enable(loop_enable && valid), .freeze, .restart(loop_restart),
+    .kick(loop_kick),
     .early, .late, .offset, .code, .locked
   );
 

@@ -4,9 +4,6 @@
 // is put out as it is made; only the clean run along the reference Vref row (width) and the
 // clean run down the centre column (height) are kept.
 module margin_scan #(
-  parameter int HALF_SPAN = 16,
-  parameter int VREF_LOW = 16,
-  parameter int VREF_HIGH = 48,
   parameter int SETTLE = 10,
   parameter int DWELL = 2
 ) (
@@ -14,6 +11,9 @@ module margin_scan #(
   input  logic              reset,
   input  logic              start,
   input  logic              abort,
+  input  logic [5:0]        half_span,
+  input  logic [5:0]        vref_low,
+  input  logic [5:0]        vref_high,
   input  logic [5:0]        vref_reference,
   input  logic [4:0]        errors_a,
   input  logic [4:0]        errors_b,
@@ -42,9 +42,10 @@ module margin_scan #(
   logic [5:0]  column_start;
   logic [7:0]  total;
 
+  // Span and rows are taken at the start and held through the scan
   logic signed [6:0] first_offset, last_offset;
-  assign first_offset = -7'(HALF_SPAN);
-  assign last_offset  = 7'(HALF_SPAN);
+  logic [5:0]        low, high;
+  assign first_offset = -last_offset;
 
   assign busy   = phase != IDLE;
   assign freeze = busy;
@@ -59,7 +60,10 @@ module margin_scan #(
       timer        <= '0;
       rising       <= 1'b1;
       offset       <= '0;
-      vref         <= 6'(VREF_LOW);
+      vref         <= '0;
+      last_offset  <= '0;
+      low          <= '0;
+      high         <= '0;
       done         <= 1'b0;
       point_valid  <= 1'b0;
       point_errors <= '0;
@@ -91,14 +95,17 @@ module margin_scan #(
             row_run    <= '0;
             column_run <= '0;
             vref       <= vref_reference;
+            last_offset <= 7'(half_span);
+            low        <= vref_low;
+            high       <= vref_high;
           end
 
         // Out to the first point by single steps
         OUTWARD: begin
           if (offset > first_offset) offset <= offset - 1'b1;
-          if (vref > 6'(VREF_LOW)) vref <= vref - 1'b1;
-          else if (vref < 6'(VREF_LOW)) vref <= vref + 1'b1;
-          if (offset == first_offset && vref == 6'(VREF_LOW)) begin
+          if (vref > low) vref <= vref - 1'b1;
+          else if (vref < low) vref <= vref + 1'b1;
+          if (offset == first_offset && vref == low) begin
             phase <= SETTLING;
             timer <= 8'(SETTLE);
           end
@@ -150,9 +157,9 @@ module margin_scan #(
 
           phase <= SETTLING;
           timer <= 8'(SETTLE);
-          if (rising && vref != 6'(VREF_HIGH)) begin
+          if (rising && vref != high) begin
             vref <= vref + 1'b1;
-          end else if (!rising && vref != 6'(VREF_LOW)) begin
+          end else if (!rising && vref != low) begin
             vref <= vref - 1'b1;
           end else if (offset != last_offset) begin
             offset     <= offset + 1'b1;

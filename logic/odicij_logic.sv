@@ -8,8 +8,9 @@ module odicij_logic #(
   parameter int VERIFY_CYCLES = 256,
   parameter int VREF_START = 32,
   parameter int SCAN_HALF_SPAN = 16,
-  parameter int SCAN_VREF_LOW = 16,
-  parameter int SCAN_VREF_HIGH = 48,
+  parameter int SCAN_VREF_ROWS = 1,
+  parameter int VREF_LOW = 0,
+  parameter int VREF_HIGH = 63,
   parameter int SCAN_SETTLE = 10,
   parameter int SCAN_DWELL = 2,
   parameter int LOCK_REVERSALS = 8,
@@ -73,6 +74,7 @@ module odicij_logic #(
   // Pair signals
   logic [3:0]        recentre, loop_enable, loop_restart, freeze, position_start, clear_errors;
   logic [3:0]        timed_out, align_failed, point_valid;
+  logic [1:0]        loop_kick [4];
   logic signed [6:0] offset [4];
   logic [4:0]        delay_a [4];
   logic [4:0]        delay_b [4];
@@ -109,7 +111,8 @@ module odicij_logic #(
       .tx_data(tx_data[8*lane +: 8]),
       .rx_data(rx_data[8*lane +: 8]), .rx_edge(rx_edge[8*lane +: 8]),
       .recentre(recentre[PAIR]), .loop_enable(loop_enable[PAIR]),
-      .loop_restart(loop_restart[PAIR]), .freeze(freeze[PAIR]), .offset(offset[PAIR]),
+      .loop_restart(loop_restart[PAIR]), .loop_kick(loop_kick[PAIR][lane % 2]),
+      .freeze(freeze[PAIR]), .offset(offset[PAIR]),
       .delay, .position_start(position_start[PAIR]), .clear_errors(clear),
       .running(running[lane]), .valid(valid[lane]), .slipped(slipped[lane]),
       .locked(locked[lane]), .code(code[lane]), .errors(errors[lane]),
@@ -134,8 +137,8 @@ module odicij_logic #(
 
     pair_control #(
       .SEARCH_SETTLE(SEARCH_SETTLE), .SEARCH_CYCLES(SEARCH_CYCLES), .VERIFY_CYCLES(VERIFY_CYCLES),
-      .VREF_START(VREF_START), .SCAN_HALF_SPAN(SCAN_HALF_SPAN), .SCAN_VREF_LOW(SCAN_VREF_LOW),
-      .SCAN_VREF_HIGH(SCAN_VREF_HIGH), .SCAN_SETTLE(SCAN_SETTLE), .SCAN_DWELL(SCAN_DWELL),
+      .VREF_START(VREF_START), .SCAN_HALF_SPAN(SCAN_HALF_SPAN), .SCAN_VREF_ROWS(SCAN_VREF_ROWS),
+      .VREF_LOW(VREF_LOW), .VREF_HIGH(VREF_HIGH), .SCAN_SETTLE(SCAN_SETTLE), .SCAN_DWELL(SCAN_DWELL),
       .TIMEOUT_CLOCKS(TIMEOUT_CLOCKS), .TIMEOUT_LOCK(TIMEOUT_LOCK),
       .TIMEOUT_SEARCH(TIMEOUT_SEARCH), .TIMEOUT_VREF(TIMEOUT_VREF),
       .TIMEOUT_VERIFY(TIMEOUT_VERIFY)
@@ -151,7 +154,8 @@ module odicij_logic #(
       .data_b(aligned_data[B]), .edge_b(aligned_edge[B]),
       .previous_data_b(aligned_previous_data[B]), .previous_edge_b(aligned_previous_edge[B]),
       .recentre(recentre[pair]), .loop_enable(loop_enable[pair]),
-      .loop_restart(loop_restart[pair]), .freeze(freeze[pair]), .offset(offset[pair]),
+      .loop_restart(loop_restart[pair]), .loop_kick(loop_kick[pair]),
+      .freeze(freeze[pair]), .offset(offset[pair]),
       .delay_a(delay_a[pair]), .delay_b(delay_b[pair]), .position_start(position_start[pair]),
       .clear_errors(clear_errors[pair]), .vref(vref[pair]), .dc_lines(dc_lines[9*pair +: 9]),
       .state(state[pair]), .dc(dc[pair]), .vote_dc(vote_dc[pair]),

@@ -3,7 +3,8 @@
 // lanes' PRBS positions modulo 127, taken in a clock where both lanes check clean.
 module pair_align #(
   parameter int MAX_DELAY = 31,
-  parameter int WAIT_CYCLES = 8
+  parameter int WAIT_CYCLES = 8,
+  parameter int QUIET_CYCLES = 64
 ) (
   input  logic       clk,
   input  logic       reset,
@@ -81,9 +82,14 @@ module pair_align #(
         QUIET: begin
           if (valid_a && valid_b && errors_a == 0 && errors_b == 0) clean <= {clean[0], 1'b1};
           else clean <= '0;
+          timer <= timer + 1'b1;
           if (clean == 2'b11) begin
             phase          <= SEARCHING;
             position_start <= 1'b1;
+          end else if (timer == 8'(QUIET_CYCLES)) begin
+            phase  <= IDLE;
+            done   <= 1'b1;
+            failed <= 1'b1;
           end
         end
 

@@ -4,17 +4,20 @@
 // The search counts early and late votes of even-mode and odd-mode transitions apart and
 // steps the compensation code while the odd cluster leads. The margin scan then judges the
 // code found and its two neighbours, and the widest eye wins, the vote's code on a tie.
+// VREF_CENTER scans the centre column over the Vref range and takes the middle of its clean run.
 module pair_control #(
   parameter int SEARCH_SETTLE = 64,
   parameter int SEARCH_CYCLES = 64,
   parameter int VERIFY_CYCLES = 256,
   parameter int VREF_START = 32,
   parameter int SCAN_HALF_SPAN = 16,
-  parameter int SCAN_VREF_LOW = 16,
-  parameter int SCAN_VREF_HIGH = 48,
+  parameter int SCAN_VREF_ROWS = 1,
+  parameter int VREF_LOW = 0,
+  parameter int VREF_HIGH = 63,
   parameter int SCAN_SETTLE = 10,
   parameter int SCAN_DWELL = 2,
   parameter int MAX_DELAY = 31,
+  parameter int LOCK_WAIT = 512,
   parameter int TIMEOUT_CLOCKS = 1024,
   parameter int TIMEOUT_LOCK = 8192,
   parameter int TIMEOUT_SEARCH = 65536,
@@ -52,6 +55,7 @@ module pair_control #(
   output logic              recentre,
   output logic              loop_enable,
   output logic              loop_restart,
+  output logic [1:0]        loop_kick,
   output logic              freeze,
   output logic signed [6:0] offset,
   output logic [4:0]        delay_a,
@@ -158,11 +162,22 @@ module pair_control #(
   logic [5:0] vref_locked, scan_vref, height_low, height_high;
   logic [6:0] scan_width, scan_height;
 
-  margin_scan #(
-    .HALF_SPAN(SCAN_HALF_SPAN), .VREF_LOW(SCAN_VREF_LOW), .VREF_HIGH(SCAN_VREF_HIGH),
-    .SETTLE(SCAN_SETTLE), .DWELL(SCAN_DWELL)
-  ) scan (
-    .clk, .reset, .start(scan_start), .abort, .vref_reference(vref_locked),
+  // Code candidates get the shmoo around the Vref in use; VREF_CENTER gets the centre column
+  // over the whole Vref range
+  logic [5:0] half_span, rows_low, rows_high;
+  logic [6:0] rows_below, rows_above;
+
+  assign rows_below = 7'(vref_locked) - 7'(SCAN_VREF_ROWS);
+  assign rows_above = 7'(vref_locked) + 7'(SCAN_VREF_ROWS);
+  assign half_span  = (state == VREF_CENTER) ? 6'd0 : 6'(SCAN_HALF_SPAN);
+  assign rows_low   = (state == VREF_CENTER) ? 6'(VREF_LOW)
+                    : (rows_below[6] || rows_below < 7'(VREF_LOW)) ? 6'(VREF_LOW) : rows_below[5:0];
+  assign rows_high  = (state == VREF_CENTER) ? 6'(VREF_HIGH)
+                    : (rows_above > 7'(VREF_HIGH)) ? 6'(VREF_HIGH) : rows_above[5:0];
+
+  margin_scan #(.SETTLE(SCAN_SETTLE), .DWELL(SCAN_DWELL)) scan (
+    .clk, .reset, .start(scan_start), .abort, .half_span, .vref_low(rows_low),
+    .vref_high(rows_high), .vref_reference(vref_locked),
     .errors_a, .errors_b, .busy(scan_busy), .done(scan_done), .freeze, .offset,
     .vref(scan_vref), .point_valid, .point_errors, .point_count,
     .width(scan_width), .height(scan_height), .height_low, .height_high
@@ -233,6 +248,7 @@ module pair_control #(
       verify_errors   <= '0;
       loop_enable     <= 1'b0;
       loop_restart    <= 1'b0;
+      loop_kick       <= '0;
       clear_errors    <= 1'b0;
       scan_start      <= 1'b0;
       align_start     <= 1'b0;
@@ -248,6 +264,7 @@ module pair_control #(
       scan_start   <= 1'b0;
       align_start  <= 1'b0;
       loop_restart <= 1'b0;
+      loop_kick    <= '0;
       clear_errors <= 1'b0;
       if (state_time != '1) state_time <= state_time + 1'b1;
 
@@ -284,18 +301,31 @@ module pair_control #(
               end
           endcase
 
+        // A lane that has not locked after LOCK_WAIT clocks, or a pair whose data stays
+        // dirty after lock, has its loops kicked by half a UI
         CDR_LOCK:
           case (step)
-            STEP_ENTER:
+            STEP_ENTER: begin
+              step  <= STEP_WAIT;
+              timer <= 16'(LOCK_WAIT);
+            end
+            STEP_WAIT:
               if (locked_a && locked_b) begin
                 align_start <= 1'b1;
                 step        <= STEP_ALIGN;
+              end else if (timer == 0) begin
+                loop_kick <= {!locked_b, !locked_a};
+                step      <= STEP_ENTER;
+              end else begin
+                timer <= timer - 1'b1;
               end
             default:
               if (align_done) begin
                 align_failed <= align_fail;
-                if (align_fail) step <= STEP_ENTER;
-                else begin
+                if (align_fail) begin
+                  loop_kick <= 2'b11;
+                  step      <= STEP_ENTER;
+                end else begin
                   enter(CODE_SEARCH);
                   dc <= '0;
                 end
@@ -380,7 +410,7 @@ module pair_control #(
                 timer <= timer - 1'b1;
                 if (timer == 1) scan_start <= 1'b1;
               end else if (scan_done) begin
-                eye_width  <= scan_width;
+                eye_width  <= best_width;
                 eye_height <= scan_height;
                 vref_target <= (scan_height != 0)
                              ? 6'((7'(height_low) + 7'(height_high)) >> 1) : vref_locked;

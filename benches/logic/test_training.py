@@ -15,21 +15,15 @@ sys.path.insert(0, str(HERE.parents[1]))
 
 from checks import CheckError, decode_lines, one_step, thermometer_value  # noqa: E402
 
-try:
-    from model.lane_model import LaneModel  # noqa: E402
-    STAND_IN = False
-except ImportError:
-    from stand_in_model import LaneModel  # noqa: E402
-    STAND_IN = True
+from model.lane_model import LaneModel  # noqa: E402
 
 STATES = ("CLOCKS", "CDR_LOCK", "CODE_SEARCH", "VREF_CENTER", "VERIFY", "READY", "TIMED_OUT")
 READY, TIMED_OUT = 5, 6
 LANES = 8
 WORD_SAMPLES = 16
 CHUNK = 32
-WINDOW = 48
 QUEUE_TARGET = 8
-LEAD_BITS = 0
+LEAD_BITS = 4
 TRACE_EVERY = 8
 
 
@@ -47,18 +41,20 @@ class Bench:
         self.dut = dut
         self.case = case
         self.rng = np.random.default_rng(case["seed"])
-        blocks = case.get("blocks") or {}
+        blocks = json.loads(Path(case["blocks"]).read_text())
         self.max_cycles = case["max_cycles"]
         # Pairs without a case run the nominal channel and are not judged
         self.pairs = case["pairs"] + [{"name": "filler"}] * (4 - len(case["pairs"]))
         self.models = [LaneModel.from_blocks(blocks, mode_delay_s=pair.get("mode_delay_s"))
                        for pair in self.pairs]
+        # Each block of decisions carries the model's own response window of older bits
+        self.window = [CHUNK + model.window + 2 for model in self.models]
         self.sent = np.zeros((LANES, 16 * (self.max_cycles + 8)), dtype=np.int8)
         self.sent_count = 0
-        self.next_instant = [WINDOW] * LANES
+        self.next_instant = [0] * LANES
         for pair, spec in enumerate(self.pairs):
-            self.next_instant[2 * pair] = WINDOW + spec.get("offset_a", 0)
-            self.next_instant[2 * pair + 1] = WINDOW + spec.get("offset_b", 0)
+            self.next_instant[2 * pair] = self.window[pair] + spec.get("offset_a", 0)
+            self.next_instant[2 * pair + 1] = self.window[pair] + spec.get("offset_b", 0)
         self.turns = [0] * LANES
         self.code = [0] * LANES
         self.lines = [None] * LANES
@@ -107,16 +103,19 @@ class Bench:
             pushed = []
             pair = lane // 2
             partner = lane ^ 1
-            # Four words a model call, so the model runs every other clock
-            first = self.next_instant[lane] + CHUNK + 2 * self.turns[lane] - WINDOW
+            # Four words a model call, so the model runs every other clock. A turn of the
+            # interpolator moves the instants by two bits, as RXCLK250 moves by one clock.
+            window = self.window[pair]
+            first = self.next_instant[lane] + CHUNK + 2 * self.turns[lane] - window
+            last = first + window + LEAD_BITS
             if self.pairs[pair].get("idle"):
                 first = -1
-            if level < QUEUE_TARGET and first >= 0 and first + WINDOW + LEAD_BITS <= self.sent_count:
+            if level < QUEUE_TARGET and first >= 0 and last <= self.sent_count:
                 data, edge = self.models[pair].sample(
-                    self.sent[lane, first:first + WINDOW], self.sent[partner, first:first + WINDOW],
+                    self.sent[lane, first:last], self.sent[partner, first:last],
                     dc_codes[pair], self.code[lane], vref_codes[lane], self.rng)
-                data = pack(data[-CHUNK:])
-                edge = pack(edge[-CHUNK:])
+                data = pack(data[window - CHUNK:window])
+                edge = pack(edge[window - CHUNK:window])
                 for index in range(CHUNK // 8):
                     pushed.append((data >> 8 * index) & 0xFF | ((edge >> 8 * index) & 0xFF) << 8)
                 self.next_instant[lane] += CHUNK
@@ -212,6 +211,8 @@ class Bench:
                 "vc": vref_word & 0x3F,
                 "pc": codes & 0x3F,
                 "pc_b": (codes >> 6) & 0x3F,
+                "unwrapped_a": self.code[2 * pair] + 64 * self.turns[2 * pair],
+                "unwrapped_b": self.code[2 * pair + 1] + 64 * self.turns[2 * pair + 1],
                 "errors_a": errors_a,
                 "errors_b": errors_b,
                 "delay_a": delays & 0x1F,
@@ -220,7 +221,6 @@ class Bench:
                 "verify_errors": verify,
                 "eye_width": eye & 0x7F,
                 "eye_height": (eye >> 8) & 0x7F,
-                "best_dc": self.models[pair].best_dc(),
             })
         return {
             "pairs": results,
@@ -228,7 +228,6 @@ class Bench:
             "step_violations": self.step_violations,
             "line_errors": self.line_errors,
             "underflow": self.read("underflow"),
-            "stand_in_model": int(STAND_IN),
             "trace": self.trace,
         }
 
