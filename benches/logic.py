@@ -197,8 +197,9 @@ def reset_case(run_dir):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run-dir", default=os.environ.get("SIGNOFF_RUN_DIR", "build/logic"))
-    parser.add_argument("--plot", help="write the nominal training trace to this PNG")
+    parser.add_argument("--run-dir", default=os.environ.get("SIGNOFF_DIR", "build/logic"))
+    parser.add_argument("--plot", default=os.environ.get("ODICIJ_LOGIC_PLOT"),
+                        help="write the nominal training trace to this PNG")
     args = parser.parse_args(argv)
     run_dir = Path(args.run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -260,7 +261,8 @@ def main(argv=None):
     try:
         figures["search_code_error"] = search_code_error(trained, best)
     except CheckError as error:
-        print(f"# search_code_error: {error}")
+        # A case that did not train has no distance; it is printed beyond any code distance
+        print(f"# search_code_error: {error}; printed as 10")
         figures["search_code_error"] = 10
     write_trace(run_dir / "training_trace.csv", trace)
     if args.plot:
