@@ -1,9 +1,8 @@
-// Bring-up sequencer and compensation-code search of one pair.
-// The sequencer walks CLOCKS, CDR_LOCK, CODE_SEARCH, VREF_CENTER, VERIFY and READY, each
-// under its own time-out; a time-out sets a flag, records the state and parks the pair.
+// Bring-up sequencer and compensation-code search of one pair, each state under its own
+// time-out, which sets a flag, records the state and parks the pair.
 // The search counts early and late votes of even-mode and odd-mode transitions apart and
 // steps the compensation code while the odd cluster leads. The margin scan then judges the
-// code found and its two neighbours, and the widest eye wins, the vote's code on a tie.
+// code found and its two neighbours (widest eye wins, the vote's code on a tie), and
 // VREF_CENTER scans the centre column over the Vref range and takes the middle of its clean run.
 module pair_control #(
   parameter int SEARCH_SETTLE = 64,
