@@ -119,7 +119,7 @@ odd cluster no longer leads, so it lands one code above the model's best on seve
 The figures below are from one run of `python3 benches/logic.py` (RTL in Icarus 13 with
 cocotb 2.1, around the model with the typical block figures). They are RTL and model figures,
 with no transistor in the loop. The two training simulations ran 15,170 core clocks in all, and
-the whole run cost 224 CPU seconds.
+the whole run cost 215 CPU seconds.
 
 | Figure | Value | Limit |
 |---|---|---|
