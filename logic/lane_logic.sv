@@ -1,12 +1,11 @@
 // One lane: PRBS generator and 16:8 out, 8:16 and FIFO in, checker, loop and encoders.
-// The received words also pass a delay of up to MAX_DELAY bits, set by the pair, so that
+// The received words also pass a delay of up to 31 bits, set by the pair, so that
 // both lanes of a pair present bits that were sent together. The position search walks the
 // received PRBS state forward one bit a clock until it meets the generator's state, which
 // gives the lane's latency in bits modulo 127.
 module lane_logic #(
   parameter logic [6:0] SEED = 7'h7F,
   parameter int FIFO_DEPTH_LOG2 = 3,
-  parameter int MAX_DELAY = 31,
   parameter int LOCK_REVERSALS = 8
 ) (
   input  logic              clk,

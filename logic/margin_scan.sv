@@ -24,7 +24,6 @@ module margin_scan #(
   output logic signed [6:0] offset,
   output logic [5:0]        vref,
 
-  output logic              point_valid,
   output logic [7:0]        point_errors,
   output logic [15:0]       point_count,
   output logic [6:0]        width,
@@ -65,7 +64,6 @@ module margin_scan #(
       low          <= '0;
       high         <= '0;
       done         <= 1'b0;
-      point_valid  <= 1'b0;
       point_errors <= '0;
       point_count  <= '0;
       total        <= '0;
@@ -78,7 +76,6 @@ module margin_scan #(
       column_start <= '0;
     end else begin
       done        <= 1'b0;
-      point_valid <= 1'b0;
 
       if (abort) begin
         phase  <= IDLE;
@@ -128,7 +125,6 @@ module margin_scan #(
 
         // Record the point, then one step of Vref, or of offset at the end of a column
         NEXT: begin
-          point_valid  <= 1'b1;
           point_errors <= total;
           point_count  <= point_count + 1'b1;
 

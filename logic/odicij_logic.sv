@@ -73,7 +73,7 @@ module odicij_logic #(
 
   // Pair signals
   logic [3:0]        recentre, loop_enable, loop_restart, freeze, position_start, clear_errors;
-  logic [3:0]        timed_out, align_failed, point_valid;
+  logic [3:0]        timed_out, align_failed;
   logic [1:0]        loop_kick [4];
   logic signed [6:0] offset [4];
   logic [4:0]        delay_a [4];
@@ -161,7 +161,7 @@ module odicij_logic #(
       .state(state[pair]), .dc(dc[pair]), .vote_dc(vote_dc[pair]),
       .timed_out(timed_out[pair]), .timed_out_state(timed_out_state[pair]),
       .align_failed(align_failed[pair]), .search_rounds(search_rounds[pair]),
-      .verify_errors(verify_errors[pair]), .point_valid(point_valid[pair]),
+      .verify_errors(verify_errors[pair]),
       .point_offset(point_offset[pair]), .point_vref(point_vref[pair]),
       .point_errors(point_errors[pair]), .point_count(point_count[pair]),
       .eye_width(eye_width[pair]), .eye_height(eye_height[pair])
@@ -195,7 +195,7 @@ module odicij_logic #(
       bus_read_data <= '0;
       if (bus_address[7:6] == 2'b00)
         case (bus_register)
-          4'h0: bus_read_data <= {4'b0, dc[bus_pair], 1'b0, timed_out_state[bus_pair],
+          4'h0: bus_read_data <= {2'b0, dc[bus_pair], 1'b0, timed_out_state[bus_pair],
                                   align_failed[bus_pair], timed_out[bus_pair], 1'b0, state[bus_pair]};
           4'h1: bus_read_data <= {vote_dc[bus_pair], 6'b0, vref[bus_pair]};
           4'h2: bus_read_data <= {4'b0, code[2*bus_pair + 1], code[2*bus_pair]};

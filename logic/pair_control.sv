@@ -73,7 +73,6 @@ module pair_control #(
   output logic              align_failed,
   output logic [7:0]        search_rounds,
   output logic [15:0]       verify_errors,
-  output logic              point_valid,
   output logic signed [6:0] point_offset,
   output logic [5:0]        point_vref,
   output logic [7:0]        point_errors,
@@ -87,7 +86,7 @@ module pair_control #(
   localparam logic [3:0] STEP_ENTER = 4'd0, STEP_WAIT = 4'd1, STEP_COUNT = 4'd2, STEP_DECIDE = 4'd3,
                          STEP_SCAN_SET = 4'd4, STEP_SCAN = 4'd5, STEP_SCAN_ALIGN = 4'd6,
                          STEP_JUDGE = 4'd7, STEP_VREF_MOVE = 4'd8, STEP_ALIGN = 4'd9,
-                         STEP_DONE = 4'd10;
+                         STEP_WEIGH = 4'd10;
 
   logic [3:0]  step;
   logic [15:0] timer;
@@ -146,14 +145,26 @@ module pair_control #(
   // The odd cluster leads while its late share exceeds the even cluster's:
   // (late_odd - early_odd) / votes_odd > (late_even - early_even) / votes_even
   logic signed [12:0] odd_lead, even_lead;
-  logic signed [26:0] odd_side, even_side;
+  logic signed [26:0] odd_side, even_side, odd_weight, even_weight;
   logic               odd_leads;
 
   assign odd_lead  = 13'(late_odd) - 13'(early_odd);
   assign even_lead = 13'(late_even) - 13'(early_even);
   assign odd_side  = 27'(odd_lead) * 27'(signed'({1'b0, 13'(early_even) + 13'(late_even)}));
   assign even_side = 27'(even_lead) * 27'(signed'({1'b0, 13'(early_odd) + 13'(late_odd)}));
-  assign odd_leads = odd_side > even_side;
+
+  // The products get a clock of their own (STEP_WEIGH), so the multipliers are off the
+  // decision's path
+  always_ff @(posedge clk or posedge reset)
+    if (reset) begin
+      odd_weight  <= '0;
+      even_weight <= '0;
+    end else begin
+      odd_weight  <= odd_side;
+      even_weight <= even_side;
+    end
+
+  assign odd_leads = odd_weight > even_weight;
 
   // Margin scan and alignment
   logic       scan_start, scan_busy, scan_done, align_start, align_busy, align_done, align_fail;
@@ -170,7 +181,7 @@ module pair_control #(
   assign rows_above = 7'(vref_locked) + 7'(SCAN_VREF_ROWS);
   assign half_span  = (state == VREF_CENTER) ? 6'd0 : 6'(SCAN_HALF_SPAN);
   assign rows_low   = (state == VREF_CENTER) ? 6'(VREF_LOW)
-                    : (rows_below[6] || rows_below < 7'(VREF_LOW)) ? 6'(VREF_LOW) : rows_below[5:0];
+                    : ($signed(rows_below) < $signed(7'(VREF_LOW))) ? 6'(VREF_LOW) : rows_below[5:0];
   assign rows_high  = (state == VREF_CENTER) ? 6'(VREF_HIGH)
                     : (rows_above > 7'(VREF_HIGH)) ? 6'(VREF_HIGH) : rows_above[5:0];
 
@@ -178,7 +189,7 @@ module pair_control #(
     .clk, .reset, .start(scan_start), .abort, .half_span, .vref_low(rows_low),
     .vref_high(rows_high), .vref_reference(vref_locked),
     .errors_a, .errors_b, .busy(scan_busy), .done(scan_done), .freeze, .offset,
-    .vref(scan_vref), .point_valid, .point_errors, .point_count,
+    .vref(scan_vref), .point_errors, .point_count,
     .width(scan_width), .height(scan_height), .height_low, .height_high
   );
 
@@ -345,8 +356,10 @@ module pair_control #(
                 timer <= timer - 1'b1;
               end
             STEP_COUNT:
-              if (timer == 0) step <= STEP_DECIDE;
+              if (timer == 0) step <= STEP_WEIGH;
               else if (valid_a && valid_b) timer <= timer - 1'b1;
+            STEP_WEIGH:
+              step <= STEP_DECIDE;
             STEP_DECIDE:
               if (odd_leads && dc == 4'd9) begin
                 // No balance within the range: start again from code 0 until the time-out
