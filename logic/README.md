@@ -118,8 +118,8 @@ odd cluster no longer leads, so it lands one code above the model's best on seve
 
 The figures below are from one run of `python3 benches/logic.py` (RTL in Icarus 13 with
 cocotb 2.1, around the model with the typical block figures). They are RTL and model figures,
-with no transistor in the loop. The two training simulations ran 15,170 core clocks in all, and
-the whole run cost 215 CPU seconds.
+with no transistor in the loop. The two training simulations ran 15,178 core clocks in all, and
+the whole run cost 220 CPU seconds.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -130,9 +130,10 @@ the whole run cost 215 CPU seconds.
 | `failed_cases` | 0 | 0 |
 | encoder and training one-step violations | 0 and 0 | |
 
+A case that does not train has no code distance, and `search_code_error` is then printed as 10.
 With early and late swapped in the phase detector, no pair locks, every case times out in
 CDR_LOCK and `trained_nominal` reads 0.
 
-Yosys (`read_slang`, `synth -top odicij_logic -flatten`, `stat`) counts 5,779 flops in 41,481
+Yosys (`read_slang`, `synth -top odicij_logic -flatten`, `stat`) counts 5,987 flops in 41,833
 generic cells. The eight FIFOs hold 2,048 of the flops, and the shmoo keeps no array of
 counters.
