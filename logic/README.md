@@ -112,7 +112,9 @@ written as `training_trace.csv` in the run folder, and `--plot FILE` draws it.
 
 The bench's figures come from RTL simulation around the model, so they carry no corner. The
 model's best code is its own widest statistical eye. The vote stops at the first code where the
-odd cluster no longer leads, so it lands one code above the model's best on several channels.
+odd cluster no longer leads, and the scans of that code and its neighbours tie in width on most
+channels, so the trained code sits one code above the model's best on four of the seven
+channels.
 
 ## Results
 
