@@ -209,7 +209,7 @@ module pair_control #(
   logic [1:0]  candidate;
   logic [3:0]  candidate_dc;
   logic [3:0]  best_dc;
-  logic [6:0]  best_width, best_height;
+  logic [6:0]  best_width;
   logic [5:0]  vref_target;
 
   always_comb
@@ -265,7 +265,6 @@ module pair_control #(
       candidate       <= '0;
       best_dc         <= '0;
       best_width      <= '0;
-      best_height     <= '0;
       vref_locked     <= 6'(VREF_START);
       vref_target     <= 6'(VREF_START);
       eye_width       <= '0;
@@ -394,11 +393,10 @@ module pair_control #(
                 else step <= STEP_JUDGE;
               end
             STEP_JUDGE: begin
-              if (candidate == 0 || scan_width > best_width
-                  || (scan_width == best_width && scan_height > best_height)) begin
+              // Candidate scans cover three Vref rows only, so their height decides nothing
+              if (candidate == 0 || scan_width > best_width) begin
                 best_dc     <= dc;
                 best_width  <= scan_width;
-                best_height <= scan_height;
               end
               if (candidate == 2'd2) begin
                 enter(VREF_CENTER);

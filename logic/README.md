@@ -41,8 +41,7 @@ then counts, for `SEARCH_CYCLES` words, the early and late votes of even-mode an
 transitions of both victims apart. The odd cluster leads while its share of late votes
 exceeds the even cluster's, and the code is stepped up while it does. At the first code where
 it no longer leads, the margin scan judges that code, the one below and the one above. The
-widest clean run of offsets along the reference Vref row wins, then the taller, then the vote's
-code. If the odd cluster still leads at code 9, the search starts again from code 0 until the
+widest clean run of offsets along the reference Vref row wins, and the vote's code on a tie. If the odd cluster still leads at code 9, the search starts again from code 0 until the
 state's time-out flags it.
 
 The margin scan freezes the loop and steps the interpolator offset from -`SCAN_HALF_SPAN` to
@@ -113,19 +112,19 @@ written as `training_trace.csv` in the run folder, and `--plot FILE` draws it.
 The bench's figures come from RTL simulation around the model, so they carry no corner. The
 model's best code is its own widest statistical eye. The vote stops at the first code where the
 odd cluster no longer leads, and the scans of that code and its neighbours tie in width on most
-channels, so the trained code sits one code above the model's best on four of the seven
+channels, so the trained code sits one code above the model's best on six of the seven
 channels.
 
 ## Results
 
 The figures below are from one run of `python3 benches/logic.py` (RTL in Icarus 13 with
 cocotb 2.1, around the model with the typical block figures). They are RTL and model figures,
-with no transistor in the loop. The two training simulations ran 15,178 core clocks in all, and
-the whole run cost 220 CPU seconds.
+with no transistor in the loop. The two training simulations ran 13,978 core clocks in all, and
+the whole run cost 194 CPU seconds.
 
 | Figure | Value | Limit |
 |---|---|---|
-| `trained_nominal` | 1 (code 4 against the model's best 3, PC 49, Vref code 39) | 1 |
+| `trained_nominal` | 1 (code 4 against the model's best 3, PC 51, Vref code 40) | 1 |
 | `search_code_error` | 1 (over the nominal channel, 20, 100 and 120 ps, and the three offset pairs) | ≤ 1 |
 | `timeout_flagged` | 1 (200 ps channel, nine search rounds, time-out in CODE_SEARCH) | 1 |
 | `reset_unknown_bits` | 0 | 0 |
@@ -136,6 +135,6 @@ A case that does not train has no code distance, and `search_code_error` is then
 With early and late swapped in the phase detector, no pair locks, every case times out in
 CDR_LOCK and `trained_nominal` reads 0.
 
-Yosys (`read_slang`, `synth -top odicij_logic -flatten`, `stat`) counts 5,987 flops in 41,833
+Yosys (`read_slang`, `synth -top odicij_logic -flatten`, `stat`) counts 5,959 flops in 41,624
 generic cells. The eight FIFOs hold 2,048 of the flops, and the shmoo keeps no array of
 counters.
