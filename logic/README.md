@@ -8,6 +8,25 @@ PRBS7 checker, an Alexander phase detector and a second-order bang-bang loop tha
 6-bit interpolator code. Each pair runs a sequencer, the alignment of its two lanes, the
 compensation-code search and the margin scan. The top level is `odicij_logic`.
 
+## Ports
+
+| Port | Width | Clock | Meaning |
+|---|---|---|---|
+| `clk` | 1 | | 125 MHz core clock |
+| `clk250` | 1 | | 250 MHz transmit clock, edge-aligned with `clk` |
+| `reset` | 1 | any | asynchronous, released on each domain's own clock |
+| `tx_data` | 64 | `clk250` | eight bits a lane, lane n at [8n+7:8n], bit 0 sent first |
+| `rx_clk` | 8 | | each lane's RXCLK250 |
+| `rx_data`, `rx_edge` | 64 each | `rx_clk` | eight data and eight edge samples a lane, bit 0 the earliest |
+| `data_units`, `edge_units` | 128 each | `clk` | T0..T15 of each lane's data and edge interpolators |
+| `data_sign_i`, `data_sign_q`, `edge_sign_i`, `edge_sign_q` | 8 each | `clk` | SI and SQ of each interpolator |
+| `vref_code` | 48 | `clk` | six bits a lane |
+| `dc_lines` | 36 | `clk` | DC0..DC8 of pair p at [9p+8:9p] |
+| `bus_address`, `bus_write_data`, `bus_write`, `bus_read` | 8, 16, 1, 1 | `clk` | register bus |
+| `bus_read_data` | 16 | `clk` | read data, one clock after the strobe |
+
+Every interpolator line, sign line and thermometer line comes straight from its own flop.
+
 ## Lane
 
 The checker predicts every bit from the seven before it, so it needs no lock. One wrong bit
