@@ -21,24 +21,24 @@ XMIN2Y icp2 itr2 VSS VSS sg13_lv_nmos w=0.35u l=0.13u as=0.1015p ad=0.1015p ps=1
 XMIP2Y icp2 itr2 VDD VDD sg13_lv_pmos w=0.7u l=0.13u as=0.203p ad=0.203p ps=1.98u pd=1.98u
 
 * I predrivers
-XMIN3A icp3 itr2 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u ; fanout 3 into drivers
-XMIP3A icp3 itr2 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMIN3B itr3 icp2 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMIP3B itr3 icp2 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMIN3X icp3 itr3 VSS VSS sg13_lv_nmos w=0.7u l=0.13u as=0.203p ad=0.203p ps=1.98u pd=1.98u ; predriver latch
-XMIP3X icp3 itr3 VDD VDD sg13_lv_pmos w=1.4u l=0.13u as=0.406p ad=0.406p ps=3.38u pd=3.38u
-XMIN3Y itr3 icp3 VSS VSS sg13_lv_nmos w=0.7u l=0.13u as=0.203p ad=0.203p ps=1.98u pd=1.98u
-XMIP3Y itr3 icp3 VDD VDD sg13_lv_pmos w=1.4u l=0.13u as=0.406p ad=0.406p ps=3.38u pd=3.38u
+XMIN3A icp3 itr2 VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u   ; fanout 3 into drivers
+XMIP3A icp3 itr2 VDD VDD sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+XMIN3B itr3 icp2 VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMIP3B itr3 icp2 VDD VDD sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+XMIN3X icp3 itr3 VSS VSS sg13_lv_nmos w=1.4u l=0.13u as=0.406p ad=0.406p ps=3.38u pd=3.38u   ; predriver latch
+XMIP3X icp3 itr3 VDD VDD sg13_lv_pmos w=2.8u l=0.13u as=0.812p ad=0.812p ps=6.18u pd=6.18u
+XMIN3Y itr3 icp3 VSS VSS sg13_lv_nmos w=1.4u l=0.13u as=0.406p ad=0.406p ps=3.38u pd=3.38u
+XMIP3Y itr3 icp3 VDD VDD sg13_lv_pmos w=2.8u l=0.13u as=0.812p ad=0.812p ps=6.18u pd=6.18u
 
 * I drivers
-XMIN4A I icp3 VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; drives about 50 fF
-XMIP4A I icp3 VDD VDD sg13_lv_pmos w=8.4u l=0.13u as=2.436p ad=2.436p ps=17.38u pd=17.38u ; 2.1x n: equal rise and fall crossing
-XMIN4B IB itr3 VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMIP4B IB itr3 VDD VDD sg13_lv_pmos w=8.4u l=0.13u as=2.436p ad=2.436p ps=17.38u pd=17.38u
-XMIN4X I IB VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u ; output latch pulls crossings together
-XMIP4X I IB VDD VDD sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMIN4Y IB I VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
-XMIP4Y IB I VDD VDD sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XMIN4A I icp3 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=3.84p ad=3.04p ps=25.92u pd=17.52u   ; drives about 200 fF, the delay block's loaded stages most of it
+XMIP4A I icp3 VDD VDD sg13_lv_pmos w=33.6u l=0.13u ng=8 as=7.224p ad=6.384p ps=45.44u pd=36.64u   ; 2.1x n: equal rise and fall crossing
+XMIN4B IB itr3 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=3.84p ad=3.04p ps=25.92u pd=17.52u
+XMIP4B IB itr3 VDD VDD sg13_lv_pmos w=33.6u l=0.13u ng=8 as=7.224p ad=6.384p ps=45.44u pd=36.64u
+XMIN4X I IB VSS VSS sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u   ; output latch pulls crossings together
+XMIP4X I IB VDD VDD sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+XMIN4Y IB I VSS VSS sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XMIP4Y IB I VDD VDD sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
 
 * Q input stage
 XMQN1 qa1 Q_IN VSS VSS sg13_lv_nmos w=0.7u l=0.13u as=0.203p ad=0.203p ps=1.98u pd=1.98u ; as I path
@@ -65,18 +65,19 @@ XMQN3Y qtr3 qcp3 VSS VSS sg13_lv_nmos w=0.7u l=0.13u as=0.203p ad=0.203p ps=1.98
 XMQP3Y qtr3 qcp3 VDD VDD sg13_lv_pmos w=1.4u l=0.13u as=0.406p ad=0.406p ps=3.38u pd=3.38u
 
 * Q drivers
-XMQN4A Q qcp3 VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; drives about 50 fF
-XMQP4A Q qcp3 VDD VDD sg13_lv_pmos w=8.4u l=0.13u as=2.436p ad=2.436p ps=17.38u pd=17.38u
-XMQN4B QB qtr3 VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMQP4B QB qtr3 VDD VDD sg13_lv_pmos w=8.4u l=0.13u as=2.436p ad=2.436p ps=17.38u pd=17.38u
+XMQN4A Q qcp3 VSS VSS sg13_lv_nmos w=5u l=0.13u as=1.45p ad=1.45p ps=10.58u pd=10.58u   ; about 60 fF: 8:2 tree, mode detector, 2:1 retiming, clock driver
+XMQP4A Q qcp3 VDD VDD sg13_lv_pmos w=10.5u l=0.13u as=3.045p ad=3.045p ps=21.58u pd=21.58u
+XMQN4B QB qtr3 VSS VSS sg13_lv_nmos w=5u l=0.13u as=1.45p ad=1.45p ps=10.58u pd=10.58u
+XMQP4B QB qtr3 VDD VDD sg13_lv_pmos w=10.5u l=0.13u as=3.045p ad=3.045p ps=21.58u pd=21.58u
 XMQN4X Q QB VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
 XMQP4X Q QB VDD VDD sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 XMQN4Y QB Q VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
 XMQP4Y QB Q VDD VDD sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 
 * dummy on IB
-* IB carries a cap_cmim equal to the delay block input on I, so the two outputs see the same load.
-XCD IB VSS cap_cmim w=3.6u l=3.6u
+* IB carries three inverters of the delay block's loaded-stage size, so I and IB see the same load.
+XMDN DUMI IB VSS VSS sg13_lv_nmos w=26.1u l=0.13u ng=6 as=5.829p ad=4.959p ps=37.48u pd=28.38u
+XMDP DUMI IB VDD VDD sg13_lv_pmos w=61.2u l=0.13u ng=12 as=12.65p ad=11.63p ps=76.36u pd=65.76u
 
 * wire
 C1 itr2 VSS 1f

@@ -8,22 +8,29 @@
 * read of the old word. D0..D7 must hold still from 2.4 to 3.0 ns after CK250 rises, so a launch on
 * CK250 rising that reaches the pins within 2.4 ns is safe. D0 leaves on DE at the next QB rising
 * edge after the load, then D2, D4 and D6 on the following three.
-xfl ldr ldrb QB CK250 VDD VDD VSS sg13g2_dfrbp_1
-xbl ld ldrb VDD VSS sg13g2_buf_2
+xfl CK250 ldr ldrn QB Q VDD VSS tx_serializer_8to2_flop
+XMNL1 ld ldr VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; eight flop clocks and wire
+XMPL1 ld ldr VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMNL2 ldb ldrn VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; from the other flop node, so ld and ldb cross together
+XMPL2 ldb ldrn VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * word register
-xr0 r0 ld D0 VDD VDD VSS sg13g2_dfrbpq_1
-xr1 r1 ld D1 VDD VDD VSS sg13g2_dfrbpq_1
-xr2 r2 ld D2 VDD VDD VSS sg13g2_dfrbpq_1
-xr3 r3 ld D3 VDD VDD VSS sg13g2_dfrbpq_1
-xr4 r4 ld D4 VDD VDD VSS sg13g2_dfrbpq_1
-xr5 r5 ld D5 VDD VDD VSS sg13g2_dfrbpq_1
-xr6 r6 ld D6 VDD VDD VSS sg13g2_dfrbpq_1
-xr7 r7 ld D7 VDD VDD VSS sg13g2_dfrbpq_1
+xr0 D0 r0 r0n ld ldb VDD VSS tx_serializer_8to2_flop
+xr1 D1 r1 r1n ld ldb VDD VSS tx_serializer_8to2_flop
+xr2 D2 r2 r2n ld ldb VDD VSS tx_serializer_8to2_flop
+xr3 D3 r3 r3n ld ldb VDD VSS tx_serializer_8to2_flop
+xr4 D4 r4 r4n ld ldb VDD VSS tx_serializer_8to2_flop
+xr5 D5 r5 r5n ld ldb VDD VSS tx_serializer_8to2_flop
+xr6 D6 r6 r6n ld ldb VDD VSS tx_serializer_8to2_flop
+xr7 D7 r7 r7n ld ldb VDD VSS tx_serializer_8to2_flop
 
 * 4:1 select, count (CK250 CK500) 01 10 11 00 reads bits 0 2 4 6
-xme me r6 r0 r2 r4 CK500 CK250 VDD VSS sg13g2_mux4_1
-xmo mo r7 r1 r3 r5 CK500 CK250 VDD VSS sg13g2_mux4_1
+XMNS1 ck500n CK500 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u ; select complements
+XMPS1 ck500n CK500 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMNS2 ck250n CK250 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMPS2 ck250n CK250 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xme r6 r0 r2 r4 CK500 ck500n CK250 ck250n me VDD VSS tx_serializer_8to2_mux
+xmo r7 r1 r3 r5 CK500 ck500n CK250 ck250n mo VDD VSS tx_serializer_8to2_mux
 
 * even retiming flop on QB rising, Q is its complement clock
 XMNE1 me Q ea VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; master pass gate
@@ -67,7 +74,44 @@ XMPO9 DO oc VDD VDD sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58
 
 * wire
 C1 ld VSS 5f
+C4 ldb VSS 5f
 C2 me VSS 1f
 C3 mo VSS 1f
 
 .ends tx_serializer_8to2
+
+* flop on CK rising, CKB its complement; QN is the slave node
+.subckt tx_serializer_8to2_flop D Q QN CK CKB VDD VSS
+XMN1 D CKB ma VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u ; master pass gate
+XMP1 D CK ma VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMN2 mb ma VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMP2 mb ma VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMN3 ma CK mh1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u ; master hold
+XMN4 mh1 mb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMP3 ma CKB mh2 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMP4 mh2 mb VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMN5 mb CK QN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u ; slave pass gate
+XMP5 mb CKB QN VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMN6 Q QN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; drives two select pass gates
+XMP6 Q QN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMN7 QN CKB sh1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u ; slave hold
+XMN8 sh1 Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMP7 QN CK sh2 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMP8 sh2 Q VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+.ends tx_serializer_8to2_flop
+
+* 4:1 pass-gate tree, X = A(2 S1 + S0)
+.subckt tx_serializer_8to2_mux A0 A1 A2 A3 S0 S0N S1 S1N X VDD VSS
+XMN1 A0 S0N m01 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMP1 A0 S0 m01 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMN2 A1 S0 m01 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMP2 A1 S0N m01 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMN3 A2 S0N m23 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMP3 A2 S0 m23 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMN4 A3 S0 m23 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMP4 A3 S0N m23 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMN5 m01 S1N X VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMP5 m01 S1 X VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMN6 m23 S1 X VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMP6 m23 S1N X VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+.ends tx_serializer_8to2_mux

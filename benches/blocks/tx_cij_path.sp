@@ -9,11 +9,13 @@ vss VSS 0 0
 
 * bench clocks through 50 ohm, I rising at 1 ns + k ns
 vi IS 0 pulse(0 {vdd} 1n 30p 30p 470p 1n)
-vib IBS 0 pulse({vdd} 0 1n 30p 30p 470p 1n)
 vq QS 0 pulse(0 {vdd} 1.25n 30p 30p 470p 1n)
+vqb QBS 0 pulse({vdd} 0 1.25n 30p 30p 470p 1n)
 ri IS I 50
-rib IBS IB 50
 rq QS Q 50
+rqb QBS QB 50
+cwq Q VSS 10f      ; wire and the 8:2 retiming flops
+cwqb QB VSS 10f    ; wire and the 8:2 retiming flops
 
 * line data as from the 8:2 stage, changing 850 ps after I rises, through 1 kohm
 vae AES 0 pwl(0 0 2.830n 0 2.870n {vdd} 6.830n {vdd} 6.870n 0 9.830n 0 9.870n {vdd} 10.830n {vdd} 10.870n 0 11.830n 0 11.870n {vdd} 13.830n {vdd} 13.870n 0 15.830n 0 15.870n {vdd} 16.830n {vdd} 16.870n 0)
@@ -49,9 +51,9 @@ rc6 DCS6 DC6 1k
 rc7 DCS7 DC7 1k
 rc8 DCS8 DC8 1k
 
-xmode AE AO BE BO IB Q ME0 ME1 ME2 MO0 MO1 MO2 VDD VSS tx_mode_detector
+xmode AE AO BE BO Q QB ME0 ME1 ME2 MO0 MO1 MO2 VDD VSS tx_mode_detector
 xclk I DC0 DC1 DC2 DC3 DC4 DC5 DC6 DC7 DC8 ME0 ME1 ME2 MO0 MO1 MO2 CLKT CLKTB VDD VSS tx_cij_clock
-xser AE AO CLKT CLKTB DOUT VDD VSS tx_serializer_2to1
+xser AE AO Q QB CLKT CLKTB DOUT VDD VSS tx_serializer_2to1
 cpre DOUT VSS 20f  ; predriver input and wire
 
 .control
@@ -63,18 +65,18 @@ let nbits = length(sent)
 foreach code 0 9
   alterparam code=$code
   reset
-  tran 5p 19.2n 0 20p
+  tran 5p 20.2n 0 20p
   meas tran vsup find v(VDD) at=1n
   let half = vsup / 2
 
-  * bits: serial bit j = 2k + p leaves on the CLKT edge of cycle k + 2
+  * bits: serial bit j = 2k + p leaves on the CLKT edge of cycle k + 3
   let pass = 0
   let seen = 0
   let j = 2
   while j < nbits
     let k = floor(j / 2)
     let p = j - 2 * k
-    let ts = 1e-9 * (1 + k + 2 + 0.5 * p + 0.62)
+    let ts = 1e-9 * (1 + k + 3 + 0.5 * p + 0.62)
     meas tran vb find v(DOUT) at=$&ts
     let bit = vb gt half
     if bit = sent[j]
@@ -96,7 +98,7 @@ foreach code 0 9
     if change > 0.5
       let k = floor(j / 2)
       let p = j - 2 * k
-      let t0 = 1e-9 * (1 + k + 2 + 0.5 * p)
+      let t0 = 1e-9 * (1 + k + 3 + 0.5 * p)
       let tw = t0 + 0.1e-9
       let te = -1
       meas tran te when v(DOUT)=$&half cross=1 td=$&tw
@@ -121,5 +123,6 @@ foreach code 0 9
   echo "dout_odd_code{$code}_ps = $&dodd"
   echo "dout_edges_missing_code{$code} = $&missing"
 end
+rusage time
 .endc
 .end

@@ -51,22 +51,23 @@ xdiv i ib rstb ck500 ck500b ck250 ck250b ck125 ck125b vdd_div 0 tx_clock_divider
 xsera da0 da1 da2 da3 da4 da5 da6 da7 ck250 ck500 q qb ae ao vdd_sera 0 tx_serializer_8to2
 xserb db0 db1 db2 db3 db4 db5 db6 db7 ck250 ck500 q qb be bo vdd_serb 0 tx_serializer_8to2
 
-* loads of the other blocks
-* delay block 20 fF on I, clock drivers 15 fF on each phase, mode detector 5 fF on each phase
-ci_dly i 0 20f
+* loads of the other blocks: the delay block and the mode detector as transistors at code 5,
+* the clock drivers 15 fF on each phase, the 2:1 stage's retiming flops 4 fF on Q and QB
+vdc5 dc5s 0 {vdd}
+rdc5 dc5s dch 1k
+xdly i dch dch dch dch dch 0 0 0 0 clkd_e clkd_s clkd_o tap tapb vdd 0 tx_delay_block
+xmode ae ao be bo q qb me0 me1 me2 mo0 mo1 mo2 vdd 0 tx_mode_detector
 ci_drv i 0 15f
 cib_drv ib 0 15f
 cq_drv q 0 15f
 cqb_drv qb 0 15f
-ci_md i 0 5f
-cib_md ib 0 5f
-cq_md q 0 5f
-cqb_md qb 0 5f
-* DE and DO: mode detector and 2:1 input latch
-cae ae 0 15f
-cao ao 0 15f
-cbe be 0 15f
-cbo bo 0 15f
+cq_ser q 0 4f
+cqb_ser qb 0 4f
+* DE and DO: 2:1 retiming flop and wire
+cae ae 0 5f
+cao ao 0 5f
+cbe be 0 5f
+cbo bo 0 5f
 * divider outputs: logic clock on CK125, mode detector on the complements
 cck125 ck125 0 15f
 cck125b ck125b 0 5f
@@ -206,6 +207,7 @@ echo "power_divider_uw = $&power_divider"
 echo "power_buffer_divider_uw = $&power_buffer_divider"
 echo "power_serializer_a_uw = $&power_serializer_a"
 echo "power_serializer_b_uw = $&power_serializer_b"
+rusage time
 .endc
 
 .end
