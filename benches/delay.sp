@@ -1,7 +1,7 @@
 CIJ delay bench: mode detector, delay block, select flops and 3:1 mux, codes 0 to 9 in one run
-* line A 00001010101010101010110100101010101010101010101010101010101010101010101101001010
-* line B 00001001001001001001001100011010010010010010010010010010010010010010010011000110
-* modes  -SSSEESOOSEESOOSEESOOSOSESSOSEEESOOSEESOOSEESOOSEESOOSEESOOSEESOOSEESOOSOSESSOSE
+* line A 0000001010101010101010110100101010101010101010101010101010101010101010101101001010
+* line B 0000001001001001001001001100011010010010010010010010010010010010010010010011000110
+* modes  -SSSSSEESOOSEESOOSEESOOSOSESSOSEEESOOSEESOOSEESOOSEESOOSEESOOSEESOOSEESOOSOSESSOSE
 
 .param vdd=1.2
 vdd VDD 0 {vdd}
@@ -21,21 +21,21 @@ cwqb QB VSS 10f    ; wire and the 8:2 retiming flops
 * The word sent on CLKT cycle m is on the pins from m - 1.15 ns. Each code holds three cycles
 * (modes EE SO OS by rising and falling slot), and codes 2 and 9 then run four cycles with the
 * mode changing on every slot but one (OS ES SO SE).
-vae AES 0 pwl(0 0 0.83n 0 0.87n {vdd} 9.83n {vdd} 9.87n 0 11.83n 0 11.87n {vdd} 34.83n {vdd} 34.87n 0
-+ 36.83n 0 36.87n {vdd})
-vao AOS 0 pwl(0 0 8.83n 0 8.87n {vdd} 10.83n {vdd} 10.87n 0 33.83n 0 33.87n {vdd} 35.83n {vdd} 35.87n 0)
-vbe BES 0 pwl(0 0 0.83n 0 0.87n {vdd} 1.83n {vdd} 1.87n 0 3.83n 0 3.87n {vdd} 4.83n {vdd} 4.87n 0
-+ 6.83n 0 6.87n {vdd} 7.83n {vdd} 7.87n 0 9.83n 0 9.87n {vdd} 10.83n {vdd} 10.87n 0 12.83n 0 12.87n {vdd}
-+ 14.83n {vdd} 14.87n 0 16.83n 0 16.87n {vdd} 17.83n {vdd} 17.87n 0 19.83n 0 19.87n {vdd} 20.83n {vdd} 20.87n 0
-+ 22.83n 0 22.87n {vdd} 23.83n {vdd} 23.87n 0 25.83n 0 25.87n {vdd} 26.83n {vdd} 26.87n 0 28.83n 0 28.87n {vdd}
-+ 29.83n {vdd} 29.87n 0 31.83n 0 31.87n {vdd} 32.83n {vdd} 32.87n 0 34.83n 0 34.87n {vdd} 35.83n {vdd} 35.87n 0
+vae AES 0 pwl(0 0 1.83n 0 1.87n {vdd} 10.83n {vdd} 10.87n 0 12.83n 0 12.87n {vdd} 35.83n {vdd} 35.87n 0
 + 37.83n 0 37.87n {vdd})
-vbo BOS 0 pwl(0 0 1.83n 0 1.87n {vdd} 2.83n {vdd} 2.87n 0 4.83n 0 4.87n {vdd} 5.83n {vdd} 5.87n 0
-+ 7.83n 0 7.87n {vdd} 8.83n {vdd} 8.87n 0 9.83n 0 9.87n {vdd} 10.83n {vdd} 10.87n 0 11.83n 0 11.87n {vdd}
-+ 12.83n {vdd} 12.87n 0 14.83n 0 14.87n {vdd} 15.83n {vdd} 15.87n 0 17.83n 0 17.87n {vdd} 18.83n {vdd} 18.87n 0
-+ 20.83n 0 20.87n {vdd} 21.83n {vdd} 21.87n 0 23.83n 0 23.87n {vdd} 24.83n {vdd} 24.87n 0 26.83n 0 26.87n {vdd}
-+ 27.83n {vdd} 27.87n 0 29.83n 0 29.87n {vdd} 30.83n {vdd} 30.87n 0 32.83n 0 32.87n {vdd} 33.83n {vdd} 33.87n 0
-+ 34.83n 0 34.87n {vdd} 35.83n {vdd} 35.87n 0 36.83n 0 36.87n {vdd} 37.83n {vdd} 37.87n 0)
+vao AOS 0 pwl(0 0 9.83n 0 9.87n {vdd} 11.83n {vdd} 11.87n 0 34.83n 0 34.87n {vdd} 36.83n {vdd} 36.87n 0)
+vbe BES 0 pwl(0 0 1.83n 0 1.87n {vdd} 2.83n {vdd} 2.87n 0 4.83n 0 4.87n {vdd} 5.83n {vdd} 5.87n 0
++ 7.83n 0 7.87n {vdd} 8.83n {vdd} 8.87n 0 10.83n 0 10.87n {vdd} 11.83n {vdd} 11.87n 0 13.83n 0 13.87n {vdd}
++ 15.83n {vdd} 15.87n 0 17.83n 0 17.87n {vdd} 18.83n {vdd} 18.87n 0 20.83n 0 20.87n {vdd} 21.83n {vdd} 21.87n 0
++ 23.83n 0 23.87n {vdd} 24.83n {vdd} 24.87n 0 26.83n 0 26.87n {vdd} 27.83n {vdd} 27.87n 0 29.83n 0 29.87n {vdd}
++ 30.83n {vdd} 30.87n 0 32.83n 0 32.87n {vdd} 33.83n {vdd} 33.87n 0 35.83n 0 35.87n {vdd} 36.83n {vdd} 36.87n 0
++ 38.83n 0 38.87n {vdd})
+vbo BOS 0 pwl(0 0 2.83n 0 2.87n {vdd} 3.83n {vdd} 3.87n 0 5.83n 0 5.87n {vdd} 6.83n {vdd} 6.87n 0
++ 8.83n 0 8.87n {vdd} 9.83n {vdd} 9.87n 0 10.83n 0 10.87n {vdd} 11.83n {vdd} 11.87n 0 12.83n 0 12.87n {vdd}
++ 13.83n {vdd} 13.87n 0 15.83n 0 15.87n {vdd} 16.83n {vdd} 16.87n 0 18.83n 0 18.87n {vdd} 19.83n {vdd} 19.87n 0
++ 21.83n 0 21.87n {vdd} 22.83n {vdd} 22.87n 0 24.83n 0 24.87n {vdd} 25.83n {vdd} 25.87n 0 27.83n 0 27.87n {vdd}
++ 28.83n {vdd} 28.87n 0 30.83n 0 30.87n {vdd} 31.83n {vdd} 31.87n 0 33.83n 0 33.87n {vdd} 34.83n {vdd} 34.87n 0
++ 35.83n 0 35.87n {vdd} 36.83n {vdd} 36.87n 0 37.83n 0 37.87n {vdd} 38.83n {vdd} 38.87n 0)
 rae AES AE 1k
 rao AOS AO 1k
 rbe BES BE 1k
@@ -48,15 +48,15 @@ cwbo BO VSS 5f     ; wire
 * thermometer code through 1 kohm, one step at 0.75 ns after the I rise that ends each code.
 * Only the static and odd copies carry switched units, and the last slot of every code is
 * static or even, so the step never touches an edge that is measured.
-vc0 DCS0 0 pwl(0 0 5.73n 0 5.77n {vdd})
-vc1 DCS1 0 pwl(0 0 8.73n 0 8.77n {vdd})
-vc2 DCS2 0 pwl(0 0 15.73n 0 15.77n {vdd})
-vc3 DCS3 0 pwl(0 0 18.73n 0 18.77n {vdd})
-vc4 DCS4 0 pwl(0 0 21.73n 0 21.77n {vdd})
-vc5 DCS5 0 pwl(0 0 24.73n 0 24.77n {vdd})
-vc6 DCS6 0 pwl(0 0 27.73n 0 27.77n {vdd})
-vc7 DCS7 0 pwl(0 0 30.73n 0 30.77n {vdd})
-vc8 DCS8 0 pwl(0 0 33.73n 0 33.77n {vdd})
+vc0 DCS0 0 pwl(0 0 6.73n 0 6.77n {vdd})
+vc1 DCS1 0 pwl(0 0 9.73n 0 9.77n {vdd})
+vc2 DCS2 0 pwl(0 0 16.73n 0 16.77n {vdd})
+vc3 DCS3 0 pwl(0 0 19.73n 0 19.77n {vdd})
+vc4 DCS4 0 pwl(0 0 22.73n 0 22.77n {vdd})
+vc5 DCS5 0 pwl(0 0 25.73n 0 25.77n {vdd})
+vc6 DCS6 0 pwl(0 0 28.73n 0 28.77n {vdd})
+vc7 DCS7 0 pwl(0 0 31.73n 0 31.77n {vdd})
+vc8 DCS8 0 pwl(0 0 34.73n 0 34.77n {vdd})
 rc0 DCS0 DC0 1k
 rc1 DCS1 DC1 1k
 rc2 DCS2 DC2 1k
@@ -82,12 +82,12 @@ xlon VSS CLKTB VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u 
 
 .control
 set num_threads=1
-tran 5p 41.5n 0 20p
+tran 5p 42.3n 0 20p
 meas tran vsup find v(VDD) at=1n
 let half = vsup / 2
 
 * first CLKT cycle of each code
-compose start values 2 5 8 15 18 21 24 27 30 33
+compose start values 3 6 9 16 19 22 25 28 31 34
 let even_r = vector(10) * 0
 let even_f = vector(10) * 0
 let stat_r = vector(10) * 0
@@ -156,7 +156,7 @@ foreach code 1 2 3 4 5 6 7 8 9
 end
 
 * CLKT duty at code 0, from the even cycle's high phase and the low phase after it
-meas tran dr0 when v(CLKT)=$&half rise=1 td=2.9n
+meas tran dr0 when v(CLKT)=$&half rise=1 td=3.9n
 meas tran df0 when v(CLKT)=$&half fall=1 td=$&dr0
 meas tran dr1 when v(CLKT)=$&half rise=1 td=$&df0
 let duty = 0.5e12 * abs((df0 - dr0) - (dr1 - df0))
@@ -194,7 +194,7 @@ echo "spread_static_pct = $&pstat"
 * select flop margins at their pins, from 50 % crossings: set-up is the time from the last
 * change of any of the three mode lines to the capture edge, hold from the capture edge to the
 * next change. The rising-slot flops take ME on TAPD rising, the falling-slot flops MO on TAPD
-* falling. Captures in cycles 1 to 4 serve code 0, those in cycles 33 to 38 code 9.
+* falling. Captures in cycles 2 to 5 serve code 0, those in cycles 34 to 39 code 9.
 let npts = length(time)
 let t0 = time[0, npts - 2]
 let t1 = time[1, npts - 2 + 1]
@@ -204,8 +204,8 @@ foreach line ME0 ME1 ME2 MO0 MO1 MO2
   let fl_{$line} = abs((v1 gt half) - (v0 gt half))
   let tc_{$line} = t0 + (half - v0) * (t1 - t0) / (v1 - v0 + 1 - fl_{$line})
 end
-compose mfirst values 1 33
-compose mlast values 4 38
+compose mfirst values 2 34
+compose mlast values 5 39
 compose setup_min values 1 1
 compose hold_min values 1 1
 let j = 0
@@ -268,14 +268,14 @@ echo "hold_margin_code0_ps = $&ho0"
 echo "setup_margin_code9_ps = $&su9"
 echo "hold_margin_code9_ps = $&ho9"
 
-* modes changing every slot but one, at code 2 (cycles 11 to 14) and code 9 (36 to 39). Each
+* modes changing every slot but one, at code 2 (cycles 12 to 15) and code 9 (37 to 40). Each
 * CLKT edge must sit on the copy of its own slot, within 30 % of the gap to the nearest other
 * copy. The window from one cycle edge to the next, shifted by the even delay, holds exactly
 * eight edges; two extra or missing crossings at 25, 50 or 75 % of the supply count as one wrong
 * edge, so a runt is counted as well as a full glitch.
 compose slotmode values 2 1 0 1 1 2 1 0
 compose segcode values 2 9
-compose segfirst values 11 36
+compose segfirst values 12 37
 let wrong = 0
 let j = 0
 while j < 2
@@ -355,7 +355,7 @@ while j < 2
 end
 echo "wrong_edges = $&wrong"
 
-meas tran pwr_i avg i(vdd) from=36n to=40n
+meas tran pwr_i avg i(vdd) from=37n to=41n
 let power = -1e6 * pwr_i * vsup
 echo "power_uw = $&power"
 rusage time trantime traniter tranpoints
