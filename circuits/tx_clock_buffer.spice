@@ -3,25 +3,25 @@
 .subckt tx_clock_buffer I_IN Q_IN I IB Q QB VDD VSS
 
 * I input stage
-XMIN1 ia1 I_IN VSS VSS sg13_lv_nmos w=0.7u l=0.13u as=0.203p ad=0.203p ps=1.98u pd=1.98u ; small: input seen through 50 ohm
-XMIP1 ia1 I_IN VDD VDD sg13_lv_pmos w=1.4u l=0.13u as=0.406p ad=0.406p ps=3.38u pd=3.38u ; 2x n: mid-rail trip
+XMIN1 ia1 I_IN VSS VSS sg13_lv_nmos w=1.05u l=0.13u as=0.3045p ad=0.3045p ps=2.68u pd=2.68u   ; input seen through 50 ohm
+XMIP1 ia1 I_IN VDD VDD sg13_lv_pmos w=2.1u l=0.13u as=0.609p ad=0.609p ps=4.78u pd=4.78u   ; 2x n: mid-rail trip
 
 * I split, true leg
-XMIN2 itr2 ia1 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; fanout 3
-XMIP2 itr2 ia1 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMIN2 itr2 ia1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u   ; fanout 3
+XMIP2 itr2 ia1 VDD VDD sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 
 * I split, pass-gate leg matched to one inverter
-XMIN2P ia1 VDD icp2 VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u ; wider than split inverter: equal leg delay
-XMIP2P ia1 VSS icp2 VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XMIN2P ia1 VDD icp2 VSS sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u   ; wider than split inverter: equal leg delay
+XMIP2P ia1 VSS icp2 VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.14p ps=13.16u pd=6.76u
 
 * I split latch
-XMIN2X itr2 icp2 VSS VSS sg13_lv_nmos w=0.35u l=0.13u as=0.1015p ad=0.1015p ps=1.28u pd=1.28u ; weak: aligns split without fighting
-XMIP2X itr2 icp2 VDD VDD sg13_lv_pmos w=0.7u l=0.13u as=0.203p ad=0.203p ps=1.98u pd=1.98u
-XMIN2Y icp2 itr2 VSS VSS sg13_lv_nmos w=0.35u l=0.13u as=0.1015p ad=0.1015p ps=1.28u pd=1.28u
-XMIP2Y icp2 itr2 VDD VDD sg13_lv_pmos w=0.7u l=0.13u as=0.203p ad=0.203p ps=1.98u pd=1.98u
+XMIN2X itr2 icp2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; weak: aligns split without fighting
+XMIP2X itr2 icp2 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMIN2Y icp2 itr2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMIP2Y icp2 itr2 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * I predrivers
-XMIN3A icp3 itr2 VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u   ; fanout 3 into drivers
+XMIN3A icp3 itr2 VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u   ; fanout 4 into the wide drivers
 XMIP3A icp3 itr2 VDD VDD sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 XMIN3B itr3 icp2 VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMIP3B itr3 icp2 VDD VDD sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
@@ -76,8 +76,12 @@ XMQP4Y QB Q VDD VDD sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58
 
 * dummy on IB
 * IB carries three inverters of the delay block's loaded-stage size, so I and IB see the same load.
+* Their output is loaded too, so it swings about as slowly as the CLKD nodes and the Miller
+* charge on IB matches the one on I.
 XMDN DUMI IB VSS VSS sg13_lv_nmos w=26.1u l=0.13u ng=6 as=5.829p ad=4.959p ps=37.48u pd=28.38u
 XMDP DUMI IB VDD VDD sg13_lv_pmos w=61.2u l=0.13u ng=12 as=12.65p ad=11.63p ps=76.36u pd=65.76u
+XMDLN VSS DUMI VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=4.8p ad=3.8p ps=31.92u pd=21.52u
+XMDLP VDD DUMI VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8 as=8.6p ad=7.6p ps=53.44u pd=43.04u
 
 * wire
 C1 itr2 VSS 1f
