@@ -12,7 +12,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK  ?= ihp-sg13g2
 export MPLBACKEND := Agg
 
-.PHONY: all setup lane check test signoff channel plots bench blocks clean
+.PHONY: all setup lane check test signoff channel plots bench blocks crossed clean
 BLOCKS  := tx_clock_path tx_cij_path pod_driver rx_frontend clock_path rx_deserializer
 
 all: check
@@ -41,6 +41,11 @@ bench: setup
 # Block check decks, one after another at one corner (BLOCKS=pod_driver for one)
 blocks: setup
 	for block in $(BLOCKS); do signoff sim benches/blocks/blocks.toml $$block --corner $(CORNER) || exit 1; done
+
+# Crossed corners, run once by hand and never in CI: the delay bench and the driver's block deck
+crossed: setup
+	signoff sim -j 3 --samples 0 --out build/signoff/crossed benches/crossed/crossed.toml delay pod_driver
+	@cat build/signoff/crossed/spec/table.md
 
 # The committed plots (pad eye of a typical lane run)
 plots: setup

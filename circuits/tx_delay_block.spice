@@ -2,25 +2,43 @@
 
 .subckt tx_delay_block I DC0 DC1 DC2 DC3 DC4 DC5 DC6 DC7 DC8 CLKD_E CLKD_S CLKD_O TAP TAPB VDD VSS
 
-* code complements
-xdc0n DCB0 DC0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u   ; static code, minimum size
-xdc0p DCB0 DC0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-xdc1n DCB1 DC1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xdc1p DCB1 DC1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-xdc2n DCB2 DC2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xdc2p DCB2 DC2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-xdc3n DCB3 DC3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xdc3p DCB3 DC3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-xdc4n DCB4 DC4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xdc4p DCB4 DC4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-xdc5n DCB5 DC5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xdc5p DCB5 DC5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-xdc6n DCB6 DC6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xdc6p DCB6 DC6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-xdc7n DCB7 DC7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xdc7p DCB7 DC7 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-xdc8n DCB8 DC8 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xdc8p DCB8 DC8 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+* code lines, buffered in both polarities
+xdc0n DCB0 DC0 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u   ; strong, so the switch gates hold still as the paths swing
+xdc0p DCB0 DC0 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xdt0n DCT0 DCB0 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xdt0p DCT0 DCB0 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xdc1n DCB1 DC1 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xdc1p DCB1 DC1 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xdt1n DCT1 DCB1 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xdt1p DCT1 DCB1 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xdc2n DCB2 DC2 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xdc2p DCB2 DC2 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xdt2n DCT2 DCB2 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xdt2p DCT2 DCB2 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xdc3n DCB3 DC3 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xdc3p DCB3 DC3 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xdt3n DCT3 DCB3 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xdt3p DCT3 DCB3 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xdc4n DCB4 DC4 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xdc4p DCB4 DC4 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xdt4n DCT4 DCB4 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xdt4p DCT4 DCB4 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xdc5n DCB5 DC5 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xdc5p DCB5 DC5 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xdt5n DCT5 DCB5 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xdt5p DCT5 DCB5 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xdc6n DCB6 DC6 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xdc6p DCB6 DC6 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xdt6n DCT6 DCB6 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xdt6p DCT6 DCB6 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xdc7n DCB7 DC7 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xdc7p DCB7 DC7 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xdt7n DCT7 DCB7 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xdt7p DCT7 DCB7 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xdc8n DCB8 DC8 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xdc8p DCB8 DC8 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xdt8n DCT8 DCB8 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xdt8p DCT8 DCB8 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 * loaded stages, one a path
 xle_n CLKD_E I VSS VSS sg13_lv_nmos w=8.7u l=0.13u ng=2 as=2.523p ad=1.653p ps=18.56u pd=9.46u   ; wide for the code-0 spread under mismatch
@@ -34,88 +52,88 @@ cws CLKD_S VSS 6f  ; wire
 cwo CLKD_O VSS 6f  ; wire
 
 * odd path, two units a code bit
-xso0n CLKD_O DC0 UO0 VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2   ; switch
-xso0p CLKD_O DCB0 UO0 VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2
+xso0n CLKD_O DCT0 UO0 VSS sg13_lv_nmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u m=2   ; switch
+xso0p CLKD_O DCB0 UO0 VDD sg13_lv_pmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u m=2
 xco0n VSS UO0 VSS VSS sg13_lv_nmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u m=2   ; unit, NMOS half
 xco0p VDD UO0 VDD VDD sg13_lv_pmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u m=2   ; unit, PMOS half
-xso1n CLKD_O DC1 UO1 VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2
-xso1p CLKD_O DCB1 UO1 VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2
+xso1n CLKD_O DCT1 UO1 VSS sg13_lv_nmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u m=2
+xso1p CLKD_O DCB1 UO1 VDD sg13_lv_pmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u m=2
 xco1n VSS UO1 VSS VSS sg13_lv_nmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u m=2
 xco1p VDD UO1 VDD VDD sg13_lv_pmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u m=2
-xso2n CLKD_O DC2 UO2 VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2
-xso2p CLKD_O DCB2 UO2 VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2
+xso2n CLKD_O DCT2 UO2 VSS sg13_lv_nmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u m=2
+xso2p CLKD_O DCB2 UO2 VDD sg13_lv_pmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u m=2
 xco2n VSS UO2 VSS VSS sg13_lv_nmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u m=2
 xco2p VDD UO2 VDD VDD sg13_lv_pmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u m=2
-xso3n CLKD_O DC3 UO3 VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2
-xso3p CLKD_O DCB3 UO3 VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2
+xso3n CLKD_O DCT3 UO3 VSS sg13_lv_nmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u m=2
+xso3p CLKD_O DCB3 UO3 VDD sg13_lv_pmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u m=2
 xco3n VSS UO3 VSS VSS sg13_lv_nmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u m=2
 xco3p VDD UO3 VDD VDD sg13_lv_pmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u m=2
-xso4n CLKD_O DC4 UO4 VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2
-xso4p CLKD_O DCB4 UO4 VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2
+xso4n CLKD_O DCT4 UO4 VSS sg13_lv_nmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u m=2
+xso4p CLKD_O DCB4 UO4 VDD sg13_lv_pmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u m=2
 xco4n VSS UO4 VSS VSS sg13_lv_nmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u m=2
 xco4p VDD UO4 VDD VDD sg13_lv_pmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u m=2
-xso5n CLKD_O DC5 UO5 VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2
-xso5p CLKD_O DCB5 UO5 VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2
+xso5n CLKD_O DCT5 UO5 VSS sg13_lv_nmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u m=2
+xso5p CLKD_O DCB5 UO5 VDD sg13_lv_pmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u m=2
 xco5n VSS UO5 VSS VSS sg13_lv_nmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u m=2
 xco5p VDD UO5 VDD VDD sg13_lv_pmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u m=2
-xso6n CLKD_O DC6 UO6 VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2
-xso6p CLKD_O DCB6 UO6 VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2
+xso6n CLKD_O DCT6 UO6 VSS sg13_lv_nmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u m=2
+xso6p CLKD_O DCB6 UO6 VDD sg13_lv_pmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u m=2
 xco6n VSS UO6 VSS VSS sg13_lv_nmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u m=2
 xco6p VDD UO6 VDD VDD sg13_lv_pmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u m=2
-xso7n CLKD_O DC7 UO7 VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2
-xso7p CLKD_O DCB7 UO7 VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2
+xso7n CLKD_O DCT7 UO7 VSS sg13_lv_nmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u m=2
+xso7p CLKD_O DCB7 UO7 VDD sg13_lv_pmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u m=2
 xco7n VSS UO7 VSS VSS sg13_lv_nmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u m=2
 xco7p VDD UO7 VDD VDD sg13_lv_pmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u m=2
-xso8n CLKD_O DC8 UO8 VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2
-xso8p CLKD_O DCB8 UO8 VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=2
+xso8n CLKD_O DCT8 UO8 VSS sg13_lv_nmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u m=2
+xso8p CLKD_O DCB8 UO8 VDD sg13_lv_pmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u m=2
 xco8n VSS UO8 VSS VSS sg13_lv_nmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u m=2
 xco8p VDD UO8 VDD VDD sg13_lv_pmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u m=2
 
 * static path, one unit a code bit
-xss0n CLKD_S DC0 US0 VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u   ; switch
-xss0p CLKD_S DCB0 US0 VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xss0n CLKD_S DCT0 US0 VSS sg13_lv_nmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u   ; switch
+xss0p CLKD_S DCB0 US0 VDD sg13_lv_pmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u
 xcs0n VSS US0 VSS VSS sg13_lv_nmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u   ; unit, NMOS half
 xcs0p VDD US0 VDD VDD sg13_lv_pmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u   ; unit, PMOS half
-xss1n CLKD_S DC1 US1 VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xss1p CLKD_S DCB1 US1 VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xss1n CLKD_S DCT1 US1 VSS sg13_lv_nmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u
+xss1p CLKD_S DCB1 US1 VDD sg13_lv_pmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u
 xcs1n VSS US1 VSS VSS sg13_lv_nmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u
 xcs1p VDD US1 VDD VDD sg13_lv_pmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u
-xss2n CLKD_S DC2 US2 VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xss2p CLKD_S DCB2 US2 VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xss2n CLKD_S DCT2 US2 VSS sg13_lv_nmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u
+xss2p CLKD_S DCB2 US2 VDD sg13_lv_pmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u
 xcs2n VSS US2 VSS VSS sg13_lv_nmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u
 xcs2p VDD US2 VDD VDD sg13_lv_pmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u
-xss3n CLKD_S DC3 US3 VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xss3p CLKD_S DCB3 US3 VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xss3n CLKD_S DCT3 US3 VSS sg13_lv_nmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u
+xss3p CLKD_S DCB3 US3 VDD sg13_lv_pmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u
 xcs3n VSS US3 VSS VSS sg13_lv_nmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u
 xcs3p VDD US3 VDD VDD sg13_lv_pmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u
-xss4n CLKD_S DC4 US4 VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xss4p CLKD_S DCB4 US4 VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xss4n CLKD_S DCT4 US4 VSS sg13_lv_nmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u
+xss4p CLKD_S DCB4 US4 VDD sg13_lv_pmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u
 xcs4n VSS US4 VSS VSS sg13_lv_nmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u
 xcs4p VDD US4 VDD VDD sg13_lv_pmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u
-xss5n CLKD_S DC5 US5 VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xss5p CLKD_S DCB5 US5 VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xss5n CLKD_S DCT5 US5 VSS sg13_lv_nmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u
+xss5p CLKD_S DCB5 US5 VDD sg13_lv_pmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u
 xcs5n VSS US5 VSS VSS sg13_lv_nmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u
 xcs5p VDD US5 VDD VDD sg13_lv_pmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u
-xss6n CLKD_S DC6 US6 VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xss6p CLKD_S DCB6 US6 VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xss6n CLKD_S DCT6 US6 VSS sg13_lv_nmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u
+xss6p CLKD_S DCB6 US6 VDD sg13_lv_pmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u
 xcs6n VSS US6 VSS VSS sg13_lv_nmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u
 xcs6p VDD US6 VDD VDD sg13_lv_pmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u
-xss7n CLKD_S DC7 US7 VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xss7p CLKD_S DCB7 US7 VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xss7n CLKD_S DCT7 US7 VSS sg13_lv_nmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u
+xss7p CLKD_S DCB7 US7 VDD sg13_lv_pmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u
 xcs7n VSS US7 VSS VSS sg13_lv_nmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u
 xcs7p VDD US7 VDD VDD sg13_lv_pmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u
-xss8n CLKD_S DC8 US8 VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xss8p CLKD_S DCB8 US8 VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xss8n CLKD_S DCT8 US8 VSS sg13_lv_nmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u
+xss8p CLKD_S DCB8 US8 VDD sg13_lv_pmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u
 xcs8n VSS US8 VSS VSS sg13_lv_nmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u
 xcs8p VDD US8 VDD VDD sg13_lv_pmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u
 
 * dummy units, never switched, so every path carries the same off-state load
-xssdn CLKD_S VSS USd VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=9
-xssdp CLKD_S VDD USd VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=9
+xssdn CLKD_S VSS USd VSS sg13_lv_nmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u m=9
+xssdp CLKD_S VDD USd VDD sg13_lv_pmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u m=9
 xcsdn VSS USd VSS VSS sg13_lv_nmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u m=9
 xcsdp VDD USd VDD VDD sg13_lv_pmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u m=9
-xsedn CLKD_E VSS UEd VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=18
-xsedp CLKD_E VDD UEd VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=18
+xsedn CLKD_E VSS UEd VSS sg13_lv_nmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u m=18
+xsedp CLKD_E VDD UEd VDD sg13_lv_pmos w=4.5u l=0.13u as=1.305p ad=1.305p ps=9.58u pd=9.58u m=18
 xcedn VSS UEd VSS VSS sg13_lv_nmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u m=18
 xcedp VDD UEd VDD VDD sg13_lv_pmos w=4.8u l=0.6u as=1.392p ad=1.392p ps=10.18u pd=10.18u m=18
 

@@ -79,6 +79,15 @@ Control-language traps in the check decks
    -1 to -10. A 1 ps step ceiling cost six times the CPU time of a 5 ps ceiling for the same
    figures.
 
+I input stage loaded by the wider predrivers
+   The I driver went four times wider for the six-times-wider delay block. With the predrivers
+   three times wider, their gates sat on the input stage through the split's pass gate, I came
+   437 ps after I_IN instead of 299 ps and Q only 118 ps after I, and the 8:2 tree read 32 of 48
+   bits. An input stage and split 1.5 times wider with predrivers twice as wide give 305 ps and
+   251 ps. The IB dummy, three inverters of the loaded-stage size, first had an unloaded output
+   that swung far faster than the CLKD nodes, so its Miller charge differed and I and IB crossed
+   6.9 ps apart. A gate load on the dummy output brought that to 4.4 ps.
+
 Driver, pads and RX front end
 -----------------------------
 
@@ -150,6 +159,59 @@ Delay bench window too short at slow
    the bench's transient, so a measure failed and every delay row gave no value. The transient
    now runs to 9.9 ns. The slow corner then showed the real fault, a lost odd-slot edge, which
    stays open in the pending list.
+
+Select too slow for the wide mux legs
+   With the mux legs six times wider, each select line carried about 50 fF of enable gates. A
+   multiplexer of the two captured modes ahead of the legs (first a standard-cell mux2, then pass
+   gates and an inverter), followed by the SELB inverter inside the mux, took five stages after
+   the tap. At code 9 at the slow corner the enables moved while the first rising copies passed,
+   so the even rising delay grew by up to 70 ps over the codes and the changing-mode pattern gave
+   five or six wrong edges. The NMOS enables now follow the falling-slot mode only while TAPB is
+   low and the PMOS enables the rising-slot mode only while it is high, each one NOR or NAND
+   after TAPB, and a weak keeper holds Y between an edge and the next switch-over. The even delay
+   is now flat over the codes at every corner and no wrong edge is left.
+
+Rising spread short after widening
+   Scaling every path device by six with the first cut's P/N left the rising code-9 spread at
+   118 ps against 137 ps falling (15 % apart) at typical, because the tap inverter and the wires
+   did not scale with the nodes. A stiffer I source (10 ohm for 50 ohm) changed nothing, so the
+   I node was not the cause. The loaded stage's PMOS went from 20.4 to 22.8 um against 8.7 um,
+   and the units from 3.6 to 4.8 um to win back the spread.
+
+Odd step fell at high codes
+   With 4.8 um units on 3 um switches, the unit RC came near the edge time and the odd step fell
+   from 17 to 6 ps between codes 2 and 9 at typical. Switches of 4 um brought the step back to
+   8 ps or more and the rising and falling spreads within 5.3 % at typical.
+
+Odd falling edge saturates at slow
+   At slow the odd copy at code 9 does not settle within half a clock: CLKD_O starts its rise
+   from above ground because its fall through the loaded stage's NMOS has not finished. The
+   falling spread stops growing from code 6 on (odd falling delay steps of 9.4, 5.1, 1.9 and
+   0.1 ps), the least step of the spread is 0.33 ps and the falling spread sits 18 % below the
+   rising one. A stronger loaded-stage NMOS (10.5 um) cured the falling edge but cut the rising
+   spread to 100 ps at typical and 86 ps at slow, more NMOS unit halves with a 9.4 um NMOS left
+   31 % at typical, and 6 um switches gave 0.8 % at typical but 29 % at slow. The rise and fall
+   match and the least step stay open at slow.
+
+Code-0 spread from the code pins
+   The odd and static unit switches took their gates straight from the code pins and from
+   minimum-size complement inverters, so the gates followed the swing of their path through the
+   overlap capacitance, while the even path's dummy switches sit on the rails. The odd path ran
+   2.3 ps ahead of the even one at code 0 with no mismatch at all, and two of the 16 mismatch
+   samples went over 5 ps (5.3 and 5.5 ps). Both code polarities are now buffered inside the block
+   by 2/4 um inverters, which left 0.46 ps at typical and also keeps the spreads independent of
+   whatever drives the code pins.
+
+Even and odd slots cannot be neighbours
+   The first plan for a shorter delay bench held an even rising edge and an odd falling edge in
+   the same cycle. After an even transition both lines are equal and after an odd one they
+   differ, so an odd slot can never follow an even one directly. Every code now runs three
+   cycles (modes EE, SO and OS by rising and falling slot).
+
+First measured cycle late at slow
+   With two start-up cycles the code-0 even rising edge read 4 to 6 ps late at slow, and the
+   code-0 spread 6.0 ps, because the cycle before it still ran on the select flops' power-up
+   state. A third start-up cycle brought the spread to 2.7 ps.
 
 Forwarded clock and interpolator
 --------------------------------
