@@ -180,8 +180,8 @@ Rising spread short after widening
 
 Odd step fell at high codes
    With 4.8 um units on 3 um switches, the unit RC came near the edge time and the odd step fell
-   from 17 to 6 ps between codes 2 and 9 at typical. Switches of 4 um brought the step back to
-   8 ps or more and the rising and falling spreads within 5.3 % at typical.
+   from 17 to 6 ps between codes 2 and 9 at typical. Wider switches (4 um, then 4.5 um) brought
+   the step back to 8 ps or more at typical and fast.
 
 Odd falling edge saturates at slow
    At slow the odd copy at code 9 does not settle within half a clock: CLKD_O starts its rise
