@@ -44,8 +44,8 @@ blocks: setup
 
 # Crossed corners, run once by hand and never in CI: the delay bench and the driver's block deck
 crossed: setup
-	signoff sim -j 3 --samples 0 --out build/signoff/crossed benches/crossed/crossed.toml delay pod_driver
-	@cat build/signoff/crossed/spec/table.md
+	signoff sim -j 3 --samples 0 --out build/signoff/crossed benches/crossed/crossed.toml delay pod_driver; \
+	status=$$?; cat build/signoff/crossed/spec/table.md; exit $$status
 
 # The committed plots (pad eye of a typical lane run)
 plots: setup

@@ -190,8 +190,10 @@ Odd falling edge saturates at slow
    0.1 ps), the least step of the spread is 0.33 ps and the falling spread sits 18 % below the
    rising one. A stronger loaded-stage NMOS (10.5 um) cured the falling edge but cut the rising
    spread to 100 ps at typical and 86 ps at slow, more NMOS unit halves with a 9.4 um NMOS left
-   31 % at typical, and 6 um switches gave 0.8 % at typical but 29 % at slow. The rise and fall
-   match and the least step stay open at slow.
+   31 % at typical, and 6 um switches gave 0.8 % at typical but 29 % at slow. The crossed corners
+   tie it to temperature: ss at 1.14 V and -40 C is clean (157 ps, 1.4 %), while ff at 1.14 V and
+   125 C gives 37 % and a least step of -0.29 ps. The rise and fall match and the least step stay
+   open at slow.
 
 Code-0 spread from the code pins
    The odd and static unit switches took their gates straight from the code pins and from
