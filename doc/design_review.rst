@@ -32,8 +32,8 @@ that test does not exist yet, the table says so, and the item stands in ``signof
      - The code is Gray-coded, moves one step an update, and is retimed on the interpolator's own
        clock before the decoder.
      - Row ``interpolator_code_step`` (``interp`` bench steps the code across every quadrant
-       boundary and counts edges). The one-step rule in the logic has no test yet, because the
-       logic is not built.
+       boundary and counts edges). The decoder has since moved into the logic (case L5 below).
+       The logic bench checks the one-step rule over all 64 codes in both directions.
    * - 3
      - With the select path launched from I or Q, SEL lands after the even copy at slow or fast,
        so at code 9 CLKT takes the wrong copy or glitches.
@@ -48,9 +48,8 @@ that test does not exist yet, the table says so, and the item stands in ``signof
      - The model takes the TX latency, the clock-pad-to-sampler latency per code and the Vref
        voltage per code from block benches at the same corner.
      - Rows ``prbs_errors``, ``prbs_bits``, ``model_eye_width_error`` and
-       ``model_eye_height_error``. The model is not built yet; until it is, the ``lane`` bench
-       measures these latencies itself and finds its codes by the search in
-       ``benches/lane.py``.
+       ``model_eye_height_error``. The ``lane`` and ``model`` benches measure these figures at
+       their corner (``benches/block_figures.py``) and build the model from them.
    * - 5
      - Two PRBS7 periods are 254 UI, and about 18 bits are in flight, so only about 236 bits could
        be compared against a 254-bit row.
@@ -65,8 +64,7 @@ that test does not exist yet, the table says so, and the item stands in ``signof
      - The search balances early and late votes of even-mode and odd-mode transitions, and the
        margin scan then checks the neighbours. Odd transitions still leading at code 9 end in a
        flagged time-out.
-     - Rows ``logic_search_accuracy``, ``logic_flags_timeout`` and ``crossing_spread_cut``. The
-       logic and its bench are not built yet.
+     - Rows ``logic_search_accuracy``, ``logic_flags_timeout`` and ``crossing_spread_cut``.
    * - 7
      - A code-9 spread of 130 ps at typical falls to 91 to 96 ps at fast, before extracted wiring.
      - medium
@@ -78,7 +76,8 @@ that test does not exist yet, the table says so, and the item stands in ``signof
      - medium
      - Serpentine scan with Vref as the inner loop, single steps, return by single steps, FIFO
        re-centred before hand-back.
-     - Rows ``logic_trains`` and ``scan_width_match``. Not built yet.
+     - Row ``logic_trains`` (the nominal case runs the scan before VERIFY). Row
+       ``scan_width_match`` is not built yet.
    * - 9
      - With six to eight per-path stages of minimum devices, the code-0 spread from mismatch
        exceeds 5 ps in about 30 % of samples.
@@ -104,10 +103,94 @@ that test does not exist yet, the table says so, and the item stands in ``signof
      - Before CODE_SEARCH and after every FIFO re-centring, the logic aligns both lanes' received
        bits to the bits sent together, by their PRBS positions, and the search classifies modes
        only on aligned pairs.
-     - Logic bench cases with lane offsets of 1, 2 and 8 bits. Not built yet, listed in
-       ``signoff/pending``.
+     - Logic bench cases with lane offsets of 1, 2 and 8 bits (case L9 below).
 
 The energy budget, the slow pad eye, the random-jitter closure at 1e-12, the interpolator's step
 and INL and the CPU time of the lane were recomputed and found to close. The CML swing of the
 clock receivers and interpolators was not checked in the plan, because it gives power and not
 bias currents or loads. It is checked on the schematic of those blocks.
+
+Review of the first lane
+------------------------
+
+The first lane was read again as a design review, with a whole CI run on a clean clone, and the
+plan was changed for every case below. The second table keeps those cases in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At slow the select flops lost CLKT edges (12 wrong edges on the ``delay`` bench). One slot
+       held the 8:2 retiming, the detector's gates and the select flop's set-up only at typical.
+     - high
+     - The mode detector works one clock ahead and registers its decoded mode on QB. The 2:1
+       stage takes DE and DO retimed once more on QB.
+     - Rows ``edge_select_clean``, ``edge_spread_code0`` and ``edge_rise_fall_match`` at slow,
+       and the lane rows at slow.
+   * - L2
+     - The select flop's clock follows the odd copy, so its capture edge moves by the whole code-9
+       spread while the mode's stable window does not. A late capture at code 0 gives no wrong
+       edge, so a code-9 pattern alone cannot see it.
+     - high
+     - The registered mode of L1 leaves a whole clock less clock-to-Q.
+     - The ``delay`` bench prints set-up and hold margins at codes 0 and 9 at every corner and runs
+       its changing-mode pattern at codes 2 and 9 (row ``edge_select_clean``).
+   * - L3
+     - The extra clock of transmit latency moves everything after the 8:2 tree by 1 ns. Line B
+       would land 2 UI early if the lane's launch time and the model did not move with it.
+     - medium
+     - The lane's launch time, line B's sources and the model's time zero move with the pipeline.
+     - Rows ``crossing_spread_cut``, ``prbs_errors`` and ``model_eye_width_error``.
+   * - L4
+     - The lane cost 12.5 CPU seconds a simulated bit, and a whole CI run came within minutes of
+       its 120-minute limit before the model, the logic and the extracted block were added.
+     - high
+     - No transistor code search, the trained run in two segments side by side, the code-zero
+       deck at typical alone, a shorter ``delay`` deck, no decoders in the interpolators, a
+       trimmed deserializer, lighter flops in the 8:2 trees and the mode detector, and line B's
+       8:2 tree replaced by bench sources.
+     - ``cpu_s_per_bit`` printed by the ``lane`` bench, and the CI wall time printed by
+       ``.ci/run``.
+   * - L5
+     - Decoding the interpolator code in the logic is safe only if every line comes from its own
+       flop. A decoded line such as T3 = k3 | k2 drops on the step from 7 to 8 for the skew
+       between k2 and k3.
+     - high
+     - The logic drives the 16 unit lines and two sign lines, each from its own flop. A step
+       moves one unit line, and at a quadrant boundary the sign of the idle side flips in the same
+       update.
+     - Row ``interpolator_code_step`` (lines skewed by 40 and 200 ps both ways at every boundary),
+       and the logic bench's encoder case over all 64 codes in both directions.
+   * - L6
+     - Each code-0 mismatch sample is the worse of two edges, so the 16 samples fit a σ of about
+       4 ps for one edge where 1.7 ps is needed.
+     - high
+     - The loaded stage, the mux leg, the unit capacitors and their switches are six to nine
+       times wider at the same length, the I buffer is four times wider and its IB dummy
+       re-matched.
+     - Row ``edge_spread_code0_mismatch``.
+   * - L7
+     - The lane picked its codes by a search on transistors.
+     - high
+     - The ``lane`` bench trains the real logic around the model at its corner (cocotb and
+       Icarus) and takes its codes.
+     - Rows ``prbs_errors`` and ``prbs_bits`` at every corner.
+   * - L8
+     - The crossed corners are run before ``tx_cij_clock`` is drawn, and extracted wiring moves
+       the select window.
+     - low
+     - The crossed-corner target runs again on the extracted block.
+     - Not run yet, because the block is not drawn. Listed in ``signoff/pending``.
+   * - L9
+     - Each lane's dividers and FIFO start on their own, so a pair offset by one or two bits gives
+       balanced votes at code 0.
+     - high
+     - Both lanes' received bits are aligned by PRBS position (modulo 127) before the code search
+       and after every FIFO re-centring.
+     - Logic bench cases with lanes 1, 2 and 8 bits apart.
