@@ -751,6 +751,8 @@ def main(argv=None):
     parser.add_argument("blocks", type=Path)
     parser.add_argument("--mode-delay-ps", type=float, help="override the channel's even-minus-odd mode delay")
     parser.add_argument("--ber", type=float, default=BER)
+    parser.add_argument("--dc", type=int, help="code of the bathtub plot (default: the widest)")
+    parser.add_argument("--bathtub-png", type=Path, help="write the bathtub of one code here")
     args = parser.parse_args(argv)
     try:
         figures = json.loads(args.blocks.read_text())
@@ -770,7 +772,33 @@ def main(argv=None):
     print(f"timing_margin_ui = {best.width_ui:.4f}")
     for key, value in model.notes.items():
         print(f"# {key}: {value}")
+    if args.bathtub_png:
+        shown = best if args.dc is None else eyes[args.dc]
+        write_bathtub_png(args.bathtub_png, shown, args.blocks.name)
     return 0
+
+
+def write_bathtub_png(path, eye, source):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    phase = (eye.bathtub_time_s - eye.centre[0]) / UI
+    ber = np.clip(eye.bathtub_ber, 1e-18, 1.0)
+    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
+    axes.semilogy(phase, ber, color="tab:blue", linewidth=1.0)
+    axes.axhline(eye.ber, color="tab:red", linewidth=0.8, label=f"{eye.ber:g}: {eye.width_ui:.2f} UI open")
+    axes.set_xlabel("sampling time from eye centre (UI)")
+    axes.set_ylabel("bit error ratio")
+    axes.set_xlim(-0.75, 0.75)
+    axes.set_ylim(1e-18, 1.0)
+    axes.legend(loc="lower left", fontsize=7)
+    axes.set_title(f"Model bathtub, DC {eye.dc}, from {source}\n"
+                   "estimate: 1.5 ps rms random jitter on data and on clock", fontsize=8)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    plt.close(figure)
 
 
 if __name__ == "__main__":
