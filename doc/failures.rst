@@ -124,6 +124,19 @@ Gain read at the wrong bias
    The AC source's default DC value of 0 put the preamp's operating point off, and the gain read
    -38 dB. The source now has an explicit DC value.
 
+Unresolved sampler decisions read as answers
+   The first threshold search of the sampler bench read Q 200 ps after the data edge, where a
+   decision within a fraction of a mV of the threshold had reached only 0.02 to 0.2 V of
+   differential output. The search now reads Q just before reset, 350 to 400 ps after the edge.
+
+Sampler thresholds follow the previous decision
+   After a decision 4, 12 or 40 mV away, or on a slow ramp, the sampler's thresholds from below
+   and from above moved by up to about 2 mV, and the hysteresis changed sign (typical, schematic:
+   +2.7 mV on the ramp, -1.7 mV after a decision 12 mV away). Their mean moved far less, so the
+   offset is that mean, and the printed hysteresis belongs to the bench's stimulus. A 25 ps
+   time-step ceiling also moved the thresholds by up to 1.1 mV, while 5, 7 and 10 ps agreed within
+   0.03 mV, so the search keeps the 10 ps ceiling.
+
 Compensation clock and 2:1 stage
 --------------------------------
 
