@@ -132,10 +132,10 @@ Unresolved sampler decisions read as answers
 Sampler thresholds follow the previous decision
    After a decision 4, 12 or 40 mV away, or on a slow ramp, the sampler's thresholds from below
    and from above moved by up to about 2 mV, and the hysteresis changed sign (typical, schematic:
-   +2.7 mV on the ramp, -1.7 mV after a decision 12 mV away). Their mean moved far less, so the
-   offset is that mean, and the printed hysteresis belongs to the bench's stimulus. A 25 ps
-   time-step ceiling also moved the thresholds by up to 1.1 mV, while 5, 7 and 10 ps agreed within
-   0.03 mV, so the search keeps the 10 ps ceiling.
+   +2.7 mV on the ramp, -1.7 mV after a decision 12 mV away). Their mean moved by about 1 mV at
+   most, so the offset is that mean, and the printed hysteresis belongs to the bench's stimulus.
+   A 25 ps time-step ceiling also moved the thresholds by up to 1.1 mV, while 5, 7 and 10 ps
+   agreed within 0.03 mV, so the search keeps the 10 ps ceiling.
 
 Compensation clock and 2:1 stage
 --------------------------------
