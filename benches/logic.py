@@ -20,7 +20,7 @@ SOURCES = sorted((ROOT / "logic").glob("*.sv"))
 BLOCKS_TYPICAL = ROOT / "tests" / "cases" / "blocks_typical.json"
 STATES = ("CLOCKS", "CDR_LOCK", "CODE_SEARCH", "VREF_CENTER", "VERIFY", "READY", "TIMED_OUT")
 
-# Short time-outs and a narrow shmoo, so that a run of four pairs costs well under a minute
+# Short time-outs and a narrow shmoo, so that a run of four pairs costs a few CPU minutes
 BENCH_PARAMETERS = {
     "SEARCH_SETTLE": 32,
     "SEARCH_CYCLES": 32,
@@ -31,15 +31,15 @@ BENCH_PARAMETERS = {
     "VREF_LOW": 8,
     "VREF_HIGH": 60,
     "SCAN_SETTLE": 10,
-    "SCAN_DWELL": 2,
+    "SCAN_DWELL": 8,
     "LOCK_REVERSALS": 8,
     "TIMEOUT_CLOCKS": 1024,
     "TIMEOUT_LOCK": 4096,
-    "TIMEOUT_SEARCH": 6500,
+    "TIMEOUT_SEARCH": 8000,
     "TIMEOUT_VREF": 3000,
     "TIMEOUT_VERIFY": 2048,
 }
-MAX_CYCLES = 9000
+MAX_CYCLES = 11000
 
 # Four pairs a run; the nominal channel's own mode delay where none is given, every other
 # delay inside the code range unless named over-range

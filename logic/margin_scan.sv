@@ -5,7 +5,7 @@
 // clean run down the centre column (height) are kept.
 module margin_scan #(
   parameter int SETTLE = 10,
-  parameter int DWELL = 2
+  parameter int DWELL = 8
 ) (
   input  logic              clk,
   input  logic              reset,

@@ -12,7 +12,10 @@ module odicij_logic #(
   parameter int VREF_LOW = 0,
   parameter int VREF_HIGH = 63,
   parameter int SCAN_SETTLE = 10,
-  parameter int SCAN_DWELL = 2,
+  // A point dwells at least one PRBS7 period (127 bits), so every pattern is seen at every
+  // point. At 2 clocks the candidate widths followed the common patterns alone and could rank
+  // the codes against the statistical eye.
+  parameter int SCAN_DWELL = 8,
   parameter int LOCK_REVERSALS = 8,
   parameter int TIMEOUT_CLOCKS = 1024,
   parameter int TIMEOUT_LOCK = 8192,

@@ -1,9 +1,11 @@
 // Bring-up sequencer and compensation-code search of one pair, each state under its own
 // time-out, which sets a flag, records the state and parks the pair.
 // The search counts early and late votes of even-mode and odd-mode transitions apart and
-// steps the compensation code while the odd cluster leads. The margin scan then judges the
-// code found and its two neighbours (widest eye wins, the vote's code on a tie), and
-// VREF_CENTER scans the centre column over the Vref range and takes the middle of its clean run.
+// steps the compensation code while the odd cluster leads. At the sign change the vote takes
+// the code below or the code reached, whichever has the smaller imbalance. The margin scan
+// then judges the vote's code and its two neighbours (widest eye wins, the vote's code on a
+// tie), and VREF_CENTER scans the centre column over the Vref range and takes the middle of
+// its clean run.
 module pair_control #(
   parameter int SEARCH_SETTLE = 64,
   parameter int SEARCH_CYCLES = 64,
@@ -14,7 +16,7 @@ module pair_control #(
   parameter int VREF_LOW = 0,
   parameter int VREF_HIGH = 63,
   parameter int SCAN_SETTLE = 10,
-  parameter int SCAN_DWELL = 2,
+  parameter int SCAN_DWELL = 8,
   parameter int MAX_DELAY = 31,
   parameter int LOCK_WAIT = 512,
   parameter int TIMEOUT_CLOCKS = 1024,
@@ -166,6 +168,21 @@ module pair_control #(
 
   assign odd_leads = odd_weight > even_weight;
 
+  // Signed imbalance of the code just counted, and of the one before it in this round.
+  // Both are counted over the same SEARCH_CYCLES words, and the two lanes' PRBS streams
+  // repeat every 127 bits, so their vote totals differ by the transitions of a few bits at
+  // most (about 3 % at 32 words). The raw products are therefore compared without dividing
+  // by the totals, which only matters when the balance lies within a few percent of a code
+  // step from the midpoint, where either code is as good.
+  logic signed [27:0] imbalance, previous_imbalance;
+  logic        [27:0] imbalance_size, previous_size;
+  logic               previous_closer;
+
+  assign imbalance       = 28'(odd_weight) - 28'(even_weight);
+  assign imbalance_size  = imbalance[27] ? 28'(-imbalance) : 28'(imbalance);
+  assign previous_size   = previous_imbalance[27] ? 28'(-previous_imbalance) : 28'(previous_imbalance);
+  assign previous_closer = dc != 0 && previous_size < imbalance_size;
+
   // Margin scan and alignment
   logic       scan_start, scan_busy, scan_done, align_start, align_busy, align_done, align_fail;
   logic       abort;
@@ -251,6 +268,7 @@ module pair_control #(
       state_time      <= '0;
       dc              <= '0;
       vote_dc         <= '0;
+      previous_imbalance <= '0;
       timed_out       <= 1'b0;
       timed_out_state <= '0;
       align_failed    <= 1'b0;
@@ -366,10 +384,16 @@ module pair_control #(
                 search_rounds <= search_rounds + 1'b1;
                 step          <= STEP_ENTER;
               end else if (odd_leads) begin
-                dc   <= dc + 1'b1;
-                step <= STEP_ENTER;
+                dc                 <= dc + 1'b1;
+                previous_imbalance <= imbalance;
+                step               <= STEP_ENTER;
               end else begin
-                vote_dc   <= dc;
+                // The sign has changed between the code below and this one. Near the balance
+                // the imbalance falls by far more per code step than its noise (at 32 words
+                // about 128 votes a cluster, so the noise of each share is at most 1/sqrt(128)
+                // of full scale), so whichever code has the smaller imbalance is nearer the
+                // balance. A tie keeps this code.
+                vote_dc   <= previous_closer ? dc - 1'b1 : dc;
                 candidate <= '0;
                 step      <= STEP_SCAN_SET;
               end
@@ -393,7 +417,8 @@ module pair_control #(
                 else step <= STEP_JUDGE;
               end
             STEP_JUDGE: begin
-              // Candidate scans cover three Vref rows only, so their height decides nothing
+              // Candidate scans cover three Vref rows only, so their height decides nothing.
+              // A neighbour must be strictly wider, so a tie keeps the vote's code.
               if (candidate == 0 || scan_width > best_width) begin
                 best_dc     <= dc;
                 best_width  <= scan_width;

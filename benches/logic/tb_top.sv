@@ -10,7 +10,7 @@ module tb_top #(
   parameter int VREF_LOW = 0,
   parameter int VREF_HIGH = 63,
   parameter int SCAN_SETTLE = 10,
-  parameter int SCAN_DWELL = 2,
+  parameter int SCAN_DWELL = 8,
   parameter int LOCK_REVERSALS = 8,
   parameter int TIMEOUT_CLOCKS = 1024,
   parameter int TIMEOUT_LOCK = 4096,

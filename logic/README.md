@@ -58,10 +58,24 @@ newer lane by up to 31 bits. A pair whose data stays dirty after lock is kicked 
 The search starts at compensation code 0. At every code it waits `SEARCH_SETTLE` clocks and
 then counts, for `SEARCH_CYCLES` words, the early and late votes of even-mode and odd-mode
 transitions of both victims apart. The odd cluster leads while its share of late votes
-exceeds the even cluster's, and the code is stepped up while it does. At the first code where
-it no longer leads, the margin scan judges that code, the one below and the one above. The
-widest clean run of offsets along the reference Vref row wins, and the vote's code on a tie. If the odd cluster still leads at code 9, the search starts again from code 0 until the
-state's time-out flags it.
+exceeds the even cluster's, and the code is stepped up while it does. The signed imbalance of
+the two shares is kept for the code below, and at the first code where the odd cluster no
+longer leads the vote takes whichever of the two codes has the smaller imbalance (this code on
+a tie). A code that balances the clusters to within a fraction of a step can still lead by a
+few votes, and stopping at the first code past the sign change then lands one code high.
+
+The comparison needs no division. At 32 words each cluster gets about 128 votes, so a share
+is known to about ±0.09, while on the typical block figures the imbalance falls by about 0.3
+a code. The two lanes' PRBS patterns repeat every 127 bits, so the vote totals of two codes
+differ only by the transitions of a few bits (about 3 %), and the raw products are compared.
+
+The margin scan then judges the vote's code, the one below and the one above. The widest
+clean run of offsets along the reference Vref row wins, and the vote's code on a tie. Every
+point dwells for `SCAN_DWELL` clocks (8 words, one PRBS7 period), so every pattern is seen at
+every point. With a dwell of 2 clocks a point saw a quarter of the patterns, and on the
+typical block figures the scan ranked the code above the balance two offsets wider although
+the statistical eye makes it narrower. If the odd cluster still leads at code 9, the search
+starts again from code 0 until the state's time-out flags it.
 
 The margin scan freezes the loop and steps the interpolator offset from -`SCAN_HALF_SPAN` to
 +`SCAN_HALF_SPAN` with Vref as the inner loop in serpentine order. Every move is a single step,
@@ -112,7 +126,7 @@ training cases close both loops of the RTL around `model/lane_model.py` with the
 figures in `tests/cases/blocks_typical.json`. Each pair carries its own case, and the shell
 `benches/logic/tb_top.sv` moves each lane's RXCLK250 by a 64th of a clock period for every code
 step while the model's instants move with the unwrapped code. The bench uses short time-outs and
-a narrow shmoo (offsets ±16, Vref rows ±1, settle 10 and dwell 2 clocks) so that a whole run
+a narrow shmoo (offsets ±16, Vref rows ±1, settle 10 and dwell 8 clocks) so that a whole run
 stays within a few CPU minutes.
 
 | Case | Channel | Passes when |
