@@ -388,11 +388,12 @@ module pair_control #(
                 previous_imbalance <= imbalance;
                 step               <= STEP_ENTER;
               end else begin
-                // The sign has changed between the code below and this one. Near the balance
-                // the imbalance falls by far more per code step than its noise (at 32 words
-                // about 128 votes a cluster, so the noise of each share is at most 1/sqrt(128)
-                // of full scale), so whichever code has the smaller imbalance is nearer the
-                // balance. A tie keeps this code.
+                // The sign has changed between the code below and this one. At 32 words a
+                // cluster gets about 128 votes, so each share carries a noise of about 0.09
+                // of full scale, while near the balance the imbalance falls by 0.17 to 0.5 a
+                // code. The code with the smaller imbalance is therefore the nearer one, and
+                // a noisy pick happens only with the balance near the midpoint, where either
+                // code will do. A tie keeps this code.
                 vote_dc   <= previous_closer ? dc - 1'b1 : dc;
                 candidate <= '0;
                 step      <= STEP_SCAN_SET;

@@ -62,20 +62,22 @@ exceeds the even cluster's, and the code is stepped up while it does. The signed
 the two shares is kept for the code below, and at the first code where the odd cluster no
 longer leads the vote takes whichever of the two codes has the smaller imbalance (this code on
 a tie). A code that balances the clusters to within a fraction of a step can still lead by a
-few votes, and stopping at the first code past the sign change then lands one code high.
+few votes, and stopping at the first code past the sign change would then land one code
+high.
 
 The comparison needs no division. At 32 words each cluster gets about 128 votes, so a share
-is known to about ±0.09, while on the typical block figures the imbalance falls by about 0.3
-a code. The two lanes' PRBS patterns repeat every 127 bits, so the vote totals of two codes
-differ only by the transitions of a few bits (about 3 %), and the raw products are compared.
+is known to about ±0.09, while near the balance the imbalance falls by 0.17 to 0.5 a code on
+the bench's channels. The two lanes' PRBS patterns repeat every 127 bits, so the vote totals
+of two codes differ only by the transitions of a few bits (about 3 %), and the raw products
+are compared.
 
 The margin scan then judges the vote's code, the one below and the one above. The widest
 clean run of offsets along the reference Vref row wins, and the vote's code on a tie. Every
 point dwells for `SCAN_DWELL` clocks (8 words, one PRBS7 period), so every pattern is seen at
 every point. With a dwell of 2 clocks a point saw a quarter of the patterns, and on the
-typical block figures the scan ranked the code above the balance two offsets wider although
-the statistical eye makes it narrower. If the odd cluster still leads at code 9, the search
-starts again from code 0 until the state's time-out flags it.
+lane's latest typical block figures the scan ranked the code above the balance two offsets
+wider although the statistical eye makes it 16 ps narrower. If the odd cluster still leads
+at code 9, the search starts again from code 0 until the state's time-out flags it.
 
 The margin scan freezes the loop and steps the interpolator offset from -`SCAN_HALF_SPAN` to
 +`SCAN_HALF_SPAN` with Vref as the inner loop in serpentine order. Every move is a single step,
@@ -143,31 +145,45 @@ bench. A trace of state, compensation code, interpolator code and Vref code agai
 written as `training_trace.csv` in the run folder, and `--plot FILE` draws it.
 
 The bench's figures come from RTL simulation around the model, so they carry no corner. The
-model's best code is its own widest statistical eye. The vote stops at the first code where the
-odd cluster no longer leads, and the scans of that code and its neighbours tie in width on most
-channels, so the trained code sits one code above the model's best on six of the seven
-channels.
+model's best code is its own widest statistical eye. Near that best the model's widths of two
+neighbouring codes often differ by a few picoseconds, well below one interpolator offset
+(15.6 ps), and there the scan's choice between them is no better than the offset grid. On the
+nominal channel the model gives 880 and 878 mUI at codes 3 and 4.
 
 ## Results
 
 The figures below are from one run of `python3 benches/logic.py` (RTL in Icarus 13 with
 cocotb 2.1, around the model with the typical block figures). They are RTL and model figures,
-with no transistor in the loop. The two training simulations ran 13,978 core clocks in all, and
-the whole run cost 194 CPU seconds.
+with no transistor in the loop. The two training simulations ran 17,834 core clocks in all, and
+the whole run cost 249 CPU seconds.
 
 | Figure | Value | Limit |
 |---|---|---|
-| `trained_nominal` | 1 (code 4 against the model's best 3, PC 51, Vref code 40) | 1 |
+| `trained_nominal` | 1 (code 3 against the model's best 3, PC 48, Vref code 39) | 1 |
 | `search_code_error` | 1 (over the nominal channel, 20, 100 and 120 ps, and the three offset pairs) | ≤ 1 |
-| `timeout_flagged` | 1 (200 ps channel, nine search rounds, time-out in CODE_SEARCH) | 1 |
+| `timeout_flagged` | 1 (200 ps channel, 11 search rounds, time-out in CODE_SEARCH) | 1 |
 | `reset_unknown_bits` | 0 | 0 |
 | `failed_cases` | 0 | 0 |
 | encoder and training one-step violations | 0 and 0 | |
+
+The trained codes against the model's best are below. The three misses are channels where the
+model's widths of the two codes differ by 6 mUI or less (100 ps), 2 mUI (lanes 1 bit apart, the
+nominal channel) and 11 mUI (lanes 8 bits apart, 40 ps), all below one offset.
+
+| Case | Vote | Trained | Model's best |
+|---|---|---|---|
+| nominal | 4 | 3 | 3 |
+| skew_20ps | 0 | 1 | 1 |
+| skew_100ps | 6 | 5 | 6 |
+| skew_120ps | 7 | 7 | 7 |
+| lanes_1_bit_apart | 4 | 4 | 3 |
+| lanes_2_bits_apart | 4 | 3 | 3 |
+| lanes_8_bits_apart | 3 | 3 | 2 |
 
 A case that does not train has no code distance, and `search_code_error` is then printed as 10.
 With early and late swapped in the phase detector, no pair locks, every case times out in
 CDR_LOCK and `trained_nominal` reads 0.
 
-Yosys (`read_slang`, `synth -top odicij_logic -flatten`, `stat`) counts 5,959 flops in 41,624
-generic cells. The eight FIFOs hold 2,048 of the flops, and the shmoo keeps no array of
+Yosys (`read_slang`, `synth -top odicij_logic -flatten`, `stat`) counts 6,071 flops in 43,096
+generic cells. The imbalance kept for the code below adds 28 flops a pair. The eight FIFOs hold 2,048 of the flops, and the shmoo keeps no array of
 counters.
