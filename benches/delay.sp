@@ -289,7 +289,9 @@ while j < 2
   while level < 0.8
     let above = v(CLKT) gt (level * vsup)
     let flips = abs(above[1, npts - 1] - above[0, npts - 2]) * inwin
-    let nflip = mean(flips) * length(flips)
+    * rounded, because mean times length can miss the integer by a rounding error, which
+    * counted as a wrong edge
+    let nflip = floor(mean(flips) * length(flips) + 0.5)
     if abs(nflip - 8) > extra
       let extra = abs(nflip - 8)
     end

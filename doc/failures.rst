@@ -192,8 +192,25 @@ Odd falling edge saturates at slow
    spread to 100 ps at typical and 86 ps at slow, more NMOS unit halves with a 9.4 um NMOS left
    31 % at typical, and 6 um switches gave 0.8 % at typical but 29 % at slow. The crossed corners
    tie it to temperature: ss at 1.14 V and -40 C is clean (157 ps, 1.4 %), while ff at 1.14 V and
-   125 C gives 37 % and a least step of -0.29 ps. The rise and fall match and the least step stay
-   open at slow.
+   125 C gives 37 % and a least step of -0.29 ps. Each path now has two equal loaded stages in
+   series with the units split evenly over their two nodes, and a small inverter into the mux leg.
+   Each node carries half the load and settles within half a clock, and since one node falls
+   while the other rises, every CLKT edge sees one NMOS-driven and one PMOS-driven loaded edge,
+   so the rising and falling spreads match whatever the P/N balance (0.04 % at typical, 1.8 % at
+   slow, 3.8 % at ff, 1.14 V and 125 C on the schematic, least step 12.6, 17.4 and 13.0 ps).
+
+Spread nearly doubled with two loaded stages
+   With the units split over two nodes at their old size, the code-9 spread rose from 139 to
+   259 ps at typical, because the slow first node also delays the switching of the second stage.
+   The unit capacitors went from 2.4 to 1.4 um (189 ps) and then to 0.8 um for each half unit
+   (135 ps at typical, 184 ps at slow, 101 ps at fast). The switches stayed at 2.25 um, so the
+   unit RC fell and the steps stay even up to code 9.
+
+Wrong edges from a rounding error
+   The changing-mode check counted CLKT crossings as mean times length, which can miss 8 by a
+   rounding error, and the ceiling of half of it then counted one wrong edge for each segment.
+   Two wrong edges showed up at typical and slow with no edge off its copy and exactly eight
+   crossings at every level in the waveform. The crossing count is now rounded.
 
 Code-0 spread from the code pins
    The odd and static unit switches took their gates straight from the code pins and from
