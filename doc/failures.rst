@@ -206,6 +206,18 @@ Spread nearly doubled with two loaded stages
    (135 ps at typical, 184 ps at slow, 101 ps at fast). The switches stayed at 2.25 um, so the
    unit RC fell and the steps stay even up to code 9.
 
+Code-0 spread under mismatch barely moved by longer PMOS
+   The kit's mismatch model gives each device instance a channel length error of 2 nm sigma
+   whatever its width, and at L = 0.13 um an lv PMOS moves its current by 2.2 % for 2 nm
+   against 0.3 % for an NMOS. Lengthening one device by 2 nm moved the even path's CLKT delay by
+   1.0 to 1.3 ps for each PMOS in the path (both loaded stages, the output inverter, both
+   devices of the mux leg) and by about 0.1 ps for each NMOS. The second loaded stage, the output
+   inverter and the mux legs' PMOS then went to L = 0.18 um (1 % for 2 nm) with 1.46 times the
+   width. On the same 16 seeds at typical the code-0 spread went from 0.81 to 5.92 ps (rms 3.10)
+   to 0.63 to 5.36 ps (rms 3.00), still one sample over 5 ps, while the insertion rose from 242
+   to 295 ps and the power from 4.2 to 4.8 mW. That change was not kept. The first stage's PMOS
+   was left at 0.13 um because a longer one loads I, and that PMOS alone gives 1.0 to 1.2 ps.
+
 Wrong edges from a rounding error
    The changing-mode check counted CLKT crossings as mean times length, which can miss 8 by a
    rounding error, and the ceiling of half of it then counted one wrong edge for each segment.
