@@ -44,7 +44,7 @@ xdt8p DCT8 DCB8 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=
 * falls when the second rises, so every CLKT edge sees one NMOS-driven and one PMOS-driven
 * loaded edge and the rising and falling spreads match whatever the P/N balance. Each node
 * carries half the load, so it settles within half a clock at slow and at 125 C.
-xle1_n E1 I VSS VSS sg13_lv_nmos w=8.7u l=0.13u ng=2 as=2.523p ad=1.653p ps=18.56u pd=9.46u   ; as the single loaded stage before, so I sees the same load
+xle1_n E1 I VSS VSS sg13_lv_nmos w=8.7u l=0.13u ng=2 as=2.523p ad=1.653p ps=18.56u pd=9.46u   ; the I buffer is sized for this load
 xle1_p E1 I VDD VDD sg13_lv_pmos w=22.8u l=0.13u ng=4 as=5.472p ad=4.332p ps=36.12u pd=24.32u
 xle2_n E2 E1 VSS VSS sg13_lv_nmos w=8.7u l=0.13u ng=2 as=2.523p ad=1.653p ps=18.56u pd=9.46u   ; same as the first, so both nodes swing alike
 xle2_p E2 E1 VDD VDD sg13_lv_pmos w=22.8u l=0.13u ng=4 as=5.472p ad=4.332p ps=36.12u pd=24.32u
@@ -63,7 +63,7 @@ cws2 S2 VSS 4f
 cwo1 O1 VSS 4f
 cwo2 O2 VSS 4f
 
-* output inverters to the mux legs, lightly loaded by the units so the leg sees a sharp edge
+* output inverters, so the mux legs see a sharp edge rather than a loaded node
 xoe_n CLKD_E E2 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2 as=1.45p ad=0.95p ps=11.16u pd=5.76u   ; about 130 fF: mux leg, tap inverter and wire
 xoe_p CLKD_E E2 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 as=3.48p ad=2.28p ps=25.16u pd=12.76u
 xos_n CLKD_S S2 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2 as=1.45p ad=0.95p ps=11.16u pd=5.76u
