@@ -64,19 +64,25 @@ class CrossingClusters:
     modes: np.ndarray
 
 
-def crossing_clusters(t, v, threshold, ui, t_edge, bits_a, bits_b, first=1, count=None):
-    """Return the per-mode crossing clusters of line A, whose edge into bit k is expected at t_edge + k*ui."""
-    t, v = as_waveform(t, v)
-    if count is None:
-        count = min(len(bits_a), len(bits_b)) - first
-    slots, modes = transition_modes(bits_a, bits_b, first, count)
-    if slots.size == 0:
-        raise MeasureError("line A has no transition in the window")
+def edge_offsets(t, v, threshold, ui, t_edge, bits, first, count, slot_delay=(0.0, 0.0)):
+    """Return the slots in [first, first+count) where the line changes and each edge's offset in seconds.
 
-    # One crossing of the right direction within half a UI of each expected edge
-    expected = t_edge + slots * ui
-    times, directions = threshold_crossings(t, v, threshold, expected[0] - ui / 2, expected[-1] + ui / 2)
-    rising = np.asarray(bits_a)[slots] == 1
+    The edge into slot k is expected at t_edge + k*ui + slot_delay[k % 2], and exactly one
+    crossing of the right direction must lie within half a UI of it.
+    """
+    t, v = as_waveform(t, v)
+    bits = np.asarray(bits)
+    if first < 1 or first + count > len(bits):
+        raise MeasureError(f"slots {first} to {first + count - 1} need a previous bit ({len(bits)} bits)")
+    slots = np.arange(first, first + count)
+    slots = slots[bits[slots] != bits[slots - 1]]
+    if slots.size == 0:
+        raise MeasureError("the line has no transition in the window")
+
+    expected = t_edge + slots * ui + np.asarray(slot_delay, dtype=float)[slots % 2]
+    times, directions = threshold_crossings(t, v, threshold, max(t[0], expected.min() - ui / 2),
+                                            min(t[-1], expected.max() + ui / 2))
+    rising = bits[slots] == 1
     lower = np.searchsorted(times, expected - ui / 2, side="left")
     upper = np.searchsorted(times, expected + ui / 2, side="left")
     offsets = np.empty(slots.size)
@@ -88,9 +94,26 @@ def crossing_clusters(t, v, threshold, ui, t_edge, bits_a, bits_b, first=1, coun
         if directions[lower[n]] != (1 if rising[n] else -1):
             raise MeasureError(f"edge into bit {slot} at {times[lower[n]]:.5g} s runs the wrong way")
         offsets[n] = times[lower[n]] - expected[n]
-    offsets_ps = offsets * 1e12
+    return slots, offsets
 
-    # Clusters
+
+def crossing_clusters(t, v, threshold, ui, t_edge, bits_a, bits_b, first=1, count=None):
+    """Return the per-mode crossing clusters of line A, whose edge into bit k is expected at t_edge + k*ui."""
+    if count is None:
+        count = min(len(bits_a), len(bits_b)) - first
+    slots, modes = transition_modes(bits_a, bits_b, first, count)
+    if slots.size == 0:
+        raise MeasureError("line A has no transition in the window")
+    _, offsets = edge_offsets(t, v, threshold, ui, t_edge, bits_a, first, count)
+    return clusters_from_offsets(offsets * 1e12, modes)
+
+
+def clusters_from_offsets(offsets_ps, modes):
+    """Clusters by mode and the spread between their centres, from edge offsets and their modes."""
+    offsets_ps = np.asarray(offsets_ps, dtype=float)
+    modes = np.asarray(modes)
+    if offsets_ps.shape != modes.shape:
+        raise MeasureError(f"{offsets_ps.size} offsets for {modes.size} modes")
     missing = [mode for mode in MODES if not np.any(modes == mode)]
     if missing:
         raise MeasureError(f"no transition of mode {', '.join(missing)} in the window")

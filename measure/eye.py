@@ -53,26 +53,44 @@ def horizontal_opening(phases):
 
 def eye_opening(t, v, ui, t_ref, threshold, first, count, points=101):
     """Return eye width in UI and height in mV of bits first..first+count-1, folded modulo ui from t_ref."""
-    t, v = as_waveform(t, v)
-    t_start, t_stop = fold_window(t, ui, t_ref, first, count)
+    return eye_opening_segments([(t, v, first, count)], ui, t_ref, threshold, points)
+
+
+def eye_opening_segments(segments, ui, t_ref, threshold, points=101):
+    """Return the eye of several runs folded together, each given as (t, v, first, count).
+
+    Every run must place bit k at t_ref + k*ui, as runs of one deck with different patterns do.
+    """
+    if not segments:
+        raise MeasureError("no waveform to fold")
+    folded = []
+    phases = []
+    for t, v, first, count in segments:
+        t, v = as_waveform(t, v)
+        t_start, t_stop = fold_window(t, ui, t_ref, first, count)
+        times, _ = threshold_crossings(t, v, threshold, t_start, t_stop)
+        if times.size == 0:
+            raise MeasureError(f"no threshold crossing at {threshold} V in bits {first} to {first + count - 1}")
+        phases.append(((times - t_ref) / ui) % 1.0)
+        folded.append((t, v, first, count, t_start, t_stop))
 
     # Width: the crossing cluster is the circle minus the widest gap, so a
     # cluster that straddles the fold is handled without a special case.
-    times, _ = threshold_crossings(t, v, threshold, t_start, t_stop)
-    if times.size == 0:
-        raise MeasureError(f"no threshold crossing at {threshold} V in bits {first} to {first + count - 1}")
-    phases = ((times - t_ref) / ui) % 1.0
+    phases = np.concatenate(phases)
     width, gap_start = horizontal_opening(phases)
 
     # Height across the opening, one row a bit. No crossing lies inside the
     # opening, so each row stays on one side of the threshold.
     offsets = gap_start + width * np.arange(1, points + 1) / (points + 1)
-    slots = np.arange(first - 1, first + count)
-    slots = slots[(t_ref + (slots + gap_start) * ui >= t_start)
-                  & (t_ref + (slots + gap_start + width) * ui <= t_stop)]
-    if slots.size == 0:
+    rows = []
+    for t, v, first, count, t_start, t_stop in folded:
+        slots = np.arange(first - 1, first + count)
+        slots = slots[(t_ref + (slots + gap_start) * ui >= t_start)
+                      & (t_ref + (slots + gap_start + width) * ui <= t_stop)]
+        rows.append(np.interp(t_ref + (slots[:, None] + offsets[None, :]) * ui, t, v))
+    samples = np.concatenate(rows)
+    if samples.shape[0] == 0:
         raise MeasureError("no whole bit inside the fold window")
-    samples = np.interp(t_ref + (slots[:, None] + offsets[None, :]) * ui, t, v)
     centre = points // 2
     ones = samples[:, centre] > threshold
     if ones.all() or not ones.any():
@@ -85,7 +103,7 @@ def eye_opening(t, v, ui, t_ref, threshold, first, count, points=101):
                centre_phase_ui=float(offsets[centre] % 1.0),
                centre_height_mv=float(opening[centre]) * 1e3,
                crossing_centre_ui=float((offsets[centre] + 0.5) % 1.0),
-               crossings=int(times.size))
+               crossings=int(phases.size))
 
 
 def eye_diagram(t, v, ui, t_ref, threshold, first, count, points_per_ui=100):

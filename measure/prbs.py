@@ -35,13 +35,15 @@ class SentBits:
     count: int
 
 
-def sent_bits(seed, periods=2, preamble=24, flush=24):
-    """Return preamble, whole PRBS7 periods from the seed and a flush as one stream."""
+def sent_bits(seed, periods=2, preamble=24, flush=24, start=0):
+    """Return preamble, whole PRBS7 periods and a flush as one stream, the periods from bit start of the sequence."""
     if periods < 1 or preamble < 0 or flush < 0:
         raise MeasureError(f"bad pattern length: {periods} periods, preamble {preamble}, flush {flush}")
+    if not 0 <= start < PERIOD:
+        raise MeasureError(f"start must be 0 to {PERIOD - 1}, got {start}")
 
     # The preamble and flush continue the same sequence, so the stream has no seam
     # and the lag search sees PRBS everywhere.
     period = prbs7(PERIOD, seed)
-    index = np.arange(-preamble, periods * PERIOD + flush) % PERIOD
+    index = (np.arange(-preamble, periods * PERIOD + flush) + start) % PERIOD
     return SentBits(bits=period[index], first=preamble, count=periods * PERIOD)

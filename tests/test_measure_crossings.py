@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.crossings import crossing_clusters, spread_cut_pct, threshold_crossings, transition_modes
+from measure.crossings import (clusters_from_offsets, crossing_clusters, edge_offsets, spread_cut_pct,
+                                threshold_crossings, transition_modes)
 from measure.eye import edge_reference
 from measure.prbs import sent_bits
 from test_measure_eye import UI, VREF, pwl_bits
@@ -129,3 +130,32 @@ def test_spread_cut():
 def test_spread_cut_refuses_bad_spreads(code0, code):
     with pytest.raises(MeasureError):
         spread_cut_pct(code0, code)
+
+
+def test_edge_offsets_per_parity_delay():
+    delays = {"even": 0.0, "static": 0.0, "odd": 0.0}
+    t, v = line_a(delays, T_EDGE + 30e-12)
+    slots, offsets = edge_offsets(t, v, VREF, UI, T_EDGE, LINE_A, 1, len(LINE_A) - 2, slot_delay=(30e-12, 10e-12))
+    assert np.allclose(offsets[slots % 2 == 0], 0.0, atol=0.2e-12)
+    assert np.allclose(offsets[slots % 2 == 1], 20e-12, atol=0.2e-12)
+    assert set(slots.tolist()) == set(k for k in range(1, len(LINE_A) - 1) if LINE_A[k] != LINE_A[k - 1])
+
+
+def test_edge_offsets_refuse_a_launch_a_clock_away():
+    t, v = line_a({"even": 0.0, "static": 0.0, "odd": 0.0})
+    with pytest.raises(MeasureError):
+        edge_offsets(t, v, VREF, UI, T_EDGE + 2 * UI, LINE_A, 1, len(LINE_A) - 4)
+
+
+def test_clusters_from_offsets_both_orders():
+    modes = np.array(["even", "odd", "static", "even", "odd"])
+    clusters = clusters_from_offsets([10.0, -8.0, 1.0, 12.0, -10.0], modes)
+    assert clusters.spread_ps == pytest.approx(20.0)
+    assert clusters.clusters["even"].centre_ps == pytest.approx(11.0)
+    swapped = clusters_from_offsets([-10.0, 8.0, 1.0, -12.0, 10.0], modes)
+    assert swapped.spread_ps == pytest.approx(20.0)
+    assert swapped.clusters["odd"].centre_ps == pytest.approx(9.0)
+    with pytest.raises(MeasureError):
+        clusters_from_offsets([1.0, 2.0], modes)
+    with pytest.raises(MeasureError):
+        clusters_from_offsets([1.0, 2.0], np.array(["even", "odd"]))

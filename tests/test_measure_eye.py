@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.eye import edge_reference, eye_diagram, eye_opening
+from measure.eye import edge_reference, eye_diagram, eye_opening, eye_opening_segments
 from measure.prbs import prbs7
 
 UI = 500e-12
@@ -133,3 +133,26 @@ def test_eye_fails_on_garbled_waveform():
     v[40] = np.nan
     with pytest.raises(MeasureError, match="finite"):
         eye_opening(t, v, UI, T0, VREF, first=4, count=150)
+
+
+def test_segments_fold_into_one_eye():
+    # Two runs, each with its own lopsided jitter: the folded eye is narrower than either
+    t, v = pwl_bits(isi_levels(BITS), jittered_edges(BITS, T0, -0.15, 0.05))
+    t2, v2 = pwl_bits(isi_levels(BITS), jittered_edges(BITS, T0, -0.05, 0.15), seed=2)
+    first = eye_opening(t, v, UI, T0, VREF, first=4, count=150)
+    second = eye_opening(t2, v2, UI, T0, VREF, first=4, count=150)
+    both = eye_opening_segments([(t, v, 4, 150), (t2, v2, 4, 150)], UI, T0, VREF)
+    assert (first.width_ui, second.width_ui) == pytest.approx((0.8, 0.8), abs=1e-6)
+    assert both.width_ui == pytest.approx(0.7, abs=1e-6)
+    swapped = eye_opening_segments([(t2, v2, 4, 150), (t, v, 4, 150)], UI, T0, VREF)
+    assert swapped.width_ui == pytest.approx(0.7, abs=1e-6)
+    assert both.crossings == first.crossings + second.crossings
+
+
+def test_segments_take_the_lower_height():
+    t, v = pwl_bits(isi_levels(BITS), jittered_edges(BITS, T0, 0.0, 0.0))
+    t2, v2 = pwl_bits(isi_levels(BITS, one_low=1.1), jittered_edges(BITS, T0, 0.0, 0.0), seed=3)
+    both = eye_opening_segments([(t, v, 4, 150), (t2, v2, 4, 150)], UI, T0, VREF)
+    assert both.height_mv == pytest.approx(275.0, abs=1e-6)
+    with pytest.raises(MeasureError):
+        eye_opening_segments([], UI, T0, VREF)

@@ -55,3 +55,13 @@ def test_sent_bits_layout():
 def test_sent_bits_needs_a_period():
     with pytest.raises(MeasureError):
         sent_bits(seed=1, periods=0)
+
+
+def test_sent_bits_from_a_later_start():
+    period = prbs7(PERIOD, seed=0x2A)
+    sent = sent_bits(seed=0x2A, periods=1, preamble=8, flush=8, start=64)
+    assert np.array_equal(sent.bits[8:8 + PERIOD], np.roll(period, -64))
+    assert np.array_equal(sent.bits[:8], period[56:64])
+    assert np.array_equal(sent.bits[-8:], period[64:72])
+    with pytest.raises(MeasureError):
+        sent_bits(seed=0x2A, periods=1, start=PERIOD)

@@ -1,0 +1,326 @@
+"""The whole transistor lane: line A end to end, line B from bench sources, and its figures."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from benches.runner import MAX_STEP, UIC_OPTIONS, BenchError, deck_text, read_vectors, run_deck
+from benches.stimulus import (DATA_RAMP, LAUNCH, MODES, RX_RESET, TX_RESET, UI, WORD_PERIOD, driven,
+                              half_rate_changes, level_points, line_b_changes, line_b_pad_source, supply,
+                              tx_clock_sources, word_sources, code_sources)
+from measure import MeasureError
+from measure import bits as bitmeasure
+from measure import crossings, energy, eye, prbs
+
+SEED_A = 0x7F
+SEED_B = 0x35
+RX_SKIP_WORDS = 2
+MAX_LATENCY_UI = 100
+
+# Each trained segment is a preamble, one whole PRBS7 period and a flush, and runs until its
+# last bit is out of the deserializer. The second segment starts 64 bits later in the pattern,
+# so the two see different mode sequences.
+SEGMENT_STARTS = (0, 64)
+TRAINED_PREAMBLE = 8
+TRAINED_FLUSH = 8
+TRAINED_TAIL = 6e-9
+CODE0_PREAMBLE = 16
+CODE0_FLUSH = 0
+CODE0_TAIL = 2.5e-9
+
+VECTORS = ["v(PAD_A_TX)", "v(PAD_A_RX)", "v(PAD_B_TX)", "v(VREF)", "v(PRE_P)", "v(PRE_N)", "v(CLK_D)",
+           "v(RXCLK250)", "i(vtx)", "i(vrx)"] + [f"v(RXD{i})" for i in range(8)]
+
+
+@dataclass
+class Segment:
+    name: str
+    dc: int
+    pc: int
+    vc: int
+    bits_a: np.ndarray
+    bits_b: np.ndarray
+    first: int
+    count: int
+    tail: float
+
+
+def pattern(seed, preamble, flush, start=0):
+    """PRBS7 stream of whole words: preamble, one period from bit start, flush; and the period's window."""
+    sent = prbs.sent_bits(seed, periods=1, preamble=preamble, flush=flush + 8, start=start)
+    length = -(-(len(sent.bits) - 8) // 8) * 8
+    return np.asarray(sent.bits[:length], dtype=int), sent.first, sent.count
+
+
+def segment(name, codes, start, preamble, flush, tail, dc=None):
+    bits_a, first, count = pattern(SEED_A, preamble, flush, start)
+    bits_b, _, _ = pattern(SEED_B, preamble, flush, start)
+    return Segment(name, codes["dc"] if dc is None else dc, codes["pc"], codes["vc"], bits_a, bits_b,
+                   first, count, tail)
+
+
+def b_edge_function(blocks, dc):
+    """Edge time of line B into slot n: launch, pad delay of the slot's mode and parity, source offset.
+
+    The pad delays come from the delay deck with DE and DO held, and the correction from the
+    transmitter path deck, which launches real data.
+    """
+    pad = blocks["delay"]["pad"]
+    correction = blocks["tx"]["correction"]
+    offset = blocks["lineb"]["offset"]
+
+    def edge(n, mode):
+        parity = n % 2
+        return LAUNCH + n * UI + pad[mode][dc, parity] + correction[parity] - offset
+
+    return edge
+
+
+def deck_body(ctx, run, blocks, stop):
+    vdd = ctx.vdd
+    body = [supply("tx", "VDD_TX", vdd), supply("rx", "VDD_RX", vdd), supply("bl", "VDD_B", vdd)]
+    body += tx_clock_sources(vdd, stop)
+    body += driven("rstt", "RSTB_TX", level_points(0.0, [(TX_RESET, vdd)], DATA_RAMP))
+    body += driven("rstr", "RSTB_RX", level_points(0.0, [(RX_RESET, vdd)], DATA_RAMP))
+    body += word_sources("A", run.bits_a, vdd)
+    body += code_sources(run.dc, run.pc, run.vc, vdd)
+
+    # Line B: its half-rate streams for the mode detector, timed as line A's, and its pad
+    for parity, name in ((0, "BE"), (1, "BO")):
+        initial, changes = half_rate_changes(run.bits_b, parity, vdd, blocks["tx"]["do" if parity else "de"])
+        body += driven(name.lower(), name, level_points(initial, changes, DATA_RAMP))
+    changes = line_b_changes(run.bits_a, run.bits_b, b_edge_function(blocks, run.dc))
+    body += line_b_pad_source("lb", "PAD_B_TX", "VDD_B", blocks["driver"],
+                              level_points(0.0 if run.bits_b[0] else 1.0, changes, blocks["lineb"]["ramp"]))
+    return body
+
+
+def run_lane(ctx, run, blocks):
+    """Simulate one segment; return its vectors and stop time."""
+    stop = LAUNCH + len(run.bits_a) * UI + run.tail
+    body = deck_body(ctx, run, blocks, stop) + [".save " + " ".join(VECTORS)]
+    control = [f"tran 1p {stop:.4e} 0 {MAX_STEP:.1e} uic", f"wrdata {run.name}.txt " + " ".join(VECTORS)]
+    includes = [ctx.root / "channel/dq_pair.spice", ctx.root / "channel/clock_pair.spice",
+                ctx.root / "benches/lane/tx_slice.spice", ctx.root / "benches/lane/rx_slice.spice",
+                ctx.root / "benches/lane/lane.spice"]
+    run_deck(ctx, run.name, deck_text(ctx, f"* lane: {run.name} run", body, control, includes, UIC_OPTIONS),
+             [f"{run.name}.txt"])
+    return read_vectors(ctx, f"{run.name}.txt", VECTORS), stop
+
+
+# Received bits
+
+def received_stream(t, columns, rxclk, vdd, t_from):
+    """Serial stream from RXD0..RXD7 taken at RXCLK250 rising edges after t_from, earliest bit first."""
+    times, directions = crossings.threshold_crossings(t, rxclk, vdd / 2)
+    edges = times[(directions > 0) & (times > t_from)]
+    if edges.size < 4:
+        raise BenchError(f"only {edges.size} RXCLK250 edges after {t_from:.4g} s")
+    edges = edges[RX_SKIP_WORDS:]
+    edges = edges[edges < t[-1] - 50e-12]
+    try:
+        words = [bitmeasure.sample_bits(t, column, edges, vdd / 2, band=0.1 * vdd) for column in columns]
+    except MeasureError as error:
+        raise BenchError(f"RXD: {error}") from None
+    return np.stack(words, axis=1).reshape(-1), edges
+
+
+def lag_window(first_word_edge):
+    """Lags (received index minus sent index) that a causal lane of bounded latency allows.
+
+    Received bit 0 was sent after the lane started and before its word came out, and the
+    window is kept under one PRBS7 period, so a whole period cannot alias.
+    """
+    newest = int(np.floor((first_word_edge - LAUNCH) / UI))
+    return -newest, -newest + MAX_LATENCY_UI
+
+
+def compared_bits(data, run, vdd):
+    """Compare the deserializer's words with the bits sent on line A."""
+    t = data["time"]
+    columns = [data[f"v(RXD{i})"] for i in range(8)]
+    try:
+        received, edges = received_stream(t, columns, data["v(RXCLK250)"], vdd, RX_RESET)
+        min_lag, max_lag = lag_window(edges[0])
+        return bitmeasure.align(run.bits_a, received, max_lag=max_lag, min_lag=min_lag, min_overlap=64), received
+    except MeasureError as error:
+        raise BenchError(f"{run.name} bits: {error}") from None
+
+
+# Figures over both segments
+
+@dataclass
+class Measured:
+    run: Segment
+    data: dict
+    stop: float
+    errors: int
+    compared: int
+    first: int
+    count: int
+
+
+def measure_segment(ctx, run, blocks):
+    data, stop = run_lane(ctx, run, blocks)
+    result, received = compared_bits(data, run, ctx.vdd)
+
+    # Every sent bit that came through is compared; the eye and crossings fold the same bits
+    first = max(1, -result.lag)
+    count = min(len(run.bits_a), len(received) - result.lag) - first
+    return Measured(run, data, stop, result.errors, result.compared, first, count)
+
+
+def edge_reference(t, v, threshold, bits, first, count):
+    """Time of the edge into sent bit 0, found by lining the decided bits up with the sent ones."""
+    try:
+        found = eye.edge_reference(t, v, UI, LAUNCH, threshold, bits, first, count, MAX_LATENCY_UI)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+    return found.t_edge
+
+
+def pad_eye(segments):
+    """Receiver-pad eye of the segments folded together, Vref as threshold; and the common edge time."""
+    threshold = float(np.median(np.concatenate([m.data["v(VREF)"] for m in segments])))
+    first = segments[0]
+    t_edge = edge_reference(first.data["time"], first.data["v(PAD_A_RX)"], threshold, first.run.bits_a,
+                            first.first, first.count)
+    for other in segments[1:]:
+        t_other = edge_reference(other.data["time"], other.data["v(PAD_A_RX)"], threshold, other.run.bits_a,
+                                 other.first, other.count)
+        if abs(t_other - t_edge) > UI / 4:
+            raise BenchError(f"{other.run.name} lands {(t_other - t_edge) / UI:.2f} UI from {first.run.name}")
+    parts = [(m.data["time"], m.data["v(PAD_A_RX)"], m.first, m.count) for m in segments]
+    try:
+        opening = eye.eye_opening_segments(parts, UI, t_edge, threshold)
+    except MeasureError as error:
+        raise BenchError(f"pad eye: {error}") from None
+
+    # Common edge time: the folded crossing centre nearest the first segment's
+    shift = (opening.crossing_centre_ui + 0.5) % 1.0 - 0.5
+    return opening, t_edge + shift * UI, threshold
+
+
+def crossing_clusters(segments, t_edge, threshold, node="v(PAD_A_RX)"):
+    """Crossing clusters by mode at the receiver pad over all segments."""
+    offsets, modes = [], []
+    for m in segments:
+        try:
+            slots, mode = crossings.transition_modes(m.run.bits_a, m.run.bits_b, m.first, m.count)
+            _, found = crossings.edge_offsets(m.data["time"], m.data[node], threshold, UI, t_edge,
+                                              m.run.bits_a, m.first, m.count)
+        except MeasureError as error:
+            raise BenchError(f"{m.run.name} crossings: {error}") from None
+        offsets.append(found * 1e12)
+        modes.append(mode)
+    try:
+        return crossings.clusters_from_offsets(np.concatenate(offsets), np.concatenate(modes))
+    except MeasureError as error:
+        raise BenchError(f"crossings: {error}") from None
+
+
+def line_b_alignment(m, blocks, vdd):
+    """Static-mode edges of line A at the TX pad against the timing that placed line B, mean in seconds."""
+    t, pad = m.data["time"], m.data["v(PAD_A_TX)"]
+    mid = (blocks["driver"]["high"] + blocks["driver"]["low"]) / 2
+    delay = [blocks["delay"]["pad"]["static"][m.run.dc, parity] + blocks["tx"]["correction"][parity]
+             for parity in (0, 1)]
+    try:
+        slots, modes = crossings.transition_modes(m.run.bits_a, m.run.bits_b, m.first, m.count)
+        _, offsets = crossings.edge_offsets(t, pad, mid, UI, LAUNCH, m.run.bits_a, m.first, m.count,
+                                            slot_delay=delay)
+    except MeasureError as error:
+        raise BenchError(f"{m.run.name}: line A's TX pad is not where line B was placed: {error}") from None
+    return float(np.mean(offsets[modes == "static"]))
+
+
+def segment_energy(m, vdd):
+    """Energy (J) and bits over whole words of a segment's compared window."""
+    t = m.data["time"]
+    t_start = LAUNCH + (m.first + 8) * UI
+    t_stop = t_start + np.floor((m.stop - 3e-9 - t_start) / WORD_PERIOD) * WORD_PERIOD
+    bits = (t_stop - t_start) / UI
+    try:
+        per_bit = [energy.energy_pj_per_bit(t, [(vdd, m.data[vector])], t_start, t_stop, UI)
+                   for vector in ("i(vtx)", "i(vrx)")]
+    except MeasureError as error:
+        raise BenchError(f"energy: {error}") from None
+    return np.asarray(per_bit) * 1e-12 * bits, bits
+
+
+def trained_figures(ctx, segments, blocks):
+    figures = {"bit_errors": sum(m.errors for m in segments), "bits_checked": sum(m.compared for m in segments)}
+    for m in segments:
+        figures[f"bits_checked_{m.run.name}"] = m.compared
+        figures[f"bit_errors_{m.run.name}"] = m.errors
+
+    opening, t_edge, threshold = pad_eye(segments)
+    figures["pad_eye_width_ui"] = opening.width_ui
+    figures["pad_eye_height_mv"] = opening.height_mv
+    clusters = crossing_clusters(segments, t_edge, threshold)
+    for mode in MODES:
+        figures[f"crossing_centre_{mode}_ps"] = clusters.clusters[mode].centre_ps
+    figures["crossing_spread_ps"] = clusters.spread_ps
+
+    alignment = [line_b_alignment(m, blocks, ctx.vdd) for m in segments]
+    figures["line_a_static_residual_ps"] = float(np.mean(alignment)) * 1e12
+    if abs(np.mean(alignment)) > UI / 4:
+        raise BenchError(f"line A's static TX edges sit {np.mean(alignment) * 1e12:.0f} ps from the timing "
+                         "that placed line B")
+
+    energies, bits = zip(*(segment_energy(m, ctx.vdd) for m in segments))
+    total = np.sum(energies, axis=0)
+    figures["energy_pj_per_bit"] = float(total.sum() / sum(bits) * 1e12)
+    figures["power_tx_mw"] = float(total[0] / (sum(bits) * UI) * 1e3)
+    figures["power_rx_mw"] = float(total[1] / (sum(bits) * UI) * 1e3)
+
+    simulated = sum(m.stop / UI for m in segments)
+    figures["cpu_s_per_bit"] = sum(ctx.cpu[m.run.name] for m in segments) / simulated
+    figures["simulated_bits_trained"] = int(round(simulated))
+    return figures, (opening, t_edge, threshold)
+
+
+def code_zero_figures(ctx, m):
+    """Crossing clusters of the code-zero run, which the trained spread is held against."""
+    t, pad = m.data["time"], m.data["v(PAD_A_RX)"]
+    threshold = float(np.median(m.data["v(VREF)"]))
+    t_edge = edge_reference(t, pad, threshold, m.run.bits_a, m.run.first, m.run.count)
+    clusters = crossing_clusters([m], t_edge, threshold)
+    figures = {"crossing_spread_code0_ps": clusters.spread_ps}
+    for mode in MODES:
+        figures[f"crossing_centre_code0_{mode}_ps"] = clusters.clusters[mode].centre_ps
+    figures["simulated_bits_code0"] = int(round(m.stop / UI))
+    return figures
+
+
+def measure_code_zero(ctx, codes, blocks):
+    """Code zero over one PRBS7 period, the same interpolator and Vref codes."""
+    run = segment("code0", codes, 0, CODE0_PREAMBLE, CODE0_FLUSH, CODE0_TAIL, dc=0)
+    data, stop = run_lane(ctx, run, blocks)
+    return Measured(run, data, stop, 0, 0, run.first, run.count)
+
+
+def write_eye_png(path, segments, opening, t_edge, threshold, figures, codes, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from pathlib import Path
+
+    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
+    for m in segments:
+        diagram = eye.eye_diagram(m.data["time"], m.data["v(PAD_A_RX)"], UI, t_edge, threshold, m.first, m.count)
+        shift = (diagram.eye.centre_phase_ui - opening.centre_phase_ui + 0.5) % 1.0 - 0.5
+        axes.plot(diagram.phase_ui + shift, diagram.traces_v.T * 1e3, color="tab:blue", linewidth=0.4, alpha=0.35)
+    axes.axhline(threshold * 1e3, color="tab:red", linewidth=0.8, label=f"Vref {threshold * 1e3:.0f} mV")
+    axes.set_xlabel("time from eye centre (UI)")
+    axes.set_ylabel("receiver pad, line A (mV)")
+    axes.set_xlim(-1, 1)
+    axes.legend(loc="upper right", fontsize=7)
+    axes.set_title(f"Lane bench, trained run, {corner}, schematic: {figures['bits_checked']} bits, "
+                   f"DC {codes['dc']} PC {codes['pc']} VC {codes['vc']}\n"
+                   f"eye {figures['pad_eye_width_ui']:.2f} UI, {figures['pad_eye_height_mv']:.0f} mV",
+                   fontsize=8)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    plt.close(figure)
