@@ -29,10 +29,13 @@ setup: $(STAMP)
 channel: setup
 	$(PY) model/channel.py --write --plot
 
-# The lane at one corner through the sign-off tool's simulation command
+# The lane at one corner through the sign-off tool's simulation command; each stage's line of
+# the progress file is shown as it ends
+LANE_PROGRESS = build/signoff/odicij.sim.lane/spec/lane/$(CORNER)/progress.txt
 lane: setup
-	signoff sim $(CONFIG) lane --corner $(CORNER)
-	@cat build/signoff/odicij.sim.lane/spec/table.md
+	@tail -n +1 -F $(LANE_PROGRESS) 2>/dev/null & watcher=$$!; \
+	signoff sim $(CONFIG) lane --corner $(CORNER); status=$$?; \
+	kill $$watcher; cat build/signoff/odicij.sim.lane/spec/table.md; exit $$status
 
 # Any one bench at one corner, e.g. make bench BENCH=delay CORNER=typical
 bench: setup
@@ -44,7 +47,7 @@ blocks: setup
 
 # The committed plots (pad eye of a typical lane run)
 plots: setup
-	ODICIJ_PLOT=doc/plots/pad_eye_typical.png signoff sim $(CONFIG) lane --corner typical
+	ODICIJ_PLOT=$(CURDIR)/doc/plots/pad_eye_typical.png signoff sim $(CONFIG) lane --corner typical
 
 test: setup
 	$(PY) -m pytest -q tests

@@ -383,7 +383,8 @@ def interpolator_source(name, code_sequence, changes_at, vdd):
     for column, node in enumerate(nodes):
         levels = [vdd * row[column] for row in rows]
         changes = list(zip(changes_at[1:], levels[1:]))
-        body += driven(f"{name}{node.lower()}", f"{name.upper()}{node}", level_points(levels[0], changes, DATA_RAMP))
+        body += driven(f"{name}{node.lower()}", f"{name.upper()}{node}", level_points(levels[0], changes, DATA_RAMP),
+                       ramp_up=False)
     return body, " ".join(f"{name.upper()}{node}" for node in nodes)
 
 
@@ -391,17 +392,22 @@ def measure_interpolator(ctx):
     """Latency from the clock pad to CLK for every interpolator code.
 
     Four interpolators walk a quarter of the codes each, one step a window, as in the lane two
-    samplers load each. A fifth, held at code 0, follows the clock path's drift after power-up,
+    samplers load each. A fifth, held at code 0, follows the clock path's drift after start-up,
     which is taken out of every reading.
+
+    The deck starts from its operating point with the clocks stopped, so the receivers' coupling
+    capacitors hold the stopped clock's differential level; the interpolated clocks come up
+    about 5 ns in and drift for some ns more. A step moves the phase with a time constant near
+    a nanosecond, so each reading, 1 to 2 ns after its step, lags the settled phase by a few ps.
     """
     vdd = ctx.vdd
     walks = interpolator_walks()
     steps = len(walks[0])
-    start = I_START + 6 * CLOCK_PERIOD + 0.3e-9
+    start = I_START + 5 * CLOCK_PERIOD + 0.3e-9
     changes_at = start + INTERP_WINDOW * np.arange(steps + 1)
     stop = changes_at[-1] + 0.05e-9
 
-    body = [supply("tx", "vdd", vdd), supply("rx", "vddr", vdd)]
+    body = [f"vtx vdd 0 {vdd}", f"vrx vddr 0 {vdd}"]
     body += tx_clock_sources(vdd, stop) + clock_path("vddr", "vdd")
     units = [("r", [0] * steps)] + [(f"w{w}", walk) for w, walk in enumerate(walks)]
     for name, sequence in units:
@@ -411,15 +417,37 @@ def measure_interpolator(ctx):
                  f"xs{name}0 INP INN CLK{name} S{name}0 S{name}0B vddr 0 rx_sampler",
                  f"xs{name}1 INP INN CLKB{name} S{name}1 S{name}1B vddr 0 rx_sampler",
                  f"cw{name}1 CLK{name} 0 10f", f"cw{name}2 CLKB{name} 0 10f"]
-    body += ["vinp INP 0 0.95", "vinn INN 0 0.9"]
-    vectors = [f"v(CLK{name})" for name, _ in units] + ["v(CKP_RX)", "v(CKN_RX)"]
-    control = [f"tran 1p {stop:.4e} 0 {MAX_STEP:.1e} uic", "wrdata interp.txt " + " ".join(vectors)]
+    body += held_dc("inp", "INP", 0.95) + held_dc("inn", "INN", 0.9)
+    vectors = [f"v(CLK{name})" for name, _ in units] + ["v(CKP_RX)", "v(CKN_RX)", "v(I)", "v(CKP_TX)", "v(CKN_TX)"]
+    control = [f"tran 1p {stop:.4e} 0 {MAX_STEP:.1e}", "wrdata interp.txt " + " ".join(vectors)]
     run_deck(ctx, "interp", deck_text(ctx, "* lane: interpolator latency", body, control,
-                                      [ctx.root / "channel/clock_pair.spice"], UIC_OPTIONS), ["interp.txt"])
+                                      [ctx.root / "channel/clock_pair.spice"]), ["interp.txt"])
     data = read_vectors(ctx, "interp.txt", vectors)
     t = data["time"]
     clocks = {name: data[f"v(CLK{name})"] for name, _ in units}
-    return interpolator_latency(t, data["v(CKP_RX)"] - data["v(CKN_RX)"], clocks, walks, changes_at, vdd)
+    figures = interpolator_latency(t, data["v(CKP_RX)"] - data["v(CKN_RX)"], clocks, walks, changes_at, vdd)
+    forward = clock_forward(t, data["v(I)"], data["v(CKP_TX)"] - data["v(CKN_TX)"],
+                            data["v(CKP_RX)"] - data["v(CKN_RX)"], vdd, changes_at[-1] - 2 * CLOCK_PERIOD)
+    return figures, {"forward": forward}
+
+
+def clock_forward(t, i_wave, tx_pair, rx_pair, vdd, t_from):
+    """Time from an I_IN source edge to the receiver's clock pad, stage by stage.
+
+    Each stage (clock buffer, clock driver, clock pair) is shorter than a clock, so each is the
+    next edge after the last; their sum may well be longer than a clock.
+    """
+    launch = I_START + np.ceil((t_from - I_START) / CLOCK_PERIOD) * CLOCK_PERIOD
+    stages = [(i_wave, vdd / 2), (tx_pair, 0.0), (rx_pair, 0.0)]
+    total, edge = 0.0, launch
+    for wave, level in stages:
+        times, directions = crossings.threshold_crossings(t, wave, level)
+        later = times[(directions > 0) & (times > edge)]
+        if later.size == 0 or later[0] - edge >= CLOCK_PERIOD:
+            raise BenchError(f"clock path: no rising edge within a clock of {edge:.5g} s")
+        total += later[0] - edge
+        edge = later[0]
+    return float(total)
 
 
 def interpolator_latency(t, pad_differential, clocks, walks, changes_at, vdd):
@@ -535,19 +563,22 @@ def measure_frontend(ctx):
                  f"xs{name} OUTP OUTN CK{name.upper()} S{name.upper()} S{name.upper()}B vdd 0 rx_sampler",
                  f"xl{name} L{name.upper()} S{name.upper()} vdd 0 sg13g2_inv_1",
                  f"xlb{name} LB{name.upper()} S{name.upper()}B vdd 0 sg13g2_inv_1"]
-    control = ["op", "ac dec 10 1e7 1e8", "let gain = mag(v(OUTP) - v(OUTN)) / mag(v(PAD))",
-               "let gain_lf = real(gain[0])", "echo preamp_gain_lf $&gain_lf",
+    control = ["op", "ac lin 3 1e7 2e8", "let transfer = (v(OUTP) - v(OUTN)) / v(PAD)",
+               "let gain_lf = mag(transfer[0])", "echo preamp_gain_lf $&gain_lf",
+               "let turn = (cph(transfer[1]) - cph(transfer[2])) / (2 * pi * (frequency[2] - frequency[1]))",
+               "let delay_lf = real(turn)", "echo preamp_delay_lf $&delay_lf",
                f"tran 1p {stop:.4e} 0 {MAX_STEP:.1e}", "wrdata frontend.txt v(PAD) v(VREF) v(CKD) v(SD)"]
     text = run_deck(ctx, "frontend", deck_text(ctx, "* lane: preamp and data sampler", body, control,
                                                [ctx.root / "channel/dq_pair.spice"]), ["frontend.txt"])
-    gain = parse_gain(text)
+    gain = parse_echo(text, "preamp_gain_lf", 0.5, 100)
+    delay = parse_echo(text, "preamp_delay_lf", 0.0, 0.5e-9)
     data = read_vectors(ctx, "frontend.txt", ["v(PAD)", "v(VREF)", "v(CKD)", "v(SD)"])
     try:
         offset = sampler_offset(data["time"], data["v(PAD)"] - data["v(VREF)"], data["v(CKD)"], data["v(SD)"],
                                 vdd, FRONTEND_START, FRONTEND_START + 2 * OFFSET_SPAN / OFFSET_SLOPE)
     except MeasureError as error:
         raise BenchError(f"front end: {error}") from None
-    return {"preamp": {"gain": gain, "vref": vref}, "sampler": {"offset": offset}}
+    return {"preamp": {"gain": gain, "delay": delay, "vref": vref}, "sampler": {"offset": offset}}
 
 
 def powered_clock(vdd, first_rise, stop):
@@ -562,14 +593,15 @@ def clock_changes(vdd, first_rise, stop):
         t += CLOCK_PERIOD
 
 
-def parse_gain(text):
-    match = re.search(r"^preamp_gain_lf\s+([0-9.eE+-]+)\s*$", text, re.MULTILINE)
+def parse_echo(text, name, low, high):
+    """A figure echoed as 'name value' in a log, within believable limits."""
+    match = re.search(rf"^{name}\s+([0-9.eE+-]+)\s*$", text, re.MULTILINE)
     if not match:
-        raise BenchError("front end: no preamp gain in the log")
-    gain = float(match.group(1))
-    if not 0.5 < gain < 100:
-        raise BenchError(f"front end: preamp gain {gain:.3g} is not believable")
-    return gain
+        raise BenchError(f"no {name} in the log")
+    value = float(match.group(1))
+    if not low < value < high:
+        raise BenchError(f"{name} = {value:.4g} is outside {low:g} to {high:g}")
+    return value
 
 
 def sampler_offset(t, difference, clock, q, vdd, begin, turn):
@@ -615,8 +647,8 @@ def measure_blocks(ctx, jobs=None):
         channel = pool.submit(measure_channel, ctx)
         vref = pool.submit(measure_vref, ctx)
         frontend = pool.submit(measure_frontend, ctx)
-        blocks = {"channel": channel.result(), "delay": delay.result(), "interp": interp.result(),
-                  "vref": vref.result()}
+        blocks = {"channel": channel.result(), "delay": delay.result(), "vref": vref.result()}
+        blocks["interp"], blocks["clock"] = interp.result()
         blocks["driver"], blocks["lineb"] = driver.result()
         blocks.update(frontend.result())
         path = tx_path.result()
@@ -652,6 +684,8 @@ def block_figures(blocks):
         "vref_code0_v": vref[0],
         "vref_code63_v": vref[-1],
         "preamp_gain": blocks["preamp"]["gain"],
+        "preamp_delay_ps": blocks["preamp"]["delay"] * 1e12,
+        "clock_forward_ps": blocks["clock"]["forward"] * 1e12,
         "sampler_offset_mv": blocks["sampler"]["offset"] * 1e3,
         "de_rise_from_launch_ps": blocks["tx"]["de"][0] * 1e12,
         "de_fall_from_launch_ps": blocks["tx"]["de"][1] * 1e12,

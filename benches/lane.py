@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import block_figures, lane_codes, lane_deck  # noqa: E402
 from benches.runner import BenchError, Stage, context_from_env, parallel_runs  # noqa: E402
-from benches.stimulus import MODES, UI  # noqa: E402
+from benches.stimulus import LAUNCH, MODES  # noqa: E402
 from measure import MeasureError, crossings  # noqa: E402
 
 # The code-zero run serves only the spread cut, a row held at typical alone
@@ -57,20 +57,25 @@ def load_model(blocks):
         raise BenchError(f"model: {error}") from None
 
 
-def model_agreement(blocks, codes, segments, pad):
-    """Model eye against the transistor eye on the same bits, in percent."""
+def model_agreement(blocks, codes, segments, threshold):
+    """Model eye against the transistor eye on the same bits of each segment, in percent; the worse segment counts."""
     from model.compare import compare_eyes
 
     model, model_error = load_model(blocks)
-    opening, t_edge, threshold = pad
-    runs = [(m.data["time"], m.data["v(PAD_A_RX)"], m.run.bits_a, m.run.bits_b, m.first, m.count)
-            for m in segments]
-    try:
-        result = compare_eyes(model, codes["dc"], runs, UI, t_edge, threshold)
-    except (model_error, MeasureError) as error:
-        raise BenchError(f"model comparison: {error}") from None
-    return {"model_width_error_pct": result.width_error_pct, "model_height_error_pct": result.height_error_pct,
-            "model_pad_eye_width_ui": result.model.width_ui, "model_pad_eye_height_mv": result.model.height_mv}
+    figures = {}
+    for m in segments:
+        try:
+            result = compare_eyes(model, m.data["time"], m.data["v(PAD_A_RX)"], m.run.bits_a, m.run.bits_b,
+                                  codes["dc"], LAUNCH, threshold, m.first, m.count)
+        except model_error as error:
+            raise BenchError(f"model comparison, {m.run.name}: {error}") from None
+        figures[f"model_width_error_pct_{m.run.name}"] = result.width_error_pct
+        figures[f"model_height_error_pct_{m.run.name}"] = result.height_error_pct
+        figures[f"model_pad_eye_width_ui_{m.run.name}"] = result.model_width_ui
+        figures[f"model_pad_eye_height_mv_{m.run.name}"] = result.model_height_mv
+    for name in ("width", "height"):
+        figures[f"model_{name}_error_pct"] = max(figures[f"model_{name}_error_pct_{m.run.name}"] for m in segments)
+    return figures
 
 
 def lane_runs(ctx, codes, blocks, jobs):
@@ -137,7 +142,7 @@ def main(argv=None):
         print_cpu(ctx, [m.run.name for m in segments] + (["code0"] if zero is not None else []))
 
         with Stage(ctx, "model_comparison"):
-            agreement = model_agreement(blocks, codes, segments, pad)
+            agreement = model_agreement(blocks, codes, segments, pad[2])
         print_figures(agreement)
         print_figures({"cpu_s_total": sum(ctx.cpu.values())})
     except BenchError as error:

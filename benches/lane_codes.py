@@ -49,10 +49,13 @@ def model_codes(blocks):
         model = LaneModel.from_blocks(blocks)
         dc = model.best_dc()
         centre_time, centre_voltage = model.statistical_eye(dc).centre
-        pc = nearest_phase(model.sampling_times(), centre_time)
+        sampling = [model.tau(code) for code in range(code_map.INTERP_CODES)]
     except ModelError as error:
         raise BenchError(f"model: {error}") from None
-    return {"dc": dc, "pc": pc, "vc": nearest_level(blocks["vref"]["vref"], centre_voltage)}
+
+    # The sampler decides against Vref plus its own offset
+    threshold = centre_voltage - model.sampler_offset
+    return {"dc": dc, "pc": nearest_phase(sampling, centre_time), "vc": nearest_level(blocks["vref"]["vref"], threshold)}
 
 
 def nearest_phase(times, target):

@@ -88,9 +88,10 @@ def supply(name, node, vdd):
     return f"v{name} {node} 0 {pwl(powered([(0.0, vdd)]))}"
 
 
-def driven(name, node, points):
-    """A bench input: PWL source behind the bench source impedance."""
-    return [f"v{name} s{name} 0 {pwl(powered(points))}", f"r{name} s{name} {node} {SOURCE_OHMS}"]
+def driven(name, node, points, ramp_up=True):
+    """A bench input: PWL source behind the bench source impedance, ramping up with the supplies unless told."""
+    points = powered(points) if ramp_up else points
+    return [f"v{name} s{name} 0 {pwl(points)}", f"r{name} s{name} {node} {SOURCE_OHMS}"]
 
 
 def held(name, node, value):

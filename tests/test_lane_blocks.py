@@ -208,3 +208,14 @@ def test_interpolator_latency_takes_out_the_drift():
 def test_circular_mean_and_wrap():
     assert bf.circular_mean([100e-12, 140e-12], 1e-9) == pytest.approx(120e-12)
     assert bf.wrap(0.6e-9, 1e-9) == pytest.approx(-0.4e-9)
+
+
+def test_clock_forward_adds_stages_longer_than_a_clock_together():
+    t = np.arange(0.0, 12e-9, STEP)
+    sources = clock_edges(I_START, 14e-9)
+    i_wave = square(t, [e + 0.25e-9 for e in sources])
+    tx_pair = square(t, [e + 0.31e-9 for e in sources]) - VDD / 2
+    rx_pair = square(t, [e + 1.02e-9 for e in sources]) - VDD / 2
+    assert bf.clock_forward(t, i_wave, tx_pair, rx_pair, VDD, 8e-9) == pytest.approx(1.02e-9, abs=0.5e-12)
+    with pytest.raises(BenchError):
+        bf.clock_forward(t, i_wave, np.zeros_like(t) - 0.1, rx_pair, VDD, 8e-9)

@@ -70,12 +70,17 @@ def test_read_sweep(tmp_path):
         block_figures.read_sweep(tmp_path / "none.txt", 64)
 
 
-def test_parse_gain():
-    assert block_figures.parse_gain("x\npreamp_gain_lf 2.56857\n") == pytest.approx(2.56857)
+def test_parse_echo():
+    assert block_figures.parse_echo("x\npreamp_gain_lf 2.56857\n", "preamp_gain_lf", 0.5, 100) == \
+        pytest.approx(2.56857)
+    assert block_figures.parse_echo("preamp_delay_lf 7.9e-11\npreamp_gain_lf 3\n", "preamp_delay_lf", 0, 5e-10) == \
+        pytest.approx(79e-12)
     with pytest.raises(runner.BenchError):
-        block_figures.parse_gain("preamp_gain_lf\n")
+        block_figures.parse_echo("preamp_gain_lf\n", "preamp_gain_lf", 0.5, 100)
     with pytest.raises(runner.BenchError):
-        block_figures.parse_gain("preamp_gain_lf 1e-3\n")
+        block_figures.parse_echo("preamp_gain_lf 1e-3\n", "preamp_gain_lf", 0.5, 100)
+    with pytest.raises(runner.BenchError):
+        block_figures.parse_echo("preamp_gain_lf 3x\n", "preamp_gain_lf", 0.5, 100)
 
 
 def rx_waveforms(words, vdd=1.2, garble_at=None):
