@@ -2,7 +2,6 @@
 
 import math
 from dataclasses import dataclass, field, replace
-from functools import lru_cache
 
 import numpy as np
 from scipy.ndimage import maximum_filter1d, minimum_filter1d
@@ -37,14 +36,15 @@ DEFAULT_PREAMP_GAIN = 1.0
 DEFAULT_SAMPLER_OFFSET = 0.0
 # One pole at the preamp's 2.0 GHz bandwidth
 DEFAULT_PREAMP_DELAY = 1.0 / (2 * math.pi * 2.0e9)
-# I_IN to I through tx_clock_buffer (about 250 ps) and the clock driver (about 50 ps),
-# before the clock pair's own delay
-DEFAULT_CLOCK_TX_DELAY = 300e-12
+# I_IN rising to the RX clock pad rising, modulo one clock: 125 ps in the first lane's
+# interpolator deck at typical. With it and the preamp delay above, the model puts the eye
+# centre at PC 18 or 50, where the first lane's transistor search found PC 17 or 49.
+DEFAULT_CLOCK_FORWARD = 1.125e-9
 
 # Statistical eye: bits enumerated before and after the sampled one, and the time grid
 PAST_BITS = 4
 FUTURE_BITS = 1
-EYE_GRID = 1e-12
+EYE_GRID = 2e-12
 EYE_MARGIN_UI = 0.3
 TAIL_BITS = 48
 
@@ -111,13 +111,17 @@ class LaneModel:
     sampler_offset: float = DEFAULT_SAMPLER_OFFSET
     data_jitter: float = DATA_JITTER
     clock_jitter: float = CLOCK_JITTER
+    past_bits: int = PAST_BITS
+    future_bits: int = FUTURE_BITS
     notes: dict = field(default_factory=dict)
     _eyes: dict = field(default_factory=dict, repr=False)
 
     def __post_init__(self):
         self.tx_delay = np.asarray(self.tx_delay, dtype=float)
         self.vref = np.asarray(self.vref, dtype=float)
-        self.clock_latency = np.asarray(self.clock_latency, dtype=float)
+        # The bench reads each latency modulo one clock; the codes turn it once, so unwrap
+        latency = np.unwrap(np.asarray(self.clock_latency, dtype=float), period=CLOCK_PERIOD)
+        self.clock_latency = latency - np.floor(latency[0] / CLOCK_PERIOD) * CLOCK_PERIOD
         if self.tx_delay.shape != (COMPENSATION_CODES, 3, 2) or not np.all(np.isfinite(self.tx_delay)):
             raise ModelError(f"TX delay table must be finite, shape (10, 3, 2), got {self.tx_delay.shape}")
         if self.vref.shape != (VREF_CODES,) or self.clock_latency.shape != (INTERP_CODES,):
@@ -169,14 +173,15 @@ class LaneModel:
         pad_delay = figures["delay"]["pad"]
         tx_delay = np.stack([pad_delay[mode] for mode in MODES], axis=1) - lumped
 
-        clock = figures.get("clock", {})
-        forward = clock.get("forward")
+        forward = figures["interp"].get("forward")
         notes = {"mode_delay_measured_s": measured_delay,
                  "mode_delay_model_s": measured_delay if mode_delay_s is None else mode_delay_s,
                  "source_ohms": source, "termination_ohms": termination}
         if forward is None:
-            forward = DEFAULT_CLOCK_TX_DELAY + clock_pair_delay()
-            notes["clock_forward"] = "estimated"
+            forward = DEFAULT_CLOCK_FORWARD
+            notes["clock_forward"] = "default"
+        else:
+            notes["clock_forward"] = "measured"
         preamp = figures.get("preamp", {})
         sampler = figures.get("sampler", {})
         for key, present in (("preamp_gain", "gain" in preamp), ("preamp_delay", "delay" in preamp),
@@ -329,20 +334,26 @@ class LaneModel:
         return widest(self.statistical_eye(dc) for dc in range(COMPENSATION_CODES)).dc
 
     def _statistical_eye(self, dc, ber, threshold):
-        grid, voltages, ones, low, high = self.pattern_voltages(dc)
+        # Bits of both slot parities are sampled at one phase (CLK and CLKB), so the eye folds
+        # the two: a duty error of the TX clock narrows it
         sigma = math.hypot(self.data_jitter, self.clock_jitter)
+        reach = max(1, int(round(float(-ndtri(ber)) * sigma / EYE_GRID))) if sigma > 0 else 0
+        parities = [self.pattern_voltages(dc, parity) for parity in (0, 1)]
+        grid = parities[0][0]
 
         # Height: each pattern held at its worst over the jitter that the ratio allows
-        reach = max(1, int(round(float(-ndtri(ber)) * sigma / EYE_GRID))) if sigma > 0 else 0
-        worst_one = sliding(voltages[ones].min(axis=0) + low, reach, np.min)
-        worst_zero = sliding(voltages[~ones].max(axis=0) + high, reach, np.max)
+        worst_one = np.min([sliding(v[ones].min(axis=0) + low, reach, np.min)
+                            for _, v, ones, low, _ in parities], axis=0)
+        worst_zero = np.max([sliding(v[~ones].max(axis=0) + high, reach, np.max)
+                             for _, v, ones, _, high in parities], axis=0)
         profile = worst_one - worst_zero
         best = int(np.argmax(profile))
         if threshold is None:
             threshold = float((worst_one[best] + worst_zero[best]) / 2)
 
         # Width: error ratio against the sampling time at that threshold
-        bathtub = bathtub_ber(grid, voltages, ones, low, high, threshold, sigma)
+        bathtub = np.mean([bathtub_ber(grid, v, ones, low, high, threshold, sigma)
+                           for _, v, ones, low, high in parities], axis=0)
         width, start, stop = open_region(grid, bathtub, ber)
         centre_time = (start + stop) / 2 if width > 0 else float(grid[best])
         centre_index = int(np.argmin(np.abs(grid - centre_time)))
@@ -351,22 +362,26 @@ class LaneModel:
                    centre_height_v=float(profile[centre_index]), threshold_v=threshold,
                    bathtub_time_s=grid, bathtub_ber=bathtub, height_time_s=grid, height_profile_v=profile)
 
-    def pattern_voltages(self, dc, past=PAST_BITS, future=FUTURE_BITS):
-        """Pad voltage over bit 0 for every pattern of both lines from bit -past to bit +future.
+    def pattern_voltages(self, dc, parity=0):
+        """Pad voltage over the bit of slot `parity` (0 or 1) for every pattern of both lines,
+        from `past_bits` before it to `future_bits` after it.
 
-        Returns the time grid, voltages [pattern, time], whether bit 0 is a one, and the lowest
-        and highest offset [time] that all older and later bits can add.
+        Returns the time grid (model time of bit 0's slot: the bit of slot 1 is shifted back by
+        one UI onto it), voltages [pattern, time], whether the bit is a one, and the lowest and
+        highest offset [time] that all older and later bits can add.
         """
         dc = self.check_dc(dc)
+        past, future = self.past_bits, self.future_bits
         count = past + future + 1
         codes = np.arange(1 << (2 * count))
         bits = (codes[:, None] >> np.arange(2 * count)) & 1
         bits_a, bits_b = bits[:, :count], bits[:, count:]
-        slots = np.arange(-past, future + 1)
+        slots = np.arange(-past, future + 1) + parity
 
         r = self.responses
         crossing = self.tx_delay[dc, 1].mean() + r.self_rise.crossing()
-        grid = np.arange(crossing - EYE_MARGIN_UI * UI, crossing + (1 + EYE_MARGIN_UI) * UI, EYE_GRID)
+        relative = np.arange(crossing - EYE_MARGIN_UI * UI, crossing + (1 + EYE_MARGIN_UI) * UI, EYE_GRID)
+        grid = relative + parity * UI
 
         # Edges inside the pattern, with their mode's timing. A slot's edge takes one of three
         # times, so each table is looked up once a mode and gathered for every pattern.
@@ -387,12 +402,12 @@ class LaneModel:
         high = np.zeros(grid.size)
         for tables, line_bits, settled in (((r.self_rise, r.self_fall), bits_a, True),
                                            ((r.cross_rise, r.cross_fall), bits_b, False)):
-            tail_old, spread_old = self.tail_range(dc, grid, tables, -past, settled, older=True)
-            tail_new, spread_new = self.tail_range(dc, grid, tables, future, settled, older=False)
+            tail_old, spread_old = self.tail_range(dc, grid, tables, slots[0], settled, older=True)
+            tail_new, spread_new = self.tail_range(dc, grid, tables, slots[-1], settled, older=False)
             voltage += line_bits[:, :1] * tail_old[None, :] + line_bits[:, -1:] * tail_new[None, :]
             low += spread_old[0] + spread_new[0]
             high += spread_old[1] + spread_new[1]
-        return grid, voltage, bits_a[:, past] == 1, low, high
+        return relative, voltage, bits_a[:, past] == 1, low, high
 
     def tail_range(self, dc, grid, tables, edge_slot, settled, older):
         """Sum over the edges beyond the pattern, by parts: the part fixed by the pattern's end bit
@@ -462,15 +477,23 @@ def bathtub_ber(grid, voltages, ones, low, high, threshold, sigma):
     if sigma == 0:
         return ((grid[None, :] > u1) & (grid[None, :] < u2)).sum(axis=0) / patterns
 
-    # Probability of landing inside each interval from the two small tails, so that a ratio
-    # of 1e-12 keeps its digits: a > 0 gives Q(a) - Q(b), b < 0 gives Q(-b) - Q(-a), and an
-    # interval around the sampling time 1 - Q(-a) - Q(b).
-    with np.errstate(invalid="ignore"):
-        a = (u1 - grid) / sigma
-        b = (u2 - grid) / sigma
-    tail_a = ndtr(-np.abs(a))
-    tail_b = ndtr(-np.abs(b))
-    total = np.where(a > 0, tail_a - tail_b, np.where(b < 0, tail_b - tail_a, 1.0 - tail_a - tail_b)).sum(axis=0)
+
+    # Probability of landing inside each interval. Open intervals need one tail each; a
+    # closed one is taken from its two small tails so that 1e-12 keeps its digits: a > 0
+    # gives Q(a) - Q(b), b < 0 gives Q(-b) - Q(-a), and one around the sampling time
+    # 1 - Q(-a) - Q(b).
+    u1, u2 = u1[:, 0], u2[:, 0]
+    left = np.isinf(u1) & np.isfinite(u2)
+    right = np.isfinite(u1) & np.isinf(u2)
+    closed = np.isfinite(u1) & np.isfinite(u2)
+    total = np.full(grid.size, float(np.sum(np.isinf(u1) & np.isinf(u2))))
+    total += ndtr((u2[left, None] - grid[None, :]) / sigma).sum(axis=0)
+    total += ndtr((grid[None, :] - u1[right, None]) / sigma).sum(axis=0)
+    if closed.any():
+        a = (u1[closed, None] - grid[None, :]) / sigma
+        b = (u2[closed, None] - grid[None, :]) / sigma
+        tail_a, tail_b = ndtr(-np.abs(a)), ndtr(-np.abs(b))
+        total += np.where(a > 0, tail_a - tail_b, np.where(b < 0, tail_b - tail_a, 1.0 - tail_a - tail_b)).sum(axis=0)
     return total / patterns
 
 
@@ -503,12 +526,6 @@ def as_bits(bits, name):
     if not np.all((array == 0) | (array == 1)):
         raise ModelError(f"{name} bits must be 0 or 1")
     return array.astype(np.int64)
-
-
-@lru_cache(maxsize=1)
-def clock_pair_delay():
-    """Delay of the forwarded clock pair (its odd mode), s."""
-    return float(board.Channel(board.CLOCK_PAIR).mode_delays()[1])
 
 
 # Block figures
@@ -582,6 +599,8 @@ def read_blocks(blocks):
     interp = section(blocks, "interp")
     figures["interp"] = {"latency": table(entry(interp, "latency", "interp"), "interp.latency",
                                           (INTERP_CODES,), 0.0, 3e-9)}
+    if "forward" in interp:
+        figures["interp"]["forward"] = number(interp["forward"], "interp.forward", 0.0, 5e-9)
     vref = section(blocks, "vref")
     figures["vref"] = {"vref": table(entry(vref, "vref", "vref"), "vref.vref", (VREF_CODES,), 0.0, 1.5)}
 
@@ -598,10 +617,6 @@ def read_blocks(blocks):
         figures["sampler"] = {}
         if "offset" in sampler:
             figures["sampler"]["offset"] = number(sampler["offset"], "sampler.offset", -0.2, 0.2)
-    if "clock" in blocks:
-        clock = section(blocks, "clock")
-        if "forward" in clock:
-            figures["clock"] = {"forward": number(clock["forward"], "clock.forward", 0.0, 5e-9)}
     return figures
 
 
