@@ -9,7 +9,7 @@ from scipy.special import ndtr, ndtri
 
 from model import channel as board
 from model import responses
-from model.responses import Responses, ResponseError, StepTable
+from model.responses import Responses, ResponseError
 
 UI = 500e-12
 CLOCK_PERIOD = 2 * UI
@@ -25,13 +25,15 @@ DATA_JITTER = 1.5e-12
 CLOCK_JITTER = 1.5e-12
 
 # The lane's channel deck: 50 ohm sources with 50 ps (0-100 %) ramps into the far pad, whose
-# mid-level crossings give blocks["channel"]["arrival"]
+# mid-level crossings give blocks["channel"]["arrival"]. Its pads hold pad_shunt alone, without
+# the ESD diodes' share of the 200 fF that the lane's pads carry.
 CHANNEL_DECK_SOURCE = 50.0
 CHANNEL_DECK_RAMP = 50e-12
+CHANNEL_DECK_PAD = board.PAD_CAPACITANCE - board.esd_capacitance()
 # The delay and driver decks load the TX pad with 50 ohm to VDD
 TX_DECK_LOAD = 50.0
 
-# Estimates used only where the lane bench gives no figure (see DEFAULTS in the docs)
+# Taken where the block figures leave these out
 DEFAULT_PREAMP_GAIN = 1.0
 DEFAULT_SAMPLER_OFFSET = 0.0
 # One pole at the preamp's 2.0 GHz bandwidth
@@ -57,8 +59,9 @@ class ModelError(Exception):
 class Eye:
     """Statistical eye of line A's receiver pad at one compensation code.
 
-    Times are model time (the I_IN edge that launches victim bit 0 is t = 0), for the eye of
-    bit 0. The bathtub is the bit error ratio against the sampling time at `threshold_v`.
+    Times are model time in the frame of bit 0 (the I_IN edge that launches it is t = 0), with
+    the bits of odd slots folded onto it. The bathtub is the bit error ratio against the
+    sampling time at `threshold_v`; worst_one_v and worst_zero_v bound the levels at the ratio.
     """
 
     dc: int
@@ -72,6 +75,8 @@ class Eye:
     bathtub_ber: np.ndarray
     height_time_s: np.ndarray
     height_profile_v: np.ndarray
+    worst_one_v: np.ndarray
+    worst_zero_v: np.ndarray
 
     @property
     def centre_phase_ui(self):
@@ -128,6 +133,7 @@ class LaneModel:
             raise ModelError("Vref and clock latency tables must hold 64 codes each")
         self.frame = self._choose_frame()
         self.window = self._window()
+        self.window_offsets = np.arange(self.window + 1)[::-1]
 
     # Construction from the lane bench's block figures
 
@@ -146,7 +152,7 @@ class LaneModel:
         # Mode steps calibrated on the channel deck's own arrivals
         arrival = figures["channel"]["arrival"]
         try:
-            even_deck, odd_deck = responses.channel_modes(CHANNEL_DECK_SOURCE, termination, pad,
+            even_deck, odd_deck = responses.channel_modes(CHANNEL_DECK_SOURCE, termination, CHANNEL_DECK_PAD,
                                                           CHANNEL_DECK_RAMP, 1.0)
             shift_even = arrival["even"] - even_deck.crossing()
             shift_odd = arrival["odd"] - odd_deck.crossing()
@@ -232,16 +238,15 @@ class LaneModel:
         # sent at least one UI earlier and the decisions of a block never need later bits
         centre = self.bit_zero_centre()
         raw = [self.clock_forward + self.clock_latency[c] - self.preamp_delay for c in range(INTERP_CODES)]
-        leads = [round((t - centre) / UI) for t in raw]
+        leads = [int(round((t - centre) / UI)) for t in raw]
         return math.ceil((1 + max(leads)) / 2)
 
     def latency_ui(self, data_code):
         """data[k] of sample() decides victim bit k - latency_ui(data_code)."""
-        return -round((self.tau(data_code) - self.bit_zero_centre()) / UI)
+        return -int(round((self.tau(data_code) - self.bit_zero_centre()) / UI))
 
     def edge_times(self, bits_a, bits_b, dc):
         """Source edges of both lines: change per slot (-1, 0, +1) and model time of each slot's edge."""
-        dc = self.check_dc(dc)
         delta_a = np.diff(bits_a, prepend=bits_a[:1])
         delta_b = np.diff(bits_b, prepend=bits_b[:1])
         modes = slot_modes(delta_a, delta_b)
@@ -261,27 +266,29 @@ class LaneModel:
         bits_b = as_bits(bits_b, "neighbour")
         if bits_a.size != bits_b.size:
             raise ModelError(f"victim and neighbour streams differ in length ({bits_a.size}, {bits_b.size})")
-        times = np.asarray(times, dtype=float)
+        return self._pad_voltage(np.asarray(times, dtype=float), bits_a, bits_b, self.check_dc(dc),
+                                 jitter_a, jitter_b)
+
+    def _pad_voltage(self, times, bits_a, bits_b, dc, jitter_a, jitter_b):
         delta_a, delta_b, edge_time = self.edge_times(bits_a, bits_b, dc)
         time_a = edge_time if jitter_a is None else edge_time + jitter_a
         time_b = edge_time if jitter_b is None else edge_time + jitter_b
 
         # Edges older than the window have settled into the level of the bit before it
-        window = self.window
+        last = bits_a.size - 1
         newest = np.floor(times / UI).astype(np.int64) + 1
-        slots = newest[..., None] - np.arange(window + 1)[::-1]
-        inside = (slots >= 0) & (slots < bits_a.size)
-        index = np.clip(slots, 0, bits_a.size - 1)
-        before = np.clip(newest - window - 1, 0, bits_a.size - 1)
-        voltage = self.low + self.swing * bits_a[before]
+        slots = newest[..., None] - self.window_offsets
+        inside = (slots >= 0) & (slots <= last)
+        index = np.clip(slots, 0, last)
+        voltage = self.low + self.swing * bits_a[np.clip(newest - self.window - 1, 0, last)]
 
         # One gather over the four tables: rows self fall, self rise, cross fall, cross rise
-        delta_a, delta_b = delta_a[index], delta_b[index]
+        delta_a = np.where(inside, delta_a[index], 0)
+        delta_b = np.where(inside, delta_b[index], 0)
         ages = np.stack([times[..., None] - time_a[index], times[..., None] - time_b[index]])
-        rows = np.stack([(delta_a > 0).astype(np.int64), 2 + (delta_b > 0)])
+        rows = np.stack([delta_a > 0, 2 + (delta_b > 0)])
         steps = self.responses.lookup(rows, ages)
-        voltage = voltage + np.sum(np.where(inside, delta_a * steps[0] + delta_b * steps[1], 0.0), axis=-1)
-        return voltage
+        return voltage + np.sum(delta_a * steps[0] + delta_b * steps[1], axis=-1)
 
     def waveform(self, victim_bits, neighbour_bits, dc, t):
         """Deterministic receiver-pad voltage of line A at model times t (no jitter)."""
@@ -294,7 +301,8 @@ class LaneModel:
         half a UI later. Codes past 0..63 count whole turns of the interpolator, so a caller
         that unwraps its code keeps the instants moving as RXCLK250 does in silicon. data[k]
         decides victim bit k - latency_ui(data_code). Random jitter on every source edge and
-        every sampling instant is drawn from rng.
+        every sampling instant is drawn from rng. The sampler offset of the block figures is
+        a fixed shift of the threshold, the same for every call.
         """
         victim = as_bits(victim_bits, "victim")
         neighbour = as_bits(neighbour_bits, "neighbour")
@@ -333,6 +341,49 @@ class LaneModel:
         """Compensation code 0..9 with the widest statistical eye."""
         return widest(self.statistical_eye(dc) for dc in range(COMPENSATION_CODES)).dc
 
+    def instant_in_eye(self, eye, code):
+        """Model time in the eye's frame (bit 0's slot) of the data instant at a code."""
+        offset = ((self.tau(code) - eye.centre[0]) / UI + 0.5) % 1.0 - 0.5
+        return eye.centre[0] + offset * UI
+
+    def scan_prediction(self, dc, data_code, ber):
+        """What a margin scan around data_code should find at a given error ratio (1 / bits a point).
+
+        Returns the interpolator codes next to and including data_code whose data instants stay
+        inside the bathtub's opening (at most 32, one UI), and the Vref codes inside the
+        vertical opening at the instant of data_code, with the sampler offset.
+        """
+        eye = self.statistical_eye(dc, ber)
+
+        def inside(code):
+            at = self.instant_in_eye(eye, code)
+            return np.interp(at, eye.bathtub_time_s, eye.bathtub_ber) <= ber
+
+        # Codes half a turn apart sample the same phase, so an eye open all round reads 32
+        width = 0
+        if inside(data_code):
+            width = 1
+            for direction in (1, -1):
+                code = data_code + direction
+                while inside(code) and width < INTERP_CODES // 2:
+                    width += 1
+                    code += direction
+        at = self.instant_in_eye(eye, data_code)
+        top = np.interp(at, eye.height_time_s, eye.worst_one_v)
+        bottom = np.interp(at, eye.height_time_s, eye.worst_zero_v)
+        thresholds = self.vref + self.sampler_offset
+        height = int(np.sum((thresholds > bottom) & (thresholds < top)))
+        return {"width_codes": width, "height_codes": height, "instant_s": float(at),
+                "top_v": float(top), "bottom_v": float(bottom)}
+
+    def figures(self, dc, ber=BER):
+        """The model's figures at one compensation code, named as the benches print them."""
+        eye = self.statistical_eye(dc, ber)
+        return {"timing_margin_ui": eye.width_ui, "model_eye_height_mv": eye.height_v * 1e3,
+                "model_eye_centre_height_mv": eye.centre_height_v * 1e3,
+                "model_sampler_eye_height_mv": eye.height_v * self.preamp_gain * 1e3,
+                "model_threshold_v": eye.threshold_v, "model_dc": dc}
+
     def _statistical_eye(self, dc, ber, threshold):
         # Bits of both slot parities are sampled at one phase (CLK and CLKB), so the eye folds
         # the two: a duty error of the TX clock narrows it
@@ -360,7 +411,8 @@ class LaneModel:
         return Eye(dc=dc, ber=ber, width_ui=width / UI, height_v=float(max(profile[best], 0.0)),
                    centre=(centre_time, float((worst_one[centre_index] + worst_zero[centre_index]) / 2)),
                    centre_height_v=float(profile[centre_index]), threshold_v=threshold,
-                   bathtub_time_s=grid, bathtub_ber=bathtub, height_time_s=grid, height_profile_v=profile)
+                   bathtub_time_s=grid, bathtub_ber=bathtub, height_time_s=grid, height_profile_v=profile,
+                   worst_one_v=worst_one, worst_zero_v=worst_zero)
 
     def pattern_voltages(self, dc, parity=0):
         """Pad voltage over the bit of slot `parity` (0 or 1) for every pattern of both lines,
@@ -626,7 +678,8 @@ class LaneStream:
     It keeps the sent bits and their edge jitter, so every edge keeps one time across calls,
     and unwraps the interpolator code (a step of at most half a turn between calls), so the
     instants turn with the code. Each call returns the decisions of as many instants as bits
-    were given, `delay` instants behind the newest bit.
+    were given, `delay` instants behind the newest bit. Every turn upward brings the instants
+    two bits nearer the newest, and bits not sent yet are taken as the newest one.
     """
 
     def __init__(self, model, rng, history=64, delay=8):
@@ -682,6 +735,43 @@ class LaneStream:
         instants = np.arange(newest - count - self.delay, newest - self.delay) - self.first
         times = np.concatenate([instants * UI + model.tau(code), instants * UI + model.tau(code + EDGE_OFFSET)])
         times = times + self.rng.normal(0.0, model.clock_jitter, times.size)
-        voltage = model.pad_voltage(times, self.bits_a, self.bits_b, dc, self.jitter_a, self.jitter_b)
+        voltage = model._pad_voltage(times, self.bits_a, self.bits_b, model.check_dc(dc),
+                                     self.jitter_a, self.jitter_b)
         decisions = (voltage > model.vref[vref_code] + model.sampler_offset).astype(np.int8)
         return decisions[:count], decisions[count:]
+
+
+def main(argv=None):
+    import argparse
+    import json
+    import sys
+    from pathlib import Path
+
+    parser = argparse.ArgumentParser(description="Statistical eye of the lane from a blocks.json of the lane bench")
+    parser.add_argument("blocks", type=Path)
+    parser.add_argument("--mode-delay-ps", type=float, help="override the channel's even-minus-odd mode delay")
+    parser.add_argument("--ber", type=float, default=BER)
+    args = parser.parse_args(argv)
+    try:
+        figures = json.loads(args.blocks.read_text())
+        override = None if args.mode_delay_ps is None else args.mode_delay_ps * 1e-12
+        model = LaneModel.from_blocks(figures, mode_delay_s=override)
+    except (OSError, ValueError, ModelError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print("code  width_ui  height_mv  centre_ps")
+    eyes = []
+    for dc in range(COMPENSATION_CODES):
+        eye = model.statistical_eye(dc, args.ber)
+        eyes.append(eye)
+        print(f"{dc:4d}  {eye.width_ui:8.3f}  {eye.height_v * 1e3:9.1f}  {eye.centre[0] * 1e12:9.1f}")
+    best = widest(eyes)
+    print(f"best_dc = {best.dc}")
+    print(f"timing_margin_ui = {best.width_ui:.4f}")
+    for key, value in model.notes.items():
+        print(f"# {key}: {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
