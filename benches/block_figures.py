@@ -8,7 +8,7 @@ import numpy as np
 
 from benches.runner import (MAX_STEP, UIC_OPTIONS, BenchError, deck_text, parallel_runs, read_vectors,
                             run_deck)
-from benches.stimulus import (CLOCK_PERIOD, CLOCK_RAMP, DATA_RAMP, I_START, LAUNCH, MODES, TX_RESET, UI,
+from benches.stimulus import (CLOCK_PERIOD, CLOCK_RAMP, DATA_RAMP, I_START, LAUNCH, MODES, TX_RESET, UI, WORD_LOAD,
                               code_bits, driven, held, held_dc, level_points, line_b_pad_source, pwl, supply,
                               tx_clock_sources, word_sources)
 from measure import MeasureError, crossings, prbs
@@ -242,8 +242,8 @@ def measure_line_b(ctx, driver):
 # Transmitter path
 
 def tx_path_bits():
-    """Three words of line A for the transmitter path deck, from where PRBS7 toggles both half-rate streams."""
-    return np.asarray(prbs.sent_bits(SEED_A, periods=1, preamble=0, flush=0, start=90).bits[:24], dtype=int)
+    """Two words of line A for the transmitter path deck, from where PRBS7 toggles both half-rate streams."""
+    return np.asarray(prbs.sent_bits(SEED_A, periods=1, preamble=0, flush=0, start=62).bits[:16], dtype=int)
 
 
 def measure_tx_path(ctx):
@@ -280,46 +280,42 @@ def measure_tx_path(ctx):
     return figures
 
 
-def half_rate_edges(t, i_wave, stream, bits, parity, vdd):
+def half_rate_edges(t, i_wave, stream, bits, parity, vdd, t_from=WORD_LOAD):
     """Time from LAUNCH + n UI at which DE (parity 0) or DO (parity 1) takes up slot n's bit, rise and fall.
 
-    The stream is read once a clock, half a clock away from its own edges, and lined up with
-    the slots of its parity; each edge then belongs to the slot that it brings in.
+    The stream is read once a clock from the first word load on, half a clock away from its own
+    edges, and every slot of its parity must line up with the reads exactly once; each edge then
+    belongs to the slot that it brings in.
     """
+    name = "DO" if parity else "DE"
     times, directions = crossings.threshold_crossings(t, stream, vdd / 2)
     if times.size < 2 or not (np.any(directions > 0) and np.any(directions < 0)):
-        raise MeasureError(f"the {'DO' if parity else 'DE'} stream has no rising and falling edge")
+        raise MeasureError(f"the {name} stream has no rising and falling edge")
     i_times, i_dirs = crossings.threshold_crossings(t, i_wave, vdd / 2)
     i_rise = i_times[i_dirs > 0]
-    phase = float(np.median((times[:, None] - i_rise[None, :])[(times[:, None] > i_rise[None, :])
-                                                               & (times[:, None] - i_rise[None, :] < CLOCK_PERIOD)]))
+    lag = times[:, None] - i_rise[None, :]
+    phase = float(np.median(lag[(lag > 0) & (lag < CLOCK_PERIOD)]))
     reads = i_rise + (phase + UI) % CLOCK_PERIOD
-    reads = reads[(reads > times[0]) & (reads < t[-1])]
+    reads = reads[(reads > t_from) & (reads < t[-1])]
     levels = (np.interp(reads, t, stream) > vdd / 2).astype(int)
 
     # Clock k of the reads holds slot parity + 2 (k - shift)
     slots = np.arange(parity, len(bits), 2)
-    best = None
-    for shift in range(-len(reads), len(reads)):
-        index = np.arange(len(reads)) - shift
-        valid = (index >= 0) & (index < slots.size)
-        if valid.sum() < 4:
-            continue
-        wrong = int(np.sum(levels[valid] != bits[slots[index[valid]]]))
-        if best is None or (wrong, -valid.sum()) < best[:2]:
-            best = (wrong, -valid.sum(), shift)
-    if best is None or best[0] > 0:
-        raise MeasureError(f"the {'DO' if parity else 'DE'} stream does not carry the slots of its parity")
-    shift = best[2]
+    matches = []
+    for shift in range(0, len(reads) - slots.size + 1):
+        if np.array_equal(levels[shift:shift + slots.size], bits[slots]):
+            matches.append(shift)
+    if len(matches) != 1:
+        raise MeasureError(f"the {name} stream carries the slots of its parity at {len(matches)} places, not one")
+    shift = matches[0]
 
     offsets = {1: [], -1: []}
     for time, direction in zip(times, directions):
-        k = int(np.searchsorted(reads, time))
-        n = k - shift
-        if 0 <= n < slots.size and k < len(reads):
+        n = int(np.searchsorted(reads, time)) - shift
+        if 0 < n < slots.size:
             offsets[direction].append(time - (LAUNCH + slots[n] * UI))
     if not offsets[1] or not offsets[-1]:
-        raise MeasureError(f"the {'DO' if parity else 'DE'} stream has no placed rising and falling edge")
+        raise MeasureError(f"the {name} stream has no placed rising and falling edge")
     return [float(np.mean(offsets[1])), float(np.mean(offsets[-1]))]
 
 
@@ -363,14 +359,19 @@ def clock_path(rx_supply, tx_supply):
 
 
 INTERP_WALKERS = 4
-INTERP_LEAD_IN = 2
+INTERP_LEAD_IN = 4
 INTERP_WINDOW = 2 * CLOCK_PERIOD
 
 
 def interpolator_walks():
-    """Codes that each walking interpolator steps through; the first INTERP_LEAD_IN are not read."""
+    """Codes that each walking interpolator steps through; the first INTERP_LEAD_IN are not read.
+
+    Each walk reads from the middle of one quadrant to the middle of the next, so every quadrant
+    boundary is stepped across in the steady walk rather than at its start.
+    """
     span = INTERP_CODES // INTERP_WALKERS
-    return [[(span * w + step - INTERP_LEAD_IN) % INTERP_CODES for step in range(span + INTERP_LEAD_IN)]
+    first = span // 2 - INTERP_LEAD_IN
+    return [[(span * w + first + step) % INTERP_CODES for step in range(span + INTERP_LEAD_IN)]
             for w in range(INTERP_WALKERS)]
 
 
@@ -397,8 +398,9 @@ def measure_interpolator(ctx):
 
     The deck starts from its operating point with the clocks stopped, so the receivers' coupling
     capacitors hold the stopped clock's differential level; the interpolated clocks come up
-    about 5 ns in and drift for some ns more. A step moves the phase with a time constant near
-    a nanosecond, so each reading, 1 to 2 ns after its step, lags the settled phase by a few ps.
+    about 5 ns in and drift by some 60 ps over the next 8 ns, not quite alike at every code,
+    so four steps of each walk are not read. A step moves the phase with a time constant near
+    a nanosecond, so each reading, 1 to 2 ns after its step, lags the settled phase by some ps.
     """
     vdd = ctx.vdd
     walks = interpolator_walks()

@@ -16,7 +16,10 @@ def trained_codes(blocks, run_dir, corner):
     """Return dc, pc, vc, the state reached and where the codes came from."""
     if TRAINING.is_file():
         training = importlib.import_module("benches.training")
-        result = training.train(blocks, Path(run_dir), corner)
+        try:
+            result = training.train(blocks, Path(run_dir), corner)
+        except Exception as error:
+            raise BenchError(f"logic training at {corner}: {type(error).__name__}: {error}") from error
         codes = checked(result)
         codes["state"] = str(result.get("state", "unknown"))
         codes["source"] = "logic training on the model"

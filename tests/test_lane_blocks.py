@@ -156,7 +156,7 @@ def test_tx_path_bits_toggle_both_streams_both_ways():
     bits = bf.tx_path_bits()
     for parity in (0, 1):
         steps = np.diff(bits[parity::2].astype(int))
-        assert np.sum(steps > 0) >= 3 and np.sum(steps < 0) >= 3
+        assert np.sum(steps > 0) >= 2 and np.sum(steps < 0) >= 2
 
 
 def test_interpolator_walks_read_every_code_once():
@@ -202,7 +202,7 @@ def test_interpolator_latency_takes_out_the_drift():
     error = bf.wrap(result["latency"] - truth - settled, 1e-9)
     assert np.all(np.abs(error) < 5e-12)
     assert np.all((result["latency"] >= 0) & (result["latency"] < 1e-9))
-    assert result["drift_max"] > 20e-12
+    assert result["drift_max"] > 10e-12
 
 
 def test_circular_mean_and_wrap():
