@@ -33,7 +33,7 @@ channel: setup
 # the progress file is shown as it ends
 LANE_PROGRESS = build/signoff/odicij.sim.lane/spec/lane/$(CORNER)/progress.txt
 lane: setup
-	@tail -n +1 -F $(LANE_PROGRESS) 2>/dev/null & watcher=$$!; \
+	@rm -f $(LANE_PROGRESS); tail -n +1 -F $(LANE_PROGRESS) 2>/dev/null & watcher=$$!; \
 	signoff sim $(CONFIG) lane --corner $(CORNER); status=$$?; \
 	kill $$watcher; cat build/signoff/odicij.sim.lane/spec/table.md; exit $$status
 
