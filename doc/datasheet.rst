@@ -31,7 +31,7 @@ Operating conditions
    * - Data rate
      - 2 Gb/s per pin (UI 500 ps), forwarded 1 GHz I and Q clocks
    * - Logic clock
-     - 125 MHz (logic not built yet)
+     - 125 MHz (the logic in ``logic/``, eight lanes as four pairs)
 
 Blocks
 ------
@@ -55,20 +55,22 @@ Each block is one subcircuit in ``circuits/NAME.spice``. The levels above the bl
      - D0..D7 CK250 CK500 Q QB → DE DO
      - 8 × 250 Mb/s to even and odd 1 Gb/s streams, retimed on QB
    * - tx_mode_detector
-     - AE AO BE BO IB Q → ME0..ME2 MO0..MO2
-     - static CMOS mode of the even and odd slot, one-hot (even, static, odd)
+     - AE AO BE BO Q QB → ME0..ME2 MO0..MO2
+     - static CMOS mode of the even and odd slot, one-hot (even, static, odd), one clock
+       ahead of the 2:1 stage, registered on QB
    * - tx_delay_block
      - I DC0..DC8 → CLKD_E CLKD_S CLKD_O TAP TAPB
-     - three copies of I, loaded by switched NMOS+PMOS unit capacitors
+     - three copies of I, each through two loaded stages whose switched NMOS+PMOS unit
+       capacitors are split over both nodes
    * - tx_clock_mux3
-     - CLKD_E CLKD_S CLKD_O SEL0..SEL2 → CLKT CLKTB
-     - glitch-free 3:1 clock multiplexer
+     - CLKD_E CLKD_S CLKD_O ENN0..ENN2 ENPB0..ENPB2 → CLKT CLKTB
+     - 3:1 clock multiplexer whose leg enables change only while the three copies agree
    * - tx_cij_clock
      - I DC0..DC8 ME0..ME2 MO0..MO2 → CLKT CLKTB
      - delay block, select flops clocked from its tap, and the multiplexer
    * - tx_serializer_2to1
-     - DE DO CLKT CLKTB → DOUT
-     - input latches on CLKT, half-rate 2:1 multiplexer
+     - DE DO Q QB CLKT CLKTB → DOUT
+     - DE and DO retimed once more on QB, input latches on CLKT, half-rate 2:1 multiplexer
    * - tx_pod_driver
      - DOUT → PAD
      - predriver, triode NMOS pull-down with a series rppd leg, 50 Ω back-termination
@@ -94,8 +96,9 @@ Each block is one subcircuit in ``circuits/NAME.spice``. The levels above the bl
      - INP INN NBIAS → OUTP OUTN
      - 100 Ω termination, AC coupling, CML stage
    * - rx_interpolator
-     - IP IN QP QN PC0..PC5 NBIAS → CLK CLKB
-     - 6-bit current-mode interpolator, Gray code retimed on its own clock
+     - IP IN QP QN T0..T15 SI SQ NBIAS → CLK CLKB
+     - 6-bit current-mode interpolator over 360°, 16 steered units and two quadrant signs
+       driven straight from the logic's flops
    * - rx_sampler
      - INP INN CLK → Q QB
      - StrongARM with SR latch
@@ -151,7 +154,9 @@ Compensation clock
 ------------------
 
 ``signoff sim signoff/odicij.toml delay``, schematic. The spread is the even-to-odd CLKT edge
-spread, the worse of rising and falling edges.
+spread, the worse of rising and falling edges. The set-up and hold margins are those of the
+select flops inside ``tx_cij_clock``, taken at their pins from 50 % crossings, without the flop's
+own set-up and hold times.
 
 .. list-table::
    :header-rows: 1
@@ -162,82 +167,72 @@ spread, the worse of rising and falling edges.
      - fast
      - Limit
    * - Spread at code 0
-     - 0.25 ps
-     - wrong edge (see below)
      - 0.16 ps
+     - 0.27 ps
+     - 0.23 ps
      - ≤ 5 ps
    * - Spread at code 9
-     - 144.1 ps
-     - 161.2 ps
-     - 117.0 ps
+     - 135.2 ps
+     - 184.2 ps
+     - 101.1 ps
      - ≥ 90 ps
    * - Least step, codes 0 to 9
-     - 10.7 ps
-     - 4.9 ps
-     - 11.1 ps
+     - 12.6 ps
+     - 17.4 ps
+     - 10.3 ps
      - ≥ 1 ps
    * - Rise against fall spread, code 9
-     - 4.2 %
-     - 148 %
-     - 9.2 %
+     - 0.04 %
+     - 1.8 %
+     - 0.4 %
      - ≤ 10 %
-   * - Wrong or glitching CLKT edges, modes changing every slot
-     - 0
-     - 12
+   * - Wrong or glitching CLKT edges, modes changing every slot at codes 2 and 9
      - 0
      - 0
+     - 0
+     - 0
+   * - Select set-up / hold margin, code 0
+     - 376 / 565 ps
+     - 430 / 491 ps
+     - 346 / 614 ps
+     - aim ≥ 100 ps
+   * - Select set-up / hold margin, code 9
+     - 522 / 426 ps
+     - 624 / 304 ps
+     - 450 / 507 ps
+     - aim ≥ 100 ps
+   * - CLKT insertion (block and multiplexer)
+     - 242 ps
+     - 336 ps
+     - 179 ps
+     - budget 200 ps
+   * - Power of delay block, select flops and multiplexer
+     - 4.20 mW
+     - 3.69 mW
+     - 4.80 mW
+     -
    * - Spread at code 0, 16 mismatch samples
-     - 0.07 to 10.6 ps (σ 2.6 ps, 5 samples over 5 ps)
+     - 0.81 to 5.92 ps (rms 3.1 ps, one sample over 5 ps)
      -
      -
      - ≤ 5 ps
-   * - CLKT insertion (block and multiplexer)
-     - 253 ps
-     - 354 ps
-     - 190 ps
-     - budget 200 ps
-   * - Duty-cycle error of DOUT, code 0
-     - 6.2 ps
-     -
-     - 12.4 ps
-     - budget 10 ps
 
-At the slow corner the rising CLKT edge of an odd-mode slot is missing in the held-mode pattern
-at every code, so the select window does not yet close at slow. The even-slot mode reaches its
-select flop only about 130 ps before the flop's clock at typical, and that margin is gone at slow.
-The static copy sits at 55.7 % of the odd spread at code 9 (aim 50 % ±10 %).
-
-Per-code CLKT delays from I at typical (rising/falling, ps):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Code
-     - Even
-     - Static
-     - Odd
-   * - 0
-     - 253.2/252.6
-     - 253.1/252.5
-     - 253.0/252.4
-   * - 3
-     - 253.1/252.5
-     - 277.2/277.4
-     - 304.9/303.9
-   * - 6
-     - 253.1/252.4
-     - 304.9/303.9
-     - 358.3/358.6
-   * - 9
-     - 253.0/252.3
-     - 333.3/332.4
-     - 397.1/402.6
+Each path has two equal loaded stages in series with its unit capacitors split over both nodes,
+so every CLKT edge sees one NMOS-driven and one PMOS-driven loaded edge, and each node carries
+half the load and settles within half a clock at slow and at 125 °C. The code-0 spread under
+mismatch is still open after three attempts (``signoff/pending`` records them). The kit's model
+gives every device instance about 2 nm of σ in channel length whatever its width, which moves a
+PMOS at 0.13 µm by about 1 ps of path delay, so widening alone no longer helps. The CLKT insertion
+is over its 200 ps budget, which costs latency but no row.
 
 Receiver clock
 --------------
 
 ``signoff sim signoff/odicij.toml interp``, schematic, two clock receivers driven through 50 Ω
-with 39 ps edges and one interpolator loaded like the data interpolator.
+and one interpolator loaded like the data interpolator. The unit and sign lines come from bench
+sources through 1 kΩ with 50 ps edges, as from the logic's flops. Across every quadrant boundary,
+in both directions, the lines are skewed by 40 and by 200 ps with the sign line first and with
+the unit line first.
 
 .. list-table::
    :header-rows: 1
@@ -248,26 +243,30 @@ with 39 ps edges and one interpolator loaded like the data interpolator.
      - fast
      - Limit
    * - Least phase step over 64 codes and the wrap
-     - 2.95°
-     - 2.66°
+     - 3.06°
+     - 3.94°
      - 2.52°
      - ≥ 1°
    * - INL over 64 codes
-     - 7.66°
-     - 8.05°
-     - 8.54°
+     - 7.65°
+     - 5.65°
+     - 8.44°
      - ≤ 16° at slow
    * - Extra or missing edges, code stepped across quadrant boundaries
      - 0
      - 0
      - 0
      - 0
+   * - Largest CLK period error while stepping
+     - 30.8 ps
+     - 34.5 ps
+     - 30.9 ps
+     -
 
-At typical the clock driver puts 775 mV differential peak-to-peak on the line and the receiver
-pad sees 572 mV after 120 mm. The receiver's CML swing is 484 mV single-ended, below the 0.55 V
-that a CML latch needs, but no CML latch follows it: it steers the interpolator's pairs fully.
-The latency from the RX clock pad to CLK is 482 ps at code 0 (``make blocks``,
-``clock_path``, schematic, typical).
+The interpolator holds 182 transistors, no decoder and no flops. At typical its CML swing is
+319 mV and it draws 2.15 mW, and both clock receivers draw 1.93 mW. The latency from the RX clock
+pad to CLK is 467 ps at code 0 (``signoff sim benches/blocks/blocks.toml clock_path``, schematic,
+typical).
 
 Driver and receiver front end
 -----------------------------
@@ -297,13 +296,86 @@ Typical corner, schematic, from ``make blocks`` (``pod_driver``, ``rx_frontend``
    * - Sampler clock to Q, pad 100 mV above Vref
      - 105 ps
    * - Preamp and data sampler offset, nominal
-     - 0.60 mV (slow 0.78 mV, fast 0.66 mV)
+     - 0.89 mV (slow 0.29 mV, fast 0.32 mV)
    * - Same, 16 mismatch samples
-     - 0.14 to 8.69 mV (limit 25 mV)
+     - 0.19 to 9.35 mV (limit 25 mV)
 
 The low-state output impedance is 50 Ω in parallel with the pull-down leg, which the
 pseudo-open-drain topology with a fixed back-termination gives. The preamp's input adds about
 50 fF and the driver about 71 fF at their pads, on top of the 200 fF of pad and ESD capacitance.
+
+Crossed corners
+---------------
+
+The locked corners pair the slow process with low supply and heat and the fast process with high
+supply and cold. Each block's shortest bench was also run once, outside CI, at the crossings that
+the ranges allow: slow and cold (ss, 1.14 V, -40 °C, wcs passives), fast and hot at low supply (ff,
+1.14 V, 125 °C, bcs passives), and passives against transistors (ss at 1.14 V and 125 °C with bcs
+passives, ff at 1.26 V and -40 °C with wcs passives). ``make crossed`` runs the ``delay`` bench and
+the driver's block deck (``benches/crossed/crossed.toml``), and ``signoff sim
+benches/crossed/rx.toml interp sampler`` the receiver benches. Every figure is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow, cold
+     - fast, hot, low supply
+     - ss, bcs passives
+     - ff, wcs passives
+     - Limit
+   * - Code-0 / code-9 spread
+     - 0.13 / 168.3 ps
+     - 0.35 / 127.3 ps
+     - 0.27 / 184.2 ps
+     - 0.23 / 101.1 ps
+     - ≤ 5 / ≥ 90 ps
+   * - Least step, rise against fall
+     - 16.0 ps, 2.4 %
+     - 13.0 ps, 3.8 %
+     - 17.4 ps, 1.8 %
+     - 10.3 ps, 0.4 %
+     - ≥ 1 ps, ≤ 10 %
+   * - Wrong CLKT edges
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Interpolator least step, INL
+     - 3.02°, 6.74°
+     - 3.28°, 7.04°
+     - 3.78°, 6.69°
+     - 3.06°, 7.00°
+     - ≥ 1°, ≤ 16°
+   * - Interpolator extra or missing edges
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Interpolator CML swing
+     - 207 mV
+     - 414 mV
+     - 366 mV
+     - 260 mV
+     -
+   * - Preamp and sampler offset, nominal
+     - 0.39 mV
+     - 0.69 mV
+     - 0.17 mV
+     - 0.35 mV
+     - ≤ 25 mV
+
+Across the four crossings the worst select set-up margin was 346 ps (code 0) and the worst hold
+margin 304 ps (code 9). The driver's low level stayed between 719 and 776 mV and its swing
+between 380 and 484 mV. Two runs of the first transmitter repair failed here: with a single
+loaded stage a path, the odd copy did not settle within half a clock at 125 °C, and fast, hot
+and low supply gave a least step of -0.29 ps and 37 % between rising and falling spreads. The two
+loaded stages a path above mended it, and the crossed runs are the ones in the table. The sampler
+offsets in the table were taken with the first sampler deck (input ramp); the crossed receiver
+benches were not run again with the shorter deck. The crossed corners were not run on an extracted
+``tx_cij_clock``, because the block is not drawn yet.
 
 Lane
 ----

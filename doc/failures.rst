@@ -350,3 +350,99 @@ Lane far slower than planned
    initial conditions, and independent decks run side by side. That gives about 6 CPU seconds a
    bit. Block figures moved by up to 4 ps against the 5 ps ceiling (clock latency 504 against
    500 ps, CLKT insertion 259 against 263 ps).
+
+Interpolator clocks late and drifting in the latency deck
+   From a ramped start the interpolated clocks came up 12.6 ns in, and 5 ns in from an operating
+   point, then drifted about 60 ps over 8 ns, not alike at every code. The deck now starts from
+   its operating point, a fifth interpolator held at code 0 takes the drift out, and four steps of
+   each walk are not read.
+
+False steps at the joins of interpolator walks
+   Walks that began one step before a quadrant boundary read 11 to 12° steps at 31/32 and 47/48.
+   Walks now run from mid-quadrant to mid-quadrant.
+
+Interpolator phase settles slowly after a line step
+   A line step moves the interpolated phase with a time constant near 1 ns, so readings 1 to 2 ns
+   after a step lag by a few ps. The deck reads late enough and says so.
+
+Vref table too slow
+   Sixty-four operating points cost 52 CPU seconds. One DC sweep of a bench code source gives the
+   same table within 0.2 µV in 3 s.
+
+DE and DO matched to the wrong stream
+   With a two-word stimulus a complemented stream lined up with four reads at a shifted place.
+   Every slot must now line up, at exactly one place.
+
+Control-language echo of a vector element
+   ``echo $&gain[0]`` fails with "no such variable". The value goes into a scalar with ``let``
+   first.
+
+Training without the project's Python
+   ``signoff sim`` run without the project venv on PATH made the training fail with a missing
+   cocotb module. ``make lane`` and ``make check`` put the venv first.
+
+Lane still over its CPU budget
+   With the decoders out of the interpolators, the deserializer trimmed, lighter flops and line
+   B's 8:2 tree replaced by bench sources, an iteration costs 29 ms against 45 ms in the first
+   lane, about 10 µs for each transistor as before. The trained deck now takes 167 time points a
+   ns against 108, at 3.75 iterations a point, so a simulated bit still costs about 9 CPU seconds
+   at typical. This stays open against the budget of 6 (see ``signoff/pending``).
+
+Model
+-----
+
+Interpolator latency read modulo one clock
+   The latency table jumps by a clock between codes 31 and 32, so the model's sampling instants
+   jumped back a clock there. The model unwraps the table.
+
+Eye of even slots only
+   The first statistical eye took only the even slots and read a 263 ps duty error as a 1.4 UI
+   eye. Both slot parities are now folded together.
+
+Forward clock delay estimated from parts
+   The delay from I_IN to the receiver's clock pad, estimated from the blocks, was 145 ps off
+   the 125 ps that the interpolator deck measures modulo one clock. The model takes the measured
+   figure.
+
+Model arrivals 14 to 20 ps early
+   Against the channel deck run with a 20 ps step ceiling, the model's mode arrivals came early.
+   The model's mode steps are shifted onto the deck's arrivals.
+
+Logic
+-----
+
+Icarus too slow with procedural loops
+   Loops with local variables in the phase detector, the vote counters and the checker cost about
+   13 ms of simulation a core clock. Rewritten as continuous assignments with ``$countones`` they
+   cost about 5 ms.
+
+Bench sample queue ran dry
+   The model was kept only as far ahead as the bits sent, and no samples were fed during the last
+   bus reads, so lanes repeated words and counted false errors. Each lane's receive clock starts
+   only when six words wait, and the bus reads keep feeding samples.
+
+Loop dead zone
+   On the 20 ps channel both lanes sat at code 48 with cancelling votes, never locked and timed
+   out in CDR_LOCK. A lane not locked after ``LOCK_WAIT`` clocks, or a pair whose data stays
+   dirty after lock, has its loop kicked by half a UI.
+
+Vref left 55 mV low
+   With a three-row shmoo VREF_CENTER kept its start code (0.925 V against an eye centre near
+   0.98 V). VREF_CENTER now scans the centre column over the whole Vref range.
+
+Wrong alignment pass rule in the bench
+   The bench first expected the two lanes' delay difference to equal the start offset modulo 8,
+   which failed when their data clocks sat a UI apart and one lane had turned once. The rule now
+   takes each lane's latency from the model at its unwrapped code.
+
+Keywords as names
+   ``checker`` and ``before`` are SystemVerilog keywords and broke the Icarus parse. They were
+   renamed.
+
+Trained code one above the model's best
+   With the new delay block's figures the training picked DC 5 where the model's widest eye is
+   DC 4, and the transistor lane's crossing spread was cut by only 54 %. The vote had landed on
+   4. The margin scan moved it, because at a dwell of 2 clocks a point sees 32 bits a lane, a
+   quarter of the PRBS7 period, and ranked code 5 two offsets wider although the statistical eye
+   makes it 16 ps narrower. The scan now dwells 8 clocks (one PRBS7 period) a point, and the
+   search takes whichever of the two codes around the sign change has the smaller imbalance.
