@@ -80,7 +80,7 @@ def measure_delay(ctx):
     changes_at = start + np.concatenate(([0.0], np.cumsum([length for _, _, length in windows])))
     stop = changes_at[-1] + 0.05e-9
 
-    body = [supply("tx", "vdd", vdd)] + tx_clock_sources(vdd, stop)
+    body = [supply("tx", "vdd", vdd)] + tx_clock_sources(vdd)
     body += ["xbuf I_IN Q_IN I IB Q QB vdd 0 tx_clock_buffer",
              "xcij I DC0 DC1 DC2 DC3 DC4 DC5 DC6 DC7 DC8 ME0 ME1 ME2 MO0 MO1 MO2 CLKT CLKTB vdd 0 tx_cij_clock",
              "x21 DE DO Q QB CLKT CLKTB DOUT vdd 0 tx_serializer_2to1",
@@ -255,7 +255,7 @@ def measure_tx_path(ctx):
     vdd = ctx.vdd
     bits = tx_path_bits()
     stop = LAUNCH + len(bits) * UI + 0.6e-9
-    body = [supply("tx", "VDD_TX", vdd)] + tx_clock_sources(vdd, stop)
+    body = [supply("tx", "VDD_TX", vdd)] + tx_clock_sources(vdd)
     body += driven("rstt", "RSTB_TX", level_points(0.0, [(TX_RESET, vdd)], DATA_RAMP))
     body += word_sources("A", bits, vdd)
     body += held("be", "BE", 0.0) + held("bo", "BO", 0.0)
@@ -410,7 +410,7 @@ def measure_interpolator(ctx):
     stop = changes_at[-1] + 0.05e-9
 
     body = [f"vtx vdd 0 {vdd}", f"vrx vddr 0 {vdd}"]
-    body += tx_clock_sources(vdd, stop) + clock_path("vddr", "vdd")
+    body += tx_clock_sources(vdd) + clock_path("vddr", "vdd")
     units = [("r", [0] * steps)] + [(f"w{w}", walk) for w, walk in enumerate(walks)]
     for name, sequence in units:
         sources, ports = interpolator_source(name, sequence, changes_at, vdd)

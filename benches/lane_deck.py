@@ -79,7 +79,7 @@ def b_edge_function(blocks, dc):
 def deck_body(ctx, run, blocks, stop):
     vdd = ctx.vdd
     body = [supply("tx", "VDD_TX", vdd), supply("rx", "VDD_RX", vdd), supply("bl", "VDD_B", vdd)]
-    body += tx_clock_sources(vdd, stop)
+    body += tx_clock_sources(vdd)
     body += driven("rstt", "RSTB_TX", level_points(0.0, [(TX_RESET, vdd)], DATA_RAMP))
     body += driven("rstr", "RSTB_RX", level_points(0.0, [(RX_RESET, vdd)], DATA_RAMP))
     body += word_sources("A", run.bits_a, vdd)

@@ -65,14 +65,19 @@ def level_points(initial, changes, ramp):
     return points
 
 
-def clock_points(vdd, first_rise, period, stop, ramp):
-    """Square wave 0..vdd rising at first_rise + k*period."""
-    changes = []
-    t = first_rise
-    while t - period / 2 < stop:
-        changes += [(t, vdd), (t + period / 2, 0.0)]
-        t += period
-    return level_points(0.0, [c for c in changes if c[0] + ramp < stop], ramp)
+def clock_expression(vdd, first_rise, period, ramp):
+    """Ngspice expression of a smooth square wave 0..vdd rising at first_rise + k*period.
+
+    The wave is a squashed sine, vdd/2 (1 + tanh(k sin phase) / tanh(k)), with k set so that its
+    20-80 % time equals that of a linear ramp of the given length. It is held low until a quarter
+    period before its first rise, where the wave sits at its low level anyway.
+    """
+    if not 0 < ramp < period / 2:
+        raise BenchError(f"clock ramp {ramp:.3g} s does not fit a {period:.3g} s period")
+    sharpness = np.arctanh(0.6) / np.sin(np.pi * 0.6 * ramp / period)
+    phase = f"{2 * np.pi / period:.9e}*(time-{first_rise:.6e})"
+    start = f"(1+tanh((time-{first_rise - period / 4:.6e})/{period / 50:.3e}))"
+    return f"{vdd / 4:.6g}*{start}*(1+tanh({sharpness:.6f}*sin({phase}))/{np.tanh(sharpness):.9f})"
 
 
 def powered(points):
@@ -88,10 +93,39 @@ def supply(name, node, vdd):
     return f"v{name} {node} 0 {pwl(powered([(0.0, vdd)]))}"
 
 
+def smooth(points):
+    """Ngspice expression through PWL points that are flat apart from single ramps.
+
+    A ramp from time zero (the power-up) stays linear. Every later ramp becomes a tanh step
+    centred on it, with the same 20-80 % time, so the source sets no simulator breakpoints.
+    """
+    times = [t for t, _ in points]
+    if not points or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise BenchError("smooth source points must be given with rising times")
+    terms = [f"{points[0][1]:.6g}"]
+    ramps = [(a, b) for a, b in zip(points, points[1:]) if a[1] != b[1]]
+    for (start, low), (stop, high) in ramps:
+        if start == 0.0:
+            terms.append(f"{high - low:.6g}*min(time/{stop:.6e},1)")
+        else:
+            width = 0.6 * (stop - start) / (2 * np.arctanh(0.6))
+            terms.append(f"{(high - low) / 2:.6g}*(1+tanh((time-{(start + stop) / 2:.6e})/{width:.4e}))")
+    if any(first[1] == second[0] for first, second in zip(ramps, ramps[1:])):
+        raise BenchError("a smooth source needs a flat stretch between ramps")
+    return "+".join(terms).replace("+-", "-")
+
+
 def driven(name, node, points, ramp_up=True):
-    """A bench input: PWL source behind the bench source impedance, ramping up with the supplies unless told."""
+    """A bench input behind the bench source impedance, ramping up with the supplies unless told.
+
+    An input that changes after power-up gets a smooth source: a PWL corner is a simulator
+    breakpoint, where the step is cut to a tenth and integration restarts at first order, and
+    costs about four time points.
+    """
     points = powered(points) if ramp_up else points
-    return [f"v{name} s{name} 0 {pwl(points)}", f"r{name} s{name} {node} {SOURCE_OHMS}"]
+    changing = any(a[1] != b[1] for a, b in zip(points, points[1:]) if a[0] > 0.0)
+    source = f"b{name} s{name} 0 v={smooth(points)}" if changing else f"v{name} s{name} 0 {pwl(points)}"
+    return [source, f"r{name} s{name} {node} {SOURCE_OHMS}"]
 
 
 def held(name, node, value):
@@ -102,10 +136,13 @@ def held_dc(name, node, value):
     return [f"v{name} s{name} 0 {value:.6g}", f"r{name} s{name} {node} {SOURCE_OHMS}"]
 
 
-def tx_clock_sources(vdd, stop):
+def tx_clock_sources(vdd):
+    # Smooth sources rather than PWL: every PWL corner is a simulator breakpoint, where the step
+    # is cut to a tenth and integration restarts at first order, so the 4 corners a clock period
+    # on I and Q cost about 4 time points each through the whole run.
     return [
-        f"vii iin 0 {pwl(clock_points(vdd, I_START, CLOCK_PERIOD, stop, CLOCK_RAMP))}",
-        f"vqi qin 0 {pwl(clock_points(vdd, I_START + UI / 2, CLOCK_PERIOD, stop, CLOCK_RAMP))}",
+        f"bii iin 0 v={clock_expression(vdd, I_START, CLOCK_PERIOD, CLOCK_RAMP)}",
+        f"bqi qin 0 v={clock_expression(vdd, I_START + UI / 2, CLOCK_PERIOD, CLOCK_RAMP)}",
         f"rii iin I_IN {CLOCK_SOURCE_OHMS}", f"rqi qin Q_IN {CLOCK_SOURCE_OHMS}",
     ]
 
@@ -186,6 +223,6 @@ def half_rate_changes(bits, parity, vdd, edges):
 
 def line_b_pad_source(name, pad, supply_node, driver, control_points):
     """Line B at the TX pad: termination to the bench supply and a ramped pull-down conductance."""
-    return [f"v{name}s {name}s 0 {pwl(control_points)}",
+    return [f"b{name}s {name}s 0 v={smooth(control_points)}",
             f"r{name}t {supply_node} {pad} {driver['r_term']:.4f}",
             f"b{name}p {pad} 0 i=v({pad})*v({name}s)/{driver['r_pull']:.4f}"]
