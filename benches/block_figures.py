@@ -452,6 +452,21 @@ def clock_forward(t, i_wave, tx_pair, rx_pair, vdd, t_from):
     return float(total)
 
 
+def last_clock_edge(rises, end, window):
+    """The one rising CLK edge in the clock before `end`.
+
+    At some codes the edge sits on the window's start while the phase drifts earlier, so the
+    clock can hold two edges nearly a clock apart; the later one is read. Two edges closer
+    than 3/4 of a clock are a runt and fail.
+    """
+    edge = rises[(rises < end) & (rises >= end - CLOCK_PERIOD)]
+    if edge.size == 2 and edge[1] - edge[0] > 0.75 * CLOCK_PERIOD:
+        edge = edge[1:]
+    if edge.size != 1:
+        raise BenchError(f"interpolator: {edge.size} CLK rising edges in the last clock of window {window}")
+    return float(edge[0])
+
+
 def interpolator_latency(t, pad_differential, clocks, walks, changes_at, vdd):
     """Latency table from the walks, with the reference interpolator's drift taken out."""
     ref_times, ref_dirs = crossings.threshold_crossings(t, pad_differential, 0.0)
@@ -459,14 +474,11 @@ def interpolator_latency(t, pad_differential, clocks, walks, changes_at, vdd):
 
     def latency_in_window(wave, window):
         clk_times, clk_dirs = crossings.threshold_crossings(t, wave, vdd / 2)
-        end = changes_at[window + 1]
-        edge = clk_times[(clk_dirs > 0) & (clk_times < end) & (clk_times >= end - CLOCK_PERIOD)]
-        if edge.size != 1:
-            raise BenchError(f"interpolator: {edge.size} CLK rising edges in the last clock of window {window}")
-        before = pad_rise[pad_rise < edge[0]]
+        edge = last_clock_edge(clk_times[clk_dirs > 0], changes_at[window + 1], window)
+        before = pad_rise[pad_rise < edge]
         if before.size == 0:
             raise BenchError("interpolator: no clock pad edge before CLK")
-        return edge[0] - before[-1]
+        return edge - before[-1]
 
     read = range(INTERP_LEAD_IN, len(changes_at) - 1)
     reference = np.array([latency_in_window(clocks["r"], window) for window in read])
@@ -526,8 +538,10 @@ def read_sweep(path, points):
 
 # Front end: preamp gain and the data sampler's offset at the Vref operating point
 
-OFFSET_SPAN = 10e-3
-OFFSET_SLOPE = 1e-3 / CLOCK_PERIOD
+# The termination's corner moves the pad's share of the line source by up to some 15 mV, so the
+# ramp spans 30 mV either side of Vref at 2 mV a clock
+OFFSET_SPAN = 30e-3
+OFFSET_SLOPE = 2e-3 / CLOCK_PERIOD
 FRONTEND_START = 3e-9
 
 
@@ -543,7 +557,7 @@ def measure_frontend(ctx):
     """Preamp gain (AC, at the Vref operating point) and the pad-referred offset of the data sampler.
 
     Vref comes from a source with the DAC's output resistance and its own 0.34 pF, at 0.8 VDD,
-    which sits near the middle of the pad eye. The pad ramps through Vref at 1 mV a clock, up
+    which sits near the middle of the pad eye. The pad ramps through Vref at 2 mV a clock, up
     and then down; the offset is the mean of the two switching points, so the latch's memory
     cancels.
     """

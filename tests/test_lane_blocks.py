@@ -34,8 +34,8 @@ def clock_edges(first, stop, period=CLOCK_PERIOD):
 
 def sampler_wave(threshold, hysteresis=1e-3, turn_back=True):
     """Clock, pad minus Vref and Q of a sampler that reads 1 above threshold (plus memory)."""
-    t = np.arange(0.0, 51e-9, 5e-12)
     ramp = bf.frontend_ramp()
+    t = np.arange(0.0, ramp[-1][0] + 1e-9, 5e-12)
     difference = np.interp(t, [p[0] for p in ramp], [p[1] for p in ramp])
     clock_at = np.arange(I_START, t[-1] - 1e-9, CLOCK_PERIOD)
     clock = square(t, clock_edges(I_START, t[-1]))
@@ -53,7 +53,7 @@ def test_sampler_offset_known_threshold(threshold):
     t, difference, clock, q = sampler_wave(threshold)
     turn = bf.FRONTEND_START + 2 * bf.OFFSET_SPAN / bf.OFFSET_SLOPE
     offset = bf.sampler_offset(t, difference, clock, q, VDD, bf.FRONTEND_START, turn)
-    assert offset == pytest.approx(threshold, abs=0.6e-3)
+    assert offset == pytest.approx(threshold, abs=1.1e-3)
 
 
 def test_sampler_offset_refuses_a_sampler_that_never_switches():
@@ -219,3 +219,19 @@ def test_clock_forward_adds_stages_longer_than_a_clock_together():
     assert bf.clock_forward(t, i_wave, tx_pair, rx_pair, VDD, 8e-9) == pytest.approx(1.02e-9, abs=0.5e-12)
     with pytest.raises(BenchError):
         bf.clock_forward(t, i_wave, np.zeros_like(t) - 0.1, rx_pair, VDD, 8e-9)
+
+
+def test_last_clock_edge_reads_the_one_edge_of_the_clock():
+    assert bf.last_clock_edge(np.array([1.2e-9, 2.2e-9, 3.2e-9]), 3.0e-9, 0) == pytest.approx(2.2e-9)
+
+
+def test_last_clock_edge_takes_the_later_of_two_edges_a_clock_apart():
+    rises = np.array([2.001e-9, 2.986e-9])
+    assert bf.last_clock_edge(rises, 3.0e-9, 0) == pytest.approx(2.986e-9)
+
+
+@pytest.mark.parametrize("rises", [np.array([2.3e-9, 2.6e-9]), np.array([0.5e-9, 3.5e-9]),
+                                   np.array([2.1e-9, 2.4e-9, 2.9e-9])])
+def test_last_clock_edge_fails_on_a_runt_or_no_edge(rises):
+    with pytest.raises(BenchError):
+        bf.last_clock_edge(rises, 3.0e-9, 0)
