@@ -50,9 +50,12 @@ crossed: setup
 	signoff sim -j 3 --samples 0 --out build/signoff/crossed benches/crossed/crossed.toml delay pod_driver; \
 	status=$$?; cat build/signoff/crossed/spec/table.md; exit $$status
 
-# The committed plots (pad eye of a typical lane run)
+# The committed plots: pad eye and model bathtub of one corner's lane run, the logic's training trace
+LANE_RUN = build/signoff/odicij.sim.lane/spec/lane/$(CORNER)
 plots: setup
-	ODICIJ_PLOT=$(CURDIR)/doc/plots/pad_eye_typical.png signoff sim $(CONFIG) lane --corner typical
+	ODICIJ_PLOT=$(CURDIR)/doc/plots/pad_eye_$(CORNER).png signoff sim $(CONFIG) lane --corner $(CORNER)
+	$(PY) -m model.lane_model $(LANE_RUN)/blocks.json --bathtub-png doc/plots/bathtub_$(CORNER).png
+	$(PY) benches/logic.py --run-dir build/logic --plot doc/plots/training_trace.png
 
 test: setup
 	$(PY) -m pytest -q tests

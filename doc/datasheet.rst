@@ -304,6 +304,79 @@ The low-state output impedance is 50 Ω in parallel with the pull-down leg, whic
 pseudo-open-drain topology with a fixed back-termination gives. The preamp's input adds about
 50 fF and the driver about 71 fF at their pads, on top of the 200 fF of pad and ESD capacitance.
 
+Logic
+-----
+
+The logic in ``logic/`` is synthesisable SystemVerilog at 125 MHz for eight lanes as four pairs
+(top ``odicij_logic``). Each lane has a PRBS7 generator and checker, a 16:8 serializer into the
+250 MHz transmit domain, an 8:16 deserializer behind a Gray-coded FIFO from its RXCLK250, an
+Alexander phase detector and a second-order bang-bang loop. The loop's code is turned into the 16
+unit lines and two sign lines of each interpolator (the edge interpolator at code + 16), every
+line straight from its own flop. Each pair has a sequencer (CLOCKS, CDR_LOCK, CODE_SEARCH,
+VREF_CENTER, VERIFY, READY, each with a time-out), the alignment of its two lanes by PRBS
+position, the compensation-code search and the margin scan. ``logic/README.md`` gives the ports,
+the register map and the bench cases. Yosys (``read_slang``, ``synth -flatten``, ``stat``) counts
+6,071 flops in 43,096 generic cells. The logic is not yet through the kit's place-and-route flow.
+
+The testbench closes both loops of the RTL around the model in cocotb with Icarus, with the typical
+block figures of the first lane (``tests/cases/blocks_typical.json``). ``signoff sim
+signoff/odicij.toml logic``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+     - Limit
+   * - Nominal channel trains to READY with a clean VERIFY
+     - 1
+     - 1
+   * - Largest distance of the trained code from the model's widest, channels of 20, 60, 100
+       and 120 ps and pairs whose lanes start 1, 2 and 8 bits apart
+     - 1 code
+     - ≤ 1
+   * - A 200 ps channel, beyond the code range, ends in a flagged time-out
+     - 1
+     - 1
+   * - Output bits unknown after reset (Icarus)
+     - 0
+     - 0
+   * - Interpolator lines: updates over all 64 codes, both directions, that move more than one
+       unit line or one sign line
+     - 0
+     -
+
+On three of the seven channels the trained code is one from the model's widest, where the two
+codes' statistical widths differ by 2 to 11 mUI, well under one interpolator step.
+
+.. image:: plots/training_trace.png
+
+The training trace above is from the same bench (nominal channel, pair 0): sequencer state,
+compensation code, and lane A's interpolator and Vref codes against time.
+
+Model
+-----
+
+The model (``model/lane_model.py``) predicts line A's receiver pad from step responses and the
+block figures that the lane bench measures at the same corner. Each of the two channel modes is an
+S-parameter two-port made with scikit-rf from the same coupled line as the netlist, with 200 fF at
+each pad, and is shifted to arrive when the channel deck says it does. Line A's own edge sees the
+mean of the two mode steps and an edge of line B adds half their difference, so an even-mode
+transition sees the even step and an odd-mode transition the odd step. Every edge leaves at its
+slot time plus the TX pad delay that the ``delay`` deck measured for the slot's mode, compensation
+code and slot parity. The sampler decides at the forwarded-clock delay plus the interpolator
+latency of its code, less the preamp delay, against Vref plus the sampler offset.
+
+The statistical eye enumerates both lines from four bits before the sampled bit to one after,
+even and odd slots together, with older and later bits at their worst through their step tails.
+Random jitter is Gaussian, 1.5 ps rms on every data edge and 1.5 ps rms on every sampling instant.
+Error rates from the model are estimates under these assumptions. It leaves out voltage noise,
+supply noise, other aggressors, the preamp's band limit, the duty error of the receive clocks and
+the driver's change of impedance with state (it uses the mean), and it takes the neighbour's
+driver equal to line A's.
+
+.. image:: plots/bathtub_typical.png
+
 Crossed corners
 ---------------
 

@@ -12,8 +12,8 @@ Timing Technique for the CIJ Compensation of Coupled Microstrip Lines" (Jung, Le
 2010), Sections II and III.
 
 ```
-          logic, 125 MHz (not built yet): PRBS, 16:8 and 8:16, sequencer, loops, code search, scan
-             | D0..D7 @250 MHz (A and B)                         ^ RXD, RXE @RXCLK250   | PC, VC codes
+          logic, 125 MHz: PRBS, 16:8 and 8:16, sequencer, bang-bang loops, code search, margin scan
+             | D0..D7 @250 MHz (A and B)                         ^ RXD, RXE @RXCLK250   | T, S lines, VC codes
              v                                                   |                      v
   I,Q -> 8:2 trees -> DE,DO -> 2:1 stage -> POD driver -> pad == channel A == pad -> preamp -> samplers -> 1:4
    |          |                    ^ CLKT                          (B beside it)       ^ Vref    ^ CLK data, edge
@@ -22,55 +22,74 @@ Timing Technique for the CIJ Compensation of Coupled Microstrip Lines" (Jung, Le
    +-> clock drivers ====== forwarded I, Q on differential lines ======> clock receivers ---+
 ```
 
+The logic trains the lane by itself. Its bang-bang loop centres the data and edge interpolators
+on the eye, its compensation-code search counts the phase detector's early and late votes of
+even-mode and odd-mode transitions apart and steps the thermometer code until the two clusters
+balance, and a margin scan checks the chosen code and its neighbours. The lane bench runs that
+training around the statistical model at each corner and gives the codes it finds to the
+transistor lane.
+
 ## Results
 
 Transistor figures are from the schematic with estimated wire loads, because no block is drawn
-yet. Two runs stand behind the lane rows:
+yet. Model figures are estimates that assume 1.5 ps rms random jitter on data and on clock and no
+voltage noise. The runs behind the table:
 
-- **Bring-up run**: `benches/lane.py lane` at typical (tt, 1.2 V, 27 °C, the same kit corner files
-  that `signoff` loads), every block a transistor cell, before the step ceiling was raised from
-  5 ps to 20 ps. 313 bits simulated, 271 compared.
-- **Sign-off run**: the `lane` bench of `signoff run signoff/odicij.toml` (as in `make check`),
-  with the 20 ps step ceiling. Its figures are printed by every CI run.
+- **Lane runs**: `signoff sim signoff/odicij.toml lane --corner C` at typical, slow and fast, on
+  the committed circuits and benches (@LANE_DATE@). Each corner's trained run is two segments of
+  175 simulated bits, side by side, each with its own start-up and one whole PRBS7 period; the
+  code-zero run (typical only) simulates 168 bits.
+- **Logic bench**: `signoff sim signoff/odicij.toml logic` (RTL around the model with the typical
+  block figures of the first lane, 17,834 core clocks).
+- **Block benches**: `signoff sim signoff/odicij.toml delay|interp|sampler|channel --corner C`,
+  with 16 fixed-seed mismatch samples at typical where a row asks for them.
 
-| Figure | Value | Limit | Run | Source |
-|---|---|---|---|---|
-| PRBS7 errors / bits compared, typical | 0 / 271 | 0 / ≥ 254 | bring-up run | schematic |
-| Receiver-pad eye, typical | 0.93 UI, 318 mV | (held at slow: 0.62 UI, 150 mV) | bring-up run | schematic |
-| Crossing clusters at the RX pad, trained code (DC 3) | even 0.2, static 2.1, odd −6.2 ps; spread 8.3 ps | | bring-up run | schematic |
-| Crossing clusters at the RX pad, code 0 | even 33.9, static 7.8, odd −27.3 ps; spread 61.2 ps | | code-zero deck of the `lane` bench in a whole CI run, typical, 166 bits simulated | schematic |
-| Crossing spread cut against code 0 | 86 % (8.3 ps from the bring-up run against 61.2 ps from the code-zero deck) | ≥ 70 % (stretch 85 %) | the two runs above; the `lane` bench prints its own figure from one run | schematic |
-| Energy, both ends, clocks included | 15.9 pJ/bit (TX 17.3 mW, RX 14.5 mW) | ≤ 28 pJ/bit (stretch 16) | bring-up run | schematic |
-| Channel thru loss at 1 GHz | 3.01 dB | 2.8 to 3.2 dB | `channel`, typical | ladder from the model |
-| Channel even minus odd mode delay | 60.1 ps | 55 to 65 ps | `channel`, typical | ladder from the model |
-| Pad and ESD capacitance | 200.0 fF | 190 to 210 fF | `channel`, typical | schematic |
-| CLKT spread at code 0 / code 9 | 0.25 / 144.1 ps | ≤ 5 / ≥ 90 ps | `delay`, typical | schematic |
-| CLKT spread at code 0, 16 mismatch samples | up to 10.6 ps (5 of 16 over) | ≤ 5 ps | `delay`, typical | schematic |
-| Interpolator least step / INL | 2.66° / 8.05° | ≥ 1° / ≤ 16° | `interp`, slow | schematic |
-| Preamp and sampler offset, 16 samples | ≤ 8.7 mV | ≤ 25 mV | `sampler`, typical | schematic |
+| Figure | typical | slow | fast | Limit | Source |
+|---|---|---|---|---|---|
+| PRBS7 errors / bits compared | @ERR_T@ | @ERR_S@ | @ERR_F@ | 0 / ≥ 254 | lane runs, schematic |
+| Receiver-pad eye | @EYE_T@ | @EYE_S@ | @EYE_F@ | ≥ 0.62 UI, ≥ 150 mV at slow | lane runs, schematic |
+| Crossing spread at the RX pad, trained / code 0 | @SPREAD_T@ | | | | lane run, schematic |
+| Crossing spread cut against code 0 | @CUT_T@ | | | ≥ 70 % (stretch 85 %) | lane run, schematic |
+| Energy, both ends, clocks included | @ENERGY_T@ | | | ≤ 28 pJ/bit (stretch 16) | lane run, schematic |
+| Trained codes DC / PC / VC | @CODES_T@ | @CODES_S@ | @CODES_F@ | | logic training on the model, in the lane runs |
+| Model eye against transistors, width / height error | @MODEL_T@ | @MODEL_S@ | @MODEL_F@ | ≤ 20 % | lane runs, model and schematic |
+| Timing margin at 1e-12, trained code | @MARGIN_T@ | @MARGIN_S@ | @MARGIN_F@ | ≥ 0.5 UI | model (estimate) on the lane runs' block figures |
+| Logic: trains, code error, time-out flagged, unknown bits after reset | 1, 1 code, 1, 0 | | | 1, ≤ 1, 1, 0 | logic bench, RTL and model |
+| CLKT spread at code 0 / code 9 | 0.16 / 135.2 ps | 0.27 / 184.2 ps | 0.23 / 101.1 ps | ≤ 5 / ≥ 90 ps | `delay`, schematic |
+| Rise against fall spread at code 9, wrong CLKT edges | 0.04 %, 0 | 1.8 %, 0 | 0.4 %, 0 | ≤ 10 %, 0 | `delay`, schematic |
+| CLKT spread at code 0, 16 mismatch samples | 0.81 to 5.92 ps (1 over) | | | ≤ 5 ps | `delay`, schematic |
+| Interpolator least step / INL, edges lost or added | 3.06° / 7.65°, 0 | 3.94° / 5.65°, 0 | 2.52° / 8.44°, 0 | ≥ 1°, ≤ 16° at slow, 0 | `interp`, schematic |
+| Preamp and sampler offset, 16 samples | ≤ 9.35 mV | | | ≤ 25 mV | `sampler`, schematic |
+| Channel thru loss at 1 GHz, mode delay, pad capacitance | 3.01 dB, 60.1 ps, 200.0 fF | | | 2.8 to 3.2 dB, 55 to 65 ps, 190 to 210 fF | `channel`, ladder from the model |
 
-The codes of the lane come from a search in `benches/lane.py` that stands in for the logic, which
-is not built yet: the compensation code whose measured CLKT spread best matches the channel's
-mode delay, then the interpolator and Vref codes that put the data clock and the threshold at the
-eye centre of a short transistor run. At typical it picks DC 3, Vref code 39 and PC 49 or 17
-(half a clock apart, which sample the same bits on the other clock phase). The search is run at
-every corner, and the slow corner does not yet reach a compared stream (see `signoff/pending`).
+A short transistor run proves no low error rate, because ngspice's devices are silent in
+transient. The error rate comes from the model, as an estimate under its stated jitter.
 
-![Receiver pad eye, typical](doc/plots/pad_eye_typical.png)
-
-The pad eye above is from the bring-up run (schematic, typical, 271 bits). It is a short run:
-ngspice's devices are silent in transient, so it proves no low error rate. A rate will come from
-the statistical model, which is not built yet.
+@PLOTS@
 
 ### Simulation cost
 
-The lane holds about 3,500 transistors besides the three channel ladders, and device evaluation
-takes about 85 % of ngspice's time. With a 5 ps step ceiling the bring-up run cost 12.5 CPU seconds
-of ngspice's own time a simulated bit (3,926 s for 313 bits). With the 20 ps ceiling of the
-sign-off run a 4 ns stretch of the same deck took 0.59 of the CPU time, or about 7 CPU seconds a
-bit, and the `lane` bench prints `cpu_s_per_bit` from its trained run. The two interpolators and
-the deserializer hold about half of the transistors. A whole `make check` runs the lane at three
-corners side by side; its wall time on 8 cores is printed at the end of every CI run.
+CPU seconds are ngspice's own analysis time, one thread a run. The lane holds about 2,970
+transistors besides the three channel ladders (line A end to end with its clock path, both
+interpolators and the deserializer; line B is a bench source). The first lane held about 4,600.
+
+| Block | Transistors in the lane |
+|---|---|
+| tx_cij_clock (delay block 498, multiplexer 26, select flops and gates) | 660 |
+| rx_deserializer | 630 |
+| rx_interpolator, two | 2 × 182 |
+| rx_vref_dac | 276 |
+| tx_mode_detector | 222 |
+| tx_serializer_8to2 (line A; line B's is replaced by bench sources) | 212 |
+| tx_serializer_2to1 | 168 |
+| tx_clock_divider | 150 |
+| rx_sampler, four | 4 × 23 |
+| tx_clock_driver, two | 2 × 40 |
+| tx_clock_buffer | 56 |
+| rx_clock_receiver, two | 2 × 16 |
+| tx_pod_driver, bias generators, preamp | 28 |
+
+@COST@
 
 ## Sign-off
 
@@ -83,29 +102,35 @@ its reason. CI prints that list on every run.
 
 ## Getting started
 
-The design machine needs ngspice 45, `signoff`, the SG13G2 kit under `PDK_ROOT`, GNU make and
-Python 3 with venv. Everything else is installed by the Makefile into `build/venv` (numpy, scipy,
+The design machine needs ngspice 45, Icarus Verilog 13, `signoff`, the SG13G2 kit under
+`PDK_ROOT`, GNU make and Python 3 with venv. Everything else is installed by the Makefile into `build/venv` (numpy, scipy,
 scikit-rf, cocotb, matplotlib, pytest from PyPI).
 
 | Command | What it does |
 |---|---|
-| `make lane` | sets up, runs the whole transistor lane at typical and prints its table |
+| `make lane` | sets up, runs the whole transistor lane at typical (`CORNER=slow` for another), shows each stage's line of the progress file as it ends, and prints its table |
 | `make check` | sets up, runs the tests and then `signoff run` whole (CI's command) |
 | `make bench BENCH=delay CORNER=slow` | one bench at one corner |
 | `make blocks` | the block check decks in `benches/blocks/` at typical |
+| `make crossed` | the `delay` bench and the driver's block deck at the crossed corners, once, outside CI |
 | `make channel` | regenerates the channel ladders and the loss plot |
-| `make plots` | reruns the typical lane and writes the pad-eye plot |
+| `make plots` | reruns the lane at one corner (`CORNER=typical` by default) and writes its pad-eye and bathtub plots, and reruns the logic bench for the training trace |
+
+`ODICIJ_JOBS` sets how many ngspice runs the lane bench keeps going at once (default 4).
 
 ## Tree
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written subcircuit a block, on kit devices |
-| `benches/` | the sign-off decks (`channel`, `delay`, `interp`, `sampler`), the lane script `lane.py` and the level decks in `benches/lane/` |
+| `benches/` | the sign-off decks (`channel`, `delay`, `interp`, `sampler`), the lane bench (`lane.py` with `block_figures.py`, `lane_deck.py`, `lane_codes.py`, `stimulus.py`, `runner.py`) and its level decks in `benches/lane/` |
+| `benches/logic/`, `benches/logic.py`, `benches/training.py` | the cocotb testbench and reset test around the model, and the training that the lane bench calls |
 | `benches/blocks/` | block check decks, with their own configuration for `make blocks` |
-| `benches/behavioural/` | behavioural stand-ins used to bring the lane up, never in a sign-off run |
+| `benches/crossed/` | configurations for the crossed corners |
+| `logic/` | the SystemVerilog logic, with its own README |
 | `channel/` | ngspice ladders generated by `model/channel.py` |
-| `model/` | the channel model (the statistical-eye model is not built yet) |
+| `model/` | the channel model, the statistical eye (`lane_model.py`, `responses.py`), the model against transistor comparison and the control codes |
 | `measure/` | bit comparison, eye, crossing clusters and energy, with tests in `tests/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | pytest tests, test cases the project writes (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `doc/` | datasheet, design review, design failures, plots |
