@@ -16,16 +16,17 @@ DATA_RAMP = 83e-12
 SOURCE_OHMS = 1000.0
 CLOCK_SOURCE_OHMS = 50.0
 
-# Divider and 8:2 timing. I_IN rises at I_START + k ns; RSTB is released between
-# edges, so the counter's first I rise is FIRST_RISE. CK250 then falls on the fourth
-# rise and the word register loads on the QB rise 750 ps later; words change midway
-# between loads. DE and DO are retimed once more on QB before the 2:1 stage, so slot 0
-# leaves on the I rise at LAUNCH, six clocks after the first rise.
+# Divider and 8:2 timing. I_IN rises at I_START + k ns, and the buffered I 230 to 410 ps later
+# over the corners. RSTB is released 750 ps after an I_IN edge, so about 450 ps after I, clear of
+# the divider flops' recovery and removal at every corner, and the counter's first I rise is the
+# one of FIRST_RISE. The word register first loads 4.75 ns later and words change midway between
+# loads. DE and DO are retimed once more on QB before the 2:1 stage, so slot 0 leaves on the I
+# rise at LAUNCH, seven clocks after the first rise.
 I_START = 0.5e-9
-TX_RESET = I_START + 2.25e-9
-FIRST_RISE = I_START + 3e-9
-WORD_LOAD = FIRST_RISE + 3.75e-9
-LAUNCH = FIRST_RISE + 6e-9
+TX_RESET = I_START + 1.75e-9
+FIRST_RISE = I_START + 2e-9
+WORD_LOAD = FIRST_RISE + 4.75e-9
+LAUNCH = FIRST_RISE + 7e-9
 RX_RESET = I_START + 10.25e-9
 
 # Decks start from zero with the supplies and bench levels ramping up, because the

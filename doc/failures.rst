@@ -446,3 +446,11 @@ Trained code one above the model's best
    quarter of the PRBS7 period, and ranked code 5 two offsets wider although the statistical eye
    makes it 16 ps narrower. The scan now dwells 8 clocks (one PRBS7 period) a point, and the
    search takes whichever of the two codes around the sign change has the smaller imbalance.
+
+Transmitter reset released on the clock edge
+   The lane bench released the transmitter's RSTB 250 ps after an I_IN edge, meant to sit between
+   clock edges. The buffered I follows I_IN by 230 to 410 ps over the corners, so the release fell
+   on the divider's clock edge: at typical the counter took that edge, at fast it missed it and the
+   lane launched one clock late, which the transmitter-path deck caught at fast. RSTB is now
+   released 750 ps after an I_IN edge, about 450 ps after I at every corner, as the divider
+   expects, and the launch time stays where typical had it.

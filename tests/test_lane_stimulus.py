@@ -89,9 +89,9 @@ def test_words_change_half_way_between_loads():
     assert initial == 0.0 and changes[1][1] == 1.2
 
 
-def test_launch_is_six_clocks_after_the_first_rise():
-    # Five clocks through the 8:2 tree and one more for the retiming on QB
-    assert stimulus.LAUNCH - stimulus.FIRST_RISE == pytest.approx(6e-9)
+def test_launch_is_seven_clocks_after_the_first_rise():
+    # Six clocks through the divider and the 8:2 tree, one more for the retiming on QB
+    assert stimulus.LAUNCH - stimulus.FIRST_RISE == pytest.approx(7e-9)
 
 
 def test_code_sources_follow_the_code_map():
