@@ -454,3 +454,11 @@ Transmitter reset released on the clock edge
    lane launched one clock late, which the transmitter-path deck caught at fast. RSTB is now
    released 750 ps after an I_IN edge, about 450 ps after I at every corner, as the divider
    expects, and the launch time stays where typical had it.
+
+Planted driver slip stopped the bench instead of failing its row
+   The first circuit fault aimed at the model's timing margin gave the predriver's pull-down NMOS
+   a tenth of its width, so every falling pad edge left some 255 ps late. The model takes the
+   margin from 0.88 to about 0.32 UI on such figures, but on a copy of the project the model
+   bench's transmitter-path deck found no pad edge within half a UI of the launch and stopped, so
+   the row gave no value, which is no catch. The patch was withdrawn, and a slip that moves the
+   model row by its value is still to be chosen.

@@ -225,8 +225,8 @@ def test_sampled_errors_follow_the_statistical_bathtub(typical):
 
 
 def test_late_falling_pad_edges_take_the_margin_under_the_limit():
-    # The planted predriver fault, as a driver deck at typical measured it: falling pad
-    # edges 255 ps later (and rising ones 8 ps earlier), falling 20-80 % time 80 ps
+    # A predriver pull-down NMOS at a tenth of its width, as a driver deck at typical measured
+    # it: falling pad edges 255 ps later (and rising ones 8 ps earlier), falling 20-80 % time 80 ps
     figures = json.loads((CASES / "blocks_typical.json").read_text())
     healthy = LaneModel.from_blocks(figures).timing_margin_ui(3)
     for mode in ("even", "static", "odd"):
