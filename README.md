@@ -35,10 +35,11 @@ Transistor figures are from the schematic with estimated wire loads, because no 
 yet. Model figures are estimates that assume 1.5 ps rms random jitter on data and on clock and no
 voltage noise. The runs behind the table:
 
-- **Lane runs**: `signoff sim signoff/odicij.toml lane --corner C` at typical, slow and fast, on
-  the committed circuits and benches (typical run of 2026-12-20, schematic; the slow run stops at its transmitter-path deck, and the fast run is printed by every CI run). Each corner's trained run is two segments of
-  175 simulated bits, side by side, each with its own start-up and one whole PRBS7 period; the
-  code-zero run (typical only) simulates 168 bits.
+- **CI run**: the `lane` and `model` benches of one whole `.ci/run` on a clean clone of this code
+  with an empty HOME (2026-12-20, 8 cores, 3,114 s of wall time), schematic. Each corner's trained
+  run is two segments of 175 simulated bits, side by side, each with its own start-up and one whole
+  PRBS7 period; the code-zero run (typical only) simulates 168 bits. The slow corner stops at the
+  lane's transmitter-path deck, because the 8:2 tree loses bits there (`signoff/pending`).
 - **Logic bench**: `signoff sim signoff/odicij.toml logic` (RTL around the model with the typical
   block figures of the first lane, 17,834 core clocks).
 - **Block benches**: `signoff sim signoff/odicij.toml delay|interp|sampler|channel --corner C`,
@@ -46,14 +47,14 @@ voltage noise. The runs behind the table:
 
 | Figure | typical | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared | 0 / 288 | no figure: the 8:2 tree loses bits at slow | printed by CI, not recorded here | 0 / ≥ 254 | lane runs, schematic |
-| Receiver-pad eye | 0.90 UI, 307 mV | no figure: the 8:2 tree loses bits at slow | printed by CI, not recorded here | ≥ 0.62 UI, ≥ 150 mV at slow | lane runs, schematic |
-| Crossing spread at the RX pad, trained / code 0 | 5.8 / 58.4 ps (even -1.3, static 3.2, odd -2.6 ps trained; 29.1, 6.6, -29.3 ps at code 0) | | | | lane run, schematic |
-| Crossing spread cut against code 0 | 90 % | | | ≥ 70 % (stretch 85 %) | lane run, schematic |
-| Energy, both ends, clocks included | 17.0 pJ/bit (TX 20.5 mW, RX 13.4 mW) | | | ≤ 28 pJ/bit (stretch 16) | lane run, schematic |
-| Trained codes DC / PC / VC | 4 / 11 / 39 | no figure: the 8:2 tree loses bits at slow | printed by CI, not recorded here | | logic training on the model, in the lane runs |
-| Model eye against transistors, width / height error | 2.6 % / 3.6 % | no figure: the 8:2 tree loses bits at slow | printed by CI, not recorded here | ≤ 20 % | lane runs, model and schematic |
-| Timing margin at 1e-12, trained code | 0.86 UI | no figure: the 8:2 tree loses bits at slow | printed by CI, not recorded here | ≥ 0.5 UI | model (estimate) on the lane runs' block figures |
+| PRBS7 errors / bits compared | 0 / 288 | no figure: the 8:2 tree loses bits at slow | 0 / 272 | 0 / ≥ 254 | CI run, schematic |
+| Receiver-pad eye | 0.91 UI, 307 mV | no figure: the 8:2 tree loses bits at slow | 0.93 UI, 321 mV | ≥ 0.62 UI, ≥ 150 mV at slow | CI run, schematic |
+| Crossing spread at the RX pad, trained / code 0 | 5.8 / 58.5 ps (even -1.2, static 3.4, odd -2.4 ps trained; 29.2, 6.6, -29.3 ps at code 0) | | | | CI run, schematic |
+| Crossing spread cut against code 0 | 90 % | | | ≥ 70 % (stretch 85 %) | CI run, schematic |
+| Energy, both ends, clocks included | 17.0 pJ/bit (TX 20.5 mW, RX 13.4 mW) | | | ≤ 28 pJ/bit (stretch 16) | CI run, schematic |
+| Trained codes DC / PC / VC | 4 / 11 / 39 | no figure: the 8:2 tree loses bits at slow | 5 / 5 / 39 | | logic training on the model, in the CI run |
+| Model eye against transistors, width / height error | 2.5 % / 3.5 % | no figure: the 8:2 tree loses bits at slow | 3.1 % / 1.5 % | ≤ 20 % | CI run, model and schematic |
+| Timing margin at 1e-12, trained code | 0.86 UI | no figure: the 8:2 tree loses bits at slow | 0.84 UI | ≥ 0.5 UI | `model` bench of the CI run (estimate) |
 | Logic: trains, code error, time-out flagged, unknown bits after reset | 1, 1 code, 1, 0 | | | 1, ≤ 1, 1, 0 | logic bench, RTL and model |
 | CLKT spread at code 0 / code 9 | 0.16 / 135.2 ps | 0.27 / 184.2 ps | 0.23 / 101.1 ps | ≤ 5 / ≥ 90 ps | `delay`, schematic |
 | Rise against fall spread at code 9, wrong CLKT edges | 0.04 %, 0 | 1.8 %, 0 | 0.4 %, 0 | ≤ 10 %, 0 | `delay`, schematic |
@@ -67,9 +68,11 @@ transient. The error rate comes from the model, as an estimate under its stated 
 
 ![Receiver pad eye, typical](doc/plots/pad_eye_typical.png)
 
-The pad eye above is from the typical lane run (schematic, 288 bits compared over two segments,
-DC 4, PC 11, VC 39). The slow corner gives no eye yet (see `signoff/pending`), and no fast eye was
-recorded before this landing.
+The pad eye above is from a typical lane run (`make plots`, schematic, 288 bits compared over two
+segments, DC 4, PC 11, VC 39) of the same circuits as the CI run, made just before two bench
+fixes (the transmitter's reset release and the span of the sampler-offset ramp) after which the CI
+run's typical figures agreed within 0.1 %. The slow corner gives no eye yet, and no fast eye was
+drawn.
 
 ![Model bathtub, typical](doc/plots/bathtub_typical.png)
 
@@ -104,11 +107,11 @@ interpolators and the deserializer; line B is a bench source). The first lane he
 | rx_clock_receiver, two | 2 × 16 |
 | tx_pod_driver, bias generators, preamp | 28 |
 
-The typical lane run cost 5,833 CPU seconds: 738 for the block figures (the interpolator latency
-deck 351, the delay deck 276, the transmitter-path deck about 105), 45 for the logic's training on
-the model, 1,691 and 1,694 for the two trained segments (350 simulated bits, so 9.7 CPU seconds a
-simulated bit against a budget of 6) and 1,643 for the code-zero run (168 bits). The three ran side
-by side, so the run took 35 minutes of wall time with a few other simulations on the machine. An
+In the CI run the typical lane cost 6,690 CPU seconds: 736 for the block figures, 40 for the
+logic's training on the model, 1,682 and 1,694 for the two trained segments (350 simulated bits,
+so 9.6 CPU seconds a simulated bit against a budget of 6) and 1,592 for the code-zero run (168
+bits). The fast lane's segments cost 2,064 and 2,067 CPU seconds (11.8 a bit). The three typical
+decks ran side by side and ended 41 minutes into the run. An
 iteration now costs about 29 ms against 45 ms in the first lane, which follows the transistor
 count, but the trained deck took 129 to 167 time points a ns against 108. Most of the added
 points came from the corners of the bench's PWL sources, each a simulator breakpoint; the clocks
@@ -116,8 +119,9 @@ and data are now smooth sources, which cut the time points of a 14 ns stretch by
 is still missed and stands in `signoff/pending`.
 
 A whole `make check` runs the lane at three corners side by side, with the `model`, `delay`,
-`interp`, `sampler`, `channel` and `logic` benches and the planted faults. Its wall time on
-8 cores is printed at the end of every CI run.
+`interp`, `sampler`, `channel` and `logic` benches and the planted faults. On a clean clone with an
+empty HOME on 8 cores it took 3,114 s (the CI run above), and its wall time is printed at the end
+of every CI run.
 
 ## Sign-off
 
