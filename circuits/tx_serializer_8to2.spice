@@ -24,13 +24,15 @@ xr5 D5 r5 r5n ld ldb VDD VSS tx_serializer_8to2_flop
 xr6 D6 r6 r6n ld ldb VDD VSS tx_serializer_8to2_flop
 xr7 D7 r7 r7n ld ldb VDD VSS tx_serializer_8to2_flop
 
-* 4:1 select, count (CK250 CK500) 01 10 11 00 reads bits 0 2 4 6
-XMNS1 ck500n CK500 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u ; select complements
-XMPS1 ck500n CK500 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XMNS2 ck250n CK250 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMPS2 ck250n CK250 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-xme r6 r0 r2 r4 CK500 ck500n CK250 ck250n me VDD VSS tx_serializer_8to2_mux
-xmo r7 r1 r3 r5 CK500 ck500n CK250 ck250n mo VDD VSS tx_serializer_8to2_mux
+* 4:1 select, retimed on QB so that it moves just after the QB edge that sampled the old bit and
+* has the whole slot to settle; the retimed count (CK250 CK500) 00 01 10 11 reads bits 0 2 4 6
+xfs CK500 s0 s0n QB Q VDD VSS tx_serializer_8to2_flop
+XMNS1 s1 ldrn VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u ; S1 from the load flop, which holds CK250 retimed on QB
+XMPS1 s1 ldrn VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMNS2 s1n ldr VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u ; its own inverter, so the select adds no load to ld
+XMPS2 s1n ldr VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xme r0 r2 r4 r6 s0 s0n s1 s1n me VDD VSS tx_serializer_8to2_mux
+xmo r1 r3 r5 r7 s0 s0n s1 s1n mo VDD VSS tx_serializer_8to2_mux
 
 * even retiming flop on QB rising, Q is its complement clock
 XMNE1 me Q ea VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; master pass gate

@@ -88,6 +88,17 @@ I input stage loaded by the wider predrivers
    that swung far faster than the CLKD nodes, so its Miller charge differed and I and IB crossed
    6.9 ps apart. A gate load on the dummy output brought that to 4.4 ps.
 
+8:2 tree lost bits at slow
+   With the hand-written flops in place, the tree read 28 of 48 DE and DO bits at slow and all
+   48 at typical and fast. The 4:1 selects came straight from CK500 and CK250, which move about
+   470 ps after I at slow, and with the select inverters and two pass gates the mux outputs
+   settled only about 45 ps before QB rose. The selects are now retimed on QB: one more flop
+   holds CK500, and the CK250 select comes from the load flop, which already holds CK250 retimed
+   on QB. The selects then move just after the QB edge that took the old bit, and the mux
+   inputs are reordered because the retimed count lags by one slot. The block deck tx_clock_path
+   reads 48 of 48 at slow, typical and fast, with DE and DO changing 133 to 153 ps after QB at
+   slow. The tree grew from 212 to 228 transistors.
+
 Driver, pads and RX front end
 -----------------------------
 
