@@ -45,10 +45,14 @@ bench: setup
 blocks: setup
 	for block in $(BLOCKS); do signoff sim benches/blocks/blocks.toml $$block --corner $(CORNER) || exit 1; done
 
-# Crossed corners, run once by hand and never in CI: the delay bench and the driver's block deck
+# Crossed corners, run once by hand and never in CI: the delay bench and the block decks, then the
+# interpolator and sampler benches
+CROSSED_BENCHES ?= delay pod_driver tx_clock_path tx_cij_path rx_frontend clock_path rx_deserializer
 crossed: setup
-	signoff sim -j 3 --samples 0 --out build/signoff/crossed benches/crossed/crossed.toml delay pod_driver; \
-	status=$$?; cat build/signoff/crossed/spec/table.md; exit $$status
+	signoff sim -j 3 --samples 0 --out build/signoff/crossed benches/crossed/crossed.toml $(CROSSED_BENCHES); \
+	status=$$?; cat build/signoff/crossed/spec/table.md; \
+	signoff sim -j 3 --samples 0 --out build/signoff/crossed_rx benches/crossed/rx.toml interp sampler || status=1; \
+	cat build/signoff/crossed_rx/spec/table.md; exit $$status
 
 # The committed plots: pad eye and model bathtub of one corner's lane run, the logic's training trace
 LANE_RUN = build/signoff/odicij.sim.lane/spec/lane/$(CORNER)

@@ -385,8 +385,8 @@ supply and cold. Each block's shortest bench was also run once, outside CI, at t
 the ranges allow: slow and cold (ss, 1.14 V, -40 °C, wcs passives), fast and hot at low supply (ff,
 1.14 V, 125 °C, bcs passives), and passives against transistors (ss at 1.14 V and 125 °C with bcs
 passives, ff at 1.26 V and -40 °C with wcs passives). ``make crossed`` runs the ``delay`` bench and
-the driver's block deck (``benches/crossed/crossed.toml``), and ``signoff sim
-benches/crossed/rx.toml interp sampler`` the receiver benches. Every figure is from the schematic.
+the block decks of ``benches/blocks`` from ``benches/crossed/crossed.toml``, then the ``interp``
+and ``sampler`` benches from ``benches/crossed/rx.toml``. Every figure is from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -434,10 +434,10 @@ benches/crossed/rx.toml interp sampler`` the receiver benches. Every figure is f
      - 260 mV
      -
    * - Preamp and sampler offset, nominal
-     - 0.39 mV
-     - 0.69 mV
-     - 0.17 mV
-     - 0.35 mV
+     - 1.16 mV
+     - 0.11 mV
+     - 0.52 mV
+     - 0.13 mV
      - ≤ 25 mV
 
 Across the four crossings the worst select set-up margin was 346 ps (code 0) and the worst hold
@@ -445,10 +445,61 @@ margin 304 ps (code 9). The driver's low level stayed between 719 and 776 mV and
 between 380 and 484 mV. Two runs of the first transmitter repair failed here: with a single
 loaded stage a path, the odd copy did not settle within half a clock at 125 °C, and fast, hot
 and low supply gave a least step of -0.29 ps and 37 % between rising and falling spreads. The two
-loaded stages a path above mended it, and the crossed runs are the ones in the table. The sampler
-offsets in the table were taken with the first sampler deck (input ramp); the crossed receiver
-benches were not run again with the shorter deck. The crossed corners were not run on an extracted
-``tx_cij_clock``, because the block is not drawn yet.
+loaded stages a path above mended it, and the crossed runs are the ones in the table. The
+receiver rows are from the ``interp`` and ``sampler`` benches as they stand now (halving threshold
+search in the sampler deck), run again on 2026-12-20. The crossed corners were not run on an
+extracted ``tx_cij_clock``, because the block is not drawn yet.
+
+The block decks ran at the same crossings after the 8:2 tree's selects were retimed on QB
+(``make crossed``, 2026-12-20, schematic). Every deck read every bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block deck, figure
+     - slow, cold
+     - fast, hot, low supply
+     - ss, bcs passives
+     - ff, wcs passives
+   * - ``tx_clock_path``: DE and DO bits read, change after QB
+     - 48 of 48, 132 to 152 ps
+     - 48 of 48, 84 to 95 ps
+     - 48 of 48, 133 to 153 ps
+     - 48 of 48, 68 to 82 ps
+   * - ``tx_cij_path``: bits at codes 0 and 9, window open to every mode at code 9
+     - 30 and 30, 322 ps
+     - 30 and 30, 357 ps
+     - 30 and 30, 308 ps
+     - 30 and 30, 391 ps
+   * - ``rx_frontend``: bits, bias reference current
+     - 94 of 94, 69.5 µA
+     - 94 of 94, 144.6 µA
+     - 94 of 94, 131.5 µA
+     - 94 of 94, 78.3 µA
+   * - ``rx_frontend``: Vref DAC settling, codes 63 to 36 and 36 to 37
+     - over 16 ns, 2.59 ns
+     - 9.87 ns, 2.13 ns
+     - 13.77 ns, 2.75 ns
+     - 11.30 ns, 1.99 ns
+   * - ``clock_path``: receiver CML swing, CLK against CLKB
+     - 331 mV, -6.5 ps
+     - 492 mV, -4.2 ps
+     - 364 mV, -5.6 ps
+     - 481 mV, -2.7 ps
+   * - ``rx_deserializer``: bits read
+     - 48 of 48
+     - 48 of 48
+     - 48 of 48
+     - 48 of 48
+
+The first run of these decks found the 8:2 tree reading 28 of 48 bits at the locked slow corner,
+which the retimed selects mended (see the design failures), and ``tx_cij_path`` reading 20 of 30
+bits at code 9 at both slow crossings, which was the deck's fixed read instant and not the
+circuit. At slow and cold the bias reference falls to 70 µA and the Vref DAC does not settle to
+half a step within 16 ns after a jump from code 63 to 36. Single steps settle within 2.6 ns,
+and the margin scan moves Vref one step at a time with eight core clocks (64 ns) on each point.
+The one long move, to the middle of the column at the end of the Vref centring, takes longer at
+slow and cold. It is recorded here and not mended.
 
 Lane
 ----

@@ -51,6 +51,14 @@ Eye height definition
    40 mV above the height at the eye centre. Both are returned, and the lane reports the height
    at the centre of the opening.
 
+Fixed read instant in the transmitter-path check deck
+   At the slow crossings the block deck ``tx_cij_path`` passed 20 of 30 bits at code 9. Nothing
+   in the circuit was wrong. The deck read every bit 620 ps after its slot started, but at code 9
+   the odd edges leave 650 ps after the slot start at slow, so the odd bits were read before they
+   arrived, and the edge search, which opened 100 ps into the slot, caught the previous slot's
+   late odd edge. The deck now measures the edges first, with the search opening 200 ps into the
+   slot, and reads each bit in the middle of the window that every mode leaves open at that code.
+
 TX clocks, 8:2 tree and RX 1:4
 ------------------------------
 

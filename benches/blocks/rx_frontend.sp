@@ -154,10 +154,23 @@ echo "bias_power_mw = $&pbias"
 
 tran 1p 50n 0 10p
 
-* settling to half a step of the final code
+* settling to half a step of the final code; a step that has not settled by the end of its
+* 16 ns window reads 16 ns and is named below
+let ts63 = 18n
+let ts36 = 34n
+let ts37 = 50n
 meas tran ts63 when v(vrefs)=$hi63 rise=1 from=2n to=18n
 meas tran ts36 when v(vrefs)=$lo36 fall=1 from=18n to=34n
 meas tran ts37 when v(vrefs)=$hi37 rise=1 from=34n to=50n
+if ts63 ge 18n
+  echo "dac step 0 to 63 not settled within 16 ns"
+end
+if ts36 ge 34n
+  echo "dac step 63 to 36 not settled within 16 ns"
+end
+if ts37 ge 50n
+  echo "dac step 36 to 37 not settled within 16 ns"
+end
 let settle_full = (ts63 - 2.025n)*1e9
 let settle_down = (ts36 - 18.025n)*1e9
 let settle_step = (ts37 - 34.025n)*1e9

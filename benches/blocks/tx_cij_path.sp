@@ -65,33 +65,17 @@ let nbits = length(sent)
 foreach code 0 9
   alterparam code=$code
   reset
-  tran 5p 20.2n 0 20p
+  tran 5p 21n 0 20p
   meas tran vsup find v(VDD) at=1n
   let half = vsup / 2
 
-  * bits: serial bit j = 2k + p leaves on the CLKT edge of cycle k + 3
-  let pass = 0
-  let seen = 0
-  let j = 2
-  while j < nbits
-    let k = floor(j / 2)
-    let p = j - 2 * k
-    let ts = 1e-9 * (1 + k + 3 + 0.5 * p + 0.62)
-    meas tran vb find v(DOUT) at=$&ts
-    let bit = vb gt half
-    if bit = sent[j]
-      let pass = pass + 1
-    end
-    let seen = seen + 1
-    let j = j + 1
-  end
-  echo "bits_sent_code{$code} = $&seen"
-  echo "bits_passed_code{$code} = $&pass"
-
-  * DOUT edge delay from the slot start, by mode
+  * DOUT edge delay from the slot start, by mode. The search opens 200 ps into the slot, because
+  * at code 9 the previous slot's odd edge can land up to 150 ps into this one at slow.
   let missing = 0
   let sum = vector(3) * 0
   let cnt = vector(3) * 0
+  let dmin = 1e6
+  let dmax = -1e6
   let j = 2
   while j < nbits
     let change = abs(sent[j] - sent[j - 1])
@@ -99,7 +83,7 @@ foreach code 0 9
       let k = floor(j / 2)
       let p = j - 2 * k
       let t0 = 1e-9 * (1 + k + 3 + 0.5 * p)
-      let tw = t0 + 0.1e-9
+      let tw = t0 + 0.2e-9
       let te = -1
       meas tran te when v(DOUT)=$&half cross=1 td=$&tw
       let d = (te - t0) * 1e12
@@ -108,6 +92,12 @@ foreach code 0 9
         echo "code $code edge at bit $&j, mode $&mj, $&d ps after the slot start"
         let sum[mj] = sum[mj] + d
         let cnt[mj] = cnt[mj] + 1
+        if d < dmin
+          let dmin = d
+        end
+        if d > dmax
+          let dmax = d
+        end
       else
         echo "code $code edge at bit $&j, mode $&mj, missing"
         let missing = missing + 1
@@ -115,9 +105,33 @@ foreach code 0 9
     end
     let j = j + 1
   end
-  let de = sum[0] / cnt[0]
-  let ds = sum[1] / cnt[1]
-  let dodd = sum[2] / cnt[2]
+
+  * bits: serial bit j = 2k + p leaves on the CLKT edge of cycle k + 3, and is read in the middle
+  * of the window that every mode leaves open, which moves with the code and the corner
+  let at = 0.25e-9 + 0.5e-12 * (dmin + dmax)
+  let window = 0.5e-9 - 1e-12 * (dmax - dmin)
+  let pass = 0
+  let seen = 0
+  let j = 2
+  while j < nbits
+    let k = floor(j / 2)
+    let p = j - 2 * k
+    let ts = 1e-9 * (1 + k + 3 + 0.5 * p) + at
+    meas tran vb find v(DOUT) at=$&ts
+    let bit = vb gt half
+    if bit = sent[j]
+      let pass = pass + 1
+    end
+    let seen = seen + 1
+    let j = j + 1
+  end
+  let read_at = at * 1e12
+  let open_window = window * 1e12
+  echo "bits_sent_code{$code} = $&seen"
+  echo "bits_passed_code{$code} = $&pass"
+  echo "read_at_code{$code}_ps = $&read_at"
+  echo "open_window_code{$code}_ps = $&open_window"
+
   echo "dout_even_code{$code}_ps = $&de"
   echo "dout_static_code{$code}_ps = $&ds"
   echo "dout_odd_code{$code}_ps = $&dodd"

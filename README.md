@@ -35,11 +35,11 @@ Transistor figures are from the schematic with estimated wire loads, because no 
 yet. Model figures are estimates that assume 1.5 ps rms random jitter on data and on clock and no
 voltage noise. The runs behind the table:
 
-- **CI run**: the `lane` and `model` benches of one whole `.ci/run` on a clean clone of this code
-  with an empty HOME (2026-12-20, 8 cores, 3,114 s of wall time), schematic. Each corner's trained
-  run is two segments of 175 simulated bits, side by side, each with its own start-up and one whole
-  PRBS7 period; the code-zero run (typical only) simulates 168 bits. The slow corner stops at the
-  lane's transmitter-path deck, because the 8:2 tree loses bits there (`signoff/pending`).
+- **Corner runs**: `signoff sim signoff/odicij.toml lane --corner C` at typical, slow and fast on
+  this code (2026-12-20, schematic, 2 or 3 ngspice runs at once). Each corner's trained run is two
+  segments of 175 simulated bits, side by side, each with its own start-up and one whole PRBS7
+  period; the code-zero run (typical only) simulates 168 bits. The `model` rows are from
+  `signoff sim signoff/odicij.toml model --corner C` on the same code.
 - **Logic bench**: `signoff sim signoff/odicij.toml logic` (RTL around the model with the typical
   block figures of the first lane, 17,834 core clocks).
 - **Block benches**: `signoff sim signoff/odicij.toml delay|interp|sampler|channel --corner C`,
@@ -47,14 +47,14 @@ voltage noise. The runs behind the table:
 
 | Figure | typical | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared | 0 / 288 | no figure: the 8:2 tree loses bits at slow | 0 / 272 | 0 / ≥ 254 | CI run, schematic |
-| Receiver-pad eye | 0.91 UI, 307 mV | no figure: the 8:2 tree loses bits at slow | 0.93 UI, 321 mV | ≥ 0.62 UI, ≥ 150 mV at slow | CI run, schematic |
-| Crossing spread at the RX pad, trained / code 0 | 5.8 / 58.5 ps (even -1.2, static 3.4, odd -2.4 ps trained; 29.2, 6.6, -29.3 ps at code 0) | | | | CI run, schematic |
-| Crossing spread cut against code 0 | 90 % | | | ≥ 70 % (stretch 85 %) | CI run, schematic |
-| Energy, both ends, clocks included | 17.0 pJ/bit (TX 20.5 mW, RX 13.4 mW) | | | ≤ 28 pJ/bit (stretch 16) | CI run, schematic |
-| Trained codes DC / PC / VC | 4 / 11 / 39 | no figure: the 8:2 tree loses bits at slow | 5 / 5 / 39 | | logic training on the model, in the CI run |
-| Model eye against transistors, width / height error | 2.5 % / 3.5 % | no figure: the 8:2 tree loses bits at slow | 3.1 % / 1.5 % | ≤ 20 % | CI run, model and schematic |
-| Timing margin at 1e-12, trained code | 0.86 UI | no figure: the 8:2 tree loses bits at slow | 0.84 UI | ≥ 0.5 UI | `model` bench of the CI run (estimate) |
+| PRBS7 errors / bits compared | 0 / 288 | 0 / 256 | 0 / 272 | 0 / ≥ 254 | corner runs, schematic |
+| Receiver-pad eye | 0.90 UI, 307 mV | 0.89 UI, 281 mV | 0.93 UI, 322 mV | ≥ 0.62 UI, ≥ 150 mV at slow | corner runs, schematic |
+| Crossing spread at the RX pad, trained / code 0 | 5.8 / 58.4 ps (even -1.1, static 3.5, odd -2.2 ps trained; 29.2, 6.7, -29.2 ps at code 0) | 3.3 ps trained | 5.0 ps trained | | corner runs, schematic |
+| Crossing spread cut against code 0 | 90 % | | | ≥ 70 % (stretch 85 %) | corner runs, schematic |
+| Energy, both ends, clocks included | 17.0 pJ/bit (TX 20.5 mW, RX 13.4 mW) | 13.8 pJ/bit (TX 16.1 mW, RX 11.6 mW) | 20.3 pJ/bit (TX 24.9 mW, RX 15.6 mW) | ≤ 28 pJ/bit (stretch 16) | corner runs, schematic |
+| Trained codes DC / PC / VC | 4 / 11 / 39 | 3 / 58 / 39 | 5 / 5 / 39 | | logic training on the model, in the corner runs |
+| Model eye against transistors, width / height error | 2.6 % / 3.6 % | 2.9 % / 6.5 % | 3.0 % / 1.5 % | ≤ 20 % | corner runs, model and schematic |
+| Timing margin at 1e-12, trained code | 0.86 UI | 0.86 UI | 0.84 UI | ≥ 0.5 UI | `model` bench (estimate) |
 | Logic: trains, code error, time-out flagged, unknown bits after reset | 1, 1 code, 1, 0 | | | 1, ≤ 1, 1, 0 | logic bench, RTL and model |
 | CLKT spread at code 0 / code 9 | 0.16 / 135.2 ps | 0.27 / 184.2 ps | 0.23 / 101.1 ps | ≤ 5 / ≥ 90 ps | `delay`, schematic |
 | Rise against fall spread at code 9, wrong CLKT edges | 0.04 %, 0 | 1.8 %, 0 | 0.4 %, 0 | ≤ 10 %, 0 | `delay`, schematic |
@@ -66,19 +66,18 @@ voltage noise. The runs behind the table:
 A short transistor run proves no low error rate, because ngspice's devices are silent in
 transient. The error rate comes from the model, as an estimate under its stated jitter.
 
-![Receiver pad eye, typical](doc/plots/pad_eye_typical.png)
+| typical | slow | fast |
+|---|---|---|
+| ![Receiver pad eye, typical](doc/plots/pad_eye_typical.png) | ![Receiver pad eye, slow](doc/plots/pad_eye_slow.png) | ![Receiver pad eye, fast](doc/plots/pad_eye_fast.png) |
 
-The pad eye above is from a typical lane run (`make plots`, schematic, 288 bits compared over two
-segments, DC 4, PC 11, VC 39) of the same circuits as the CI run, made just before two bench
-fixes (the transmitter's reset release and the span of the sampler-offset ramp) after which the CI
-run's typical figures agreed within 0.1 %. The slow corner gives no eye yet, and no fast eye was
-drawn.
+The pad eyes are from the corner runs above (schematic, trained codes, 288, 256 and 272 bits
+compared), written by the lane bench when `ODICIJ_PLOT` names a file (`make plots CORNER=C`).
 
 ![Model bathtub, typical](doc/plots/bathtub_typical.png)
 
 The bathtub is the model's (an estimate with 1.5 ps rms random jitter on data and on clock and
-no voltage noise), from the block figures of the same typical run at the trained code DC 4
-(`python -m model.lane_model BLOCKS.json --dc 4 --bathtub-png FILE`).
+no voltage noise), from the block figures of the typical corner run above at its trained code
+DC 4 (`python -m model.lane_model BLOCKS.json --dc 4 --bathtub-png FILE`).
 
 ![Training trace](doc/plots/training_trace.png)
 
@@ -87,7 +86,7 @@ sequencer state, compensation code, and lane A's interpolator and Vref codes aga
 
 ### Simulation cost
 
-CPU seconds are ngspice's own analysis time, one thread a run. The lane holds about 2,970
+CPU seconds are ngspice's own analysis time, one thread a run. The lane holds about 2,990
 transistors besides the three channel ladders (line A end to end with its clock path, both
 interpolators and the deserializer; line B is a bench source). The first lane held about 4,600.
 
@@ -98,7 +97,7 @@ interpolators and the deserializer; line B is a bench source). The first lane he
 | rx_interpolator, two | 2 × 182 |
 | rx_vref_dac | 276 |
 | tx_mode_detector | 222 |
-| tx_serializer_8to2 (line A; line B's is replaced by bench sources) | 212 |
+| tx_serializer_8to2 (line A; line B's is replaced by bench sources) | 228 |
 | tx_serializer_2to1 | 168 |
 | tx_clock_divider | 150 |
 | rx_sampler, four | 4 × 23 |
@@ -107,21 +106,30 @@ interpolators and the deserializer; line B is a bench source). The first lane he
 | rx_clock_receiver, two | 2 × 16 |
 | tx_pod_driver, bias generators, preamp | 28 |
 
-In the CI run the typical lane cost 6,690 CPU seconds: 736 for the block figures, 40 for the
-logic's training on the model, 1,682 and 1,694 for the two trained segments (350 simulated bits,
-so 9.6 CPU seconds a simulated bit against a budget of 6) and 1,592 for the code-zero run (168
-bits). The fast lane's segments cost 2,064 and 2,067 CPU seconds (11.8 a bit). The three typical
-decks ran side by side and ended 41 minutes into the run. An
-iteration now costs about 29 ms against 45 ms in the first lane, which follows the transistor
-count, but the trained deck took 129 to 167 time points a ns against 108. Most of the added
-points came from the corners of the bench's PWL sources, each a simulator breakpoint; the clocks
-and data are now smooth sources, which cut the time points of a 14 ns stretch by 22 %. The budget
-is still missed and stands in `signoff/pending`.
+The corner runs above cost, in CPU seconds:
+
+| Corner | Block figures | Training | Trained segments | CPU s a simulated bit | Code-zero run | Whole bench |
+|---|---|---|---|---|---|---|
+| typical | 659 | 32 | 1,450 and 1,486 | 8.4 | 1,396 | 5,042 |
+| slow | 394 | 23 | 1,047 and 1,035 | 5.9 | | 2,465 |
+| fast | 747 | 31 | 1,648 and 1,653 | 9.4 | | 4,038 |
+
+Up to eight ngspice runs shared the 8 cores during these runs. In a whole `.ci/run` on a clean
+clone of the code before the 8:2 tree's retimed selects (2026-12-20, 8 cores, a fuller machine)
+the typical segments cost 1,682 and 1,694 CPU seconds, 9.6 a bit, and the three typical decks
+ended 41 minutes into the run. The budget of 6 CPU seconds a bit at typical is still
+missed and stands in `signoff/pending`. An iteration costs about 29 ms against 45 ms in the
+first lane, which follows the transistor count, but the trained deck takes 129 to 167 time points
+a ns against 108, because the clock and data edges of the two ends fall at unrelated times. The
+slow corner's slower edges need fewer points. Most of the points added since the first lane came
+from the corners of the bench's PWL sources, each a simulator breakpoint; the clocks and data are
+now smooth sources, which cut the time points of a 14 ns stretch by 22 %.
 
 A whole `make check` runs the lane at three corners side by side, with the `model`, `delay`,
 `interp`, `sampler`, `channel` and `logic` benches and the planted faults. On a clean clone with an
-empty HOME on 8 cores it took 3,114 s (the CI run above), and its wall time is printed at the end
-of every CI run.
+empty HOME on 8 cores that run took 3,114 s and the CI run of the previous landing 2,997 s, both
+while the slow lane still stopped at its transmitter-path deck. The wall time is printed at the
+end of every CI run.
 
 ## Sign-off
 
