@@ -479,5 +479,13 @@ Planted driver slip stopped the bench instead of failing its row
    a tenth of its width, so every falling pad edge left some 255 ps late. The model takes the
    margin from 0.88 to about 0.32 UI on such figures, but on a copy of the project the model
    bench's transmitter-path deck found no pad edge within half a UI of the launch and stopped, so
-   the row gave no value, which is no catch. The patch was withdrawn, and a slip that moves the
-   model row by its value is still to be chosen.
+   the row gave no value, which is no catch. The patch was withdrawn.
+
+   The slip now planted is the odd-bit pass gate of the 2:1 stage's output mux at a sixth of its
+   width (``tests/faults/odd_pass_gate_width.patch``). A slip of this kind makes odd slots late by
+   an amount that grows by about 1.5 times from one corner to the next, and the model row fails
+   only beyond some 190 ps while the transmitter-path deck stops beyond some 245 ps, so one size
+   catches the row at one corner alone. At a tenth of the width it failed typical (0.47 UI) but
+   stopped the bench at slow, and at a seventh it stopped the bench at slow too. At a sixth the
+   model bench gives 0.43 UI at slow, a catch by value, and 0.55 UI at typical and 0.73 UI at
+   fast, where every deck runs to its end.
