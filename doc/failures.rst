@@ -56,8 +56,14 @@ Fixed read instant in the transmitter-path check deck
    in the circuit was wrong. The deck read every bit 620 ps after its slot started, but at code 9
    the odd edges leave 650 ps after the slot start at slow, so the odd bits were read before they
    arrived, and the edge search, which opened 100 ps into the slot, caught the previous slot's
-   late odd edge. The deck now measures the edges first, with the search opening 200 ps into the
-   slot, and reads each bit in the middle of the window that every mode leaves open at that code.
+   late odd edge. The deck now measures the edges first, taking them from 230 to 750 ps into
+   the slot, and reads each bit in the middle of the window that every mode leaves open at that
+   code. The first version of that change dropped the lines that form the mean delay of each
+   mode, so the deck printed those figures empty, and an open-ended edge search let one wrong bit
+   drag the read instant by a whole UI. The deck's own test (known edges, a wrong bit, a stuck
+   output) found both. The first bounded search gave the measure its own from and to, and lost
+   six odd edges at slow that lay inside the window (up to 690 ps after the slot start), so the
+   window's end is now checked after the measure.
 
 TX clocks, 8:2 tree and RX 1:4
 ------------------------------

@@ -69,8 +69,9 @@ foreach code 0 9
   meas tran vsup find v(VDD) at=1n
   let half = vsup / 2
 
-  * DOUT edge delay from the slot start, by mode. The search opens 200 ps into the slot, because
-  * at code 9 the previous slot's odd edge can land up to 150 ps into this one at slow.
+  * DOUT edge delay from the slot start, by mode. Edges are taken from 230 to 750 ps into the slot:
+  * at code 9 the previous slot's odd edge lands up to 190 ps into this one at slow, and the
+  * earliest edge of any corner comes 265 ps after its slot start.
   let missing = 0
   let sum = vector(3) * 0
   let cnt = vector(3) * 0
@@ -83,9 +84,13 @@ foreach code 0 9
       let k = floor(j / 2)
       let p = j - 2 * k
       let t0 = 1e-9 * (1 + k + 3 + 0.5 * p)
-      let tw = t0 + 0.2e-9
+      let tw = t0 + 0.23e-9
+      let tend = t0 + 0.75e-9
       let te = -1
       meas tran te when v(DOUT)=$&half cross=1 td=$&tw
+      if te > tend
+        let te = -1
+      end
       let d = (te - t0) * 1e12
       let mj = mode[j]
       if te > 0
@@ -132,6 +137,9 @@ foreach code 0 9
   echo "read_at_code{$code}_ps = $&read_at"
   echo "open_window_code{$code}_ps = $&open_window"
 
+  let de = sum[0] / cnt[0]
+  let ds = sum[1] / cnt[1]
+  let dodd = sum[2] / cnt[2]
   echo "dout_even_code{$code}_ps = $&de"
   echo "dout_static_code{$code}_ps = $&ds"
   echo "dout_odd_code{$code}_ps = $&dodd"

@@ -1,0 +1,125 @@
+"""The tx_cij_path check deck's edge delays and bit reading on a DOUT of known edges."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "blocks" / "tx_cij_path.sp"
+SLOT = 0.5e-9
+FIRST_SLOT = 4e-9
+RAMP = 30e-12
+
+
+def deck_control():
+    text = DECK.read_text()
+    return text[text.index(".control"):text.index(".endc") + len(".endc")]
+
+
+def deck_vector(name):
+    values = re.search(rf"^compose {name} values (.*)$", DECK.read_text(), re.M).group(1)
+    return [int(value) for value in values.split()]
+
+
+def dout_source(delays, flip=None, stuck=False):
+    """PWL of DOUT: bit j leaves delays[mode of j] after its slot start, and bit `flip` is inverted."""
+    sent = deck_vector("sent")
+    mode = deck_vector("mode")
+    bits = list(sent)
+    if flip is not None:
+        bits[flip] ^= 1
+    level = bits[0]
+    points = [(0.0, level)]
+    if not stuck:
+        for j in range(1, len(bits)):
+            if bits[j] != level:
+                t = FIRST_SLOT + j * SLOT + delays[min(mode[j], 2)]
+                points += [(t, level), (t + RAMP, bits[j])]
+                level = bits[j]
+    return "vdout DOUT 0 pwl(" + " ".join(f"{t:.6e} {1.2 * v:g}" for t, v in points) + ")"
+
+
+def run_deck(tmp_path, delays, **kwargs):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    deck = "\n".join([
+        "tx_cij_path control on a DOUT of known edges",
+        ".param vdd=1.2",
+        ".param code=9",
+        "vdd VDD 0 {vdd}",
+        dout_source(delays, **kwargs),
+        "rload DOUT 0 1meg",
+        deck_control(),
+        ".end",
+        "",
+    ])
+    path = tmp_path / "tx_cij_path.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
+                            cwd=tmp_path, timeout=600)
+    figures = {}
+    for name, value in re.findall(r"^([a-z_0-9]+) = (\S+)$", result.stdout, re.M):
+        figures[name] = float(value)
+    return figures, result.stdout
+
+
+def test_late_odd_edges_read_in_the_common_window(tmp_path):
+    # slow code 9: even 480, static 565, odd 650 ps after the slot start
+    figures, log = run_deck(tmp_path, (480e-12, 565e-12, 650e-12))
+    assert figures["bits_passed_code9"] == 30, log[-3000:]
+    assert figures["bits_sent_code9"] == 30
+    assert figures["dout_edges_missing_code9"] == 0
+    assert figures["dout_even_code9_ps"] == pytest.approx(495, abs=3)
+    assert figures["dout_static_code9_ps"] == pytest.approx(580, abs=3)
+    assert figures["dout_odd_code9_ps"] == pytest.approx(665, abs=3)
+    assert figures["read_at_code9_ps"] == pytest.approx(250 + (495 + 665) / 2, abs=3)
+    assert figures["open_window_code9_ps"] == pytest.approx(330, abs=3)
+
+
+def test_early_odd_edges_give_the_same_window(tmp_path):
+    figures, log = run_deck(tmp_path, (650e-12, 565e-12, 480e-12))
+    assert figures["bits_passed_code0"] == 30, log[-3000:]
+    assert figures["dout_even_code0_ps"] == pytest.approx(665, abs=3)
+    assert figures["dout_odd_code0_ps"] == pytest.approx(495, abs=3)
+    assert figures["read_at_code0_ps"] == pytest.approx(830, abs=3)
+    assert figures["open_window_code0_ps"] == pytest.approx(330, abs=3)
+
+
+def test_fast_edges_are_read_early(tmp_path):
+    figures, log = run_deck(tmp_path, (270e-12, 270e-12, 270e-12))
+    assert figures["bits_passed_code9"] == 30, log[-3000:]
+    assert figures["read_at_code9_ps"] == pytest.approx(535, abs=3)
+    assert figures["open_window_code9_ps"] == pytest.approx(500, abs=1)
+
+
+def test_a_wrong_bit_is_counted(tmp_path):
+    figures, log = run_deck(tmp_path, (480e-12, 480e-12, 480e-12), flip=16)
+    assert figures["bits_passed_code9"] == 29, log[-3000:]
+    assert figures["dout_edges_missing_code9"] == 1
+    assert figures["read_at_code9_ps"] == pytest.approx(745, abs=3)
+
+
+def test_stuck_output_fails(tmp_path):
+    figures, log = run_deck(tmp_path, (480e-12, 480e-12, 480e-12), stuck=True)
+    assert figures["dout_edges_missing_code9"] > 0, log[-3000:]
+    assert figures["bits_passed_code9"] < 30
+
+
+def test_missing_output_gives_no_figures(tmp_path):
+    figures, log = run_deck(tmp_path, (480e-12, 480e-12, 480e-12))
+    assert "bits_passed_code0" in figures
+    deck = (tmp_path / "tx_cij_path.sp").read_text().replace("vdout DOUT", "vdout DOUTX").replace("rload DOUT", "rload DOUTX")
+    (tmp_path / "tx_cij_path.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "tx_cij_path.sp"], capture_output=True, text=True, cwd=tmp_path,
+                            timeout=600)
+    assert "bits_passed_code0 = 30" not in result.stdout
+    assert "dout_even_code0_ps = 4" not in result.stdout
+
+
+def test_edges_past_the_search_window_are_flagged(tmp_path):
+    # odd edges 735 ps after the slot start reach 235 ps into the next slot, past the window's 230
+    figures, log = run_deck(tmp_path, (480e-12, 565e-12, 720e-12))
+    assert figures["dout_edges_missing_code9"] > 0, log[-3000:]

@@ -40,10 +40,11 @@ voltage noise. The runs behind the table:
   segments of 175 simulated bits, side by side, each with its own start-up and one whole PRBS7
   period; the code-zero run (typical only) simulates 168 bits. The `model` rows are from
   `signoff sim signoff/odicij.toml model --corner C` on the same code.
-- **Logic bench**: `signoff sim signoff/odicij.toml logic` (RTL around the model with the typical
-  block figures of the first lane, 17,834 core clocks).
-- **Block benches**: `signoff sim signoff/odicij.toml delay|interp|sampler|channel --corner C`,
-  with 16 fixed-seed mismatch samples at typical where a row asks for them.
+- **Logic bench** and **block benches**: the `logic`, `delay`, `interp`, `sampler` and `channel`
+  benches of a whole `.ci/run` on a clean clone of this design (2026-12-20, 8 cores, empty HOME,
+  3,092 s). The logic bench runs the RTL around the model with the typical block figures of the
+  first lane (17,834 core clocks). The block benches run at each corner, with 16 fixed-seed
+  mismatch samples at typical where a row asks for them.
 
 | Figure | typical | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
@@ -115,9 +116,10 @@ The corner runs above cost, in CPU seconds:
 | fast | 747 | 31 | 1,648 and 1,653 | 9.4 | | 4,038 |
 
 Up to eight ngspice runs shared the 8 cores during these runs. In a whole `.ci/run` on a clean
-clone of the code before the 8:2 tree's retimed selects (2026-12-20, 8 cores, a fuller machine)
-the typical segments cost 1,682 and 1,694 CPU seconds, 9.6 a bit, and the three typical decks
-ended 41 minutes into the run. The budget of 6 CPU seconds a bit at typical is still
+clone of this design (2026-12-20, 8 cores, empty HOME, 3,092 s of wall time) the trained lane cost
+8.0 CPU seconds a simulated bit at typical, 6.7 at slow and 9.7 at fast, the slow lane ended 29
+minutes into the run, the typical lane 34 and the fast lane 41, and the planted faults ran last.
+In the run before the 8:2 tree's retimed selects the typical segments cost 9.6 a bit. The budget of 6 CPU seconds a bit at typical is still
 missed and stands in `signoff/pending`. An iteration costs about 29 ms against 45 ms in the
 first lane, which follows the transistor count, but the trained deck takes 129 to 167 time points
 a ns against 108, because the clock and data edges of the two ends fall at unrelated times. The
@@ -127,9 +129,8 @@ now smooth sources, which cut the time points of a 14 ns stretch by 22 %.
 
 A whole `make check` runs the lane at three corners side by side, with the `model`, `delay`,
 `interp`, `sampler`, `channel` and `logic` benches and the planted faults. On a clean clone with an
-empty HOME on 8 cores that run took 3,114 s and the CI run of the previous landing 2,997 s, both
-while the slow lane still stopped at its transmitter-path deck. The wall time is printed at the
-end of every CI run.
+empty HOME on 8 cores it took 3,092 s in the run above, against an aim of 30 minutes. The wall
+time is printed at the end of every CI run.
 
 ## Sign-off
 
