@@ -1,12 +1,12 @@
 """The interp deck's own measures (phase per code, least step, INL, edge count) on synthetic clocks."""
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from ngspice_run import run_batch
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "interp.sp"
@@ -69,11 +69,9 @@ def pwl(edges, high_first=False, bumps=()):
 
 
 def run_measures(tmp_path, clk, clkb):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     control = (deck_block("* phase of each code", "* CML swings")
                + deck_block("* Every CLK rise", 'echo "step_min_deg'))
-    deck = "\n".join([
+    stdout = run_batch(tmp_path, "measures.sp", [
         "interp measures on a synthetic clock",
         f"vdd vdd 0 {VDD}",
         f"vclk clk 0 pwl({clk})",
@@ -94,14 +92,10 @@ def run_measures(tmp_path, clk, clkb):
         ".end",
         "",
     ])
-    path = tmp_path / "measures.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=600)
     names = "step_min_deg|inl_max_deg|glitch_edges|period_deviation_max_ps"
-    figures = dict(re.findall(rf"^({names}) = (\S+)", result.stdout, re.M))
+    figures = dict(re.findall(rf"^({names}) = (\S+)", stdout, re.M))
     if len(figures) != 4:
-        raise AssertionError(f"the measures printed {figures}\n{result.stdout[-2000:]}")
+        raise AssertionError(f"the measures printed {figures}\n{stdout[-2000:]}")
     return {name: float(value) for name, value in figures.items()}
 
 

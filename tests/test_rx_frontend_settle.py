@@ -2,11 +2,11 @@
 
 import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from ngspice_run import run_batch
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "blocks" / "rx_frontend.sp"
@@ -23,8 +23,6 @@ def settle_lines():
 
 def run_settle(tmp_path, taus, stuck=False):
     """VREFS steps 0 to 63 at 2 ns, 63 to 36 at 18 ns and 36 to 37 at 34 ns, each an exponential."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     t1, t2, t3 = taus
     start = 2.025e-9
     if stuck:
@@ -35,7 +33,7 @@ def run_settle(tmp_path, taus, stuck=False):
                   f"time < 18.025e-9 ? {V63} + ({V0} - {V63})*exp(-(time - {start})/{t1}) : "
                   f"time < 34.025e-9 ? {V36} + ({V63} - {V36})*exp(-(time - 18.025e-9)/{t2}) : "
                   f"{V37} + ({V36} - {V37})*exp(-(time - 34.025e-9)/{t3})")
-    deck = "\n".join([
+    stdout = run_batch(tmp_path, "settle.sp", [
         "rx_frontend settling on exponential steps",
         source,
         "rv vrefs 0 1meg",
@@ -49,12 +47,8 @@ def run_settle(tmp_path, taus, stuck=False):
         ".end",
         "",
     ])
-    (tmp_path / "settle.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "settle.sp"], capture_output=True, text=True, cwd=tmp_path,
-                            timeout=300)
-    figures = {name: float(value) for name, value in
-               re.findall(r"^(dac_settle_\w+_ns) = (\S+)$", result.stdout, re.M)}
-    return figures, result.stdout
+    figures = {name: float(value) for name, value in re.findall(r"^(dac_settle_\w+_ns) = (\S+)$", stdout, re.M)}
+    return figures, stdout
 
 
 def test_known_time_constants(tmp_path):

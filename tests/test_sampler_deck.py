@@ -1,11 +1,11 @@
 """The sampler deck's threshold search and figures on a behavioural comparator of known threshold and memory."""
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from ngspice_run import control_section, run_batch
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "sampler.sp"
@@ -24,11 +24,6 @@ def deck_cards(pattern):
     return "\n".join("\n".join(lines) for lines, wanted in cards if wanted)
 
 
-def deck_control():
-    text = DECK.read_text()
-    return text[text.index(".control"):text.index(".endc") + len(".endc")]
-
-
 def run_deck(tmp_path, threshold, memory, clock=True):
     """Run the deck's control section with a clocked comparator in place of the preamp and samplers.
 
@@ -37,12 +32,10 @@ def run_deck(tmp_path, threshold, memory, clock=True):
     first and one from above the second. A linear stage of 8.2 dB and a 2 GHz pole stands in for the
     preamp's AC figures, and the flop's 80 ps clock delay sets the clock-to-Q time.
     """
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     clocks = deck_cards(r"(vck|rck)")
     if not clock:
         clocks = re.sub(r"(?m)^vck (\S+) 0 pulse\(.*\)$", r"vck \1 0 0", clocks)
-    deck = "\n".join([
+    stdout = run_batch(tmp_path, "sampler.sp", [
         "sampler deck on a behavioural comparator",
         ".param vdd=1.2",
         "vdd vdd 0 {vdd}",
@@ -67,18 +60,14 @@ def run_deck(tmp_path, threshold, memory, clock=True):
         ".model dac dac_bridge(out_low=0 out_high=1.2 t_rise=20e-12 t_fall=20e-12)",
         "rq q 0 1meg",
         "rqb qb 0 1meg",
-        deck_control(),
+        control_section(DECK),
         ".end",
         "",
     ])
-    path = tmp_path / "sampler.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=600)
-    errors = [line for line in result.stdout.split("\n") if line.startswith("Error")]
+    errors = [line for line in stdout.split("\n") if line.startswith("Error")]
     figures = {name: float(value) for name, value in
-               re.findall(rf"^({'|'.join(FIGURES)}) = (\S+)$", result.stdout, re.M)}
-    return figures, errors, result.stdout
+               re.findall(rf"^({'|'.join(FIGURES)}) = (\S+)$", stdout, re.M)}
+    return figures, errors, stdout
 
 
 def test_threshold_above_vref_with_memory(tmp_path):

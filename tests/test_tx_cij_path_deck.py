@@ -1,22 +1,17 @@
 """The tx_cij_path check deck's edge delays and bit reading on a DOUT of known edges."""
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from ngspice_run import control_section, run_batch
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "blocks" / "tx_cij_path.sp"
 SLOT = 0.5e-9
 FIRST_SLOT = 4e-9
 RAMP = 30e-12
-
-
-def deck_control():
-    text = DECK.read_text()
-    return text[text.index(".control"):text.index(".endc") + len(".endc")]
 
 
 def deck_vector(name):
@@ -43,27 +38,19 @@ def dout_source(delays, flip=None, stuck=False):
 
 
 def run_deck(tmp_path, delays, **kwargs):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    deck = "\n".join([
+    stdout = run_batch(tmp_path, "tx_cij_path.sp", [
         "tx_cij_path control on a DOUT of known edges",
         ".param vdd=1.2",
         ".param code=9",
         "vdd VDD 0 {vdd}",
         dout_source(delays, **kwargs),
         "rload DOUT 0 1meg",
-        deck_control(),
+        control_section(DECK),
         ".end",
         "",
     ])
-    path = tmp_path / "tx_cij_path.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=600)
-    figures = {}
-    for name, value in re.findall(r"^([a-z_0-9]+) = (\S+)$", result.stdout, re.M):
-        figures[name] = float(value)
-    return figures, result.stdout
+    figures = {name: float(value) for name, value in re.findall(r"^([a-z_0-9]+) = (\S+)$", stdout, re.M)}
+    return figures, stdout
 
 
 def test_late_odd_edges_read_in_the_common_window(tmp_path):
@@ -109,14 +96,19 @@ def test_stuck_output_fails(tmp_path):
 
 
 def test_missing_output_gives_no_figures(tmp_path):
-    figures, log = run_deck(tmp_path, (480e-12, 480e-12, 480e-12))
-    assert "bits_passed_code0" in figures
-    deck = (tmp_path / "tx_cij_path.sp").read_text().replace("vdout DOUT", "vdout DOUTX").replace("rload DOUT", "rload DOUTX")
-    (tmp_path / "tx_cij_path.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "tx_cij_path.sp"], capture_output=True, text=True, cwd=tmp_path,
-                            timeout=600)
-    assert "bits_passed_code0 = 30" not in result.stdout
-    assert "dout_even_code0_ps = 4" not in result.stdout
+    stdout = run_batch(tmp_path, "no_output.sp", [
+        "tx_cij_path control with no DOUT",
+        ".param vdd=1.2",
+        ".param code=9",
+        "vdd VDD 0 {vdd}",
+        "vother OTHER 0 0",
+        "rload OTHER 0 1meg",
+        control_section(DECK),
+        ".end",
+        "",
+    ])
+    assert "bits_passed_code0 = 30" not in stdout
+    assert not re.search(r"^dout_even_code0_ps = \d", stdout, re.M)
 
 
 def test_edges_past_the_search_window_are_flagged(tmp_path):
