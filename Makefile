@@ -12,7 +12,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK  ?= ihp-sg13g2
 export MPLBACKEND := Agg
 
-.PHONY: all setup lane check test signoff channel plots bench blocks crossed clean
+.PHONY: all setup lane check test layout layout-caps signoff channel plots bench blocks crossed clean
 BLOCKS  := tx_clock_path tx_cij_path pod_driver rx_frontend clock_path rx_deserializer
 
 all: check
@@ -32,45 +32,66 @@ channel: setup
 # The lane at one corner through the sign-off tool's simulation command; each stage's line of
 # the progress file is shown as it ends
 LANE_PROGRESS = build/signoff/odicij.sim.lane/spec/lane/$(CORNER)/progress.txt
-lane: setup
+lane: setup layout
 	@rm -f $(LANE_PROGRESS); tail -n +1 -F $(LANE_PROGRESS) 2>/dev/null & watcher=$$!; \
 	signoff sim $(CONFIG) lane --corner $(CORNER); status=$$?; \
 	kill $$watcher; cat build/signoff/odicij.sim.lane/spec/table.md; exit $$status
 
 # Any one bench at one corner, e.g. make bench BENCH=delay CORNER=typical
-bench: setup
+bench: setup layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Block check decks, one after another at one corner (BLOCKS=pod_driver for one)
-blocks: setup
+blocks: setup layout
 	for block in $(BLOCKS); do signoff sim benches/blocks/blocks.toml $$block --corner $(CORNER) || exit 1; done
 
 # Crossed corners, run once by hand and never in CI: the delay bench and the block decks, then the
 # interpolator and sampler benches
 CROSSED_BENCHES ?= delay pod_driver tx_clock_path tx_cij_path rx_frontend clock_path rx_deserializer
-crossed: setup
+crossed: setup layout
 	signoff sim -j 3 --samples 0 --out build/signoff/crossed benches/crossed/crossed.toml $(CROSSED_BENCHES); \
 	status=$$?; cat build/signoff/crossed/spec/table.md; \
 	signoff sim -j 3 --samples 0 --out build/signoff/crossed_rx benches/crossed/rx.toml interp sampler || status=1; \
 	cat build/signoff/crossed_rx/spec/table.md; exit $$status
 
-# The committed plots: pad eye and model bathtub of one corner's lane run, the logic's training trace
+# The committed plots: pad eye and model bathtub of one corner's lane run, the logic's training
+# trace and the picture of the drawn block
 LANE_RUN = build/signoff/odicij.sim.lane/spec/lane/$(CORNER)
-plots: setup
+plots: export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+plots: setup layout
 	ODICIJ_PLOT=$(CURDIR)/doc/plots/pad_eye_$(CORNER).png signoff sim $(CONFIG) lane --corner $(CORNER)
 	$(PY) -m model.lane_model $(LANE_RUN)/blocks.json --bathtub-png doc/plots/bathtub_$(CORNER).png
 	$(PY) benches/logic.py --run-dir build/logic --plot doc/plots/training_trace.png
+	klayout -zz -rd png=1 -r layout/tx_cij_clock.py
 
 test: setup
 	$(PY) -m pytest -q tests
 
-# Whole sign-off; OPEN (everything failing is pending) exits 0, FAIL and ERROR do not
-signoff: setup
+# The drawn compensation clock: build/layout/tx_cij_clock.gds and its plot
+layout: export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout:
+	mkdir -p build/layout
+	klayout -zz -r layout/tx_cij_clock.py
+
+# Extracted wiring capacitance of the drawn block on its clock nets and loaded nodes
+CAP_NETS := clkd_e clkd_s clkd_o CLKT CLKTB xdelay_e1 xdelay_s1 xdelay_o1 xdelay_e2 xdelay_s2 xdelay_o2 xmux_y tapb
+layout-caps: setup layout
+	signoff extract signoff/tx_cij_clock.toml tx_cij_clock
+	$(PY) layout/net_caps.py build/extracted/tx_cij_clock.spice $(CAP_NETS)
+
+# Whole sign-off, the drawn block first and then the slice, each with its own log. Both run even
+# when the first fails. OPEN (everything failing is pending) passes, FAIL and ERROR do not.
+SIGNOFF_CONFIGS := signoff/tx_cij_clock.toml $(CONFIG)
+signoff: setup layout
 	@echo "== signoff/pending"
 	@cat signoff/pending
-	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; status=$${PIPESTATUS[0]}; \
-	last=$$(tail -n 1 build/signoff.log); \
-	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) exit 1 ;; esac
+	@failed=0; for config in $(SIGNOFF_CONFIGS); do \
+	  log=build/signoff_$$(basename $$config .toml).log; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config 2>&1 | tee $$log; status=$${PIPESTATUS[0]}; \
+	  last=$$(tail -n 1 $$log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$status -eq 0 ] || failed=1 ;; *) failed=1 ;; esac; \
+	done; exit $$failed
 
 check: test signoff
 

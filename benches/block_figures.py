@@ -78,11 +78,13 @@ def measure_delay(ctx):
     # the change whose CLKT and pad edges land before the next one.
     start = I_START + 4 * CLOCK_PERIOD + 0.1e-9
     changes_at = start + np.concatenate(([0.0], np.cumsum([length for _, _, length in windows])))
-    stop = changes_at[-1] + 0.05e-9
+    stop = changes_at[-1] + CLOCK_PERIOD + 0.05e-9   # the last window's pad edges land after it
 
     body = [supply("tx", "vdd", vdd)] + tx_clock_sources(vdd)
     body += ["xbuf I_IN Q_IN I IB Q QB vdd 0 tx_clock_buffer",
              "xcij I DC0 DC1 DC2 DC3 DC4 DC5 DC6 DC7 DC8 ME0 ME1 ME2 MO0 MO1 MO2 CLKT CLKTB vdd 0 tx_cij_clock",
+             # wire to the 2:1 stage, outside the drawn block
+             "cwt CLKT 0 5f", "cwtb CLKTB 0 5f",
              "x21 DE DO Q QB CLKT CLKTB DOUT vdd 0 tx_serializer_2to1",
              "xpod DOUT PAD vdd 0 tx_pod_driver", "xesd PAD vdd 0 pad_esd", "xsh PAD 0 pad_shunt",
              "rline PAD vdd 50", "cwi I 0 10f", "cwib IB 0 10f"]
@@ -126,8 +128,13 @@ def delay_tables(t, i_wave, clkt_wave, pad_wave, vdd, windows, changes_at):
             ref = ref[-1]
             phase = 0.0 if direction > 0 else UI
             ideal = I_START + phase + np.floor((ref - I_START - phase) / CLOCK_PERIOD) * CLOCK_PERIOD
-            clkt[mode][code, edge] = first_after(c_times, c_dirs, direction, ref, end) - ref
-            pad[mode][code, edge] = first_after(p_times, p_dirs, direction, ref, end) - ideal
+            clkt_edge = first_after(c_times, c_dirs, direction, ref, end)
+            clkt[mode][code, edge] = clkt_edge - ref
+
+            # The pad edge is taken after its own CLKT edge, not after I: drawn, the slow odd path
+            # at code 9 comes within a few ps of a clock plus the I buffer from I_IN.
+            pad_edge = first_after(p_times, p_dirs, direction, clkt_edge, clkt_edge + CLOCK_PERIOD)
+            pad[mode][code, edge] = pad_edge - ideal
     return {"clkt": clkt, "pad": pad}
 
 
@@ -523,17 +530,58 @@ def measure_vref(ctx):
     return {"vref": read_sweep(ctx.run_dir / "vref.txt", VREF_CODES)}
 
 
-def read_sweep(path, points):
-    """Values of one vector against a DC sweep of 0, 1, 2 ... points - 1, from wrdata."""
+def read_sweep(path, points, first=0.0, step=1.0):
+    """Values of one vector against a DC sweep of `points` values from `first` in steps of `step`, from wrdata."""
     try:
         table = np.loadtxt(path, skiprows=1, ndmin=2)
     except (OSError, ValueError) as error:
         raise BenchError(f"cannot read {path.name}: {error}") from None
     if table.shape != (points, 2) or not np.all(np.isfinite(table)):
         raise BenchError(f"{path.name}: {table.shape[0]} rows of {table.shape[1]} columns, not {points} of 2")
-    if not np.allclose(table[:, 0], np.arange(points)):
-        raise BenchError(f"{path.name}: the sweep does not run 0 to {points - 1} in steps of 1")
+    if not np.allclose(table[:, 0], first + step * np.arange(points)):
+        raise BenchError(f"{path.name}: the sweep does not run {first:g} to {first + step * (points - 1):g} "
+                         f"in steps of {step:g}")
     return table[:, 1]
+
+
+# Receiver termination
+
+# The far pad swings from VDD down by the driver's swing, some 0.45 V
+TERMINATION_SPAN = 0.5
+TERMINATION_POINTS = 11
+
+
+def measure_termination(ctx):
+    """rx_termination's resistance to VDD over the far pad's swing: one DC sweep of the pad."""
+    vdd = ctx.vdd
+    first = vdd - TERMINATION_SPAN
+    step = TERMINATION_SPAN / (TERMINATION_POINTS - 1)
+    body = [f"vrx vdd 0 {vdd}", "xterm PAD vdd 0 rx_termination", f"vpad PAD 0 {vdd}"]
+    control = [f"dc vpad {first:.6g} {vdd:.6g} {step:.6g}", "wrdata termination.txt i(vpad)"]
+    run_deck(ctx, "termination", deck_text(ctx, "* lane: receiver termination", body, control), ["termination.txt"])
+    current = read_sweep(ctx.run_dir / "termination.txt", TERMINATION_POINTS, first, step)
+    pad = first + step * np.arange(TERMINATION_POINTS)
+    return {"impedance": termination_impedance(pad, current, vdd)}
+
+
+def termination_impedance(pad, current, vdd):
+    """Resistance to VDD from pad voltages and the current the termination drives into the pad source.
+
+    A straight line through the sweep gives the resistance. It must reach zero current at VDD,
+    and no point may sit more than 1 % of the span off the line.
+    """
+    pad, current = np.asarray(pad, dtype=float), np.asarray(current, dtype=float)
+    if pad.size < 3 or pad.shape != current.shape or not np.all(np.isfinite(current)):
+        raise BenchError("termination: the sweep needs three or more finite points")
+    slope, intercept = np.polyfit(current, pad, 1)
+    if not slope < 0:
+        raise BenchError("termination: the pad current does not grow as the pad falls below VDD (sign?)")
+    span = pad.max() - pad.min()
+    if abs(intercept - vdd) > 0.01 * span:
+        raise BenchError(f"termination: no current at {intercept:.3f} V, not at VDD ({vdd:.3f} V)")
+    if np.abs(pad - (slope * current + intercept)).max() > 0.01 * span:
+        raise BenchError("termination: the pad current is not a straight line in the pad voltage")
+    return float(-slope)
 
 
 # Front end: preamp gain and the data sampler's offset at the Vref operating point
@@ -663,7 +711,9 @@ def measure_blocks(ctx, jobs=None):
         channel = pool.submit(measure_channel, ctx)
         vref = pool.submit(measure_vref, ctx)
         frontend = pool.submit(measure_frontend, ctx)
-        blocks = {"channel": channel.result(), "delay": delay.result(), "vref": vref.result()}
+        termination = pool.submit(measure_termination, ctx)
+        blocks = {"channel": channel.result(), "delay": delay.result(), "vref": vref.result(),
+                  "termination": termination.result()}
         blocks["interp"], blocks["clock"] = interp.result()
         blocks["driver"], blocks["lineb"] = driver.result()
         blocks.update(frontend.result())
@@ -689,6 +739,7 @@ def block_figures(blocks):
         "driver_swing_mv": driver["swing"] * 1e3,
         "driver_low_v": driver["low"],
         "driver_impedance_high_ohm": driver["z_high"],
+        "termination_impedance_ohm": blocks["termination"]["impedance"],
         "driver_impedance_low_ohm": driver["z_low"],
         "driver_rise_ps": driver["rise"] * 1e12,
         "driver_fall_ps": driver["fall"] * 1e12,

@@ -69,6 +69,8 @@ rc8 DCS8 DC8 1k
 
 xmode AE AO BE BO Q QB ME0 ME1 ME2 MO0 MO1 MO2 VDD VSS tx_mode_detector
 xclk I DC0 DC1 DC2 DC3 DC4 DC5 DC6 DC7 DC8 ME0 ME1 ME2 MO0 MO1 MO2 CLKT CLKTB VDD VSS tx_cij_clock
+cwt CLKT VSS 5f    ; wire to the 2:1 stage, outside the drawn block
+cwtb CLKTB VSS 5f  ; wire to the 2:1 stage, outside the drawn block
 
 * CLKT and CLKTB load: the clock pins of the 2:1 stage, its local clock inverter and the gates of
 * its two output pass gates. The rest of that stage never loads CLKT, so it is left out to keep

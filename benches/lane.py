@@ -106,7 +106,8 @@ def main(argv=None):
             blocks = block_figures.measure_blocks(ctx, jobs)
         print_tables(blocks)
         print_figures(block_figures.block_figures(blocks))
-        print_cpu(ctx, ("channel", "delay", "driver", "lineb", "txpath", "interp", "vref", "frontend"))
+        print_cpu(ctx, ("channel", "delay", "driver", "lineb", "txpath", "interp", "vref", "frontend",
+                        "termination"))
         block_figures.save_blocks(ctx, blocks)
 
         with Stage(ctx, "training"):

@@ -36,7 +36,9 @@ Operating conditions
 Blocks
 ------
 
-Each block is one subcircuit in ``circuits/NAME.spice``. The levels above the blocks are in
+Each block is one subcircuit in ``circuits/NAME.spice``, except the delay block and the
+multiplexer. These two are subcircuits inside ``circuits/tx_cij_clock.spice`` and are not listed
+as cells, because the compensation clock is drawn as one layout. The levels above the blocks are in
 ``benches/lane/`` and are never listed as cells.
 
 .. list-table::
@@ -153,69 +155,82 @@ same 60-section line within 0.2 % in peak and 0.3 ps at the half-height crossing
 Compensation clock
 ------------------
 
-``signoff sim signoff/odicij.toml delay``, schematic. The spread is the even-to-odd CLKT edge
-spread, the worse of rising and falling edges. The set-up and hold margins are those of the
-select flops inside ``tx_cij_clock``, taken at their pins from 50 % crossings, without the flop's
-own set-up and hold times.
+``signoff sim signoff/odicij.toml delay --corner C --samples 0`` on this design (2026-12-20), once
+with ``--schematic`` and once as signed off, with ``tx_cij_clock`` extracted from its layout. Each
+cell gives the schematic figure first and the extracted one second. The spread is the
+even-to-odd CLKT edge spread, the worse of rising and falling edges. The set-up and hold margins
+are those of the select flops inside ``tx_cij_clock``, taken at their pins from 50 % crossings,
+without the flop's own set-up and hold times.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure (schematic / extracted)
      - typical
      - slow
      - fast
      - Limit
    * - Spread at code 0
-     - 0.16 ps
-     - 0.27 ps
-     - 0.23 ps
+     - 0.26 / 0.47 ps
+     - 0.42 / 0.44 ps
+     - 0.22 / 0.25 ps
      - ≤ 5 ps
    * - Spread at code 9
-     - 135.2 ps
-     - 184.2 ps
-     - 101.1 ps
+     - 157.1 / 130.9 ps
+     - 192.4 / 163.7 ps
+     - 118.2 / 95.5 ps
      - ≥ 90 ps
    * - Least step, codes 0 to 9
-     - 12.6 ps
-     - 17.4 ps
-     - 10.3 ps
+     - 16.0 / 12.9 ps
+     - 14.1 / 13.2 ps
+     - 12.2 / 9.0 ps
      - ≥ 1 ps
    * - Rise against fall spread, code 9
-     - 0.04 %
-     - 1.8 %
-     - 0.4 %
+     - 0.23 / 0.46 %
+     - 2.6 / 3.0 %
+     - 0.84 / 5.8 %
      - ≤ 10 %
    * - Wrong or glitching CLKT edges, modes changing every slot at codes 2 and 9
-     - 0
-     - 0
-     - 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
      - 0
    * - Select set-up / hold margin, code 0
-     - 376 / 565 ps
-     - 430 / 491 ps
-     - 346 / 614 ps
+     - 369 / 583 and 415 / 535 ps
+     - 411 / 519 and 483 / 446 ps
+     - 341 / 624 and 371 / 592 ps
      - aim ≥ 100 ps
    * - Select set-up / hold margin, code 9
-     - 522 / 426 ps
-     - 624 / 304 ps
-     - 450 / 507 ps
+     - 528 / 426 and 547 / 402 ps
+     - 627 / 303 and 665 / 261 ps
+     - 460 / 504 and 467 / 491 ps
      - aim ≥ 100 ps
    * - CLKT insertion (block and multiplexer)
-     - 242 ps
-     - 336 ps
-     - 179 ps
+     - 243 / 329 ps
+     - 340 / 469 ps
+     - 180 / 241 ps
      - budget 200 ps
    * - Power of delay block, select flops and multiplexer
-     - 4.20 mW
-     - 3.69 mW
-     - 4.80 mW
+     - 5.04 / 5.94 mW
+     - 4.45 / 5.33 mW
+     - 5.78 / 6.68 mW
      -
    * - Spread at code 0, 16 mismatch samples
-     - 0.81 to 5.92 ps (rms 3.1 ps, one sample over 5 ps)
+     - not run / 0.04 to 4.76 ps (σ 1.27 ps, all 16 under 5 ps)
      -
      -
      - ≤ 5 ps
+
+The mismatch row is met on the extracted block, where the schematic had given 0.81 to 5.92 ps
+before the block was drawn. The extraction gives every finger of a multi-finger transistor, and
+every unit, a device of its own, and the kit's model draws mismatch for each device instance,
+so a four-finger PMOS averages four draws where the schematic's one instance drew one. We take
+that to be the reason, without a run that separates it from the new sizes; it is also how a
+real four-finger device behaves, whose mismatch falls with its whole gate area.
+
+The extracted wiring costs about a sixth of the code-9 spread and adds 90 to 130 ps of
+insertion. The unit capacitors were widened for it (``doc/failures.rst``, Drawn compensation
+clock), which is why the schematic now runs well above its old code-9 figures.
 
 Each path has two equal loaded stages in series with its unit capacitors split over both nodes,
 so every CLKT edge sees one NMOS-driven and one PMOS-driven loaded edge, and each node carries
@@ -224,6 +239,59 @@ mismatch is still open after three attempts (``signoff/pending`` records them). 
 gives every device instance about 2 nm of σ in channel length whatever its width, which moves a
 PMOS at 0.13 µm by about 1 ps of path delay, so widening alone no longer helps. The CLKT insertion
 is over its 200 ps budget, which costs latency but no row.
+
+Drawn compensation clock
+------------------------
+
+``tx_cij_clock`` is the one drawn block. ``layout/tx_cij_clock.py`` (``make layout``) reads the
+block's schematic, places every device as a kit PCell in rows and draws its own wires: each
+source, drain and gate goes on a Metal2 strap into the channel beside its row, every net has a
+Metal3 track there, and nets that reach more than one channel join on a Metal4 spine. The even,
+static and odd paths are three copies of one slice, side by side in one orientation, so their
+loaded nodes, CLKD nets and unit capacitors see the same wiring and neighbours. The unit rows
+pair an NMOS row with a mirrored PMOS row around one shared channel, so each unit's node stays
+local. The select flops are the kit's ``sg13g2_dfrbp_1`` from its cell layout, in a row of
+their own. Every port is labelled on Metal3 in the top cell.
+
+.. image:: plots/layout_tx_cij_clock.png
+   :width: 300
+
+``signoff run signoff/tx_cij_clock.toml`` checks the block alone: zero errors in the kit's KLayout
+deck, an LVS match (Magic and netgen), and a capacitance-only extraction, which every bench of
+the slice then simulates in place of the schematic. Its own row, the code-0 spread of the block
+alone from ``benches/cij_code0.sp``, is judged at the three corners on that extraction. The
+planted fault ``tests/faults/layout_missing_via.patch`` leaves out one Via2 on CLKD_O and must
+fail LVS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - Area
+     - 103.6 × 250.9 µm = 25,984 µm²
+     - ``signoff run signoff/tx_cij_clock.toml``, drawn layout
+   * - Transistors
+     - 772 (568 drawn from PCells, six flops of 34)
+     - layout script
+   * - Wire capacitance on CLKD_E, CLKD_S, CLKD_O
+     - 20.7, 19.2, 20.6 fF
+     - ``make layout-caps``, extracted
+   * - Wire capacitance on CLKT, CLKTB
+     - 21.0, 19.6 fF
+     - ``make layout-caps``, extracted
+   * - Wire capacitance on the loaded nodes (E1, S1, O1 / E2, S2, O2)
+     - 68.5, 72.2, 68.9 / 67.2, 65.6, 67.5 fF
+     - ``make layout-caps``, extracted
+   * - Wire capacitance on the mux node Y and on TAPB
+     - 109.9 and 53.5 fF
+     - ``make layout-caps``, extracted
+
+The wiring capacitance is the sum of every extracted wire capacitor on the net, to the supplies
+and to other nets; device capacitance stays in the transistor models. CLKD_S carries about
+1.4 fF less than the outer two (the cause was not traced); the code-0 spread of
+the extracted block, which includes it, is under 0.5 ps at every corner.
 
 Receiver clock
 --------------
@@ -447,8 +515,70 @@ loaded stage a path, the odd copy did not settle within half a clock at 125 °C,
 and low supply gave a least step of -0.29 ps and 37 % between rising and falling spreads. The two
 loaded stages a path above mended it, and the crossed runs are the ones in the table. The
 receiver rows are from the ``interp`` and ``sampler`` benches as they stand now (halving threshold
-search in the sampler deck), run again on 2026-12-20. The crossed corners were not run on an
-extracted ``tx_cij_clock``, because the block is not drawn yet.
+search in the sampler deck), run again on 2026-12-20. The table above is from the schematic,
+before ``tx_cij_clock`` was drawn.
+
+Once drawn, the block ran again at the crossings as extracted (``signoff sim --samples 0
+benches/crossed/crossed.toml delay tx_clock_path tx_cij_path``, 2026-12-20, the
+``tx_cij_path`` deck again after its mend). The passives
+crossings give the same figures as the locked corners of their process, because the extracted
+block holds no resistor or MIM capacitor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted tx_cij_clock, figure
+     - slow, cold
+     - fast, hot, low supply
+     - ss, bcs passives
+     - ff, wcs passives
+     - Limit
+   * - Code-0 / code-9 spread
+     - 0.53 / 158.1 ps
+     - 0.34 / 123.8 ps
+     - 0.44 / 163.7 ps
+     - 0.25 / 95.5 ps
+     - ≤ 5 / ≥ 90 ps
+   * - Least step, rise against fall
+     - 14.9 ps, 0.4 %
+     - 12.3 ps, 6.1 %
+     - 13.2 ps, 3.0 %
+     - 9.0 ps, 5.8 %
+     - ≥ 1 ps, ≤ 10 %
+   * - Wrong CLKT edges
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Select set-up code 0 / hold code 9
+     - 466 / 301 ps
+     - 400 / 415 ps
+     - 483 / 261 ps
+     - 371 / 491 ps
+     - aim ≥ 100 ps
+   * - CLKT insertion
+     - 442 ps
+     - 306 ps
+     - 469 ps
+     - 241 ps
+     -
+   * - ``tx_clock_path``: DE and DO bits read
+     - 48 of 48
+     - 48 of 48
+     - 48 of 48
+     - 48 of 48
+     - all
+   * - ``tx_cij_path``: bits at codes 0 and 9
+     - 30 and 30, 330 ps open at code 9
+     - 30 and 30, 345 ps open at code 9
+     - 30 and 30, 307 ps open at code 9
+     - 30 and 30, 384 ps open at code 9
+     - all
+
+The first ``tx_cij_path`` run on the extracted block read 20 and 17 of 30 bits at code 9 at the two
+slow crossings; the deck's edge search ended before the drawn block's odd edges (see the design
+failures), and the figures above are from the mended deck.
 
 The block decks ran at the same crossings after the 8:2 tree's selects were retimed on QB
 (``make crossed``, 2026-12-20, schematic). Every deck read every bit.

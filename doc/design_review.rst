@@ -186,7 +186,9 @@ plan was changed for every case below. The second table keeps those cases in the
        the select window.
      - low
      - The crossed-corner target runs again on the extracted block.
-     - Not run yet, because the block is not drawn. Listed in ``signoff/pending``.
+     - ``make crossed`` on the extracted ``tx_cij_clock`` (``delay`` bench and the ``tx_clock_path``
+       and ``tx_cij_path`` decks at the four crossings, datasheet, Crossed corners). Every delay row
+       held, with the worst select hold margin 261 ps.
    * - L9
      - Each lane's dividers and FIFO start on their own, so a pair offset by one or two bits gives
        balanced votes at code 0.
@@ -194,3 +196,42 @@ plan was changed for every case below. The second table keeps those cases in the
      - Both lanes' received bits are aligned by PRBS position (modulo 127) before the code search
        and after every FIFO re-centring.
      - Logic bench cases with lanes 1, 2 and 8 bits apart.
+
+Found while drawing ``tx_cij_clock``
+------------------------------------
+
+Drawing and extracting the compensation clock turned up three faults that the schematic with
+estimated wire loads could not show. Each is fixed and covered as below, on the extracted block
+at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Drawn, the select flops' inner nodes carry about 20 fF each and the flop clocks 70 fF.
+       The 0.3 um transmission-gate flops then never capture, the enables stay off and CLKT
+       stops.
+     - high
+     - The select flops are the kit's ``sg13g2_dfrbp_1`` from its cell layout, and the flop
+       clock inverters are four times the inv_2 sizes.
+     - Row ``edge_select_clean`` (``delay`` bench), and rows ``prbs_errors`` and ``prbs_bits``.
+   * - D2
+     - The unit nodes couple to their loaded node through the drawn switch stripes and straps,
+       about 32 fF a node, which cuts the code-9 spread at fast from 101 to 79 ps.
+     - high
+     - Unit capacitors 1.05 um wide in place of 0.8 um.
+     - Row ``edge_spread_code9``.
+   * - D3
+     - The mux node Y carries about 110 fF of drawn wire and swings in some 200 ps at slow. An
+       enable released one gate after TAPB lets go of Y before the last copy's edge is done, so
+       the next edge moves by up to 7 ps with the history of copies.
+     - high
+     - Enables turn on from TAPB and let go from TAPBD, two inverters later (AOI and OAI enable
+       gates), and a keeper of 1 and 2 um.
+     - Row ``edge_select_clean`` (code 2 and code 9 with the copy changing every slot).

@@ -65,6 +65,23 @@ Fixed read instant in the transmitter-path check deck
    six odd edges at slow that lay inside the window (up to 690 ps after the slot start), so the
    window's end is now checked after the measure.
 
+Pad delay table one clock from wrapping
+   The lane's block figures took each pad edge of the delay deck as the first one after the
+   buffered I edge. A transmit path longer than one clock plus the I buffer would then be read a
+   clock short. On the schematic the slow odd path at code 9 reached the pad 1,315 ps after I_IN,
+   117 ps inside the wrap, and the drawn block adds about 110 ps there. Each pad edge is now taken
+   within a clock after its own CLKT edge, and the delay deck runs one clock past its last window
+   so that window's pad edges are simulated. A test with a path of 1.6 ns from I_IN covers it.
+
+Transmitter-path deck's edge search too early for the drawn block
+   Run again at the crossings on the extracted ``tx_cij_clock``, the ``tx_cij_path`` deck read 20
+   and 17 of 30 bits at code 9 at the two slow crossings, with five odd edges missing. The odd
+   DOUT edges now leave up to 840 ps after their slot start at slow, past the deck's search window
+   of 230 to 750 ps, and the previous slot's odd edge lands 340 ps into the next slot, inside it,
+   so the deck read neighbouring edges and set its read instant from them. Later codes now search
+   from 100 ps before code 0's mean even edge to 420 ps after it, a window that follows the
+   corner, and a test with the slow figures (even 655, static 745, odd 840 ps) covers it.
+
 TX clocks, 8:2 tree and RX 1:4
 ------------------------------
 
@@ -256,6 +273,11 @@ Code-0 spread under mismatch barely moved by longer PMOS
    to 295 ps and the power from 4.2 to 4.8 mW. That change was not kept. The first stage's PMOS
    was left at 0.13 um because a longer one loads I, and that PMOS alone gives 1.0 to 1.2 ps.
 
+   On the drawn and extracted block the same 16 seeds give 0.04 to 4.76 ps (sigma 1.27 ps), all
+   under 5 ps. The extraction makes every finger of a wide device a device of its own, each with
+   its own draw of that 2 nm, which we take to be the main cause; the schematic counted a
+   four-finger PMOS as one instance with one draw.
+
 Wrong edges from a rounding error
    The changing-mode check counted CLKT crossings as mean times length, which can miss 8 by a
    rounding error, and the ceiling of half of it then counted one wrong edge for each segment.
@@ -281,6 +303,53 @@ First measured cycle late at slow
    With two start-up cycles the code-0 even rising edge read 4 to 6 ps late at slow, and the
    code-0 spread 6.0 ps, because the cycle before it still ran on the select flops' power-up
    state. A third start-up cycle brought the spread to 2.7 ps.
+
+Drawn compensation clock
+------------------------
+
+Gate pads and taps failed the kit's DRC
+   The first drawing of ``tx_cij_clock`` failed three rules. The Metal1 pad over each gate
+   contact was 0.29 by 0.29 um, under the 0.09 um2 least area (M1.d), and is now 0.33 um tall.
+   The well tap PCell draws its own buried layer, which met the layer that the deck derives from
+   the row's NWell in slivers under 1 um (NBL.a), so the script copies the tap without it. With
+   the PMOS packed 0.4 um apart their pSD layers left gaps under 0.31 um (pSD.b), so each run of
+   PMOS between two taps now has one pSD box, and taps keep 0.7 um from devices.
+
+Wire loads ten to seventy times the estimates
+   The first extraction, with 18 units a row and every global net's spine side by side at the
+   track pitch, gave 153 fF on E1, 421 fF on the mux node Y and about 180 fF on each enable,
+   where the schematic had carried 3 to 6 fF of estimated wire. Most of it was coupling between
+   neighbouring Metal4 spines and between long parallel tracks. The script now puts six units in
+   a row with the NMOS and PMOS unit rows sharing one channel, keeps spines two tracks apart,
+   runs the loaded nodes, CLKD, TAP, Y and the flop clocks between empty tracks, and places each
+   shared circuit over the legs that it drives. E1 came down to about 70 fF, Y to 110 fF and the
+   enables to 36 to 45 fF.
+
+Hand-drawn select flops failed once extracted
+   With the extracted block in the delay bench, CLKT never switched: the enables stayed off. The
+   transmission-gate select flops, drawn from PCells like the rest, carried about 20 fF on every
+   inner node, which their 0.3 um devices could not drive, and the flop clocks (TAPD, TAPDB, 70 fF
+   each from inv_2-sized inverters) overlapped by some 200 ps. The flops are now the kit's
+   ``sg13g2_dfrbp_1`` with the reset held off, drawn from the kit's cell layout, and the two
+   flop-clock inverters are four times the inv_2 sizes.
+
+Code-9 spread fell to 79 ps at fast
+   Extracted, the code-9 spread at fast was 78.7 ps against at least 90. About 32 fF of each
+   loaded node couples to the unit nodes through the switch stripes and straps, so an off unit
+   still loads the node a little and an on unit adds less than before. Moving that coupling to
+   ground in a test copy of the netlist gave 88.8 ps, so that coupling took about 10 ps. The rest
+   was not traced to a single cause. The unit capacitors went from 0.8 to 1.05 um wide, which gives
+   95.5 ps at fast, 130.9 ps at typical and 163.7 ps at slow.
+
+Mux node short of the rail between edges
+   The delay bench then counted one wrong edge at every corner: at code 2 the edge after a change
+   of copy sat 2.7 ps (fast) to 7.4 ps (slow) off its copy, more than 30 % of the gap between
+   copies. Extracted, Y carries some 110 fF of wire and takes about 200 ps to swing at slow. The
+   enables switched one gate after TAPB, so the last copy's leg was released before Y had
+   reached the rail, and the next edge started from a level that depended on which copy had
+   driven it. A keeper of 1 and 2 um (it was 0.3 um at L 0.26 um) alone did not mend slow. Each
+   enable now turns on from TAPB and lets go from TAPBD, two inverters later, through an
+   AOI and an OAI gate in place of the NOR and NAND, and no corner has a wrong edge.
 
 Forwarded clock and interpolator
 --------------------------------
@@ -433,6 +502,14 @@ Model arrivals 14 to 20 ps early
    Against the channel deck run with a 20 ps step ceiling, the model's mode arrivals came early.
    The model's mode steps are shifted onto the deck's arrivals.
 
+Far-end termination taken from the driver
+   The model took the receiver's termination from the driver's high-state impedance, because the
+   lane's block figures had no figure of ``rx_termination`` of its own. The block figures now
+   sweep ``rx_termination`` alone by DC at the corner and record its resistance, which the model
+   uses for the far end. It comes within 1 mohm of the driver's figure at every corner (50.24,
+   55.65 and 45.39 ohm at typical, slow and fast), since both are the same rppd resistor, so the
+   model eye moved by under 1e-5 UI, recomputed offline from the stored lane waveforms.
+
 Logic
 -----
 
@@ -487,11 +564,16 @@ Planted driver slip stopped the bench instead of failing its row
    bench's transmitter-path deck found no pad edge within half a UI of the launch and stopped, so
    the row gave no value, which is no catch. The patch was withdrawn.
 
-   The slip now planted is the odd-bit pass gate of the 2:1 stage's output mux at a sixth of its
+   The slip now planted is the odd-bit pass gate of the 2:1 stage's output mux at a fifth of its
    width (``tests/faults/odd_pass_gate_width.patch``). A slip of this kind makes odd slots late by
    an amount that grows by about 1.5 times from one corner to the next, and the model row fails
    only beyond some 190 ps while the transmitter-path deck stops beyond some 245 ps, so one size
    catches the row at one corner alone. At a tenth of the width it failed typical (0.47 UI) but
    stopped the bench at slow, and at a seventh it stopped the bench at slow too. At a sixth the
-   model bench gives 0.43 UI at slow, a catch by value, and 0.55 UI at typical and 0.73 UI at
-   fast, where every deck runs to its end.
+   model bench gave 0.43 UI at slow, a catch by value, and 0.55 UI at typical and 0.73 UI at
+   fast, where every deck ran to its end.
+
+   With ``tx_cij_clock`` drawn and extracted the slow path is some 130 ps longer, and at a sixth
+   the transmitter-path deck stopped at slow again (0.49 UI at typical, 0.72 UI at fast). At a
+   fifth, the size now planted, the model bench gives 0.47 UI at slow, a catch by value, and
+   0.57 UI at typical and 0.75 UI at fast with every deck run to its end.

@@ -145,7 +145,7 @@ class LaneModel:
         if mode_delay_s is not None:
             mode_delay_s = number(mode_delay_s, "mode_delay_s", -0.5e-9, 0.5e-9)
         driver = figures["driver"]
-        termination = driver["z_high"]
+        termination = figures["termination"]["impedance"]
         source = (driver["z_high"] + driver["z_low"]) / 2
         pad = board.PAD_CAPACITANCE
 
@@ -647,6 +647,10 @@ def read_blocks(blocks):
     d = figures["driver"]
     if not d["high"] > d["low"] or abs(d["swing"] - (d["high"] - d["low"])) > 1e-3:
         raise ModelError("driver swing disagrees with its high and low levels")
+
+    termination = section(blocks, "termination")
+    figures["termination"] = {"impedance": number(entry(termination, "impedance", "termination"),
+                                                  "termination.impedance", 5.0, 500.0)}
 
     interp = section(blocks, "interp")
     figures["interp"] = {"latency": table(entry(interp, "latency", "interp"), "interp.latency",

@@ -1,8 +1,10 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from benches import block_figures as bf
-from benches.runner import BenchError
+from benches.runner import BenchError, Context
 from benches.stimulus import CLOCK_PERIOD, I_START, LAUNCH, MODES, UI
 from measure import MeasureError
 
@@ -78,7 +80,7 @@ def delay_waves(clkt_delay, pad_extra, buffer_delay=150e-12):
     windows = bf.delay_windows()
     start = I_START + 4 * CLOCK_PERIOD + 0.1e-9
     changes_at = start + np.concatenate(([0.0], np.cumsum([length for _, _, length in windows])))
-    t = np.arange(0.0, changes_at[-1] + 0.05e-9, STEP)
+    t = np.arange(0.0, changes_at[-1] + CLOCK_PERIOD + 0.05e-9, STEP)
     i_edges = [e + buffer_delay for e in clock_edges(I_START, t[-1])]
     clkt_edges, pad_edges = [], []
     for n, edge in enumerate(i_edges):
@@ -106,6 +108,16 @@ def test_delay_tables_known_delays():
     assert tables["pad"]["static"][0, 0] == pytest.approx(150e-12 + 250e-12 + 120e-12, abs=0.5e-12)
     spread = bf.spread_by_code({"delay": tables})
     assert spread[9] == pytest.approx(126e-12, abs=0.5e-12) and spread[0] == pytest.approx(0.0, abs=0.5e-12)
+
+
+def test_delay_tables_read_a_transmit_path_longer_than_a_clock():
+    # 700 ps to CLKT and 750 ps more to the pad: the pad edge comes 1.6 ns after I_IN, so the first
+    # pad edge after the buffered I edge is the one launched a clock earlier
+    t, i_wave, clkt, pad, windows, changes_at = delay_waves(
+        lambda code, mode, edge: 700e-12 + (10e-12 * code if mode == "odd" else 0.0), 750e-12)
+    tables = bf.delay_tables(t, i_wave, clkt, pad, VDD, windows, changes_at)
+    assert tables["pad"]["odd"][9, 0] == pytest.approx(150e-12 + 790e-12 + 750e-12, abs=0.5e-12)
+    assert tables["pad"]["even"][0, 1] == pytest.approx(150e-12 + 700e-12 + 750e-12, abs=0.5e-12)
 
 
 def test_delay_tables_refuse_a_missing_clkt_edge():
@@ -235,3 +247,62 @@ def test_last_clock_edge_takes_the_later_of_two_edges_a_clock_apart():
 def test_last_clock_edge_fails_on_a_runt_or_no_edge(rises):
     with pytest.raises(BenchError):
         bf.last_clock_edge(rises, 3.0e-9, 0)
+
+
+def termination_sweep(resistance, to=VDD):
+    pad = np.linspace(VDD - bf.TERMINATION_SPAN, VDD, bf.TERMINATION_POINTS)
+    return pad, (to - pad) / resistance
+
+
+@pytest.mark.parametrize("resistance", [50.0, 100.0, 37.3])
+def test_termination_impedance_known_resistor(resistance):
+    assert bf.termination_impedance(*termination_sweep(resistance), VDD) == pytest.approx(resistance, rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["current reversed", "to VSS", "to half VDD", "bent", "not finite", "two points"])
+def test_termination_impedance_refuses_a_bad_sweep(case):
+    pad, current = termination_sweep(50.0)
+    if case == "current reversed":
+        current = -current
+    elif case == "to VSS":
+        pad, current = termination_sweep(50.0, to=0.0)
+    elif case == "to half VDD":
+        pad, current = termination_sweep(50.0, to=VDD / 2)
+    elif case == "bent":
+        current = current * (1 + 0.5 * (VDD - pad))
+    elif case == "not finite":
+        current[3] = np.nan
+    else:
+        pad, current = pad[:2], current[:2]
+    with pytest.raises(BenchError):
+        bf.termination_impedance(pad, current, VDD)
+
+
+def termination_context(tmp_path, cells):
+    header = tmp_path / "header.spice"
+    header.write_text(f".param vdd={VDD}\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells)
+    return Context(root=Path(bf.__file__).resolve().parent.parent, header=header, netlist=netlist,
+                   run_dir=tmp_path, vdd=VDD, corner="known")
+
+
+@pytest.mark.parametrize("cells, resistance", [
+    ("r1 VDD PAD 75", 75.0),
+    ("r1 VDD PAD 100\nr2 PAD VDD 100", 50.0),
+])
+def test_termination_deck_reads_a_known_resistor(tmp_path, cells, resistance):
+    ctx = termination_context(tmp_path, f".subckt rx_termination PAD VDD VSS\n{cells}\n.ends\n")
+    assert bf.measure_termination(ctx)["impedance"] == pytest.approx(resistance, rel=1e-4)
+
+
+def test_termination_deck_fails_on_a_termination_to_vss(tmp_path):
+    ctx = termination_context(tmp_path, ".subckt rx_termination PAD VDD VSS\nr1 PAD VSS 50\n.ends\n")
+    with pytest.raises(BenchError, match="not at VDD"):
+        bf.measure_termination(ctx)
+
+
+def test_termination_deck_fails_without_the_block(tmp_path):
+    ctx = termination_context(tmp_path, ".subckt other PAD VDD VSS\nr1 VDD PAD 50\n.ends\n")
+    with pytest.raises(BenchError, match="termination.sp"):
+        bf.measure_termination(ctx)

@@ -70,6 +70,21 @@ def test_read_sweep(tmp_path):
         block_figures.read_sweep(tmp_path / "none.txt", 64)
 
 
+def test_read_sweep_of_a_voltage(tmp_path):
+    path = tmp_path / "termination.txt"
+    rows = "\n".join(f" {0.7 + k * 0.05:.6e} {(0.5 - k * 0.05) / 50:.6e}" for k in range(11))
+    path.write_text(" v-sweep i(vpad)\n" + rows + "\n")
+    current = block_figures.read_sweep(path, 11, 0.7, 0.05)
+    assert current[0] == pytest.approx(0.01) and current[10] == pytest.approx(0.0)
+    with pytest.raises(runner.BenchError):
+        block_figures.read_sweep(path, 11, 0.7, 0.1)
+    with pytest.raises(runner.BenchError):
+        block_figures.read_sweep(path, 11)
+    path.write_text(" v-sweep i(vpad)\n" + rows.replace(" 1.000000e-02", " nan", 1) + "\n")
+    with pytest.raises(runner.BenchError):
+        block_figures.read_sweep(path, 11, 0.7, 0.05)
+
+
 def test_parse_echo():
     assert block_figures.parse_echo("x\npreamp_gain_lf 2.56857\n", "preamp_gain_lf", 0.5, 100) == \
         pytest.approx(2.56857)

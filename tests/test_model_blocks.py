@@ -26,6 +26,7 @@ def blocks(spread_code9=144e-12):
         "delay": {"clkt": clkt, "pad": pad},
         "driver": {"high": 1.195, "low": 0.745, "swing": 0.45, "z_high": 50.0, "z_low": 23.0,
                    "rise": 51e-12, "fall": 50e-12, "r_term": 50.0, "r_pull": 41.0},
+        "termination": {"impedance": 50.0},
         "lineb": {"ramp": 85e-12, "offset": 30e-12, "edge": 50e-12},
         "interp": {"latency": ((420e-12 + np.arange(64) * 1e-9 / 64) % 1e-9 + 0.2e-9).tolist()},
         "vref": {"vref": np.linspace(0.65, 1.2, 64).tolist()},
@@ -91,6 +92,16 @@ def test_sampler_offset_moves_the_decision_threshold():
     assert shifted.notes["sampler_offset"] == "measured"
 
 
+def test_far_end_termination_comes_from_the_termination_figure():
+    figures = blocks()
+    figures["termination"]["impedance"] = 100.0
+    heavy = LaneModel.from_blocks(figures)
+    assert heavy.notes["termination_ohms"] == 100.0
+    # a (50 + 23) / 2 ohm source into 100 ohm against 50 ohm, less the line's DC resistance
+    assert heavy.swing / LaneModel.from_blocks(blocks()).swing == pytest.approx(
+        (100 / 136.5) / (50 / 86.5), rel=0.02)
+
+
 def drop(path):
     def change(figures):
         *parents, last = path
@@ -122,6 +133,11 @@ GARBLED = {
     "inverted driver": put(["driver", "low"], 1.3),
     "impedance as text": put(["driver", "z_high"], "50"),
     "no rise time": drop(["driver", "rise"]),
+    "no termination": drop(["termination"]),
+    "no termination impedance": drop(["termination", "impedance"]),
+    "termination in kilohm": put(["termination", "impedance"], 0.05),
+    "termination in milliohm": put(["termination", "impedance"], 50e3),
+    "termination as text": put(["termination", "impedance"], "50"),
     "63 latencies": put(["interp", "latency"], [1e-10] * 63),
     "latency in ps": put(["interp", "latency"], [500.0] * 64),
     "vref missing": drop(["vref"]),

@@ -111,7 +111,17 @@ def test_missing_output_gives_no_figures(tmp_path):
     assert not re.search(r"^dout_even_code0_ps = \d", stdout, re.M)
 
 
+def test_drawn_slow_edges_at_code_9_are_all_found(tmp_path):
+    # the extracted block at slow: even 655, static 745, odd 840 ps after the slot start, so the
+    # previous slot's odd edge lands 340 ps into this one
+    figures, log = run_deck(tmp_path, (640e-12, 730e-12, 825e-12))
+    assert figures["dout_edges_missing_code9"] == 0, log[-3000:]
+    assert figures["bits_passed_code9"] == 30
+    assert figures["dout_odd_code9_ps"] == pytest.approx(840, abs=3)
+    assert figures["read_at_code9_ps"] == pytest.approx(250 + (655 + 840) / 2, abs=3)
+
+
 def test_edges_past_the_search_window_are_flagged(tmp_path):
-    # odd edges 735 ps after the slot start reach 235 ps into the next slot, past the window's 230
-    figures, log = run_deck(tmp_path, (480e-12, 565e-12, 720e-12))
+    # odd edges 955 ps after the slot start, past code 0's mean even edge (495 ps) plus 420
+    figures, log = run_deck(tmp_path, (480e-12, 565e-12, 940e-12))
     assert figures["dout_edges_missing_code9"] > 0, log[-3000:]

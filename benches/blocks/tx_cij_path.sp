@@ -53,6 +53,8 @@ rc8 DCS8 DC8 1k
 
 xmode AE AO BE BO Q QB ME0 ME1 ME2 MO0 MO1 MO2 VDD VSS tx_mode_detector
 xclk I DC0 DC1 DC2 DC3 DC4 DC5 DC6 DC7 DC8 ME0 ME1 ME2 MO0 MO1 MO2 CLKT CLKTB VDD VSS tx_cij_clock
+cwt CLKT VSS 5f    ; wire to the 2:1 stage, outside the drawn block
+cwtb CLKTB VSS 5f  ; wire to the 2:1 stage, outside the drawn block
 xser AE AO Q QB CLKT CLKTB DOUT VDD VSS tx_serializer_2to1
 cpre DOUT VSS 20f  ; predriver input and wire
 
@@ -61,6 +63,7 @@ set num_threads=1
 compose sent values 0 0 1 0 1 1 1 0 1 1 0 1 0 1 0 1 1 0 0 1 1 0 1 1 0 1 0 1 1 1 0 1
 compose mode values 3 1 1 2 1 1 1 0 0 1 0 0 1 2 2 2 1 2 1 1 1 1 0 1 2 2 2 2 1 1 2 1
 let nbits = length(sent)
+let base = 330
 
 foreach code 0 9
   alterparam code=$code
@@ -69,9 +72,10 @@ foreach code 0 9
   meas tran vsup find v(VDD) at=1n
   let half = vsup / 2
 
-  * DOUT edge delay from the slot start, by mode. Edges are taken from 230 to 750 ps into the slot:
-  * at code 9 the previous slot's odd edge lands up to 190 ps into this one at slow, and the
-  * earliest edge of any corner comes 265 ps after its slot start.
+  * DOUT edge delay from the slot start, by mode. Code 0 takes edges from 230 to 750 ps into the
+  * slot: the earliest edge of any corner comes 265 ps after its slot start. At code 9 the odd edges
+  * of the drawn block reach 840 ps at slow, and the previous slot's odd edge 340 ps into this
+  * one, so later codes search from 100 ps before code 0's mean even edge to 420 ps after it.
   let missing = 0
   let sum = vector(3) * 0
   let cnt = vector(3) * 0
@@ -84,8 +88,8 @@ foreach code 0 9
       let k = floor(j / 2)
       let p = j - 2 * k
       let t0 = 1e-9 * (1 + k + 3 + 0.5 * p)
-      let tw = t0 + 0.23e-9
-      let tend = t0 + 0.75e-9
+      let tw = t0 + 1e-12 * (base - 100)
+      let tend = t0 + 1e-12 * (base + 420)
       let te = -1
       meas tran te when v(DOUT)=$&half cross=1 td=$&tw
       if te > tend
@@ -109,6 +113,9 @@ foreach code 0 9
       end
     end
     let j = j + 1
+  end
+  if $code = 0
+    let base = sum[0] / cnt[0]
   end
 
   * bits: serial bit j = 2k + p leaves on the CLKT edge of cycle k + 3, and is read in the middle

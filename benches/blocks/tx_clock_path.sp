@@ -51,11 +51,13 @@ xdiv i ib rstb ck500 ck500b ck250 ck250b ck125 ck125b vdd_div 0 tx_clock_divider
 xsera da0 da1 da2 da3 da4 da5 da6 da7 ck250 ck500 q qb ae ao vdd_sera 0 tx_serializer_8to2
 xserb db0 db1 db2 db3 db4 db5 db6 db7 ck250 ck500 q qb be bo vdd_serb 0 tx_serializer_8to2
 
-* loads of the other blocks: the delay block and the mode detector as transistors at code 5,
-* the clock drivers 15 fF on each phase, the 2:1 stage's retiming flops 4 fF on Q and QB
+* loads of the other blocks: the compensation clock and the mode detector as transistors at
+* code 5, the clock drivers 15 fF on each phase, the 2:1 stage's retiming flops 4 fF on Q and QB
 vdc5 dc5s 0 {vdd}
 rdc5 dc5s dch 1k
-xdly i dch dch dch dch dch 0 0 0 0 clkd_e clkd_s clkd_o tap tapb vdd 0 tx_delay_block
+xcij i dch dch dch dch dch 0 0 0 0 me0 me1 me2 mo0 mo1 mo2 clkt clktb vdd 0 tx_cij_clock
+cwt clkt 0 5f    ; wire to the 2:1 stage, outside the drawn block
+cwtb clktb 0 5f  ; wire to the 2:1 stage, outside the drawn block
 xmode ae ao be bo q qb me0 me1 me2 mo0 mo1 mo2 vdd 0 tx_mode_detector
 ci_drv i 0 15f
 cib_drv ib 0 15f

@@ -23,6 +23,8 @@ xld2p VDD CK250 VDD VDD sg13_lv_pmos w=1.8u l=0.13u as=0.522p ad=0.522p ps=4.18u
 
 * compensation clock, 2:1 stage and driver
 xcij I DC0 DC1 DC2 DC3 DC4 DC5 DC6 DC7 DC8 ME0 ME1 ME2 MO0 MO1 MO2 CLKT CLKTB VDD VSS tx_cij_clock
+cwt CLKT VSS 5f    ; wire to the 2:1 stage, outside the drawn block
+cwtb CLKTB VSS 5f  ; wire to the 2:1 stage, outside the drawn block
 x21 AE AO Q QB CLKT CLKTB DOUT VDD VSS tx_serializer_2to1
 xpod DOUT PAD VDD VSS tx_pod_driver
 xesd PAD VDD VSS pad_esd

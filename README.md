@@ -31,35 +31,42 @@ transistor lane.
 
 ## Results
 
-Transistor figures are from the schematic with estimated wire loads, because no block is drawn
-yet. Model figures are estimates that assume 1.5 ps rms random jitter on data and on clock and no
-voltage noise. The runs behind the table:
+Transistor figures are from the schematic of every block except the compensation clock
+(`tx_cij_clock`), which is drawn and simulated as extracted from its layout (capacitance only);
+the other blocks still carry estimated wire loads. Model figures are estimates that assume 1.5 ps
+rms random jitter on data and on clock and no voltage noise. The runs behind the table:
 
 - **Corner runs**: `signoff sim signoff/odicij.toml lane --corner C` at typical, slow and fast on
-  this code (2026-12-20, schematic, 2 or 3 ngspice runs at once). Each corner's trained run is two
+  this code (2026-12-20, extracted `tx_cij_clock`, 3, 2 and 3 ngspice runs at once on 8 cores).
+  Each corner's trained run is two
   segments of 175 simulated bits, side by side, each with its own start-up and one whole PRBS7
-  period; the code-zero run (typical only) simulates 168 bits. The `model` rows are from
-  `signoff sim signoff/odicij.toml model --corner C` on the same code.
-- **Logic bench** and **block benches**: the `logic`, `delay`, `interp`, `sampler` and `channel`
-  benches of a whole `.ci/run` on a clean clone of this design (2026-12-20, 8 cores, empty HOME,
-  3,092 s). The logic bench runs the RTL around the model with the typical block figures of the
+  period; the code-zero run (typical only) simulates 168 bits. The far-end termination figure
+  that the model now reads from `rx_termination` was added after these runs; recomputed from
+  their stored waveforms, it moves the model eye by under 1e-5 UI. The `model` rows are from
+  `signoff sim signoff/odicij.toml model --corner C` on this code.
+- **Delay bench**: `signoff sim signoff/odicij.toml delay --corner C --samples 0` on this code,
+  extracted, and `--samples 16` at typical for the mismatch row.
+- **Logic bench** and the other block benches: the `logic`, `interp`, `sampler` and `channel`
+  benches of a whole `.ci/run` on a clean clone of the previous design (2026-12-20, 8 cores, empty
+  HOME, 3,122 s), which these changes do not touch. The logic bench runs the RTL around the model with the typical block figures of the
   first lane (17,834 core clocks). The block benches run at each corner, with 16 fixed-seed
   mismatch samples at typical where a row asks for them.
 
 | Figure | typical | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared | 0 / 288 | 0 / 256 | 0 / 272 | 0 / ≥ 254 | corner runs, schematic |
-| Receiver-pad eye | 0.90 UI, 307 mV | 0.89 UI, 281 mV | 0.93 UI, 322 mV | ≥ 0.62 UI, ≥ 150 mV at slow | corner runs, schematic |
-| Crossing spread at the RX pad, trained / code 0 | 5.8 / 58.4 ps (even -1.1, static 3.5, odd -2.2 ps trained; 29.2, 6.7, -29.2 ps at code 0) | 3.3 ps trained | 5.0 ps trained | | corner runs, schematic |
-| Crossing spread cut against code 0 | 90 % | | | ≥ 70 % (stretch 85 %) | corner runs, schematic |
-| Energy, both ends, clocks included | 17.0 pJ/bit (TX 20.5 mW, RX 13.4 mW) | 13.8 pJ/bit (TX 16.1 mW, RX 11.6 mW) | 20.3 pJ/bit (TX 24.9 mW, RX 15.6 mW) | ≤ 28 pJ/bit (stretch 16) | corner runs, schematic |
-| Trained codes DC / PC / VC | 4 / 11 / 39 | 3 / 58 / 39 | 5 / 5 / 39 | | logic training on the model, in the corner runs |
-| Model eye against transistors, width / height error | 2.6 % / 3.6 % | 2.9 % / 6.5 % | 3.0 % / 1.5 % | ≤ 20 % | corner runs, model and schematic |
-| Timing margin at 1e-12, trained code | 0.86 UI | 0.86 UI | 0.84 UI | ≥ 0.5 UI | `model` bench (estimate) |
+| PRBS7 errors / bits compared | 0 / 286 | 0 / 256 | 0 / 272 | 0 / ≥ 254 | corner runs, extracted tx_cij_clock |
+| Receiver-pad eye | 0.88 UI, 304 mV | 0.86 UI, 276 mV | 0.89 UI, 320 mV | ≥ 0.62 UI, ≥ 150 mV at slow | corner runs, extracted tx_cij_clock |
+| Crossing spread at the RX pad, trained / code 0 | 6.1 / 59.4 ps (even 2.9, static 1.3, odd -3.1 ps trained; 28.9, 3.3, -30.5 ps at code 0) | 9.0 ps trained | 9.3 ps trained | | corner runs, extracted tx_cij_clock |
+| Crossing spread cut against code 0 | 90 % | | | ≥ 70 % (stretch 85 %) | corner runs, extracted tx_cij_clock |
+| Energy, both ends, clocks included | 17.8 pJ/bit (TX 22.3 mW, RX 13.4 mW) | 14.7 pJ/bit (TX 17.8 mW, RX 11.6 mW) | 21.2 pJ/bit (TX 26.8 mW, RX 15.6 mW) | ≤ 28 pJ/bit (stretch 16) | corner runs, extracted tx_cij_clock |
+| Trained codes DC / PC / VC | 4 / 52 / 39 | 4 / 4 / 40 | 5 / 8 / 39 | | logic training on the model, in the corner runs |
+| Model eye against transistors, width / height error | 1.7 % / 4.0 % | 3.1 % / 6.2 % | 4.4 % / 3.2 % | ≤ 20 % | corner runs, model and extracted tx_cij_clock |
+| Timing margin at 1e-12, trained code | 0.83 UI | 0.80 UI | 0.86 UI | ≥ 0.5 UI | `model` bench (estimate, extracted tx_cij_clock) |
 | Logic: trains, code error, time-out flagged, unknown bits after reset | 1, 1 code, 1, 0 | | | 1, ≤ 1, 1, 0 | logic bench, RTL and model |
-| CLKT spread at code 0 / code 9 | 0.16 / 135.2 ps | 0.27 / 184.2 ps | 0.23 / 101.1 ps | ≤ 5 / ≥ 90 ps | `delay`, schematic |
-| Rise against fall spread at code 9, wrong CLKT edges | 0.04 %, 0 | 1.8 %, 0 | 0.4 %, 0 | ≤ 10 %, 0 | `delay`, schematic |
-| CLKT spread at code 0, 16 mismatch samples | 0.81 to 5.92 ps (1 over) | | | ≤ 5 ps | `delay`, schematic |
+| CLKT spread at code 0 / code 9 | 0.47 / 130.9 ps | 0.44 / 163.7 ps | 0.25 / 95.5 ps | ≤ 5 / ≥ 90 ps | `delay`, extracted tx_cij_clock |
+| Rise against fall spread at code 9, wrong CLKT edges | 0.46 %, 0 | 3.0 %, 0 | 5.8 %, 0 | ≤ 10 %, 0 | `delay`, extracted tx_cij_clock |
+| Drawn tx_cij_clock: DRC errors, LVS, area | 0, match, 25,984 µm² | | | 0, match | `signoff run signoff/tx_cij_clock.toml`, drawn layout |
+| CLKT spread at code 0, 16 mismatch samples | 0.04 to 4.76 ps (σ 1.27 ps) | | | ≤ 5 ps | `delay`, extracted tx_cij_clock |
 | Interpolator least step / INL, edges lost or added | 3.06° / 7.65°, 0 | 3.94° / 5.65°, 0 | 2.52° / 8.44°, 0 | ≥ 1°, ≤ 16° at slow, 0 | `interp`, schematic |
 | Preamp and sampler offset, 16 samples | ≤ 9.35 mV | | | ≤ 25 mV | `sampler`, schematic |
 | Channel thru loss at 1 GHz, mode delay, pad capacitance | 3.01 dB, 60.1 ps, 200.0 fF | | | 2.8 to 3.2 dB, 55 to 65 ps, 190 to 210 fF | `channel`, ladder from the model |
@@ -71,29 +78,39 @@ transient. The error rate comes from the model, as an estimate under its stated 
 |---|---|---|
 | ![Receiver pad eye, typical](doc/plots/pad_eye_typical.png) | ![Receiver pad eye, slow](doc/plots/pad_eye_slow.png) | ![Receiver pad eye, fast](doc/plots/pad_eye_fast.png) |
 
-The pad eyes are from the corner runs above (schematic, trained codes, 288, 256 and 272 bits
-compared), written by the lane bench when `ODICIJ_PLOT` names a file (`make plots CORNER=C`).
+The pad eyes are from the previous design's corner runs, before `tx_cij_clock` was drawn
+(schematic throughout, trained codes, 288, 256 and 272 bits compared), written by the lane bench
+when `ODICIJ_PLOT` names a file (`make plots CORNER=C`). They were not drawn again for the
+extracted block, whose eyes the table gives: 0.02 to 0.04 UI narrower and 2 to 6 mV lower.
 
 ![Model bathtub, typical](doc/plots/bathtub_typical.png)
 
 The bathtub is the model's (an estimate with 1.5 ps rms random jitter on data and on clock and
-no voltage noise), from the block figures of the typical corner run above at its trained code
-DC 4 (`python -m model.lane_model BLOCKS.json --dc 4 --bathtub-png FILE`).
+no voltage noise), from the block figures of the previous design's typical corner run at its
+trained code DC 4 (`python -m model.lane_model BLOCKS.json --dc 4 --bathtub-png FILE`).
 
 ![Training trace](doc/plots/training_trace.png)
 
 The training trace is from the logic bench's nominal case (RTL around the model, pair 0):
 sequencer state, compensation code, and lane A's interpolator and Vref codes against time.
 
+![Layout of tx_cij_clock](doc/plots/layout_tx_cij_clock.png)
+
+The drawn compensation clock (103.6 × 250.9 µm), written by the layout script itself
+(`klayout -zz -rd png=1 -r layout/tx_cij_clock.py`, part of `make plots`). The three path slices
+sit side by side at the bottom, their unit rows below the loaded stages, output inverters and mux
+legs; the code buffers, enable gates and flop clocks are above, and the kit's select flops form
+the top row. Metal3 tracks run across, Metal4 spines up.
+
 ### Simulation cost
 
-CPU seconds are ngspice's own analysis time, one thread a run. The lane holds about 2,990
+CPU seconds are ngspice's own analysis time, one thread a run. The lane holds about 3,100
 transistors besides the three channel ladders (line A end to end with its clock path, both
 interpolators and the deserializer; line B is a bench source). The first lane held about 4,600.
 
 | Block | Transistors in the lane |
 |---|---|
-| tx_cij_clock (delay block 498, multiplexer 26, select flops and gates) | 660 |
+| tx_cij_clock (delay block 498, multiplexer 26, six kit flops of 34, enable gates and flop clocks), extracted with one device a finger (921 devices) and 2,487 wire capacitors | 772 |
 | rx_deserializer | 630 |
 | rx_interpolator, two | 2 × 182 |
 | rx_vref_dac | 276 |
@@ -111,12 +128,14 @@ The corner runs above cost, in CPU seconds:
 
 | Corner | Block figures | Training | Trained segments | CPU s a simulated bit | Code-zero run | Whole bench |
 |---|---|---|---|---|---|---|
-| typical | 659 | 32 | 1,450 and 1,486 | 8.4 | 1,396 | 5,042 |
-| slow | 394 | 23 | 1,047 and 1,035 | 5.9 | | 2,465 |
-| fast | 747 | 31 | 1,648 and 1,653 | 9.4 | | 4,038 |
+| typical | 583 | 28 | 1,326 and 1,304 | 7.5 | 1,246 | 4,488 |
+| slow | 452 | 31 | 952 and 964 | 5.5 | | 2,399 |
+| fast | 805 | 21 | 1,637 and 1,646 | 9.4 | | 4,109 |
 
-Up to eight ngspice runs shared the 8 cores during these runs. In a whole `.ci/run` on a clean
-clone of this design (2026-12-20, 8 cores, empty HOME, 3,092 s of wall time) the trained lane cost
+Up to eight ngspice runs shared the 8 cores during these runs, which took 27, 21 and 34 minutes
+of wall time. The extracted block did not make the lane dearer: the schematic corner runs before
+it cost 8.4, 5.9 and 9.4 CPU seconds a bit. In a whole `.ci/run` on a clean
+clone of the previous design (2026-12-20, 8 cores, empty HOME, 3,092 s of wall time) the trained lane cost
 8.0 CPU seconds a simulated bit at typical, 6.7 at slow and 9.7 at fast, the slow lane ended 29
 minutes into the run, the typical lane 34 and the fast lane 41, and the planted faults ran last.
 In the run before the 8:2 tree's retimed selects the typical segments cost 9.6 a bit. The budget of 6 CPU seconds a bit at typical is still
@@ -128,22 +147,26 @@ from the corners of the bench's PWL sources, each a simulator breakpoint; the cl
 now smooth sources, which cut the time points of a 14 ns stretch by 22 %.
 
 A whole `make check` runs the lane at three corners side by side, with the `model`, `delay`,
-`interp`, `sampler`, `channel` and `logic` benches and the planted faults. On a clean clone with an
-empty HOME on 8 cores it took 3,092 s in the run above, against an aim of 30 minutes. The wall
-time is printed at the end of every CI run.
+`interp`, `sampler`, `channel` and `logic` benches and the planted faults, after the drawn
+block's own sign-off. On a clean clone with an empty HOME on 8 cores it took 3,092 s for the
+previous design, against an aim of 30 minutes. The wall time is printed at the end of every CI
+run.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the design machines, to judge its
-benches against the locked limits in `signoff/odicij.limits.toml`. `make check` ends with
-`signoff run signoff/odicij.toml`, and only a last line of **SIGNOFF PASS** is signed off. The
-project is not signed off now: its last line is SIGNOFF OPEN, because every limit that is not yet
-met, and every part of the specification that is not built yet, stands in `signoff/pending` with
-its reason. CI prints that list on every run.
+benches against the locked limits in `signoff/odicij.limits.toml`. `make check` ends with two
+runs: `signoff run signoff/tx_cij_clock.toml`, which checks the drawn compensation clock on its
+own (the kit's KLayout DRC deck, LVS, capacitance extraction, its code-0 deck at three corners
+and a planted missing via), and `signoff run signoff/odicij.toml`, which judges every row of the
+specification with that block simulated as extracted. Only a last line of **SIGNOFF PASS** is
+signed off. The project is not signed off now: the slice's last line is SIGNOFF OPEN, because
+every limit that is not yet met, and every part of the specification that is not built yet,
+stands in `signoff/pending` with its reason. CI prints that list on every run.
 
 ## Getting started
 
-The design machine needs ngspice 45, Icarus Verilog 13, `signoff`, the SG13G2 kit under
+The design machine needs ngspice 45, Icarus Verilog 13, KLayout, `signoff`, the SG13G2 kit under
 `PDK_ROOT`, GNU make and Python 3 with venv. Everything else is installed by the Makefile into `build/venv` (numpy, scipy,
 scikit-rf, cocotb, matplotlib, pytest from PyPI).
 
@@ -153,9 +176,11 @@ scikit-rf, cocotb, matplotlib, pytest from PyPI).
 | `make check` | sets up, runs the tests and then `signoff run` whole (CI's command) |
 | `make bench BENCH=delay CORNER=slow` | one bench at one corner |
 | `make blocks` | the block check decks in `benches/blocks/` at typical |
-| `make crossed` | the `delay` bench and the driver's block deck at the crossed corners, once, outside CI |
+| `make crossed` | the `delay` bench and the block decks at the crossed corners, then the `interp` and `sampler` benches, once, outside CI |
+| `make layout` | draws `tx_cij_clock` with the kit's PCells and standard cells into `build/layout/` (KLayout) |
+| `make layout-caps` | extracts the drawn block and prints the wiring capacitance of its clock nets and loaded nodes |
 | `make channel` | regenerates the channel ladders and the loss plot |
-| `make plots` | reruns the lane at one corner (`CORNER=typical` by default) and writes its pad-eye and bathtub plots, and reruns the logic bench for the training trace |
+| `make plots` | reruns the lane at one corner (`CORNER=typical` by default) and writes its pad-eye and bathtub plots, reruns the logic bench for the training trace, and draws the layout picture |
 
 `ODICIJ_JOBS` sets how many ngspice runs the lane bench keeps going at once (default 4).
 
@@ -164,6 +189,7 @@ scikit-rf, cocotb, matplotlib, pytest from PyPI).
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written subcircuit a block, on kit devices |
+| `layout/` | the script that draws `tx_cij_clock` (`tx_cij_clock.py`) and the net capacitance report of its extraction |
 | `benches/` | the sign-off decks (`channel`, `delay`, `interp`, `sampler`), the lane bench (`lane.py` with `block_figures.py`, `lane_deck.py`, `lane_codes.py`, `stimulus.py`, `runner.py`) and its level decks in `benches/lane/` |
 | `benches/logic/`, `benches/logic.py`, `benches/training.py` | the cocotb testbench and reset test around the model, and the training that the lane bench calls |
 | `benches/blocks/` | block check decks, with their own configuration for `make blocks` |
@@ -172,6 +198,6 @@ scikit-rf, cocotb, matplotlib, pytest from PyPI).
 | `channel/` | ngspice ladders generated by `model/channel.py` |
 | `model/` | the channel model, the statistical eye (`lane_model.py`, `responses.py`), the model against transistor comparison and the control codes |
 | `measure/` | bit comparison, eye, crossing clusters and energy, with tests in `tests/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the slice's configuration, the drawn block's own, the locked limits and the pending list |
 | `tests/` | pytest tests, test cases the project writes (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `doc/` | datasheet, design review, design failures, plots |
