@@ -47,8 +47,8 @@ rms random jitter on data and on clock and no voltage noise. The runs behind the
 - **Delay bench**: `signoff sim signoff/odicij.toml delay --corner C --samples 0` on this code,
   extracted, and `--samples 16` at typical for the mismatch row.
 - **Logic bench** and the other block benches: the `logic`, `interp`, `sampler` and `channel`
-  benches of a whole `.ci/run` on a clean clone of the previous design (2026-12-20, 8 cores, empty
-  HOME, 3,122 s), which these changes do not touch. The logic bench runs the RTL around the model with the typical block figures of the
+  benches of a whole `.ci/run` on a clean clone of commit a87b646 (2026-12-20, 8 cores, empty
+  HOME, 3,223 s). The logic bench runs the RTL around the model with the typical block figures of the
   first lane (17,834 core clocks). The block benches run at each corner, with 16 fixed-seed
   mismatch samples at typical where a row asks for them.
 
@@ -135,9 +135,10 @@ The corner runs above cost, in CPU seconds:
 Up to eight ngspice runs shared the 8 cores during these runs, which took 27, 21 and 34 minutes
 of wall time. The extracted block did not make the lane dearer: the schematic corner runs before
 it cost 8.4, 5.9 and 9.4 CPU seconds a bit. In a whole `.ci/run` on a clean
-clone of the previous design (2026-12-20, 8 cores, empty HOME, 3,092 s of wall time) the trained lane cost
-8.0 CPU seconds a simulated bit at typical, 6.7 at slow and 9.7 at fast, the slow lane ended 29
-minutes into the run, the typical lane 34 and the fast lane 41, and the planted faults ran last.
+clone of commit a87b646, this design (2026-12-20, 8 cores, empty HOME, 3,223 s of wall time), the
+trained lane cost 8.3 CPU seconds a simulated bit at typical, 6.4 at slow and 10.1 at fast, with
+the same bits, eyes and codes as the corner runs above. The slow lane ended 29 minutes into the
+run, the typical lane 37 and the fast lane 43, and the planted faults took the last 10 minutes.
 In the run before the 8:2 tree's retimed selects the typical segments cost 9.6 a bit. The budget of 6 CPU seconds a bit at typical is still
 missed and stands in `signoff/pending`. An iteration costs about 29 ms against 45 ms in the
 first lane, which follows the transistor count, but the trained deck takes 129 to 167 time points
@@ -148,8 +149,9 @@ now smooth sources, which cut the time points of a 14 ns stretch by 22 %.
 
 A whole `make check` runs the lane at three corners side by side, with the `model`, `delay`,
 `interp`, `sampler`, `channel` and `logic` benches and the planted faults, after the drawn
-block's own sign-off. On a clean clone with an empty HOME on 8 cores it took 3,092 s for the
-previous design, against an aim of 30 minutes. The wall time is printed at the end of every CI
+block's own sign-off. On a clean clone with an empty HOME on 8 cores it took 3,223 s in the run
+above (3,092 s before the block was drawn), within the 60-minute budget but against an aim of 30
+minutes. The wall time is printed at the end of every CI
 run.
 
 ## Sign-off
