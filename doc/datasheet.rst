@@ -8,8 +8,9 @@ jitter of the coupled pair back by launching every bit on one of three copies of
 early for an even-mode slot, middle for a static slot and late for an odd-mode slot.
 
 Every figure below says which run made it and whether it comes from the schematic, the model or
-an extracted layout. No block is drawn yet, so every transistor figure is from the schematic with
-estimated wire loads. Runs named ``signoff sim CONFIG BENCH --corner C`` are the project's benches
+an extracted layout. One block, the compensation clock ``tx_cij_clock``, is drawn; the benches
+simulate it as extracted from its layout (capacitance only) unless a figure says schematic. Every
+other block is simulated from its schematic with estimated wire loads. Runs named ``signoff sim CONFIG BENCH --corner C`` are the project's benches
 run through the sign-off tool's simulation command (``make bench BENCH=... CORNER=...`` and
 ``make blocks``). They are design figures, not a sign-off.
 

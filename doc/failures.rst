@@ -69,7 +69,8 @@ Pad delay table one clock from wrapping
    The lane's block figures took each pad edge of the delay deck as the first one after the
    buffered I edge. A transmit path longer than one clock plus the I buffer would then be read a
    clock short. On the schematic the slow odd path at code 9 reached the pad 1,315 ps after I_IN,
-   117 ps inside the wrap, and the drawn block adds about 110 ps there. Each pad edge is now taken
+   117 ps inside the wrap. The drawn block, extracted, took it to 1,449 ps, and the slow lane's
+   first run read that edge a clock short (437 ps). Each pad edge is now taken
    within a clock after its own CLKT edge, and the delay deck runs one clock past its last window
    so that window's pad edges are simulated. A test with a path of 1.6 ns from I_IN covers it.
 

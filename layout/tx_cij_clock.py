@@ -161,6 +161,19 @@ class DeviceMaker:
     def box(self, cell, spec, x1, y1, x2, y2):
         cell.shapes(self.index(spec)).insert(db.Box(snap(x1), snap(y1), snap(x2), snap(y2)))
 
+    def via_pad(self, cell, x, y):
+        """A Via1 with its Metal2 landing, centred on (x, y)."""
+        self.box(cell, VIA[1], x - 95, y - 95, x + 95, y + 95)
+        self.box(cell, METAL[2], x - 100, y - 145, x + 100, y + 145)
+
+    def keep(self, key, wrapper, **fields):
+        """Cache a finished cell with its outline."""
+        bbox = wrapper.bbox()
+        entry = {"cell": wrapper, "bottom": bbox.bottom, "top": bbox.top, "stripes": [], "gate": None}
+        entry.update(fields)
+        self.cells[key] = entry
+        return entry
+
     def make(self, kind, w, l, ng):
         key = (kind, round(w, 4), round(l, 4), ng)
         if key in self.cells:
@@ -199,12 +212,9 @@ class DeviceMaker:
             self.box(wrapper, METAL[2], x - 100, height - 100, x + 100, height + 190)
             stripe_pins.append((x, height + 45))
 
-        bbox = wrapper.bbox()
         active = pcell.bbox_per_layer(self.index(ACTIV))
-        device = {"cell": wrapper, "stripes": stripe_pins, "gate": gate_pin, "height": height,
-                  "left": active.left, "right": active.right, "bottom": bbox.bottom, "top": bbox.top}
-        self.cells[key] = device
-        return device
+        return self.keep(key, wrapper, stripes=stripe_pins, gate=gate_pin, height=height,
+                         left=active.left, right=active.right)
 
     def standard(self, name):
         """A kit standard cell with a Via1 on each pin and on both rails."""
@@ -238,13 +248,8 @@ class DeviceMaker:
             taken.append(x)
             pins.append((x, y, port, side))
         for x, y, port, side in pins:
-            self.box(wrapper, VIA[1], x - 95, y - 95, x + 95, y + 95)
-            self.box(wrapper, METAL[2], x - 100, y - 145, x + 100, y + 145)
-        bbox = wrapper.bbox()
-        entry = {"cell": wrapper, "pins": pins, "height": height, "left": 0, "right": width,
-                 "bottom": bbox.bottom, "top": bbox.top, "stripes": [], "gate": None}
-        self.cells[key] = entry
-        return entry
+            self.via_pad(wrapper, x, y)
+        return self.keep(key, wrapper, pins=pins, height=height, left=0, right=width)
 
     def tap(self, kind):
         key = ("tap", kind)
@@ -261,13 +266,8 @@ class DeviceMaker:
                 wrapper.shapes(layer).insert(pcell.shapes(layer))
         centre = 500
         self.box(wrapper, METAL[1], centre - PAD_HALF, centre - PAD_HALF, centre + PAD_HALF, centre + PAD_HALF)
-        self.box(wrapper, VIA[1], centre - 95, centre - 95, centre + 95, centre + 95)
-        self.box(wrapper, METAL[2], centre - 100, centre - 145, centre + 100, centre + 145)
-        bbox = wrapper.bbox()
-        device = {"cell": wrapper, "stripes": [(centre, centre)], "gate": None, "height": 1000,
-                  "left": 0, "right": 1000, "bottom": bbox.bottom, "top": bbox.top}
-        self.cells[key] = device
-        return device
+        self.via_pad(wrapper, centre, centre)
+        return self.keep(key, wrapper, stripes=[(centre, centre)], height=1000, left=0, right=1000)
 
 
 # placement
