@@ -48,6 +48,21 @@ def print_cpu(ctx, names):
     sys.stdout.flush()
 
 
+def block_cpu(ctx, decks, summary):
+    """CPU seconds of each block deck and their total, unless the block figures give the total."""
+    figures = {f"cpu_s_{name}": ctx.cpu[name] for name in decks}
+    if "cpu_s_blocks" not in summary:
+        figures["cpu_s_blocks"] = sum(ctx.cpu[name] for name in decks)
+    return figures
+
+
+def print_notes(notes):
+    for name, value in notes.items():
+        text = f"{value:.6g}" if isinstance(value, (float, np.floating)) else str(value)
+        print(f"model note {name}: {text}")
+    sys.stdout.flush()
+
+
 def load_model(blocks):
     from model.lane_model import LaneModel, ModelError
 
@@ -57,25 +72,58 @@ def load_model(blocks):
         raise BenchError(f"model: {error}") from None
 
 
-def model_agreement(blocks, codes, segments, threshold):
-    """Model eye against the transistor eye on the same bits of each segment, in percent; the worse segment counts."""
-    from model.compare import compare_eyes
+def model_agreement(model, model_error, codes, segments, threshold):
+    """Model eye against the transistor eye on the same bits of each segment, in percent; the worse
+    segment counts. The pad eyes give the rows, the sampler-input eyes are printed beside them."""
+    from model.compare import compare_eyes, compare_sampler_eyes
 
-    model, model_error = load_model(blocks)
     figures = {}
     for m in segments:
+        t, name = m.data["time"], m.run.name
         try:
-            result = compare_eyes(model, m.data["time"], m.data["v(PAD_A_RX)"], m.run.bits_a, m.run.bits_b,
-                                  codes["dc"], LAUNCH, threshold, m.first, m.count)
+            pad = compare_eyes(model, t, m.data["v(PAD_A_RX)"], m.run.bits_a, m.run.bits_b,
+                               codes["dc"], LAUNCH, threshold, m.first, m.count)
+            sampler = compare_sampler_eyes(model, t, m.data["v(PRE_P)"] - m.data["v(PRE_N)"], m.run.bits_a,
+                                           m.run.bits_b, codes["dc"], codes["vc"], LAUNCH, m.first, m.count)
         except model_error as error:
-            raise BenchError(f"model comparison, {m.run.name}: {error}") from None
-        figures[f"model_width_error_pct_{m.run.name}"] = result.width_error_pct
-        figures[f"model_height_error_pct_{m.run.name}"] = result.height_error_pct
-        figures[f"model_pad_eye_width_ui_{m.run.name}"] = result.model_width_ui
-        figures[f"model_pad_eye_height_mv_{m.run.name}"] = result.model_height_mv
-    for name in ("width", "height"):
+            raise BenchError(f"model comparison, {name}: {error}") from None
+        figures[f"model_width_error_pct_{name}"] = pad.width_error_pct
+        figures[f"model_height_error_pct_{name}"] = pad.height_error_pct
+        figures[f"model_pad_eye_width_ui_{name}"] = pad.model_width_ui
+        figures[f"model_pad_eye_height_mv_{name}"] = pad.model_height_mv
+        figures[f"model_sampler_width_error_pct_{name}"] = sampler.width_error_pct
+        figures[f"model_sampler_height_error_pct_{name}"] = sampler.height_error_pct
+        figures[f"sampler_eye_width_ui_{name}"] = sampler.transistor_width_ui
+        figures[f"sampler_eye_height_mv_{name}"] = sampler.transistor_height_mv
+        figures[f"model_sampler_eye_width_ui_{name}"] = sampler.model_width_ui
+        figures[f"model_sampler_eye_height_mv_{name}"] = sampler.model_height_mv
+    for name in ("width", "height", "sampler_width", "sampler_height"):
         figures[f"model_{name}_error_pct"] = max(figures[f"model_{name}_error_pct_{m.run.name}"] for m in segments)
     return figures
+
+
+def sampling_positions(model, model_error, segments, blocks, vdd):
+    """Data samplers' instants in the eye of their own bits, on transistors and in the model."""
+    transistor, modelled = {}, {}
+    for m in segments:
+        transistor[m.run.name] = lane_deck.transistor_sampling(m, blocks, vdd)
+        try:
+            modelled[m.run.name] = lane_deck.model_sampling(model, m)
+        except model_error as error:
+            raise BenchError(f"model sampling instants, {m.run.name}: {error}") from None
+    return lane_deck.sampling_figures(transistor, modelled)
+
+
+def model_margin(model, model_error, codes):
+    """The model's timing margin at the trained codes, with its eye and sampling offset."""
+    dc, pc, vc = codes["dc"], codes["pc"], codes["vc"]
+    try:
+        margin_ui = model.timing_margin_ui(dc, pc, vc)
+        margin = model.margin(dc, pc, vc)
+    except model_error as error:
+        raise BenchError(f"model: {error}") from None
+    return {"timing_margin_ui": margin_ui, "model_eye_width_ui": margin.eye_width_ui,
+            "model_sampling_offset_ps": margin.offset_s * 1e12}
 
 
 def lane_runs(ctx, codes, blocks, jobs):
@@ -103,11 +151,13 @@ def main(argv=None):
         jobs = parallel_runs()
 
         with Stage(ctx, "blocks"):
+            before = set(ctx.cpu)
             blocks = block_figures.measure_blocks(ctx, jobs)
+            decks = [name for name in ctx.cpu if name not in before]
         print_tables(blocks)
-        print_figures(block_figures.block_figures(blocks))
-        print_cpu(ctx, ("channel", "delay", "driver", "lineb", "txpath", "interp", "vref", "frontend",
-                        "termination"))
+        summary = block_figures.block_figures(blocks)
+        print_figures(summary)
+        print_figures(block_cpu(ctx, decks, summary))
         block_figures.save_blocks(ctx, blocks)
 
         with Stage(ctx, "training"):
@@ -116,14 +166,13 @@ def main(argv=None):
               f"state {codes['state']}")
         print_figures({"dc_code": codes["dc"], "pc_code": codes["pc"], "vref_code": codes["vc"]})
 
+        with Stage(ctx, "model"):
+            model, model_error = load_model(blocks)
+        print_notes(model.notes)
         if args.mode == "model":
-            with Stage(ctx, "model"):
-                model, model_error = load_model(blocks)
-                try:
-                    margin = model.timing_margin_ui(codes["dc"])
-                except model_error as error:
-                    raise BenchError(f"model: {error}") from None
-            print_figures({"timing_margin_ui": margin, "cpu_s_total": sum(ctx.cpu.values())})
+            with Stage(ctx, "margin"):
+                margin = model_margin(model, model_error, codes)
+            print_figures({**margin, "cpu_s_total": sum(ctx.cpu.values())})
             return 0
 
         with Stage(ctx, "lane"):
@@ -143,9 +192,12 @@ def main(argv=None):
         print_cpu(ctx, [m.run.name for m in segments] + (["code0"] if zero is not None else []))
 
         with Stage(ctx, "model_comparison"):
-            agreement = model_agreement(blocks, codes, segments, pad[2])
+            agreement = model_agreement(model, model_error, codes, segments, pad[2])
+            positions = sampling_positions(model, model_error, segments, blocks, ctx.vdd)
         print_figures(agreement)
+        print_figures(positions)
         print_figures({"cpu_s_total": sum(ctx.cpu.values())})
+        lane_deck.check_line_b(figures)
     except BenchError as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1

@@ -6,16 +6,25 @@ import numpy as np
 
 from benches.runner import MAX_STEP, UIC_OPTIONS, BenchError, deck_text, read_vectors, run_deck
 from benches.stimulus import (DATA_RAMP, LAUNCH, MODES, RX_RESET, TX_RESET, UI, WORD_PERIOD, driven,
-                              half_rate_changes, level_points, line_b_changes, line_b_pad_source, supply,
+                              half_rate_changes, level_points, line_b_pad_source, slot_mode, supply,
                               tx_clock_sources, word_sources, code_sources)
 from measure import MeasureError
 from measure import bits as bitmeasure
-from measure import crossings, energy, eye, prbs
+from measure import crossings, energy, eye, prbs, sampling
 
 SEED_A = 0x7F
 SEED_B = 0x35
 RX_SKIP_WORDS = 2
 MAX_LATENCY_UI = 100
+LINE_B_RESIDUAL_LIMIT = 10e-12
+MODEL_STEP = 2e-12
+
+# Data samplers by clock pin: CLK_D is the interpolator's CLK, CLK_DB its CLKB
+SAMPLERS = (("clk", "v(CLK_D)"), ("clkb", "v(CLK_DB)"))
+
+# The sampler's aperture is referred to the zero crossing of its differential input, so the
+# transistor eye at the sampler is cut at zero
+SAMPLER_THRESHOLD = 0.0
 
 # Each trained segment is a preamble, one whole PRBS7 period and a flush, and runs until its
 # last bit is out of the deserializer. The second segment starts 64 bits later in the pattern,
@@ -29,7 +38,7 @@ CODE0_FLUSH = 0
 CODE0_TAIL = 2.5e-9
 
 VECTORS = ["v(PAD_A_TX)", "v(PAD_A_RX)", "v(PAD_B_TX)", "v(VREF)", "v(PRE_P)", "v(PRE_N)", "v(CLK_D)",
-           "v(RXCLK250)", "i(vtx)", "i(vrx)"] + [f"v(RXD{i})" for i in range(8)]
+           "v(CLK_DB)", "v(RXCLK250)", "i(vtx)", "i(vrx)"] + [f"v(RXD{i})" for i in range(8)]
 
 
 @dataclass
@@ -59,21 +68,70 @@ def segment(name, codes, start, preamble, flush, tail, dc=None):
                    first, count, tail)
 
 
+def block_figure(blocks, section, name):
+    try:
+        return blocks[section][name]
+    except (KeyError, TypeError):
+        raise BenchError(f"the block figures hold no {section}.{name}") from None
+
+
+def placement_tables(blocks, dc):
+    """Pad delays [mode][parity, direction] at code dc, TX correction [parity, direction] and
+    line B's source offsets [direction], direction 0 for a rising pad edge and 1 for a falling one."""
+    pad_table = block_figure(blocks, "delay", "pad")
+    pad = {}
+    for mode in MODES:
+        table = np.asarray(pad_table.get(mode, ()), dtype=float) if isinstance(pad_table, dict) else None
+        if table is None or table.ndim != 3 or table.shape[1:] != (2, 2) or not 0 <= dc < table.shape[0]:
+            raise BenchError(f"delay.pad.{mode} must be [code, parity, direction] (10, 2, 2), "
+                             f"got shape {None if table is None else table.shape}")
+        pad[mode] = table[dc]
+    correction = np.asarray(block_figure(blocks, "tx", "correction"), dtype=float)
+    if correction.shape != (2, 2):
+        raise BenchError(f"tx.correction must be [parity, direction] (2, 2), got shape {correction.shape}")
+    offset = np.array([block_figure(blocks, "lineb", "offset_rise"), block_figure(blocks, "lineb", "offset_fall")],
+                      dtype=float)
+    tables = [*pad.values(), correction, offset]
+    if not all(np.all(np.isfinite(table)) for table in tables):
+        raise BenchError("line B's placement tables hold a value that is not finite")
+    return pad, correction, offset
+
+
 def b_edge_function(blocks, dc):
-    """Edge time of line B into slot n: launch, pad delay of the slot's mode and parity, source offset.
+    """Edge time of line B into slot n: launch, pad delay of the slot's mode, parity and direction,
+    and the source offset of that direction.
 
     The pad delays come from the delay deck with DE and DO held, and the correction from the
     transmitter path deck, which launches real data.
     """
-    pad = blocks["delay"]["pad"]
-    correction = blocks["tx"]["correction"]
-    offset = blocks["lineb"]["offset"]
+    pad, correction, offset = placement_tables(blocks, dc)
 
-    def edge(n, mode):
+    def edge(n, mode, direction):
         parity = n % 2
-        return LAUNCH + n * UI + pad[mode][dc, parity] + correction[parity] - offset
+        return LAUNCH + n * UI + pad[mode][parity, direction] + correction[parity, direction] - offset[direction]
 
     return edge
+
+
+def line_b_changes(bits_a, bits_b, edge_time):
+    """(time, pull-down on) changes of line B's source; edge_time(n, mode, direction) places the
+    edge into slot n, direction 0 where line B's pad rises (its bit goes to 1) and 1 where it falls."""
+    changes = []
+    for n in range(1, len(bits_b)):
+        if bits_b[n] == bits_b[n - 1]:
+            continue
+        mode = slot_mode(bits_a[n - 1], bits_a[n], bits_b[n - 1], bits_b[n])
+        rising = bool(bits_b[n])
+        changes.append((edge_time(n, mode, 0 if rising else 1), 0.0 if rising else 1.0))
+    return changes
+
+
+def pad_load(blocks):
+    """Capacitance of the preamp input, which line B's receiver pad carries as line A's does."""
+    value = block_figure(blocks, "preamp", "input_capacitance")
+    if not (isinstance(value, (int, float)) and 0 < value < 2e-12):
+        raise BenchError(f"preamp.input_capacitance {value!r} F is not a pad load")
+    return float(value)
 
 
 def deck_body(ctx, run, blocks, stop):
@@ -92,6 +150,7 @@ def deck_body(ctx, run, blocks, stop):
     changes = line_b_changes(run.bits_a, run.bits_b, b_edge_function(blocks, run.dc))
     body += line_b_pad_source("lb", "PAD_B_TX", "VDD_B", blocks["driver"],
                               level_points(0.0 if run.bits_b[0] else 1.0, changes, blocks["lineb"]["ramp"]))
+    body.append(f"cprb PAD_B_RX 0 {pad_load(blocks):.6e}")
     return body
 
 
@@ -219,19 +278,111 @@ def crossing_clusters(segments, t_edge, threshold, node="v(PAD_A_RX)"):
         raise BenchError(f"crossings: {error}") from None
 
 
-def line_b_alignment(m, blocks, vdd):
-    """Static-mode edges of line A at the TX pad against the timing that placed line B, mean in seconds."""
+# Sampling instants
+
+def transistor_sampling(m, blocks, vdd):
+    """Each data sampler's instants against the eye of its own bits at PRE_P - PRE_N, by sampler."""
+    aperture = block_figure(blocks, "sampler", "aperture")
+    t = m.data["time"]
+    difference = m.data["v(PRE_P)"] - m.data["v(PRE_N)"]
+    found = {}
+    for name, vector in SAMPLERS:
+        try:
+            instants = sampling.clock_instants(t, m.data.get(vector), vdd / 2, aperture)
+            found[name] = sampling.sampling_offset(t, difference, SAMPLER_THRESHOLD, m.run.bits_a, m.first, m.count,
+                                                   instants, UI, LAUNCH, MAX_LATENCY_UI)
+        except MeasureError as error:
+            raise BenchError(f"{m.run.name}, sampler on {vector}: {error}") from None
+    return found
+
+
+def model_sampling(model, m):
+    """The model's data instants against its own sampler-node eye on the segment's bits, by parity decided."""
+    t = np.arange(m.data["time"][0], m.data["time"][-1], MODEL_STEP)
+    v = model.waveform(m.run.bits_a, m.run.bits_b, m.run.dc, t - LAUNCH, node="sampler")
+    threshold = model.vref[m.run.vc] + model.sampler_offset
+    tau = model.tau(m.run.pc)
+    instants = np.arange(np.ceil((t[0] - LAUNCH - tau) / UI), np.floor((t[-1] - LAUNCH - tau) / UI) + 1)
+    found = {}
+    for start in (0, 1):
+        chosen = instants[instants % 2 == start]
+        try:
+            result = sampling.sampling_offset(t, v, threshold, m.run.bits_a, m.first, m.count,
+                                              LAUNCH + chosen * UI + tau, UI, LAUNCH, MAX_LATENCY_UI)
+        except MeasureError as error:
+            raise BenchError(f"{m.run.name}, model instants of {('even', 'odd')[start]} k: {error}") from None
+        found[result.parity] = result
+    if len(found) != 2:
+        raise BenchError(f"{m.run.name}: every model instant decides a bit of parity {next(iter(found))}")
+    return found
+
+
+def sampling_figures(transistor, modelled):
+    """Offsets by sampler and segment, the transistor offset of largest size and the worst model error.
+
+    transistor[segment][sampler] and modelled[segment][parity] hold sampling.SamplingOffset results.
+    """
+    figures, offsets, errors = {}, [], []
+    for segment, samplers in transistor.items():
+        parities = [found.parity for found in samplers.values()]
+        if len(set(parities)) != len(parities):
+            raise BenchError(f"{segment}: the data samplers do not decide bits of their own parity ({parities})")
+        for name, found in samplers.items():
+            if found.parity not in modelled.get(segment, {}):
+                raise BenchError(f"{segment}: no model instants of parity {found.parity}")
+            predicted = modelled[segment][found.parity]
+            figures[f"sampling_offset_ps_{name}_{segment}"] = found.offset_s * 1e12
+            figures[f"model_sampling_offset_ps_{name}_{segment}"] = predicted.offset_s * 1e12
+            figures[f"sampling_parity_{name}_{segment}"] = found.parity
+            figures[f"parity_eye_width_ui_{name}_{segment}"] = found.width_ui
+            offsets.append(found.offset_s)
+            errors.append(abs(found.offset_s - predicted.offset_s))
+    if not offsets:
+        raise BenchError("no data sampler to measure")
+    figures["sampling_offset_ps"] = offsets[int(np.argmax(np.abs(offsets)))] * 1e12
+    figures["sampling_offset_error_ps"] = max(errors) * 1e12
+    return figures
+
+
+def line_b_alignment(m, blocks):
+    """Static-mode edges of line A at the TX pad against the timing that placed line B (s), rising and falling."""
     t, pad = m.data["time"], m.data["v(PAD_A_TX)"]
     mid = (blocks["driver"]["high"] + blocks["driver"]["low"]) / 2
-    delay = [blocks["delay"]["pad"]["static"][m.run.dc, parity] + blocks["tx"]["correction"][parity]
-             for parity in (0, 1)]
+    pad_delay, correction, _ = placement_tables(blocks, m.run.dc)
+    delay = pad_delay["static"] + correction
+    bits = np.asarray(m.run.bits_a)
+
+    # The search window is centred on each parity's mean, and the direction's own delay taken off after
+    centre = delay.mean(axis=1)
     try:
-        slots, modes = crossings.transition_modes(m.run.bits_a, m.run.bits_b, m.first, m.count)
-        _, offsets = crossings.edge_offsets(t, pad, mid, UI, LAUNCH, m.run.bits_a, m.first, m.count,
-                                            slot_delay=delay)
+        slots, modes = crossings.transition_modes(bits, m.run.bits_b, m.first, m.count)
+        _, offsets = crossings.edge_offsets(t, pad, mid, UI, LAUNCH, bits, m.first, m.count, slot_delay=centre)
     except MeasureError as error:
         raise BenchError(f"{m.run.name}: line A's TX pad is not where line B was placed: {error}") from None
-    return float(np.mean(offsets[modes == "static"]))
+    direction = np.where(bits[slots] == 1, 0, 1)
+    offsets = offsets - (delay[slots % 2, direction] - centre[slots % 2])
+    static = modes == "static"
+    return offsets[static & (direction == 0)], offsets[static & (direction == 1)]
+
+
+def line_b_residual(alignments):
+    """Mean static residual of rising and of falling edges over the segments, and the worse of them (s)."""
+    means = []
+    for direction, name in ((0, "rising"), (1, "falling")):
+        offsets = np.concatenate([pair[direction] for pair in alignments])
+        if offsets.size == 0:
+            raise BenchError(f"no {name} static-mode edge of line A to hold line B's placement against")
+        means.append(float(offsets.mean()))
+    worst = means[int(np.argmax(np.abs(means)))]
+    return means[0], means[1], worst
+
+
+def check_line_b(figures):
+    """Line B is placed from line A's static timing, so a residual past the limit voids the lane."""
+    residual = figures["line_a_static_residual_ps"] * 1e-12
+    if not abs(residual) <= LINE_B_RESIDUAL_LIMIT:
+        raise BenchError(f"line A's static TX edges sit {residual * 1e12:.1f} ps from the timing that placed "
+                         f"line B, beyond {LINE_B_RESIDUAL_LIMIT * 1e12:.0f} ps")
 
 
 def segment_energy(m, vdd):
@@ -256,17 +407,17 @@ def trained_figures(ctx, segments, blocks):
 
     opening, t_edge, threshold = pad_eye(segments)
     figures["pad_eye_width_ui"] = opening.width_ui
-    figures["pad_eye_height_mv"] = opening.height_mv
+    figures["pad_eye_height_mv"] = opening.centre_height_mv
+    figures["pad_eye_height_best_mv"] = opening.height_mv
     clusters = crossing_clusters(segments, t_edge, threshold)
     for mode in MODES:
         figures[f"crossing_centre_{mode}_ps"] = clusters.clusters[mode].centre_ps
     figures["crossing_spread_ps"] = clusters.spread_ps
 
-    alignment = [line_b_alignment(m, blocks, ctx.vdd) for m in segments]
-    figures["line_a_static_residual_ps"] = float(np.mean(alignment)) * 1e12
-    if abs(np.mean(alignment)) > UI / 4:
-        raise BenchError(f"line A's static TX edges sit {np.mean(alignment) * 1e12:.0f} ps from the timing "
-                         "that placed line B")
+    rise, fall, worst = line_b_residual([line_b_alignment(m, blocks) for m in segments])
+    figures["line_a_static_residual_rise_ps"] = rise * 1e12
+    figures["line_a_static_residual_fall_ps"] = fall * 1e12
+    figures["line_a_static_residual_ps"] = worst * 1e12
 
     energies, bits = zip(*(segment_energy(m, ctx.vdd) for m in segments))
     total = np.sum(energies, axis=0)
@@ -316,7 +467,7 @@ def write_eye_png(path, segments, opening, t_edge, threshold, figures, codes, co
     axes.set_ylabel("receiver pad, line A (mV)")
     axes.set_xlim(-1, 1)
     axes.legend(loc="upper right", fontsize=7)
-    axes.set_title(f"Lane bench, trained run, {corner}, schematic: {figures['bits_checked']} bits, "
+    axes.set_title(f"Lane bench, trained run, {corner}, extracted tx_cij_clock: {figures['bits_checked']} bits, "
                    f"DC {codes['dc']} PC {codes['pc']} VC {codes['vc']}\n"
                    f"eye {figures['pad_eye_width_ui']:.2f} UI, {figures['pad_eye_height_mv']:.0f} mV",
                    fontsize=8)

@@ -11,7 +11,7 @@ from model.lane_model import UI, ModelError
 
 @dataclass(frozen=True)
 class EyeComparison:
-    """Eye width and height of both waveforms; errors are the model's, in % of the transistors'."""
+    """Eye width and height at the eye centre of both waveforms; errors are the model's, in % of the transistors'."""
 
     model_width_ui: float
     model_height_mv: float
@@ -38,6 +38,17 @@ def eye_of(t, v, launch, threshold, bits, first, count, max_latency):
     return eyes.eye_opening(t, v, UI, reference.t_edge, threshold, first, count)
 
 
+def compared(t, transistor_v, transistor_threshold, model_v, model_threshold, bits, launch, first, count,
+             max_latency):
+    try:
+        transistor = eye_of(t, transistor_v, launch, transistor_threshold, bits, first, count, max_latency)
+        modelled = eye_of(t, model_v, launch, model_threshold, bits, first, count, max_latency)
+    except MeasureError as error:
+        raise ModelError(f"eye comparison: {error}") from None
+    return EyeComparison(model_width_ui=modelled.width_ui, model_height_mv=modelled.centre_height_mv,
+                         transistor_width_ui=transistor.width_ui, transistor_height_mv=transistor.centre_height_mv)
+
+
 def compare_eyes(model, t, v, bits_a, bits_b, dc, launch, threshold, first, count, max_latency=100):
     """Eye of the transistor pad waveform (t, v) against the model's on the same sent bits.
 
@@ -46,11 +57,17 @@ def compare_eyes(model, t, v, bits_a, bits_b, dc, launch, threshold, first, coun
     at the same threshold.
     """
     t = np.asarray(t, dtype=float)
-    try:
-        transistor = eye_of(t, v, launch, threshold, bits_a, first, count, max_latency)
-        model_v = model.waveform(bits_a, bits_b, dc, t - launch)
-        modelled = eye_of(t, model_v, launch, threshold, bits_a, first, count, max_latency)
-    except MeasureError as error:
-        raise ModelError(f"eye comparison: {error}") from None
-    return EyeComparison(model_width_ui=modelled.width_ui, model_height_mv=modelled.height_mv,
-                         transistor_width_ui=transistor.width_ui, transistor_height_mv=transistor.height_mv)
+    model_v = model.waveform(bits_a, bits_b, dc, t - launch)
+    return compared(t, v, threshold, model_v, threshold, bits_a, launch, first, count, max_latency)
+
+
+def compare_sampler_eyes(model, t, difference, bits_a, bits_b, dc, vc, launch, first, count, max_latency=100):
+    """Transistor eye at the sampler input (PRE_P - PRE_N) against the model's sampler node.
+
+    The model's node is pad-referred, so it is taken from the sampler's threshold and scaled by
+    the preamp gain. The transistor difference is cut at zero.
+    """
+    t = np.asarray(t, dtype=float)
+    threshold = model.vref[vc] + model.sampler_offset
+    model_v = (model.waveform(bits_a, bits_b, dc, t - launch, node="sampler") - threshold) * model.preamp_gain
+    return compared(t, difference, 0.0, model_v, 0.0, bits_a, launch, first, count, max_latency)

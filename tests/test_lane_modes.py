@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from benches import lane_deck, stimulus
+from benches.runner import BenchError
 
 
 def test_slot_mode():
@@ -24,18 +25,57 @@ def test_line_b_edges_shift_by_mode():
     assert changes == [(500e-12 + 30e-12, 0.0)]
 
 
-def test_b_edge_uses_mode_parity_code_correction_and_offset():
-    pad = {mode: np.zeros((10, 2)) for mode in stimulus.MODES}
-    pad["even"][4] = (100e-12, 110e-12)
-    pad["static"][4] = (130e-12, 140e-12)
-    pad["odd"][4] = (160e-12, 175e-12)
-    pad["odd"][0] = (999e-12, 999e-12)
-    blocks = {"delay": {"pad": pad}, "lineb": {"offset": 5e-12}, "tx": {"correction": (2e-12, -3e-12)}}
-    edge = lane_deck.b_edge_function(blocks, 4)
-    assert edge(2, "even") == pytest.approx(stimulus.LAUNCH + 1e-9 + 100e-12 + 2e-12 - 5e-12)
-    assert edge(3, "odd") == pytest.approx(stimulus.LAUNCH + 1.5e-9 + 175e-12 - 3e-12 - 5e-12)
-    assert edge(3, "odd") - edge(3, "static") == pytest.approx(35e-12)
-    assert edge(2, "static") - edge(2, "even") == pytest.approx(30e-12)
+def placement_blocks():
+    """Pad delays [code, parity, direction] unequal everywhere, so a swapped index shows."""
+    pad = {mode: np.zeros((10, 2, 2)) for mode in stimulus.MODES}
+    pad["even"][4] = ((100e-12, 120e-12), (110e-12, 135e-12))
+    pad["static"][4] = ((130e-12, 150e-12), (140e-12, 165e-12))
+    pad["odd"][4] = ((160e-12, 180e-12), (175e-12, 195e-12))
+    pad["odd"][0] = ((999e-12, 999e-12), (999e-12, 999e-12))
+    return {"delay": {"pad": pad}, "lineb": {"offset_rise": 5e-12, "offset_fall": -7e-12},
+            "tx": {"correction": ((2e-12, 4e-12), (-3e-12, -6e-12))}}
+
+
+def test_b_edge_uses_mode_parity_direction_code_correction_and_offset():
+    edge = lane_deck.b_edge_function(placement_blocks(), 4)
+    launch = stimulus.LAUNCH
+    assert edge(2, "even", 0) == pytest.approx(launch + 1e-9 + 100e-12 + 2e-12 - 5e-12)
+    assert edge(2, "even", 1) == pytest.approx(launch + 1e-9 + 120e-12 + 4e-12 + 7e-12)
+    assert edge(3, "odd", 0) == pytest.approx(launch + 1.5e-9 + 175e-12 - 3e-12 - 5e-12)
+    assert edge(3, "odd", 1) == pytest.approx(launch + 1.5e-9 + 195e-12 - 6e-12 + 7e-12)
+    assert edge(3, "odd", 0) - edge(3, "static", 0) == pytest.approx(35e-12)
+    assert edge(2, "static", 1) - edge(2, "even", 1) == pytest.approx(30e-12)
+
+
+@pytest.mark.parametrize("part, key, value", [
+    ("lineb", "offset_rise", None), ("lineb", "offset_fall", None),
+    ("tx", "correction", (1e-12, 2e-12)), ("tx", "correction", ((1e-12, np.nan), (0.0, 0.0))),
+    ("delay", "pad", {mode: np.zeros((10, 2)) for mode in stimulus.MODES}),
+])
+def test_b_edge_refuses_missing_or_averaged_tables(part, key, value):
+    blocks = placement_blocks()
+    if value is None:
+        del blocks[part][key]
+    else:
+        blocks[part][key] = value
+    with pytest.raises(BenchError):
+        lane_deck.b_edge_function(blocks, 4)
+
+
+def test_line_b_edges_take_their_own_direction():
+    shift = {"even": -30e-12, "static": 0.0, "odd": 30e-12}
+    late = (0.0, 7e-12)
+
+    def edge(n, mode, direction):
+        return n * 500e-12 + shift[mode] + late[direction]
+
+    bits_a = [0, 1, 1, 0, 0, 1]
+    bits_b = [0, 1, 0, 0, 1, 1]
+    # slot 1 even, B rises (pull-down off); slot 2 static, B falls (on); slot 4 static, B rises
+    changes = lane_deck.line_b_changes(bits_a, bits_b, edge)
+    assert changes == [(500e-12 - 30e-12, 0.0), (1000e-12 + 7e-12, 1.0), (2000e-12, 0.0)]
+    changes = lane_deck.line_b_changes([1, 0, 0], [1, 0, 0], edge)
+    assert changes == [(500e-12 - 30e-12 + 7e-12, 1.0)]
 
 
 def test_segments_are_one_period_apart_in_phase_by_their_start():
@@ -49,3 +89,32 @@ def test_segments_are_one_period_apart_in_phase_by_their_start():
     assert not np.array_equal(second.bits_a[8:40], first.bits_a[8:40])
     zero = lane_deck.segment("z", codes, 0, 16, 0, 2.5e-9, dc=0)
     assert zero.dc == 0 and zero.pc == 10 and zero.vc == 30
+
+
+def deck_blocks():
+    blocks = placement_blocks()
+    blocks["driver"] = {"r_term": 48.0, "r_pull": 60.0}
+    blocks["tx"].update({"de": (80e-12, 90e-12), "do": (85e-12, 95e-12)})
+    blocks["lineb"]["ramp"] = 90e-12
+    blocks["preamp"] = {"input_capacitance": 180e-15}
+    return blocks
+
+
+def test_line_b_receiver_pad_carries_the_preamp_input():
+    from types import SimpleNamespace
+
+    ctx = SimpleNamespace(vdd=1.2)
+    run = lane_deck.segment("trained0", {"dc": 4, "pc": 10, "vc": 39}, 0, 8, 8, 6e-9)
+    body = lane_deck.deck_body(ctx, run, deck_blocks(), 100e-9)
+    loads = [line for line in body if line.split()[1:2] == ["PAD_B_RX"]]
+    assert loads == ["cprb PAD_B_RX 0 1.800000e-13"]
+    assert not any(line.split()[1:2] == ["PAD_B_TX"] and line.startswith("c") for line in body)
+
+    for value in (None, 0.0, float("nan"), 5e-12):
+        blocks = deck_blocks()
+        if value is None:
+            del blocks["preamp"]["input_capacitance"]
+        else:
+            blocks["preamp"]["input_capacitance"] = value
+        with pytest.raises(BenchError):
+            lane_deck.deck_body(ctx, run, blocks, 100e-9)

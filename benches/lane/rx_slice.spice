@@ -2,7 +2,7 @@
 .subckt rx_slice PAD CKP CKN CQP CQN TD0 TD1 TD2 TD3 TD4 TD5 TD6 TD7 TD8 TD9 TD10 TD11 TD12 TD13 TD14 TD15 SDI SDQ
 + TE0 TE1 TE2 TE3 TE4 TE5 TE6 TE7 TE8 TE9 TE10 TE11 TE12 TE13 TE14 TE15 SEI SEQ
 + VC0 VC1 VC2 VC3 VC4 VC5 RSTB RXD0 RXD1 RXD2 RXD3 RXD4 RXD5 RXD6 RXD7
-+ RXE0 RXE1 RXE2 RXE3 RXE4 RXE5 RXE6 RXE7 RXCLK250 VREF OUTP OUTN CLK VDD VSS
++ RXE0 RXE1 RXE2 RXE3 RXE4 RXE5 RXE6 RXE7 RXCLK250 VREF OUTP OUTN CLK CLKB VDD VSS
 
 * pad and data path
 xterm PAD VDD VSS rx_termination
