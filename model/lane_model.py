@@ -1,4 +1,4 @@
-"""Statistical model of the lane: line A's receiver pad from even, odd and static step responses."""
+"""Statistical model of the lane: line A at its receiver pad and sampler input, from even, odd and static steps."""
 
 import math
 from dataclasses import dataclass, field, replace
@@ -33,15 +33,18 @@ CHANNEL_DECK_PAD = board.PAD_CAPACITANCE - board.esd_capacitance()
 # The delay and driver decks load the TX pad with 50 ohm to VDD
 TX_DECK_LOAD = 50.0
 
-# Taken where the block figures leave these out
+# Front end and sampler of hand-written models. from_blocks takes every one of these from the
+# block figures and fails without them.
 DEFAULT_PREAMP_GAIN = 1.0
+DEFAULT_PREAMP_BANDWIDTH = 2.0e9
+DEFAULT_PREAMP_DELAY = 1.0 / (2 * math.pi * DEFAULT_PREAMP_BANDWIDTH)
 DEFAULT_SAMPLER_OFFSET = 0.0
-# One pole at the preamp's 2.0 GHz bandwidth
-DEFAULT_PREAMP_DELAY = 1.0 / (2 * math.pi * 2.0e9)
-# I_IN rising to the RX clock pad rising, modulo one clock: 125 ps in the first lane's
-# interpolator deck at typical. With it and the preamp delay above, the model puts the eye
-# centre at PC 18 or 50, where the first lane's transistor search found PC 17 or 49.
-DEFAULT_CLOCK_FORWARD = 1.125e-9
+DEFAULT_SAMPLER_APERTURE = 0.0
+
+NODES = ("pad", "sampler")
+# Clock-path figures that from_blocks reads, as (section, name) of the block figures
+CLOCK_PATH = (("clock", "forward"), ("interp", "latency"), ("preamp", "gain"), ("preamp", "delay"),
+              ("preamp", "bandwidth"), ("sampler", "offset"), ("sampler", "aperture"))
 
 # Statistical eye: bits enumerated before and after the sampled one, and the time grid
 PAST_BITS = 4
@@ -57,11 +60,12 @@ class ModelError(Exception):
 
 @dataclass(frozen=True)
 class Eye:
-    """Statistical eye of line A's receiver pad at one compensation code.
+    """Statistical eye of line A at one node (receiver pad or sampler input) and compensation code.
 
     Times are model time in the frame of bit 0 (the I_IN edge that launches it is t = 0), with
     the bits of odd slots folded onto it. The bathtub is the bit error ratio against the
     sampling time at `threshold_v`; worst_one_v and worst_zero_v bound the levels at the ratio.
+    Voltages are pad-referred at both nodes.
     """
 
     dc: int
@@ -77,10 +81,29 @@ class Eye:
     height_profile_v: np.ndarray
     worst_one_v: np.ndarray
     worst_zero_v: np.ndarray
+    node: str = "sampler"
 
     @property
     def centre_phase_ui(self):
         return (self.centre[0] / UI) % 1.0
+
+
+@dataclass(frozen=True)
+class Margin:
+    """Where a trained data sampler sits in the eye at its own threshold.
+
+    margin_ui is twice the distance from the sampling instant to the nearer end of the opening
+    that holds it (zero when no opening holds it). eye_width_ui and centre_s describe that
+    opening, or the widest one when the instant is outside every opening. offset_s is the
+    instant less the centre, within +-UI/2.
+    """
+
+    margin_ui: float
+    eye_width_ui: float
+    instant_s: float
+    centre_s: float
+    offset_s: float
+    threshold_v: float
 
 
 def widest(eyes):
@@ -101,19 +124,39 @@ def slot_modes(delta_a, delta_b):
     return np.where(both & (delta_a == delta_b), 0, np.where(both, 2, 1))
 
 
+def directions(delta):
+    """Edge direction per slot (0 rising, 1 falling) from a line's change; slots without an edge read 0."""
+    return (np.asarray(delta) < 0).astype(np.int64)
+
+
+def wrap_ui(offset):
+    """A time offset folded into -UI/2 .. +UI/2."""
+    return float((offset / UI + 0.5) % 1.0 - 0.5) * UI
+
+
 @dataclass
 class LaneModel:
-    """Line A of the coupled pair, from the TX clock edge to the sampler decision."""
+    """Line A of the coupled pair, from the TX clock edge to the sampler decision.
+
+    `responses` are the steps at the sampler input, pad-referred (the front end at unity DC
+    gain), and `pad_responses` those at the receiver pad. A hand-written model may leave the
+    pad ones out, and both nodes then carry the same steps. The preamp's delay and bandwidth
+    are already inside the sampler-input steps, and preamp_gain only scales reported sampler
+    voltages.
+    """
 
     responses: Responses
-    tx_delay: np.ndarray            # [code, mode, parity], s, I_IN edge to source ramp centre
+    tx_delay: np.ndarray            # [code, mode, parity, direction], s, I_IN edge to source ramp centre
     high: float                     # receiver pad with line A high, V
     vref: np.ndarray                # [vref code], V
     clock_latency: np.ndarray       # [interpolator code], RX clock pad to CLK, s
     clock_forward: float            # I_IN edge to RX clock pad, s
     preamp_delay: float = DEFAULT_PREAMP_DELAY
     preamp_gain: float = DEFAULT_PREAMP_GAIN
+    preamp_bandwidth: float = DEFAULT_PREAMP_BANDWIDTH
     sampler_offset: float = DEFAULT_SAMPLER_OFFSET
+    sampler_aperture: float = DEFAULT_SAMPLER_APERTURE  # CLK mid-level to the effective instant, s
+    pad_responses: Responses = None
     data_jitter: float = DATA_JITTER
     clock_jitter: float = CLOCK_JITTER
     past_bits: int = PAST_BITS
@@ -127,8 +170,10 @@ class LaneModel:
         # The bench reads each latency modulo one clock; the codes turn it once, so unwrap
         latency = np.unwrap(np.asarray(self.clock_latency, dtype=float), period=CLOCK_PERIOD)
         self.clock_latency = latency - np.floor(latency[0] / CLOCK_PERIOD) * CLOCK_PERIOD
-        if self.tx_delay.shape != (COMPENSATION_CODES, 3, 2) or not np.all(np.isfinite(self.tx_delay)):
-            raise ModelError(f"TX delay table must be finite, shape (10, 3, 2), got {self.tx_delay.shape}")
+        if self.tx_delay.shape != (COMPENSATION_CODES, 3, 2, 2) or not np.all(np.isfinite(self.tx_delay)):
+            raise ModelError(f"TX delay table must be finite, shape (10, 3, 2, 2), got {self.tx_delay.shape}")
+        if self.pad_responses is None:
+            self.pad_responses = self.responses
         if self.vref.shape != (VREF_CODES,) or self.clock_latency.shape != (INTERP_CODES,):
             raise ModelError("Vref and clock latency tables must hold 64 codes each")
         self.frame = self._choose_frame()
@@ -146,6 +191,8 @@ class LaneModel:
             mode_delay_s = number(mode_delay_s, "mode_delay_s", -0.5e-9, 0.5e-9)
         driver = figures["driver"]
         termination = figures["termination"]["impedance"]
+        preamp = figures["preamp"]
+        sampler = figures["sampler"]
         source = (driver["z_high"] + driver["z_low"]) / 2
         pad = board.PAD_CAPACITANCE
 
@@ -164,52 +211,55 @@ class LaneModel:
             shift_odd -= (mode_delay_s - measured_delay) / 2
 
         # Driver as a Thevenin source: its mean impedance, and the step that gives the
-        # measured swing into the decks' 50 ohm
+        # measured swing into the decks' 50 ohm. The sampler input is the pad through the
+        # preamp's pole and delay.
         height = driver["swing"] * (source + TX_DECK_LOAD) / TX_DECK_LOAD
-        steps = {}
-        for edge in ("rise", "fall"):
-            ramp = driver[edge] / 0.6
-            even, odd = responses.channel_modes(source, termination, pad, ramp, height)
-            steps[edge] = (even.shifted(shift_even), odd.shifted(shift_odd))
-        model_responses = Responses.from_modes(steps["rise"][0], steps["rise"][1],
-                                               steps["fall"][0], steps["fall"][1])
+        front_end = {"pad": None, "sampler": (preamp["delay"], preamp["bandwidth"])}
+        node_responses = {}
+        for node in NODES:
+            steps = {}
+            for edge in ("rise", "fall"):
+                ramp = driver[edge] / 0.6
+                try:
+                    even, odd = responses.channel_modes(source, termination, pad, ramp, height, front_end[node])
+                except ResponseError as error:
+                    raise ModelError(f"{node} steps: {error}") from None
+                steps[edge] = (even.shifted(shift_even), odd.shifted(shift_odd))
+            node_responses[node] = Responses.from_modes(steps["rise"][0], steps["rise"][1],
+                                                        steps["fall"][0], steps["fall"][1])
 
         # Pad delays are mid-level crossings into the deck's lumped 50 ohm and pad capacitance
         lumped = (source * TX_DECK_LOAD / (source + TX_DECK_LOAD)) * pad
         pad_delay = figures["delay"]["pad"]
         tx_delay = np.stack([pad_delay[mode] for mode in MODES], axis=1) - lumped
 
-        forward = figures["interp"].get("forward")
         notes = {"mode_delay_measured_s": measured_delay,
                  "mode_delay_model_s": measured_delay if mode_delay_s is None else mode_delay_s,
                  "source_ohms": source, "termination_ohms": termination}
-        if forward is None:
-            forward = DEFAULT_CLOCK_FORWARD
-            notes["clock_forward"] = "default"
-        else:
-            notes["clock_forward"] = "measured"
-        preamp = figures.get("preamp", {})
-        sampler = figures.get("sampler", {})
-        for key, present in (("preamp_gain", "gain" in preamp), ("preamp_delay", "delay" in preamp),
-                             ("sampler_offset", "offset" in sampler)):
-            notes[key] = "measured" if present else "default"
-        return cls(responses=model_responses, tx_delay=tx_delay, high=driver["high"],
-                   vref=figures["vref"]["vref"], clock_latency=figures["interp"]["latency"],
-                   clock_forward=forward,
-                   preamp_delay=preamp.get("delay", DEFAULT_PREAMP_DELAY),
-                   preamp_gain=preamp.get("gain", DEFAULT_PREAMP_GAIN),
-                   sampler_offset=sampler.get("offset", DEFAULT_SAMPLER_OFFSET), notes=notes)
+        notes.update(clock_path_notes(figures))
+        return cls(responses=node_responses["sampler"], pad_responses=node_responses["pad"], tx_delay=tx_delay,
+                   high=driver["high"], vref=figures["vref"]["vref"], clock_latency=figures["interp"]["latency"],
+                   clock_forward=figures["clock"]["forward"], preamp_delay=preamp["delay"],
+                   preamp_gain=preamp["gain"], preamp_bandwidth=preamp["bandwidth"],
+                   sampler_offset=sampler["offset"], sampler_aperture=sampler["aperture"], notes=notes)
 
     def with_jitter(self, data=None, clock=None):
         """A copy with other random jitter (rms, s)."""
         return replace(self, data_jitter=self.data_jitter if data is None else data,
                        clock_jitter=self.clock_jitter if clock is None else clock, _eyes={})
 
+    def node_responses(self, node):
+        if node == "sampler":
+            return self.responses
+        if node == "pad":
+            return self.pad_responses
+        raise ModelError(f"node {node!r} is neither 'pad' nor 'sampler'")
+
     # Levels and timing
 
     @property
     def swing(self):
-        return self.responses.swing
+        return self.pad_responses.swing
 
     @property
     def low(self):
@@ -220,16 +270,20 @@ class LaneModel:
             raise ModelError(f"compensation code {dc!r} is out of 0..9")
         return int(dc)
 
+    def decision_time(self, code):
+        """I_IN edge to the sampler's effective instant at an interpolator code 0..63, before framing."""
+        return self.clock_forward + self.clock_latency[code] + self.sampler_aperture
+
     def tau(self, code):
-        """Sampling time of instant 0 at an interpolator code; codes past 0..63 count whole turns."""
+        """Decision time of instant 0 at the sampler input for an interpolator code; codes past
+        0..63 count whole turns."""
         if not isinstance(code, (int, np.integer)):
             raise ModelError(f"interpolator code {code!r} is not an integer")
         turns, code = divmod(int(code), INTERP_CODES)
-        return (self.clock_forward + self.clock_latency[code] - self.preamp_delay
-                + (turns - self.frame) * CLOCK_PERIOD)
+        return self.decision_time(code) + (turns - self.frame) * CLOCK_PERIOD
 
     def bit_zero_centre(self):
-        """Model time of the centre of victim bit 0 at the pad, static transitions, code 0."""
+        """Model time of the centre of victim bit 0 at the sampler input, static transitions, code 0."""
         crossing = self.tx_delay[0, 1].mean() + self.responses.self_rise.crossing()
         return crossing + UI / 2
 
@@ -237,7 +291,7 @@ class LaneModel:
         # Whole clocks taken off every sampling time, so that each data instant decides a bit
         # sent at least one UI earlier and the decisions of a block never need later bits
         centre = self.bit_zero_centre()
-        raw = [self.clock_forward + self.clock_latency[c] - self.preamp_delay for c in range(INTERP_CODES)]
+        raw = [self.decision_time(c) for c in range(INTERP_CODES)]
         leads = [int(round((t - centre) / UI)) for t in raw]
         return math.ceil((1 + max(leads)) / 2)
 
@@ -246,33 +300,40 @@ class LaneModel:
         return -int(round((self.tau(data_code) - self.bit_zero_centre()) / UI))
 
     def edge_times(self, bits_a, bits_b, dc):
-        """Source edges of both lines: change per slot (-1, 0, +1) and model time of each slot's edge."""
+        """Source edges of both lines: change per slot (-1, 0, +1) and model time of each line's
+        edge, from the slot's mode and parity and that line's own direction."""
         delta_a = np.diff(bits_a, prepend=bits_a[:1])
         delta_b = np.diff(bits_b, prepend=bits_b[:1])
         modes = slot_modes(delta_a, delta_b)
         slots = np.arange(bits_a.size)
-        return delta_a, delta_b, slots * UI + self.tx_delay[dc, modes, slots % 2]
+        delay = self.tx_delay[dc]
+        time_a = slots * UI + delay[modes, slots % 2, directions(delta_a)]
+        time_b = slots * UI + delay[modes, slots % 2, directions(delta_b)]
+        return delta_a, delta_b, time_a, time_b
 
-    # Deterministic and sampled pad voltage
+    # Deterministic and sampled voltage at either node
 
     def _window(self):
-        last = max(self.responses.self_rise.times[-1], self.responses.cross_rise.times[-1])
+        last = max(table.times[-1] for r in (self.responses, self.pad_responses)
+                   for table in (r.self_rise, r.cross_rise))
         return int(math.ceil((last + self.tx_delay.max()) / UI)) + 2
 
-    def pad_voltage(self, times, bits_a, bits_b, dc, jitter_a=None, jitter_b=None):
-        """Line A's receiver pad at model times; bits before the first are taken as the first, and
-        after the last as the last."""
+    def node_voltage(self, times, bits_a, bits_b, dc, node="sampler", jitter_a=None, jitter_b=None):
+        """Line A at model times, pad-referred, at the receiver pad or the sampler input; bits
+        before the first are taken as the first, and after the last as the last."""
         bits_a = as_bits(bits_a, "victim")
         bits_b = as_bits(bits_b, "neighbour")
         if bits_a.size != bits_b.size:
             raise ModelError(f"victim and neighbour streams differ in length ({bits_a.size}, {bits_b.size})")
-        return self._pad_voltage(np.asarray(times, dtype=float), bits_a, bits_b, self.check_dc(dc),
-                                 jitter_a, jitter_b)
+        return self._voltage(np.asarray(times, dtype=float), bits_a, bits_b, self.check_dc(dc),
+                             jitter_a, jitter_b, self.node_responses(node))
 
-    def _pad_voltage(self, times, bits_a, bits_b, dc, jitter_a, jitter_b):
-        delta_a, delta_b, edge_time = self.edge_times(bits_a, bits_b, dc)
-        time_a = edge_time if jitter_a is None else edge_time + jitter_a
-        time_b = edge_time if jitter_b is None else edge_time + jitter_b
+    def _voltage(self, times, bits_a, bits_b, dc, jitter_a, jitter_b, node_responses):
+        delta_a, delta_b, time_a, time_b = self.edge_times(bits_a, bits_b, dc)
+        if jitter_a is not None:
+            time_a = time_a + jitter_a
+        if jitter_b is not None:
+            time_b = time_b + jitter_b
 
         # Edges older than the window have settled into the level of the bit before it
         last = bits_a.size - 1
@@ -280,25 +341,27 @@ class LaneModel:
         slots = newest[..., None] - self.window_offsets
         inside = (slots >= 0) & (slots <= last)
         index = np.clip(slots, 0, last)
-        voltage = self.low + self.swing * bits_a[np.clip(newest - self.window - 1, 0, last)]
+        swing = node_responses.swing
+        voltage = self.high - swing + swing * bits_a[np.clip(newest - self.window - 1, 0, last)]
 
         # One gather over the four tables: rows self fall, self rise, cross fall, cross rise
         delta_a = np.where(inside, delta_a[index], 0)
         delta_b = np.where(inside, delta_b[index], 0)
         ages = np.stack([times[..., None] - time_a[index], times[..., None] - time_b[index]])
         rows = np.stack([delta_a > 0, 2 + (delta_b > 0)])
-        steps = self.responses.lookup(rows, ages)
+        steps = node_responses.lookup(rows, ages)
         return voltage + np.sum(delta_a * steps[0] + delta_b * steps[1], axis=-1)
 
-    def waveform(self, victim_bits, neighbour_bits, dc, t):
-        """Deterministic receiver-pad voltage of line A at model times t (no jitter)."""
-        return self.pad_voltage(t, victim_bits, neighbour_bits, dc)
+    def waveform(self, victim_bits, neighbour_bits, dc, t, node="pad"):
+        """Deterministic voltage of line A at model times t (no jitter), pad-referred, at the
+        receiver pad or the sampler input."""
+        return self.node_voltage(t, victim_bits, neighbour_bits, dc, node)
 
     def sample(self, victim_bits, neighbour_bits, dc, data_code, vref_code, rng):
         """Data and edge decisions of the victim, one per instant k.
 
-        data[k] is taken at k*UI + tau(data_code) and edge[k] at the edge clock (code + 16),
-        half a UI later. Codes past 0..63 count whole turns of the interpolator, so a caller
+        Both decide at the sampler input: data[k] at k*UI + tau(data_code) and edge[k] at the
+        edge clock (code + 16), half a UI later. Codes past 0..63 count whole turns of the interpolator, so a caller
         that unwraps its code keeps the instants moving as RXCLK250 does in silicon. data[k]
         decides victim bit k - latency_ui(data_code). Random jitter on every source edge and
         every sampling instant is drawn from rng. The sampler offset of the block figures is
@@ -316,26 +379,53 @@ class LaneModel:
         instants = np.arange(count) * UI
         times = np.concatenate([instants + self.tau(data_code), instants + self.tau(int(data_code) + EDGE_OFFSET)])
         times = times + rng.normal(0.0, self.clock_jitter, times.size)
-        voltage = self.pad_voltage(times, victim, neighbour, dc, jitter_a, jitter_b)
+        voltage = self.node_voltage(times, victim, neighbour, dc, "sampler", jitter_a, jitter_b)
         decisions = (voltage > self.vref[vref_code] + self.sampler_offset).astype(np.int8)
         return decisions[:count], decisions[count:]
 
     # Statistical eye
 
-    def statistical_eye(self, dc, ber=BER, threshold=None):
+    def statistical_eye(self, dc, ber=BER, threshold=None, node="sampler"):
         """Eye at the given bit error ratio: width from the bathtub at the threshold (by default
         the vertical centre of the eye), height at the best phase with the jitter at that ratio."""
         dc = self.check_dc(dc)
         if not 0 < ber < 0.5:
             raise ModelError(f"bit error ratio {ber!r} is out of (0, 0.5)")
-        key = (dc, ber, threshold)
+        self.node_responses(node)
+        key = (dc, ber, threshold, node)
         if key not in self._eyes:
-            self._eyes[key] = self._statistical_eye(dc, ber, threshold)
+            self._eyes[key] = self._statistical_eye(dc, ber, threshold, node)
         return self._eyes[key]
 
-    def timing_margin_ui(self, dc, ber=BER):
-        """Bathtub width at the ratio, UI (an estimate with the assumed random jitter)."""
-        return self.statistical_eye(dc, ber).width_ui
+    def margin(self, dc, pc, vc, ber=BER):
+        """Timing margin of the data sampler at interpolator code pc and Vref code vc, at the
+        sampler input and its threshold vref[vc] + sampler_offset (an estimate with the assumed
+        random jitter). Both slot parities are sampled at the one phase, so the eye is folded."""
+        for name, code, count in (("interpolator", pc, INTERP_CODES), ("Vref", vc, VREF_CODES)):
+            if not isinstance(code, (int, np.integer)) or not 0 <= code < count:
+                raise ModelError(f"{name} code {code!r} is out of 0..{count - 1}")
+        threshold = float(self.vref[vc] + self.sampler_offset)
+        eye = self.statistical_eye(dc, ber, threshold=threshold)
+        instant = self.instant_in_eye(eye, pc)
+        for left, right in open_runs(eye.bathtub_time_s, eye.bathtub_ber, ber):
+            if left <= instant <= right:
+                centre = (left + right) / 2
+                return Margin(margin_ui=2 * min(instant - left, right - instant) / UI,
+                              eye_width_ui=(right - left) / UI, instant_s=instant, centre_s=centre,
+                              offset_s=wrap_ui(instant - centre), threshold_v=threshold)
+        return Margin(margin_ui=0.0, eye_width_ui=eye.width_ui, instant_s=instant, centre_s=eye.centre[0],
+                      offset_s=wrap_ui(instant - eye.centre[0]), threshold_v=threshold)
+
+    def timing_margin_ui(self, dc, pc, vc, ber=BER):
+        """Margin of the trained data sampler, UI (see margin())."""
+        return self.margin(dc, pc, vc, ber).margin_ui
+
+    def centre_codes(self, dc, ber=BER):
+        """Interpolator and Vref codes nearest the centre of the sampler-input eye at dc."""
+        eye = self.statistical_eye(dc, ber)
+        offsets = [abs(wrap_ui(self.tau(code) - eye.centre[0])) for code in range(INTERP_CODES)]
+        levels = np.abs(self.vref + self.sampler_offset - eye.centre[1])
+        return int(np.argmin(offsets)), int(np.argmin(levels))
 
     def best_dc(self):
         """Compensation code 0..9 with the widest statistical eye."""
@@ -343,15 +433,15 @@ class LaneModel:
 
     def instant_in_eye(self, eye, code):
         """Model time in the eye's frame (bit 0's slot) of the data instant at a code."""
-        offset = ((self.tau(code) - eye.centre[0]) / UI + 0.5) % 1.0 - 0.5
-        return eye.centre[0] + offset * UI
+        return eye.centre[0] + wrap_ui(self.tau(code) - eye.centre[0])
 
     def scan_prediction(self, dc, data_code, ber):
         """What a margin scan around data_code should find at a given error ratio (1 / bits a point).
 
         Returns the interpolator codes next to and including data_code whose data instants stay
-        inside the bathtub's opening (at most 32, one UI), and the Vref codes inside the
-        vertical opening at the instant of data_code, with the sampler offset.
+        inside the bathtub's opening at the sampler input (at most 32, one UI), and the Vref
+        codes inside the vertical opening at the instant of data_code, with the sampler offset.
+        Levels are pad-referred, as the Vref codes are.
         """
         eye = self.statistical_eye(dc, ber)
 
@@ -376,20 +466,32 @@ class LaneModel:
         return {"width_codes": width, "height_codes": height, "instant_s": float(at),
                 "top_v": float(top), "bottom_v": float(bottom)}
 
-    def figures(self, dc, ber=BER):
-        """The model's figures at one compensation code, named as the benches print them."""
-        eye = self.statistical_eye(dc, ber)
-        return {"timing_margin_ui": eye.width_ui, "model_eye_height_mv": eye.height_v * 1e3,
-                "model_eye_centre_height_mv": eye.centre_height_v * 1e3,
-                "model_sampler_eye_height_mv": eye.height_v * self.preamp_gain * 1e3,
-                "model_threshold_v": eye.threshold_v, "model_dc": dc}
+    def figures(self, dc, pc, vc, ber=BER):
+        """The model's figures at one set of trained codes, named as the benches print them.
 
-    def _statistical_eye(self, dc, ber, threshold):
+        Eye heights are given at the eye's centre and at its best phase. Sampler-input
+        heights are in volts at the sampler, that is the pad-referred height times the
+        preamp gain.
+        """
+        margin = self.margin(dc, pc, vc, ber)
+        pad = self.statistical_eye(dc, ber, node="pad")
+        sampler = self.statistical_eye(dc, ber)
+        gain = self.preamp_gain * 1e3
+        return {"timing_margin_ui": margin.margin_ui, "model_eye_width_ui": margin.eye_width_ui,
+                "model_sampling_offset_ps": margin.offset_s * 1e12, "model_threshold_v": margin.threshold_v,
+                "model_pad_eye_width_ui": pad.width_ui,
+                "model_pad_eye_height_centre_mv": pad.centre_height_v * 1e3,
+                "model_pad_eye_height_best_mv": pad.height_v * 1e3,
+                "model_sampler_eye_height_centre_mv": sampler.centre_height_v * gain,
+                "model_sampler_eye_height_best_mv": sampler.height_v * gain,
+                "model_dc": dc, "model_pc": pc, "model_vc": vc}
+
+    def _statistical_eye(self, dc, ber, threshold, node):
         # Bits of both slot parities are sampled at one phase (CLK and CLKB), so the eye folds
         # the two: a duty error of the TX clock narrows it
         sigma = math.hypot(self.data_jitter, self.clock_jitter)
         reach = max(1, int(round(float(-ndtri(ber)) * sigma / EYE_GRID))) if sigma > 0 else 0
-        parities = [self.pattern_voltages(dc, parity) for parity in (0, 1)]
+        parities = [self.pattern_voltages(dc, parity, node) for parity in (0, 1)]
         grid = parities[0][0]
 
         # Height: each pattern held at its worst over the jitter that the ratio allows
@@ -412,11 +514,11 @@ class LaneModel:
                    centre=(centre_time, float((worst_one[centre_index] + worst_zero[centre_index]) / 2)),
                    centre_height_v=float(profile[centre_index]), threshold_v=threshold,
                    bathtub_time_s=grid, bathtub_ber=bathtub, height_time_s=grid, height_profile_v=profile,
-                   worst_one_v=worst_one, worst_zero_v=worst_zero)
+                   worst_one_v=worst_one, worst_zero_v=worst_zero, node=node)
 
-    def pattern_voltages(self, dc, parity=0):
-        """Pad voltage over the bit of slot `parity` (0 or 1) for every pattern of both lines,
-        from `past_bits` before it to `future_bits` after it.
+    def pattern_voltages(self, dc, parity=0, node="sampler"):
+        """Voltage at the node over the bit of slot `parity` (0 or 1) for every pattern of both
+        lines, from `past_bits` before it to `future_bits` after it.
 
         Returns the time grid (model time of bit 0's slot: the bit of slot 1 is shifted back by
         one UI onto it), voltages [pattern, time], whether the bit is a one, and the lowest and
@@ -430,22 +532,24 @@ class LaneModel:
         bits_a, bits_b = bits[:, :count], bits[:, count:]
         slots = np.arange(-past, future + 1) + parity
 
-        r = self.responses
+        r = self.node_responses(node)
         crossing = self.tx_delay[dc, 1].mean() + r.self_rise.crossing()
         relative = np.arange(crossing - EYE_MARGIN_UI * UI, crossing + (1 + EYE_MARGIN_UI) * UI, EYE_GRID)
         grid = relative + parity * UI
 
-        # Edges inside the pattern, with their mode's timing. A slot's edge takes one of three
-        # times, so each table is looked up once a mode and gathered for every pattern.
-        voltage = np.repeat((self.low + self.swing * bits_a[:, 0])[:, None], grid.size, axis=1)
+        # Edges inside the pattern, with their mode's and direction's timing. A line's edge takes
+        # one of six times, so each table is looked up once a mode and gathered for every pattern.
+        voltage = np.repeat((self.high - r.swing + r.swing * bits_a[:, 0])[:, None], grid.size, axis=1)
         for j in range(1, count):
             slot = slots[j]
             delta_a = bits_a[:, j] - bits_a[:, j - 1]
             delta_b = bits_b[:, j] - bits_b[:, j - 1]
             modes = slot_modes(delta_a, delta_b)
-            ages = grid[None, :] - (slot * UI + self.tx_delay[dc, :, slot % 2])[:, None]
+            launch = slot * UI + self.tx_delay[dc, :, slot % 2]
+            rising = grid[None, :] - launch[:, 0, None]
+            falling = grid[None, :] - launch[:, 1, None]
             for delta, rise, fall in ((delta_a, r.self_rise, r.self_fall), (delta_b, r.cross_rise, r.cross_fall)):
-                steps = np.concatenate([fall(ages), rise(ages)])
+                steps = np.concatenate([fall(falling), rise(rising)])
                 chosen = steps[3 * (delta > 0) + modes]
                 voltage += delta[:, None] * chosen
 
@@ -466,16 +570,17 @@ class LaneModel:
         and the least and most that the free bits add, on the grid.
 
         Older edges (slots up to edge_slot) use their step's distance from its settled value;
-        later ones (from edge_slot + 1) their step itself. Both use static timing, the later
-        edges at their earliest mode, and the mean of the rising and falling tables.
+        later ones (from edge_slot + 1) their step itself. Both take the mean of the rising and
+        falling tables, each at its own direction's timing: static for older edges, the
+        earliest mode for later ones.
         """
         def step(slot):
             if older:
                 when = slot * UI + self.tx_delay[dc, 1, slot % 2]
             else:
-                when = slot * UI + self.tx_delay[dc, :, slot % 2].min()
-            value = (tables[0](grid - when) + tables[1](grid - when)) / 2
-            return (self.swing - value) if settled and older else value
+                when = slot * UI + self.tx_delay[dc, :, slot % 2].min(axis=0)
+            value = (tables[0](grid - when[0]) + tables[1](grid - when[1])) / 2
+            return ((tables[0].final + tables[1].final) / 2 - value) if settled and older else value
 
         if older:
             levels = [step(edge_slot - n) for n in range(TAIL_BITS)] + [np.zeros_like(grid)]
@@ -549,17 +654,13 @@ def bathtub_ber(grid, voltages, ones, low, high, threshold, sigma):
     return total / patterns
 
 
-def open_region(grid, ber_values, ber):
-    """Widest run of the grid with the error ratio at or under ber: width, start and stop times."""
+def open_runs(grid, ber_values, ber):
+    """Every run of the grid with the error ratio at or under ber, as (start, stop) times with
+    the ends placed between grid points on the log of the ratio."""
     good = ber_values <= ber
-    if not good.any():
-        return 0.0, float("nan"), float("nan")
     edges = np.flatnonzero(np.diff(np.concatenate([[0], good.astype(np.int8), [0]])))
     starts, stops = edges[::2], edges[1::2] - 1
-    longest = int(np.argmax(stops - starts))
-    start, stop = starts[longest], stops[longest]
 
-    # Ends between grid points, on the log of the ratio
     def between(inside, outside):
         if outside < 0 or outside >= grid.size:
             return grid[inside]
@@ -567,7 +668,15 @@ def open_region(grid, ber_values, ber):
         x = (np.log10(ber) - a) / (b - a) if b != a else 0.0
         return grid[inside] + x * (grid[outside] - grid[inside])
 
-    left, right = between(start, start - 1), between(stop, stop + 1)
+    return [(float(between(start, start - 1)), float(between(stop, stop + 1))) for start, stop in zip(starts, stops)]
+
+
+def open_region(grid, ber_values, ber):
+    """Widest run of the grid with the error ratio at or under ber: width, start and stop times."""
+    runs = open_runs(grid, ber_values, ber)
+    if not runs:
+        return 0.0, float("nan"), float("nan")
+    left, right = max(runs, key=lambda run: run[1] - run[0])
     return float(right - left), float(left), float(right)
 
 
@@ -630,14 +739,15 @@ def read_blocks(blocks):
         raise ModelError("channel.mode_delay disagrees with its own even and odd arrivals")
     figures["channel"] = {"arrival": arrival, "mode_delay": mode_delay}
 
+    # CLKT by [code, edge]; pad by [code, slot parity, pad edge direction]
     delay = section(blocks, "delay")
     figures["delay"] = {}
-    for name, high in (("clkt", 1e-9), ("pad", 2e-9)):
+    for name, shape, high in (("clkt", (COMPENSATION_CODES, 2), 1e-9), ("pad", (COMPENSATION_CODES, 2, 2), 2e-9)):
         part = entry(delay, name, "delay")
         if not isinstance(part, dict):
             raise ModelError(f"delay.{name} is not a table of modes")
         figures["delay"][name] = {mode: table(entry(part, mode, f"delay.{name}"), f"delay.{name}.{mode}",
-                                              (COMPENSATION_CODES, 2), 0.0, high) for mode in MODES}
+                                              shape, 0.0, high) for mode in MODES}
 
     driver = section(blocks, "driver")
     values = {"high": (0.3, 1.5), "low": (0.0, 1.5), "swing": (0.02, 1.5), "z_high": (5.0, 500.0),
@@ -652,32 +762,41 @@ def read_blocks(blocks):
     figures["termination"] = {"impedance": number(entry(termination, "impedance", "termination"),
                                                   "termination.impedance", 5.0, 500.0)}
 
-    interp = section(blocks, "interp")
-    figures["interp"] = {"latency": table(entry(interp, "latency", "interp"), "interp.latency",
-                                          (INTERP_CODES,), 0.0, 3e-9)}
-    if "forward" in interp:
-        figures["interp"]["forward"] = number(interp["forward"], "interp.forward", 0.0, 5e-9)
     vref = section(blocks, "vref")
     figures["vref"] = {"vref": table(entry(vref, "vref", "vref"), "vref.vref", (VREF_CODES,), 0.0, 1.5)}
 
-    # Optional figures, defaults in the model's constants where absent
-    if "preamp" in blocks:
-        preamp = section(blocks, "preamp")
-        figures["preamp"] = {}
-        if "gain" in preamp:
-            figures["preamp"]["gain"] = number(preamp["gain"], "preamp.gain", 0.5, 100.0)
-        if "delay" in preamp:
-            figures["preamp"]["delay"] = number(preamp["delay"], "preamp.delay", 0.0, 0.5e-9)
-    if "sampler" in blocks:
-        sampler = section(blocks, "sampler")
-        figures["sampler"] = {}
-        if "offset" in sampler:
-            figures["sampler"]["offset"] = number(sampler["offset"], "sampler.offset", -0.2, 0.2)
+    # Clock path, I_IN to the sampler's decision
+    interp = section(blocks, "interp")
+    figures["interp"] = {"latency": table(entry(interp, "latency", "interp"), "interp.latency",
+                                          (INTERP_CODES,), 0.0, 3e-9)}
+    limits = {("clock", "forward"): (0.0, 5e-9),
+              ("preamp", "gain"): (0.5, 100.0), ("preamp", "delay"): (0.0, 0.5e-9),
+              ("preamp", "bandwidth"): (0.1e9, 100e9),
+              ("sampler", "offset"): (-0.2, 0.2), ("sampler", "aperture"): (-0.2e-9, 0.3e-9)}
+    for (name, key), (low, high) in limits.items():
+        part = section(blocks, name)
+        figures.setdefault(name, {})[key] = number(entry(part, key, name), f"{name}.{key}", low, high)
     return figures
 
 
+def clock_path_notes(figures):
+    """Where each clock-path figure came from, and its value, for the benches' logs."""
+    notes = {}
+    for name, key in CLOCK_PATH:
+        value = figures[name][key]
+        label = f"{name}_{key}"
+        notes[label] = "measured"
+        if name == "interp":
+            notes[f"{label}_code0_s"] = float(value[0])
+        else:
+            unit = {"gain": "vv", "bandwidth": "hz", "offset": "v"}.get(key, "s")
+            notes[f"{label}_{unit}"] = float(value)
+    return notes
+
+
 class LaneStream:
-    """One lane's receiver fed a few bits at a time, as a bench of the logic drives it.
+    """One lane's receiver fed a few bits at a time, as a bench of the logic drives it, deciding
+    at the sampler input.
 
     It keeps the sent bits and their edge jitter, so every edge keeps one time across calls,
     and unwraps the interpolator code (a step of at most half a turn between calls), so the
@@ -739,8 +858,8 @@ class LaneStream:
         instants = np.arange(newest - count - self.delay, newest - self.delay) - self.first
         times = np.concatenate([instants * UI + model.tau(code), instants * UI + model.tau(code + EDGE_OFFSET)])
         times = times + self.rng.normal(0.0, model.clock_jitter, times.size)
-        voltage = model._pad_voltage(times, self.bits_a, self.bits_b, model.check_dc(dc),
-                                     self.jitter_a, self.jitter_b)
+        voltage = model._voltage(times, self.bits_a, self.bits_b, model.check_dc(dc),
+                                 self.jitter_a, self.jitter_b, model.responses)
         decisions = (voltage > model.vref[vref_code] + model.sampler_offset).astype(np.int8)
         return decisions[:count], decisions[count:]
 
@@ -755,50 +874,70 @@ def main(argv=None):
     parser.add_argument("blocks", type=Path)
     parser.add_argument("--mode-delay-ps", type=float, help="override the channel's even-minus-odd mode delay")
     parser.add_argument("--ber", type=float, default=BER)
-    parser.add_argument("--dc", type=int, help="code of the bathtub plot (default: the widest)")
-    parser.add_argument("--bathtub-png", type=Path, help="write the bathtub of one code here")
+    parser.add_argument("--dc", type=int, help="compensation code of the margin and the plot (default: the widest eye)")
+    parser.add_argument("--pc", type=int, help="data interpolator code (default: nearest the eye's centre)")
+    parser.add_argument("--vc", type=int, help="Vref code (default: nearest the eye's centre)")
+    parser.add_argument("--bathtub-png", type=Path, help="write the bathtub at the sampler input here")
     args = parser.parse_args(argv)
     try:
         figures = json.loads(args.blocks.read_text())
         override = None if args.mode_delay_ps is None else args.mode_delay_ps * 1e-12
         model = LaneModel.from_blocks(figures, mode_delay_s=override)
+        print("statistical eye at the sampler input")
+        print("code  width_ui  height_mv  centre_ps")
+        eyes = []
+        for dc in range(COMPENSATION_CODES):
+            eye = model.statistical_eye(dc, args.ber)
+            eyes.append(eye)
+            print(f"{dc:4d}  {eye.width_ui:8.3f}  {eye.height_v * 1e3:9.1f}  {eye.centre[0] * 1e12:9.1f}")
+        best = widest(eyes)
+        dc = best.dc if args.dc is None else model.check_dc(args.dc)
+        pc, vc = model.centre_codes(dc, args.ber)
+        pc = pc if args.pc is None else args.pc
+        vc = vc if args.vc is None else args.vc
+        margin = model.margin(dc, pc, vc, args.ber)
     except (OSError, ValueError, ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    print("code  width_ui  height_mv  centre_ps")
-    eyes = []
-    for dc in range(COMPENSATION_CODES):
-        eye = model.statistical_eye(dc, args.ber)
-        eyes.append(eye)
-        print(f"{dc:4d}  {eye.width_ui:8.3f}  {eye.height_v * 1e3:9.1f}  {eye.centre[0] * 1e12:9.1f}")
-    best = widest(eyes)
     print(f"best_dc = {best.dc}")
-    print(f"timing_margin_ui = {best.width_ui:.4f}")
+    print(f"codes: DC {dc} PC {pc} VC {vc}")
+    print(f"timing_margin_ui = {margin.margin_ui:.4f}")
+    print(f"eye_width_ui = {margin.eye_width_ui:.4f}")
+    print(f"sampling_offset_ps = {margin.offset_s * 1e12:.1f}")
+    print(f"threshold_v = {margin.threshold_v:.4f}")
     for key, value in model.notes.items():
         print(f"# {key}: {value}")
     if args.bathtub_png:
-        shown = best if args.dc is None else eyes[args.dc]
-        write_bathtub_png(args.bathtub_png, shown, args.blocks.name)
+        eye = model.statistical_eye(dc, args.ber, threshold=margin.threshold_v)
+        write_bathtub_png(args.bathtub_png, eye, args.blocks.name, margin)
     return 0
 
 
-def write_bathtub_png(path, eye, source):
+NODE_NAMES = {"pad": "receiver pad", "sampler": "sampler input"}
+
+
+def write_bathtub_png(path, eye, source, margin=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    phase = (eye.bathtub_time_s - eye.centre[0]) / UI
+    centre = eye.centre[0] if margin is None else margin.centre_s
+    phase = (eye.bathtub_time_s - centre) / UI
     ber = np.clip(eye.bathtub_ber, 1e-18, 1.0)
     figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
     axes.semilogy(phase, ber, color="tab:blue", linewidth=1.0)
     axes.axhline(eye.ber, color="tab:red", linewidth=0.8, label=f"{eye.ber:g}: {eye.width_ui:.2f} UI open")
+    if margin is not None:
+        axes.axvline(margin.offset_s / UI, color="tab:green", linewidth=0.8,
+                     label=f"sampling instant: {margin.margin_ui:.2f} UI margin")
     axes.set_xlabel("sampling time from eye centre (UI)")
     axes.set_ylabel("bit error ratio")
     axes.set_xlim(-0.75, 0.75)
     axes.set_ylim(1e-18, 1.0)
     axes.legend(loc="lower left", fontsize=7)
-    axes.set_title(f"Model bathtub, DC {eye.dc}, from {source}\n"
-                   "estimate: 1.5 ps rms random jitter on data and on clock", fontsize=8)
+    axes.set_title(f"Model bathtub at the {NODE_NAMES[eye.node]}, DC {eye.dc}, from {source}\n"
+                   f"threshold {eye.threshold_v * 1e3:.0f} mV, estimate: 1.5 ps rms jitter on data and clock",
+                   fontsize=8)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)

@@ -1,4 +1,4 @@
-"""Step responses of line A at its receiver pad, from the coupled channel and the block figures."""
+"""Step responses of line A at its receiver pad and sampler input, from the coupled channel and the block figures."""
 
 from dataclasses import dataclass, field
 from functools import lru_cache
@@ -68,9 +68,10 @@ def ramp_step(start, spacing, count, centre, duration, height=1.0):
 
 @dataclass(frozen=True)
 class Responses:
-    """Line A's receiver pad for one whole-swing edge of line A (self) and of line B (cross).
+    """Line A at one node (receiver pad or sampler input) for one whole-swing edge of line A
+    (self) and of line B (cross).
 
-    A rising table rises from zero to the swing at the pad; a falling edge is the negative of
+    A rising table rises from zero to the swing at the node; a falling edge is the negative of
     its falling table. Even-mode transitions see self + cross, odd-mode ones self - cross, and
     static ones self alone.
     """
@@ -174,10 +175,31 @@ def mode_transfer(chain, f, source_ohms, load_ohms, pad_farads):
             / (2 * ((1 - s11 * g_source) * (1 - s22 * g_load) - s12 * s21 * g_source * g_load)))
 
 
-def transfer_step(transfer, ramp, height):
-    """Step response of a transfer to a source ramp of `ramp` (0-100 %) centred on t = 0."""
+def front_end_transfer(f, delay, bandwidth):
+    """The receiver front end from its pad to the sampler input, at unity DC gain.
+
+    One pole at `bandwidth` and a pure delay T0 that makes up the rest of the measured
+    low-frequency group delay: H = exp(-j 2 pi f T0) / (1 + j f / bandwidth), with
+    T0 = delay - 1 / (2 pi bandwidth), held at zero when the pole alone is slower.
+    """
+    if not (np.isfinite(bandwidth) and bandwidth > 0):
+        raise ResponseError(f"front-end bandwidth {bandwidth!r} must be positive")
+    if not (np.isfinite(delay) and delay >= 0):
+        raise ResponseError(f"front-end delay {delay!r} must be zero or more")
+    pure = max(0.0, delay - 1.0 / (2 * np.pi * bandwidth))
+    f = np.asarray(f, dtype=float)
+    return np.exp(-2j * np.pi * f * pure) / (1 + 1j * f / bandwidth)
+
+
+def transfer_step(transfer, ramp, height, front_end=None):
+    """Step response of a transfer to a source ramp of `ramp` (0-100 %) centred on t = 0.
+
+    front_end, when given as (delay, bandwidth), adds the receiver front end behind the pad.
+    """
     f = fft_frequencies()
     spacing = FFT_PERIOD / FFT_POINTS
+    if front_end is not None:
+        transfer = transfer * front_end_transfer(f, *front_end)
     spectrum = np.zeros(FFT_POINTS // 2 + 1, dtype=complex)
     spectrum[:f.size] = transfer * np.sinc(f * ramp) * np.exp(-2j * np.pi * f * LEAD)
     step = np.cumsum(np.fft.irfft(spectrum, FFT_POINTS)) * height
@@ -185,9 +207,11 @@ def transfer_step(transfer, ramp, height):
     return StepTable(-LEAD, spacing, step[:keep].copy())
 
 
-def channel_modes(source_ohms, load_ohms, pad_farads, ramp, height):
-    """Even and odd steps at the far pad for a Thevenin step of `height` volts behind source_ohms."""
+def channel_modes(source_ohms, load_ohms, pad_farads, ramp, height, front_end=None):
+    """Even and odd steps at the far pad for a Thevenin step of `height` volts behind source_ohms,
+    or at the sampler input when front_end gives the receiver's (delay, bandwidth)."""
     f = fft_frequencies()
     even, odd = mode_chains()
-    return tuple(transfer_step(mode_transfer(chain, f, source_ohms, load_ohms, pad_farads), ramp, height)
+    return tuple(transfer_step(mode_transfer(chain, f, source_ohms, load_ohms, pad_farads), ramp, height,
+                               front_end)
                  for chain in (even, odd))

@@ -8,28 +8,39 @@ import pytest
 from measure import crossings
 from measure.eye import edge_reference
 from measure.prbs import sent_bits
-from model.lane_model import UI, LaneModel, ModelError
+from model.lane_model import CLOCK_PERIOD, UI, LaneModel, ModelError
 
 CASES = Path(__file__).resolve().parent / "cases"
 
+FORWARD = 1.15e-9
+APERTURE = 20e-12
+LATENCY = (420e-12 + np.arange(64) * 1e-9 / 64) % 1e-9 + 0.2e-9
+
 
 def blocks(spread_code9=144e-12):
-    """Block figures shaped as the lane bench writes them, with round first-lane values."""
+    """Block figures shaped as the lane bench writes them, with round values."""
     codes = np.arange(10)
     clkt, pad = {}, {}
     for mode, share in (("even", 0.0), ("static", 0.5), ("odd", 1.0)):
         delay = 260e-12 + share * spread_code9 * codes / 9
         clkt[mode] = np.stack([delay, delay + 2e-12], axis=1).tolist()
-        pad[mode] = np.stack([delay + 400e-12, delay + 404e-12], axis=1).tolist()
+        # [code, parity, direction]
+        pad[mode] = np.stack([np.stack([delay + 400e-12, delay + 403e-12], axis=1),
+                              np.stack([delay + 404e-12, delay + 405e-12], axis=1)], axis=1).tolist()
     return {
         "channel": {"arrival": {"even": 746e-12, "static": 731e-12, "odd": 687e-12}, "mode_delay": 59e-12},
         "delay": {"clkt": clkt, "pad": pad},
         "driver": {"high": 1.195, "low": 0.745, "swing": 0.45, "z_high": 50.0, "z_low": 23.0,
-                   "rise": 51e-12, "fall": 50e-12, "r_term": 50.0, "r_pull": 41.0},
+                   "rise": 51e-12, "fall": 50e-12, "r_term": 50.0, "r_pull": 41.0, "pad_capacitance": 150e-15},
+        "tx": {"launch": 2e-9, "de": [100e-12, 110e-12], "do": [120e-12, 130e-12],
+               "correction": [[1e-12, -2e-12], [3e-12, -4e-12]]},
         "termination": {"impedance": 50.0},
-        "lineb": {"ramp": 85e-12, "offset": 30e-12, "edge": 50e-12},
-        "interp": {"latency": ((420e-12 + np.arange(64) * 1e-9 / 64) % 1e-9 + 0.2e-9).tolist()},
+        "lineb": {"ramp": 85e-12, "offset_rise": 30e-12, "offset_fall": 35e-12, "edge": 50e-12},
+        "interp": {"latency": LATENCY.tolist()},
+        "clock": {"forward": FORWARD},
         "vref": {"vref": np.linspace(0.65, 1.2, 64).tolist()},
+        "preamp": {"gain": 2.5, "delay": 80e-12, "bandwidth": 2.5e9, "input_capacitance": 30e-15, "vref": 0.975},
+        "sampler": {"offset": 0.005, "aperture": APERTURE},
     }
 
 
@@ -70,26 +81,117 @@ def test_mode_delay_override_moves_the_clusters_apart():
 
 
 def test_trained_code_opens_the_eye_against_code_zero(model):
-    assert model.timing_margin_ui(3) > model.timing_margin_ui(0) + 0.04
-    assert model.timing_margin_ui(3) > model.timing_margin_ui(9) + 0.04
+    widths = {dc: model.statistical_eye(dc).width_ui for dc in (0, 3, 9)}
+    assert widths[3] > widths[0] + 0.04
+    assert widths[3] > widths[9] + 0.04
 
 
-def test_absent_optional_figures_take_defaults_and_say_so(model):
-    assert model.sampler_offset == 0.0 and model.preamp_gain == 1.0
-    assert model.notes["sampler_offset"] == "default"
-    assert model.notes["clock_forward"] == "default"
-
-
-def test_sampler_offset_moves_the_decision_threshold():
+def test_pad_delays_keep_their_parity_and_direction(model):
+    # every entry less the same lumped pad delay, so a swapped axis shows as a 1 ps step
     figures = blocks()
-    figures["sampler"] = {"offset": 0.3}
+    table = np.stack([np.array(figures["delay"]["pad"][mode]) for mode in ("even", "static", "odd")], axis=1)
+    difference = table - model.tx_delay
+    assert np.ptp(difference) < 1e-18
+    assert 0 < difference.flat[0] < 10e-12
+
+
+# Clock path
+
+CLOCK_FIGURES = {
+    "clock_forward": ("clock_forward_s", FORWARD),
+    "interp_latency": ("interp_latency_code0_s", LATENCY[0]),
+    "preamp_gain": ("preamp_gain_vv", 2.5),
+    "preamp_delay": ("preamp_delay_s", 80e-12),
+    "preamp_bandwidth": ("preamp_bandwidth_hz", 2.5e9),
+    "sampler_offset": ("sampler_offset_v", 0.005),
+    "sampler_aperture": ("sampler_aperture_s", APERTURE),
+}
+
+
+def test_every_clock_path_figure_is_measured_and_noted(model):
+    for name, (value_key, value) in CLOCK_FIGURES.items():
+        assert model.notes[name] == "measured"
+        assert model.notes[value_key] == pytest.approx(value, rel=1e-12)
+    assert (model.clock_forward, model.preamp_gain, model.preamp_delay) == (FORWARD, 2.5, 80e-12)
+    assert (model.preamp_bandwidth, model.sampler_offset, model.sampler_aperture) == (2.5e9, 0.005, APERTURE)
+
+
+@pytest.mark.parametrize("path", [["clock"], ["clock", "forward"], ["interp", "latency"], ["preamp"],
+                                  ["preamp", "gain"], ["preamp", "delay"], ["preamp", "bandwidth"],
+                                  ["sampler"], ["sampler", "offset"], ["sampler", "aperture"]])
+def test_a_missing_clock_path_figure_fails(path):
+    figures = copy.deepcopy(blocks())
+    drop(path)(figures)
     with pytest.raises(ModelError):
         LaneModel.from_blocks(figures)
-    figures["sampler"] = {"offset": 0.012}
-    figures["preamp"] = {"gain": 4.0}
-    shifted = LaneModel.from_blocks(figures)
-    assert shifted.sampler_offset == pytest.approx(0.012)
-    assert shifted.notes["sampler_offset"] == "measured"
+
+
+def test_forward_latency_under_interp_is_not_read():
+    figures = copy.deepcopy(blocks())
+    figures["interp"]["forward"] = figures["clock"].pop("forward")
+    with pytest.raises(ModelError):
+        LaneModel.from_blocks(figures)
+
+
+def test_sampling_time_is_forward_plus_latency_plus_aperture(model):
+    for code in (0, 17, 63):
+        whole = (model.tau(code) - FORWARD - LATENCY[code] - APERTURE) / CLOCK_PERIOD
+        assert whole == pytest.approx(round(whole), abs=1e-9)
+    # a later aperture decides later, by the same time
+    figures = blocks()
+    figures["sampler"]["aperture"] = APERTURE + 30e-12
+    late = LaneModel.from_blocks(figures)
+    step = (late.tau(5) - model.tau(5)) % CLOCK_PERIOD
+    assert step == pytest.approx(30e-12, abs=1e-15)
+
+
+def test_preamp_delay_moves_the_eye_and_not_the_sampling_time(model):
+    figures = blocks()
+    figures["preamp"]["delay"] = 120e-12
+    slower = LaneModel.from_blocks(figures)
+    for code in (0, 40):
+        assert slower.decision_time(code) == pytest.approx(model.decision_time(code), abs=1e-18)
+    moved = slower.statistical_eye(3).centre[0] - model.statistical_eye(3).centre[0]
+    assert moved == pytest.approx(40e-12, abs=2 * 2e-12)
+
+
+def crossing(t, v, level, after):
+    index = np.flatnonzero((t > after) & (v > level))[0]
+    return t[index - 1] + (level - v[index - 1]) / (v[index] - v[index - 1]) * (t[index] - t[index - 1])
+
+
+def test_sampler_input_lags_the_pad_by_the_front_end(model):
+    # one rising edge of line A alone
+    a, b = np.array([0] * 8 + [1] * 8), np.zeros(16, dtype=int)
+    t = np.arange(0.0, 8e-9, 0.25e-12)
+    level = (model.high + model.low) / 2
+    pad = crossing(t, model.waveform(a, b, 3, t), level, 2e-9)
+    sampler = crossing(t, model.waveform(a, b, 3, t, node="sampler"), level, 2e-9)
+    # about a slow ramp's T0 + tau = 80 ps, and no earlier than a step's T0 + 0.69 tau
+    pole = 1 / (2 * np.pi * 2.5e9)
+    assert 80e-12 - pole + 0.69 * pole < sampler - pad < 80e-12 + 0.1 * pole
+    # at unity DC gain both nodes settle to the same swing, not the preamp gain's
+    assert model.responses.swing == pytest.approx(model.pad_responses.swing, abs=1e-4)
+
+
+def test_a_slower_preamp_closes_the_sampler_eye_and_not_the_pad_eye(model):
+    figures = blocks()
+    figures["preamp"]["bandwidth"] = 1.0e9
+    slow = LaneModel.from_blocks(figures)
+    assert slow.statistical_eye(3).height_v < model.statistical_eye(3).height_v - 0.01
+    assert slow.statistical_eye(3, node="pad").height_v == pytest.approx(
+        model.statistical_eye(3, node="pad").height_v, abs=1e-9)
+
+
+def test_figures_name_both_heights_and_scale_the_sampler_by_the_gain(model):
+    pc, vc = model.centre_codes(3)
+    figures = model.figures(3, pc, vc)
+    assert figures["model_pad_eye_height_centre_mv"] <= figures["model_pad_eye_height_best_mv"] + 1e-9
+    eye = model.statistical_eye(3)
+    assert figures["model_sampler_eye_height_best_mv"] == pytest.approx(eye.height_v * 2.5e3)
+    assert figures["model_sampler_eye_height_centre_mv"] == pytest.approx(eye.centre_height_v * 2.5e3)
+    assert figures["timing_margin_ui"] == pytest.approx(model.timing_margin_ui(3, pc, vc))
+    assert figures["model_threshold_v"] == pytest.approx(model.vref[vc] + 0.005)
 
 
 def test_far_end_termination_comes_from_the_termination_figure():
@@ -127,7 +229,8 @@ GARBLED = {
     "arrival in ps": put(["channel", "arrival", "even"], 746.0),
     "no pad delays": drop(["delay", "pad"]),
     "short clkt table": put(["delay", "clkt", "odd"], [[1e-10, 1e-10]] * 9),
-    "NaN pad delay": put(["delay", "pad", "static"], [[float("nan"), 1e-10]] * 10),
+    "NaN pad delay": put(["delay", "pad", "static"], [[[float("nan"), 1e-10], [1e-10, 1e-10]]] * 10),
+    "pad table without directions": put(["delay", "pad", "even"], [[5e-10, 5e-10]] * 10),
     "swing in mV": put(["driver", "swing"], 450.0),
     "swing against levels": put(["driver", "swing"], 0.3),
     "inverted driver": put(["driver", "low"], 1.3),
@@ -141,14 +244,19 @@ GARBLED = {
     "63 latencies": put(["interp", "latency"], [1e-10] * 63),
     "latency in ps": put(["interp", "latency"], [500.0] * 64),
     "vref missing": drop(["vref"]),
-    "gain not a number": put(["preamp"], {"gain": None}),
+    "gain not a number": put(["preamp", "gain"], None),
+    "forward in ps": put(["clock", "forward"], 1150.0),
+    "bandwidth in GHz": put(["preamp", "bandwidth"], 2.5),
+    "preamp delay in ps": put(["preamp", "delay"], 80.0),
+    "aperture in ps": put(["sampler", "aperture"], 20.0),
+    "offset in mV": put(["sampler", "offset"], 5.0),
+    "aperture as text": put(["sampler", "aperture"], "20e-12"),
 }
 
 
 @pytest.mark.parametrize("name", sorted(GARBLED))
 def test_missing_or_garbled_figures_fail(name):
     figures = copy.deepcopy(blocks())
-    figures.setdefault("preamp", {})
     GARBLED[name](figures)
     with pytest.raises(ModelError):
         LaneModel.from_blocks(figures)
@@ -177,16 +285,22 @@ def typical():
 
 def test_typical_best_code_brackets_the_mode_delay(typical):
     # the measured CLKT spread is 52 ps at code 3 and 70 ps at code 4 against a 60 ps mode delay
-    assert typical.best_dc() in (3, 4)
-    assert 0.8 < typical.timing_margin_ui(typical.best_dc()) < 0.95
+    dc = typical.best_dc()
+    assert dc in (3, 4)
+    assert 0.8 < typical.timing_margin_ui(dc, *typical.centre_codes(dc)) < 0.95
 
 
-def test_typical_eye_centre_sits_where_the_transistor_search_found_it(typical):
-    centre = typical.statistical_eye(3).centre[0]
-    offsets = [abs(((typical.tau(code) - centre) / UI + 0.5) % 1 - 0.5) for code in range(64)]
-    # the first lane's search on transistors put the data clock at PC 17 or 49
-    assert min(offsets[16:19]) * UI < 20e-12
-    assert min(offsets[48:51]) * UI < 20e-12
+def test_command_line_prints_the_margin_of_given_codes(tmp_path, capsys):
+    from model.lane_model import main
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps(blocks()))
+    picture = tmp_path / "bathtub.png"
+    assert main([str(path), "--dc", "3", "--pc", "20", "--vc", "38", "--bathtub-png", str(picture)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    expected = LaneModel.from_blocks(blocks()).margin(3, 20, 38)
+    assert float(printed["timing_margin_ui"]) == pytest.approx(expected.margin_ui, abs=1e-4)
+    assert float(printed["eye_width_ui"]) == pytest.approx(expected.eye_width_ui, abs=1e-4)
+    assert picture.stat().st_size > 1000
 
 
 def test_command_line_fails_on_a_missing_or_garbled_file(tmp_path, capsys):
@@ -244,12 +358,14 @@ def test_late_falling_pad_edges_take_the_margin_under_the_limit():
     # A predriver pull-down NMOS at a tenth of its width, as a driver deck at typical measured
     # it: falling pad edges 255 ps later (and rising ones 8 ps earlier), falling 20-80 % time 80 ps
     figures = json.loads((CASES / "blocks_typical.json").read_text())
-    healthy = LaneModel.from_blocks(figures).timing_margin_ui(3)
+    model = LaneModel.from_blocks(figures)
+    healthy = model.timing_margin_ui(3, *model.centre_codes(3))
     for mode in ("even", "static", "odd"):
         pad = np.array(figures["delay"]["pad"][mode])
-        pad[:, 1] += 263e-12
+        pad[:, :, 1] += 263e-12
         figures["delay"]["pad"][mode] = pad.tolist()
     figures["driver"]["fall"] = 80e-12
-    faulty = LaneModel.from_blocks(figures).timing_margin_ui(3)
+    model = LaneModel.from_blocks(figures)
+    faulty = model.timing_margin_ui(3, *model.centre_codes(3))
     assert healthy > 0.5 > faulty
     assert healthy - faulty == pytest.approx(263e-12 / UI, abs=0.05)

@@ -18,7 +18,7 @@ def lossy_model():
     tail = ramp_step(start, spacing, points, 1000e-12, 600e-12, 0.1 * SWING).values
     step = StepTable(start, spacing, main + tail)
     zero = StepTable(start, spacing, np.zeros(points))
-    tx = np.full((10, 3, 2), 100e-12)
+    tx = np.full((10, 3, 2, 2), 100e-12)
     return LaneModel(responses=Responses(step, step, zero, zero), tx_delay=tx, high=HIGH,
                      vref=np.linspace(0.65, 1.2, 64), clock_latency=np.arange(64) * 2 * UI / 64,
                      clock_forward=0.0, preamp_delay=0.0, past_bits=2)

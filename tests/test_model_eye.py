@@ -34,10 +34,10 @@ def plain(step, cross=None):
 
 
 def make_model(responses, spread_per_code=0.0, past=2, **options):
-    codes = np.arange(10)[:, None]
-    shift = spread_per_code * codes
-    tx = np.stack([np.full((10, 2), 100e-12) - shift / 2, np.full((10, 2), 100e-12),
-                   np.full((10, 2), 100e-12) + shift / 2], axis=1)
+    # TX delay by [code, mode, parity, direction]
+    shift = spread_per_code * np.arange(10)[:, None, None]
+    tx = np.stack([np.full((10, 2, 2), 100e-12) - shift / 2, np.full((10, 2, 2), 100e-12),
+                   np.full((10, 2, 2), 100e-12) + shift / 2], axis=1)
     return LaneModel(responses=responses, tx_delay=tx, high=HIGH, vref=VREF, clock_latency=LATENCY,
                      clock_forward=0.0, preamp_delay=0.0, past_bits=past, **options)
 
@@ -65,12 +65,12 @@ def test_lossless_line_gives_the_full_eye_less_the_jitter():
 def test_lossless_line_without_jitter_opens_one_whole_ui():
     model = make_model(plain(ramp(ARRIVAL)), data_jitter=0.0, clock_jitter=0.0)
     # without jitter the ends fall between grid points
-    assert model.timing_margin_ui(0) == pytest.approx(1.0, abs=2 * EYE_GRID / UI)
+    assert model.statistical_eye(0).width_ui == pytest.approx(1.0, abs=2 * EYE_GRID / UI)
 
 
 def test_margin_shrinks_as_jitter_grows():
     model = make_model(plain(ramp(ARRIVAL)))
-    margins = [model.with_jitter(rms, rms).timing_margin_ui(0) for rms in (1.0e-12, 1.5e-12, 3.0e-12)]
+    margins = [model.with_jitter(rms, rms).statistical_eye(0).width_ui for rms in (1.0e-12, 1.5e-12, 3.0e-12)]
     assert margins[0] > margins[1] > margins[2]
     assert margins[2] == pytest.approx(lossless_margin(3e-12, 3e-12), abs=0.002)
 
@@ -81,7 +81,7 @@ def test_duty_error_narrows_the_folded_eye_either_way(duty):
     model.tx_delay[:, :, 1] += duty
     # the short slot of the two is 400 ps, less the jitter at 1e-12
     expected = lossless_margin(1.5e-12, 1.5e-12) - abs(duty) / UI
-    assert model.timing_margin_ui(0) == pytest.approx(expected, abs=0.003)
+    assert model.statistical_eye(0).width_ui == pytest.approx(expected, abs=0.003)
 
 
 def test_bathtub_reads_the_gaussian_tail():
@@ -283,3 +283,85 @@ def test_scan_width_shrinks_with_jitter():
     wide = model.scan_prediction(0, code, 1e-3)["width_codes"]
     narrow = model.with_jitter(6e-12, 6e-12).scan_prediction(0, code, 1e-3)["width_codes"]
     assert narrow < wide
+
+
+# Rising and falling edges at their own delays
+
+def crossing_times(t, v, level):
+    """Times of the crossings of a level, linear between samples, and whether each rises."""
+    above = v > level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    times = t[index] + (level - v[index]) / (v[index + 1] - v[index]) * (t[index + 1] - t[index])
+    return times, above[index + 1]
+
+
+ODD_SLOTS_A = np.array([0, 1, 1, 0, 0, 1, 1, 0] * 3)
+
+
+@pytest.mark.parametrize("direction", [0, 1])
+def test_line_a_edges_take_their_own_direction(direction):
+    # every change of this pattern falls on an odd slot; line B stays put, so all are static
+    model = make_model(plain(ramp(ARRIVAL)), data_jitter=0.0, clock_jitter=0.0)
+    model.tx_delay[:, :, 1, direction] += 11e-12
+    a, b = ODD_SLOTS_A, np.zeros(ODD_SLOTS_A.size, dtype=int)
+    t = np.arange(0.0, a.size * UI, 0.25e-12)
+    times, rising = crossing_times(t, model.waveform(a, b, 0, t), HIGH - SWING / 2)
+    late = rising if direction == 0 else ~rising
+    assert late.any() and (~late).any()
+    slots = np.round((times - ARRIVAL - 100e-12) / UI)
+    assert np.all(slots % 2 == 1)
+    assert np.allclose(times - slots * UI, ARRIVAL + 100e-12 + np.where(late, 11e-12, 0.0), atol=0.1e-12)
+
+
+@pytest.mark.parametrize("direction", [0, 1])
+def test_line_b_edges_take_their_own_direction_against_line_a(direction):
+    # Line A's pad sees line B alone, through a coupling that returns to zero after 300 ps
+    # (line A's own step is a nanovolt). The lines move in opposite directions (odd mode),
+    # so line A's direction would pick the other entry.
+    faint = ramp(ARRIVAL, 1e-9)
+    pulse = StepTable(START, SPACING, ramp(ARRIVAL).values - ramp(ARRIVAL + 300e-12).values)
+    model = make_model(Responses(faint, faint, pulse, pulse), data_jitter=0.0, clock_jitter=0.0)
+    model.tx_delay[:, 2, 1, direction] += 11e-12
+    a = ODD_SLOTS_A
+    b = 1 - a
+    t = np.arange(0.0, a.size * UI, 0.25e-12)
+    v = model.waveform(a, b, 0, t)
+    starts = {}
+    for name, level, leading in (("rise", HIGH + SWING / 2, True), ("fall", HIGH - SWING / 2, False)):
+        times, rising = crossing_times(t, v, level)
+        times = times[rising == leading]
+        slots = np.round((times - ARRIVAL - 100e-12) / UI)
+        assert times.size >= 4 and np.all(slots % 2 == 1)
+        starts[name] = times - slots * UI - ARRIVAL - 100e-12
+    late, early = ("rise", "fall") if direction == 0 else ("fall", "rise")
+    assert np.allclose(starts[late], 11e-12, atol=0.1e-12)
+    assert np.allclose(starts[early], 0.0, atol=0.1e-12)
+
+
+@pytest.mark.parametrize("direction", [0, 1])
+def test_late_edges_of_one_direction_narrow_the_eye(direction):
+    # ones lose (or zeros lose) 40 ps; the same delay on both directions would cost nothing
+    model = make_model(plain(ramp(ARRIVAL)))
+    model.tx_delay[:, :, :, direction] += 40e-12
+    expected = lossless_margin(1.5e-12, 1.5e-12) - 40e-12 / UI
+    assert model.statistical_eye(0).width_ui == pytest.approx(expected, abs=0.003)
+    both = make_model(plain(ramp(ARRIVAL)))
+    both.tx_delay += 40e-12
+    assert both.statistical_eye(0).width_ui == pytest.approx(lossless_margin(1.5e-12, 1.5e-12), abs=0.002)
+
+
+@pytest.mark.parametrize("direction, sign", [(0, -1), (1, 1)])
+def test_late_edges_of_one_direction_read_the_right_way_above_the_middle(direction, sign):
+    # 50 mV over the mid-level, rising crossings come 6.7 ps later and falling ones 6.7 ps
+    # earlier: late rising edges then lose 13.3 ps more, late falling edges 13.3 ps less
+    model = make_model(plain(ramp(ARRIVAL)))
+    model.tx_delay[:, :, :, direction] += 40e-12
+    width = model.statistical_eye(0, threshold=HIGH - SWING / 2 + 0.05).width_ui
+    shift = 2 * 0.05 / SWING * RAMP
+    assert width == pytest.approx(lossless_margin(1.5e-12, 1.5e-12) - (40e-12 - sign * shift) / UI, abs=0.003)
+
+
+def test_tx_delay_without_directions_fails():
+    with pytest.raises(ModelError):
+        LaneModel(responses=plain(ramp(ARRIVAL)), tx_delay=np.full((10, 3, 2), 100e-12), high=HIGH,
+                  vref=VREF, clock_latency=LATENCY, clock_forward=0.0)
