@@ -223,7 +223,12 @@ def half_rate_changes(bits, parity, vdd, edges):
 
 
 def line_b_pad_source(name, pad, supply_node, driver, control_points):
-    """Line B at the TX pad: termination to the bench supply and a ramped pull-down conductance."""
+    """Line B at the TX pad: termination to the bench supply, a ramped pull-down conductance and
+    the capacitance that line A's driver puts on its own pad."""
+    missing = [key for key in ("r_term", "r_pull", "pad_capacitance") if key not in driver]
+    if missing:
+        raise BenchError(f"line B's source needs the driver's {', '.join(missing)}")
     return [f"b{name}s {name}s 0 v={smooth(control_points)}",
             f"r{name}t {supply_node} {pad} {driver['r_term']:.4f}",
-            f"b{name}p {pad} 0 i=v({pad})*v({name}s)/{driver['r_pull']:.4f}"]
+            f"b{name}p {pad} 0 i=v({pad})*v({name}s)/{driver['r_pull']:.4f}",
+            f"c{name}d {pad} 0 {driver['pad_capacitance']:.4e}"]

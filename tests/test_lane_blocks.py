@@ -65,68 +65,6 @@ def test_sampler_offset_refuses_a_sampler_that_never_switches():
         bf.sampler_offset(t, difference, clock, q, VDD, bf.FRONTEND_START, turn)
 
 
-def test_delay_windows_hold_each_mode_and_cover_every_code():
-    windows = bf.delay_windows()
-    assert sorted((code, mode) for code, mode, _ in windows) == sorted((c, m) for c in bf.CODES for m in MODES)
-    modes = [mode for _, mode, _ in windows]
-    assert sum(a != b for a, b in zip(modes, modes[1:])) == 2
-    for (code, mode, length), previous in zip(windows, [None] + windows[:-1]):
-        changed = previous is None or previous[1] != mode
-        assert length == pytest.approx(3 * CLOCK_PERIOD if changed else 2 * CLOCK_PERIOD)
-
-
-def delay_waves(clkt_delay, pad_extra, buffer_delay=150e-12):
-    """I, CLKT and PAD for the delay windows; CLKT follows I by clkt_delay(code, mode, edge)."""
-    windows = bf.delay_windows()
-    start = I_START + 4 * CLOCK_PERIOD + 0.1e-9
-    changes_at = start + np.concatenate(([0.0], np.cumsum([length for _, _, length in windows])))
-    t = np.arange(0.0, changes_at[-1] + CLOCK_PERIOD + 0.05e-9, STEP)
-    i_edges = [e + buffer_delay for e in clock_edges(I_START, t[-1])]
-    clkt_edges, pad_edges = [], []
-    for n, edge in enumerate(i_edges):
-        # the setting in force when the I edge is launched
-        index = np.searchsorted(changes_at, edge, side="right") - 1
-        code, mode, _ = windows[min(max(index, 0), len(windows) - 1)]
-        delay = clkt_delay(code, mode, n % 2)
-        clkt_edges.append(edge + delay)
-        pad_edges.append(edge + delay + pad_extra)
-    return (t, square(t, i_edges), square(t, clkt_edges), 0.75 + 0.45 / VDD * square(t, pad_edges),
-            windows, changes_at)
-
-
-def test_delay_tables_known_delays():
-    def clkt_delay(code, mode, edge):
-        return 250e-12 + {"even": 0.0, "static": 7e-12, "odd": 14e-12}[mode] * code + 3e-12 * edge
-
-    t, i_wave, clkt, pad, windows, changes_at = delay_waves(clkt_delay, 120e-12)
-    tables = bf.delay_tables(t, i_wave, clkt, pad, VDD, windows, changes_at)
-    assert tables["clkt"]["odd"][9, 0] == pytest.approx(250e-12 + 126e-12, abs=0.5e-12)
-    assert tables["clkt"]["odd"][9, 1] == pytest.approx(250e-12 + 129e-12, abs=0.5e-12)
-    assert tables["clkt"]["even"][9, 0] == pytest.approx(250e-12, abs=0.5e-12)
-    assert tables["clkt"]["static"][4, 1] == pytest.approx(250e-12 + 28e-12 + 3e-12, abs=0.5e-12)
-    # pad from the I_IN edge: buffer, CLKT and the 2:1 stage with the driver
-    assert tables["pad"]["static"][0, 0] == pytest.approx(150e-12 + 250e-12 + 120e-12, abs=0.5e-12)
-    spread = bf.spread_by_code({"delay": tables})
-    assert spread[9] == pytest.approx(126e-12, abs=0.5e-12) and spread[0] == pytest.approx(0.0, abs=0.5e-12)
-
-
-def test_delay_tables_read_a_transmit_path_longer_than_a_clock():
-    # 700 ps to CLKT and 750 ps more to the pad: the pad edge comes 1.6 ns after I_IN, so the first
-    # pad edge after the buffered I edge is the one launched a clock earlier
-    t, i_wave, clkt, pad, windows, changes_at = delay_waves(
-        lambda code, mode, edge: 700e-12 + (10e-12 * code if mode == "odd" else 0.0), 750e-12)
-    tables = bf.delay_tables(t, i_wave, clkt, pad, VDD, windows, changes_at)
-    assert tables["pad"]["odd"][9, 0] == pytest.approx(150e-12 + 790e-12 + 750e-12, abs=0.5e-12)
-    assert tables["pad"]["even"][0, 1] == pytest.approx(150e-12 + 700e-12 + 750e-12, abs=0.5e-12)
-
-
-def test_delay_tables_refuse_a_missing_clkt_edge():
-    t, i_wave, clkt, pad, windows, changes_at = delay_waves(lambda code, mode, edge: 250e-12, 120e-12)
-    clkt[(t > changes_at[5]) & (t < changes_at[6])] = 0.0
-    with pytest.raises(BenchError):
-        bf.delay_tables(t, i_wave, clkt, pad, VDD, windows, changes_at)
-
-
 def half_rate_wave(bits, parity, rise, fall, corrupt=None):
     t = np.arange(0.0, LAUNCH + len(bits) * UI + 1e-9, STEP)
     i_wave = square(t, [e + 0.2e-9 for e in clock_edges(I_START, t[-1])])
@@ -171,55 +109,9 @@ def test_tx_path_bits_toggle_both_streams_both_ways():
         assert np.sum(steps > 0) >= 2 and np.sum(steps < 0) >= 2
 
 
-def test_interpolator_walks_read_every_code_once():
-    walks = bf.interpolator_walks()
-    read = [code for walk in walks for code in walk[bf.INTERP_LEAD_IN:]]
-    assert sorted(read) == list(range(64))
-    for walk in walks:
-        assert all((b - a) % 64 == 1 for a, b in zip(walk, walk[1:]))
-
-
-def test_interpolator_latency_takes_out_the_drift():
-    walks = bf.interpolator_walks()
-    steps = len(walks[0])
-    changes_at = 7e-9 + bf.INTERP_WINDOW * np.arange(steps + 1)
-    t = np.arange(0.0, changes_at[-1] + 0.05e-9, STEP)
-    pad_edges = clock_edges(I_START + 0.3e-9, t[-1] + 2e-9)
-    pad = square(t, pad_edges) - VDD / 2
-    truth = 100e-12 + np.arange(64) * 1e-9 / 64
-
-    def drift(time):
-        return 40e-12 * np.exp(-(time - 7e-9) / 10e-9)
-
-    def clock_for(codes_by_window):
-        # phase kept continuous across the 63 to 0 step, as a stepped interpolator moves
-        latency = truth[codes_by_window]
-        latency = latency + 1e-9 * np.concatenate(([0], np.cumsum(np.diff(latency) < -0.5e-9)))
-        edges = []
-        for rise in pad_edges[0::2]:
-            for window in range(steps):
-                edge = rise + latency[window] + drift(rise)
-                if changes_at[window] <= edge < changes_at[window + 1] or (window == 0 and edge < changes_at[0]):
-                    edges += [edge, edge + UI]
-                    break
-        return square(t, edges)
-
-    clocks = {"r": clock_for(np.zeros(steps, dtype=int))}
-    for w, walk in enumerate(walks):
-        clocks[f"w{w}"] = clock_for(np.asarray(walk))
-    result = bf.interpolator_latency(t, pad, clocks, walks, changes_at, VDD)
-    # latencies are folded into one clock; a step of the drift between the reference's and a
-    # walker's pad edge (up to 1 ns apart) is what remains
-    settled = drift(changes_at[-1] - 2 * CLOCK_PERIOD)
-    error = bf.wrap(result["latency"] - truth - settled, 1e-9)
-    assert np.all(np.abs(error) < 5e-12)
-    assert np.all((result["latency"] >= 0) & (result["latency"] < 1e-9))
-    assert result["drift_max"] > 10e-12
-
-
-def test_circular_mean_and_wrap():
-    assert bf.circular_mean([100e-12, 140e-12], 1e-9) == pytest.approx(120e-12)
+def test_wrap():
     assert bf.wrap(0.6e-9, 1e-9) == pytest.approx(-0.4e-9)
+    assert bf.wrap(-0.45e-9, 1e-9) == pytest.approx(-0.45e-9)
 
 
 def test_clock_forward_adds_stages_longer_than_a_clock_together():

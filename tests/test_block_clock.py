@@ -1,0 +1,211 @@
+import re
+
+import numpy as np
+import pytest
+
+from benches import block_figures as bf
+from benches.runner import BenchError
+from benches.stimulus import CLOCK_PERIOD, I_START
+from ngspice_run import run_batch
+
+VDD = 1.2
+STOP = I_START + 12 * CLOCK_PERIOD
+
+
+def smooth_clock(t, rise_phase, swing=0.56, mid=0.6, sharpness=4.0, delay=None):
+    """Clock rising through mid at I_START + rise_phase + k clocks (plus delay(t)), tanh-squashed sine."""
+    shift = 0.0 if delay is None else delay(t)
+    angle = 2 * np.pi * (t - I_START - rise_phase - shift) / CLOCK_PERIOD
+    return mid + swing / 2 * np.tanh(sharpness * np.sin(angle)) / np.tanh(sharpness)
+
+
+def sample_times():
+    # uneven steps, as a simulator writes them
+    steps = np.resize([1.3e-12, 4.1e-12, 2.2e-12, 7.9e-12], 6000)
+    return np.cumsum(steps)[np.cumsum(steps) < STOP]
+
+
+def crossing_phase(t, wave, level):
+    times, directions = bf.crossings.threshold_crossings(t, wave, level)
+    return (times[directions > 0] - I_START) % CLOCK_PERIOD
+
+
+@pytest.mark.parametrize("phase", [0.18e-9, 0.731e-9])
+def test_clock_series_keeps_the_crossings_and_the_mean(phase):
+    t = sample_times()
+    series = bf.clock_series(t, [smooth_clock(t, phase)], STOP, ["CKP"])["CKP"]
+    assert series[0] == pytest.approx(0.6, abs=1e-3)
+    grid = np.arange(I_START, I_START + 3e-9, 0.1e-12)
+    found = crossing_phase(grid, bf.series_value(grid, series), 0.6)
+    assert np.all(np.abs(found - phase) < 0.1e-12)
+
+
+def test_clock_series_refuses_a_clock_that_still_drifts():
+    t = sample_times()
+    wave = smooth_clock(t, 0.3e-9, delay=lambda time: 1e-12 * (time - I_START) / CLOCK_PERIOD)
+    with pytest.raises(BenchError, match="moves"):
+        bf.clock_series(t, [wave], STOP, ["CKP"])
+
+
+def test_clock_series_refuses_a_stray_edge():
+    t = sample_times()
+    wave = smooth_clock(t, 0.3e-9)
+    glitch = (t > STOP - 2.4e-9) & (t < STOP - 2.35e-9)
+    wave[glitch] = 1.2 - wave[glitch]
+    with pytest.raises(BenchError, match="crosses its mid-level"):
+        bf.clock_series(t, [wave], STOP, ["CKP"])
+
+
+def test_clock_series_judges_pairs_by_their_difference():
+    t = sample_times()
+    creep = 8e-3 * (t - I_START) / CLOCK_PERIOD
+    plus = smooth_clock(t, 0.3e-9) + creep
+    minus = smooth_clock(t, 0.8e-9) + creep
+    with pytest.raises(BenchError, match="moves"):
+        bf.clock_series(t, [plus, minus], STOP, ["CKP", "CKN"])
+    series = bf.clock_series(t, [plus, minus], STOP, ["CKP", "CKN"], pairs=[("CKP", "CKN")])
+    grid = np.arange(I_START, I_START + 2e-9, 0.1e-12)
+    difference = bf.series_value(grid, series["CKP"]) - bf.series_value(grid, series["CKN"])
+    assert np.all(np.abs(crossing_phase(grid, difference, 0.0) - 0.3e-9) < 0.1e-12)
+
+
+def test_clock_series_refuses_too_few_harmonics_for_a_sharp_clock():
+    t = sample_times()
+    with pytest.raises(BenchError, match="harmonics"):
+        bf.clock_series(t, [smooth_clock(t, 0.3e-9, sharpness=12.0)], STOP, ["I"], harmonics=4)
+
+
+def test_clock_series_refuses_a_wave_without_swing():
+    t = sample_times()
+    with pytest.raises(BenchError, match="swings"):
+        bf.clock_series(t, [np.full_like(t, 0.6)], STOP, ["I"])
+
+
+def test_series_source_plays_the_series_in_ngspice(tmp_path):
+    t = sample_times()
+    series = bf.clock_series(t, [smooth_clock(t, 0.42e-9)], STOP, ["CKP"])["CKP"]
+    lines = ["replayed clock"] + bf.series_source("ck", "ck", series) + ["rck ck 0 1k", ".control",
+             "tran 0.5p 3.5n 0 1p", "set wr_singlescale", "set wr_vecnames", "wrdata replay.txt v(ck)",
+             ".endc", ".end", ""]
+    run_batch(tmp_path, "replay.sp", lines)
+    table = np.loadtxt(tmp_path / "replay.txt", skiprows=1)
+    time, wave = table[:, 0], table[:, 1]
+    assert wave[0] == pytest.approx(series[0], abs=2e-3)
+    late = time > bf.REPLAY_ON + 6 * bf.REPLAY_ON_WIDTH
+    assert np.abs(wave[late] - bf.series_value(time[late], series)).max() < 1e-3
+    assert np.all(np.abs(crossing_phase(time[late], wave[late], series[0]) - 0.42e-9) < 0.2e-12)
+
+
+def square(t, edges, start_level=0.0, ramp=20e-12):
+    v = np.full_like(t, start_level)
+    level = start_level
+    for edge in edges:
+        new = VDD - level
+        inside = (t >= edge - ramp / 2) & (t < edge + ramp / 2)
+        v[inside] = level + (new - level) * (t[inside] - (edge - ramp / 2)) / ramp
+        v[t >= edge + ramp / 2] = new
+        level = new
+    return v
+
+
+def walk_waves(latency_of, seam=0.0, quiet_window=None):
+    """Pad difference and CLK of the walk, CLK rising latency_of(code) after each pad rise."""
+    walk = bf.interpolator_walk()
+    changes_at = bf.interpolator_changes()
+    t = np.arange(0.0, changes_at[-1], 2e-12)
+    pad_rises = I_START + 0.18e-9 + CLOCK_PERIOD * np.arange(int(changes_at[-1] / CLOCK_PERIOD) + 1)
+    pad_edges = np.sort(np.concatenate((pad_rises, pad_rises + CLOCK_PERIOD / 2)))
+    pad = square(t, pad_edges) - VDD / 2
+    clk_rises = []
+    for window, code in enumerate(walk):
+        if window == quiet_window:
+            continue
+        shift = seam if window == len(walk) - 1 else 0.0
+        for rise in pad_rises:
+            edge = rise + latency_of(code) + shift
+            if changes_at[window] <= edge < changes_at[window + 1]:
+                clk_rises.append(edge)
+    clk_edges = np.sort(np.concatenate((clk_rises, np.asarray(clk_rises) + CLOCK_PERIOD / 2)))
+    return t, pad, square(t, clk_edges), walk, changes_at
+
+
+def known_latency(code):
+    # a turn over the 64 codes, with a bow so that steps differ
+    return 380e-12 + code * CLOCK_PERIOD / 64 + 6e-12 * np.sin(2 * np.pi * code / 16)
+
+
+def test_interpolator_walk_reads_every_code_and_the_first_one_twice():
+    walk = bf.interpolator_walk()
+    assert sorted(set(walk)) == list(range(64)) and len(walk) == 65 and walk[0] == walk[-1]
+    assert all((b - a) % 64 == 1 for a, b in zip(walk, walk[1:]))
+    assert len(bf.interpolator_changes()) == len(walk) + 1
+
+
+def test_interpolator_latency_known_table():
+    t, pad, clk, walk, changes_at = walk_waves(known_latency)
+    result = bf.interpolator_latency(t, pad, clk, walk, changes_at, VDD)
+    truth = np.array([known_latency(code) for code in range(64)]) % CLOCK_PERIOD
+    assert np.abs(bf.wrap(result["latency"] - truth, CLOCK_PERIOD)).max() < 0.1e-12
+    assert np.all((result["latency"] >= 0) & (result["latency"] < CLOCK_PERIOD))
+    assert abs(result["seam"]) < 0.1e-12
+
+
+@pytest.mark.parametrize("seam", [2e-12, -2e-12])
+def test_interpolator_latency_refuses_a_code_that_reads_apart(seam):
+    t, pad, clk, walk, changes_at = walk_waves(known_latency, seam=seam)
+    with pytest.raises(BenchError, match="apart"):
+        bf.interpolator_latency(t, pad, clk, walk, changes_at, VDD)
+
+
+def test_interpolator_latency_refuses_a_window_without_clk():
+    t, pad, clk, walk, changes_at = walk_waves(known_latency, quiet_window=20)
+    with pytest.raises(BenchError, match="CLK rising edges"):
+        bf.interpolator_latency(t, pad, clk, walk, changes_at, VDD)
+
+
+def test_interpolator_steps_close_the_turn():
+    uniform = (200e-12 + np.arange(64) * CLOCK_PERIOD / 64) % CLOCK_PERIOD
+    steps = bf.interpolator_steps_deg(uniform)
+    assert steps.shape == (64,) and np.allclose(steps, 5.625)
+    bowed = np.array([known_latency(code) for code in range(64)]) % CLOCK_PERIOD
+    steps = bf.interpolator_steps_deg(bowed)
+    assert steps.sum() == pytest.approx(360.0)
+    assert steps.max() == pytest.approx(5.625 + np.degrees(2 * np.pi * 6e-12 / CLOCK_PERIOD * 2 * np.pi / 16),
+                                        rel=0.02)
+
+
+DESERIALIZER = """* cells
+.subckt rx_deserializer SD0 SD1 SE0 SE1 CLK RSTB RXD0 VDD VSS
+XMNC1 cka CLK VSS VSS sg13_lv_nmos w=0.7u l=0.13u ; input
+XMPC1 cka CLK VDD VDD sg13_lv_pmos w=1.4u
++ l=0.13u
+XMNC2 ckb cka VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends rx_deserializer
+.subckt other A CLK VDD VSS
+XM1 A CLK VSS VSS sg13_lv_nmos w=9u l=0.13u
+.ends other
+"""
+
+
+def test_deserializer_clock_input_takes_the_devices_on_clk():
+    devices = bf.deserializer_clock_input(DESERIALIZER)
+    assert [words[0] for words in devices] == ["XMNC1", "XMPC1"]
+    assert devices[1][-1] == "l=0.13u"
+
+
+@pytest.mark.parametrize("text", [".subckt other A CLK VDD VSS\n.ends\n",
+                                  ".subckt rx_deserializer CLK VDD VSS\nXM1 a b VSS VSS sg13_lv_nmos w=1u\n.ends\n"])
+def test_deserializer_clock_input_refuses_a_netlist_without_it(text):
+    with pytest.raises(BenchError):
+        bf.deserializer_clock_input(text)
+
+
+def test_receiver_clock_load_is_rx_slice_on_its_own_nodes():
+    body = bf.receiver_clock_load("_3", "vdd", bf.deserializer_clock_input(DESERIALIZER), "DL", "EL")
+    text = "\n".join(body)
+    assert len(re.findall(r"^xs[de][01]_3 OUTP_3 OUTN_3 ", text, re.M)) == 4
+    assert re.search(r"^xintd_3 IP_3 IN_3 QP_3 QN_3 DL NBIAS_3 CLK_3 CLKB_3 vdd 0 rx_interpolator$", text, re.M)
+    assert re.search(r"^xinte_3 IP_3 IN_3 QP_3 QN_3 EL NBIAS_3 ECLK_3 ECLKB_3 vdd 0 rx_interpolator$", text, re.M)
+    assert re.search(r"^xcri_3 CKP_RX CKN_RX NBIAS_3 IP_3 IN_3 vdd 0 rx_clock_receiver$", text, re.M)
+    assert re.search(r"^XMPC1_des_3 DES_cka_3 CLK_3 vdd vdd sg13_lv_pmos w=1.4u l=0.13u$", text, re.M)
+    assert len(re.findall(r"^cw\d_3 \S+ 0 10f$", text, re.M)) == 6
