@@ -235,3 +235,170 @@ at every corner.
      - Enables turn on from TAPB and let go from TAPBD, two inverters later (AOI and OAI enable
        gates), and a keeper of 1 and 2 um.
      - Row ``edge_select_clean`` (code 2 and code 9 with the copy changing every slot).
+
+Review of the drawn block and the trained lane
+----------------------------------------------
+
+The landed slice (drawn ``tx_cij_clock``, the logic training on the model, all three corners) was
+read again as a design review, with a whole CI run on a clean clone and the transistor waveforms
+of its trained lanes. On those waveforms the trained data sampler sat -26, +120 and -128 ps from
+the centre of the eye it samples (typical, slow, fast) while the model reported 0.80 to 0.86 UI
+of margin. A further reading of the fixes added P1 to P5. Findings R8 to R12, R14, P4 and P5 are
+in the logic and the margin scan, and their repairs are not built yet. Each of them stands in
+``signoff/pending`` under a key of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The block figures stored the forward-clock latency under ``clock`` and the model looked
+       under ``interp``, so it took a 1,125 ps constant of the first lane (measured 1,147, 1,324
+       and 1,031 ps) and said so nowhere.
+     - high
+     - The model takes every clock-path figure from the block figures of its corner, and a
+       missing one is an error. The benches print the model's notes.
+     - ``tests/test_model_blocks.py`` (each missing figure raises, the notes read measured) and
+       ``tests/test_block_model_contract.py`` (the dict that ``measure_blocks`` assembles goes
+       through ``save_blocks`` and ``load_blocks`` into the model). Row
+       ``sampling_offset_error``.
+   * - R2
+     - The latency deck hung five interpolators on one receiver pair where the lane has two
+       (code-0 latency 571 against 467 ps), and its walkers left 20 to 31 ps seams.
+     - high
+     - RECEIVER_FIX
+     - Row ``sampling_offset_error``, and the latency table's least and largest step printed by
+       the ``lane`` and ``model`` benches against the ``interp`` bench's step range.
+   * - R3
+     - The model's eye was the pad's, while the samplers decide on the preamp output, whose
+       crossings spread 118 to 169 ps at slow against 71 ps at the pad.
+     - medium
+     - The front end's measured bandwidth and low-frequency delay put a one-pole response with a
+       pure delay into the model's step responses, and the timing margin is taken at the
+       sampler input. The pad rows stay at the pad.
+     - Row ``timing_margin``, ``tests/test_model_front_end.py``, and the sampler-input eye
+       comparison printed by the ``lane`` bench (``model_sampler_width_error_pct``,
+       ``model_sampler_height_error_pct``).
+   * - R4
+     - Line B's source took the mean of its rising and falling offsets, so at slow its rising
+       edges landed 18 ps late and its falling edges 18 ps early, and the guard accepted 125 ps.
+     - medium
+     - Rising and falling offsets are measured and applied apart, each edge with the TX pad
+       delay of its own direction.
+     - The ``lane`` bench fails when ``line_a_static_residual_ps`` (the worse of the rising and
+       falling means, both printed) is beyond 10 ps. ``tests/test_lane_modes.py``.
+   * - R5
+     - The forwarded-clock pads had no ESD diodes and no pad capacitance in the lane and in the
+       clock deck, and line B's pads lacked the driver's and the preamp's loads.
+     - medium
+     - ``pad_esd`` and ``pad_shunt`` at all eight clock pads in the lane and the clock deck. Line
+       B's TX pad carries the driver's measured pad capacitance and its RX pad the preamp's.
+     - Row ``sampling_offset_error`` and the lane rows at every corner.
+       ``tests/test_lane_netlist.py``.
+   * - R6
+     - The channel deck that calibrates the mode arrivals ran at a 20 ps step ceiling, and its
+       arrivals sat 6 to 19 ps later than the ladder's own frequency response.
+     - medium
+     - CHANNEL_FIX
+     - CHANNEL_TEST
+   * - R7
+     - The TX delay table read column 0 only on rising pad edges and column 1 only on falling
+       ones, and the model chose the column by slot parity for both directions.
+     - medium
+     - The table holds code, slot parity and edge direction apart, and every edge in the model
+       takes the entry of its own line's direction.
+     - ``tests/test_model_eye.py`` (an odd-slot rising edge 11 ps later than a falling one, on
+       line A and on line B).
+   * - R8
+     - The margin scan starts counting 12 clocks after each move while a sample takes about 13
+       clocks to reach the error counter.
+     - high
+     - The settle covers the whole sample pipeline, with margin.
+     - Not built yet (``signoff/pending``, ``review_r8_scan_settle``).
+   * - R9
+     - The bus shows a scan point's coordinates one point ahead of its error count.
+     - medium
+     - A point and its count are latched together.
+     - Not built yet (``review_r9_scan_bus_latch``).
+   * - R10
+     - A restart from READY moves the interpolator code back in one update.
+     - medium
+     - Every code change, restart included, is one step an update.
+     - Not built yet (``review_r10_restart_one_step``).
+   * - R11
+     - The code search ranks candidates at the starting Vref, 58 mV below the eye centre.
+     - medium
+     - Candidates are compared at the centred Vref.
+     - Not built yet (``review_r11_search_at_centred_vref``).
+   * - R12
+     - The Vref DAC does not settle a jump from code 63 to 36 within 16 ns at slow and cold, and
+       the Vref centring ends with such a jump.
+     - medium
+     - Vref moves one step an update everywhere.
+     - Not built yet (``review_r12_vref_one_step``).
+   * - R13
+     - The logic is about six times the size that places and routes in CI's time, and the block
+       figures cost as much CPU as the trained lanes, run three times a corner.
+     - high
+     - The block-figure decks are cut to what the model needs, and the ``lane`` and ``model``
+       benches print their CPU (``cpu_s_blocks``). The logic's trim is not built yet.
+     - ``cpu_s_blocks`` and the CI wall time printed by ``.ci/run``. The logic's part stands in
+       ``signoff/pending`` (``logic_size_and_timing``).
+   * - R14
+     - The reset test reads the outputs at two instants and the bus at register 0 only, and the
+       lane-alignment check compares offsets modulo 8 bits.
+     - low
+     - Every output on every clock for a stretch after reset, every register, alignment
+       compared exactly.
+     - Not built yet (``review_r14_reset_and_alignment_checks``).
+   * - R15
+     - The pad eye height was the opening at the best phase, while the specification's height is
+       the opening at the eye's centre.
+     - low
+     - ``pad_eye_height_mv`` is the opening at the centre, with the best-phase opening printed
+       beside it, and the model comparison uses the centre on both sides.
+     - Row ``pad_eye_height``, row ``model_eye_height_error``, ``tests/test_lane_figures.py``
+       and ``tests/test_model_compare.py``.
+   * - R16
+     - The drawn block's own configuration carried copies of the corners and its row.
+     - low
+     - ``signoff/tx_cij_clock.limits.toml`` is locked and included.
+     - The lock check of ``signoff run``.
+   * - P1
+     - Held against the eye centre alone, a row of 31 ps fails a model that is exactly right,
+       because a frozen bang-bang loop sits up to a step off and INL and duty error add more.
+     - high
+     - Two figures. ``lane.sampling_offset_ps`` is the transistor offset from the centre of the
+       eye of each sampler's own bits (printed), and ``lane.sampling_offset_error_ps`` its
+       worst difference from the model's offset for the same codes and bits.
+     - Row ``sampling_offset_error`` (31 ps, every corner) and ``tests/test_measure_sampling.py``.
+   * - P2
+     - A timing margin taken as the eye's width never sees where the sampler sits.
+     - high
+     - ``model.timing_margin_ui`` is twice the smaller distance from the trained sampling
+       instant to the 1e-12 contour at the sampler input, at the trained Vref. The eye's width
+       is printed beside it.
+     - Row ``timing_margin`` and ``tests/test_model_margin.py``.
+   * - P3
+     - The model's clock path ended at the sampler's clock pin, while the StrongARM decides
+       later.
+     - medium
+     - APERTURE_FIX
+     - APERTURE_TEST
+   * - P4
+     - The sequencer runs CODE_SEARCH before VREF_CENTER, so candidates cannot be compared at the
+       centred Vref.
+     - medium
+     - A Vref centring pass before the search as well as after it.
+     - Not built yet (``review_p4_vref_before_search``).
+   * - P5
+     - The one-step scan rows can fail a correct model through grid quantisation, INL and two
+       lanes frozen one step apart.
+     - high
+     - The model predicts the scan at the scan's own points, each lane at its own frozen code.
+     - Not built yet (``review_p5_scan_prediction_at_points``).

@@ -93,7 +93,7 @@ def test_segments_are_one_period_apart_in_phase_by_their_start():
 
 def deck_blocks():
     blocks = placement_blocks()
-    blocks["driver"] = {"r_term": 48.0, "r_pull": 60.0}
+    blocks["driver"] = {"r_term": 48.0, "r_pull": 60.0, "pad_capacitance": 95e-15}
     blocks["tx"].update({"de": (80e-12, 90e-12), "do": (85e-12, 95e-12)})
     blocks["lineb"]["ramp"] = 90e-12
     blocks["preamp"] = {"input_capacitance": 180e-15}
@@ -108,7 +108,9 @@ def test_line_b_receiver_pad_carries_the_preamp_input():
     body = lane_deck.deck_body(ctx, run, deck_blocks(), 100e-9)
     loads = [line for line in body if line.split()[1:2] == ["PAD_B_RX"]]
     assert loads == ["cprb PAD_B_RX 0 1.800000e-13"]
-    assert not any(line.split()[1:2] == ["PAD_B_TX"] and line.startswith("c") for line in body)
+    # the TX pad carries the driver's own capacitance once, from line B's source
+    tx_caps = [line for line in body if line.split()[1:2] == ["PAD_B_TX"] and line.startswith("c")]
+    assert tx_caps == ["clbd PAD_B_TX 0 9.5000e-14"]
 
     for value in (None, 0.0, float("nan"), 5e-12):
         blocks = deck_blocks()
