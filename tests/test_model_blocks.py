@@ -287,7 +287,8 @@ def test_typical_best_code_brackets_the_mode_delay(typical):
     # the measured CLKT spread is 52 ps at code 3 and 70 ps at code 4 against a 60 ps mode delay
     dc = typical.best_dc()
     assert dc in (3, 4)
-    assert 0.8 < typical.timing_margin_ui(dc, *typical.centre_codes(dc)) < 0.95
+    # at the sampler input, centred, the 1e-12 opening is narrower than the pad's 0.8 to 0.9 UI
+    assert 0.7 < typical.timing_margin_ui(dc, *typical.centre_codes(dc)) < 0.9
 
 
 def test_command_line_prints_the_margin_of_given_codes(tmp_path, capsys):
@@ -368,4 +369,6 @@ def test_late_falling_pad_edges_take_the_margin_under_the_limit():
     model = LaneModel.from_blocks(figures)
     faulty = model.timing_margin_ui(3, *model.centre_codes(3))
     assert healthy > 0.5 > faulty
-    assert healthy - faulty == pytest.approx(263e-12 / UI, abs=0.05)
+    # the preamp's band limit spreads the late edges over the opening, so the loss at the sampler
+    # input is less than the whole shift but well over half of it
+    assert 0.3 < healthy - faulty < 263e-12 / UI
