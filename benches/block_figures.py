@@ -368,14 +368,15 @@ def line_b_fit(t, waves, target):
 # Transmitter path
 
 def tx_path_bits():
-    """Three words of line A for the transmitter path deck.
+    """Two words of line A for the transmitter path deck.
 
-    In this stretch of PRBS7 every parity and pad edge direction has as many edges whose bit two
-    slots back is the same as edges where it differs. At slow the 2:1 stage's even latch passes
-    a new even bit only just before CLKT, so those edges come later, and tx.correction averages
-    the two kinds as a PRBS does.
+    In this stretch of PRBS7 both half-rate streams toggle both ways, and of the edges of each
+    direction in even slots, as many have the same bit two slots back as a different one. At
+    slow the 2:1 stage's even latch passes a new even bit only just before CLKT, so an even-slot
+    edge after a different bit comes later, and tx.correction takes the mean of both kinds, as a
+    PRBS does. Odd slots show no such difference.
     """
-    return np.asarray(prbs.sent_bits(SEED_A, periods=1, preamble=0, flush=0, start=59).bits[:24], dtype=int)
+    return np.asarray(prbs.sent_bits(SEED_A, periods=1, preamble=0, flush=0, start=67).bits[:16], dtype=int)
 
 
 TX_CLOCKS = ("I", "IB", "Q", "QB")

@@ -460,6 +460,47 @@ Interpolator phase settles slowly after a line step
    A line step moves the interpolated phase with a time constant near 1 ns, so readings 1 to 2 ns
    after a step lag by a few ps. The deck reads late enough and says so.
 
+Interpolator latency read with five interpolators on one receiver pair
+   The latency deck hung a reference and four walking interpolators on one receiver pair, where
+   the lane has two on each pair. Code 0 read 571 ps against 467 ps with one interpolator, and
+   the walks left 20 to 31 ps steps at their joins against a median step of 15 ps. The receivers
+   now see what they see in the lane. A clock deck replays the buffered I and Q of the
+   transmitter deck into the clock drivers, the two clock channels and one RX clock path loaded
+   as in ``rx_slice`` (two receivers, the data and edge interpolators with their four samplers,
+   the deserializer's clock input), with ESD and pad shunt at all eight clock pads. The
+   interpolator deck then replays the four RX clock pads into one such path and walks the data
+   interpolator through every code with the edge interpolator 16 codes ahead. A line step
+   settles within a clock; the slow drift after start-up came from NBIAS and from the receivers'
+   coupling capacitors, so the first code is held for 12 ns and read again at the end of the walk.
+
+Forwarded clock timed with a light I buffer
+   The latency deck drove the clock drivers from a clock buffer with none of the transmitter's
+   load on I and Q, so I came 26 ps early and the forwarded clock's delay with it. The clock deck
+   now replays the buffered clocks of the whole transmitter.
+
+Channel arrivals 6 to 19 ps late
+   At the lane's 20 ps step ceiling the channel deck's arrivals came 6 to 19 ps after the
+   frequency response of the same ladder, which moved the model's eye centre by some 18 ps. The
+   deck now runs its first 2 ns at a 1 ps ceiling and takes its end level from a second, coarse
+   run 12 ns long, as the model's step tables do; it agrees within 0.7 ps.
+
+Pad delays of one edge direction for each slot parity
+   The delay deck held DE high and DO low, so even slots only rose and odd slots only fell. Each
+   code now runs a sixteen-slot pattern of bits and slot modes that gives every mode both edge
+   directions in both parities.
+
+Even-slot rising edges late after a new even bit at slow
+   At slow, code 0, the 2:1 stage's even latch passes a new even bit only some 30 ps before CLKT
+   rises, so an even-slot rising edge whose bit two slots back was 0 follows the latch, not CLKT,
+   and lands some 25 ps late at the pad. The delay deck reads only edges after two alternating
+   bits, where the latches hold and CLKT times the edge, and the transmitter deck's 16 bits give
+   even slots as many edges of each kind, so ``tx.correction`` carries their mean as a PRBS does.
+
+Line B's edges off by direction
+   Line B's source offset was the mean of its rising and falling edges, so at slow its rising
+   edges landed some 18 ps late and its falling edges 18 ps early. Each direction now has its own
+   offset, and line B's pad carries the capacitance that line A's driver puts on its own pad.
+
 Vref table too slow
    Sixty-four operating points cost 52 CPU seconds. One DC sweep of a bench code source gives the
    same table within 0.2 µV in 3 s.
