@@ -12,6 +12,8 @@ xsar PAD_A_RX 0 pad_shunt
 xsbr PAD_B_RX 0 pad_shunt
 xebr PAD_B_RX VDD_B 0 pad_esd
 xtbr PAD_B_RX VDD_B 0 rx_termination
+cwbt PAD_B_TX 0 20f    ; wire, as on line A's pads
+cwbr PAD_B_RX 0 20f
 
 * forwarded clock channels, pads at both ends
 xeci CKP_TX VDD_TX 0 pad_esd
