@@ -364,14 +364,25 @@ Typical corner, schematic, from ``make blocks`` (``pod_driver``, ``rx_frontend``
      - 8.2 dB, 2.0 GHz
    * - Sampler clock to Q, pad 100 mV above Vref
      - 105 ps
+   * - Sampler aperture, clock edge to decision (block figures)
+     - 13.2 ps (slow 16.5 ps, fast 11.0 ps)
+   * - Preamp -3 dB bandwidth and low-frequency delay (block figures)
+     - 2.22 GHz, 44 ps (slow 2.12 GHz, fast 2.33 GHz)
+   * - Capacitance at the pad of driver and preamp (block figures)
+     - 67 fF and 49 fF (slow 86 and 47 fF, fast 61 and 51 fF)
    * - Preamp and data sampler offset, nominal
      - 0.89 mV (slow 0.29 mV, fast 0.32 mV)
    * - Same, 16 mismatch samples
      - 0.19 to 9.35 mV (limit 25 mV)
 
 The low-state output impedance is 50 Ω in parallel with the pull-down leg, which the
-pseudo-open-drain topology with a fixed back-termination gives. The preamp's input adds about
-50 fF and the driver about 71 fF at their pads, on top of the 200 fF of pad and ESD capacitance.
+pseudo-open-drain topology with a fixed back-termination gives. The rows marked block figures come
+from the decks that the ``model`` and ``lane`` benches run at each corner (``signoff sim
+signoff/odicij.toml model --corner C`` on this design, 2026-12-21, schematic front end). The
+aperture is found by sliding a differential data edge across the sampler's clock in 2 ps steps
+and taking the point where the sampler resolves half the edges. The driver's pad capacitance is
+the mean of its high and low states (52 and 82 fF at typical), and both pad capacitances come on
+top of the 200 fF of pad and ESD capacitance. Line B's bench source carries the same loads.
 
 Logic
 -----
@@ -426,23 +437,34 @@ compensation code, and lane A's interpolator and Vref codes against time.
 Model
 -----
 
-The model (``model/lane_model.py``) predicts line A's receiver pad from step responses and the
-block figures that the lane bench measures at the same corner. Each of the two channel modes is an
-S-parameter two-port made with scikit-rf from the same coupled line as the netlist, with 200 fF at
-each pad, and is shifted to arrive when the channel deck says it does. Line A's own edge sees the
-mean of the two mode steps and an edge of line B adds half their difference, so an even-mode
-transition sees the even step and an odd-mode transition the odd step. Every edge leaves at its
-slot time plus the TX pad delay that the ``delay`` deck measured for the slot's mode, compensation
-code and slot parity. The sampler decides at the forwarded-clock delay plus the interpolator
-latency of its code, less the preamp delay, against Vref plus the sampler offset.
+The model (``model/lane_model.py``) predicts line A at its receiver pad and at the samplers'
+input from step responses and the block figures that the ``lane`` and ``model`` benches measure
+at the same corner. Each of the two channel modes is an S-parameter two-port made with scikit-rf
+from the same coupled line as the netlist, with 200 fF at each pad, and is shifted to arrive when
+the channel deck says it does (within 0.7 ps of the ladder's own frequency response). Line A's
+own edge sees the mean of the two mode steps and an edge of line B adds half their difference, so
+an even-mode transition sees the even step and an odd-mode transition the odd step. Every edge
+leaves at its slot time plus the TX pad delay that the delay deck measured for the slot's mode,
+compensation code, slot parity and edge direction.
+
+The samplers decide on the preamp's output, so the model puts the front end into the step
+responses: one pole at the preamp's measured -3 dB bandwidth and a pure delay that makes up the
+preamp's measured low-frequency group delay, at unity gain, so that the sampler input stays in
+pad-referred volts and Vref applies directly. The sampling instant is the forwarded clock's delay
+from I_IN to the RX clock pad, plus the interpolator latency of the code from the clock pad to
+the sampler's clock pin, plus the sampler's aperture (its clock-to-decision delay), all measured
+at the corner. A figure missing from the block figures stops the model. The decision is taken
+against Vref plus the sampler offset.
 
 The statistical eye enumerates both lines from four bits before the sampled bit to one after,
 even and odd slots together, with older and later bits at their worst through their step tails.
 Random jitter is Gaussian, 1.5 ps rms on every data edge and 1.5 ps rms on every sampling instant.
-Error rates from the model are estimates under these assumptions. It leaves out voltage noise,
-supply noise, other aggressors, the preamp's band limit, the duty error of the receive clocks and
-the driver's change of impedance with state (it uses the mean), and it takes the neighbour's
-driver equal to line A's.
+The timing margin is twice the smaller distance from the trained sampling instant to the 1e-12
+contour at the sampler input, at the trained Vref, so a sampler off the eye's centre costs margin.
+The eye's whole width at 1e-12 is printed beside it. Error rates from the model are estimates
+under these assumptions. It leaves out voltage noise, supply noise, other aggressors, the duty
+error of the receive clocks, the 2:1 stage's data-dependent delay at slow and the driver's change
+of impedance with state (it uses the mean), and it takes the neighbour's driver equal to line A's.
 
 .. image:: plots/bathtub_typical.png
 

@@ -271,7 +271,11 @@ in the logic and the margin scan, and their repairs are not built yet. Each of t
      - The latency deck hung five interpolators on one receiver pair where the lane has two
        (code-0 latency 571 against 467 ps), and its walkers left 20 to 31 ps seams.
      - high
-     - RECEIVER_FIX
+     - A clock deck replays the transmitter's buffered I and Q into the clock drivers, the
+       channels and one RX clock path loaded as in ``rx_slice`` (two receivers, the data and edge
+       interpolators with their four samplers, the deserializer's clock input). The latency deck
+       replays its RX clock pads into one such path and walks the data interpolator through every
+       code with the edge interpolator 16 codes ahead, so no walk has a join.
      - Row ``sampling_offset_error``, and the latency table's least and largest step printed by
        the ``lane`` and ``model`` benches against the ``interp`` bench's step range.
    * - R3
@@ -304,8 +308,11 @@ in the logic and the margin scan, and their repairs are not built yet. Each of t
      - The channel deck that calibrates the mode arrivals ran at a 20 ps step ceiling, and its
        arrivals sat 6 to 19 ps later than the ladder's own frequency response.
      - medium
-     - CHANNEL_FIX
-     - CHANNEL_TEST
+     - The deck's first 2 ns run at a 1 ps step ceiling, and its end level comes from a second,
+       coarse run of 12 ns, as the model's step tables do.
+     - ``tests/test_block_channel.py`` runs the deck in ngspice at typical and holds its even,
+       static and odd arrivals within 2 ps of the ladder's frequency response (0.5 to 0.7 ps at
+       every corner in the ``model`` bench runs).
    * - R7
      - The TX delay table read column 0 only on rising pad edges and column 1 only on falling
        ones, and the model chose the column by slot parity for both directions.
@@ -388,8 +395,13 @@ in the logic and the margin scan, and their repairs are not built yet. Each of t
      - The model's clock path ended at the sampler's clock pin, while the StrongARM decides
        later.
      - medium
-     - APERTURE_FIX
-     - APERTURE_TEST
+     - The front-end deck of the block figures slides a differential data edge across the data
+       sampler's clock in 2 ps steps, both directions, and takes the 50 % point as
+       ``sampler.aperture`` (16.5, 13.2 and 11.0 ps at slow, typical and fast). The model adds it to
+       the data and edge instants alike.
+     - ``tests/test_block_frontend.py`` (known apertures, a swapped sign, a sampler that never
+       switches), ``tests/test_model_margin.py`` (the aperture's sign in tau) and row
+       ``sampling_offset_error``.
    * - P4
      - The sequencer runs CODE_SEARCH before VREF_CENTER, so candidates cannot be compared at the
        centred Vref.
