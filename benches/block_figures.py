@@ -989,12 +989,14 @@ def measure_frontend(ctx):
                                 vdd, FRONTEND_START, FRONTEND_START + 2 * OFFSET_SPAN / OFFSET_SLOPE, ramp[-1][0])
         aperture = sampler_aperture(t, data["v(CKD)"], data["v(OUTP)"] - data["v(OUTN)"], data["v(SD)"], vdd,
                                     edges[1][0] - UI)
+        step_delay = preamp_step_delay(t, data["v(PAD)"] - data["v(VREF)"], data["v(OUTP)"] - data["v(OUTN)"],
+                                       edges[1][0] - UI)
     except MeasureError as error:
         raise BenchError(f"front end: {error}") from None
     if not 1e-15 < capacitance < 1e-12:
         raise BenchError(f"front end: preamp input capacitance {capacitance * 1e15:.1f} fF is not believable")
     return {"preamp": {"gain": gain, "delay": delay, "bandwidth": bandwidth, "input_capacitance": capacitance,
-                       "vref": vref},
+                       "step_delay": step_delay, "step_ramp": APERTURE_RAMP, "vref": vref},
             "sampler": {"offset": offset, "aperture": aperture["mean"], "aperture_rising": aperture["rising"],
                         "aperture_falling": aperture["falling"]}}
 
@@ -1018,6 +1020,23 @@ def bandwidth_3db(frequency, gain):
     x0, x1 = np.log(frequency[k - 1]), np.log(frequency[k])
     y0, y1 = np.log(gain[k - 1]), np.log(gain[k])
     return float(np.exp(x0 + (np.log(level) - y0) * (x1 - x0) / (y1 - y0)))
+
+
+def preamp_step_delay(t, pad, difference, begin):
+    """Mean time from each crossing of the pad through Vref after begin to the preamp output's
+    zero crossing of the same direction, which must follow within half a UI."""
+    p_times, p_dirs = crossings.threshold_crossings(t, pad, 0.0)
+    z_times, z_dirs = crossings.threshold_crossings(t, difference, 0.0)
+    chosen = (p_times >= begin) & (p_times + UI / 2 < t[-1])
+    if np.count_nonzero(chosen) < 4:
+        raise MeasureError("too few pad edges for the preamp's step delay")
+    delays = []
+    for time, direction in zip(p_times[chosen], p_dirs[chosen]):
+        later = z_times[(z_dirs == direction) & (z_times > time) & (z_times < time + UI / 2)]
+        if later.size == 0:
+            raise MeasureError(f"no preamp output crossing within half a UI after the pad edge at {time:.5g} s")
+        delays.append(later[0] - time)
+    return float(np.mean(delays))
 
 
 def sampler_aperture(t, clock, difference, q, vdd, begin):
@@ -1200,6 +1219,7 @@ def block_figures(blocks):
         "preamp_gain": blocks["preamp"]["gain"],
         "preamp_delay_ps": blocks["preamp"]["delay"] * 1e12,
         "preamp_bandwidth_ghz": blocks["preamp"]["bandwidth"] * 1e-9,
+        "preamp_step_delay_ps": blocks["preamp"]["step_delay"] * 1e12,
         "preamp_input_capacitance_ff": blocks["preamp"]["input_capacitance"] * 1e15,
         "clock_forward_ps": blocks["clock"]["forward"] * 1e12,
         "sampler_offset_mv": blocks["sampler"]["offset"] * 1e3,

@@ -143,7 +143,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=("lane", "model"))
     parser.add_argument("--eye-png", default=os.environ.get("ODICIJ_PLOT"),
-                        help="write the receiver pad eye here (default: $ODICIJ_PLOT, else none)")
+                        help="write the receiver pad eye here as well (default: $ODICIJ_PLOT)")
     args = parser.parse_args(argv)
 
     try:
@@ -169,11 +169,12 @@ def main(argv=None):
         with Stage(ctx, "model"):
             model, model_error = load_model(blocks)
         print_notes(model.notes)
+        with Stage(ctx, "margin"):
+            margin = model_margin(model, model_error, codes)
         if args.mode == "model":
-            with Stage(ctx, "margin"):
-                margin = model_margin(model, model_error, codes)
             print_figures({**margin, "cpu_s_total": sum(ctx.cpu.values())})
             return 0
+        print_figures(margin)
 
         with Stage(ctx, "lane"):
             segments, zero = lane_runs(ctx, codes, blocks, jobs)
@@ -186,8 +187,9 @@ def main(argv=None):
                         figures["crossing_spread_code0_ps"], figures["crossing_spread_ps"])
                 except MeasureError as error:
                     raise BenchError(str(error)) from None
-            if args.eye_png:
-                lane_deck.write_eye_png(args.eye_png, segments, *pad, figures, codes, ctx.corner)
+            # Every run leaves its eye picture in its run folder, so a CI run gives the plots
+            for path in filter(None, (ctx.run_dir / "pad_eye.png", args.eye_png)):
+                lane_deck.write_eye_png(path, segments, *pad, figures, codes, ctx.corner)
         print_figures(figures)
         print_cpu(ctx, [m.run.name for m in segments] + (["code0"] if zero is not None else []))
 

@@ -44,7 +44,8 @@ DEFAULT_SAMPLER_APERTURE = 0.0
 NODES = ("pad", "sampler")
 # Clock-path figures that from_blocks reads, as (section, name) of the block figures
 CLOCK_PATH = (("clock", "forward"), ("interp", "latency"), ("preamp", "gain"), ("preamp", "delay"),
-              ("preamp", "bandwidth"), ("sampler", "offset"), ("sampler", "aperture"))
+              ("preamp", "bandwidth"), ("preamp", "step_delay"), ("preamp", "step_ramp"), ("sampler", "offset"),
+              ("sampler", "aperture"))
 
 # Statistical eye: bits enumerated before and after the sampled one, and the time grid
 PAST_BITS = 4
@@ -214,7 +215,13 @@ class LaneModel:
         # measured swing into the decks' 50 ohm. The sampler input is the pad through the
         # preamp's pole and delay.
         height = driver["swing"] * (source + TX_DECK_LOAD) / TX_DECK_LOAD
-        front_end = {"pad": None, "sampler": (preamp["delay"], preamp["bandwidth"])}
+        # The preamp is timed on a pad edge of the lane's size, not by its small-signal group
+        # delay, because it limits on such edges and comes some 15 ps later at slow
+        try:
+            pure = responses.pure_delay(preamp["step_delay"], preamp["bandwidth"], preamp["step_ramp"])
+        except ResponseError as error:
+            raise ModelError(f"front end: {error}") from None
+        front_end = {"pad": None, "sampler": (pure + 1.0 / (2 * math.pi * preamp["bandwidth"]), preamp["bandwidth"])}
         node_responses = {}
         for node in NODES:
             steps = {}
@@ -230,8 +237,11 @@ class LaneModel:
 
         # Pad delays are mid-level crossings into the deck's lumped 50 ohm and pad capacitance
         lumped = (source * TX_DECK_LOAD / (source + TX_DECK_LOAD)) * pad
+        # The delay deck drives DE and DO from bench sources; the transmitter-path deck's real data
+        # path launches each parity and direction tx.correction later
         pad_delay = figures["delay"]["pad"]
-        tx_delay = np.stack([pad_delay[mode] for mode in MODES], axis=1) - lumped
+        correction = figures["tx"]["correction"]
+        tx_delay = np.stack([pad_delay[mode] for mode in MODES], axis=1) + correction[None, None] - lumped
 
         notes = {"mode_delay_measured_s": measured_delay,
                  "mode_delay_model_s": measured_delay if mode_delay_s is None else mode_delay_s,
@@ -765,13 +775,17 @@ def read_blocks(blocks):
     vref = section(blocks, "vref")
     figures["vref"] = {"vref": table(entry(vref, "vref", "vref"), "vref.vref", (VREF_CODES,), 0.0, 1.5)}
 
+    tx = section(blocks, "tx")
+    figures["tx"] = {"correction": table(entry(tx, "correction", "tx"), "tx.correction", (2, 2), -0.2e-9, 0.2e-9)}
+
     # Clock path, I_IN to the sampler's decision
     interp = section(blocks, "interp")
     figures["interp"] = {"latency": table(entry(interp, "latency", "interp"), "interp.latency",
                                           (INTERP_CODES,), 0.0, 3e-9)}
     limits = {("clock", "forward"): (0.0, 5e-9),
               ("preamp", "gain"): (0.5, 100.0), ("preamp", "delay"): (0.0, 0.5e-9),
-              ("preamp", "bandwidth"): (0.1e9, 100e9),
+              ("preamp", "bandwidth"): (0.1e9, 100e9), ("preamp", "step_delay"): (0.0, 0.5e-9),
+              ("preamp", "step_ramp"): (1e-12, 1e-9),
               ("sampler", "offset"): (-0.2, 0.2), ("sampler", "aperture"): (-0.2e-9, 0.3e-9)}
     for (name, key), (low, high) in limits.items():
         part = section(blocks, name)

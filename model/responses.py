@@ -191,6 +191,24 @@ def front_end_transfer(f, delay, bandwidth):
     return np.exp(-2j * np.pi * f * pure) / (1 + 1j * f / bandwidth)
 
 
+def pure_delay(step_delay, bandwidth, ramp):
+    """Pure delay that, behind one pole at `bandwidth`, puts the mid-level crossing of a linear
+    0-100 % ramp of duration `ramp` step_delay after the input's own; zero when the pole alone is
+    slower."""
+    if not (np.isfinite(bandwidth) and bandwidth > 0 and np.isfinite(ramp) and ramp > 0):
+        raise ResponseError(f"front-end bandwidth {bandwidth!r} and ramp {ramp!r} must be positive")
+    if not (np.isfinite(step_delay) and step_delay >= 0):
+        raise ResponseError(f"front-end step delay {step_delay!r} must be zero or more")
+    tau = 1.0 / (2 * np.pi * bandwidth)
+    t = np.linspace(-ramp / 2, ramp / 2 + 20 * tau, 200001)
+    since = t + ramp / 2
+    during = (since - tau * (1 - np.exp(-since / tau))) / ramp
+    after = 1 - tau / ramp * np.expm1(ramp / tau) * np.exp(-since / tau)
+    output = np.where(since <= ramp, during, after)
+    crossing = float(np.interp(0.5, output, t))
+    return max(0.0, step_delay - crossing)
+
+
 def transfer_step(transfer, ramp, height, front_end=None):
     """Step response of a transfer to a source ramp of `ramp` (0-100 %) centred on t = 0.
 

@@ -128,3 +128,37 @@ def test_read_sweep_table(tmp_path):
         bf.read_sweep_table(path, "frequency", ["gain", "capacitance"])
     with pytest.raises(BenchError):
         bf.read_sweep_table(tmp_path / "none.txt", "frequency", ["gain"])
+
+
+def step_waves(delay, edges=8, t_step=0.2e-12):
+    """A pad swinging through Vref one edge a clock, rising and falling in turn, and a preamp
+    output that follows it `delay` later."""
+    t = np.arange(0.0, (edges + 1) * 1e-9, t_step)
+    centres = 0.5e-9 + 1e-9 * np.arange(edges)
+    pad = np.full(t.size, -0.15)
+    out = np.full(t.size, -0.35)
+    for k, centre in enumerate(centres):
+        sign = 1 if k % 2 == 0 else -1
+        pad += sign * 0.15 * (1 + np.tanh((t - centre) / 30e-12))
+        out += sign * 0.35 * (1 + np.tanh((t - centre - delay) / 40e-12))
+    return t, pad, out
+
+
+@pytest.mark.parametrize("delay", [37e-12, 74e-12])
+def test_preamp_step_delay_known_answer(delay):
+    t, pad, out = step_waves(delay)
+    assert bf.preamp_step_delay(t, pad, out, 0.0) == pytest.approx(delay, abs=0.5e-12)
+
+
+def test_preamp_step_delay_refuses_an_output_ahead_of_the_pad():
+    t, pad, out = step_waves(-30e-12)
+    with pytest.raises(MeasureError):
+        bf.preamp_step_delay(t, pad, out, 0.0)
+
+
+def test_preamp_step_delay_refuses_a_flat_output_or_too_few_edges():
+    t, pad, out = step_waves(40e-12)
+    with pytest.raises(MeasureError):
+        bf.preamp_step_delay(t, pad, np.full(t.size, 0.2), 0.0)
+    with pytest.raises(MeasureError):
+        bf.preamp_step_delay(t, pad, out, t[-1] - 2e-9)

@@ -8,6 +8,7 @@ import pytest
 from measure import crossings
 from measure.eye import edge_reference
 from measure.prbs import sent_bits
+from model import responses
 from model.lane_model import CLOCK_PERIOD, UI, LaneModel, ModelError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -39,7 +40,8 @@ def blocks(spread_code9=144e-12):
         "interp": {"latency": LATENCY.tolist()},
         "clock": {"forward": FORWARD},
         "vref": {"vref": np.linspace(0.65, 1.2, 64).tolist()},
-        "preamp": {"gain": 2.5, "delay": 80e-12, "bandwidth": 2.5e9, "input_capacitance": 30e-15, "vref": 0.975},
+        "preamp": {"gain": 2.5, "delay": 80e-12, "bandwidth": 2.5e9, "input_capacitance": 30e-15, "vref": 0.975,
+                   "step_delay": 85e-12, "step_ramp": 150e-12},
         "sampler": {"offset": 0.005, "aperture": APERTURE},
     }
 
@@ -87,10 +89,11 @@ def test_trained_code_opens_the_eye_against_code_zero(model):
 
 
 def test_pad_delays_keep_their_parity_and_direction(model):
-    # every entry less the same lumped pad delay, so a swapped axis shows as a 1 ps step
+    # every entry plus its launch correction less the same lumped pad delay, so a swapped axis
+    # shows as a 1 ps step
     figures = blocks()
     table = np.stack([np.array(figures["delay"]["pad"][mode]) for mode in ("even", "static", "odd")], axis=1)
-    difference = table - model.tx_delay
+    difference = table + np.array(figures["tx"]["correction"])[None, None] - model.tx_delay
     assert np.ptp(difference) < 1e-18
     assert 0 < difference.flat[0] < 10e-12
 
@@ -118,6 +121,7 @@ def test_every_clock_path_figure_is_measured_and_noted(model):
 
 @pytest.mark.parametrize("path", [["clock"], ["clock", "forward"], ["interp", "latency"], ["preamp"],
                                   ["preamp", "gain"], ["preamp", "delay"], ["preamp", "bandwidth"],
+                                  ["preamp", "step_delay"], ["preamp", "step_ramp"], ["tx", "correction"],
                                   ["sampler"], ["sampler", "offset"], ["sampler", "aperture"]])
 def test_a_missing_clock_path_figure_fails(path):
     figures = copy.deepcopy(blocks())
@@ -145,9 +149,9 @@ def test_sampling_time_is_forward_plus_latency_plus_aperture(model):
     assert step == pytest.approx(30e-12, abs=1e-15)
 
 
-def test_preamp_delay_moves_the_eye_and_not_the_sampling_time(model):
+def test_preamp_step_delay_moves_the_eye_and_not_the_sampling_time(model):
     figures = blocks()
-    figures["preamp"]["delay"] = 120e-12
+    figures["preamp"]["step_delay"] = 125e-12
     slower = LaneModel.from_blocks(figures)
     for code in (0, 40):
         assert slower.decision_time(code) == pytest.approx(model.decision_time(code), abs=1e-18)
@@ -167,9 +171,12 @@ def test_sampler_input_lags_the_pad_by_the_front_end(model):
     level = (model.high + model.low) / 2
     pad = crossing(t, model.waveform(a, b, 3, t), level, 2e-9)
     sampler = crossing(t, model.waveform(a, b, 3, t, node="sampler"), level, 2e-9)
-    # about a slow ramp's T0 + tau = 80 ps, and no earlier than a step's T0 + 0.69 tau
+    # the pure delay that times a 150 ps pad ramp at 85 ps, plus the pole's share for this edge,
+    # which lies between a step's 0.69 tau and a slow ramp's tau
     pole = 1 / (2 * np.pi * 2.5e9)
-    assert 80e-12 - pole + 0.69 * pole < sampler - pad < 80e-12 + 0.1 * pole
+    pure = responses.pure_delay(85e-12, 2.5e9, 150e-12)
+    assert 40e-12 < pure < 85e-12
+    assert pure + 0.69 * pole - 1e-12 < sampler - pad < pure + pole + 1e-12
     # at unity DC gain both nodes settle to the same swing, not the preamp gain's
     assert model.responses.swing == pytest.approx(model.pad_responses.swing, abs=1e-4)
 
@@ -372,3 +379,12 @@ def test_late_falling_pad_edges_take_the_margin_under_the_limit():
     # the preamp's band limit spreads the late edges over the opening, so the loss at the sampler
     # input is less than the whole shift but well over half of it
     assert 0.3 < healthy - faulty < 263e-12 / UI
+
+
+def test_the_launch_correction_moves_each_parity_and_direction_by_its_own_amount(model):
+    figures = blocks()
+    figures["tx"]["correction"] = [[11e-12, -2e-12], [3e-12, 25e-12]]
+    moved = LaneModel.from_blocks(figures)
+    shift = moved.tx_delay - model.tx_delay
+    expected = np.array([[10e-12, 0.0], [0.0, 29e-12]])
+    assert np.allclose(shift, expected[None, None], atol=1e-18)

@@ -131,3 +131,31 @@ def test_scan_prediction_reads_the_sampler_input_eye():
     code = int(np.argmin([abs(model.instant_in_eye(eye, c) - eye.centre[0]) for c in range(64)]))
     found = model.scan_prediction(0, code, 1e-3)
     assert found["height_codes"] == int(np.sum((vref > HIGH - SWING + 0.15) & (vref < HIGH - 0.15)))
+
+
+def test_pure_delay_known_answers():
+    bandwidth = 2.5e9
+    tau = 1 / (2 * np.pi * bandwidth)
+    # a step crosses after tau ln 2, a ramp much longer than tau after tau
+    assert responses.pure_delay(tau * np.log(2) + 20e-12, bandwidth, 1e-15) == pytest.approx(20e-12, abs=0.05e-12)
+    assert responses.pure_delay(tau + 20e-12, bandwidth, 200 * tau) == pytest.approx(20e-12, abs=0.3e-12)
+    # a pole slower than the whole delay leaves no pure delay
+    assert responses.pure_delay(0.2 * tau, bandwidth, 150e-12) == 0.0
+
+
+def test_front_end_times_the_deck_ramp_at_the_step_delay():
+    bandwidth, ramp, step_delay = 2.2e9, 150e-12, 70e-12
+    pure = responses.pure_delay(step_delay, bandwidth, ramp)
+    f = responses.fft_frequencies()
+    flat = np.ones(f.size, dtype=complex)
+    step = responses.transfer_step(flat, ramp, 1.0, front_end=(pure + 1 / (2 * np.pi * bandwidth), bandwidth))
+    assert step.crossing() == pytest.approx(step_delay, abs=0.5e-12)
+    # twice the step delay is not the same front end
+    assert responses.pure_delay(2 * step_delay, bandwidth, ramp) == pytest.approx(pure + step_delay, abs=1e-15)
+
+
+@pytest.mark.parametrize("arguments", [(np.nan, 2e9, 150e-12), (-1e-12, 2e9, 150e-12), (50e-12, 0.0, 150e-12),
+                                       (50e-12, 2e9, 0.0)])
+def test_pure_delay_refuses_garbled_figures(arguments):
+    with pytest.raises(responses.ResponseError):
+        responses.pure_delay(*arguments)
