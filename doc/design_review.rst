@@ -282,9 +282,10 @@ in the logic and the margin scan, and their repairs are not built yet. Each of t
      - The model's eye was the pad's, while the samplers decide on the preamp output, whose
        crossings spread 118 to 169 ps at slow against 71 ps at the pad.
      - medium
-     - The front end's measured bandwidth and low-frequency delay put a one-pole response with a
-       pure delay into the model's step responses, and the timing margin is taken at the
-       sampler input. The pad rows stay at the pad.
+     - The front end's measured bandwidth puts one pole into the model's step responses, with a
+       pure delay that gives the delay the front-end deck measures on a 300 mV pad edge
+       (``preamp.step_delay``), and the timing margin is taken at the sampler input. The pad rows
+       stay at the pad.
      - Row ``timing_margin``, ``tests/test_model_front_end.py``, and the sampler-input eye
        comparison printed by the ``lane`` bench (``model_sampler_width_error_pct``,
        ``model_sampler_height_error_pct``).

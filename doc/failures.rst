@@ -552,6 +552,29 @@ Far-end termination taken from the driver
    55.65 and 45.39 ohm at typical, slow and fast), since both are the same rppd resistor, so the
    model eye moved by under 1e-5 UI, recomputed offline from the stored lane waveforms.
 
+Forward-clock delay taken from a constant
+   The block figures stored the forward-clock delay under ``clock`` and the model looked for it
+   under ``interp``, found nothing and took 1,125 ps from the first lane without a word (measured
+   1,147, 1,324 and 1,031 ps). On the lane's waveforms the trained sampler sat -26, +120 and
+   -128 ps from the centre of its eye while the model reported 0.80 to 0.86 UI. Every clock-path
+   figure is now required and the benches print where each came from.
+
+Model eye at the pad, decisions at the preamp output
+   The samplers decide on the preamp's output, whose crossings spread much more than the pad's
+   at slow. The model now puts the front end into its step responses and takes the margin there.
+
+Sampler instant 65 ps from the model's at slow
+   The first lane run with the measured clock path placed the transistor sampler 101 to 114 ps
+   before the centre of its eye at slow, where the model said 49 to 53 ps, so the two differed by
+   up to 65 ps. The clock edges agreed within 6 ps. The eye itself came late: line A's pad edges
+   39 ps after the model's, because the delay deck drives DE and DO from bench sources while the
+   real 8:2 tree and 2:1 latches launch 9 to 31 ps later (the transmitter-path deck's
+   ``tx.correction``, which placed only line B), and the preamp output another 15 ps, because the
+   preamp limits on a pad edge of the lane's size and its small-signal group delay is shorter. The
+   model now adds ``tx.correction`` to every pad delay of its parity and direction, and times the
+   front end on a 300 mV pad edge (``preamp.step_delay``, 78 ps at slow against a group delay of
+   53 ps). On the same waveforms and codes the difference fell to 30 ps.
+
 Logic
 -----
 
