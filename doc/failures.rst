@@ -629,7 +629,7 @@ Planted driver slip stopped the bench instead of failing its row
    bench's transmitter-path deck found no pad edge within half a UI of the launch and stopped, so
    the row gave no value, which is no catch. The patch was withdrawn.
 
-   The slip now planted is the odd-bit pass gate of the 2:1 stage's output mux at a fifth of its
+   The slip planted then was the odd-bit pass gate of the 2:1 stage's output mux at a fifth of its
    width (``tests/faults/odd_pass_gate_width.patch``). A slip of this kind makes odd slots late by
    an amount that grows by about 1.5 times from one corner to the next, and the model row fails
    only beyond some 190 ps while the transmitter-path deck stops beyond some 245 ps, so one size
@@ -642,3 +642,10 @@ Planted driver slip stopped the bench instead of failing its row
    the transmitter-path deck stopped at slow again (0.49 UI at typical, 0.72 UI at fast). At a
    fifth, the size now planted, the model bench gives 0.47 UI at slow, a catch by value, and
    0.57 UI at typical and 0.75 UI at fast with every deck run to its end.
+
+   The delay deck now reads both edge directions of both slot parities from a sixteen-slot
+   pattern with single-UI pulses, and at a fifth and at a quarter of the width the odd pass gate
+   is too slow at slow to pass such a pulse: the pad missed one odd-slot edge (a fifth) or
+   crossed twice (a quarter), and the deck stopped. At a third, the size now planted, the model
+   bench gives 0.43 UI at slow, a catch by value, and 0.59 UI at typical with every deck run to
+   its end (the healthy margins are 0.63 and 0.55 UI there).
