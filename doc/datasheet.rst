@@ -335,7 +335,11 @@ the unit line first.
 The interpolator holds 182 transistors, no decoder and no flops. At typical its CML swing is
 319 mV and it draws 2.15 mW, and both clock receivers draw 1.93 mW. The latency from the RX clock
 pad to CLK is 467 ps at code 0 (``signoff sim benches/blocks/blocks.toml clock_path``, schematic,
-typical).
+typical). Loaded as in the lane (both interpolators with their four samplers, the
+deserializer's clock input, ESD and pad capacitance at all eight clock pads), the block figures
+of the ``lane`` bench read 499, 619 and 422 ps at code 0 at typical, slow and fast, with steps of
+3.4 to 8.6° at typical and no seam in the walk, and the forwarded clock's delay from I_IN to the
+RX clock pad is 1,180, 1,365 and 1,062 ps (corner runs of the README, 2026-12-21).
 
 Driver and receiver front end
 -----------------------------

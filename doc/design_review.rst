@@ -355,8 +355,11 @@ in the logic and the margin scan, and their repairs are not built yet. Each of t
      - high
      - The block-figure decks are cut to what the model needs, and the ``lane`` and ``model``
        benches print their CPU (``cpu_s_blocks``). The logic's trim is not built yet.
-     - ``cpu_s_blocks`` and the CI wall time printed by ``.ci/run``. The logic's part stands in
-       ``signoff/pending`` (``logic_size_and_timing``).
+     - ``cpu_s_blocks`` (572, 388 and 726 CPU s at typical, slow and fast in the corner runs,
+       1,315, 1,033 and 1,618 under the load of a whole CI run, so over budget at typical and
+       fast there: ``block_figures_cpu`` in ``signoff/pending``) and the CI wall time printed by
+       ``.ci/run`` (3,428 s). The logic's part stands in ``signoff/pending``
+       (``logic_size_and_timing``).
    * - R14
      - The reset test reads the outputs at two instants and the bus at register 0 only, and the
        lane-alignment check compares offsets modulo 8 bits.

@@ -7,6 +7,7 @@ from benches import block_figures as bf
 from benches.runner import BenchError
 from benches.stimulus import CLOCK_PERIOD, I_START
 from ngspice_run import run_batch
+from waves import square
 
 VDD = 1.2
 STOP = I_START + 12 * CLOCK_PERIOD
@@ -96,16 +97,6 @@ def test_series_source_plays_the_series_in_ngspice(tmp_path):
     assert np.all(np.abs(crossing_phase(time[late], wave[late], series[0]) - 0.42e-9) < 0.2e-12)
 
 
-def square(t, edges, start_level=0.0, ramp=20e-12):
-    v = np.full_like(t, start_level)
-    level = start_level
-    for edge in edges:
-        new = VDD - level
-        inside = (t >= edge - ramp / 2) & (t < edge + ramp / 2)
-        v[inside] = level + (new - level) * (t[inside] - (edge - ramp / 2)) / ramp
-        v[t >= edge + ramp / 2] = new
-        level = new
-    return v
 
 
 def walk_waves(latency_of, seam=0.0, quiet_window=None):

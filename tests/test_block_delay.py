@@ -4,6 +4,7 @@ import pytest
 from benches import block_figures as bf
 from benches.runner import BenchError
 from benches.stimulus import I_START, MODES, UI
+from waves import square
 
 VDD = 1.2
 STEP = 2e-12
@@ -12,17 +13,6 @@ MODE_STEP = {"even": 0.0, "static": 7e-12, "odd": 14e-12}
 WINDOW = len(bf.DELAY_PATTERN)
 
 
-def square(t, edges, start_level=0.0, ramp=20e-12):
-    """0..VDD wave toggling at each edge time (mid-ramp), linear ramps."""
-    v = np.full_like(t, start_level)
-    level = start_level
-    for edge in edges:
-        new = VDD - level
-        inside = (t >= edge - ramp / 2) & (t < edge + ramp / 2)
-        v[inside] = level + (new - level) * (t[inside] - (edge - ramp / 2)) / ramp
-        v[t >= edge + ramp / 2] = new
-        level = new
-    return v
 
 
 def clkt_delay(code, mode, parity):

@@ -7,22 +7,12 @@ from benches import block_figures as bf
 from benches.runner import BenchError, Context
 from benches.stimulus import CLOCK_PERIOD, I_START, LAUNCH, MODES, UI
 from measure import MeasureError
+from waves import square
 
 VDD = 1.2
 STEP = 2e-12
 
 
-def square(t, edges, start_level=0.0, ramp=20e-12):
-    """0..VDD wave toggling at each edge time (mid-ramp), linear ramps."""
-    v = np.full_like(t, start_level)
-    level = start_level
-    for edge in edges:
-        new = VDD - level
-        inside = (t >= edge - ramp / 2) & (t < edge + ramp / 2)
-        v[inside] = level + (new - level) * (t[inside] - (edge - ramp / 2)) / ramp
-        v[t >= edge + ramp / 2] = new
-        level = new
-    return v
 
 
 def clock_edges(first, stop, period=CLOCK_PERIOD):

@@ -83,14 +83,19 @@ def test_eye_defaults_to_the_sampler_input():
         model.statistical_eye(0, node="clock")
 
 
+def code_before_crossing(model):
+    """Interpolator code whose instant sits 25 ps before the sampler input's crossings."""
+    eye = model.statistical_eye(0)
+    return int(np.argmin([abs(model.instant_in_eye(eye, c) - (eye.centre[0] + UI / 2 - 25e-12))
+                          for c in range(64)]))
+
+
 def test_decisions_are_taken_at_the_sampler_input():
     model = two_node_model(data_jitter=0.0, clock_jitter=0.0)
     rng = np.random.default_rng(3)
     a, b = rng.integers(0, 2, 200), rng.integers(0, 2, 200)
     # an instant 25 ps before the sampler input's crossings, and so 25 ps after the pad's
-    eye = model.statistical_eye(0)
-    code = int(np.argmin([abs(model.instant_in_eye(eye, c) - (eye.centre[0] + UI / 2 - 25e-12))
-                          for c in range(64)]))
+    code = code_before_crossing(model)
     instants = np.arange(200) * UI + model.tau(code)
     threshold = model.vref[31] + model.sampler_offset
     data, _ = model.sample(a, b, 0, code, 31, np.random.default_rng(1))
@@ -105,9 +110,7 @@ def test_stream_decides_at_the_sampler_input():
     model = two_node_model(data_jitter=0.0, clock_jitter=0.0)
     rng = np.random.default_rng(4)
     a, b = rng.integers(0, 2, 128), rng.integers(0, 2, 128)
-    eye = model.statistical_eye(0)
-    code = int(np.argmin([abs(model.instant_in_eye(eye, c) - (eye.centre[0] + UI / 2 - 25e-12))
-                          for c in range(64)]))
+    code = code_before_crossing(model)
     whole, _ = model.sample(a, b, 0, code, 31, np.random.default_rng(1))
     stream = LaneStream(model, np.random.default_rng(1), delay=8)
     joined = np.concatenate([stream.step(a[k:k + 16], b[k:k + 16], 0, code, 31)[0] for k in range(0, 128, 16)])

@@ -37,31 +37,31 @@ the other blocks still carry estimated wire loads. Model figures are estimates t
 rms random jitter on data and on clock and no voltage noise. The runs behind the table:
 
 - **Corner runs**: `signoff sim signoff/odicij.toml lane --corner C` at typical, slow and fast on
-  this code (2026-12-20, extracted `tx_cij_clock`, 3, 2 and 3 ngspice runs at once on 8 cores).
-  Each corner's trained run is two
-  segments of 175 simulated bits, side by side, each with its own start-up and one whole PRBS7
-  period; the code-zero run (typical only) simulates 168 bits. The far-end termination figure
-  that the model now reads from `rx_termination` was added after these runs; recomputed from
-  their stored waveforms, it moves the model eye by under 1e-5 UI. The `model` rows are from
-  `signoff sim signoff/odicij.toml model --corner C` on this code.
-- **Delay bench**: `signoff sim signoff/odicij.toml delay --corner C --samples 0` on this code,
-  extracted, and `--samples 16` at typical for the mismatch row.
-- **Logic bench** and the other block benches: the `logic`, `interp`, `sampler` and `channel`
-  benches of a whole `.ci/run` on a clean clone of commit a87b646 (2026-12-20, 8 cores, empty
-  HOME, 3,223 s). The logic bench runs the RTL around the model with the typical block figures of the
-  first lane (17,834 core clocks). The block benches run at each corner, with 16 fixed-seed
-  mismatch samples at typical where a row asks for them.
+  this design (2026-12-21, extracted `tx_cij_clock`; typical and fast side by side with 3
+  ngspice runs each, slow with 4, on 8 cores shared with other runs). Each corner's trained run
+  is two segments of 175 simulated bits, side by side, each with its own start-up and one whole
+  PRBS7 period; the code-zero run (typical only) simulates 168 bits. The lane bench runs the
+  model at the trained codes too, so the timing margin comes from the same block figures.
+- **Delay bench** and the other block benches: as in the whole `.ci/run` named under Simulation
+  cost, and `--samples 16` at typical for the mismatch rows.
+- **Logic bench**: `signoff sim signoff/odicij.toml logic` on this design, RTL around the model
+  with the typical block figures in `tests/cases/blocks_typical.json`, which the `model` bench
+  wrote at typical on this design.
 
 | Figure | typical | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared | 0 / 286 | 0 / 256 | 0 / 272 | 0 / ≥ 254 | corner runs, extracted tx_cij_clock |
-| Receiver-pad eye | 0.88 UI, 304 mV | 0.86 UI, 276 mV | 0.89 UI, 320 mV | ≥ 0.62 UI, ≥ 150 mV at slow | corner runs, extracted tx_cij_clock |
-| Crossing spread at the RX pad, trained / code 0 | 6.1 / 59.4 ps (even 2.9, static 1.3, odd -3.1 ps trained; 28.9, 3.3, -30.5 ps at code 0) | 9.0 ps trained | 9.3 ps trained | | corner runs, extracted tx_cij_clock |
-| Crossing spread cut against code 0 | 90 % | | | ≥ 70 % (stretch 85 %) | corner runs, extracted tx_cij_clock |
-| Energy, both ends, clocks included | 17.8 pJ/bit (TX 22.3 mW, RX 13.4 mW) | 14.7 pJ/bit (TX 17.8 mW, RX 11.6 mW) | 21.2 pJ/bit (TX 26.8 mW, RX 15.6 mW) | ≤ 28 pJ/bit (stretch 16) | corner runs, extracted tx_cij_clock |
-| Trained codes DC / PC / VC | 4 / 52 / 39 | 4 / 4 / 40 | 5 / 8 / 39 | | logic training on the model, in the corner runs |
-| Model eye against transistors, width / height error | 1.7 % / 4.0 % | 3.1 % / 6.2 % | 4.4 % / 3.2 % | ≤ 20 % | corner runs, model and extracted tx_cij_clock |
-| Timing margin at 1e-12, trained code | 0.83 UI | 0.80 UI | 0.86 UI | ≥ 0.5 UI | `model` bench (estimate, extracted tx_cij_clock) |
+| PRBS7 errors / bits compared | 0 / 272 | 0 / 256 | 0 / 272 | 0 / ≥ 254 | corner runs, extracted tx_cij_clock |
+| Receiver-pad eye, width and height at the centre (best phase) | 0.88 UI, 295 mV (304 mV) | 0.87 UI, 271 mV (276 mV) | 0.90 UI, 303 mV (319 mV) | ≥ 0.62 UI, ≥ 150 mV at slow | corner runs, extracted tx_cij_clock |
+| Crossing spread at the RX pad, trained / code 0 | 7.2 / 59.3 ps (even 2.9, static 0.4, odd -4.3 ps trained; 29.7, 4.1, -29.5 ps at code 0) | 8.6 ps trained | 2.9 ps trained | | corner runs, extracted tx_cij_clock |
+| Crossing spread cut against code 0 | 88 % | | | ≥ 70 % (stretch 85 %) | corner runs, extracted tx_cij_clock |
+| Energy, both ends, clocks included | 17.9 pJ/bit (TX 22.3 mW, RX 13.4 mW) | 14.6 pJ/bit (TX 17.7 mW, RX 11.6 mW) | 21.3 pJ/bit (TX 27.1 mW, RX 15.6 mW) | ≤ 28 pJ/bit (stretch 16) | corner runs, extracted tx_cij_clock |
+| Trained codes DC / PC / VC | 4 / 54 / 39 | 3 / 58 / 40 | 6 / 18 / 39 | | logic training on the model, in the corner runs |
+| Data samplers' instant from the centre of their own eye at the sampler input, transistors (model) | +41 to +60 ps (+42 to +53 ps) | -1 to +18 ps (+21 to +35 ps) | +6 to +8 ps (+15 to +20 ps) | | corner runs, extracted tx_cij_clock, and the model on the same bits |
+| Sampling instant, transistors against the model, worst of both samplers and segments | 12.0 ps | 23.4 ps | 12.2 ps | ≤ 31 ps (project row) | corner runs, extracted tx_cij_clock, and the model |
+| Model eye against transistors at the pad, width / height error | 0.9 % / 3.0 % | 2.5 % / 1.7 % | 1.9 % / 0.8 % | ≤ 20 % | corner runs, extracted tx_cij_clock, and the model |
+| Same at the sampler input (printed only) | 4.3 % / 32 % | 4.0 % / 35 % | 2.7 % / 32 % | | corner runs, extracted tx_cij_clock, and the model |
+| Line A's static TX edges against line B's placement, worse of rise and fall | +1.9 ps | +6.4 ps | +0.4 ps | within 10 ps (lane bench) | corner runs, extracted tx_cij_clock |
+| Timing margin at 1e-12 around the trained instant at the sampler input (eye width) | 0.55 UI (0.76 UI) | 0.63 UI (0.77 UI) | 0.68 UI (0.75 UI) | ≥ 0.5 UI | model, on the block figures of the corner runs (estimate) |
 | Logic: trains, code error, time-out flagged, unknown bits after reset | 1, 1 code, 1, 0 | | | 1, ≤ 1, 1, 0 | logic bench, RTL and model |
 | CLKT spread at code 0 / code 9 | 0.47 / 130.9 ps | 0.44 / 163.7 ps | 0.25 / 95.5 ps | ≤ 5 / ≥ 90 ps | `delay`, extracted tx_cij_clock |
 | Rise against fall spread at code 9, wrong CLKT edges | 0.46 %, 0 | 3.0 %, 0 | 5.8 %, 0 | ≤ 10 %, 0 | `delay`, extracted tx_cij_clock |
@@ -71,6 +71,16 @@ rms random jitter on data and on clock and no voltage noise. The runs behind the
 | Preamp and sampler offset, 16 samples | ≤ 9.35 mV | | | ≤ 25 mV | `sampler`, schematic |
 | Channel thru loss at 1 GHz, mode delay, pad capacitance | 3.01 dB, 60.1 ps, 200.0 fF | | | 2.8 to 3.2 dB, 55 to 65 ps, 190 to 210 fF | `channel`, ladder from the model |
 
+The sampling rows place each data sampler (on CLK and on CLKB) in the eye that it sees at its
+input, PRE_P minus PRE_N, for the bits of its own slot parity: the instant is the clock pin's
+rising edge plus the sampler's measured aperture, and the eye spans from the latest crossing
+into such a bit to the earliest crossing out of one. The model's figure is the same measurement
+on the model's sampler-input waveform of the same bits at the same codes. The logic's bang-bang
+loop centres the edge sampler on the median crossing, which is not the middle of the opening,
+so the trained data sampler sits 0 to 60 ps late in its eye; the timing margin is charged with
+that. At the sampler input the model's linear preamp gain overstates the eye height by about a
+third, since the preamp limits on the lane's swing; no row reads that height.
+
 A short transistor run proves no low error rate, because ngspice's devices are silent in
 transient. The error rate comes from the model, as an estimate under its stated jitter.
 
@@ -78,16 +88,16 @@ transient. The error rate comes from the model, as an estimate under its stated 
 |---|---|---|
 | ![Receiver pad eye, typical](doc/plots/pad_eye_typical.png) | ![Receiver pad eye, slow](doc/plots/pad_eye_slow.png) | ![Receiver pad eye, fast](doc/plots/pad_eye_fast.png) |
 
-The pad eyes are from the previous design's corner runs, before `tx_cij_clock` was drawn
-(schematic throughout, trained codes, 288, 256 and 272 bits compared), written by the lane bench
-when `ODICIJ_PLOT` names a file (`make plots CORNER=C`). They were not drawn again for the
-extracted block, whose eyes the table gives: 0.02 to 0.04 UI narrower and 2 to 6 mV lower.
+The pad eyes are from the corner runs above (extracted `tx_cij_clock`, trained codes, 272, 256
+and 272 bits compared). Every run of the lane bench leaves `pad_eye.png` in its run folder, and
+`make plots CORNER=C` copies one into `doc/plots/`.
 
 ![Model bathtub, typical](doc/plots/bathtub_typical.png)
 
-The bathtub is the model's (an estimate with 1.5 ps rms random jitter on data and on clock and
-no voltage noise), from the block figures of the previous design's typical corner run at its
-trained code DC 4 (`python -m model.lane_model BLOCKS.json --dc 4 --bathtub-png FILE`).
+The bathtub is the model's at the sampler input (an estimate with 1.5 ps rms random jitter on
+data and on clock and no voltage noise), from the block figures of the typical corner run at its
+trained codes DC 4, PC 54 and VC 39, with the trained sampling instant marked
+(`python -m model.lane_model BLOCKS.json --dc 4 --pc 54 --vc 39 --bathtub-png FILE`).
 
 ![Training trace](doc/plots/training_trace.png)
 
@@ -128,30 +138,33 @@ The corner runs above cost, in CPU seconds:
 
 | Corner | Block figures | Training | Trained segments | CPU s a simulated bit | Code-zero run | Whole bench |
 |---|---|---|---|---|---|---|
-| typical | 583 | 28 | 1,326 and 1,304 | 7.5 | 1,246 | 4,488 |
-| slow | 452 | 31 | 952 and 964 | 5.5 | | 2,399 |
-| fast | 805 | 21 | 1,637 and 1,646 | 9.4 | | 4,109 |
+| typical | 572 | 17 | 1,061 and 1,065 | 6.1 | 1,057 | 3,755 |
+| slow | 388 | 21 | 757 and 759 | 4.3 | | 1,904 |
+| fast | 726 | 20 | 1,428 and 1,429 | 8.2 | | 3,583 |
 
-Up to eight ngspice runs shared the 8 cores during these runs, which took 27, 21 and 34 minutes
-of wall time. The extracted block did not make the lane dearer: the schematic corner runs before
-it cost 8.4, 5.9 and 9.4 CPU seconds a bit. In a whole `.ci/run` on a clean
-clone of commit a87b646, this design (2026-12-20, 8 cores, empty HOME, 3,223 s of wall time), the
-trained lane cost 8.3 CPU seconds a simulated bit at typical, 6.4 at slow and 10.1 at fast, with
-the same bits, eyes and codes as the corner runs above. The slow lane ended 29 minutes into the
-run, the typical lane 37 and the fast lane 43, and the planted faults took the last 10 minutes.
-In the run before the 8:2 tree's retimed selects the typical segments cost 9.6 a bit. The budget of 6 CPU seconds a bit at typical is still
-missed and stands in `signoff/pending`. An iteration costs about 29 ms against 45 ms in the
-first lane, which follows the transistor count, but the trained deck takes 129 to 167 time points
-a ns against 108, because the clock and data edges of the two ends fall at unrelated times. The
-slow corner's slower edges need fewer points. Most of the points added since the first lane came
-from the corners of the bench's PWL sources, each a simulator breakpoint; the clocks and data are
-now smooth sources, which cut the time points of a 14 ns stretch by 22 %.
+The block figures are the decks that measure, at the corner, every figure the model reads and
+the timing of line B's bench sources. By deck, in CPU seconds at typical, slow and fast: delay
+268, 179 and 360; interpolator latency 141, 89 and 154; transmitter path 87, 62 and 126; front
+end 43, 36 and 45; forwarded clock 25, 15 and 35; channel 6, 6 and 6; the DC sweeps and the
+driver under 2. They run three times a corner in a whole sign-off (the `lane` and `model`
+benches and the planted model fault), and stay under the budget of 1,000 CPU seconds a corner
+(aim 600, missed at fast). The runs took 23, 16 and 31 minutes of wall time. An iteration costs
+about 29 ms, about 10 µs for each transistor as in the first lane, and the trained deck takes
+129 to 167 time points a ns, because the clock and data edges of the two ends fall at unrelated
+times. The budget of 6 CPU seconds a bit at typical is missed by a little in these runs and
+stands in `signoff/pending`.
 
 A whole `make check` runs the lane at three corners side by side, with the `model`, `delay`,
 `interp`, `sampler`, `channel` and `logic` benches and the planted faults, after the drawn
-block's own sign-off. On a clean clone with an empty HOME on 8 cores it took 3,223 s in the run
-above (3,092 s before the block was drawn), within the 60-minute budget but against an aim of 30
-minutes. The wall time is printed at the end of every CI
+block's own sign-off. On a clean clone of commit f8d65d1 with an empty HOME on 8 cores
+(2026-12-21) it took 3,428 s, within the 60-minute budget but against an aim of 30 minutes. The
+lanes gave the same bits, eyes, codes and sampling figures as the corner runs above. The slow
+lane ended 31 minutes into the run, the typical lane 38 and the fast lane 45, and the planted
+faults took the last 13 minutes. With up to about twelve ngspice runs on the 8 cores, every run
+reports more CPU than alone: the trained lane cost 8.3, 6.7 and 9.8 CPU seconds a simulated bit
+at typical, slow and fast, and the block figures 1,315, 1,033 and 1,618 CPU seconds in the lane
+bench (1,325, 1,015 and 1,616 in the model bench), over their budget of 1,000 at typical and
+fast. Both budgets stand in `signoff/pending`. The wall time is printed at the end of every CI
 run.
 
 ## Sign-off
