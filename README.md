@@ -101,7 +101,8 @@ trained codes DC 4, PC 54 and VC 39, with the trained sampling instant marked
 
 ![Training trace](doc/plots/training_trace.png)
 
-The training trace is from the logic bench's nominal case (RTL around the model, pair 0):
+The training trace is from the logic bench's nominal case (RTL around the model with this
+design's typical block figures, pair 0, `python benches/logic.py --plot FILE`, 2026-12-21):
 sequencer state, compensation code, and lane A's interpolator and Vref codes against time.
 
 ![Layout of tx_cij_clock](doc/plots/layout_tx_cij_clock.png)
