@@ -73,14 +73,16 @@ xl6 ql3 q3 vdd 0 sg13g2_inv_1
 xl7 qbl3 qb3 vdd 0 sg13g2_inv_1
 
 * second DAC for the code sweep and settling: codes from parameters at the operating point,
-* then 0 to 63 at 2 ns, 63 to 36 at 18 ns and 36 to 37 at 34 ns
+* then 0 to 63 at 2 ns, 63 to 36 at 18 ns, 36 to 37 at 34 ns, 37 to 31 at 50 ns and 31 to 32
+* at 66 ns. The logic moves Vref one step a core clock (8 ns), and 31 to 32 is the step that
+* turns every bit of the DAC.
 .param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0
-vs0 s0 0 pwl(0 {c0*vdd} 2n {c0*vdd} 2.05n {vdd} 18n {vdd} 18.05n 0 34n 0 34.05n {vdd})
-vs1 s1 0 pwl(0 {c1*vdd} 2n {c1*vdd} 2.05n {vdd} 18n {vdd} 18.05n 0)
-vs2 s2 0 pwl(0 {c2*vdd} 2n {c2*vdd} 2.05n {vdd})
-vs3 s3 0 pwl(0 {c3*vdd} 2n {c3*vdd} 2.05n {vdd} 18n {vdd} 18.05n 0)
-vs4 s4 0 pwl(0 {c4*vdd} 2n {c4*vdd} 2.05n {vdd} 18n {vdd} 18.05n 0)
-vs5 s5 0 pwl(0 {c5*vdd} 2n {c5*vdd} 2.05n {vdd})
+vs0 s0 0 pwl(0 {c0*vdd} 2n {c0*vdd} 2.05n {vdd} 18n {vdd} 18.05n 0 34n 0 34.05n {vdd} 66n {vdd} 66.05n 0)
+vs1 s1 0 pwl(0 {c1*vdd} 2n {c1*vdd} 2.05n {vdd} 18n {vdd} 18.05n 0 50n 0 50.05n {vdd} 66n {vdd} 66.05n 0)
+vs2 s2 0 pwl(0 {c2*vdd} 2n {c2*vdd} 2.05n {vdd} 66n {vdd} 66.05n 0)
+vs3 s3 0 pwl(0 {c3*vdd} 2n {c3*vdd} 2.05n {vdd} 18n {vdd} 18.05n 0 50n 0 50.05n {vdd} 66n {vdd} 66.05n 0)
+vs4 s4 0 pwl(0 {c4*vdd} 2n {c4*vdd} 2.05n {vdd} 18n {vdd} 18.05n 0 50n 0 50.05n {vdd} 66n {vdd} 66.05n 0)
+vs5 s5 0 pwl(0 {c5*vdd} 2n {c5*vdd} 2.05n {vdd} 50n {vdd} 50.05n 0 66n 0 66.05n {vdd})
 xdacs s0 s1 s2 s3 s4 s5 vrefs vdd 0 rx_vref_dac
 xcs vrefs 0 cap_cmim w=7u l=7u     ; a preamp input
 
@@ -130,9 +132,14 @@ let halfstep = mean(steps)/2
 let hi63 = vcode[63] - halfstep
 let lo36 = vcode[36] + halfstep
 let hi37 = vcode[37] - halfstep
+let lo31 = vcode[31] + halfstep
+let v32 = vcode[32]
 set hi63 = $&hi63
 set lo36 = $&lo36
 set hi37 = $&hi37
+set lo31 = $&lo31
+set v32 = $&v32
+set halfstep = $&halfstep
 
 * back to code 0 for the transient
 alterparam c0 = 0
@@ -152,16 +159,26 @@ echo "nbias_mv = $&nbias_mv"
 echo "nbias_reference_ua = $&iref_ua"
 echo "bias_power_mw = $&pbias"
 
-tran 1p 50n 0 10p
+tran 1p 82n 0 10p
 
 * settling to half a step of the final code; a step that has not settled by the end of its
 * 16 ns window reads 16 ns and is named below
 let ts63 = 18n
 let ts36 = 34n
 let ts37 = 50n
+let ts31 = 66n
 meas tran ts63 when v(vrefs)=$hi63 rise=1 from=2n to=18n
 meas tran ts36 when v(vrefs)=$lo36 fall=1 from=18n to=34n
 meas tran ts37 when v(vrefs)=$hi37 rise=1 from=34n to=50n
+meas tran ts31 when v(vrefs)=$lo31 fall=1 from=50n to=66n
+* every bit of the DAC turns at 31 to 32 and can glitch past code 32, so this step's settling
+* is the last instant outside half a step of code 32
+let carry_window = time ge 66.025n
+let carry_outside = abs(v(vrefs) - $v32) gt $halfstep
+let ts32 = vecmax(carry_window * carry_outside * time)
+if ts32 lt 66.025n
+  let ts32 = 66.025n
+end
 if ts63 ge 18n
   echo "dac step 0 to 63 not settled within 16 ns"
 end
@@ -171,12 +188,25 @@ end
 if ts37 ge 50n
   echo "dac step 36 to 37 not settled within 16 ns"
 end
+if ts31 ge 66n
+  echo "dac step 37 to 31 not settled within 16 ns"
+end
+if ts32 ge 81.99n
+  echo "dac step 31 to 32 not settled within 16 ns"
+end
+if ts32 ge 74.025n
+  echo "dac step 31 to 32 not settled within one 8 ns update"
+end
 let settle_full = (ts63 - 2.025n)*1e9
 let settle_down = (ts36 - 18.025n)*1e9
 let settle_step = (ts37 - 34.025n)*1e9
+let settle_back = (ts31 - 50.025n)*1e9
+let settle_carry = (ts32 - 66.025n)*1e9
 echo "dac_settle_0_to_63_ns = $&settle_full"
 echo "dac_settle_63_to_36_ns = $&settle_down"
 echo "dac_settle_36_to_37_ns = $&settle_step"
+echo "dac_settle_37_to_31_ns = $&settle_back"
+echo "dac_settle_31_to_32_ns = $&settle_carry"
 meas tran nbias_up find v(nbias2) at=50n
 let startup_mv = nbias_up*1e3
 echo "nbias_after_ramp_mv = $&startup_mv"
