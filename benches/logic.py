@@ -14,45 +14,63 @@ BENCH = HERE / "logic"
 sys.path.insert(0, str(BENCH))
 sys.path.insert(0, str(ROOT))
 
-from checks import CheckError, search_code_error  # noqa: E402
+from checks import (CheckError, clean_runs, fold, neighbours, search_code_error,  # noqa: E402
+                    serpentine)
 
 SOURCES = sorted((ROOT / "logic").glob("*.sv"))
 BLOCKS_TYPICAL = ROOT / "tests" / "cases" / "blocks_typical.json"
-STATES = ("CLOCKS", "CDR_LOCK", "CODE_SEARCH", "VREF_CENTER", "VERIFY", "READY", "TIMED_OUT")
+STATES = ("CLOCKS", "CDR_LOCK", "CODE_SEARCH", "VREF_CENTER", "VERIFY", "READY", "TIMED_OUT",
+          "MARGIN_SCAN")
+WORD_SAMPLES = 16
 
-# Short time-outs and a narrow shmoo, so that a run of four pairs costs a few CPU minutes
+# Short time-outs and a narrow shmoo, so that a run of four pairs costs a few CPU minutes.
+# A scan point takes SCAN_SETTLE + SCAN_DWELL + 2 = 36 clocks, an alignment up to 204.
 BENCH_PARAMETERS = {
     "SEARCH_SETTLE": 32,
     "SEARCH_CYCLES": 32,
     "VERIFY_CYCLES": 256,
     "VREF_START": 32,
     "SCAN_HALF_SPAN": 16,
-    "SCAN_VREF_ROWS": 1,
+    # Candidates on their Vref row alone, where the width that ranks them is counted; the
+    # host scans cover the serpentine over rows
+    "SCAN_VREF_ROWS": 0,
     "VREF_LOW": 8,
     "VREF_HIGH": 60,
-    "SCAN_SETTLE": 10,
+    # The logic's 20 clocks and 6 more for the bench's sample queue, which silicon does not
+    # have: up to QUEUE_TARGET + 3 words of 8 bits ahead of the lane, 2 words a clock
+    "SCAN_SETTLE": 26,
     "SCAN_DWELL": 8,
     "LOCK_REVERSALS": 8,
     "TIMEOUT_CLOCKS": 1024,
     "TIMEOUT_LOCK": 4096,
+    # A round of ten codes 10 x 68, three candidate scans 3 x 1,486 (settle, 33 points, walks
+    # out and back, rest, alignment): 5,138 clocks
     "TIMEOUT_SEARCH": 8000,
-    "TIMEOUT_VREF": 3000,
+    # Settle 33, the walk out up to 52, 53 points, the walk back 52, rest 27, the move to the
+    # centre 52 and alignment 204: 2,328 clocks
+    "TIMEOUT_VREF": 3500,
+    # 258 clocks an attempt
     "TIMEOUT_VERIFY": 2048,
 }
-MAX_CYCLES = 11000
+MAX_CYCLES = 30000
 
 # Four pairs a run; the nominal channel's own mode delay where none is given, every other
-# delay inside the code range unless named over-range
+# delay inside the code range unless named over-range. After READY the host runs the scans
+# of a case in turn and corrupts one point of a scan; a restart case is restarted from
+# READY and trains again.
 RUNS = [
     [
-        {"name": "nominal", "mode_delay_s": None},
+        {"name": "nominal", "mode_delay_s": None,
+         "scans": [{"half_span": 3, "vref_low": 37, "vref_high": 41},
+                   {"half_span": 1, "vref_low": 39, "vref_high": 40}],
+         "corrupt": {"scan": 0, "offset": 2, "vref": 40}},
         {"name": "skew_20ps", "mode_delay_s": 20e-12},
         {"name": "skew_100ps", "mode_delay_s": 100e-12},
         {"name": "over_range_200ps", "mode_delay_s": 200e-12, "over_range": True},
     ],
     [
         {"name": "lanes_1_bit_apart", "mode_delay_s": None, "offset_b": 1},
-        {"name": "lanes_2_bits_apart", "mode_delay_s": None, "offset_b": 2},
+        {"name": "lanes_2_bits_apart", "mode_delay_s": None, "offset_b": 2, "restart": True},
         {"name": "lanes_8_bits_apart", "mode_delay_s": 40e-12, "offset_b": 8},
         {"name": "skew_120ps", "mode_delay_s": 120e-12},
     ],
@@ -115,6 +133,7 @@ def run_training(run_dir, pairs, blocks, seed=1, name="training", build=None):
     result_file.unlink(missing_ok=True)
     blocks_file.write_text(json.dumps(blocks))
     case_file.write_text(json.dumps({"pairs": pairs, "seed": seed, "max_cycles": MAX_CYCLES,
+                                     "scan_dwell": BENCH_PARAMETERS["SCAN_DWELL"],
                                      "blocks": str(blocks_file), "result": str(result_file)}))
     simulate(runner, build_dir, "tb_top", "test_training", {"ODICIJ_LOGIC_CASE": str(case_file)})
     if not result_file.exists():
@@ -124,7 +143,14 @@ def run_training(run_dir, pairs, blocks, seed=1, name="training", build=None):
 
 def judge(case, result, model):
     """Return the reasons a pair case failed (empty when it passed)."""
+    if result["state"] == "UNFINISHED":
+        return list(result["host_problems"])
     reasons = []
+    for kind, count in result["step_violations"].items():
+        if count:
+            reasons.append(f"{count} updates moved the {kind} by more than one step")
+    if case.get("restart") and not result["restarted"]:
+        reasons.append("no restart from READY")
     if case.get("over_range"):
         if not (result["timed_out"] and result["timed_out_state"] == "CODE_SEARCH"):
             reasons.append(f"ended in {result['state']} without the search time-out")
@@ -136,12 +162,71 @@ def judge(case, result, model):
         reasons.append(f"errors since VERIFY: A {result['errors_a']}, B {result['errors_b']}")
     if abs(result["dc"] - result["best_dc"]) > 1:
         reasons.append(f"code {result['dc']} against the model's best {result['best_dc']}")
-    # Lane B's words run ahead of A's by its start offset and by the bits that its own data
-    # clock decides earlier; FIFO and 8:16 framing add whole bytes
+    # The aligned words of both lanes must start on the same sent bit. Lane B's raw words run
+    # ahead of A's by its start offset and the bits that its own data clock decides earlier,
+    # which the model gives, and by the whole bytes of each lane's FIFO and 8:16 framing,
+    # which only the words show.
+    starts = result["aligned_starts"]
+    if starts is None:
+        reasons.append("aligned words not found in the sent bits")
+    elif fold(starts[1] - starts[0]):
+        reasons.append(f"aligned word of lane B {fold(starts[1] - starts[0])} bits after A's "
+                       f"(delays A {result['delay_a']} B {result['delay_b']})")
     ahead = (case.get("offset_b", 0) - model.latency_ui(result["unwrapped_b"])
              - case.get("offset_a", 0) + model.latency_ui(result["unwrapped_a"]))
     if (result["delay_b"] - result["delay_a"] - ahead) % 8:
-        reasons.append(f"delays A {result['delay_a']} B {result['delay_b']} with lane B {ahead} bits ahead")
+        reasons.append(f"delays A {result['delay_a']} B {result['delay_b']} with lane B {ahead} "
+                       "bits ahead, beyond whole bytes")
+    return reasons
+
+
+def judge_scans(case, result, dwell):
+    """Return the reasons a case's host scans failed (empty when they passed)."""
+    specs = case.get("scans", [])
+    scans = result.get("scans") or []
+    reasons = []
+    if len(scans) != len(specs):
+        reasons.append(f"{len(scans)} of {len(specs)} scans ran")
+    for index, (spec, scan) in enumerate(zip(specs, scans)):
+        tag = f"scan {index}"
+        reasons += [f"{tag}: {problem}" for problem in scan["problems"]]
+        order = serpentine(spec["half_span"], spec["vref_low"], spec["vref_high"])
+        points = scan["points"]
+        if [tuple(point[:2]) for point in points] != order:
+            reasons.append(f"{tag}: {len(points)} points, not the {len(order)} of its grid in scan order")
+            continue
+        width, height = clean_runs(points, scan["vref_centre"])
+        if (width, height) != (scan["width"], scan["height"]):
+            reasons.append(f"{tag}: eye {scan['width']} x {scan['height']} against {width} x {height} "
+                           "in its points")
+        frozen = scan["codes"]
+        if frozen is None or len(scan["lines"]) != len(points):
+            reasons.append(f"{tag}: the lines showed {len(scan['lines'])} points")
+        else:
+            wrong = [point for point, seen in zip(points, scan["lines"])
+                     if seen != [(frozen[0] + point[0]) % 64, (frozen[1] + point[0]) % 64,
+                                 point[1], point[1]]]
+            if wrong:
+                reasons.append(f"{tag}: {len(wrong)} points counted with other codes on the lines, "
+                               f"first at {wrong[0][:2]}")
+        if scan["state_after"] != "READY" or scan["vref_after"] != scan["vref_centre"]:
+            reasons.append(f"{tag}: back in {scan['state_after']} at Vref {scan['vref_after']}, "
+                           f"trained {scan['vref_centre']}")
+        if scan["errors_after"]:
+            reasons.append(f"{tag}: {scan['errors_after']} errors after the scan")
+        corrupt = case.get("corrupt")
+        if corrupt and corrupt["scan"] == index:
+            point = (corrupt["offset"], corrupt["vref"])
+            if point not in order:
+                raise CheckError(f"corrupted point {point} is not in {tag}")
+            at = order.index(point)
+            # Every data sample flipped makes every prediction of the checker wrong
+            full = min(255, 2 * WORD_SAMPLES * dwell)
+            if points[at][2] != full:
+                reasons.append(f"{tag}: corrupted point {point} counted {points[at][2]} errors, not {full}")
+            dirty = [points[near] for near in neighbours(order, at) if points[near][2]]
+            if dirty:
+                reasons.append(f"{tag}: neighbours of the corrupted point with errors: {dirty}")
     return reasons
 
 
@@ -232,13 +317,35 @@ def main(argv=None):
             outcome["best_dc"] = best_by_delay[case.get("mode_delay_s")]
             reasons = judge(case, outcome, models[case.get("mode_delay_s")])
             state = outcome["state"]
+            if state == "UNFINISHED":
+                print(f"# {case['name']}: unfinished; FAILED: {'; '.join(reasons)}")
+                failed.append(case["name"])
+                if case["name"] == "nominal":
+                    figures["trained_nominal"] = 0
+                if case.get("over_range"):
+                    figures["timeout_flagged"] = 0
+                else:
+                    trained.append(None)
+                    best.append(outcome["best_dc"])
+                continue
             print(f"# {case['name']}: {state}, DC {outcome['dc']} (vote {outcome['vote_dc']}, "
                   f"model best {outcome['best_dc']}), PC {outcome['pc']}, VC {outcome['vc']}, "
                   f"delays {outcome['delay_a']}/{outcome['delay_b']}, eye {outcome['eye_width']} x "
                   f"{outcome['eye_height']} codes, {outcome['search_rounds']} search rounds"
+                  + (", restarted from READY" if outcome["restarted"] else "")
                   + (f"; FAILED: {'; '.join(reasons)}" if reasons else ""))
             if reasons:
                 failed.append(case["name"])
+            scan_reasons = judge_scans(case, outcome, BENCH_PARAMETERS["SCAN_DWELL"])
+            for number, scan in enumerate(outcome["scans"]):
+                errors = {tuple(point[:2]): point[2] for point in scan["points"]}
+                print(f"# {case['name']} scan {number}: {len(scan['points'])} points, eye "
+                      f"{scan['width']} x {scan['height']} codes at Vref {scan['vref_centre']}, "
+                      f"frozen codes {scan['codes']}, "
+                      f"dirty points {sorted(point for point, count in errors.items() if count)}")
+            if scan_reasons:
+                print(f"# {case['name']} scans FAILED: {'; '.join(scan_reasons)}")
+                failed.append(f"{case['name']}_scans")
             if case["name"] == "nominal":
                 figures["trained_nominal"] = int(not reasons)
             if case.get("over_range"):
@@ -256,8 +363,8 @@ def main(argv=None):
         if index == 0:
             trace = result["trace"]
     training_steps = sum(result["step_violations"] for result in results)
-    if training_steps:
-        failed.append("training_one_step")
+    vref_steps = sum(result["vref_step_violations"] for result in results)
+    dc_steps = sum(result["dc_step_violations"] for result in results)
     try:
         figures["search_code_error"] = search_code_error(trained, best)
     except CheckError as error:
@@ -275,6 +382,10 @@ def main(argv=None):
     reset = reset_case(run_dir)
     if reset["unknown_bits"]:
         failed.append("reset_unknown")
+    # The identity word proves that the test read the bus where it meant to
+    if len(reset["registers"]) != 65 or reset["identity"] != 0x0D1C:
+        print(f"# reset: {len(reset['registers'])} registers read, identity {reset['identity']}")
+        failed.append("reset_registers")
 
     print(f"trained_nominal = {figures.get('trained_nominal', 0)}")
     print(f"search_code_error = {figures['search_code_error']}")
@@ -283,6 +394,8 @@ def main(argv=None):
     print(f"encoder_step_violations = {encoder['violations']}")
     print(f"encoder_wrong_codes = {encoder['wrong_codes']}")
     print(f"training_step_violations = {training_steps}")
+    print(f"vref_step_violations = {vref_steps}")
+    print(f"dc_step_violations = {dc_steps}")
     print(f"training_cycles = {sum(result['cycles'] for result in results)}")
     print(f"failed_cases = {len(failed)}")
     if failed:

@@ -2,7 +2,8 @@
 // Each clock the sixteen early and late votes give one decision, which moves a phase
 // accumulator by the proportional step plus the integral term. The increment is clamped to
 // one code, and the output code then follows its target (loop code plus scan offset) by at
-// most one step a clock, so no update ever moves the interpolator by more than one code.
+// most one step a clock, so no update ever moves the interpolator by more than one code. A
+// restart clears the accumulator, and the code walks back to 0 the same way.
 // A kick moves the loop half a UI, out of the dead zone where the edge clock sits at the eye
 // centre and the votes cancel; the output code still walks there one step at a time.
 module cdr_loop #(
@@ -80,13 +81,8 @@ module cdr_loop #(
   assign step     = (distance > 0) ? 2'sd1 : (distance < 0) ? -2'sd1 : 2'sd0;
 
   always_ff @(posedge clk or posedge reset)
-    if (reset) begin
-      code <= '0;
-    end else if (restart) begin
-      code <= '0;
-    end else begin
-      code <= code + 6'(step);
-    end
+    if (reset) code <= '0;
+    else code <= code + 6'(step);
 
   // Lock once the code has turned back often enough
   always_ff @(posedge clk or posedge reset)

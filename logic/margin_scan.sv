@@ -1,10 +1,18 @@
 // Margin scan with the loop frozen: interpolator offset outside, Vref inside, serpentine.
 // Every move is one step of offset or one step of Vref, on the way out, through the shmoo
-// and back, so the FIFO sees RXCLK250 drift by one code at a time. Each point's error count
-// is put out as it is made; only the clean run along the reference Vref row (width) and the
-// clean run down the centre column (height) are kept.
+// and back, so the FIFO sees RXCLK250 drift by one code at a time. Each point's coordinates,
+// error count and serial number are latched together as the point ends; only the clean run
+// along the reference Vref row (width) and the clean run down the centre column (height) are
+// kept.
 module margin_scan #(
-  parameter int SETTLE = 10,
+  // Counting starts with the checker's result registered SETTLE + 1 clocks after a move.
+  // A sample taken after the move needs 13 clocks to get there: 2 for the code flop and the
+  // encoder, about 1 for the interpolator, samplers and 1:4 deserializer, up to 1 for the
+  // 8:16, 2 for the write pointer's synchroniser, 4 for the FIFO at half depth and 1 more
+  // as RXCLK250 drifts, 1 for the checker's register, and 1 word because the checker
+  // carries one wrong prediction into the word after the last one of the old point.
+  // SETTLE = 20 leaves 8 clocks of margin.
+  parameter int SETTLE = 20,
   parameter int DWELL = 8
 ) (
   input  logic              clk,
@@ -20,10 +28,13 @@ module margin_scan #(
 
   output logic              busy,
   output logic              done,
+  output logic              counting,
   output logic              freeze,
   output logic signed [6:0] offset,
   output logic [5:0]        vref,
 
+  output logic signed [6:0] point_offset,
+  output logic [5:0]        point_vref,
   output logic [7:0]        point_errors,
   output logic [15:0]       point_count,
   output logic [6:0]        width,
@@ -43,11 +54,12 @@ module margin_scan #(
 
   // Span and rows are taken at the start and held through the scan
   logic signed [6:0] first_offset, last_offset;
-  logic [5:0]        low, high;
+  logic [5:0]        low, high, reference;
   assign first_offset = -last_offset;
 
-  assign busy   = phase != IDLE;
-  assign freeze = busy;
+  assign busy     = phase != IDLE;
+  assign freeze   = busy;
+  assign counting = phase == COUNTING;
 
   // Errors of both lanes, saturating
   logic [8:0] sum;
@@ -63,7 +75,10 @@ module margin_scan #(
       last_offset  <= '0;
       low          <= '0;
       high         <= '0;
+      reference    <= '0;
       done         <= 1'b0;
+      point_offset <= '0;
+      point_vref   <= '0;
       point_errors <= '0;
       point_count  <= '0;
       total        <= '0;
@@ -75,7 +90,7 @@ module margin_scan #(
       column_run   <= '0;
       column_start <= '0;
     end else begin
-      done        <= 1'b0;
+      done <= 1'b0;
 
       if (abort) begin
         phase  <= IDLE;
@@ -83,18 +98,19 @@ module margin_scan #(
       end else case (phase)
         IDLE:
           if (start) begin
-            phase      <= OUTWARD;
-            rising     <= 1'b1;
-            width      <= '0;
-            height     <= '0;
-            height_low <= '0;
+            phase       <= OUTWARD;
+            rising      <= 1'b1;
+            width       <= '0;
+            height      <= '0;
+            height_low  <= '0;
             height_high <= '0;
-            row_run    <= '0;
-            column_run <= '0;
-            vref       <= vref_reference;
+            row_run     <= '0;
+            column_run  <= '0;
+            vref        <= vref_reference;
+            reference   <= vref_reference;
             last_offset <= 7'(half_span);
-            low        <= vref_low;
-            high       <= vref_high;
+            low         <= vref_low;
+            high        <= vref_high;
           end
 
         // Out to the first point by single steps
@@ -123,12 +139,14 @@ module margin_scan #(
           else timer <= timer - 1'b1;
         end
 
-        // Record the point, then one step of Vref, or of offset at the end of a column
+        // Latch the point, then one step of Vref, or of offset at the end of a column
         NEXT: begin
+          point_offset <= offset;
+          point_vref   <= vref;
           point_errors <= total;
           point_count  <= point_count + 1'b1;
 
-          if (vref == vref_reference) begin
+          if (vref == reference) begin
             if (total == 0) begin
               row_run <= row_run + 1'b1;
               if (row_run + 1'b1 > width) width <= row_run + 1'b1;
@@ -166,13 +184,13 @@ module margin_scan #(
           end
         end
 
-        // Back to the locked code and the reference Vref by single steps
+        // Back to the frozen code and the reference Vref by single steps
         RETURNING: begin
           if (offset > 0) offset <= offset - 1'b1;
           else if (offset < 0) offset <= offset + 1'b1;
-          if (vref > vref_reference) vref <= vref - 1'b1;
-          else if (vref < vref_reference) vref <= vref + 1'b1;
-          if (offset == 0 && vref == vref_reference) begin
+          if (vref > reference) vref <= vref - 1'b1;
+          else if (vref < reference) vref <= vref + 1'b1;
+          if (offset == 0 && vref == reference) begin
             phase <= RESTING;
             timer <= 8'(SETTLE);
           end

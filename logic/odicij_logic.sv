@@ -1,7 +1,13 @@
 // Logic of the slice: eight lanes as four pairs, with a register bus.
 // Every lane runs its own PRBS, 16:8 and 8:16, checker and interpolator loop. Every pair runs
 // its own sequencer, alignment, code search and margin scan. Lanes 2p and 2p+1 form pair p,
-// the even lane being lane A. Registers are read one clock after the read strobe.
+// the even lane being lane A. Registers are read one clock after the read strobe, and a
+// scan point's three registers are latched together, so a host that polls the point count
+// and then reads the point never mixes two points.
+//
+// Time-outs at the default parameters, with every code moving one step a clock: a scan
+// point takes SCAN_SETTLE + SCAN_DWELL + 2 = 30 clocks, an alignment up to 204 (8 to wait,
+// 64 for two clean words, 127 to walk the PRBS state, 5 to hand over).
 module odicij_logic #(
   parameter int SEARCH_SETTLE = 64,
   parameter int SEARCH_CYCLES = 64,
@@ -11,16 +17,26 @@ module odicij_logic #(
   parameter int SCAN_VREF_ROWS = 1,
   parameter int VREF_LOW = 0,
   parameter int VREF_HIGH = 63,
-  parameter int SCAN_SETTLE = 10,
+  // Longer than the sample pipeline from a move to the error counter (13 clocks)
+  parameter int SCAN_SETTLE = 20,
   // A point dwells at least one PRBS7 period (127 bits), so every pattern is seen at every
   // point. At 2 clocks the candidate widths followed the common patterns alone and could rank
   // the codes against the statistical eye.
   parameter int SCAN_DWELL = 8,
   parameter int LOCK_REVERSALS = 8,
+  // FIFOs running and the first alignment started within about 30 clocks of the receive
+  // clocks; a restart's walk of the codes back goes on in CDR_LOCK
   parameter int TIMEOUT_CLOCKS = 1024,
+  // An attempt is at most 512 clocks to lock (the walk back after a restart, 32 codes, fits
+  // in it) and 204 to align, so 8192 allows 11 attempts
   parameter int TIMEOUT_LOCK = 8192,
-  parameter int TIMEOUT_SEARCH = 65536,
-  parameter int TIMEOUT_VREF = 65536,
+  // A round of ten codes takes 10 x 132 clocks, and the three candidate scans (33 offsets by
+  // 3 rows) 3 x 3,296 with their walks out and back and alignment: 11,208 in all
+  parameter int TIMEOUT_SEARCH = 32768,
+  // Settle 65, the walk out to row 0 up to 63, 64 points, the walk back 63, rest 21, the
+  // move to the centre 63 and alignment 204: 2,400 clocks a pass
+  parameter int TIMEOUT_VREF = 8192,
+  // 258 clocks an attempt
   parameter int TIMEOUT_VERIFY = 4096
 ) (
   input  logic         clk,
@@ -96,6 +112,10 @@ module odicij_logic #(
   logic [6:0]        eye_height [4];
   logic [3:0]        restart;
   logic [3:0]        clear_requested;
+  logic [3:0]        scan_request;
+  logic [5:0]        scan_half_span [4];
+  logic [5:0]        scan_vref_low [4];
+  logic [5:0]        scan_vref_high [4];
 
   for (genvar lane = 0; lane < 8; lane++) begin : lanes
     localparam int PAIR = lane / 2;
@@ -161,6 +181,8 @@ module odicij_logic #(
       .freeze(freeze[pair]), .offset(offset[pair]),
       .delay_a(delay_a[pair]), .delay_b(delay_b[pair]), .position_start(position_start[pair]),
       .clear_errors(clear_errors[pair]), .vref(vref[pair]), .dc_lines(dc_lines[9*pair +: 9]),
+      .scan_request(scan_request[pair]), .scan_half_span(scan_half_span[pair]),
+      .scan_vref_low(scan_vref_low[pair]), .scan_vref_high(scan_vref_high[pair]),
       .state(state[pair]), .dc(dc[pair]), .vote_dc(vote_dc[pair]),
       .timed_out(timed_out[pair]), .timed_out_state(timed_out_state[pair]),
       .align_failed(align_failed[pair]), .search_rounds(search_rounds[pair]),
@@ -182,13 +204,30 @@ module odicij_logic #(
     if (core_reset) begin
       restart         <= '0;
       clear_requested <= '0;
+      scan_request    <= '0;
+      for (int p = 0; p < 4; p++) begin
+        scan_half_span[p] <= 6'(SCAN_HALF_SPAN);
+        scan_vref_low[p]  <= 6'(VREF_LOW);
+        scan_vref_high[p] <= 6'(VREF_HIGH);
+      end
     end else begin
       restart         <= '0;
       clear_requested <= '0;
-      if (bus_write && bus_address[7:6] == 2'b00 && bus_register == 4'hF) begin
-        restart[bus_pair]         <= bus_write_data[0];
-        clear_requested[bus_pair] <= bus_write_data[1];
-      end
+      scan_request    <= '0;
+      if (bus_write && bus_address[7:6] == 2'b00)
+        case (bus_register)
+          4'hD: begin
+            scan_vref_low[bus_pair]  <= bus_write_data[5:0];
+            scan_vref_high[bus_pair] <= bus_write_data[13:8];
+          end
+          4'hE: scan_half_span[bus_pair] <= bus_write_data[5:0];
+          4'hF: begin
+            restart[bus_pair]         <= bus_write_data[0];
+            clear_requested[bus_pair] <= bus_write_data[1];
+            scan_request[bus_pair]    <= bus_write_data[2];
+          end
+          default: ;
+        endcase
     end
 
   always_ff @(posedge clk or posedge core_reset)
@@ -208,11 +247,14 @@ module odicij_logic #(
           4'h6: bus_read_data <= {8'b0, search_rounds[bus_pair]};
           4'h7: bus_read_data <= verify_errors[bus_pair];
           4'h8: bus_read_data <= {1'b0, eye_height[bus_pair], 1'b0, eye_width[bus_pair]};
-          4'h9: bus_read_data <= {3'b0, point_offset[bus_pair], point_vref[bus_pair]};
-          4'hA: bus_read_data <= {8'b0, point_errors[bus_pair]};
+          4'h9: bus_read_data <= {point_count[bus_pair][2:0], point_offset[bus_pair],
+                                  point_vref[bus_pair]};
+          4'hA: bus_read_data <= {point_count[bus_pair][7:0], point_errors[bus_pair]};
           4'hB: bus_read_data <= point_count[bus_pair];
           4'hC: bus_read_data <= {running[2*bus_pair +: 2], valid[2*bus_pair +: 2],
                                   slipped[2*bus_pair +: 2], locked[2*bus_pair +: 2], 8'b0};
+          4'hD: bus_read_data <= {2'b0, scan_vref_high[bus_pair], 2'b0, scan_vref_low[bus_pair]};
+          4'hE: bus_read_data <= {10'b0, scan_half_span[bus_pair]};
           default: ;
         endcase
       else if (bus_address == 8'hFF)

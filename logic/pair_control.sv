@@ -1,11 +1,13 @@
 // Bring-up sequencer and compensation-code search of one pair, each state under its own
 // time-out, which sets a flag, records the state and parks the pair.
-// The search counts early and late votes of even-mode and odd-mode transitions apart and
-// steps the compensation code while the odd cluster leads. At the sign change the vote takes
-// the code below or the code reached, whichever has the smaller imbalance. The margin scan
-// then judges the vote's code and its two neighbours (widest eye wins, the vote's code on a
-// tie), and VREF_CENTER scans the centre column over the Vref range and takes the middle of
-// its clean run.
+// After lock, VREF_CENTER scans the centre column over the Vref range and moves Vref to the
+// middle of its clean run. The search then counts early and late votes of even-mode and
+// odd-mode transitions apart and steps the compensation code while the odd cluster leads. At
+// the sign change the vote takes the code below or the code reached, whichever has the
+// smaller imbalance, and the margin scan judges the vote's code and its two neighbours at
+// the centred Vref (widest eye wins, the vote's code on a tie). A second VREF_CENTER pass
+// centres Vref on the chosen code. In READY the host can start a margin scan of its own.
+// Interpolator, Vref and thermometer codes all move by at most one step a clock.
 module pair_control #(
   parameter int SEARCH_SETTLE = 64,
   parameter int SEARCH_CYCLES = 64,
@@ -15,14 +17,14 @@ module pair_control #(
   parameter int SCAN_VREF_ROWS = 1,
   parameter int VREF_LOW = 0,
   parameter int VREF_HIGH = 63,
-  parameter int SCAN_SETTLE = 10,
+  parameter int SCAN_SETTLE = 20,
   parameter int SCAN_DWELL = 8,
   parameter int MAX_DELAY = 31,
   parameter int LOCK_WAIT = 512,
   parameter int TIMEOUT_CLOCKS = 1024,
   parameter int TIMEOUT_LOCK = 8192,
-  parameter int TIMEOUT_SEARCH = 65536,
-  parameter int TIMEOUT_VREF = 65536,
+  parameter int TIMEOUT_SEARCH = 32768,
+  parameter int TIMEOUT_VREF = 8192,
   parameter int TIMEOUT_VERIFY = 4096
 ) (
   input  logic              clk,
@@ -66,6 +68,12 @@ module pair_control #(
   output logic [5:0]        vref,
   output logic [8:0]        dc_lines,
 
+  // Host scan, taken in READY
+  input  logic              scan_request,
+  input  logic [5:0]        scan_half_span,
+  input  logic [5:0]        scan_vref_low,
+  input  logic [5:0]        scan_vref_high,
+
   // Status
   output logic [2:0]        state,
   output logic [3:0]        dc,
@@ -83,7 +91,7 @@ module pair_control #(
   output logic [6:0]        eye_height
 );
   localparam logic [2:0] CLOCKS = 3'd0, CDR_LOCK = 3'd1, CODE_SEARCH = 3'd2, VREF_CENTER = 3'd3,
-                         VERIFY = 3'd4, READY = 3'd5, TIMED_OUT = 3'd6;
+                         VERIFY = 3'd4, READY = 3'd5, TIMED_OUT = 3'd6, MARGIN_SCAN = 3'd7;
 
   localparam logic [3:0] STEP_ENTER = 4'd0, STEP_WAIT = 4'd1, STEP_COUNT = 4'd2, STEP_DECIDE = 4'd3,
                          STEP_SCAN_SET = 4'd4, STEP_SCAN = 4'd5, STEP_SCAN_ALIGN = 4'd6,
@@ -183,39 +191,64 @@ module pair_control #(
   assign previous_size   = previous_imbalance[27] ? 28'(-previous_imbalance) : 28'(previous_imbalance);
   assign previous_closer = dc != 0 && previous_size < imbalance_size;
 
-  // Margin scan and alignment
-  logic       scan_start, scan_busy, scan_done, align_start, align_busy, align_done, align_fail;
-  logic       abort;
+  // Margin scan and alignment; a restart stops both as a time-out does
+  logic       scan_start, scan_busy, scan_done, scan_counting, align_start, align_busy, align_done;
+  logic       align_fail, abort, stop;
   logic [5:0] vref_locked, scan_vref, height_low, height_high;
   logic [6:0] scan_width, scan_height;
 
-  // Code candidates get the shmoo around the Vref in use; VREF_CENTER gets the centre column
-  // over the whole Vref range
-  logic [5:0] half_span, rows_low, rows_high;
+  assign stop = abort || restart;
+
+  // Code candidates get the shmoo around the Vref in use, VREF_CENTER the centre column over
+  // the whole Vref range, and the host its own registers
+  logic [5:0] half_span, rows_low, rows_high, candidate_low, candidate_high;
   logic [6:0] rows_below, rows_above;
 
-  assign rows_below = 7'(vref_locked) - 7'(SCAN_VREF_ROWS);
-  assign rows_above = 7'(vref_locked) + 7'(SCAN_VREF_ROWS);
-  assign half_span  = (state == VREF_CENTER) ? 6'd0 : 6'(SCAN_HALF_SPAN);
-  assign rows_low   = (state == VREF_CENTER) ? 6'(VREF_LOW)
-                    : ($signed(rows_below) < $signed(7'(VREF_LOW))) ? 6'(VREF_LOW) : rows_below[5:0];
-  assign rows_high  = (state == VREF_CENTER) ? 6'(VREF_HIGH)
-                    : (rows_above > 7'(VREF_HIGH)) ? 6'(VREF_HIGH) : rows_above[5:0];
+  assign rows_below     = 7'(vref_locked) - 7'(SCAN_VREF_ROWS);
+  assign rows_above     = 7'(vref_locked) + 7'(SCAN_VREF_ROWS);
+  assign candidate_low  = ($signed(rows_below) < $signed(7'(VREF_LOW))) ? 6'(VREF_LOW) : rows_below[5:0];
+  assign candidate_high = (rows_above > 7'(VREF_HIGH)) ? 6'(VREF_HIGH) : rows_above[5:0];
+
+  always_comb
+    case (state)
+      VREF_CENTER: begin
+        half_span = '0;
+        rows_low  = 6'(VREF_LOW);
+        rows_high = 6'(VREF_HIGH);
+      end
+      MARGIN_SCAN: begin
+        half_span = scan_half_span;
+        rows_low  = scan_vref_low;
+        rows_high = scan_vref_high;
+      end
+      default: begin
+        half_span = 6'(SCAN_HALF_SPAN);
+        rows_low  = candidate_low;
+        rows_high = candidate_high;
+      end
+    endcase
 
   margin_scan #(.SETTLE(SCAN_SETTLE), .DWELL(SCAN_DWELL)) scan (
-    .clk, .reset, .start(scan_start), .abort, .half_span, .vref_low(rows_low),
+    .clk, .reset, .start(scan_start), .abort(stop), .half_span, .vref_low(rows_low),
     .vref_high(rows_high), .vref_reference(vref_locked),
-    .errors_a, .errors_b, .busy(scan_busy), .done(scan_done), .freeze, .offset,
-    .vref(scan_vref), .point_errors, .point_count,
+    .errors_a, .errors_b, .busy(scan_busy), .done(scan_done), .counting(scan_counting),
+    .freeze, .offset, .vref(scan_vref), .point_offset, .point_vref, .point_errors, .point_count,
     .width(scan_width), .height(scan_height), .height_low, .height_high
   );
 
-  assign point_offset = offset;
-  assign point_vref   = scan_vref;
-  assign vref         = scan_busy ? scan_vref : vref_locked;
+  // Vref follows the scan or the locked code one step a clock, so that a restart, an abort
+  // or the end of a scan never jumps the DAC
+  logic [5:0] vref_goal;
+
+  assign vref_goal = scan_busy ? scan_vref : vref_locked;
+
+  always_ff @(posedge clk or posedge reset)
+    if (reset) vref <= 6'(VREF_START);
+    else if (vref < vref_goal) vref <= vref + 1'b1;
+    else if (vref > vref_goal) vref <= vref - 1'b1;
 
   pair_align #(.MAX_DELAY(MAX_DELAY)) align (
-    .clk, .reset, .start(align_start), .abort, .errors_a, .errors_b, .valid_a, .valid_b,
+    .clk, .reset, .start(align_start), .abort(stop), .errors_a, .errors_b, .valid_a, .valid_b,
     .done_a(position_done_a), .done_b(position_done_b),
     .found_a(position_found_a), .found_b(position_found_b),
     .position_a, .position_b, .recentre(recentre), .position_start,
@@ -228,6 +261,7 @@ module pair_control #(
   logic [3:0]  best_dc;
   logic [6:0]  best_width;
   logic [5:0]  vref_target;
+  logic        searched;
 
   always_comb
     case (candidate)
@@ -246,12 +280,23 @@ module pair_control #(
       default:     state_limit = '1;
     endcase
 
-  assign abort = state_time >= state_limit && (state != READY) && (state != TIMED_OUT);
+  assign abort = state_time >= state_limit && state != READY && state != TIMED_OUT
+               && state != MARGIN_SCAN;
 
-  // Thermometer lines, each from its own flop
+  // Thermometer lines, each from its own flop, one line a clock towards the code
+  logic [3:0] dc_applied;
+
   always_ff @(posedge clk or posedge reset)
-    if (reset) dc_lines <= '0;
-    else for (int k = 0; k < 9; k++) dc_lines[k] <= 4'(k) < dc;
+    if (reset) begin
+      dc_applied <= '0;
+      dc_lines   <= '0;
+    end else if (dc_applied < dc) begin
+      dc_applied           <= dc_applied + 1'b1;
+      dc_lines[dc_applied] <= 1'b1;
+    end else if (dc_applied > dc) begin
+      dc_applied                  <= dc_applied - 1'b1;
+      dc_lines[dc_applied - 1'b1] <= 1'b0;
+    end
 
   // Sequencer
   task automatic enter(input logic [2:0] next);
@@ -285,6 +330,7 @@ module pair_control #(
       best_width      <= '0;
       vref_locked     <= 6'(VREF_START);
       vref_target     <= 6'(VREF_START);
+      searched        <= 1'b0;
       eye_width       <= '0;
       eye_height      <= '0;
     end else begin
@@ -303,6 +349,7 @@ module pair_control #(
         timed_out_state <= '0;
         align_failed    <= 1'b0;
         search_rounds   <= '0;
+        searched        <= 1'b0;
         dc              <= '0;
         vref_locked     <= 6'(VREF_START);
       end else if (abort) begin
@@ -353,8 +400,8 @@ module pair_control #(
                   loop_kick <= 2'b11;
                   step      <= STEP_ENTER;
                 end else begin
-                  enter(CODE_SEARCH);
-                  dc <= '0;
+                  enter(VREF_CENTER);
+                  searched <= 1'b0;
                 end
               end
           endcase
@@ -426,6 +473,7 @@ module pair_control #(
               end
               if (candidate == 2'd2) begin
                 enter(VREF_CENTER);
+                searched <= 1'b1;
               end else begin
                 candidate <= candidate + 1'b1;
                 step      <= STEP_SCAN_SET;
@@ -434,10 +482,11 @@ module pair_control #(
             default: step <= STEP_ENTER;
           endcase
 
+        // Once before the search at code 0, and once on the chosen code
         VREF_CENTER:
           case (step)
             STEP_ENTER: begin
-              dc    <= best_dc;
+              if (searched) dc <= best_dc;
               timer <= 16'(SEARCH_SETTLE);
               step  <= STEP_SCAN;
             end
@@ -463,7 +512,11 @@ module pair_control #(
               if (align_done) begin
                 align_failed <= align_fail;
                 if (align_fail) align_start <= 1'b1;
-                else enter(VERIFY);
+                else if (searched) enter(VERIFY);
+                else begin
+                  enter(CODE_SEARCH);
+                  dc <= '0;
+                end
               end
             default: step <= STEP_ENTER;
           endcase
@@ -487,6 +540,20 @@ module pair_control #(
               else step <= STEP_ENTER;
             default: step <= STEP_ENTER;
           endcase
+
+        // A host scan around the trained codes; rows the wrong way round are ignored
+        READY:
+          if (scan_request && scan_vref_low <= scan_vref_high && !scan_busy) begin
+            enter(MARGIN_SCAN);
+            scan_start <= 1'b1;
+          end
+
+        MARGIN_SCAN:
+          if (scan_done) begin
+            eye_width  <= scan_width;
+            eye_height <= scan_height;
+            enter(READY);
+          end
 
         default: ;
       endcase

@@ -7,8 +7,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "logic"))
 
-from checks import (CheckError, decode_lines, one_step, search_code_error,  # noqa: E402
-                    thermometer_value, toggles, unknown_bits)
+from checks import (CheckError, clean_runs, decode_lines, fold, neighbours,  # noqa: E402
+                    one_step, prbs_phase, search_code_error, serpentine, thermometer_value,
+                    toggles, unknown_bits, vref_step)
 from model.codes import interpolator_lines  # noqa: E402
 
 
@@ -83,3 +84,107 @@ def test_unknown_bits():
         unknown_bits("")
     with pytest.raises(CheckError):
         unknown_bits("01q1")
+
+
+def test_vref_step():
+    assert vref_step(39, 40) == 1
+    assert vref_step(40, 39) == 1
+    assert vref_step(63, 36) == 27
+    assert vref_step(36, 63) == 27
+    with pytest.raises(CheckError):
+        vref_step(64, 63)
+    with pytest.raises(CheckError):
+        vref_step(None, 3)
+
+
+def test_serpentine_order():
+    assert serpentine(1, 38, 40) == [(-1, 38), (-1, 39), (-1, 40), (0, 40), (0, 39), (0, 38),
+                                     (1, 38), (1, 39), (1, 40)]
+    assert serpentine(0, 5, 5) == [(0, 5)]
+    assert len(serpentine(3, 37, 41)) == 35
+    with pytest.raises(CheckError):
+        serpentine(1, 40, 38)
+    with pytest.raises(CheckError):
+        serpentine(64, 0, 1)
+
+
+def grid(half_span, low, high, dirty=()):
+    return [[offset, vref, 9 if (offset, vref) in dirty else 0]
+            for offset, vref in serpentine(half_span, low, high)]
+
+
+def test_clean_runs_take_the_longest_run():
+    assert clean_runs(grid(3, 38, 40), 39) == (7, 3)
+    # Row 39 runs 2 then 4 clean, and 4 then 2 the other way round
+    assert clean_runs(grid(3, 38, 40, {(-1, 39)}), 39) == (4, 3)
+    assert clean_runs(grid(3, 38, 40, {(1, 39)}), 39) == (4, 3)
+    # Column 0 runs down from 40: one clean then two, or two then one
+    assert clean_runs(grid(1, 37, 40, {(0, 39)}), 38) == (3, 2)
+    assert clean_runs(grid(1, 37, 40, {(0, 38)}), 38) == (1, 2)
+    # A centre row outside the rows has no width
+    assert clean_runs(grid(1, 38, 40), 45) == (0, 3)
+
+
+def test_clean_runs_reject_garbled_points():
+    with pytest.raises(CheckError):
+        clean_runs([], 39)
+    with pytest.raises(CheckError):
+        clean_runs([[0, 39]], 39)
+    with pytest.raises(CheckError):
+        clean_runs([[0, 39, 256]], 39)
+    with pytest.raises(CheckError):
+        clean_runs([[0, 39, None]], 39)
+
+
+def test_neighbours_in_scan_order_and_grid():
+    order = serpentine(1, 38, 40)
+    # (0, 39) sits between (0, 40) and (0, 38) in scan order, beside (-1, 39) and (1, 39)
+    assert neighbours(order, 4) == [1, 3, 5, 7]
+    # (0, 40) follows (-1, 40) in scan order, which is also its grid neighbour
+    assert neighbours(order, 3) == [2, 4, 8]
+    assert neighbours(order, 0) == [1, 5]
+    with pytest.raises(CheckError):
+        neighbours(order, 9)
+
+
+def prbs7(count, state=0x7F):
+    bits = []
+    for _ in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return bits
+
+
+def word_at(stream, start):
+    return sum(bit << n for n, bit in enumerate(stream[start:start + 16]))
+
+
+def test_prbs_phase_finds_the_word():
+    stream = prbs7(400)
+    assert prbs_phase(word_at(stream, 50), stream) == 50
+    assert prbs_phase(word_at(stream, 200), stream) == 200 - 127
+    # A whole byte later is a different phase
+    assert prbs_phase(word_at(stream, 58), stream) == 58
+
+
+def test_prbs_phase_fails_on_a_word_not_sent():
+    stream = prbs7(400)
+    with pytest.raises(CheckError):
+        prbs_phase(word_at(stream, 50) ^ 0x0100, stream)
+    with pytest.raises(CheckError):
+        prbs_phase(word_at(stream, 5), stream[:100])
+    with pytest.raises(CheckError):
+        prbs_phase(1 << 16, stream)
+    with pytest.raises(CheckError):
+        prbs_phase(word_at(stream, 50), [2] + stream[1:])
+
+
+def test_fold():
+    assert fold(0) == 0
+    assert fold(8) == 8
+    assert fold(-8) == -8
+    assert fold(119) == -8
+    assert fold(127) == 0
+    assert fold(63) == 63
+    assert fold(64) == -63

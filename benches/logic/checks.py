@@ -1,4 +1,5 @@
-"""Figures of the logic bench: line decoding, one-step check, search error, unknown bits."""
+"""Figures of the logic bench: line decoding, one-step checks, search error, unknown bits, scan
+points and lane alignment."""
 
 import sys
 from pathlib import Path
@@ -6,6 +7,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from model.codes import INTERP_CODES, INTERP_UNITS, interpolator_lines  # noqa: E402
+
+
+VREF_CODES = 64
+PRBS7_PERIOD = 127
 
 
 class CheckError(ValueError):
@@ -75,3 +80,92 @@ def unknown_bits(text):
     if bad:
         raise CheckError(f"not a logic value: {text!r}")
     return sum(1 for bit in text.lower() if bit not in "01")
+
+
+def vref_step(before, after):
+    """Size of a Vref move between two updates."""
+    for code in (before, after):
+        if not isinstance(code, int) or not 0 <= code < VREF_CODES:
+            raise CheckError(f"Vref code {code!r} is out of 0..{VREF_CODES - 1}")
+    return abs(after - before)
+
+
+def serpentine(half_span, low, high):
+    """(offset, Vref) of every scan point in scan order: offset outside from -half_span, Vref
+    inside, up the first column, down the next."""
+    for value in (half_span, low, high):
+        if not isinstance(value, int) or not 0 <= value < VREF_CODES:
+            raise CheckError(f"scan setting {value!r} is out of 0..{VREF_CODES - 1}")
+    if low > high:
+        raise CheckError(f"scan rows {low}..{high} run the wrong way")
+    order = []
+    for column, offset in enumerate(range(-half_span, half_span + 1)):
+        rows = range(low, high + 1) if column % 2 == 0 else range(high, low - 1, -1)
+        order += [(offset, vref) for vref in rows]
+    return order
+
+
+def _scan_point(point):
+    if len(point) != 3 or not all(isinstance(value, int) for value in point):
+        raise CheckError(f"scan point {point!r} is not [offset, Vref, errors]")
+    offset, vref, errors = point
+    if not -64 <= offset < 64 or not 0 <= vref < VREF_CODES or not 0 <= errors <= 255:
+        raise CheckError(f"scan point {point!r} is out of range")
+    return offset, vref, errors
+
+
+def clean_runs(points, vref_centre):
+    """(width, height) as the scan counts them: the longest run of clean points in scan order
+    along the Vref centre row and down the offset-0 column."""
+    if not points:
+        raise CheckError("no scan points")
+    width = height = row = column = 0
+    previous_offset = None
+    for point in points:
+        offset, vref, errors = _scan_point(point)
+        if offset != previous_offset:
+            column = 0
+            previous_offset = offset
+        if vref == vref_centre:
+            row = row + 1 if errors == 0 else 0
+            width = max(width, row)
+        if offset == 0:
+            column = column + 1 if errors == 0 else 0
+            height = max(height, column)
+    return width, height
+
+
+def neighbours(order, index):
+    """Indices of the points next to order[index], in scan order and in the grid."""
+    if not 0 <= index < len(order):
+        raise CheckError(f"point {index} is not in a scan of {len(order)} points")
+    offset, vref = order[index]
+    near = {index - 1, index + 1}
+    near |= {order.index(point) for point in ((offset - 1, vref), (offset + 1, vref),
+                                              (offset, vref - 1), (offset, vref + 1))
+             if point in order}
+    return sorted(position for position in near if 0 <= position < len(order))
+
+
+def prbs_phase(word, stream, width=16):
+    """Position modulo the PRBS7 period of a received word (bit 0 the earliest) in a sent
+    stream of bits; every match must agree."""
+    if not 0 <= word < 1 << width:
+        raise CheckError(f"word {word:#x} is wider than {width} bits")
+    bits = [(word >> n) & 1 for n in range(width)]
+    stream = list(stream)
+    if len(stream) < PRBS7_PERIOD + width:
+        raise CheckError(f"{len(stream)} sent bits cannot place a word of {width}")
+    if any(bit not in (0, 1) for bit in stream):
+        raise CheckError("sent stream holds a value other than 0 and 1")
+    phases = {start % PRBS7_PERIOD for start in range(len(stream) - width + 1)
+              if stream[start:start + width] == bits}
+    if len(phases) != 1:
+        raise CheckError(f"word {word:#06x} found at {len(phases)} phases of the sent stream")
+    return phases.pop()
+
+
+def fold(difference, period=PRBS7_PERIOD):
+    """A difference modulo the period, into -(period // 2)..period // 2."""
+    difference %= period
+    return difference - period if difference > period // 2 else difference

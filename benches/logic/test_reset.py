@@ -1,4 +1,5 @@
-"""Reset test: every output of the logic must be known while and after reset is applied."""
+"""Reset test: every output of the logic must be known while reset is applied and on every clock
+after it, and every register must read known bits."""
 
 import json
 import os
@@ -16,6 +17,11 @@ from checks import unknown_bits  # noqa: E402
 
 OUTPUTS = ("tx_data", "data_units", "data_sign_i", "data_sign_q", "edge_units", "edge_sign_i",
            "edge_sign_q", "vref_code", "dc_lines", "bus_read_data")
+AFTER_CLOCKS = 256
+IDENTITY = 0x0D1C
+
+# Every register of every pair, then the identity word
+ADDRESSES = [16 * pair + register for pair in range(4) for register in range(16)] + [0xFF]
 
 
 def count_unknown(dut):
@@ -33,7 +39,7 @@ async def receive_clocks(dut):
 
 @cocotb.test()
 async def outputs_known_after_reset(dut):
-    # Inputs other than clocks and reset are left undriven until reset is released
+    # Inputs other than clocks and reset are left undriven until shortly before reset is released
     cocotb.start_soon(Clock(dut.clk, 8, unit="ns").start())
     cocotb.start_soon(Clock(dut.clk250, 4, unit="ns").start())
     dut.reset.value = 1
@@ -46,13 +52,27 @@ async def outputs_known_after_reset(dut):
     dut.bus_address.value = 0
     dut.bus_write_data.value = 0
     dut.bus_write.value = 0
-    dut.bus_read.value = 1
+    dut.bus_read.value = 0
     await FallingEdge(dut.clk)
     dut.reset.value = 0
-    for _ in range(64):
-        await FallingEdge(dut.clk)
-    after = count_unknown(dut)
 
-    result = {"during_reset": during, "after_reset": after,
+    # One read a clock from the first clock on; each value shows on the clock after its strobe
+    after = dict.fromkeys(OUTPUTS, 0)
+    registers = {}
+    pending = None
+    for clock in range(AFTER_CLOCKS):
+        await FallingEdge(dut.clk)
+        for name, count in count_unknown(dut).items():
+            after[name] += count
+        if pending is not None:
+            text = str(dut.bus_read_data.value)
+            registers[f"{pending:#04x}"] = text if unknown_bits(text) else int(text, 2)
+        pending = ADDRESSES[clock] if clock < len(ADDRESSES) else None
+        dut.bus_read.value = int(pending is not None)
+        if pending is not None:
+            dut.bus_address.value = pending
+
+    result = {"during_reset": during, "after_reset": after, "registers": registers,
+              "identity": registers.get(f"{0xFF:#04x}"),
               "unknown_bits": sum(during.values()) + sum(after.values())}
     Path(os.environ["ODICIJ_LOGIC_RESULT"]).write_text(json.dumps(result))
