@@ -41,7 +41,8 @@ A step therefore toggles one unit line and, at a quadrant boundary, one sign lin
 
 A bang-bang loop has a dead zone where the edge clock sits at the eye centre and the votes
 cancel. A lane that has not locked within `LOCK_WAIT` clocks has its loop kicked by half a UI.
-Lock is declared after `LOCK_REVERSALS` reversals of the code's direction.
+Lock is declared after `LOCK_REVERSALS` reversals of the code's direction. A restart clears the
+accumulator, and the output code walks back to 0 one step a clock like any other move.
 
 The FIFO holds 8 entries of 16 data and 16 edge samples. A re-centre sets the read pointer half
 the depth behind the synchronised write pointer. The drift of RXCLK250 as the code turns (one
@@ -54,6 +55,11 @@ number of bits. After lock and after every FIFO re-centre, both lanes wait for t
 and the received PRBS state of each lane is walked forward one bit a clock until it meets its
 generator's state. The difference of the two counts (modulo 127, folded into -63..63) delays the
 newer lane by up to 31 bits. A pair whose data stays dirty after lock is kicked again.
+
+After lock and alignment the pair runs VREF_CENTER once at compensation code 0, so that the
+search compares its candidates at a centred Vref. At the starting Vref (code 32) the sampler
+sits about 58 mV below the middle of the nominal eye (code 39), and the candidates' widths
+there say little about the eye at the centre.
 
 The search starts at compensation code 0. At every code it waits `SEARCH_SETTLE` clocks and
 then counts, for `SEARCH_CYCLES` words, the early and late votes of even-mode and odd-mode
@@ -72,31 +78,78 @@ of two codes differ only by the transitions of a few bits (about 3 %), and the r
 are compared.
 
 The margin scan then judges the vote's code, the one below and the one above. The widest
-clean run of offsets along the reference Vref row wins, and the vote's code on a tie. Every
+clean run of offsets along the centred Vref row wins, and the vote's code on a tie. Every
 point dwells for `SCAN_DWELL` clocks (8 words, one PRBS7 period), so every pattern is seen at
 every point. With a dwell of 2 clocks a point saw a quarter of the patterns, and on the
 lane's latest typical block figures the scan ranked the code above the balance two offsets
 wider although the statistical eye makes it 16 ps narrower. If the odd cluster still leads
-at code 9, the search starts again from code 0 until the state's time-out flags it.
+at code 9, the search starts again from code 0 until the state's time-out flags it. A second
+VREF_CENTER pass then centres Vref on the chosen code.
 
 The margin scan freezes the loop and steps the interpolator offset from -`SCAN_HALF_SPAN` to
 +`SCAN_HALF_SPAN` with Vref as the inner loop in serpentine order. Every move is a single step,
-out, through the shmoo and back. Each point's error count is put on the bus as it is made, and
-only the clean run along the reference row (width) and down the centre column (height) are
-kept. VREF_CENTER scans the centre column alone over `VREF_LOW` to `VREF_HIGH` and takes the
-middle of its longest clean run.
+out, through the shmoo and back. Only the clean run along the reference row (width) and down
+the centre column (height) are kept. VREF_CENTER scans the centre column alone over
+`VREF_LOW` to `VREF_HIGH` and takes the middle of its longest clean run.
 
-| State | Code | Leaves when | Time-out parameter |
-|---|---|---|---|
-| CLOCKS | 0 | both FIFOs are written, then re-centred | `TIMEOUT_CLOCKS` |
-| CDR_LOCK | 1 | both lanes lock and align | `TIMEOUT_LOCK` |
-| CODE_SEARCH | 2 | search and candidate scans are done | `TIMEOUT_SEARCH` |
-| VREF_CENTER | 3 | Vref is centred and the pair realigned | `TIMEOUT_VREF` |
-| VERIFY | 4 | `VERIFY_CYCLES` words pass with no error on either lane | `TIMEOUT_VERIFY` |
-| READY | 5 | never | none |
-| TIMED_OUT | 6 | a restart is written | none |
+After each move a point settles for `SCAN_SETTLE` clocks before it counts, and counting starts
+with the checker's result registered `SCAN_SETTLE` + 1 clocks after the move. A sample taken
+after the move needs 13 clocks to get there:
+
+| Stage | Clocks |
+|---|---|
+| code flop and encoder | 2 |
+| interpolator, samplers and 1:4 deserializer | about 1 |
+| 8:16 | up to 1 |
+| write pointer's synchroniser | 2 |
+| FIFO at half depth, and 1 more as RXCLK250 drifts | 5 |
+| checker's register | 1 |
+| the checker's wrong prediction carried into the next word | 1 |
+
+The default of 20 leaves 8 clocks of margin. With a settle of 10 in the bench, 2 to 3 of a
+point's 8 words belonged to the point before.
+
+Every code the pair drives moves by at most one step a clock: the interpolator codes (the
+loop's output code follows its target), Vref (the output register follows the scan or the
+locked code) and the thermometer (one line a clock). A restart, a time-out or the end of a
+scan therefore never jumps a code. This matters most for Vref, because the DAC does not settle
+a jump from code 63 to 36 within 16 ns at slow and cold.
+
+### Margin scan from the host
+
+A pair in READY runs a margin scan around its trained codes when the host writes bit 2 of its
+register 0xF. The rows run from `vref_low` to `vref_high` of register 0xD and the offsets from
+-`half_span` to +`half_span` of register 0xE, with the loop frozen, in the same serpentine
+order and single steps as the training's scans. The state reads MARGIN_SCAN (7) until the
+scan is back at the trained codes and Vref, and then READY again. The width is counted along
+the trained Vref row and the height down the offset-0 column, and both go to register 0x8. A
+start with `vref_low` above `vref_high`, or outside READY, is ignored.
+
+Each point's offset, Vref, errors and count are latched together as the point ends. A host
+polls register 0xB until the count moves on by one, then reads 0x9 and 0xA, whose count bits
+must agree with it. A point lasts `SCAN_SETTLE` + `SCAN_DWELL` + 2 clocks (30 at the defaults),
+which leaves time for the three reads. For example, 0xD = 0x2925 and 0xE = 0x0003 give rows
+37 to 41 and offsets -3 to +3, 35 points, starting at (-3, 37), up to (-3, 41), down from
+(-2, 41), and so on.
+
+| State | Code | Leaves when | Time-out parameter | Needs at the defaults |
+|---|---|---|---|---|
+| CLOCKS | 0 | both FIFOs are written, then re-centred | `TIMEOUT_CLOCKS` (1,024) | about 30 clocks once the receive clocks run |
+| CDR_LOCK | 1 | both lanes lock and align | `TIMEOUT_LOCK` (8,192) | up to 716 an attempt |
+| VREF_CENTER | 3 | Vref is centred and the pair realigned, then CODE_SEARCH the first time and VERIFY the second | `TIMEOUT_VREF` (8,192) | 2,400 |
+| CODE_SEARCH | 2 | search and candidate scans are done | `TIMEOUT_SEARCH` (32,768) | 11,208 |
+| VERIFY | 4 | `VERIFY_CYCLES` words pass with no error on either lane | `TIMEOUT_VERIFY` (4,096) | 258 an attempt |
+| READY | 5 | a host scan starts | none | |
+| TIMED_OUT | 6 | a restart is written | none | |
+| MARGIN_SCAN | 7 | the host scan is back at the trained codes | none | |
 
 A time-out sets the flag, records the state it happened in and parks the pair in TIMED_OUT.
+A restart works from every state. The counts above assume every code moves one step a clock:
+a scan point takes 30 clocks, an alignment up to 204, a walk out to the first row or back up
+to 63. A VREF_CENTER pass is 65 clocks to settle, 64 points, the walks out and back, 21 to
+rest, up to 63 to move to the centre and an alignment. A search round is ten codes of 132
+clocks, and each candidate scan (33 offsets by 3 rows) takes 3,296 clocks with its walks, rest
+and alignment.
 
 ## Registers
 
@@ -112,12 +165,16 @@ A read strobe with an address returns the data one clock later. Pair p sits at a
 | 0x5 | alignment | [4:0] delay of lane A, [9:5] delay of lane B, in bits |
 | 0x6 | search rounds | searches restarted at code 9 |
 | 0x7 | VERIFY errors | errors in the last VERIFY window |
-| 0x8 | eye | [6:0] width of the chosen code in offsets, [14:8] height in Vref codes |
-| 0x9 | last point | [5:0] Vref code, [12:6] offset |
-| 0xA | last point errors | [7:0] errors of both lanes, saturating |
+| 0x8 | eye | [6:0] width in offsets, [14:8] height in Vref codes: of the chosen code after training, of the last host scan after one |
+| 0x9 | last point | [5:0] Vref code, [12:6] offset, [15:13] point count [2:0] |
+| 0xA | last point errors | [7:0] errors of both lanes, saturating, [15:8] point count [7:0] |
 | 0xB | point count | points made since reset |
 | 0xC | lane flags | [15:14] running, [13:12] FIFO valid, [11:10] slipped, [9:8] locked |
-| 0xF | control (write) | [0] restart the pair, [1] clear the error counts |
+| 0xD | scan rows (read and write) | [5:0] `vref_low`, [13:8] `vref_high`; `VREF_LOW` and `VREF_HIGH` after reset |
+| 0xE | scan span (read and write) | [5:0] `half_span`; `SCAN_HALF_SPAN` after reset |
+| 0xF | control (write, reads 0) | [0] restart the pair, [1] clear the error counts, [2] start a host scan |
+
+Registers 0x9, 0xA and 0xB change together, in the clock that ends a point.
 
 Address 0xFF reads 0x0D1C.
 
@@ -127,18 +184,55 @@ Address 0xFF reads 0x0D1C.
 training cases close both loops of the RTL around `model/lane_model.py` with the typical block
 figures in `tests/cases/blocks_typical.json`. Each pair carries its own case, and the shell
 `benches/logic/tb_top.sv` moves each lane's RXCLK250 by a 64th of a clock period for every code
-step while the model's instants move with the unwrapped code. The bench uses short time-outs and
-a narrow shmoo (offsets ±16, Vref rows ±1, settle 10 and dwell 8 clocks) so that a whole run
-stays within a few CPU minutes.
+step while the model's instants move with the unwrapped code. A host program for every pair
+works the register bus, one read or write a clock shared among the pairs: it polls the status
+until the pair ends in READY or TIMED_OUT, restarts it or runs its scans where the case asks,
+and reads the pair's figures 256 clocks into READY, so that the error counts cover a stretch of
+it.
+
+The bench uses short time-outs and a narrow shmoo so that a whole run stays within a few CPU
+minutes: offsets ±16, the candidates on their Vref row alone (the width that ranks them is
+counted there, and the host scans cover the serpentine over rows), Vref codes 8 to 60 for the
+centring, and dwell 8 clocks. Its settle is 26 clocks, the logic's 20 and 6 more for the
+bench's own sample queue, which silicon does not have: the bench keeps up to 11 words of 8
+bits queued ahead of each lane, and the lane takes 2 a clock.
 
 | Case | Channel | Passes when |
 |---|---|---|
-| nominal | the channel's own mode delay | READY, no error since VERIFY, code within 1 of the model's best |
+| nominal | the channel's own mode delay | READY, no error since VERIFY, code within 1 of the model's best, aligned words of both lanes start on the same sent bit |
+| nominal, scans | as nominal | see below |
 | skew_20ps, skew_100ps, skew_120ps | mode delay 20, 100 and 120 ps | as nominal |
-| lanes_1_bit_apart, lanes_2_bits_apart, lanes_8_bits_apart | lane B starts 1, 2 and 8 bits ahead | as nominal, and the alignment delays match the model's latencies to a whole byte |
+| lanes_1_bit_apart, lanes_8_bits_apart | lane B starts 1 and 8 bits ahead | as nominal |
+| lanes_2_bits_apart | lane B starts 2 bits ahead | restarted from READY by the host, then as nominal |
 | over_range_200ps | mode delay 200 ps, beyond code 9 | time-out in CODE_SEARCH |
 | encoder | codes 0 to 63 and back, through the wrap | every line matches `model/codes.py`, one unit line and one sign line at most a step |
-| reset | reset with every clock running | no output bit is x or z during or after reset |
+| reset | reset with every clock running | no output bit is x or z while reset is applied and on each of the 256 clocks after it, and all 64 registers of the four pairs and 0xFF read known bits (0xFF reads 0x0D1C) |
+
+On every clock of the training runs the bench decodes every lane's interpolator lines, Vref code
+and thermometer code. An update that moves more than one unit line and one sign line, more than
+one Vref step or more than one thermometer line fails the pair's case.
+
+Alignment is judged on the words themselves. When the figures are read, the bench finds the
+first bit of each lane's aligned word in that lane's sent bits, modulo the PRBS7 period, and
+the two must be equal. The model's latencies (the start offsets and the bits each lane's data
+clock decides earlier at its unwrapped code) predict the difference of the two delays only up
+to the whole bytes that each lane's FIFO and 8:16 framing add, so that check stays as a
+cross-check modulo 8.
+
+The nominal case runs two host scans after READY: offsets ±3 over Vref rows 37 to 41, and
+offsets ±1 over rows 39 and 40. The host writes registers 0xD and 0xE, reads them back, starts
+the scan and reads every point over the bus as it ends. A point missed (the count moved on by
+more than one) or torn (the count bits of 0x9 or 0xA differ from the count polled) fails the
+case. While both lanes' codes and Vref sit at offset +2 and Vref 40 of the first scan, the
+bench flips every data sample it sends. The scans pass when:
+
+- the points come in the serpentine order of their grid, at their own coordinates,
+- the width and height in register 0x8 match the clean runs of the points read,
+- the lines showed each point's codes (each lane's frozen code plus the offset) and Vref,
+  steady while it counted,
+- the pair is back in READY at its trained Vref, with no error over 256 clocks after the scan,
+- the corrupted point reads 255 errors (8 words of 16 wrong predictions on two lanes,
+  saturated), and its neighbours in scan order and in the grid read none.
 
 `benches/training.py` runs the same training for pair 0 alone and hands its codes to the lane
 bench. A trace of state, compensation code, interpolator code and Vref code against time is
@@ -146,44 +240,51 @@ written as `training_trace.csv` in the run folder, and `--plot FILE` draws it.
 
 The bench's figures come from RTL simulation around the model, so they carry no corner. The
 model's best code is its own widest statistical eye. Near that best the model's widths of two
-neighbouring codes often differ by a few picoseconds, well below one interpolator offset
-(15.6 ps), and there the scan's choice between them is no better than the offset grid. On the
-nominal channel the model gives 880 and 878 mUI at codes 3 and 4.
+neighbouring codes often differ by less than one interpolator offset (15.6 ps, 31 mUI), and
+there the scan's choice between them is no better than the offset grid.
 
 ## Results
 
 The figures below are from one run of `python3 benches/logic.py` (RTL in Icarus 13 with
 cocotb 2.1, around the model with the typical block figures). They are RTL and model figures,
-with no transistor in the loop. The two training simulations ran 17,834 core clocks in all, and
-the whole run cost 249 CPU seconds.
+with no transistor in the loop. The two training simulations ran 29,912 core clocks in all, and
+the whole run cost 183 CPU seconds.
 
 | Figure | Value | Limit |
 |---|---|---|
-| `trained_nominal` | 1 (code 3 against the model's best 3, PC 48, Vref code 39) | 1 |
+| `trained_nominal` | 1 (code 5 against the model's best 4, PC 53, Vref code 38) | 1 |
 | `search_code_error` | 1 (over the nominal channel, 20, 100 and 120 ps, and the three offset pairs) | ≤ 1 |
 | `timeout_flagged` | 1 (200 ps channel, 11 search rounds, time-out in CODE_SEARCH) | 1 |
 | `reset_unknown_bits` | 0 | 0 |
 | `failed_cases` | 0 | 0 |
-| encoder and training one-step violations | 0 and 0 | |
+| one-step violations of the encoder, lines, Vref and thermometer | 0, 0, 0 and 0 | |
 
-The trained codes against the model's best are below. The three misses are channels where the
-model's widths of the two codes differ by 6 mUI or less (100 ps), 2 mUI (lanes 1 bit apart, the
-nominal channel) and 11 mUI (lanes 8 bits apart, 40 ps), all below one offset.
+The trained codes against the model's best are below. The four misses are channels where the
+model's widths of the two codes differ by 22 mUI (the nominal channel, codes 4 and 5), 12 mUI
+(20 ps), 19 mUI (the nominal channel, codes 3 and 4) and 18 mUI (120 ps), all below one
+offset.
 
 | Case | Vote | Trained | Model's best |
 |---|---|---|---|
-| nominal | 4 | 3 | 3 |
-| skew_20ps | 0 | 1 | 1 |
-| skew_100ps | 6 | 5 | 6 |
-| skew_120ps | 7 | 7 | 7 |
-| lanes_1_bit_apart | 4 | 4 | 3 |
-| lanes_2_bits_apart | 4 | 3 | 3 |
-| lanes_8_bits_apart | 3 | 3 | 2 |
+| nominal | 5 | 5 | 4 |
+| skew_20ps | 2 | 2 | 1 |
+| skew_100ps | 7 | 7 | 7 |
+| skew_120ps | 8 | 9 | 8 |
+| lanes_1_bit_apart | 4 | 4 | 4 |
+| lanes_2_bits_apart, after its restart | 4 | 3 | 4 |
+| lanes_8_bits_apart | 3 | 3 | 3 |
+
+The nominal case's first scan read its 35 points with only the corrupted point dirty (255
+errors), an eye of 7 offsets by 5 Vref codes around the trained Vref 38, and frozen codes 50
+and 52. With the old settle of 10 clocks the same point read 174 errors and the point after it
+82. On the RTL before these repairs, the restart of lanes_2_bits_apart moved both lanes'
+interpolator lines and Vref by more than one step in an update.
 
 A case that does not train has no code distance, and `search_code_error` is then printed as 10.
 With early and late swapped in the phase detector, no pair locks, every case times out in
 CDR_LOCK and `trained_nominal` reads 0.
 
-Yosys (`read_slang`, `synth -top odicij_logic -flatten`, `stat`) counts 6,071 flops in 43,096
-generic cells. The imbalance kept for the code below adds 28 flops a pair. The eight FIFOs hold 2,048 of the flops, and the shmoo keeps no array of
-counters.
+Yosys (`read_slang`, `synth -top odicij_logic -flatten`, `stat`) counts 6,287 flops in 44,654
+generic cells, 216 flops and 1,558 cells more than before the host scan and the single-step
+Vref and thermometer. The imbalance kept for the code below adds 28 flops a pair. The eight
+FIFOs hold 2,048 of the flops, and the shmoo keeps no array of counters.
