@@ -12,7 +12,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK  ?= ihp-sg13g2
 export MPLBACKEND := Agg
 
-.PHONY: all setup lane check test layout layout-caps signoff channel plots bench blocks crossed clean
+.PHONY: all setup lane check test layout layout-caps signoff channel plots bench blocks crossed synth clean
 BLOCKS  := tx_clock_path tx_cij_path pod_driver rx_frontend clock_path rx_deserializer
 
 all: check
@@ -94,6 +94,10 @@ signoff: setup layout
 	done; exit $$failed
 
 check: test signoff
+
+# The logic mapped to the kit's cells, with its size and its timing at slow and fast
+synth:
+	python3 logic/synth/synth.py
 
 clean:
 	rm -rf build

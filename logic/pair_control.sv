@@ -109,78 +109,117 @@ module pair_control #(
   );
 
   logic [15:0] moves_a, moves_b, even, odd;
-  logic [5:0]  early_even_now, late_even_now, early_odd_now, late_odd_now;
 
   assign moves_a = {data_a[14:0], previous_data_a} ^ data_a;
   assign moves_b = {data_b[14:0], previous_data_b} ^ data_b;
   assign even    = moves_a & moves_b & ~(data_a ^ data_b);
   assign odd     = moves_a & moves_b & (data_a ^ data_b);
 
-  assign early_even_now = 6'($countones(even & early_a)) + 6'($countones(even & early_b));
-  assign late_even_now  = 6'($countones(even & late_a)) + 6'($countones(even & late_b));
-  assign early_odd_now  = 6'($countones(odd & early_a)) + 6'($countones(odd & early_b));
-  assign late_odd_now   = 6'($countones(odd & late_a)) + 6'($countones(odd & late_b));
+  // Every transition gets exactly one vote a lane, early or late, so a cluster of n transitions
+  // holds 2n votes, and its lead (late votes less early ones) is twice the count of transitions
+  // late on both lanes less those early on both. The search keeps n and half the lead of each
+  // cluster, which scales every product below by exactly 1/4 and leaves each decision as it
+  // was.
+  localparam int COUNT_BITS = $clog2(16 * SEARCH_CYCLES + 1);
+  localparam int SIZE_BITS  = $clog2(128 * SEARCH_CYCLES * SEARCH_CYCLES + 1);
 
-  logic        counting;
-  logic [11:0] early_even, late_even, early_odd, late_odd;
+  logic [15:0]       both_late, both_early;
+  logic [4:0]        even_now, odd_now;
+  logic signed [5:0] even_lead_now, odd_lead_now;
 
-  always_ff @(posedge clk or posedge reset)
-    if (reset) begin
-      early_even <= '0;
-      late_even  <= '0;
-      early_odd  <= '0;
-      late_odd   <= '0;
-    end else if (step == STEP_WAIT && state == CODE_SEARCH) begin
-      early_even <= '0;
-      late_even  <= '0;
-      early_odd  <= '0;
-      late_odd   <= '0;
-    end else if (counting) begin
-      early_even <= early_even + 12'(early_even_now);
-      late_even  <= late_even + 12'(late_even_now);
-      early_odd  <= early_odd + 12'(early_odd_now);
-      late_odd   <= late_odd + 12'(late_odd_now);
-    end
+  assign both_late     = late_a & late_b;
+  assign both_early    = early_a & early_b;
+  assign even_now      = 5'($countones(even));
+  assign odd_now       = 5'($countones(odd));
+  assign even_lead_now = 6'($countones(even & both_late)) - 6'($countones(even & both_early));
+  assign odd_lead_now  = 6'($countones(odd & both_late)) - 6'($countones(odd & both_early));
+
+  // A word's sums are registered before they are added up
+  logic                       counting, word_pending;
+  logic [4:0]                 word_even, word_odd;
+  logic signed [5:0]          word_even_lead, word_odd_lead;
+  logic signed [COUNT_BITS:0] even_lead, odd_lead;
+  logic [COUNT_BITS-1:0]      even_count, odd_count;
 
   assign counting = state == CODE_SEARCH && step == STEP_COUNT && valid_a && valid_b;
 
-  // The odd cluster leads while its late share exceeds the even cluster's:
-  // (late_odd - early_odd) / votes_odd > (late_even - early_even) / votes_even
-  logic signed [12:0] odd_lead, even_lead;
-  logic signed [26:0] odd_side, even_side, odd_weight, even_weight;
-  logic               odd_leads;
-
-  assign odd_lead  = 13'(late_odd) - 13'(early_odd);
-  assign even_lead = 13'(late_even) - 13'(early_even);
-  assign odd_side  = 27'(odd_lead) * 27'(signed'({1'b0, 13'(early_even) + 13'(late_even)}));
-  assign even_side = 27'(even_lead) * 27'(signed'({1'b0, 13'(early_odd) + 13'(late_odd)}));
-
-  // The products get a clock of their own (STEP_WEIGH), so the multipliers are off the
-  // decision's path
   always_ff @(posedge clk or posedge reset)
     if (reset) begin
-      odd_weight  <= '0;
-      even_weight <= '0;
+      word_pending   <= 1'b0;
+      word_even      <= '0;
+      word_odd       <= '0;
+      word_even_lead <= '0;
+      word_odd_lead  <= '0;
     end else begin
-      odd_weight  <= odd_side;
-      even_weight <= even_side;
+      word_pending <= counting;
+      if (counting) begin
+        word_even      <= even_now;
+        word_odd       <= odd_now;
+        word_even_lead <= even_lead_now;
+        word_odd_lead  <= odd_lead_now;
+      end
     end
 
-  assign odd_leads = odd_weight > even_weight;
+  // Weighing: imbalance = odd_lead * even_count - even_lead * odd_count, one bit of the counts
+  // a clock from the least significant, on a (COUNT_BITS + 2)-bit adder. The low bits of the
+  // product move into even_count as its own bits move out.
+  localparam int WEIGH_STEPS = COUNT_BITS;
 
-  // Signed imbalance of the code just counted, and of the one before it in this round.
-  // Both are counted over the same SEARCH_CYCLES words, and the two lanes' PRBS streams
-  // repeat every 127 bits, so their vote totals differ by the transitions of a few bits at
-  // most (about 3 % at 32 words). The raw products are therefore compared without dividing
-  // by the totals, which only matters when the balance lies within a few percent of a code
-  // step from the midpoint, where either code is as good.
-  logic signed [27:0] imbalance, previous_imbalance;
-  logic        [27:0] imbalance_size, previous_size;
-  logic               previous_closer;
+  logic                         weighing, weighed;
+  logic [$clog2(WEIGH_STEPS + 1)-1:0] weigh_step;
+  logic signed [COUNT_BITS+1:0] weight_high;
+  logic signed [COUNT_BITS+2:0] weight_sum, odd_term, even_term;
 
-  assign imbalance       = 28'(odd_weight) - 28'(even_weight);
-  assign imbalance_size  = imbalance[27] ? 28'(-imbalance) : 28'(imbalance);
-  assign previous_size   = previous_imbalance[27] ? 28'(-previous_imbalance) : 28'(previous_imbalance);
+  assign weighing = state == CODE_SEARCH && step == STEP_WEIGH;
+  assign weighed  = weigh_step == WEIGH_STEPS;
+
+  assign odd_term   = even_count[0] ? (COUNT_BITS + 3)'(odd_lead) : '0;
+  assign even_term  = odd_count[0] ? (COUNT_BITS + 3)'(even_lead) : '0;
+  assign weight_sum = (COUNT_BITS + 3)'(weight_high) + odd_term - even_term;
+
+  // The first clock of weighing may still add the last word
+  always_ff @(posedge clk or posedge reset)
+    if (reset) begin
+      even_lead   <= '0;
+      odd_lead    <= '0;
+      even_count  <= '0;
+      odd_count   <= '0;
+      weigh_step  <= '0;
+      weight_high <= '0;
+    end else if (step == STEP_WAIT && state == CODE_SEARCH) begin
+      even_lead   <= '0;
+      odd_lead    <= '0;
+      even_count  <= '0;
+      odd_count   <= '0;
+      weigh_step  <= '0;
+      weight_high <= '0;
+    end else if (word_pending) begin
+      even_lead  <= even_lead + (COUNT_BITS + 1)'(word_even_lead);
+      odd_lead   <= odd_lead + (COUNT_BITS + 1)'(word_odd_lead);
+      even_count <= even_count + COUNT_BITS'(word_even);
+      odd_count  <= odd_count + COUNT_BITS'(word_odd);
+    end else if (weighing && !weighed) begin
+      weigh_step <= weigh_step + 1'b1;
+      {weight_high, even_count} <= {weight_sum, even_count[COUNT_BITS-1:1]};
+      odd_count <= odd_count >> 1;
+    end
+
+  logic signed [2*COUNT_BITS+1:0] imbalance;
+  logic        [SIZE_BITS-1:0]    imbalance_size, previous_size;
+  logic                           odd_leads, previous_closer;
+
+  assign imbalance       = {weight_high, even_count};
+  assign imbalance_size  = SIZE_BITS'(imbalance[2*COUNT_BITS+1] ? -imbalance : imbalance);
+  assign odd_leads       = imbalance > 0;
+
+  // The odd cluster leads while its late share exceeds the even cluster's,
+  // (late_odd - early_odd) / votes_odd > (late_even - early_even) / votes_even, and the signed
+  // imbalance compares the two without dividing. Both codes are counted over the same
+  // SEARCH_CYCLES words, and the two lanes' PRBS streams repeat every 127 bits, so the vote
+  // totals of two codes differ by the transitions of a few bits at most (about 3 % at 32
+  // words). The magnitudes of two codes are therefore compared without dividing by the totals,
+  // which only matters when the balance lies within a few percent of a code step from the
+  // midpoint, where either code is as good.
   assign previous_closer = dc != 0 && previous_size < imbalance_size;
 
   // Margin scan and alignment
@@ -268,7 +307,7 @@ module pair_control #(
       state_time      <= '0;
       dc              <= '0;
       vote_dc         <= '0;
-      previous_imbalance <= '0;
+      previous_size   <= '0;
       timed_out       <= 1'b0;
       timed_out_state <= '0;
       align_failed    <= 1'b0;
@@ -376,7 +415,7 @@ module pair_control #(
               if (timer == 0) step <= STEP_WEIGH;
               else if (valid_a && valid_b) timer <= timer - 1'b1;
             STEP_WEIGH:
-              step <= STEP_DECIDE;
+              if (weighed) step <= STEP_DECIDE;
             STEP_DECIDE:
               if (odd_leads && dc == 4'd9) begin
                 // No balance within the range: start again from code 0 until the time-out
@@ -385,7 +424,7 @@ module pair_control #(
                 step          <= STEP_ENTER;
               end else if (odd_leads) begin
                 dc                 <= dc + 1'b1;
-                previous_imbalance <= imbalance;
+                previous_size      <= imbalance_size;
                 step               <= STEP_ENTER;
               end else begin
                 // The sign has changed between the code below and this one. At 32 words a

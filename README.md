@@ -12,7 +12,7 @@ Timing Technique for the CIJ Compensation of Coupled Microstrip Lines" (Jung, Le
 2010), Sections II and III.
 
 ```
-          logic, 125 MHz: PRBS, 16:8 and 8:16, sequencer, bang-bang loops, code search, margin scan
+          logic, 125 MHz: PRBS, 8:16, sequencer, bang-bang loops, code search, margin scan
              | D0..D7 @250 MHz (A and B)                         ^ RXD, RXE @RXCLK250   | T, S lines, VC codes
              v                                                   |                      v
   I,Q -> 8:2 trees -> DE,DO -> 2:1 stage -> POD driver -> pad == channel A == pad -> preamp -> samplers -> 1:4

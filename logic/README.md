@@ -2,7 +2,7 @@
 
 The slice's logic is synthesisable SystemVerilog at 125 MHz (`clk`) for eight lanes as four
 pairs. Lanes 2p and 2p+1 form pair p, and the even lane is lane A. Each lane runs its own PRBS7
-generator and 16:8 serializer into the 250 MHz transmit domain (`clk250`, edge-aligned with
+generator, eight bits a clock in the 250 MHz transmit domain (`clk250`, edge-aligned with
 `clk`), its own 8:16 deserializer and Gray-coded FIFO from its RXCLK250, a self-synchronising
 PRBS7 checker, an Alexander phase detector and a second-order bang-bang loop that sets its
 6-bit interpolator code. Each pair runs a sequencer, the alignment of its two lanes, the
@@ -33,7 +33,7 @@ The checker predicts every bit from the seven before it, so it needs no lock. On
 is counted up to three times, because it also spoils the next two predictions.
 
 The loop adds a proportional step of 1/8 code and an integral term to a phase accumulator on
-every clock, from the majority of the 16 early and late votes of that word. The increment is
+every clock, from the majority of the 16 early and late votes of the word read a clock before. The increment is
 clamped to one code, and the output code follows its target (loop code plus scan offset) by at
 most one step a clock. The encoder turns that code into the 16 unit lines and two sign lines
 of `model/codes.py`, every line from its own flop, and the edge interpolator gets code + 16.
@@ -43,9 +43,17 @@ A bang-bang loop has a dead zone where the edge clock sits at the eye centre and
 cancel. A lane that has not locked within `LOCK_WAIT` clocks has its loop kicked by half a UI.
 Lock is declared after `LOCK_REVERSALS` reversals of the code's direction.
 
-The FIFO holds 8 entries of 16 data and 16 edge samples. A re-centre sets the read pointer half
-the depth behind the synchronised write pointer. The drift of RXCLK250 as the code turns (one
-clock period a turn) is absorbed there.
+The FIFO holds 4 entries of 16 data and 16 edge samples, and the core domain reads the storage
+directly. A re-centre sets the read pointer on the synchronised write pointer, so every entry is
+read 16 to 24 ns after its write. The reading logic needs 8 ns of that (the storage read's
+maximum delay), and the entry is overwritten 32 ns after its write, which leaves 8 ns either
+way for RXCLK250 to drift as the code moves. Between re-centres the code moves by the loop's
+wander, the eye's move over the compensation codes and the scan's offset, about 35 codes (84 at
+the widest scan of ±63). Even at a whole 4 ns RXCLK250 period for a turn of 64 codes, four
+times what the 1 GHz clock's turn moves it, that is 2.2 ns (5.3 ns). With two entries the
+margin would be gone, since the read's age is only known to within a clock. The storage keeps
+no reset, and the lane flags a slip when a read finds its entry overwritten or not yet
+written.
 
 ## Pair
 
@@ -70,6 +78,14 @@ is known to about ±0.09, while near the balance the imbalance falls by 0.17 to 
 the bench's channels. The two lanes' PRBS patterns repeat every 127 bits, so the vote totals
 of two codes differ only by the transitions of a few bits (about 3 %), and the raw products
 are compared.
+
+Every transition gets one vote a lane, early or late, so a cluster's votes are twice its
+transitions and its lead is twice the transitions late on both lanes less those early on
+both. The search counts transitions and half-leads, which scales the products by exactly 1/4.
+A word's four sums are registered before they are added up, and the imbalance
+(odd lead × even transitions − even lead × odd transitions) is worked out in STEP_WEIGH, one
+bit of the transition counts a clock on a 14-bit adder (11 clocks at `SEARCH_CYCLES` 64). Only
+the size of the imbalance of the code below is kept.
 
 The margin scan then judges the vote's code, the one below and the one above. The widest
 clean run of offsets along the reference Vref row wins, and the vote's code on a tie. Every
@@ -154,31 +170,30 @@ nominal channel the model gives 880 and 878 mUI at codes 3 and 4.
 
 The figures below are from one run of `python3 benches/logic.py` (RTL in Icarus 13 with
 cocotb 2.1, around the model with the typical block figures). They are RTL and model figures,
-with no transistor in the loop. The two training simulations ran 17,834 core clocks in all, and
-the whole run cost 249 CPU seconds.
+with no transistor in the loop. The two training simulations ran 18,634 core clocks in all, and
+the whole run cost 116 CPU seconds.
 
 | Figure | Value | Limit |
 |---|---|---|
-| `trained_nominal` | 1 (code 3 against the model's best 3, PC 48, Vref code 39) | 1 |
+| `trained_nominal` | 1 (code 4 against the model's best 4, PC 51, Vref code 39) | 1 |
 | `search_code_error` | 1 (over the nominal channel, 20, 100 and 120 ps, and the three offset pairs) | ≤ 1 |
-| `timeout_flagged` | 1 (200 ps channel, 11 search rounds, time-out in CODE_SEARCH) | 1 |
+| `timeout_flagged` | 1 (200 ps channel, 10 search rounds, time-out in CODE_SEARCH) | 1 |
 | `reset_unknown_bits` | 0 | 0 |
 | `failed_cases` | 0 | 0 |
 | encoder and training one-step violations | 0 and 0 | |
 
-The trained codes against the model's best are below. The three misses are channels where the
-model's widths of the two codes differ by 6 mUI or less (100 ps), 2 mUI (lanes 1 bit apart, the
-nominal channel) and 11 mUI (lanes 8 bits apart, 40 ps), all below one offset.
+The trained codes against the model's best are below. The vote lands on the model's best code
+in every case, and the margin scan moves two of them by one code.
 
 | Case | Vote | Trained | Model's best |
 |---|---|---|---|
-| nominal | 4 | 3 | 3 |
-| skew_20ps | 0 | 1 | 1 |
-| skew_100ps | 6 | 5 | 6 |
-| skew_120ps | 7 | 7 | 7 |
-| lanes_1_bit_apart | 4 | 4 | 3 |
-| lanes_2_bits_apart | 4 | 3 | 3 |
-| lanes_8_bits_apart | 3 | 3 | 2 |
+| nominal | 4 | 4 | 4 |
+| skew_20ps | 1 | 1 | 1 |
+| skew_100ps | 7 | 7 | 7 |
+| skew_120ps | 8 | 8 | 8 |
+| lanes_1_bit_apart | 4 | 5 | 4 |
+| lanes_2_bits_apart | 4 | 3 | 4 |
+| lanes_8_bits_apart | 3 | 3 | 3 |
 
 A case that does not train has no code distance, and `search_code_error` is then printed as 10.
 With early and late swapped in the phase detector, no pair locks, every case times out in
