@@ -113,6 +113,32 @@ sit side by side at the bottom, their unit rows below the loaded stages, output 
 legs; the code buffers, enable gates and flop clocks are above, and the kit's select flops form
 the top row. Metal3 tracks run across, Metal4 spines up.
 
+### Logic size and timing
+
+`make synth` maps the logic (`odicij_logic`, eight lanes as four pairs) to the kit's standard
+cells and times it before placement. Yosys reads `logic/*.sv` with its built-in `read_slang`,
+counts flops and generic cells after `synth -top odicij_logic -flatten`, then maps flops with
+`dfflibmap` and logic with `abc` against the slow Liberty (1.08 V, 125 °C), buffering and
+sizing for an 8 ns target. OpenSTA times the netlist at the slow and the fast
+(1.32 V, -40 °C) Liberty with `logic/synth/odicij_logic.sdc`: ideal clocks, no wires, a 5 %
+derate, and the FIFO crossings bounded at 8 ns (storage read) and 4 ns (Gray pointer). On
+commit 2c99791 it gave:
+
+| Figure | Value | Aim |
+|---|---|---|
+| Flops | 4,316 | ≤ 4,000 |
+| Generic cells (Yosys) | 28,395 | ≤ 25,000 |
+| Mapped cells | 33,456 | |
+| Area | 502,362 µm² | |
+| Worst setup / hold slack, slow | -1.145 / 0.277 ns (setup TNS -37.0 ns) | ≥ 0 |
+| Worst setup / hold slack, fast | 3.005 / 0.118 ns | ≥ 0 |
+
+The same flow gave 6,071 flops, 43,096 generic cells, 782,768 µm² and -1.527 ns at slow on the
+commit before (0a28c32). Both aims are still missed. The setup misses at slow are the lanes'
+loop filter (the phase detector's word into `cdr_loop`'s phase accumulator, -1.06 ns) and the
+first stage of the code search's vote (the FIFO read through the alignment shifter into the
+registered word sums, -1.15 ns). A run costs about 40 s of CPU, nearly all of it Yosys.
+
 ### Simulation cost
 
 CPU seconds are ngspice's own analysis time, one thread a run. The lane holds about 3,100

@@ -199,6 +199,6 @@ A case that does not train has no code distance, and `search_code_error` is then
 With early and late swapped in the phase detector, no pair locks, every case times out in
 CDR_LOCK and `trained_nominal` reads 0.
 
-Yosys (`read_slang`, `synth -top odicij_logic -flatten`, `stat`) counts 6,071 flops in 43,096
-generic cells. The imbalance kept for the code below adds 28 flops a pair. The eight FIFOs hold 2,048 of the flops, and the shmoo keeps no array of
-counters.
+Yosys (`read_slang`, `synth -top odicij_logic -flatten`, `stat`) counts 4,316 flops in 28,395
+generic cells (`make synth`, which also maps and times the logic). The eight FIFOs hold 1,024
+of the flops, and the shmoo keeps no array of counters.
