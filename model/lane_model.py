@@ -54,6 +54,11 @@ EYE_GRID = 2e-12
 EYE_MARGIN_UI = 0.3
 TAIL_BITS = 48
 
+# A margin-scan word holds 16 bits of one lane
+SCAN_WORD_BITS = 16
+# Bits beyond a pattern at their least favourable sum, or at their mean
+TAILS = ("worst", "mean")
+
 
 class ModelError(Exception):
     """Block figures the model cannot use, or a request outside its codes."""
@@ -476,6 +481,86 @@ class LaneModel:
         return {"width_codes": width, "height_codes": height, "instant_s": float(at),
                 "top_v": float(top), "bottom_v": float(bottom)}
 
+    # Error ratio and expected errors at the margin scan's own points
+
+    def error_ratio(self, dc, code, vref_code, tails="worst"):
+        """Bit error ratio of a data sampler at interpolator code `code` (codes past 0..63 count
+        whole turns) against vref[vref_code] + sampler_offset, at the sampler input.
+
+        This is the statistical eye's bathtub at that threshold, averaged over both slot
+        parities, read at the code's instant folded into the UI around the eye. With tails
+        "worst" the bits beyond each pattern take their least favourable sum, as in
+        statistical_eye(); with "mean" they add their mean, half their least plus most.
+        """
+        return float(self.error_ratios(dc, [code], vref_code, tails)[0])
+
+    def error_ratios(self, dc, codes, vref_code, tails="worst"):
+        """error_ratio() at several interpolator codes and one Vref code."""
+        if isinstance(vref_code, bool) or not isinstance(vref_code, (int, np.integer)) or not 0 <= vref_code < VREF_CODES:
+            raise ModelError(f"Vref code {vref_code!r} is out of 0..63")
+        if tails not in TAILS:
+            raise ModelError(f"tails {tails!r} are neither 'worst' nor 'mean'")
+        dc = self.check_dc(dc)
+        sigma = math.hypot(self.data_jitter, self.clock_jitter)
+        threshold = float(self.vref[vref_code] + self.sampler_offset)
+        centre = self.tx_delay[dc, 1].mean() + self.responses.self_rise.crossing() + UI / 2
+        instants = np.array([centre + wrap_ui(self.tau(code) - centre) for code in codes])
+
+        # Wrong intervals further than 12 sigma from every instant add nothing, so each pattern
+        # is cut to the instants' reach; a column of one instant then costs a few grid points
+        reach = 12 * sigma + 2 * EYE_GRID
+        ratios = []
+        for grid, voltages, ones, low, high in self._parity_patterns(dc):
+            near = (grid >= instants.min() - reach) & (grid <= instants.max() + reach)
+            low, high = low[near], high[near]
+            if tails == "mean":
+                low = high = (low + high) / 2
+            ratios.append(bathtub_ber(grid[near], voltages[:, near], ones, low, high, threshold, sigma, instants))
+        return np.mean(ratios, axis=0)
+
+    def scan_expected_errors(self, dc, lane_codes, points, dwell_words, tails="worst"):
+        """Expected wrong bits at each margin-scan point (offset k, Vref code v) of one pair.
+
+        Lane n is frozen at lane_codes[n] and samples at code lane_codes[n] + k during the scan.
+        A point counts dwell_words words of 16 bits on each lane:
+
+            lambda(k, v) = 16 * dwell_words * sum over n of BER(dc, lane_codes[n] + k, v)
+
+        The checker counts one wrong bit up to three times, which moves no point between
+        clean and dirty, so lambda counts wrong bits.
+        """
+        if isinstance(dwell_words, bool) or not isinstance(dwell_words, (int, np.integer)) or dwell_words < 1:
+            raise ModelError(f"dwell of {dwell_words!r} words is not a positive whole number")
+        lane_codes = list(lane_codes)
+        if len(lane_codes) != 2:
+            raise ModelError(f"a pair has two lanes, got {len(lane_codes)} frozen codes")
+        for code in lane_codes:
+            if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < INTERP_CODES:
+                raise ModelError(f"frozen interpolator code {code!r} is out of 0..63")
+        points = list(points)
+        if not points:
+            raise ModelError("no scan points to predict")
+        for point in points:
+            if len(point) != 2 or any(isinstance(x, bool) or not isinstance(x, (int, np.integer)) for x in point):
+                raise ModelError(f"scan point {point!r} is not a whole (offset, Vref code) pair")
+
+        # Points of one Vref code share a threshold
+        bits = SCAN_WORD_BITS * int(dwell_words)
+        expected = np.zeros(len(points))
+        for vref_code in sorted({v for _, v in points}):
+            rows = [i for i, (_, v) in enumerate(points) if v == vref_code]
+            for code in lane_codes:
+                shifted = [code + points[i][0] for i in rows]
+                expected[rows] += bits * self.error_ratios(dc, shifted, vref_code, tails)
+        return expected
+
+    def _parity_patterns(self, dc):
+        # Pattern voltages do not depend on the threshold or the instant, so both parities are kept
+        key = ("patterns", dc)
+        if key not in self._eyes:
+            self._eyes[key] = [self.pattern_voltages(dc, parity) for parity in (0, 1)]
+        return self._eyes[key]
+
     def figures(self, dc, pc, vc, ber=BER):
         """The model's figures at one set of trained codes, named as the benches print them.
 
@@ -613,8 +698,9 @@ def sliding(values, reach, reduce):
     return filter_1d(values, 2 * reach + 1, axis=-1, mode="nearest")
 
 
-def bathtub_ber(grid, voltages, ones, low, high, threshold, sigma):
-    """Error ratio against sampling time: each pattern's wrong intervals under Gaussian timing."""
+def bathtub_ber(grid, voltages, ones, low, high, threshold, sigma, times=None):
+    """Error ratio against sampling time: each pattern's wrong intervals under Gaussian timing,
+    found on the grid and evaluated on it or at the given times."""
     margin = np.where(ones[:, None], voltages + low[None, :] - threshold, threshold - voltages - high[None, :])
     wrong = margin <= 0
     patterns = wrong.shape[0]
@@ -632,8 +718,9 @@ def bathtub_ber(grid, voltages, ones, low, high, threshold, sigma):
     ends.sort()
     if len(starts) != len(ends):
         raise ModelError("unpaired error intervals in the bathtub")
+    times = grid if times is None else np.asarray(times, dtype=float)
     if len(starts) == 0:
-        return np.zeros(grid.size)
+        return np.zeros(times.size)
     rows = np.array([p for p, _ in starts])
     if np.any(rows != np.array([p for p, _ in ends])):
         raise ModelError("error intervals out of order in the bathtub")
@@ -642,8 +729,7 @@ def bathtub_ber(grid, voltages, ones, low, high, threshold, sigma):
     if np.any(u2 < u1):
         raise ModelError("error intervals out of order in the bathtub")
     if sigma == 0:
-        return ((grid[None, :] > u1) & (grid[None, :] < u2)).sum(axis=0) / patterns
-
+        return ((times[None, :] > u1) & (times[None, :] < u2)).sum(axis=0) / patterns
 
     # Probability of landing inside each interval. Open intervals need one tail each; a
     # closed one is taken from its two small tails so that 1e-12 keeps its digits: a > 0
@@ -653,12 +739,12 @@ def bathtub_ber(grid, voltages, ones, low, high, threshold, sigma):
     left = np.isinf(u1) & np.isfinite(u2)
     right = np.isfinite(u1) & np.isinf(u2)
     closed = np.isfinite(u1) & np.isfinite(u2)
-    total = np.full(grid.size, float(np.sum(np.isinf(u1) & np.isinf(u2))))
-    total += ndtr((u2[left, None] - grid[None, :]) / sigma).sum(axis=0)
-    total += ndtr((grid[None, :] - u1[right, None]) / sigma).sum(axis=0)
+    total = np.full(times.size, float(np.sum(np.isinf(u1) & np.isinf(u2))))
+    total += ndtr((u2[left, None] - times[None, :]) / sigma).sum(axis=0)
+    total += ndtr((times[None, :] - u1[right, None]) / sigma).sum(axis=0)
     if closed.any():
-        a = (u1[closed, None] - grid[None, :]) / sigma
-        b = (u2[closed, None] - grid[None, :]) / sigma
+        a = (u1[closed, None] - times[None, :]) / sigma
+        b = (u2[closed, None] - times[None, :]) / sigma
         tail_a, tail_b = ndtr(-np.abs(a)), ndtr(-np.abs(b))
         total += np.where(a > 0, tail_a - tail_b, np.where(b < 0, tail_b - tail_a, 1.0 - tail_a - tail_b)).sum(axis=0)
     return total / patterns
