@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import block_figures, lane_codes, lane_deck  # noqa: E402
-from benches.runner import BenchError, Stage, context_from_env, parallel_runs  # noqa: E402
+from benches.runner import BenchError, Stage, context_from_env, own_cpu, parallel_runs  # noqa: E402
 from benches.stimulus import LAUNCH, MODES  # noqa: E402
 from measure import MeasureError, crossings  # noqa: E402
 
@@ -126,6 +126,22 @@ def model_margin(model, model_error, codes):
             "model_sampling_offset_ps": margin.offset_s * 1e12}
 
 
+def model_scan(ctx, blocks, model, codes):
+    """The logic's row and column scans around the trained codes against the model's prediction
+    at the same points, with the shmoo picture in the run folder."""
+    from benches import training
+    from model.scan import write_shmoo_png
+
+    start = own_cpu()
+    try:
+        comparison, result = training.margin_scans(blocks, model, codes, ctx.run_dir, ctx.corner)
+    except Exception as error:
+        raise BenchError(f"margin scan at {ctx.corner}: {type(error).__name__}: {error}") from error
+    title = f"{ctx.corner}, DC {codes['dc']}, frozen codes {comparison.codes[0]} and {comparison.codes[1]}"
+    write_shmoo_png(ctx.run_dir / "shmoo.png", comparison, title)
+    return {**comparison.figures(), "scan_simulation_cycles": result["cycles"], "scan_cpu_s": own_cpu() - start}
+
+
 def lane_runs(ctx, codes, blocks, jobs):
     """The two trained segments, and at typical the code-zero run, side by side."""
     runs = [lane_deck.segment(f"trained{k}", codes, start, lane_deck.TRAINED_PREAMBLE, lane_deck.TRAINED_FLUSH,
@@ -172,7 +188,10 @@ def main(argv=None):
         with Stage(ctx, "margin"):
             margin = model_margin(model, model_error, codes)
         if args.mode == "model":
-            print_figures({**margin, "cpu_s_total": sum(ctx.cpu.values())})
+            print_figures(margin)
+            with Stage(ctx, "scan"):
+                scan = model_scan(ctx, blocks, model, codes)
+            print_figures({**scan, "cpu_s_total": sum(ctx.cpu.values())})
             return 0
         print_figures(margin)
 
