@@ -54,13 +54,14 @@ crossed: setup layout
 	signoff sim -j 3 --samples 0 --out build/signoff/crossed_rx benches/crossed/rx.toml interp sampler || status=1; \
 	cat build/signoff/crossed_rx/spec/table.md; exit $$status
 
-# The committed plots: pad eye and model bathtub of one corner's lane run, the logic's training
-# trace and the picture of the drawn block
+# The committed plots: pad eye, model bathtub and margin-scan shmoo of one corner's lane run, the
+# logic's training trace and the picture of the drawn block
 LANE_RUN = build/signoff/odicij.sim.lane/spec/lane/$(CORNER)
 plots: export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 plots: setup layout
 	ODICIJ_PLOT=$(CURDIR)/doc/plots/pad_eye_$(CORNER).png signoff sim $(CONFIG) lane --corner $(CORNER)
 	$(PY) -m model.lane_model $(LANE_RUN)/blocks.json --bathtub-png doc/plots/bathtub_$(CORNER).png
+	$(PY) benches/training.py $(LANE_RUN)/blocks.json --corner $(CORNER) --run-dir build/training --shmoo-png doc/plots/shmoo_$(CORNER).png
 	$(PY) benches/logic.py --run-dir build/logic --plot doc/plots/training_trace.png
 	klayout -zz -rd png=1 -r layout/tx_cij_clock.py
 

@@ -472,6 +472,33 @@ of impedance with state (it uses the mean), and it takes the neighbour's driver 
 
 .. image:: plots/bathtub_typical.png
 
+Margin scan against the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rows ``scan_width_match`` and ``scan_height_match`` hold the logic's own margin scan against
+the statistical eye at every corner, within one interpolator step and one Vref step. The
+``model`` bench trains pair 0 of the RTL around the model of the corner's block figures, and the
+pair then scans from READY, with its loop frozen, a row of offsets -20 to +20 along the trained
+Vref code and a column of Vref codes 8 to 60 at offset 0. Every point counts 8 words of 16 bits on
+each lane.
+
+The prediction is made at the scan's own points. Lane *n* is frozen at code *c*\ :sub:`n`, so at
+offset *k* it samples at τ(*c*\ :sub:`n` + *k*), the model's decision time for that code, and
+decides against vref[*v*] + the sampler offset. The bit error ratio there is the statistical
+eye's bathtub at that threshold, read at that instant and averaged over both slot parities, and
+the expected number of wrong bits at the point is
+
+    λ(*k*, *v*) = 16 · 8 · Σ\ :sub:`n` BER(*c*\ :sub:`n` + *k*, *v*).
+
+A point is clean when λ is below 0.05 with the bits beyond the model's patterns at their worst
+(under Poisson counting it then reads clean at least 95 % of the time), dirty when λ is above 5
+with those bits at their mean (it then reads dirty at least 99 % of the time), and uncertain
+otherwise. The checker counts a wrong bit up to three times, which moves no point between clean
+and dirty. Width and height are the longest clean runs along the row and down the column, and the
+error in steps is the larger of the distance from each end of the measured run to the nearest
+end that the predicted classes allow and the distance from the measured width to the range of
+predicted widths.
+
 Crossed corners
 ---------------
 

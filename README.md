@@ -99,6 +99,23 @@ data and on clock and no voltage noise), from the block figures of the typical c
 trained codes DC 4, PC 54 and VC 39, with the trained sampling instant marked
 (`python -m model.lane_model BLOCKS.json --dc 4 --pc 54 --vc 39 --bathtub-png FILE`).
 
+The model bench holds the logic's margin scan against the statistical eye. After training, the
+pair scans a row of ±20 interpolator offsets along the trained Vref code and a column of Vref
+codes 8 to 60 at offset 0, with its loop frozen and eight words of 16 bits a point on each lane.
+For every point the model gives the expected number of wrong bits of both lanes, λ, with each
+lane at its own frozen code plus the offset, and the point's Vref code plus the sampler offset as
+the threshold. The count at a point near the edge of the eye is a random event, so we class a
+point clean when λ is below 0.05 with the bits beyond the model's patterns at their worst, dirty
+when λ is above 5 with those bits at their mean, and uncertain otherwise. The worst case alone
+would call points dirty that read clean, because one PRBS7 period seldom brings the least
+favourable older bits. Width and height are counted as the logic counts them, as the longest
+clean run along the row and down the column. The error in steps is the larger of two distances:
+from each end of the measured run to the nearest end that the predicted classes allow (an
+uncertain point allows one), and from the measured width to the range of predicted widths. A
+model three interpolator steps late or three Vref steps high fails by two steps or more in the
+tests. A missing scan, a point missing or out of the scan's order, or a width or height that the
+scan's own points do not give fails the bench.
+
 ![Training trace](doc/plots/training_trace.png)
 
 The training trace is from the logic bench's nominal case (RTL around the model with this
@@ -196,7 +213,7 @@ scikit-rf, cocotb, matplotlib, pytest from PyPI).
 | `make layout` | draws `tx_cij_clock` with the kit's PCells and standard cells into `build/layout/` (KLayout) |
 | `make layout-caps` | extracts the drawn block and prints the wiring capacitance of its clock nets and loaded nodes |
 | `make channel` | regenerates the channel ladders and the loss plot |
-| `make plots` | reruns the lane at one corner (`CORNER=typical` by default) and writes its pad-eye and bathtub plots, reruns the logic bench for the training trace, and draws the layout picture |
+| `make plots` | reruns the lane at one corner (`CORNER=typical` by default) and writes its pad-eye and bathtub plots and the margin-scan shmoo on its block figures, reruns the logic bench for the training trace, and draws the layout picture |
 
 `ODICIJ_JOBS` sets how many ngspice runs the lane bench keeps going at once (default 4).
 
