@@ -137,7 +137,7 @@ def model_scan(ctx, blocks, model, codes):
         comparison, result = training.margin_scans(blocks, model, codes, ctx.run_dir, ctx.corner)
     except Exception as error:
         raise BenchError(f"margin scan at {ctx.corner}: {type(error).__name__}: {error}") from error
-    title = f"{ctx.corner}, DC {codes['dc']}, frozen codes {comparison.codes[0]} and {comparison.codes[1]}"
+    title = f"{ctx.corner}, DC {codes['dc']}, VC {codes['vc']}"
     write_shmoo_png(ctx.run_dir / "shmoo.png", comparison, title)
     return {**comparison.figures(), "scan_simulation_cycles": result["cycles"], "scan_cpu_s": own_cpu() - start}
 

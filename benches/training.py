@@ -69,16 +69,16 @@ def margin_scans(blocks, model, codes, run_dir, corner):
     """Train again with the row and column scans around the trained codes, in one simulation,
     and hold them against the model's expected errors at the same points.
 
-    The training's seed is fixed, so the run must reach the codes of the first training; the
-    row scan is along that training's Vref code. Returns the comparison and the run's record.
+    The training's seed is fixed, so the run must reach the compensation and Vref codes of the
+    first training; the row scan is along that Vref code. Returns the comparison and the run's
+    record.
     """
     from model.scan import ScanError, compare_scans
 
     requests = scan_requests(codes["vc"])
     result = train(blocks, run_dir, corner, scans=requests, name="scan")
-    again = (result["dc"], result["pc"], result["vc"])
-    if again != (codes["dc"], codes["pc"], codes["vc"]):
-        raise logic.BenchError(f"the scan's training reached DC {again[0]} PC {again[1]} VC {again[2]}, "
+    if (result["dc"], result["vc"]) != (codes["dc"], codes["vc"]):
+        raise logic.BenchError(f"the scan's training reached DC {result['dc']} VC {result['vc']}, "
                                f"not the codes of the first training")
     scans = result.get("scans")
     if not isinstance(scans, list) or len(scans) != len(requests):
@@ -121,7 +121,7 @@ def main(argv=None):
     print(f"scan_cycles = {result['cycles'] - codes['cycles']}")
     print(f"scan_cpu_s = {logic.cpu_seconds() - scan_start:.1f}")
     print(f"cpu_s = {logic.cpu_seconds() - cpu_start:.1f}")
-    title = f"{args.corner}, DC {codes['dc']}, frozen codes {comparison.codes[0]} and {comparison.codes[1]}"
+    title = f"{args.corner}, DC {codes['dc']}, VC {codes['vc']}"
     for path in filter(None, (args.run_dir / "shmoo.png", args.shmoo_png)):
         write_shmoo_png(path, comparison, title)
     return 0

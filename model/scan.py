@@ -160,6 +160,8 @@ def read_scan(scan, request, reference_vref):
     for key in ("points", "width", "height", "codes"):
         if key not in scan:
             raise ScanError(f"the scan lacks {key!r}")
+    if scan.get("problems"):
+        raise ScanError(f"the scan's read-out found: {'; '.join(map(str, scan['problems']))}")
     order = serpentine(request)
     points = scan["points"]
     if not isinstance(points, list) or len(points) != len(order):
@@ -196,7 +198,8 @@ def read_scan(scan, request, reference_vref):
 class ScanComparison:
     row: Run
     column: Run
-    codes: tuple
+    row_codes: tuple
+    column_codes: tuple
     vref: int
     dwell_words: int
 
@@ -211,20 +214,21 @@ class ScanComparison:
 
 def compare_scans(model, dc, vref, row_scan, row_request, column_scan, column_request, dwell_words):
     """The row scan (along the trained Vref code) and the column scan (offset 0) of one pair
-    against the model's expected errors at the same points."""
+    against the model's expected errors at the same points.
+
+    Each scan is predicted at its own frozen codes, because the loop runs again between scans
+    and may stand a code away.
+    """
     row = read_scan(row_scan, row_request, vref)
     column = read_scan(column_scan, column_request, vref)
     if row_request["vref_low"] != vref or row_request["vref_high"] != vref:
         raise ScanError(f"the row scan is not along the trained Vref code {vref}")
     if column_request["half_span"] != 0:
         raise ScanError("the column scan must hold the offset at 0")
-    codes = tuple(int(code) for code in row_scan["codes"])
-    if tuple(int(code) for code in column_scan["codes"]) != codes:
-        raise ScanError(f"the row and column scans were frozen at different codes "
-                        f"({codes} and {tuple(column_scan['codes'])})")
 
-    runs = []
-    for counts in (row, column):
+    runs, frozen = [], []
+    for scan, counts in ((row_scan, row), (column_scan, column)):
+        codes = tuple(int(code) for code in scan["codes"])
         points = sorted(counts)
         try:
             expected = [model.scan_expected_errors(dc, codes, points, dwell_words, tails) for tails in TAILS]
@@ -232,7 +236,9 @@ def compare_scans(model, dc, vref, row_scan, row_request, column_scan, column_re
             raise ScanError(f"prediction: {error}") from None
         axis = [k for k, _ in points] if counts is row else [v for _, v in points]
         runs.append(compare_run(axis, [counts[p] for p in points], *expected))
-    return ScanComparison(row=runs[0], column=runs[1], codes=codes, vref=int(vref), dwell_words=int(dwell_words))
+        frozen.append(codes)
+    return ScanComparison(row=runs[0], column=runs[1], row_codes=frozen[0], column_codes=frozen[1], vref=int(vref),
+                          dwell_words=int(dwell_words))
 
 
 def write_shmoo_png(path, comparison, title):

@@ -57,7 +57,7 @@ def tear_row(result):
     tear_row,
     lambda result: result["scans"][1]["points"].pop(),
     lambda result: result.update(vc=MID_VREF + 1),
-    lambda result: result.update(pc=17),
+    lambda result: result.update(dc=1),
 ])
 def test_a_missing_or_torn_scan_fails_the_bench(monkeypatch, tmp_path, change):
     model = fake_training(monkeypatch, change)

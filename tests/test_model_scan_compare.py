@@ -186,10 +186,10 @@ def swap_points(a):
     lambda a: a["row_scan"]["points"][0].__setitem__(2, None),
     lambda a: a["row_scan"]["points"].__setitem__(0, [-18, MID_VREF]),
     lambda a: a["row_scan"].update(width=a["row_scan"]["width"] + 1),
+    lambda a: a["row_scan"].update(problems=["point 7 torn (0x1234, 0x0102)"]),
     lambda a: a["column_scan"].update(height=a["column_scan"]["height"] - 1),
     lambda a: a["row_scan"].update(codes=[16]),
     lambda a: a["row_scan"].update(codes=[16, 64]),
-    lambda a: a["column_scan"].update(codes=[16, 17]),
     lambda a: a.update(vref=MID_VREF + 1),
     lambda a: a["column_request"].update(half_span=1),
     lambda a: a["row_request"].pop("half_span"),
@@ -205,6 +205,17 @@ def test_missing_torn_or_garbled_scans_raise(change):
 def test_serpentine_turns_at_every_column():
     assert serpentine({"half_span": 1, "vref_low": 3, "vref_high": 4}) == [
         (-1, 3), (-1, 4), (0, 4), (0, 3), (1, 3), (1, 4)]
+
+
+def test_each_scan_is_predicted_at_its_own_frozen_codes():
+    model = line()
+    row = scan_record(model, (16, 16), ROW, 1)
+    column = scan_record(model, (20, 20), COLUMN, 2)
+    result = compare_scans(model, 0, MID_VREF, row, ROW, column, COLUMN, DWELL)
+    assert (result.row_codes, result.column_codes) == ((16, 16), (20, 20))
+    assert (result.row.width_low, result.row.width_high) == (29, 31)
+    # four codes late, the column is still inside the eye
+    assert result.column.error_steps == 0
 
 
 def test_read_scan_returns_every_count():
