@@ -499,6 +499,44 @@ error in steps is the larger of the distance from each end of the measured run t
 end that the predicted classes allow and the distance from the measured width to the range of
 predicted widths.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+     - Limit
+   * - Width, measured (model's range), codes
+     - 27 (25 to 27)
+     - 28 (27 to 28)
+     - 22 (21 to 24)
+     -
+   * - Height, measured (model's range), codes
+     - 33 (30 to 35)
+     - 31 (28 to 32)
+     - 31 (28 to 33)
+     -
+   * - Error, interpolator steps / Vref steps
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - ≤ 1 / ≤ 1
+   * - Trained DC / VC
+     - 4 / 39
+     - 3 / 39
+     - 5 / 39
+     -
+
+Typical is the ``model`` bench on this design. Slow and fast are the training and scans alone
+(``benches/training.py``) on the block figures of a whole CI run of this design. A model three
+interpolator steps late or three Vref steps high fails by two steps or more in the tests. The
+points the worst case calls dirty and the mean calls clean or uncertain are where the model is
+pessimistic: its statistical eye takes the bits beyond its four past bits at their least
+favourable sum, up to 15 mV at the sampler input at typical, and a PRBS7 period seldom brings it.
+
+.. image:: plots/shmoo_typical.png
+
 Crossed corners
 ---------------
 

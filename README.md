@@ -62,6 +62,8 @@ rms random jitter on data and on clock and no voltage noise. The runs behind the
 | Same at the sampler input (printed only) | 4.3 % / 32 % | 4.0 % / 35 % | 2.7 % / 32 % | | corner runs, extracted tx_cij_clock, and the model |
 | Line A's static TX edges against line B's placement, worse of rise and fall | +1.9 ps | +6.4 ps | +0.4 ps | within 10 ps (lane bench) | corner runs, extracted tx_cij_clock |
 | Timing margin at 1e-12 around the trained instant at the sampler input (eye width) | 0.55 UI (0.76 UI) | 0.63 UI (0.77 UI) | 0.68 UI (0.75 UI) | ≥ 0.5 UI | model, on the block figures of the corner runs (estimate) |
+| Margin scan against the model: width and height in codes, measured (model's range) | 27 (25 to 27), 33 (30 to 35) | 28 (27 to 28), 31 (28 to 32) | 22 (21 to 24), 31 (28 to 33) | | margin scans of the logic on the model, see below |
+| Same, error in interpolator / Vref steps | 0 / 0 | 0 / 0 | 0 / 0 | ≤ 1 / ≤ 1 | margin scans of the logic on the model, see below |
 | Logic: trains, code error, time-out flagged, unknown bits after reset | 1, 1 code, 1, 0 | | | 1, ≤ 1, 1, 0 | logic bench, RTL and model |
 | CLKT spread at code 0 / code 9 | 0.47 / 130.9 ps | 0.44 / 163.7 ps | 0.25 / 95.5 ps | ≤ 5 / ≥ 90 ps | `delay`, extracted tx_cij_clock |
 | Rise against fall spread at code 9, wrong CLKT edges | 0.46 %, 0 | 3.0 %, 0 | 5.8 %, 0 | ≤ 10 %, 0 | `delay`, extracted tx_cij_clock |
@@ -115,6 +117,20 @@ uncertain point allows one), and from the measured width to the range of predict
 model three interpolator steps late or three Vref steps high fails by two steps or more in the
 tests. A missing scan, a point missing or out of the scan's order, or a width or height that the
 scan's own points do not give fails the bench.
+
+![Margin scan against the model, typical](doc/plots/shmoo_typical.png)
+
+The shmoo above is from `signoff sim signoff/odicij.toml model --corner typical` on this design
+(training DC 4, VC 39, 3 ngspice runs at once). Slow and fast in the table are the training and
+scans alone (`python benches/training.py BLOCKS.json --corner C`) on the block figures of a whole
+CI run of this design. The row and column ran at frozen codes 53 and 51, and 54 and 52, at
+typical, because the loop runs again between the two scans. The host writes the scan's rows only
+as Vref codes, and the trained Vref code is known only once training ends, so the scan stage
+trains a second time with the same seed and must reach the same compensation and Vref codes. At
+typical the stage cost 31.6 CPU seconds: 20.5 for the second training (as much as the first),
+8.6 for the 94 points (4,076 core clocks at 36 clocks a point, with the walks) and about 2 for the
+prediction.
+Every model run leaves `shmoo.png` in its run folder.
 
 ![Training trace](doc/plots/training_trace.png)
 
