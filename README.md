@@ -127,9 +127,9 @@ CI run of this design. The row and column ran at frozen codes 53 and 51, and 54 
 typical, because the loop runs again between the two scans. The host writes the scan's rows only
 as Vref codes, and the trained Vref code is known only once training ends, so the scan stage
 trains a second time with the same seed and must reach the same compensation and Vref codes. At
-typical the stage cost 31.6 CPU seconds: 20.5 for the second training (as much as the first),
-8.6 for the 94 points (4,076 core clocks at 36 clocks a point, with the walks) and about 2 for the
-prediction.
+typical the stage cost 31.6 CPU seconds. Its simulation took 29.1 of them, and with the first
+training's 20.5 taken as the second's, the 94 points (4,076 core clocks at 36 clocks a point,
+with the walks) cost about 8.6. The prediction took about 2.
 Every model run leaves `shmoo.png` in its run folder.
 
 ![Training trace](doc/plots/training_trace.png)
