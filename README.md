@@ -62,6 +62,8 @@ rms random jitter on data and on clock and no voltage noise. The runs behind the
 | Same at the sampler input (printed only) | 4.3 % / 32 % | 4.0 % / 35 % | 2.7 % / 32 % | | corner runs, extracted tx_cij_clock, and the model |
 | Line A's static TX edges against line B's placement, worse of rise and fall | +1.9 ps | +6.4 ps | +0.4 ps | within 10 ps (lane bench) | corner runs, extracted tx_cij_clock |
 | Timing margin at 1e-12 around the trained instant at the sampler input (eye width) | 0.55 UI (0.76 UI) | 0.63 UI (0.77 UI) | 0.68 UI (0.75 UI) | ≥ 0.5 UI | model, on the block figures of the corner runs (estimate) |
+| Margin scan against the model: width and height in codes, measured (model's range) | 27 (25 to 27), 33 (30 to 35) | 28 (27 to 28), 31 (28 to 32) | 22 (21 to 24), 31 (28 to 33) | | margin scans of the logic on the model, see below |
+| Same, error in interpolator / Vref steps | 0 / 0 | 0 / 0 | 0 / 0 | ≤ 1 / ≤ 1 | margin scans of the logic on the model, see below |
 | Logic: trains, code error, time-out flagged, unknown bits after reset | 1, 1 code, 1, 0 | | | 1, ≤ 1, 1, 0 | logic bench, RTL and model |
 | CLKT spread at code 0 / code 9 | 0.47 / 130.9 ps | 0.44 / 163.7 ps | 0.25 / 95.5 ps | ≤ 5 / ≥ 90 ps | `delay`, extracted tx_cij_clock |
 | Rise against fall spread at code 9, wrong CLKT edges | 0.46 %, 0 | 3.0 %, 0 | 5.8 %, 0 | ≤ 10 %, 0 | `delay`, extracted tx_cij_clock |
@@ -98,6 +100,37 @@ The bathtub is the model's at the sampler input (an estimate with 1.5 ps rms ran
 data and on clock and no voltage noise), from the block figures of the typical corner run at its
 trained codes DC 4, PC 54 and VC 39, with the trained sampling instant marked
 (`python -m model.lane_model BLOCKS.json --dc 4 --pc 54 --vc 39 --bathtub-png FILE`).
+
+The model bench holds the logic's margin scan against the statistical eye. After training, the
+pair scans a row of ±20 interpolator offsets along the trained Vref code and a column of Vref
+codes 8 to 60 at offset 0, with its loop frozen and eight words of 16 bits a point on each lane.
+For every point the model gives the expected number of wrong bits of both lanes, λ, with each
+lane at its own frozen code plus the offset, and the point's Vref code plus the sampler offset as
+the threshold. The count at a point near the edge of the eye is a random event, so we class a
+point clean when λ is below 0.05 with the bits beyond the model's patterns at their worst, dirty
+when λ is above 5 with those bits at their mean, and uncertain otherwise. The worst case alone
+would call points dirty that read clean, because one PRBS7 period seldom brings the least
+favourable older bits. Width and height are counted as the logic counts them, as the longest
+clean run along the row and down the column. The error in steps is the larger of two distances:
+from each end of the measured run to the nearest end that the predicted classes allow (an
+uncertain point allows one), and from the measured width to the range of predicted widths. A
+model three interpolator steps late or three Vref steps high fails by two steps or more in the
+tests. A missing scan, a point missing or out of the scan's order, or a width or height that the
+scan's own points do not give fails the bench.
+
+![Margin scan against the model, typical](doc/plots/shmoo_typical.png)
+
+The shmoo above is from `signoff sim signoff/odicij.toml model --corner typical` on this design
+(training DC 4, VC 39, 3 ngspice runs at once). Slow and fast in the table are the training and
+scans alone (`python benches/training.py BLOCKS.json --corner C`) on the block figures of a whole
+CI run of this design. The row and column ran at frozen codes 53 and 51, and 54 and 52, at
+typical, because the loop runs again between the two scans. The host writes the scan's rows only
+as Vref codes, and the trained Vref code is known only once training ends, so the scan stage
+trains a second time with the same seed and must reach the same compensation and Vref codes. At
+typical the stage cost 31.6 CPU seconds. Its simulation took 29.1 of them, and with the first
+training's 20.5 taken as the second's, the 94 points (4,076 core clocks at 36 clocks a point,
+with the walks) cost about 8.6. The prediction took about 2.
+Every model run leaves `shmoo.png` in its run folder.
 
 ![Training trace](doc/plots/training_trace.png)
 
@@ -222,7 +255,7 @@ scikit-rf, cocotb, matplotlib, pytest from PyPI).
 | `make layout` | draws `tx_cij_clock` with the kit's PCells and standard cells into `build/layout/` (KLayout) |
 | `make layout-caps` | extracts the drawn block and prints the wiring capacitance of its clock nets and loaded nodes |
 | `make channel` | regenerates the channel ladders and the loss plot |
-| `make plots` | reruns the lane at one corner (`CORNER=typical` by default) and writes its pad-eye and bathtub plots, reruns the logic bench for the training trace, and draws the layout picture |
+| `make plots` | reruns the lane at one corner (`CORNER=typical` by default) and writes its pad-eye and bathtub plots and the margin-scan shmoo on its block figures, reruns the logic bench for the training trace, and draws the layout picture |
 
 `ODICIJ_JOBS` sets how many ngspice runs the lane bench keeps going at once (default 4).
 
