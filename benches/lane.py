@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import block_figures, lane_codes, lane_deck  # noqa: E402
-from benches.runner import BenchError, Stage, context_from_env, own_cpu, parallel_runs  # noqa: E402
+from benches.runner import BenchError, Stage, context_from_env, parallel_runs  # noqa: E402
 from benches.stimulus import LAUNCH, MODES  # noqa: E402
 from measure import MeasureError, crossings  # noqa: E402
 
@@ -126,20 +126,35 @@ def model_margin(model, model_error, codes):
             "model_sampling_offset_ps": margin.offset_s * 1e12}
 
 
-def model_scan(ctx, blocks, model, codes):
+def model_scan(ctx, model, codes):
     """The logic's row and column scans around the trained codes against the model's prediction
-    at the same points, with the shmoo picture in the run folder."""
+    at the same points, with the shmoo picture in the run folder.
+
+    The scans ran in the training's own simulation, so their CPU is the training's share by
+    core clocks."""
     from benches import training
     from model.scan import write_shmoo_png
 
-    start = own_cpu()
     try:
-        comparison, result = training.margin_scans(blocks, model, codes, ctx.run_dir, ctx.corner)
+        comparison = training.margin_scans(model, codes)
     except Exception as error:
         raise BenchError(f"margin scan at {ctx.corner}: {type(error).__name__}: {error}") from error
     title = f"{ctx.corner}, DC {codes['dc']}, VC {codes['vc']}"
     write_shmoo_png(ctx.run_dir / "shmoo.png", comparison, title)
-    return {**comparison.figures(), "scan_simulation_cycles": result["cycles"], "scan_cpu_s": own_cpu() - start}
+    try:
+        scan_cycles = sum(int(scan["cycles"]) for scan in codes["scans"])
+        share = scan_cycles / int(codes["cycles"])
+        scan_cpu = share * float(codes["cpu_s"])
+    except (KeyError, TypeError, ValueError, ZeroDivisionError) as error:
+        raise BenchError(f"margin scan at {ctx.corner}: no cost record ({error})") from None
+    return {**comparison.figures(), "scan_simulation_cycles": scan_cycles,
+            "training_simulation_cycles": int(codes["cycles"]), "scan_cpu_s": scan_cpu}
+
+
+def training_scans():
+    from benches import training
+
+    return training.scan_requests()
 
 
 def lane_runs(ctx, codes, blocks, jobs):
@@ -177,7 +192,9 @@ def main(argv=None):
         block_figures.save_blocks(ctx, blocks)
 
         with Stage(ctx, "training"):
-            codes = lane_codes.trained_codes(blocks, ctx.run_dir, ctx.corner)
+            # The model bench's pair runs the margin scans from READY in the same simulation
+            scans = training_scans() if args.mode == "model" else None
+            codes = lane_codes.trained_codes(blocks, ctx.run_dir, ctx.corner, scans=scans)
         print(f"codes from {codes['source']}: DC {codes['dc']} PC {codes['pc']} VC {codes['vc']}, "
               f"state {codes['state']}")
         print_figures({"dc_code": codes["dc"], "pc_code": codes["pc"], "vref_code": codes["vc"]})
@@ -190,7 +207,7 @@ def main(argv=None):
         if args.mode == "model":
             print_figures(margin)
             with Stage(ctx, "scan"):
-                scan = model_scan(ctx, blocks, model, codes)
+                scan = model_scan(ctx, model, codes)
             print_figures({**scan, "cpu_s_total": sum(ctx.cpu.values())})
             return 0
         print_figures(margin)

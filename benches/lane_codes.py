@@ -12,18 +12,24 @@ from model import codes as code_map
 TRAINING = Path(__file__).resolve().parent / "training.py"
 
 
-def trained_codes(blocks, run_dir, corner):
-    """Return dc, pc, vc, the state reached and where the codes came from."""
+def trained_codes(blocks, run_dir, corner, scans=None):
+    """Return dc, pc, vc, the state reached and where the codes came from; with scans, the
+    margin scans that the trained pair ran from READY as well."""
     if TRAINING.is_file():
         training = importlib.import_module("benches.training")
         try:
-            result = training.train(blocks, Path(run_dir), corner)
+            result = training.train(blocks, Path(run_dir), corner, scans=scans)
         except Exception as error:
             raise BenchError(f"logic training at {corner}: {type(error).__name__}: {error}") from error
         codes = checked(result)
         codes["state"] = str(result.get("state", "unknown"))
         codes["source"] = "logic training on the model"
+        for key in ("scans", "cycles", "cpu_s"):
+            if key in result:
+                codes[key] = result[key]
         return codes
+    if scans:
+        raise BenchError("margin scans need the logic's training, which this tree does not have")
     codes = checked(model_codes(blocks))
     codes["state"] = "none"
     codes["source"] = "model alone (no logic training in this tree)"

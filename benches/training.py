@@ -32,8 +32,9 @@ def plain(value):
     return value
 
 
-def scan_requests(vc):
-    """The row along the trained Vref code and the column at offset 0."""
+def scan_requests(vc="trained"):
+    """The row along the trained Vref code and the column at offset 0. The training bench's host
+    takes "trained" as the Vref code that the pair trained to."""
     return [{"half_span": SCAN_HALF_SPAN, "vref_low": vc, "vref_high": vc},
             {"half_span": 0, "vref_low": SCAN_VREF_LOW, "vref_high": SCAN_VREF_HIGH}]
 
@@ -65,31 +66,21 @@ def train(blocks, run_dir, corner, scans=None, name="training"):
     return codes
 
 
-def margin_scans(blocks, model, codes, run_dir, corner):
-    """Train again with the row and column scans around the trained codes, in one simulation,
-    and hold them against the model's expected errors at the same points.
-
-    The training's seed is fixed, so the run must reach the compensation and Vref codes of the
-    first training; the row scan is along that Vref code. Returns the comparison and the run's
-    record.
-    """
+def margin_scans(model, codes):
+    """The row and column scans that the training ran from READY, held against the model's
+    expected errors at the same points. Returns the comparison."""
     from model.scan import ScanError, compare_scans
 
     requests = scan_requests(codes["vc"])
-    result = train(blocks, run_dir, corner, scans=requests, name="scan")
-    if (result["dc"], result["vc"]) != (codes["dc"], codes["vc"]):
-        raise logic.BenchError(f"the scan's training reached DC {result['dc']} VC {result['vc']}, "
-                               f"not the codes of the first training")
-    scans = result.get("scans")
+    scans = codes.get("scans")
     if not isinstance(scans, list) or len(scans) != len(requests):
         found = len(scans) if isinstance(scans, list) else "no"
         raise logic.BenchError(f"the training gave {found} scans, {len(requests)} were asked")
     try:
-        comparison = compare_scans(model, codes["dc"], codes["vc"], scans[0], requests[0], scans[1], requests[1],
-                                   SCAN_DWELL_WORDS)
+        return compare_scans(model, codes["dc"], codes["vc"], scans[0], requests[0], scans[1], requests[1],
+                             SCAN_DWELL_WORDS)
     except ScanError as error:
         raise logic.BenchError(f"margin scan: {error}") from None
-    return comparison, result
 
 
 def main(argv=None):
@@ -108,18 +99,15 @@ def main(argv=None):
     try:
         blocks = json.loads(args.blocks.read_text())
         model = LaneModel.from_blocks(blocks)
-        codes = train(blocks, args.run_dir, args.corner)
+        codes = train(blocks, args.run_dir, args.corner, scans=scan_requests())
         print(f"codes: DC {codes['dc']} PC {codes['pc']} VC {codes['vc']}, state {codes['state']}, "
-              f"{codes['cycles']} cycles, {codes['cpu_s']:.1f} CPU s")
-        scan_start = logic.cpu_seconds()
-        comparison, result = margin_scans(blocks, model, codes, args.run_dir, args.corner)
+              f"{codes['cycles']} cycles with the scans, {codes['cpu_s']:.1f} CPU s")
+        comparison = margin_scans(model, codes)
     except (OSError, ValueError, ModelError, logic.BenchError) as error:
         print(f"training: {error}", file=sys.stderr)
         return 1
     for key, value in comparison.figures().items():
         print(f"{key} = {value}")
-    print(f"scan_cycles = {result['cycles'] - codes['cycles']}")
-    print(f"scan_cpu_s = {logic.cpu_seconds() - scan_start:.1f}")
     print(f"cpu_s = {logic.cpu_seconds() - cpu_start:.1f}")
     title = f"{args.corner}, DC {codes['dc']}, VC {codes['vc']}"
     for path in filter(None, (args.run_dir / "shmoo.png", args.shmoo_png)):

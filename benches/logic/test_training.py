@@ -354,10 +354,12 @@ class Bench:
             "eye_height": (eye >> 8) & 0x7F,
         }
 
-    def scan(self, pair, index, spec):
-        """Start one host scan and read every point over the bus as it ends."""
+    def scan(self, pair, index, spec, trained_vref):
+        """Start one host scan and read every point over the bus as it ends. A row given as
+        "trained" is the pair's trained Vref code, as the host reads it after training."""
         problems = []
-        half_span, low, high = spec["half_span"], spec["vref_low"], spec["vref_high"]
+        half_span, low, high = (spec["half_span"], *(trained_vref if spec[key] == "trained" else spec[key]
+                                                     for key in ("vref_low", "vref_high")))
         expected = (2 * half_span + 1) * (high - low + 1)
         yield write(REGISTERS["scan_rows"], high << 8 | low)
         yield write(REGISTERS["scan_span"], half_span)
@@ -372,6 +374,7 @@ class Bench:
                             "corrupt": (corrupt["offset"], corrupt["vref"])
                             if corrupt and corrupt["scan"] == index else None}
         yield write(REGISTERS["control"], START_SCAN)
+        started = self.cycle
 
         points = []
         idle_polls = 0
@@ -403,6 +406,7 @@ class Bench:
             problems.append("still in MARGIN_SCAN after its points")
         watch = self.watch[pair]
         self.watch[pair] = None
+        scan_cycles = self.cycle - started
         eye = yield read(REGISTERS["eye"])
         codes = yield read(REGISTERS["codes"])
 
@@ -423,6 +427,7 @@ class Bench:
             "vref_after": codes & 0x3F,
             "errors_after": errors_a + errors_b,
             "problems": problems,
+            "cycles": scan_cycles,
         }
 
     def host(self, pair):
@@ -440,7 +445,7 @@ class Bench:
         scans = []
         if result["state"] == "READY":
             for index, scan in enumerate(spec.get("scans", [])):
-                scan_result = yield from self.scan(pair, index, scan)
+                scan_result = yield from self.scan(pair, index, scan, result["vc"])
                 scan_result["vref_centre"] = result["vc"]
                 scans.append(scan_result)
         result["scans"] = scans
