@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import block_store
 from benches.runner import (MAX_STEP, UIC_OPTIONS, BenchError, deck_text, parallel_runs, read_vectors,
                             run_deck)
 from benches.stimulus import (CLOCK_PERIOD, CLOCK_RAMP, DATA_RAMP, I_START, LAUNCH, MODES, POWER_UP, TX_RESET, UI,
@@ -1165,6 +1166,29 @@ def measure_blocks(ctx, jobs=None):
     return blocks
 
 
+def shared_blocks(ctx, jobs=None, store=None):
+    """The corner's block figures from the tree's store, measured here if no other bench has
+    stored them under the same key; both ways they come back through blocks.json."""
+    key, manifest = block_store.block_key(ctx.root, ctx.header, ctx.netlist, ctx.vdd)
+
+    def measure():
+        before = set(ctx.cpu)
+        blocks = measure_blocks(ctx, jobs)
+        decks = {name: ctx.cpu[name] for name in ctx.cpu if name not in before}
+        texts = {}
+        for name in decks:
+            try:
+                texts[name] = (ctx.run_dir / f"{name}.sp").read_text()
+            except OSError as error:
+                raise BenchError(f"cannot read back the block deck {name}: {error}") from None
+        block_store.check_deck_includes(texts, [ctx.root / name for name in block_store.INCLUDES],
+                                        ctx.header, ctx.netlist)
+        return blocks, decks
+
+    store = ctx.root / block_store.STORE if store is None else store
+    return block_store.shared_blocks(store, key, manifest, measure, load_blocks, blocks_text, ctx.run_dir)
+
+
 def block_cpu(ctx):
     """CPU seconds of the block decks at the corner, each and in all."""
     missing = [name for name in BLOCK_DECKS if name not in ctx.cpu]
@@ -1251,8 +1275,12 @@ def plain(value):
     return value
 
 
+def blocks_text(blocks):
+    return json.dumps(plain(blocks), indent=1)
+
+
 def save_blocks(ctx, blocks):
-    (ctx.run_dir / "blocks.json").write_text(json.dumps(plain(blocks), indent=1))
+    (ctx.run_dir / "blocks.json").write_text(blocks_text(blocks))
 
 
 def load_blocks(path):

@@ -56,6 +56,19 @@ def block_cpu(ctx, decks, summary):
     return figures
 
 
+def print_block_source(ctx, shared):
+    """Where the block figures came from: measured by this bench, or read from the store."""
+    record = shared.record
+    if shared.measured_here:
+        print(f"block figures at {ctx.corner} measured here, key {shared.key}: {record['cpu_s']:.1f} CPU s of "
+              f"ngspice, {shared.cpu_here:.1f} CPU s in all; stored in {shared.folder}")
+    else:
+        print(f"block figures at {record['corner']} read from {shared.folder}, as measured by the bench in "
+              f"{record['measured_in']} ({record['finished']}), key {shared.key}: {record['cpu_s']:.1f} CPU s of "
+              f"ngspice there; {shared.cpu_here:.1f} CPU s here, after {record['waited_s']:.0f} s on its lock")
+    sys.stdout.flush()
+
+
 def print_notes(notes):
     for name, value in notes.items():
         text = f"{value:.6g}" if isinstance(value, (float, np.floating)) else str(value)
@@ -151,13 +164,17 @@ def main(argv=None):
         jobs = parallel_runs()
 
         with Stage(ctx, "blocks"):
-            before = set(ctx.cpu)
-            blocks = block_figures.measure_blocks(ctx, jobs)
-            decks = [name for name in ctx.cpu if name not in before]
+            shared = block_figures.shared_blocks(ctx, jobs)
+        blocks = shared.blocks
+        print_block_source(ctx, shared)
         print_tables(blocks)
         summary = block_figures.block_figures(blocks)
         print_figures(summary)
-        print_figures(block_cpu(ctx, decks, summary))
+        if shared.measured_here:
+            print_figures(block_cpu(ctx, list(shared.record["cpu_s_decks"]), summary))
+        else:
+            print_figures({"cpu_s_blocks": shared.cpu_here})
+        print_figures({"cpu_s_blocks_measured": shared.record["cpu_s"], "blocks_read": int(not shared.measured_here)})
         block_figures.save_blocks(ctx, blocks)
 
         with Stage(ctx, "training"):
