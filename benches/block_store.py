@@ -1,18 +1,10 @@
-"""Block figures measured once a corner in a tree and read by every other bench that needs them.
-
-The lane and model benches start at the same corner at the same time, and both need the same block
-figures. Each bench keys the figures by a hash of everything that decides them: the Python that
-writes the decks and reads their waveforms, the header and netlist, every file that those and the
-decks include (the kit's models and its start-up file too), the corner's settings and the tool
-versions. The first bench to take the key's lock measures and stores blocks.json, and the next one
-waits on the lock and then reads it. A store that is missing, incomplete or does not match its own
-record is measured afresh.
-"""
+"""Block figures measured once a corner in a tree, shared by the benches that need them."""
 
 import fcntl
 import hashlib
 import json
 import os
+import platform
 import re
 import subprocess
 import time
@@ -129,7 +121,9 @@ def ngspice_version():
 
 
 def block_key(root, header, netlist, vdd, env=None, version=None):
-    """Hex key of the block figures and the manifest that it hashes."""
+    """Hex key of the block figures and the manifest that it hashes: the Python that writes the
+    decks and reads their waveforms, the header and netlist, every file that those and the decks
+    include, the kit's start-up file and models, the corner's settings and the tool versions."""
     env = os.environ if env is None else env
     root = Path(root).resolve()
     spiceinit, osdi, search = kit_files(env)
@@ -156,6 +150,7 @@ def block_key(root, header, netlist, vdd, env=None, version=None):
     corner = {name: value for name, value in env.items() if name.startswith("SIGNOFF_") and name not in RUN_PATHS}
     manifest = {"format": FORMAT, "corner": dict(sorted(corner.items())), "vdd": float(vdd),
                 "ngspice": ngspice_version() if version is None else version, "numpy": np.__version__,
+                "python": platform.python_version(),
                 "files": dict(sorted(files.items()))}
     return digest(json.dumps(manifest, sort_keys=True).encode()), manifest
 
@@ -218,8 +213,11 @@ def write_store(folder, key, manifest, text, record):
 def shared_blocks(store, key, manifest, measure, load, dump, where, say=print):
     """The block figures of a key: read from the store, or measured here under the key's lock.
 
-    measure() returns (blocks, {deck: CPU seconds}); dump(blocks) gives the text of blocks.json and
-    load(path) reads it back. Both benches use what load returns, so they see the same figures.
+    The lane and model benches start at the same corner together. The first to take the lock
+    measures, and the other waits and then reads blocks.json; if the first fails, nothing is
+    stored and the other measures itself. measure() returns (blocks, {deck: CPU seconds}),
+    dump(blocks) gives the text of blocks.json and load(path) reads it back. Both benches use what
+    load returns, so they see the same figures.
     """
     folder = Path(store) / key
     folder.mkdir(parents=True, exist_ok=True)
