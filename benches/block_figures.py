@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from benches import block_store
-from benches.runner import (MAX_STEP, UIC_OPTIONS, BenchError, deck_text, parallel_runs, read_vectors,
-                            run_deck)
+from benches.runner import (MAX_STEP, UIC_OPTIONS, BenchError, deck_text, own_cpu, parallel_runs,
+                            read_vectors, run_deck)
 from benches.stimulus import (CLOCK_PERIOD, CLOCK_RAMP, DATA_RAMP, I_START, LAUNCH, MODES, POWER_UP, TX_RESET, UI,
                               WORD_LOAD, driven, held, held_dc, level_points, line_b_pad_source, pwl, smooth,
                               supply, tx_clock_sources, word_sources)
@@ -1169,6 +1169,7 @@ def measure_blocks(ctx, jobs=None):
 def shared_blocks(ctx, jobs=None, store=None):
     """The corner's block figures from the tree's store, measured here if no other bench has
     stored them under the same key; both ways they come back through blocks.json."""
+    cpu_start = own_cpu()
     key, manifest = block_store.block_key(ctx.root, ctx.header, ctx.netlist, ctx.vdd)
 
     def measure():
@@ -1186,7 +1187,9 @@ def shared_blocks(ctx, jobs=None, store=None):
         return blocks, decks
 
     store = ctx.root / block_store.STORE if store is None else store
-    return block_store.shared_blocks(store, key, manifest, measure, load_blocks, blocks_text, ctx.run_dir)
+    shared = block_store.shared_blocks(store, key, manifest, measure, load_blocks, blocks_text, ctx.run_dir)
+    shared.cpu_here = own_cpu() - cpu_start
+    return shared
 
 
 def block_cpu(ctx):
