@@ -322,3 +322,17 @@ def test_shared_blocks_hand_both_benches_the_same_tables(monkeypatch, tmp_path):
         np.testing.assert_array_equal(lane.blocks["delay"]["pad"][mode], model.blocks["delay"]["pad"][mode])
     assert model.blocks["clock"]["forward"] == lane.blocks["clock"]["forward"]
     assert model.record["measured_in"] == str(tmp_path / "lane")
+
+
+def test_the_bench_prints_where_its_block_figures_came_from(tmp_path, capsys):
+    from benches import lane
+
+    ctx = SimpleNamespace(corner="typical")
+    first = shared(tmp_path / "store", Counted(tmp_path / "count"))
+    second = shared(tmp_path / "store", Counted(tmp_path / "count"))
+    lane.print_block_source(ctx, first)
+    lane.print_block_source(ctx, second)
+    measured, read = capsys.readouterr().out.splitlines()
+    assert "measured here" in measured and "key k1" in measured and "274.0 CPU s of ngspice" in measured
+    assert "read from" in read and "build/run/lane/typical" in read and "key k1" in read
+    assert "274.0 CPU s of ngspice there" in read and "CPU s here" in read
