@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import block_figures, lane_codes, lane_deck  # noqa: E402
-from benches.runner import BenchError, Stage, context_from_env, parallel_runs  # noqa: E402
+from benches.runner import BenchError, Stage, context_from_env, own_cpu, parallel_runs  # noqa: E402
 from benches.stimulus import LAUNCH, MODES  # noqa: E402
 from measure import MeasureError, crossings  # noqa: E402
 
@@ -225,7 +225,7 @@ def main(argv=None):
             print_figures(margin)
             with Stage(ctx, "scan"):
                 scan = model_scan(ctx, model, codes)
-            print_figures({**scan, "cpu_s_total": sum(ctx.cpu.values())})
+            print_figures({**scan, "cpu_s_total": own_cpu()})
             return 0
         print_figures(margin)
 
@@ -251,7 +251,7 @@ def main(argv=None):
             positions = sampling_positions(model, model_error, segments, blocks, ctx.vdd)
         print_figures(agreement)
         print_figures(positions)
-        print_figures({"cpu_s_total": sum(ctx.cpu.values())})
+        print_figures({"cpu_s_total": own_cpu()})
         lane_deck.check_line_b(figures)
     except BenchError as error:
         print(f"lane: {error}", file=sys.stderr)
