@@ -244,8 +244,9 @@ read again as a design review, with a whole CI run on a clean clone and the tran
 of its trained lanes. On those waveforms the trained data sampler sat -26, +120 and -128 ps from
 the centre of the eye it samples (typical, slow, fast) while the model reported 0.80 to 0.86 UI
 of margin. A further reading of the fixes added P1 to P5. Findings R8 to R12, R14, P4 and P5 are
-in the logic and the margin scan, and their repairs are not built yet. Each of them stands in
-``signoff/pending`` under a key of its own.
+in the logic and the margin scan. Their repairs and the logic-bench cases that cover them are
+built, and the margin scan is held against the model at every corner (rows
+``scan_width_match`` and ``scan_height_match``).
 
 .. list-table::
    :header-rows: 1
@@ -326,29 +327,41 @@ in the logic and the margin scan, and their repairs are not built yet. Each of t
      - The margin scan starts counting 12 clocks after each move while a sample takes about 13
        clocks to reach the error counter.
      - high
-     - The settle covers the whole sample pipeline, with margin.
-     - Not built yet (``signoff/pending``, ``review_r8_scan_settle``).
+     - The settle covers the whole sample pipeline, with margin. ``SCAN_SETTLE`` is 20 clocks
+       against 13 for the pipeline (code flop and encoder, front end, 8:16, synchroniser, FIFO at
+       half depth, checker), and the bench adds 6 for its own sample queue.
+     - Logic-bench case ``nominal``: the bench corrupts every sample while the scan stands at
+       one point (offset 2, Vref 40) and requires that point dirty and its neighbours in the grid
+       and in scan order clean. With the old settle of 10 the next point read 82 errors.
    * - R9
      - The bus shows a scan point's coordinates one point ahead of its error count.
      - medium
-     - A point and its count are latched together.
-     - Not built yet (``review_r9_scan_bus_latch``).
+     - A point's coordinates, its error count and the point count are latched in one clock,
+       and registers 0x9 and 0xA carry the low bits of the count, so a host sees a torn read.
+     - Logic-bench case ``nominal``: the host starts two scans from READY over the bus, reads
+       every point as it ends and finds the corrupted point at its own coordinates.
    * - R10
      - A restart from READY moves the interpolator code back in one update.
      - medium
-     - Every code change, restart included, is one step an update.
-     - Not built yet (``review_r10_restart_one_step``).
+     - Every code change, restart included, is one step an update. A restart clears the loop's
+       accumulator and the code walks back one step a clock.
+     - Logic-bench case ``lanes_2_bits_apart``, restarted from READY over the bus and trained
+       again, under the one-step checks of the interpolator lines, the Vref codes and the
+       thermometer lines on every clock. The old logic gave 2, 2 and 3 violations there.
    * - R11
      - The code search ranks candidates at the starting Vref, 58 mV below the eye centre.
      - medium
-     - Candidates are compared at the centred Vref.
-     - Not built yet (``review_r11_search_at_centred_vref``).
+     - Candidates are compared at the centred Vref (P4).
+     - Row ``logic_search_accuracy`` and the rows ``scan_width_match`` and
+       ``scan_height_match``.
    * - R12
      - The Vref DAC does not settle a jump from code 63 to 36 within 16 ns at slow and cold, and
        the Vref centring ends with such a jump.
      - medium
      - Vref moves one step an update everywhere.
-     - Not built yet (``review_r12_vref_one_step``).
+     - The logic bench's one-step check of every lane's Vref code on every clock
+       (``vref_step_violations``), and the ``rx_frontend`` deck at the crossed corners, which now
+       also times a single carry step (31 to 32) after the jumps (see the datasheet).
    * - R13
      - The logic is about six times the size that places and routes in CI's time, and the block
        figures cost as much CPU as the trained lanes, run three times a corner.
@@ -366,7 +379,10 @@ in the logic and the margin scan, and their repairs are not built yet. Each of t
      - low
      - Every output on every clock for a stretch after reset, every register, alignment
        compared exactly.
-     - Not built yet (``review_r14_reset_and_alignment_checks``).
+     - Row ``logic_reset``: every output on each of 256 clocks after reset, and every register
+       of every pair and 0xFF read. The alignment check finds where each lane's aligned word
+       sits in its own sent bits and requires both positions equal, which catches a whole-byte
+       error (cases ``lanes_1_bit_apart``, ``lanes_2_bits_apart``, ``lanes_8_bits_apart``).
    * - R15
      - The pad eye height was the opening at the best phase, while the specification's height is
        the opening at the eye's centre.
@@ -410,11 +426,16 @@ in the logic and the margin scan, and their repairs are not built yet. Each of t
      - The sequencer runs CODE_SEARCH before VREF_CENTER, so candidates cannot be compared at the
        centred Vref.
      - medium
-     - A Vref centring pass before the search as well as after it.
-     - Not built yet (``review_p4_vref_before_search``).
+     - A Vref centring pass (single steps) before the search as well as after it, and every
+       time-out sized for one step an update, with its count in a comment.
+     - Row ``logic_search_accuracy`` and the case ``over_range_200ps``, which still ends in the
+       CODE_SEARCH time-out.
    * - P5
      - The one-step scan rows can fail a correct model through grid quantisation, INL and two
        lanes frozen one step apart.
      - high
-     - The model predicts the scan at the scan's own points, each lane at its own frozen code.
-     - Not built yet (``review_p5_scan_prediction_at_points``).
+     - The model predicts the scan at the scan's own points, each lane at its own frozen code,
+       through its per-code latency and Vref tables at the sampler input, counted as the shmoo
+       counts.
+     - Rows ``scan_width_match`` and ``scan_height_match`` at every corner, and
+       ``tests/test_model_scan.py`` and ``tests/test_model_scan_compare.py``.
