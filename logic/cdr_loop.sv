@@ -1,5 +1,5 @@
 // Second-order bang-bang loop on the interpolator code.
-// Each clock the sixteen early and late votes give one decision, which moves a phase
+// Each clock the sixteen early and late votes of a word give one decision, which moves a phase
 // accumulator by the proportional step plus the integral term. The increment is clamped to
 // one code, and the output code then follows its target (loop code plus scan offset) by at
 // most one step a clock, so no update ever moves the interpolator by more than one code. A
@@ -26,34 +26,42 @@ module cdr_loop #(
   output logic              locked
 );
   localparam int PHASE_BITS = 6 + FRACTION;
-  localparam int INTEGRAL_BITS = FRACTION + INTEGRAL_SHIFT + 2;
   localparam int ONE_CODE = 1 << FRACTION;
+  // The integral stays within +-INTEGRAL_LIMIT. The clamp of the increment is left out when
+  // its largest value cannot pass one code, as at the defaults (3/16 of a code).
+  localparam int INTEGRAL_BITS = $clog2(INTEGRAL_LIMIT + 1) + 1;
+  localparam int LARGEST_STEP = PROPORTIONAL + (INTEGRAL_LIMIT >> INTEGRAL_SHIFT);
+  localparam bit CLAMP = LARGEST_STEP > ONE_CODE;
+  localparam int INCREMENT_BITS = $clog2(LARGEST_STEP + 1) + 1;
 
   logic [PHASE_BITS-1:0]           phase;
   logic signed [INTEGRAL_BITS-1:0] integral;
   logic signed [1:0]               last_step;
   logic [3:0]                      reversals;
 
-  // Vote
-  logic [4:0] early_count, late_count;
+  // Vote of the word read this clock, used on the next
+  logic [4:0]        early_count, late_count;
   logic signed [1:0] vote;
 
-  assign early_count = 5'($countones(early));
-  assign late_count  = 5'($countones(late));
-  assign vote = (early_count > late_count) ? 2'sd1 : (late_count > early_count) ? -2'sd1 : 2'sd0;
+  bit_count early_votes (.bits(early), .count(early_count));
+  bit_count late_votes (.bits(late), .count(late_count));
+
+  always_ff @(posedge clk or posedge reset)
+    if (reset) vote <= '0;
+    else vote <= (early_count > late_count) ? 2'sd1 : (late_count > early_count) ? -2'sd1 : 2'sd0;
 
   // Loop filter
-  logic signed [INTEGRAL_BITS-1:0] integral_next;
-  logic signed [INTEGRAL_BITS:0]   increment;
+  logic signed [INTEGRAL_BITS-1:0]  integral_next;
+  logic signed [INCREMENT_BITS-1:0] increment;
 
   always_comb begin
     integral_next = integral + INTEGRAL_BITS'(vote);
     if (integral_next > INTEGRAL_BITS'(INTEGRAL_LIMIT)) integral_next = INTEGRAL_BITS'(INTEGRAL_LIMIT);
     if (integral_next < -INTEGRAL_BITS'(INTEGRAL_LIMIT)) integral_next = -INTEGRAL_BITS'(INTEGRAL_LIMIT);
-    increment = (INTEGRAL_BITS + 1)'(vote) * (INTEGRAL_BITS + 1)'(PROPORTIONAL)
-              + (INTEGRAL_BITS + 1)'(integral_next >>> INTEGRAL_SHIFT);
-    if (increment > (INTEGRAL_BITS + 1)'(ONE_CODE)) increment = (INTEGRAL_BITS + 1)'(ONE_CODE);
-    if (increment < -(INTEGRAL_BITS + 1)'(ONE_CODE)) increment = -(INTEGRAL_BITS + 1)'(ONE_CODE);
+    increment = INCREMENT_BITS'(vote) * INCREMENT_BITS'(PROPORTIONAL)
+              + INCREMENT_BITS'(integral_next >>> INTEGRAL_SHIFT);
+    if (CLAMP && increment > INCREMENT_BITS'(ONE_CODE)) increment = INCREMENT_BITS'(ONE_CODE);
+    if (CLAMP && increment < -INCREMENT_BITS'(ONE_CODE)) increment = -INCREMENT_BITS'(ONE_CODE);
   end
 
   always_ff @(posedge clk or posedge reset)

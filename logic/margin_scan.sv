@@ -3,7 +3,8 @@
 // and back, so the FIFO sees RXCLK250 drift by one code at a time. Each point's coordinates,
 // error count and serial number are latched together as the point ends; only the clean run
 // along the reference Vref row (width) and the clean run down the centre column (height) are
-// kept.
+// kept. The scan's Vref is the pair's, and between scans it walks to the reference one step a
+// clock. The reference must hold while a scan runs.
 module margin_scan #(
   // Counting starts with the checker's result registered SETTLE + 1 clocks after a move.
   // A sample taken after the move needs 13 clocks to get there: 2 for the code flop and the
@@ -13,7 +14,8 @@ module margin_scan #(
   // carries one wrong prediction into the word after the last one of the old point.
   // SETTLE = 20 leaves 8 clocks of margin.
   parameter int SETTLE = 20,
-  parameter int DWELL = 8
+  parameter int DWELL = 8,
+  parameter int VREF_START = 32
 ) (
   input  logic              clk,
   input  logic              reset,
@@ -39,23 +41,60 @@ module margin_scan #(
   output logic [15:0]       point_count,
   output logic [6:0]        width,
   output logic [6:0]        height,
-  output logic [5:0]        height_low,
-  output logic [5:0]        height_high
+  output logic [5:0]        height_middle
 );
   localparam logic [2:0] IDLE = 3'd0, OUTWARD = 3'd1, SETTLING = 3'd2, COUNTING = 3'd3,
                          NEXT = 3'd4, RETURNING = 3'd5, RESTING = 3'd6;
 
-  logic [2:0]  phase;
-  logic [7:0]  timer;
-  logic        rising;
-  logic [6:0]  row_run, column_run;
-  logic [5:0]  column_start;
-  logic [7:0]  total;
+  localparam int TIMER_BITS = $clog2((SETTLE > DWELL ? SETTLE : DWELL) + 1);
+
+  logic [2:0]            phase;
+  logic [TIMER_BITS-1:0] timer;
+  logic                  rising;
+  logic [6:0]            row_run, column_run;
+  logic [5:0]            height_end;
+  logic [7:0]            total;
 
   // Span and rows are taken at the start and held through the scan
   logic signed [6:0] first_offset, last_offset;
   logic [5:0]        low, high, reference;
   assign first_offset = -last_offset;
+  assign reference    = vref_reference;
+
+  // The tallest clean run of the centre column ends at height_end. That column runs upwards
+  // when the span is even, so the run's far end lies height - 1 codes below, or above if odd.
+  logic [7:0] middle_twice;
+
+  assign middle_twice  = last_offset[0] ? {1'b0, height_end, 1'b0} + {1'b0, height} - 8'd1
+                                        : {1'b0, height_end, 1'b0} - {1'b0, height} + 8'd1;
+  assign height_middle = middle_twice[6:1];
+
+  // Every move is one step towards a goal: the first point on the way out, the end of the
+  // column or the next column at a point, the frozen code and the reference otherwise
+  logic [5:0]        vref_goal, vref_step;
+  logic signed [6:0] offset_goal, offset_step;
+  logic              vref_there, offset_there;
+
+  always_comb
+    case (phase)
+      OUTWARD: begin
+        vref_goal   = low;
+        offset_goal = first_offset;
+      end
+      NEXT: begin
+        vref_goal   = rising ? high : low;
+        offset_goal = last_offset;
+      end
+      default: begin
+        vref_goal   = reference;
+        offset_goal = '0;
+      end
+    endcase
+
+  assign vref_there   = vref == vref_goal;
+  assign offset_there = offset == offset_goal;
+  assign vref_step    = vref_there ? vref : (vref < vref_goal) ? vref + 1'b1 : vref - 1'b1;
+  assign offset_step  = offset_there ? offset : (offset < offset_goal) ? offset + 1'b1 : offset - 1'b1;
 
   assign busy     = phase != IDLE;
   assign freeze   = busy;
@@ -71,11 +110,10 @@ module margin_scan #(
       timer        <= '0;
       rising       <= 1'b1;
       offset       <= '0;
-      vref         <= '0;
+      vref         <= 6'(VREF_START);
       last_offset  <= '0;
       low          <= '0;
       high         <= '0;
-      reference    <= '0;
       done         <= 1'b0;
       point_offset <= '0;
       point_vref   <= '0;
@@ -84,11 +122,9 @@ module margin_scan #(
       total        <= '0;
       width        <= '0;
       height       <= '0;
-      height_low   <= '0;
-      height_high  <= '0;
+      height_end   <= '0;
       row_run      <= '0;
       column_run   <= '0;
-      column_start <= '0;
     end else begin
       done <= 1'b0;
 
@@ -102,32 +138,30 @@ module margin_scan #(
             rising      <= 1'b1;
             width       <= '0;
             height      <= '0;
-            height_low  <= '0;
-            height_high <= '0;
+            height_end  <= '0;
             row_run     <= '0;
             column_run  <= '0;
-            vref        <= vref_reference;
-            reference   <= vref_reference;
             last_offset <= 7'(half_span);
             low         <= vref_low;
             high        <= vref_high;
+          end else begin
+            vref <= vref_step;
           end
 
         // Out to the first point by single steps
         OUTWARD: begin
-          if (offset > first_offset) offset <= offset - 1'b1;
-          if (vref > low) vref <= vref - 1'b1;
-          else if (vref < low) vref <= vref + 1'b1;
-          if (offset == first_offset && vref == low) begin
+          offset <= offset_step;
+          vref   <= vref_step;
+          if (offset_there && vref_there) begin
             phase <= SETTLING;
-            timer <= 8'(SETTLE);
+            timer <= TIMER_BITS'(SETTLE);
           end
         end
 
         SETTLING:
           if (timer == 0) begin
             phase <= COUNTING;
-            timer <= 8'(DWELL - 1);
+            timer <= TIMER_BITS'(DWELL - 1);
             total <= '0;
           end else begin
             timer <= timer - 1'b1;
@@ -158,11 +192,9 @@ module margin_scan #(
           if (offset == 0) begin
             if (total == 0) begin
               column_run <= column_run + 1'b1;
-              if (column_run == 0) column_start <= vref;
               if (column_run + 1'b1 > height) begin
-                height      <= column_run + 1'b1;
-                height_low  <= (column_run == 0) ? vref : column_start;
-                height_high <= vref;
+                height     <= column_run + 1'b1;
+                height_end <= vref;
               end
             end else begin
               column_run <= '0;
@@ -170,13 +202,11 @@ module margin_scan #(
           end
 
           phase <= SETTLING;
-          timer <= 8'(SETTLE);
-          if (rising && vref != high) begin
-            vref <= vref + 1'b1;
-          end else if (!rising && vref != low) begin
-            vref <= vref - 1'b1;
-          end else if (offset != last_offset) begin
-            offset     <= offset + 1'b1;
+          timer <= TIMER_BITS'(SETTLE);
+          if (!vref_there) begin
+            vref <= vref_step;
+          end else if (!offset_there) begin
+            offset     <= offset_step;
             rising     <= ~rising;
             column_run <= '0;
           end else begin
@@ -186,13 +216,11 @@ module margin_scan #(
 
         // Back to the frozen code and the reference Vref by single steps
         RETURNING: begin
-          if (offset > 0) offset <= offset - 1'b1;
-          else if (offset < 0) offset <= offset + 1'b1;
-          if (vref > reference) vref <= vref - 1'b1;
-          else if (vref < reference) vref <= vref + 1'b1;
-          if (offset == 0 && vref == reference) begin
+          offset <= offset_step;
+          vref   <= vref_step;
+          if (offset_there && vref_there) begin
             phase <= RESTING;
-            timer <= 8'(SETTLE);
+            timer <= TIMER_BITS'(SETTLE);
           end
         end
 

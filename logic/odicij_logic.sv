@@ -81,14 +81,13 @@ module odicij_logic #(
   reset_sync tx_sync (.clk(clk250), .reset_in(reset), .reset_out(tx_reset));
 
   // Lane signals
-  logic [7:0]        running, valid, slipped, locked, position_done, position_found;
-  logic [7:0]        aligned_previous_data, aligned_previous_edge;
+  logic [7:0]        running, valid, slipped, locked, position_done, position_found, last_bit;
   logic [5:0]        code [8];
   logic [4:0]        errors [8];
   logic [15:0]       error_count [8];
   logic [6:0]        position [8];
-  logic [15:0]       aligned_data [8];
-  logic [15:0]       aligned_edge [8];
+  logic [15:0]       word [8];
+  logic [15:0]       late [8];
 
   // Pair signals
   logic [3:0]        recentre, loop_enable, loop_restart, freeze, position_start, clear_errors;
@@ -120,10 +119,8 @@ module odicij_logic #(
   for (genvar lane = 0; lane < 8; lane++) begin : lanes
     localparam int PAIR = lane / 2;
 
-    logic [4:0] delay;
-    logic       clear;
+    logic clear;
 
-    assign delay = (lane % 2 == 0) ? delay_a[PAIR] : delay_b[PAIR];
     assign clear = clear_errors[PAIR] || clear_requested[PAIR];
 
     reset_sync rx_sync (.clk(rx_clk[lane]), .reset_in(reset), .reset_out(rx_reset[lane]));
@@ -136,15 +133,13 @@ module odicij_logic #(
       .recentre(recentre[PAIR]), .loop_enable(loop_enable[PAIR]),
       .loop_restart(loop_restart[PAIR]), .loop_kick(loop_kick[PAIR][lane % 2]),
       .freeze(freeze[PAIR]), .offset(offset[PAIR]),
-      .delay, .position_start(position_start[PAIR]), .clear_errors(clear),
+      .position_start(position_start[PAIR]), .clear_errors(clear),
       .running(running[lane]), .valid(valid[lane]), .slipped(slipped[lane]),
       .locked(locked[lane]), .code(code[lane]), .errors(errors[lane]),
       .error_count(error_count[lane]),
       .position_done(position_done[lane]), .position_found(position_found[lane]),
       .position(position[lane]),
-      .aligned_data(aligned_data[lane]), .aligned_edge(aligned_edge[lane]),
-      .aligned_previous_data(aligned_previous_data[lane]),
-      .aligned_previous_edge(aligned_previous_edge[lane]),
+      .word(word[lane]), .late(late[lane]), .last_bit(last_bit[lane]),
       .data_units(data_units[16*lane +: 16]), .data_sign_i(data_sign_i[lane]),
       .data_sign_q(data_sign_q[lane]),
       .edge_units(edge_units[16*lane +: 16]), .edge_sign_i(edge_sign_i[lane]),
@@ -172,10 +167,8 @@ module odicij_logic #(
       .position_done_a(position_done[A]), .position_done_b(position_done[B]),
       .position_found_a(position_found[A]), .position_found_b(position_found[B]),
       .position_a(position[A]), .position_b(position[B]),
-      .data_a(aligned_data[A]), .edge_a(aligned_edge[A]),
-      .previous_data_a(aligned_previous_data[A]), .previous_edge_a(aligned_previous_edge[A]),
-      .data_b(aligned_data[B]), .edge_b(aligned_edge[B]),
-      .previous_data_b(aligned_previous_data[B]), .previous_edge_b(aligned_previous_edge[B]),
+      .word_a(word[A]), .late_a(late[A]), .last_bit_a(last_bit[A]),
+      .word_b(word[B]), .late_b(late[B]), .last_bit_b(last_bit[B]),
       .recentre(recentre[pair]), .loop_enable(loop_enable[pair]),
       .loop_restart(loop_restart[pair]), .loop_kick(loop_kick[pair]),
       .freeze(freeze[pair]), .offset(offset[pair]),
@@ -230,34 +223,56 @@ module odicij_logic #(
         endcase
     end
 
+  // Read data of every register at its address, picked by a tree of two-way muxes
+  logic [15:0] registers [64];
+
+  for (genvar pair = 0; pair < 4; pair++) begin : read_words
+    localparam int A = 2 * pair;
+    localparam int B = 2 * pair + 1;
+    localparam int BASE = 16 * pair;
+
+    assign registers[BASE + 4'h0] = {2'b0, dc[pair], 1'b0, timed_out_state[pair], align_failed[pair],
+                                     timed_out[pair], 1'b0, state[pair]};
+    assign registers[BASE + 4'h1] = {vote_dc[pair], 6'b0, vref[pair]};
+    assign registers[BASE + 4'h2] = {4'b0, code[B], code[A]};
+    assign registers[BASE + 4'h3] = error_count[A];
+    assign registers[BASE + 4'h4] = error_count[B];
+    assign registers[BASE + 4'h5] = {6'b0, delay_b[pair], delay_a[pair]};
+    assign registers[BASE + 4'h6] = {8'b0, search_rounds[pair]};
+    assign registers[BASE + 4'h7] = verify_errors[pair];
+    assign registers[BASE + 4'h8] = {1'b0, eye_height[pair], 1'b0, eye_width[pair]};
+    assign registers[BASE + 4'h9] = {point_count[pair][2:0], point_offset[pair], point_vref[pair]};
+    assign registers[BASE + 4'hA] = {point_count[pair][7:0], point_errors[pair]};
+    assign registers[BASE + 4'hB] = point_count[pair];
+    assign registers[BASE + 4'hC] = {running[A +: 2], valid[A +: 2], slipped[A +: 2], locked[A +: 2],
+                                     8'b0};
+    assign registers[BASE + 4'hD] = {2'b0, scan_vref_high[pair], 2'b0, scan_vref_low[pair]};
+    assign registers[BASE + 4'hE] = {10'b0, scan_half_span[pair]};
+    assign registers[BASE + 4'hF] = '0;
+  end
+
+  // Level k holds 64 >> k words, each chosen by address bit k - 1
+  logic [15:0] picked [127];
+
+  for (genvar index = 0; index < 64; index++) begin : leaves
+    assign picked[index] = registers[index];
+  end
+
+  for (genvar level = 1; level <= 6; level++) begin : tree
+    localparam int FROM = 128 - (128 >> (level - 1));
+    localparam int TO = 128 - (128 >> level);
+    for (genvar index = 0; index < (64 >> level); index++) begin : node
+      assign picked[TO + index] = bus_address[level - 1] ? picked[FROM + 2*index + 1]
+                                                         : picked[FROM + 2*index];
+    end
+  end
+
   always_ff @(posedge clk or posedge core_reset)
     if (core_reset) begin
       bus_read_data <= '0;
     end else if (bus_read) begin
-      bus_read_data <= '0;
-      if (bus_address[7:6] == 2'b00)
-        case (bus_register)
-          4'h0: bus_read_data <= {2'b0, dc[bus_pair], 1'b0, timed_out_state[bus_pair],
-                                  align_failed[bus_pair], timed_out[bus_pair], 1'b0, state[bus_pair]};
-          4'h1: bus_read_data <= {vote_dc[bus_pair], 6'b0, vref[bus_pair]};
-          4'h2: bus_read_data <= {4'b0, code[2*bus_pair + 1], code[2*bus_pair]};
-          4'h3: bus_read_data <= error_count[2*bus_pair];
-          4'h4: bus_read_data <= error_count[2*bus_pair + 1];
-          4'h5: bus_read_data <= {6'b0, delay_b[bus_pair], delay_a[bus_pair]};
-          4'h6: bus_read_data <= {8'b0, search_rounds[bus_pair]};
-          4'h7: bus_read_data <= verify_errors[bus_pair];
-          4'h8: bus_read_data <= {1'b0, eye_height[bus_pair], 1'b0, eye_width[bus_pair]};
-          4'h9: bus_read_data <= {point_count[bus_pair][2:0], point_offset[bus_pair],
-                                  point_vref[bus_pair]};
-          4'hA: bus_read_data <= {point_count[bus_pair][7:0], point_errors[bus_pair]};
-          4'hB: bus_read_data <= point_count[bus_pair];
-          4'hC: bus_read_data <= {running[2*bus_pair +: 2], valid[2*bus_pair +: 2],
-                                  slipped[2*bus_pair +: 2], locked[2*bus_pair +: 2], 8'b0};
-          4'hD: bus_read_data <= {2'b0, scan_vref_high[bus_pair], 2'b0, scan_vref_low[bus_pair]};
-          4'hE: bus_read_data <= {10'b0, scan_half_span[bus_pair]};
-          default: ;
-        endcase
-      else if (bus_address == 8'hFF)
-        bus_read_data <= 16'h0D1C;
+      if (bus_address[7:6] == 2'b00) bus_read_data <= picked[126];
+      else if (bus_address == 8'hFF) bus_read_data <= 16'h0D1C;
+      else bus_read_data <= '0;
     end
 endmodule

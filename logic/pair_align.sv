@@ -1,5 +1,6 @@
 // Re-centres both FIFOs, then delays the lane with the shorter latency so that the pair's
-// received bits line up with the bits that were sent together. Latencies come from the
+// received bits line up with the bits that were sent together. The delay applies to lane A
+// when delay_on_a is set and to lane B otherwise. Latencies come from the
 // lanes' PRBS positions modulo 127, taken in a clock where both lanes check clean.
 module pair_align #(
   parameter int MAX_DELAY = 31,
@@ -26,14 +27,16 @@ module pair_align #(
   output logic       busy,
   output logic       done,
   output logic       failed,
-  output logic [4:0] delay_a,
-  output logic [4:0] delay_b
+  output logic [4:0] delay,
+  output logic       delay_on_a
 );
   localparam logic [2:0] IDLE = 3'd0, WAITING = 3'd1, QUIET = 3'd2, SEARCHING = 3'd3, SETTING = 3'd4;
 
-  logic [2:0] phase;
-  logic [7:0] timer;
-  logic [1:0] clean;
+  localparam int TIMER_BITS = $clog2((WAIT_CYCLES > QUIET_CYCLES ? WAIT_CYCLES : QUIET_CYCLES) + 1);
+
+  logic [2:0]            phase;
+  logic [TIMER_BITS-1:0] timer;
+  logic [1:0]            clean;
 
   assign busy = phase != IDLE;
 
@@ -52,8 +55,8 @@ module pair_align #(
       position_start <= 1'b0;
       done           <= 1'b0;
       failed         <= 1'b0;
-      delay_a        <= '0;
-      delay_b        <= '0;
+      delay          <= '0;
+      delay_on_a     <= 1'b0;
     end else begin
       recentre       <= 1'b0;
       position_start <= 1'b0;
@@ -66,7 +69,7 @@ module pair_align #(
           if (start) begin
             phase    <= WAITING;
             recentre <= 1'b1;
-            timer    <= 8'(WAIT_CYCLES);
+            timer    <= TIMER_BITS'(WAIT_CYCLES);
             failed   <= 1'b0;
           end
 
@@ -86,7 +89,7 @@ module pair_align #(
           if (clean == 2'b11) begin
             phase          <= SEARCHING;
             position_start <= 1'b1;
-          end else if (timer == 8'(QUIET_CYCLES)) begin
+          end else if (timer == TIMER_BITS'(QUIET_CYCLES)) begin
             phase  <= IDLE;
             done   <= 1'b1;
             failed <= 1'b1;
@@ -102,13 +105,13 @@ module pair_align #(
           if (!found_a || !found_b) begin
             failed <= 1'b1;
           end else if (difference <= 8'd63) begin
-            failed  <= difference > 8'(MAX_DELAY);
-            delay_a <= '0;
-            delay_b <= 5'(difference);
+            failed     <= difference > 8'(MAX_DELAY);
+            delay      <= 5'(difference);
+            delay_on_a <= 1'b0;
           end else begin
-            failed  <= 8'd127 - difference > 8'(MAX_DELAY);
-            delay_a <= 5'(8'd127 - difference);
-            delay_b <= '0;
+            failed     <= 8'd127 - difference > 8'(MAX_DELAY);
+            delay      <= 5'(8'd127 - difference);
+            delay_on_a <= 1'b1;
           end
         end
 

@@ -46,14 +46,12 @@ module pair_control #(
   input  logic              position_found_b,
   input  logic [6:0]        position_a,
   input  logic [6:0]        position_b,
-  input  logic [15:0]       data_a,
-  input  logic [15:0]       edge_a,
-  input  logic              previous_data_a,
-  input  logic              previous_edge_a,
-  input  logic [15:0]       data_b,
-  input  logic [15:0]       edge_b,
-  input  logic              previous_data_b,
-  input  logic              previous_edge_b,
+  input  logic [15:0]       word_a,
+  input  logic [15:0]       late_a,
+  input  logic              last_bit_a,
+  input  logic [15:0]       word_b,
+  input  logic [15:0]       late_b,
+  input  logic              last_bit_b,
 
   output logic              recentre,
   output logic              loop_enable,
@@ -98,142 +96,60 @@ module pair_control #(
                          STEP_JUDGE = 4'd7, STEP_VREF_MOVE = 4'd8, STEP_ALIGN = 4'd9,
                          STEP_WEIGH = 4'd10;
 
-  logic [3:0]  step;
-  logic [15:0] timer;
-  logic [23:0] state_time;
-  logic [23:0] state_limit;
+  function automatic int larger(input int first, input int second);
+    return first > second ? first : second;
+  endfunction
 
-  // Mode-resolved votes over both victims
-  logic [15:0] early_a, late_a, early_b, late_b;
+  // Counters sized to the longest count they hold
+  localparam int TIMER_BITS = $clog2(larger(larger(LOCK_WAIT, SEARCH_SETTLE),
+                                            larger(larger(SEARCH_CYCLES, VERIFY_CYCLES), 16)) + 1);
+  localparam int LONGEST_TIMEOUT = larger(larger(larger(TIMEOUT_CLOCKS, TIMEOUT_LOCK),
+                                                 larger(TIMEOUT_SEARCH, TIMEOUT_VREF)),
+                                          TIMEOUT_VERIFY);
+  localparam int STATE_TIME_BITS = $clog2(LONGEST_TIMEOUT + 1);
+  localparam int VERIFY_BITS = $clog2(32 * VERIFY_CYCLES + 1);
 
-  phase_detector detector_a (
-    .data(data_a), .edge_samples(edge_a), .previous_data(previous_data_a),
-    .previous_edge(previous_edge_a), .early(early_a), .late(late_a)
+  logic [3:0]                 step;
+  logic [TIMER_BITS-1:0]      timer;
+  logic [STATE_TIME_BITS-1:0] time_left;
+  logic [STATE_TIME_BITS-1:0] state_limit;
+  logic [VERIFY_BITS-1:0]     verify_count;
+
+  assign verify_errors = 16'(verify_count);
+
+  // Aligned words. The votes do not depend on which lane is which, so the search takes the
+  // delayed and the plain window as they come; data_a and data_b name the aligned words.
+  logic [15:0] delayed_data, delayed_late, plain_data, plain_late, data_a, data_b;
+  logic        delayed_previous, plain_previous, delay_on_a;
+  logic [4:0]  delay;
+
+  pair_window window (
+    .clk, .reset, .delay, .delay_on_a, .valid_a, .valid_b, .word_a, .word_b, .late_a, .late_b,
+    .last_bit_a, .last_bit_b, .delayed_data, .delayed_late, .delayed_previous, .plain_data,
+    .plain_late, .plain_previous
   );
 
-  phase_detector detector_b (
-    .data(data_b), .edge_samples(edge_b), .previous_data(previous_data_b),
-    .previous_edge(previous_edge_b), .early(early_b), .late(late_b)
+  assign data_a  = delay_on_a ? delayed_data : plain_data;
+  assign data_b  = delay_on_a ? plain_data : delayed_data;
+  assign delay_a = delay_on_a ? delay : '0;
+  assign delay_b = delay_on_a ? '0 : delay;
+
+  // Votes of the code search
+  logic weighed, odd_leads, previous_closer, keep_size;
+
+  code_vote #(.SEARCH_CYCLES(SEARCH_CYCLES)) vote (
+    .clk, .reset, .delayed_data, .delayed_late, .delayed_previous, .plain_data, .plain_late,
+    .plain_previous,
+    .clear(state == CODE_SEARCH && step == STEP_WAIT),
+    .count(state == CODE_SEARCH && step == STEP_COUNT && valid_a && valid_b),
+    .weigh(state == CODE_SEARCH && step == STEP_WEIGH),
+    .keep_size, .below(dc != 0), .weighed, .odd_leads, .previous_closer
   );
-
-  logic [15:0] moves_a, moves_b, even, odd;
-
-  assign moves_a = {data_a[14:0], previous_data_a} ^ data_a;
-  assign moves_b = {data_b[14:0], previous_data_b} ^ data_b;
-  assign even    = moves_a & moves_b & ~(data_a ^ data_b);
-  assign odd     = moves_a & moves_b & (data_a ^ data_b);
-
-  // Every transition gets exactly one vote a lane, early or late, so a cluster of n transitions
-  // holds 2n votes, and its lead (late votes less early ones) is twice the count of transitions
-  // late on both lanes less those early on both. The search keeps n and half the lead of each
-  // cluster, which scales every product below by exactly 1/4 and leaves each decision as it
-  // was.
-  localparam int COUNT_BITS = $clog2(16 * SEARCH_CYCLES + 1);
-  localparam int SIZE_BITS  = $clog2(128 * SEARCH_CYCLES * SEARCH_CYCLES + 1);
-
-  logic [15:0]       both_late, both_early;
-  logic [4:0]        even_now, odd_now;
-  logic signed [5:0] even_lead_now, odd_lead_now;
-
-  assign both_late     = late_a & late_b;
-  assign both_early    = early_a & early_b;
-  assign even_now      = 5'($countones(even));
-  assign odd_now       = 5'($countones(odd));
-  assign even_lead_now = 6'($countones(even & both_late)) - 6'($countones(even & both_early));
-  assign odd_lead_now  = 6'($countones(odd & both_late)) - 6'($countones(odd & both_early));
-
-  // A word's sums are registered before they are added up
-  logic                       counting, word_pending;
-  logic [4:0]                 word_even, word_odd;
-  logic signed [5:0]          word_even_lead, word_odd_lead;
-  logic signed [COUNT_BITS:0] even_lead, odd_lead;
-  logic [COUNT_BITS-1:0]      even_count, odd_count;
-
-  assign counting = state == CODE_SEARCH && step == STEP_COUNT && valid_a && valid_b;
-
-  always_ff @(posedge clk or posedge reset)
-    if (reset) begin
-      word_pending   <= 1'b0;
-      word_even      <= '0;
-      word_odd       <= '0;
-      word_even_lead <= '0;
-      word_odd_lead  <= '0;
-    end else begin
-      word_pending <= counting;
-      if (counting) begin
-        word_even      <= even_now;
-        word_odd       <= odd_now;
-        word_even_lead <= even_lead_now;
-        word_odd_lead  <= odd_lead_now;
-      end
-    end
-
-  // Weighing: imbalance = odd_lead * even_count - even_lead * odd_count, one bit of the counts
-  // a clock from the least significant, on a (COUNT_BITS + 2)-bit adder. The low bits of the
-  // product move into even_count as its own bits move out.
-  localparam int WEIGH_STEPS = COUNT_BITS;
-
-  logic                         weighing, weighed;
-  logic [$clog2(WEIGH_STEPS + 1)-1:0] weigh_step;
-  logic signed [COUNT_BITS+1:0] weight_high;
-  logic signed [COUNT_BITS+2:0] weight_sum, odd_term, even_term;
-
-  assign weighing = state == CODE_SEARCH && step == STEP_WEIGH;
-  assign weighed  = weigh_step == WEIGH_STEPS;
-
-  assign odd_term   = even_count[0] ? (COUNT_BITS + 3)'(odd_lead) : '0;
-  assign even_term  = odd_count[0] ? (COUNT_BITS + 3)'(even_lead) : '0;
-  assign weight_sum = (COUNT_BITS + 3)'(weight_high) + odd_term - even_term;
-
-  // The first clock of weighing may still add the last word
-  always_ff @(posedge clk or posedge reset)
-    if (reset) begin
-      even_lead   <= '0;
-      odd_lead    <= '0;
-      even_count  <= '0;
-      odd_count   <= '0;
-      weigh_step  <= '0;
-      weight_high <= '0;
-    end else if (step == STEP_WAIT && state == CODE_SEARCH) begin
-      even_lead   <= '0;
-      odd_lead    <= '0;
-      even_count  <= '0;
-      odd_count   <= '0;
-      weigh_step  <= '0;
-      weight_high <= '0;
-    end else if (word_pending) begin
-      even_lead  <= even_lead + (COUNT_BITS + 1)'(word_even_lead);
-      odd_lead   <= odd_lead + (COUNT_BITS + 1)'(word_odd_lead);
-      even_count <= even_count + COUNT_BITS'(word_even);
-      odd_count  <= odd_count + COUNT_BITS'(word_odd);
-    end else if (weighing && !weighed) begin
-      weigh_step <= weigh_step + 1'b1;
-      {weight_high, even_count} <= {weight_sum, even_count[COUNT_BITS-1:1]};
-      odd_count <= odd_count >> 1;
-    end
-
-  logic signed [2*COUNT_BITS+1:0] imbalance;
-  logic        [SIZE_BITS-1:0]    imbalance_size, previous_size;
-  logic                           odd_leads, previous_closer;
-
-  assign imbalance       = {weight_high, even_count};
-  assign imbalance_size  = SIZE_BITS'(imbalance[2*COUNT_BITS+1] ? -imbalance : imbalance);
-  assign odd_leads       = imbalance > 0;
-
-  // The odd cluster leads while its late share exceeds the even cluster's,
-  // (late_odd - early_odd) / votes_odd > (late_even - early_even) / votes_even, and the signed
-  // imbalance compares the two without dividing. Both codes are counted over the same
-  // SEARCH_CYCLES words, and the two lanes' PRBS streams repeat every 127 bits, so the vote
-  // totals of two codes differ by the transitions of a few bits at most (about 3 % at 32
-  // words). The magnitudes of two codes are therefore compared without dividing by the totals,
-  // which only matters when the balance lies within a few percent of a code step from the
-  // midpoint, where either code is as good.
-  assign previous_closer = dc != 0 && previous_size < imbalance_size;
 
   // Margin scan and alignment; a restart stops both as a time-out does
   logic       scan_start, scan_busy, scan_done, scan_counting, align_start, align_busy, align_done;
   logic       align_fail, abort, stop;
-  logic [5:0] vref_locked, scan_vref, height_low, height_high;
+  logic [5:0] vref_locked, vref_target, height_middle;
   logic [6:0] scan_width, scan_height;
 
   assign stop = abort || restart;
@@ -267,31 +183,25 @@ module pair_control #(
       end
     endcase
 
-  margin_scan #(.SETTLE(SCAN_SETTLE), .DWELL(SCAN_DWELL)) scan (
+  // The scan drives Vref, and between scans walks it to the locked code one step a clock,
+  // so that a restart, an abort or the end of a scan never jumps the DAC
+  margin_scan #(.SETTLE(SCAN_SETTLE), .DWELL(SCAN_DWELL), .VREF_START(VREF_START)) scan (
     .clk, .reset, .start(scan_start), .abort(stop), .half_span, .vref_low(rows_low),
     .vref_high(rows_high), .vref_reference(vref_locked),
     .errors_a, .errors_b, .busy(scan_busy), .done(scan_done), .counting(scan_counting),
-    .freeze, .offset, .vref(scan_vref), .point_offset, .point_vref, .point_errors, .point_count,
-    .width(scan_width), .height(scan_height), .height_low, .height_high
+    .freeze, .offset, .vref, .point_offset, .point_vref, .point_errors, .point_count,
+    .width(scan_width), .height(scan_height), .height_middle
   );
 
-  // Vref follows the scan or the locked code one step a clock, so that a restart, an abort
-  // or the end of a scan never jumps the DAC
-  logic [5:0] vref_goal;
-
-  assign vref_goal = scan_busy ? scan_vref : vref_locked;
-
-  always_ff @(posedge clk or posedge reset)
-    if (reset) vref <= 6'(VREF_START);
-    else if (vref < vref_goal) vref <= vref + 1'b1;
-    else if (vref > vref_goal) vref <= vref - 1'b1;
+  // The scan holds its height until it starts again
+  assign vref_target = (scan_height != 0) ? height_middle : vref_locked;
 
   pair_align #(.MAX_DELAY(MAX_DELAY)) align (
     .clk, .reset, .start(align_start), .abort(stop), .errors_a, .errors_b, .valid_a, .valid_b,
     .done_a(position_done_a), .done_b(position_done_b),
     .found_a(position_found_a), .found_b(position_found_b),
     .position_a, .position_b, .recentre(recentre), .position_start,
-    .busy(align_busy), .done(align_done), .failed(align_fail), .delay_a, .delay_b
+    .busy(align_busy), .done(align_done), .failed(align_fail), .delay, .delay_on_a
   );
 
   // Candidates after the vote: its code, then the one below, then the one above
@@ -299,7 +209,6 @@ module pair_control #(
   logic [3:0]  candidate_dc;
   logic [3:0]  best_dc;
   logic [6:0]  best_width;
-  logic [5:0]  vref_target;
   logic        searched;
 
   always_comb
@@ -311,37 +220,48 @@ module pair_control #(
 
   always_comb
     case (state)
-      CLOCKS:      state_limit = 24'(TIMEOUT_CLOCKS);
-      CDR_LOCK:    state_limit = 24'(TIMEOUT_LOCK);
-      CODE_SEARCH: state_limit = 24'(TIMEOUT_SEARCH);
-      VREF_CENTER: state_limit = 24'(TIMEOUT_VREF);
-      VERIFY:      state_limit = 24'(TIMEOUT_VERIFY);
+      CLOCKS:      state_limit = STATE_TIME_BITS'(TIMEOUT_CLOCKS - 1);
+      CDR_LOCK:    state_limit = STATE_TIME_BITS'(TIMEOUT_LOCK - 1);
+      CODE_SEARCH: state_limit = STATE_TIME_BITS'(TIMEOUT_SEARCH - 1);
+      VREF_CENTER: state_limit = STATE_TIME_BITS'(TIMEOUT_VREF - 1);
+      VERIFY:      state_limit = STATE_TIME_BITS'(TIMEOUT_VERIFY - 1);
       default:     state_limit = '1;
     endcase
 
-  assign abort = state_time >= state_limit && state != READY && state != TIMED_OUT
-               && state != MARGIN_SCAN;
-
-  // Thermometer lines, each from its own flop, one line a clock towards the code
-  logic [3:0] dc_applied;
+  // A state's time counts down from its limit, starting on the clock after the state is
+  // entered, and no time-out can fall on that clock. The count stops at 0. state_limit is
+  // one less than the time-out, because the count starts a clock late.
+  logic entered;
 
   always_ff @(posedge clk or posedge reset)
-    if (reset) begin
-      dc_applied <= '0;
-      dc_lines   <= '0;
-    end else if (dc_applied < dc) begin
-      dc_applied           <= dc_applied + 1'b1;
-      dc_lines[dc_applied] <= 1'b1;
-    end else if (dc_applied > dc) begin
-      dc_applied                  <= dc_applied - 1'b1;
-      dc_lines[dc_applied - 1'b1] <= 1'b0;
-    end
+    if (reset) time_left <= STATE_TIME_BITS'(TIMEOUT_CLOCKS);
+    else if (entered) time_left <= state_limit;
+    else if (time_left != 0) time_left <= time_left - 1'b1;
+
+  assign abort = !entered && time_left == 0 && state != READY && state != TIMED_OUT
+               && state != MARGIN_SCAN;
+
+  // The size of the imbalance is kept for the code below as the search steps up
+  assign keep_size = !restart && !abort && state == CODE_SEARCH && step == STEP_DECIDE
+                   && odd_leads && dc != 4'd9;
+
+  // Thermometer lines, each from its own flop, one line a clock towards the code
+  logic [8:0] dc_wanted;
+
+  for (genvar line = 0; line < 9; line++) begin : thermometer
+    assign dc_wanted[line] = 4'(line) < dc;
+  end
+
+  always_ff @(posedge clk or posedge reset)
+    if (reset) dc_lines <= '0;
+    else if ((dc_wanted & ~dc_lines) != 0) dc_lines <= {dc_lines[7:0], 1'b1};
+    else if ((dc_lines & ~dc_wanted) != 0) dc_lines <= {1'b0, dc_lines[8:1]};
 
   // Sequencer
   task automatic enter(input logic [2:0] next);
-    state      <= next;
-    step       <= STEP_ENTER;
-    state_time <= '0;
+    state   <= next;
+    step    <= STEP_ENTER;
+    entered <= 1'b1;
   endtask
 
   always_ff @(posedge clk or posedge reset)
@@ -349,15 +269,14 @@ module pair_control #(
       state           <= CLOCKS;
       step            <= STEP_ENTER;
       timer           <= '0;
-      state_time      <= '0;
+      entered         <= 1'b0;
       dc              <= '0;
       vote_dc         <= '0;
-      previous_size   <= '0;
       timed_out       <= 1'b0;
       timed_out_state <= '0;
       align_failed    <= 1'b0;
       search_rounds   <= '0;
-      verify_errors   <= '0;
+      verify_count    <= '0;
       loop_enable     <= 1'b0;
       loop_restart    <= 1'b0;
       loop_kick       <= '0;
@@ -368,7 +287,6 @@ module pair_control #(
       best_dc         <= '0;
       best_width      <= '0;
       vref_locked     <= 6'(VREF_START);
-      vref_target     <= 6'(VREF_START);
       searched        <= 1'b0;
       eye_width       <= '0;
       eye_height      <= '0;
@@ -378,7 +296,7 @@ module pair_control #(
       loop_restart <= 1'b0;
       loop_kick    <= '0;
       clear_errors <= 1'b0;
-      if (state_time != '1) state_time <= state_time + 1'b1;
+      entered      <= 1'b0;
 
       if (restart) begin
         enter(CLOCKS);
@@ -403,7 +321,7 @@ module pair_control #(
               if (running_a && running_b && !align_busy) begin
                 align_start <= 1'b1;
                 step        <= STEP_WAIT;
-                timer       <= 16'd16;
+                timer       <= TIMER_BITS'(16);
               end
             default:
               if (timer == 0) begin
@@ -420,7 +338,7 @@ module pair_control #(
           case (step)
             STEP_ENTER: begin
               step  <= STEP_WAIT;
-              timer <= 16'(LOCK_WAIT);
+              timer <= TIMER_BITS'(LOCK_WAIT);
             end
             STEP_WAIT:
               if (locked_a && locked_b) begin
@@ -449,12 +367,12 @@ module pair_control #(
           case (step)
             STEP_ENTER: begin
               step  <= STEP_WAIT;
-              timer <= 16'(SEARCH_SETTLE);
+              timer <= TIMER_BITS'(SEARCH_SETTLE);
             end
             STEP_WAIT:
               if (timer == 0) begin
                 step  <= STEP_COUNT;
-                timer <= 16'(SEARCH_CYCLES - 1);
+                timer <= TIMER_BITS'(SEARCH_CYCLES - 1);
               end else begin
                 timer <= timer - 1'b1;
               end
@@ -470,9 +388,8 @@ module pair_control #(
                 search_rounds <= search_rounds + 1'b1;
                 step          <= STEP_ENTER;
               end else if (odd_leads) begin
-                dc                 <= dc + 1'b1;
-                previous_size      <= imbalance_size;
-                step               <= STEP_ENTER;
+                dc   <= dc + 1'b1;
+                step <= STEP_ENTER;
               end else begin
                 // The sign has changed between the code below and this one. At 32 words a
                 // cluster gets about 128 votes, so each share carries a noise of about 0.09
@@ -486,7 +403,7 @@ module pair_control #(
               end
             STEP_SCAN_SET: begin
               dc    <= candidate_dc;
-              timer <= 16'(SEARCH_SETTLE);
+              timer <= TIMER_BITS'(SEARCH_SETTLE);
               step  <= STEP_SCAN;
             end
             STEP_SCAN:
@@ -526,7 +443,7 @@ module pair_control #(
           case (step)
             STEP_ENTER: begin
               if (searched) dc <= best_dc;
-              timer <= 16'(SEARCH_SETTLE);
+              timer <= TIMER_BITS'(SEARCH_SETTLE);
               step  <= STEP_SCAN;
             end
             STEP_SCAN:
@@ -536,9 +453,7 @@ module pair_control #(
               end else if (scan_done) begin
                 eye_width  <= best_width;
                 eye_height <= scan_height;
-                vref_target <= (scan_height != 0)
-                             ? 6'((7'(height_low) + 7'(height_high)) >> 1) : vref_locked;
-                step <= STEP_VREF_MOVE;
+                step       <= STEP_VREF_MOVE;
               end
             STEP_VREF_MOVE:
               if (vref_locked < vref_target) vref_locked <= vref_locked + 1'b1;
@@ -563,19 +478,19 @@ module pair_control #(
         VERIFY:
           case (step)
             STEP_ENTER: begin
-              clear_errors  <= 1'b1;
-              verify_errors <= '0;
-              timer         <= 16'(VERIFY_CYCLES - 1);
-              step          <= STEP_COUNT;
+              clear_errors <= 1'b1;
+              verify_count <= '0;
+              timer        <= TIMER_BITS'(VERIFY_CYCLES - 1);
+              step         <= STEP_COUNT;
             end
             STEP_COUNT: begin
               if (valid_a && valid_b)
-                verify_errors <= verify_errors + 16'(errors_a) + 16'(errors_b);
+                verify_count <= verify_count + VERIFY_BITS'(errors_a) + VERIFY_BITS'(errors_b);
               if (timer == 0) step <= STEP_DECIDE;
               else timer <= timer - 1'b1;
             end
             STEP_DECIDE:
-              if (verify_errors == 0) enter(READY);
+              if (verify_count == 0) enter(READY);
               else step <= STEP_ENTER;
             default: step <= STEP_ENTER;
           endcase

@@ -4,16 +4,17 @@
 // pointer on the synchronised write pointer. The pair aligns the two lanes' word boundaries
 // later.
 //
-// Depth. An entry is read with an age of 16 to 24 ns after its write (two clocks of
-// synchroniser, one of re-centre, and the unknown phase of RXCLK250 within a clock). It can be
-// read from 8 ns of age, the time the reading logic is given (the storage read's max delay),
-// until it is overwritten at 8 ns times the depth. Four entries leave 8 ns either way. Between
-// re-centres RXCLK250 drifts only as far as the code moves: the loop's wander about the eye
-// (a few codes), the eye's move over the compensation codes (up to about 200 ps, 13 codes) and
-// the scan's offset (16 codes, at most 63), about 35 codes in all and 84 at the widest scan.
-// Taken as a whole 4 ns period a turn of 64 codes, which is four times what a turn of the
-// forwarded 1 GHz clock moves RXCLK250, that is 2.2 ns and 5.3 ns, within the 8 ns. Two entries
-// would leave no margin at all, because the age is only known to within a clock.
+// Depth. Each byte is written straight into its half of the entry, and the write pointer moves
+// with the second byte. An entry's read ends 16 to 24 ns after that move (two clocks of
+// synchroniser, one of re-centre, and the unknown phase of RXCLK250 within a clock), and the
+// read takes up to 8 ns (the storage read's max delay). The first half of the entry is
+// overwritten 28 ns after the move, so four entries leave 8 ns early and 4 ns late. Between
+// re-centres RXCLK250 drifts only as far as the code moves, 1 ns for a turn of 64 codes (one
+// period of the forwarded 1 GHz clock): the loop's wander about the eye (a few codes), the
+// eye's move over the compensation codes (up to about 200 ps, 13 codes) and the scan's offset
+// (16 codes, at most 63), about 35 codes in all and 84 at the widest scan, or 0.6 ns and
+// 1.3 ns. Two entries would leave no margin at all, because the age is only known to within
+// a clock.
 module rx_deserializer_8to16 #(
   parameter int DEPTH_LOG2 = 2
 ) (
@@ -47,8 +48,8 @@ module rx_deserializer_8to16 #(
   // Write side on RXCLK250
   logic                half;
   logic [DEPTH_LOG2:0] write_pointer, write_gray;
-  logic [7:0]          first_data, first_edge;
-  logic [31:0]         memory [DEPTH];
+  logic [15:0]         first_bytes [DEPTH];
+  logic [15:0]         second_bytes [DEPTH];
 
   always_ff @(posedge rx_clk or posedge rx_reset)
     if (rx_reset) begin
@@ -63,15 +64,11 @@ module rx_deserializer_8to16 #(
       end
     end
 
-  // Storage keeps no reset, because nothing reads an entry before the write pointer has passed
-  // it. The first byte waits in its own register so that a slot is taken only as a whole entry.
+  // Edge samples above data in each half. Storage keeps no reset, because nothing reads an
+  // entry before the write pointer has passed it.
   always_ff @(posedge rx_clk)
-    if (!half) begin
-      first_data <= rx_data;
-      first_edge <= rx_edge;
-    end else begin
-      memory[write_pointer[DEPTH_LOG2-1:0]] <= {rx_edge, first_edge, rx_data, first_data};
-    end
+    if (!half) first_bytes[write_pointer[DEPTH_LOG2-1:0]] <= {rx_edge, rx_data};
+    else second_bytes[write_pointer[DEPTH_LOG2-1:0]] <= {rx_edge, rx_data};
 
   // Write pointer into the core domain
   logic [DEPTH_LOG2:0] gray_meta, gray_sync, write_seen;
@@ -90,7 +87,12 @@ module rx_deserializer_8to16 #(
   assign level = write_seen - read_pointer;
 
   // Read side
-  assign {edge_samples, data} = memory[read_pointer[DEPTH_LOG2-1:0]];
+  logic [15:0] first_read, second_read;
+
+  assign first_read   = first_bytes[read_pointer[DEPTH_LOG2-1:0]];
+  assign second_read  = second_bytes[read_pointer[DEPTH_LOG2-1:0]];
+  assign data         = {second_read[7:0], first_read[7:0]};
+  assign edge_samples = {second_read[15:8], first_read[15:8]};
 
   // A level of one is the re-centred read. Depth - 1 or more means the entry was overwritten, or
   // (wrapped round) not yet written.
