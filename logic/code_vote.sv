@@ -40,40 +40,46 @@ module code_vote #(
   localparam int COUNT_BITS = $clog2(16 * SEARCH_CYCLES + 1);
   localparam int SIZE_BITS  = $clog2(128 * SEARCH_CYCLES * SEARCH_CYCLES + 1);
 
-  logic [15:0]       both_late, both_early;
-  logic [4:0]        even_now, odd_now;
-  logic signed [5:0] even_lead_now, odd_lead_now;
+  logic [15:0] both_late, both_early;
+  logic [4:0]  even_now, odd_now, even_late_now, even_early_now, odd_late_now, odd_early_now;
 
   assign both_late  = delayed_late & plain_late;
   assign both_early = ~(delayed_late | plain_late);
 
   bit_count even_count_now (.bits(even), .count(even_now));
   bit_count odd_count_now (.bits(odd), .count(odd_now));
-  vote_sum even_lead_sum (.up(even & both_late), .down(even & both_early), .sum(even_lead_now));
-  vote_sum odd_lead_sum (.up(odd & both_late), .down(odd & both_early), .sum(odd_lead_now));
+  bit_count even_late_count (.bits(even & both_late), .count(even_late_now));
+  bit_count even_early_count (.bits(even & both_early), .count(even_early_now));
+  bit_count odd_late_count (.bits(odd & both_late), .count(odd_late_now));
+  bit_count odd_early_count (.bits(odd & both_early), .count(odd_early_now));
 
-  // A word's sums are registered before they are added up
+  // A word's counts are registered before they are added up, late and early apart, so that
+  // the subtraction falls after the register
   logic                       word_pending;
-  logic [4:0]                 word_even, word_odd;
-  logic signed [5:0]          word_even_lead, word_odd_lead;
+  logic [4:0]                 word_even, word_odd, word_even_late, word_even_early;
+  logic [4:0]                 word_odd_late, word_odd_early;
   logic signed [COUNT_BITS:0] even_lead, odd_lead;
   logic [COUNT_BITS-1:0]      even_count, odd_count;
 
 
   always_ff @(posedge clk or posedge reset)
     if (reset) begin
-      word_pending   <= 1'b0;
-      word_even      <= '0;
-      word_odd       <= '0;
-      word_even_lead <= '0;
-      word_odd_lead  <= '0;
+      word_pending    <= 1'b0;
+      word_even       <= '0;
+      word_odd        <= '0;
+      word_even_late  <= '0;
+      word_even_early <= '0;
+      word_odd_late   <= '0;
+      word_odd_early  <= '0;
     end else begin
       word_pending <= count;
       if (count) begin
-        word_even      <= even_now;
-        word_odd       <= odd_now;
-        word_even_lead <= even_lead_now;
-        word_odd_lead  <= odd_lead_now;
+        word_even       <= even_now;
+        word_odd        <= odd_now;
+        word_even_late  <= even_late_now;
+        word_even_early <= even_early_now;
+        word_odd_late   <= odd_late_now;
+        word_odd_early  <= odd_early_now;
       end
     end
 
@@ -109,8 +115,8 @@ module code_vote #(
       weigh_step  <= '0;
       weight_high <= '0;
     end else if (word_pending) begin
-      even_lead  <= even_lead + (COUNT_BITS + 1)'(word_even_lead);
-      odd_lead   <= odd_lead + (COUNT_BITS + 1)'(word_odd_lead);
+      even_lead  <= even_lead + (COUNT_BITS + 1)'(word_even_late) - (COUNT_BITS + 1)'(word_even_early);
+      odd_lead   <= odd_lead + (COUNT_BITS + 1)'(word_odd_late) - (COUNT_BITS + 1)'(word_odd_early);
       even_count <= even_count + COUNT_BITS'(word_even);
       odd_count  <= odd_count + COUNT_BITS'(word_odd);
     end else if (weigh && !weighed) begin

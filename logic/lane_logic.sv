@@ -2,7 +2,7 @@
 // The phase detector works on the word as it is read, and the pair takes that word and its
 // late votes to align the two lanes and count the code search's votes. The position search
 // walks the received PRBS state forward one bit a clock until it meets the generator's state,
-// which gives the lane's latency in bits modulo 127.
+// and the pair counts the steps of its two lanes against each other.
 module lane_logic #(
   parameter logic [6:0] SEED = 7'h7F,
   parameter int FIFO_DEPTH_LOG2 = 2,
@@ -37,12 +37,12 @@ module lane_logic #(
   output logic [15:0]       error_count,
   output logic              position_done,
   output logic              position_found,
-  output logic [6:0]        position,
+  output logic              stepping,
 
-  // The word being read, its late votes, and the last bit of the word before it
+  // The word being read, its late votes, and the last seven bits of the word before it
   output logic [15:0]       word,
   output logic [15:0]       late,
-  output logic              last_bit,
+  output logic [6:0]        last_bits,
 
   output logic [15:0]       data_units,
   output logic              data_sign_i,
@@ -84,7 +84,7 @@ module lane_logic #(
     if (reset) previous_valid <= 1'b0;
     else previous_valid <= valid;
 
-  assign last_bit = previous_bits[6];
+  assign last_bits = previous_bits;
 
   // As a PRBS state, newest in bit 0
   for (genvar k = 0; k < 7; k++) begin : received_state
@@ -111,7 +111,7 @@ module lane_logic #(
 
   phase_detector detector (
     .data(word), .edge_samples(word_edge),
-    .previous_data(last_bit), .previous_edge,
+    .previous_data(previous_bits[6]), .previous_edge,
     .early, .late
   );
 
@@ -127,23 +127,23 @@ module lane_logic #(
     .edge_units, .edge_sign_i, .edge_sign_q
   );
 
-  // Position search. The walk moves one bit a clock and the generator sixteen, so the walk
-  // gains 15 bits a clock on the generator's state at the start, and the position counts down
-  // by 15 modulo 127. Every nonzero state lies on the sequence, and 15 is prime to 127, so the
-  // two meet within 127 clocks; an all-zero word never does.
+  // Position search. The walk moves one bit a clock and the generator sixteen, so every step
+  // gains 15 bits on the generator's state at the start. Every nonzero state lies on the
+  // sequence, and 15 is prime to 127, so the two meet within 127 clocks; an all-zero word
+  // never does.
   logic [6:0] walk;
   logic       searching;
+
+  assign stepping = searching && !position_start && walk != '0 && walk != tx_state;
 
   always_ff @(posedge clk or posedge reset)
     if (reset) begin
       walk           <= '0;
-      position       <= '0;
       searching      <= 1'b0;
       position_done  <= 1'b0;
       position_found <= 1'b0;
     end else if (position_start) begin
       walk           <= rx_state;
-      position       <= '0;
       searching      <= 1'b1;
       position_done  <= 1'b0;
       position_found <= 1'b0;
@@ -156,8 +156,7 @@ module lane_logic #(
         position_done  <= 1'b1;
         position_found <= 1'b1;
       end else begin
-        walk     <= {walk[5:0], walk[5] ^ walk[6]};
-        position <= (position >= 7'd15) ? position - 7'd15 : position + 7'd112;
+        walk <= {walk[5:0], walk[5] ^ walk[6]};
       end
     end
 endmodule

@@ -57,7 +57,8 @@ module margin_scan #(
 
   // Span and rows are taken at the start and held through the scan
   logic signed [6:0] first_offset, last_offset;
-  logic [5:0]        low, high, reference;
+  logic [5:0]        span, low, high, reference;
+  assign last_offset  = 7'(span);
   assign first_offset = -last_offset;
   assign reference    = vref_reference;
 
@@ -111,7 +112,7 @@ module margin_scan #(
       rising       <= 1'b1;
       offset       <= '0;
       vref         <= 6'(VREF_START);
-      last_offset  <= '0;
+      span         <= '0;
       low          <= '0;
       high         <= '0;
       done         <= 1'b0;
@@ -141,7 +142,7 @@ module margin_scan #(
             height_end  <= '0;
             row_run     <= '0;
             column_run  <= '0;
-            last_offset <= 7'(half_span);
+            span        <= half_span;
             low         <= vref_low;
             high        <= vref_high;
           end else begin

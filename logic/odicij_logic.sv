@@ -81,11 +81,11 @@ module odicij_logic #(
   reset_sync tx_sync (.clk(clk250), .reset_in(reset), .reset_out(tx_reset));
 
   // Lane signals
-  logic [7:0]        running, valid, slipped, locked, position_done, position_found, last_bit;
+  logic [7:0]        running, valid, slipped, locked, position_done, position_found, stepping;
+  logic [6:0]        last_bits [8];
   logic [5:0]        code [8];
   logic [4:0]        errors [8];
   logic [15:0]       error_count [8];
-  logic [6:0]        position [8];
   logic [15:0]       word [8];
   logic [15:0]       late [8];
 
@@ -138,8 +138,8 @@ module odicij_logic #(
       .locked(locked[lane]), .code(code[lane]), .errors(errors[lane]),
       .error_count(error_count[lane]),
       .position_done(position_done[lane]), .position_found(position_found[lane]),
-      .position(position[lane]),
-      .word(word[lane]), .late(late[lane]), .last_bit(last_bit[lane]),
+      .stepping(stepping[lane]),
+      .word(word[lane]), .late(late[lane]), .last_bits(last_bits[lane]),
       .data_units(data_units[16*lane +: 16]), .data_sign_i(data_sign_i[lane]),
       .data_sign_q(data_sign_q[lane]),
       .edge_units(edge_units[16*lane +: 16]), .edge_sign_i(edge_sign_i[lane]),
@@ -166,9 +166,9 @@ module odicij_logic #(
       .locked_a(locked[A]), .locked_b(locked[B]), .errors_a(errors[A]), .errors_b(errors[B]),
       .position_done_a(position_done[A]), .position_done_b(position_done[B]),
       .position_found_a(position_found[A]), .position_found_b(position_found[B]),
-      .position_a(position[A]), .position_b(position[B]),
-      .word_a(word[A]), .late_a(late[A]), .last_bit_a(last_bit[A]),
-      .word_b(word[B]), .late_b(late[B]), .last_bit_b(last_bit[B]),
+      .stepping_a(stepping[A]), .stepping_b(stepping[B]),
+      .word_a(word[A]), .late_a(late[A]), .last_bits_a(last_bits[A]),
+      .word_b(word[B]), .late_b(late[B]), .last_bits_b(last_bits[B]),
       .recentre(recentre[pair]), .loop_enable(loop_enable[pair]),
       .loop_restart(loop_restart[pair]), .loop_kick(loop_kick[pair]),
       .freeze(freeze[pair]), .offset(offset[pair]),

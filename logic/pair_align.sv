@@ -1,7 +1,8 @@
 // Re-centres both FIFOs, then delays the lane with the shorter latency so that the pair's
 // received bits line up with the bits that were sent together. The delay applies to lane A
-// when delay_on_a is set and to lane B otherwise. Latencies come from the
-// lanes' PRBS positions modulo 127, taken in a clock where both lanes check clean.
+// when delay_on_a is set and to lane B otherwise. The latency difference comes from the two
+// lanes' PRBS position searches, started in a clock where both lanes check clean: every step
+// one lane takes and the other does not moves it by 15 bits modulo 127.
 module pair_align #(
   parameter int MAX_DELAY = 31,
   parameter int WAIT_CYCLES = 8,
@@ -19,8 +20,8 @@ module pair_align #(
   input  logic       done_b,
   input  logic       found_a,
   input  logic       found_b,
-  input  logic [6:0] position_a,
-  input  logic [6:0] position_b,
+  input  logic       stepping_a,
+  input  logic       stepping_b,
 
   output logic       recentre,
   output logic       position_start,
@@ -40,11 +41,21 @@ module pair_align #(
 
   assign busy = phase != IDLE;
 
-  // Signed latency difference folded into -63..63
+  // Latency of lane A less lane B modulo 127, folded into -63..63 below
+  logic [6:0] position_difference;
   logic [7:0] difference;
-  assign difference = ({1'b0, position_a} >= {1'b0, position_b})
-                    ? {1'b0, position_a} - {1'b0, position_b}
-                    : {1'b0, position_a} + 8'd127 - {1'b0, position_b};
+
+  assign difference = {1'b0, position_difference};
+
+  always_ff @(posedge clk or posedge reset)
+    if (reset) position_difference <= '0;
+    else if (position_start) position_difference <= '0;
+    else if (stepping_a && !stepping_b)
+      position_difference <= (position_difference >= 7'd15) ? position_difference - 7'd15
+                                                            : position_difference + 7'd112;
+    else if (stepping_b && !stepping_a)
+      position_difference <= (position_difference >= 7'd112) ? position_difference - 7'd112
+                                                             : position_difference + 7'd15;
 
   always_ff @(posedge clk or posedge reset)
     if (reset) begin

@@ -44,14 +44,14 @@ module pair_control #(
   input  logic              position_done_b,
   input  logic              position_found_a,
   input  logic              position_found_b,
-  input  logic [6:0]        position_a,
-  input  logic [6:0]        position_b,
+  input  logic              stepping_a,
+  input  logic              stepping_b,
   input  logic [15:0]       word_a,
   input  logic [15:0]       late_a,
-  input  logic              last_bit_a,
+  input  logic [6:0]        last_bits_a,
   input  logic [15:0]       word_b,
   input  logic [15:0]       late_b,
-  input  logic              last_bit_b,
+  input  logic [6:0]        last_bits_b,
 
   output logic              recentre,
   output logic              loop_enable,
@@ -125,7 +125,7 @@ module pair_control #(
 
   pair_window window (
     .clk, .reset, .delay, .delay_on_a, .valid_a, .valid_b, .word_a, .word_b, .late_a, .late_b,
-    .last_bit_a, .last_bit_b, .delayed_data, .delayed_late, .delayed_previous, .plain_data,
+    .last_bits_a, .last_bits_b, .delayed_data, .delayed_late, .delayed_previous, .plain_data,
     .plain_late, .plain_previous
   );
 
@@ -200,7 +200,7 @@ module pair_control #(
     .clk, .reset, .start(align_start), .abort(stop), .errors_a, .errors_b, .valid_a, .valid_b,
     .done_a(position_done_a), .done_b(position_done_b),
     .found_a(position_found_a), .found_b(position_found_b),
-    .position_a, .position_b, .recentre(recentre), .position_start,
+    .stepping_a, .stepping_b, .recentre(recentre), .position_start,
     .busy(align_busy), .done(align_done), .failed(align_fail), .delay, .delay_on_a
   );
 

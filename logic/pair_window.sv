@@ -1,6 +1,7 @@
 // Aligned words of a pair for the code search. The lane that pair_align delays keeps its last
-// two words, data and late votes, in one history shared by the pair, and its window is taken
-// from that history and the word being read. The other lane's window is its word as read.
+// two words, data and late votes, in one history shared by the pair (the last seven data bits
+// of the word before stay in the lane), and its window is taken from that history and the word
+// being read. The other lane's window is its word as read.
 module pair_window (
   input  logic        clk,
   input  logic        reset,
@@ -13,8 +14,8 @@ module pair_window (
   input  logic [15:0] word_b,
   input  logic [15:0] late_a,
   input  logic [15:0] late_b,
-  input  logic        last_bit_a,
-  input  logic        last_bit_b,
+  input  logic [6:0]  last_bits_a,
+  input  logic [6:0]  last_bits_b,
 
   // Delayed and plain windows, bit 0 the earliest, each with the bit before it
   output logic [15:0] delayed_data,
@@ -32,23 +33,26 @@ module pair_window (
   assign delayed_valid     = delay_on_a ? valid_a : valid_b;
   assign plain_data        = delay_on_a ? word_b : word_a;
   assign plain_late        = delay_on_a ? late_b : late_a;
-  assign plain_previous    = delay_on_a ? last_bit_b : last_bit_a;
+  assign plain_previous    = delay_on_a ? last_bits_b[6] : last_bits_a[6];
 
   // History of the delayed lane. It follows the other lane for two words after the delay
   // moves to it, which the search's settle covers.
   logic [15:0] previous_data, previous_late, older_data, older_late;
+  logic [8:0]  previous_early_bits;
+
+  assign previous_data = {delay_on_a ? last_bits_a : last_bits_b, previous_early_bits};
 
   always_ff @(posedge clk or posedge reset)
     if (reset) begin
-      previous_data <= '0;
-      previous_late <= '0;
-      older_data    <= '0;
-      older_late    <= '0;
+      previous_early_bits <= '0;
+      previous_late       <= '0;
+      older_data          <= '0;
+      older_late          <= '0;
     end else if (delayed_valid) begin
-      previous_data <= delayed_word;
-      previous_late <= delayed_word_late;
-      older_data    <= previous_data;
-      older_late    <= previous_late;
+      previous_early_bits <= delayed_word[8:0];
+      previous_late       <= delayed_word_late;
+      older_data          <= previous_data;
+      older_late          <= previous_late;
     end
 
   // The delay takes bits 31 - delay to 47 - delay of the three words, the lowest one as the

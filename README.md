@@ -122,22 +122,21 @@ counts flops and generic cells after `synth -top odicij_logic -flatten`, then ma
 sizing for an 8 ns target. OpenSTA times the netlist at the slow and the fast
 (1.32 V, -40 °C) Liberty with `logic/synth/odicij_logic.sdc`: ideal clocks, no wires, a 5 %
 derate, and the FIFO crossings bounded at 8 ns (storage read) and 4 ns (Gray pointer). On
-commit 2c99791 it gave:
+commit COMMIT it gave:
 
 | Figure | Value | Aim |
 |---|---|---|
-| Flops | 4,316 | ≤ 4,000 |
-| Generic cells (Yosys) | 28,395 | ≤ 25,000 |
-| Mapped cells | 33,456 | |
-| Area | 502,362 µm² | |
-| Worst setup / hold slack, slow | -1.145 / 0.277 ns (setup TNS -37.0 ns) | ≥ 0 |
-| Worst setup / hold slack, fast | 3.005 / 0.118 ns | ≥ 0 |
+| Flops | 3,972 | ≤ 4,000 |
+| Generic cells (Yosys) | 26,788 | ≤ 25,000 |
+| Mapped cells | 29,611 | |
+| Area | 466,755 µm² | |
+| Worst setup / hold slack, slow | 0.776 / 0.277 ns | ≥ 0 |
+| Worst setup / hold slack, fast | 2.708 / 0.118 ns | ≥ 0 |
 
-The same flow gave 6,071 flops, 43,096 generic cells, 782,768 µm² and -1.527 ns at slow on the
-commit before (0a28c32). Both aims are still missed. The setup misses at slow are the lanes'
-loop filter (the phase detector's word into `cdr_loop`'s phase accumulator, -1.06 ns) and the
-first stage of the code search's vote (the FIFO read through the alignment shifter into the
-registered word sums, -1.15 ns). A run costs about 40 s of CPU, nearly all of it Yosys.
+The same flow gave 4,532 flops, 29,926 generic cells, 35,090 mapped cells, 527,298 µm² and
+-1.167 ns at slow on the commit before (ee234a7). The flops and the timing meet their aims, and
+the generic count is still about 1,800 cells over. `logic/README.md` breaks the count down by
+module. A run costs about 45 s of CPU, nearly all of it Yosys.
 
 ### Simulation cost
 

@@ -32,9 +32,11 @@ Every interpolator line, sign line and thermometer line comes straight from its 
 The checker predicts every bit from the seven before it, so it needs no lock. One wrong bit
 is counted up to three times, because it also spoils the next two predictions.
 
+The phase detector works on the word as the FIFO read presents it, with the last data bit and
+edge sample of the word before, and the majority of its 16 early and late votes is registered.
 The loop adds a proportional step of 1/8 code and an integral term to a phase accumulator on
-every clock, from the majority of the 16 early and late votes of the word read a clock before. The increment is
-clamped to one code, and the output code follows its target (loop code plus scan offset) by at
+every clock from that registered vote, so it acts on the word read a clock before. The integral
+is held within ±16 (six bits), and the increment is at most 3/16 of a code, and the output code follows its target (loop code plus scan offset) by at
 most one step a clock. The encoder turns that code into the 16 unit lines and two sign lines
 of `model/codes.py`, every line from its own flop, and the edge interpolator gets code + 16.
 A step therefore toggles one unit line and, at a quadrant boundary, one sign line.
@@ -45,15 +47,16 @@ Lock is declared after `LOCK_REVERSALS` reversals of the code's direction. A res
 accumulator, and the output code walks back to 0 one step a clock like any other move.
 
 The FIFO holds 4 entries of 16 data and 16 edge samples, and the core domain reads the storage
-directly. A re-centre sets the read pointer on the synchronised write pointer, so every entry is
-read 16 to 24 ns after its write. The reading logic needs 8 ns of that (the storage read's
-maximum delay), and the entry is overwritten 32 ns after its write, which leaves 8 ns either
-way for RXCLK250 to drift as the code moves. Between re-centres the code moves by the loop's
-wander, the eye's move over the compensation codes and the scan's offset, about 35 codes (84 at
-the widest scan of ±63). Even at a whole 4 ns RXCLK250 period for a turn of 64 codes, four
-times what the 1 GHz clock's turn moves it, that is 2.2 ns (5.3 ns). With two entries the
-margin would be gone, since the read's age is only known to within a clock. The storage keeps
-no reset, and the lane flags a slip when a read finds its entry overwritten or not yet
+directly. Each byte goes straight into its half of an entry, and the write pointer moves with the
+second byte. A re-centre sets the read pointer on the synchronised write pointer, so the read of
+an entry ends 16 to 24 ns after that move. The reading logic needs 8 ns of that (the storage
+read's maximum delay), and the first half of the entry is overwritten 28 ns after the move,
+which leaves 8 ns early and 4 ns late for RXCLK250 to drift as the code moves. RXCLK250 moves by
+1 ns for a turn of 64 codes (one period of the forwarded 1 GHz clock). Between re-centres the
+code moves by the loop's wander, the eye's move over the compensation codes and the scan's
+offset, about 35 codes (84 at the widest scan of ±63), which is 0.6 ns (1.3 ns). With two entries
+the margin would be gone, since the read's age is only known to within a clock. The storage
+keeps no reset, and the lane flags a slip when a read finds its entry overwritten or not yet
 written.
 
 ## Pair
@@ -61,8 +64,10 @@ written.
 Each lane's divider and FIFO start on their own, so the two lanes' words are misaligned by any
 number of bits. After lock and after every FIFO re-centre, both lanes wait for two clean words,
 and the received PRBS state of each lane is walked forward one bit a clock until it meets its
-generator's state. The difference of the two counts (modulo 127, folded into -63..63) delays the
-newer lane by up to 31 bits. A pair whose data stays dirty after lock is kicked again.
+generator's state. The pair counts the steps that one lane takes while the other does not, 15
+bits modulo 127 each, and that difference (folded into -63..63) delays the newer lane by up to 31
+bits. Only the delayed lane needs its last two words, so the pair keeps one history of data and
+late votes for whichever lane it delays, and the other lane's window is its word as read. A pair whose data stays dirty after lock is kicked again.
 
 After lock and alignment the pair runs VREF_CENTER once at compensation code 0, so that the
 search compares its candidates at a centred Vref. At the starting Vref (code 32) the sampler
@@ -88,10 +93,14 @@ are compared.
 Every transition gets one vote a lane, early or late, so a cluster's votes are twice its
 transitions and its lead is twice the transitions late on both lanes less those early on
 both. The search counts transitions and half-leads, which scales the products by exactly 1/4.
-A word's four sums are registered before they are added up, and the imbalance
+A word's six counts (transitions, and late and early on both lanes, of each cluster) are
+registered before they are added up, so the subtraction of early from late falls after the
+register, and the imbalance
 (odd lead × even transitions − even lead × odd transitions) is worked out in STEP_WEIGH, one
-bit of the transition counts a clock on a 14-bit adder (11 clocks at `SEARCH_CYCLES` 64). Only
-the size of the imbalance of the code below is kept.
+bit of the transition counts a clock on a 14-bit adder (11 clocks at `SEARCH_CYCLES` 64). The
+imbalance of the code below is kept while the odd cluster leads there, and at the sign change
+the code below is nearer when that imbalance and this code's (zero or less) add up to less than
+zero.
 
 The margin scan then judges the vote's code, the one below and the one above. The widest
 clean run of offsets along the centred Vref row wins, and the vote's code on a tie. Every
@@ -263,36 +272,35 @@ there the scan's choice between them is no better than the offset grid.
 
 The figures below are from one run of `python3 benches/logic.py` (RTL in Icarus 13 with
 cocotb 2.1, around the model with the typical block figures). They are RTL and model figures,
-with no transistor in the loop. The two training simulations ran 29,912 core clocks in all, and
-the whole run cost 183 CPU seconds.
+with no transistor in the loop. The two training simulations ran 31,288 core clocks in all, and
+the whole run cost 225 CPU seconds (about 195 on an idle machine).
 
 | Figure | Value | Limit |
 |---|---|---|
-| `trained_nominal` | 1 (code 5 against the model's best 4, PC 53, Vref code 38) | 1 |
+| `trained_nominal` | 1 (code 4 against the model's best 4, PC 51, Vref code 38) | 1 |
 | `search_code_error` | 1 (over the nominal channel, 20, 100 and 120 ps, and the three offset pairs) | ≤ 1 |
 | `timeout_flagged` | 1 (200 ps channel, 10 search rounds, time-out in CODE_SEARCH) | 1 |
 | `reset_unknown_bits` | 0 | 0 |
 | `failed_cases` | 0 | 0 |
 | one-step violations of the encoder, lines, Vref and thermometer | 0, 0, 0 and 0 | |
 
-The trained codes against the model's best are below. The four misses are channels where the
-model's widths of the two codes differ by 22 mUI (the nominal channel, codes 4 and 5), 12 mUI
-(20 ps), 19 mUI (the nominal channel, codes 3 and 4) and 18 mUI (120 ps), all below one
-offset.
+The trained codes against the model's best are below. Every miss is by one code, which the
+bench allows. On the 20 ps channel the model's widths of codes 1 and 2 differ by 12 mUI, below
+one offset.
 
 | Case | Vote | Trained | Model's best |
 |---|---|---|---|
-| nominal | 5 | 5 | 4 |
+| nominal | 4 | 4 | 4 |
 | skew_20ps | 2 | 2 | 1 |
-| skew_100ps | 7 | 7 | 7 |
-| skew_120ps | 8 | 9 | 8 |
+| skew_100ps | 7 | 6 | 7 |
+| skew_120ps | 8 | 7 | 8 |
 | lanes_1_bit_apart | 4 | 4 | 4 |
-| lanes_2_bits_apart, after its restart | 4 | 3 | 4 |
+| lanes_2_bits_apart, after its restart | 4 | 5 | 4 |
 | lanes_8_bits_apart | 3 | 3 | 3 |
 
 The nominal case's first scan read its 35 points with only the corrupted point dirty (255
-errors), an eye of 7 offsets by 5 Vref codes around the trained Vref 38, and frozen codes 50
-and 52. With the old settle of 10 clocks the same point read 174 errors and the point after it
+errors), an eye of 7 offsets by 5 Vref codes around the trained Vref 38, and frozen codes 53
+and 51. With the old settle of 10 clocks the same point read 174 errors and the point after it
 82. On the RTL before these repairs, the restart of lanes_2_bits_apart moved both lanes'
 interpolator lines and Vref by more than one step in an update.
 
@@ -300,7 +308,43 @@ A case that does not train has no code distance, and `search_code_error` is then
 With early and late swapped in the phase detector, no pair locks, every case times out in
 CDR_LOCK and `trained_nominal` reads 0.
 
-Yosys (`read_slang`, `synth -top odicij_logic -flatten`, `stat`) counts 6,287 flops in 44,654
-generic cells, 216 flops and 1,558 cells more than before the host scan and the single-step
-Vref and thermometer. The imbalance kept for the code below adds 28 flops a pair. The eight
-FIFOs hold 2,048 of the flops, and the shmoo keeps no array of counters.
+## Size and timing
+
+`make synth` (`logic/synth/synth.py`) counts the flops and generic cells after Yosys's `synth`,
+maps to the kit's cells against the slow Liberty and times the netlist with OpenSTA at the slow
+and fast Liberty. On commit COMMIT it gave:
+
+| Figure | Value | Aim |
+|---|---|---|
+| Flops | 3,972 | ≤ 4,000 |
+| Generic cells (Yosys `synth`) | 26,788 | ≤ 25,000 |
+| Mapped cells (slow Liberty) | 29,611 | |
+| Area | 466,755 µm² | |
+| Worst setup / hold slack, slow (1.08 V, 125 °C) | 0.776 / 0.277 ns | ≥ 0 |
+| Worst setup / hold slack, fast (1.32 V, -40 °C) | 2.708 / 0.118 ns | ≥ 0 |
+
+By module with the hierarchy kept (`read_slang --keep-hierarchy`, `synth`), in generic cells and
+flops for all instances:
+
+| Module | Instances | Cells | Flops |
+|---|---|---|---|
+| `pair_control` (sequencer) | 4 | 4,337 | 504 |
+| `code_vote` | 4 | 3,856 | 456 |
+| `rx_deserializer_8to16` | 8 | 3,064 | 1,168 |
+| `margin_scan` | 4 | 2,900 | 480 |
+| `bit_count` (24 in the votes, 16 in the loops) | 40 | 2,560 | 0 |
+| `cdr_loop` | 8 | 2,222 | 240 |
+| register bus (`odicij_logic` itself) | 1 | 1,905 | 100 |
+| `pair_window` | 4 | 1,400 | 224 |
+| `lane_logic` | 8 | 1,152 | 280 |
+| `prbs7_checker` | 8 | 880 | 40 |
+| `pair_align` | 4 | 804 | 116 |
+| `interpolator_encoder` | 8 | 746 | 280 |
+| `phase_detector` | 8 | 512 | 0 |
+| `prbs7_generator` | 8 | 128 | 64 |
+
+The flat count merges one flop a lane, because the data interpolator's SI and the edge
+interpolator's SQ are the same line. The generic count misses its aim by about 1,800 cells. The
+code vote (`code_vote`, its six counts and `pair_window`) costs about 1,700 cells a pair, and
+its products are what a smaller vote would have to give up, for example by counting both
+clusters to the same number of transitions, or by one vote shared by the four pairs in turn.
