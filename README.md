@@ -122,7 +122,7 @@ counts flops and generic cells after `synth -top odicij_logic -flatten`, then ma
 sizing for an 8 ns target. OpenSTA times the netlist at the slow and the fast
 (1.32 V, -40 °C) Liberty with `logic/synth/odicij_logic.sdc`: ideal clocks, no wires, a 5 %
 derate, and the FIFO crossings bounded at 8 ns (storage read) and 4 ns (Gray pointer). On
-commit COMMIT it gave:
+commit 0e18c3d it gave:
 
 | Figure | Value | Aim |
 |---|---|---|

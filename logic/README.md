@@ -25,7 +25,9 @@ compensation-code search and the margin scan. The top level is `odicij_logic`.
 | `bus_address`, `bus_write_data`, `bus_write`, `bus_read` | 8, 16, 1, 1 | `clk` | register bus |
 | `bus_read_data` | 16 | `clk` | read data, one clock after the strobe |
 
-Every interpolator line, sign line and thermometer line comes straight from its own flop.
+Every interpolator line, sign line and thermometer line comes straight from a flop. The data
+interpolator's SI and the edge interpolator's SQ are the same line, and Yosys drives both from
+one flop.
 
 ## Lane
 
@@ -135,8 +137,8 @@ The default of 20 leaves 8 clocks of margin. With a settle of 10 in the bench, 2
 point's 8 words belonged to the point before.
 
 Every code the pair drives moves by at most one step a clock: the interpolator codes (the
-loop's output code follows its target), Vref (the output register follows the scan or the
-locked code) and the thermometer (one line a clock). A restart, a time-out or the end of a
+loop's output code follows its target), Vref (the scan's own register, which walks to the
+locked code between scans) and the thermometer (one line a clock). A restart, a time-out or the end of a
 scan therefore never jumps a code. This matters most for Vref, because the DAC does not settle
 a jump from code 63 to 36 within 16 ns at slow and cold.
 
@@ -312,7 +314,7 @@ CDR_LOCK and `trained_nominal` reads 0.
 
 `make synth` (`logic/synth/synth.py`) counts the flops and generic cells after Yosys's `synth`,
 maps to the kit's cells against the slow Liberty and times the netlist with OpenSTA at the slow
-and fast Liberty. On commit COMMIT it gave:
+and fast Liberty. On commit 0e18c3d it gave:
 
 | Figure | Value | Aim |
 |---|---|---|
@@ -343,8 +345,8 @@ flops for all instances:
 | `phase_detector` | 8 | 512 | 0 |
 | `prbs7_generator` | 8 | 128 | 64 |
 
-The flat count merges one flop a lane, because the data interpolator's SI and the edge
-interpolator's SQ are the same line. The generic count misses its aim by about 1,800 cells. The
-code vote (`code_vote`, its six counts and `pair_window`) costs about 1,700 cells a pair, and
-its products are what a smaller vote would have to give up, for example by counting both
+These add up to 26,486 cells (with the ten reset synchronisers), a little under the flat count,
+where ABC maps the whole design at once. The generic count misses its aim by about 1,800 cells.
+The code vote (`code_vote`, its six counts and `pair_window`) costs about 1,700 cells a pair,
+and its products are what a smaller vote would have to give up, for example by counting both
 clusters to the same number of transitions, or by one vote shared by the four pairs in turn.
