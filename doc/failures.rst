@@ -614,6 +614,54 @@ Trained code one above the model's best
    makes it 16 ps narrower. The scan now dwells 8 clocks (one PRBS7 period) a point, and the
    search takes whichever of the two codes around the sign change has the smaller imbalance.
 
+Scan points counted the point before
+   The margin scan started counting 12 clocks after each move, while a sample takes about 13
+   clocks from the interpolator code to the error counter, so 2 to 3 of a point's 8 words came
+   from the point before. In a logic-bench probe a point next to a corrupted one read 82 errors.
+   The scan now settles 20 clocks, longer than the whole pipeline with margin, and the bench
+   corrupts one point and requires its neighbours clean.
+
+Scan coordinates a point ahead on the bus
+   The bus read a point's coordinates from the scan's live position, one point ahead of its error
+   count. The coordinates, the count and the point number are now latched together when a point
+   ends, and both point registers carry the low bits of the point number so that a torn read
+   shows.
+
+Restart jumped the interpolator code
+   A restart from READY cleared the loop's code in one clock, 14 unit lines and a sign line at
+   once from code 50, which can put a runt edge on the interpolated clock. The code now walks back
+   one step a clock, and the one-step checks run over a case restarted from READY.
+
+Code candidates ranked at the starting Vref
+   The search ranked its three candidate codes by eye width at Vref code 32, 58 mV below the
+   eye's centre on the nominal channel, because Vref was centred only after the search. Vref is
+   now centred before the search as well as after it.
+
+Logic too large for the flow
+   The logic synthesised to 6,071 flops and 43,096 generic cells, and one trial of the kit's
+   stock flow spent 39 minutes in placement and clock-tree repair and missed setup at slow on the
+   vote's 13 by 14 bit products. The FIFO was cut to four entries written a byte at a time with
+   no reset on its storage, the PRBS generator now runs in the transmit domain, the vote
+   compares its clusters bit-serially with no multiplier, the popcounts are trees, each pair
+   keeps one alignment history, and every counter was cut to its range.
+
+Vref DAC carry step slower than a core clock
+   Rerun at the crossed corners, the Vref DAC settled a single step at the carry from code 31
+   to 32 in 8.1 to 10.2 ns, against 2.0 to 2.7 ns for other single steps, while the logic moved
+   Vref up to one step every 8 ns clock.
+
+Carry step timed at its glitch
+   The first measure of the DAC's carry step took the first rising crossing of half a step below
+   code 32 and read 0.04 to 0.07 ns, because the step's glitch crosses that level at once. The
+   deck now takes the last instant outside half a step of code 32.
+
+Scan prediction too pessimistic
+   The first prediction of the margin scan took the bits beyond the model's patterns at their
+   least favourable sum, and points with up to 11 expected wrong bits read clean in a trial
+   against the model's own sampled decisions, so the scan's width sat a step outside the
+   prediction. A point is now dirty only when its expected count is above 5 with those bits at
+   their mean, and clean only below 0.05 with them at their worst.
+
 Transmitter reset released on the clock edge
    The lane bench released the transmitter's RSTB 250 ps after an I_IN edge, meant to sit between
    clock edges. The buffered I follows I_IN by 230 to 410 ps over the corners, so the release fell

@@ -205,9 +205,13 @@ The block figures are the decks that measure, at the corner, every figure the mo
 the timing of line B's bench sources. By deck, in CPU seconds at typical, slow and fast: delay
 268, 179 and 360; interpolator latency 141, 89 and 154; transmitter path 87, 62 and 126; front
 end 43, 36 and 45; forwarded clock 25, 15 and 35; channel 6, 6 and 6; the DC sweeps and the
-driver under 2. They run three times a corner in a whole sign-off (the `lane` and `model`
-benches and the planted model fault), and stay under the budget of 1,000 CPU seconds a corner
-(aim 600, missed at fast). The runs took 23, 16 and 31 minutes of wall time. An iteration costs
+driver under 2. The `lane` and `model` benches of a corner share one measurement: the first
+to start measures and stores the figures under `build/block_figures/`, keyed by a hash of
+everything that decides them (the decks' sources, the netlist, every included file, the kit's
+set-up, the corner and the tool versions), and the other waits on the store's lock and reads
+them, printing the key and what the measurement cost. The planted model fault changes the
+netlist, so it measures its own. A whole sign-off thus runs the block decks twice a corner, and
+they stay under the budget of 1,000 CPU seconds a corner (aim 600, missed at fast). The runs took 23, 16 and 31 minutes of wall time. An iteration costs
 about 29 ms, about 10 µs for each transistor as in the first lane, and the trained deck takes
 129 to 167 time points a ns, because the clock and data edges of the two ends fall at unrelated
 times. The budget of 6 CPU seconds a bit at typical is missed by a little in these runs and
