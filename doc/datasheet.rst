@@ -703,6 +703,11 @@ The block decks ran at the same crossings after the 8:2 tree's selects were reti
      - 9.87 ns, 2.13 ns
      - 13.77 ns, 2.75 ns
      - 11.30 ns, 1.99 ns
+   * - ``rx_frontend``: Vref DAC settling, codes 37 to 31 and the carry step 31 to 32
+     - 9.69 ns, 10.18 ns
+     - 5.20 ns, 8.15 ns
+     - 7.46 ns, 9.74 ns
+     - 6.11 ns, 8.35 ns
    * - ``clock_path``: receiver CML swing, CLK against CLKB
      - 331 mV, -6.5 ps
      - 492 mV, -4.2 ps
@@ -718,10 +723,18 @@ The first run of these decks found the 8:2 tree reading 28 of 48 bits at the loc
 which the retimed selects mended (see the design failures), and ``tx_cij_path`` reading 20 of 30
 bits at code 9 at both slow crossings, which was the deck's fixed read instant and not the
 circuit. At slow and cold the bias reference falls to 70 µA and the Vref DAC does not settle to
-half a step within 16 ns after a jump from code 63 to 36. Single steps settle within 2.6 ns,
-and the margin scan moves Vref one step at a time with eight core clocks (64 ns) on each point.
-The one long move, to the middle of the column at the end of the Vref centring, takes longer at
-slow and cold. It is recorded here and not mended.
+half a step within 16 ns after a jump from code 63 to 36.
+
+The logic no longer makes such a jump. Every Vref change is one code, in the scan, in both Vref
+centring passes, on a restart and on the way back from a scan, and the ``rx_frontend`` deck was
+rerun at the four crossings with a carry step added (``signoff sim -j 2 --samples 0
+benches/crossed/crossed.toml rx_frontend``, 2026-12-21, schematic). A step of one code settles
+to half a step in 2.0 to 2.7 ns, but the carry step from 31 to 32, where every bit of the DAC
+turns, takes 8.1 to 10.2 ns, longer than the 8 ns core clock. The logic therefore moves Vref at
+most one code every two core clocks (16 ns), and a scan point counts errors only after its
+settle of 20 clocks. Every deck read every bit at every crossing. The slow and cold run reports
+its 63 to 36 jump as not settled within its 16 ns window, which signoff lists as a measure that
+found nothing.
 
 Lane
 ----
