@@ -43,11 +43,12 @@ BENCH_PARAMETERS = {
     "LOCK_REVERSALS": 8,
     "TIMEOUT_CLOCKS": 1024,
     "TIMEOUT_LOCK": 4096,
-    # A round of ten codes 10 x 68, three candidate scans 3 x 1,486 (settle, 33 points, walks
-    # out and back, rest, alignment): 5,138 clocks
+    # A round of ten codes up to 10 x 222 (81 of its own, up to 141 waiting for the other
+    # pairs' votes), three candidate scans 3 x 1,486 (settle, 33 points, walks out and back,
+    # rest, alignment): 6,678 clocks
     "TIMEOUT_SEARCH": 8000,
-    # Settle 33, the walk out up to 52, 53 points, the walk back 52, rest 27, the move to the
-    # centre 52 and alignment 204: 2,328 clocks
+    # Settle 33, the walk out up to 104 (Vref steps every other clock), 53 points, the walk
+    # back 104, rest 27, the move to the centre 104 and alignment 204: 2,484 clocks
     "TIMEOUT_VREF": 3500,
     # 258 clocks an attempt
     "TIMEOUT_VERIFY": 2048,

@@ -3,8 +3,8 @@
 // and back, so the FIFO sees RXCLK250 drift by one code at a time. Each point's coordinates,
 // error count and serial number are latched together as the point ends; only the clean run
 // along the reference Vref row (width) and the clean run down the centre column (height) are
-// kept. The scan's Vref is the pair's, and between scans it walks to the reference one step a
-// clock. The reference must hold while a scan runs.
+// kept. The scan's Vref is the pair's, and between scans it walks to the reference. The
+// reference must hold while a scan runs.
 module margin_scan #(
   // Counting starts with the checker's result registered SETTLE + 1 clocks after a move.
   // A sample taken after the move needs 13 clocks to get there: 2 for the code flop and the
@@ -97,6 +97,25 @@ module margin_scan #(
   assign vref_step    = vref_there ? vref : (vref < vref_goal) ? vref + 1'b1 : vref - 1'b1;
   assign offset_step  = offset_there ? offset : (offset < offset_goal) ? offset + 1'b1 : offset - 1'b1;
 
+  // Vref takes a step at most every other clock. The DAC's carry step (code 31 to 32, every
+  // bit turning) needs up to 10.2 ns at slow and cold to settle within half a step, so a
+  // step every clock (8 ns) could start the next before it has settled. Within the shmoo a
+  // point's settle and dwell lie between two Vref steps, so the pace never holds a point's
+  // step back.
+  logic vref_rested, vref_move;
+
+  assign vref_move = vref_rested && !vref_there && !abort
+                   && (phase == IDLE || phase == OUTWARD || phase == NEXT || phase == RETURNING);
+
+  always_ff @(posedge clk or posedge reset)
+    if (reset) begin
+      vref        <= 6'(VREF_START);
+      vref_rested <= 1'b1;
+    end else begin
+      vref_rested <= !vref_move;
+      if (vref_move) vref <= vref_step;
+    end
+
   assign busy     = phase != IDLE;
   assign freeze   = busy;
   assign counting = phase == COUNTING;
@@ -111,7 +130,6 @@ module margin_scan #(
       timer        <= '0;
       rising       <= 1'b1;
       offset       <= '0;
-      vref         <= 6'(VREF_START);
       span         <= '0;
       low          <= '0;
       high         <= '0;
@@ -145,14 +163,11 @@ module margin_scan #(
             span        <= half_span;
             low         <= vref_low;
             high        <= vref_high;
-          end else begin
-            vref <= vref_step;
           end
 
         // Out to the first point by single steps
         OUTWARD: begin
           offset <= offset_step;
-          vref   <= vref_step;
           if (offset_there && vref_there) begin
             phase <= SETTLING;
             timer <= TIMER_BITS'(SETTLE);
@@ -204,13 +219,11 @@ module margin_scan #(
 
           phase <= SETTLING;
           timer <= TIMER_BITS'(SETTLE);
-          if (!vref_there) begin
-            vref <= vref_step;
-          end else if (!offset_there) begin
+          if (vref_there && !offset_there) begin
             offset     <= offset_step;
             rising     <= ~rising;
             column_run <= '0;
-          end else begin
+          end else if (vref_there) begin
             phase <= RETURNING;
           end
         end
@@ -218,7 +231,6 @@ module margin_scan #(
         // Back to the frozen code and the reference Vref by single steps
         RETURNING: begin
           offset <= offset_step;
-          vref   <= vref_step;
           if (offset_there && vref_there) begin
             phase <= RESTING;
             timer <= TIMER_BITS'(SETTLE);

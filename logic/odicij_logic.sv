@@ -1,13 +1,14 @@
 // Logic of the slice: eight lanes as four pairs, with a register bus.
 // Every lane runs its own PRBS, 16:8 and 8:16, checker and interpolator loop. Every pair runs
-// its own sequencer, alignment, code search and margin scan. Lanes 2p and 2p+1 form pair p,
-// the even lane being lane A. Registers are read one clock after the read strobe, and a
-// scan point's three registers are latched together, so a host that polls the point count
-// and then reads the point never mixes two points.
+// its own sequencer, alignment, code search and margin scan, and the pairs take the search's
+// vote in turn. Lanes 2p and 2p+1 form pair p, the even lane being lane A. Registers are read
+// one clock after the read strobe, and a scan point's three registers are latched together,
+// so a host that polls the point count and then reads the point never mixes two points.
 //
-// Time-outs at the default parameters, with every code moving one step a clock: a scan
-// point takes SCAN_SETTLE + SCAN_DWELL + 2 = 30 clocks, an alignment up to 204 (8 to wait,
-// 64 for two clean words, 127 to walk the PRBS state, 5 to hand over).
+// Time-outs at the default parameters, with every interpolator code moving one step a clock
+// and Vref one step every two: a scan point takes SCAN_SETTLE + SCAN_DWELL + 2 = 30 clocks, an
+// alignment up to 204 (8 to wait, 64 for two clean words, 127 to walk the PRBS state, 5 to
+// hand over).
 module odicij_logic #(
   parameter int SEARCH_SETTLE = 64,
   parameter int SEARCH_CYCLES = 64,
@@ -30,11 +31,12 @@ module odicij_logic #(
   // An attempt is at most 512 clocks to lock (the walk back after a restart, 32 codes, fits
   // in it) and 204 to align, so 8192 allows 11 attempts
   parameter int TIMEOUT_LOCK = 8192,
-  // A round of ten codes takes 10 x 132 clocks, and the three candidate scans (33 offsets by
-  // 3 rows) 3 x 3,296 with their walks out and back and alignment: 11,208 in all
+  // A code takes 146 clocks and up to 240 more while the other three pairs hold the vote, so
+  // a round of ten codes takes up to 3,860. The three candidate scans (33 offsets by 3 rows)
+  // take 3 x 3,296 with their walks out and back and alignment: 13,748 in all
   parameter int TIMEOUT_SEARCH = 32768,
-  // Settle 65, the walk out to row 0 up to 63, 64 points, the walk back 63, rest 21, the
-  // move to the centre 63 and alignment 204: 2,400 clocks a pass
+  // Settle 65, the walk out to row 0 up to 126, 64 points, the walk back 126, rest 21, the
+  // move to the centre 126 and alignment 204: 2,588 clocks a pass
   parameter int TIMEOUT_VREF = 8192,
   // 258 clocks an attempt
   parameter int TIMEOUT_VERIFY = 4096
@@ -116,6 +118,19 @@ module odicij_logic #(
   logic [5:0]        scan_vref_low [4];
   logic [5:0]        scan_vref_high [4];
 
+  // Shared vote
+  logic [63:0]       delayed_data, delayed_late, plain_data, plain_late;
+  logic [3:0]        delayed_previous, plain_previous, vote_request, vote_grant, vote_clear;
+  logic [3:0]        vote_count, vote_weigh, vote_keep, vote_below;
+  logic              weighed, odd_leads, previous_closer;
+
+  code_vote #(.SEARCH_CYCLES(SEARCH_CYCLES), .PAIRS(4)) vote (
+    .clk, .reset(core_reset), .delayed_data, .delayed_late, .delayed_previous, .plain_data,
+    .plain_late, .plain_previous, .request(vote_request), .grant(vote_grant), .clear(vote_clear),
+    .count(vote_count), .weigh(vote_weigh), .keep_size(vote_keep), .below(vote_below),
+    .weighed, .odd_leads, .previous_closer
+  );
+
   for (genvar lane = 0; lane < 8; lane++) begin : lanes
     localparam int PAIR = lane / 2;
 
@@ -169,6 +184,13 @@ module odicij_logic #(
       .stepping_a(stepping[A]), .stepping_b(stepping[B]),
       .word_a(word[A]), .late_a(late[A]), .last_bits_a(last_bits[A]),
       .word_b(word[B]), .late_b(late[B]), .last_bits_b(last_bits[B]),
+      .delayed_data(delayed_data[16*pair +: 16]), .delayed_late(delayed_late[16*pair +: 16]),
+      .delayed_previous(delayed_previous[pair]), .plain_data(plain_data[16*pair +: 16]),
+      .plain_late(plain_late[16*pair +: 16]), .plain_previous(plain_previous[pair]),
+      .vote_request(vote_request[pair]), .vote_grant(vote_grant[pair]),
+      .vote_clear(vote_clear[pair]), .vote_count(vote_count[pair]), .vote_weigh(vote_weigh[pair]),
+      .vote_keep(vote_keep[pair]), .vote_below(vote_below[pair]), .weighed, .odd_leads,
+      .previous_closer,
       .recentre(recentre[pair]), .loop_enable(loop_enable[pair]),
       .loop_restart(loop_restart[pair]), .loop_kick(loop_kick[pair]),
       .freeze(freeze[pair]), .offset(offset[pair]),

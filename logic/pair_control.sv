@@ -7,7 +7,8 @@
 // smaller imbalance, and the margin scan judges the vote's code and its two neighbours at
 // the centred Vref (widest eye wins, the vote's code on a tie). A second VREF_CENTER pass
 // centres Vref on the chosen code. In READY the host can start a margin scan of its own.
-// Interpolator, Vref and thermometer codes all move by at most one step a clock.
+// The vote is shared with the other pairs and taken in turn. Interpolator and thermometer
+// codes move by at most one step a clock, and Vref by one step every two clocks.
 module pair_control #(
   parameter int SEARCH_SETTLE = 64,
   parameter int SEARCH_CYCLES = 64,
@@ -53,6 +54,24 @@ module pair_control #(
   input  logic [15:0]       late_b,
   input  logic [6:0]        last_bits_b,
 
+  // Shared code vote
+  output logic [15:0]       delayed_data,
+  output logic [15:0]       delayed_late,
+  output logic              delayed_previous,
+  output logic [15:0]       plain_data,
+  output logic [15:0]       plain_late,
+  output logic              plain_previous,
+  output logic              vote_request,
+  input  logic              vote_grant,
+  output logic              vote_clear,
+  output logic              vote_count,
+  output logic              vote_weigh,
+  output logic              vote_keep,
+  output logic              vote_below,
+  input  logic              weighed,
+  input  logic              odd_leads,
+  input  logic              previous_closer,
+
   output logic              recentre,
   output logic              loop_enable,
   output logic              loop_restart,
@@ -94,7 +113,7 @@ module pair_control #(
   localparam logic [3:0] STEP_ENTER = 4'd0, STEP_WAIT = 4'd1, STEP_COUNT = 4'd2, STEP_DECIDE = 4'd3,
                          STEP_SCAN_SET = 4'd4, STEP_SCAN = 4'd5, STEP_SCAN_ALIGN = 4'd6,
                          STEP_JUDGE = 4'd7, STEP_VREF_MOVE = 4'd8, STEP_ALIGN = 4'd9,
-                         STEP_WEIGH = 4'd10;
+                         STEP_WEIGH = 4'd10, STEP_QUEUE = 4'd11;
 
   function automatic int larger(input int first, input int second);
     return first > second ? first : second;
@@ -119,8 +138,8 @@ module pair_control #(
 
   // Aligned words. The votes do not depend on which lane is which, so the search takes the
   // delayed and the plain window as they come; data_a and data_b name the aligned words.
-  logic [15:0] delayed_data, delayed_late, plain_data, plain_late, data_a, data_b;
-  logic        delayed_previous, plain_previous, delay_on_a;
+  logic [15:0] data_a, data_b;
+  logic        delay_on_a;
   logic [4:0]  delay;
 
   pair_window window (
@@ -134,17 +153,16 @@ module pair_control #(
   assign delay_a = delay_on_a ? delay : '0;
   assign delay_b = delay_on_a ? '0 : delay;
 
-  // Votes of the code search
-  logic weighed, odd_leads, previous_closer, keep_size;
+  // The vote is held from the grant to the decision, and a restart or time-out lets it go
+  logic searching;
 
-  code_vote #(.SEARCH_CYCLES(SEARCH_CYCLES)) vote (
-    .clk, .reset, .delayed_data, .delayed_late, .delayed_previous, .plain_data, .plain_late,
-    .plain_previous,
-    .clear(state == CODE_SEARCH && step == STEP_WAIT),
-    .count(state == CODE_SEARCH && step == STEP_COUNT && valid_a && valid_b),
-    .weigh(state == CODE_SEARCH && step == STEP_WEIGH),
-    .keep_size, .below(dc != 0), .weighed, .odd_leads, .previous_closer
-  );
+  assign searching    = state == CODE_SEARCH;
+  assign vote_request = searching && (step == STEP_QUEUE || step == STEP_COUNT
+                                      || step == STEP_WEIGH || step == STEP_DECIDE);
+  assign vote_clear   = searching && step == STEP_QUEUE && vote_grant;
+  assign vote_count   = searching && step == STEP_COUNT && valid_a && valid_b;
+  assign vote_weigh   = searching && step == STEP_WEIGH;
+  assign vote_below   = dc != 0;
 
   // Margin scan and alignment; a restart stops both as a time-out does
   logic       scan_start, scan_busy, scan_done, scan_counting, align_start, align_busy, align_done;
@@ -183,8 +201,8 @@ module pair_control #(
       end
     endcase
 
-  // The scan drives Vref, and between scans walks it to the locked code one step a clock,
-  // so that a restart, an abort or the end of a scan never jumps the DAC
+  // The scan drives Vref, and between scans walks it to the locked code, so that a restart, an
+  // abort or the end of a scan never jumps the DAC
   margin_scan #(.SETTLE(SCAN_SETTLE), .DWELL(SCAN_DWELL), .VREF_START(VREF_START)) scan (
     .clk, .reset, .start(scan_start), .abort(stop), .half_span, .vref_low(rows_low),
     .vref_high(rows_high), .vref_reference(vref_locked),
@@ -242,7 +260,7 @@ module pair_control #(
                && state != MARGIN_SCAN;
 
   // The size of the imbalance is kept for the code below as the search steps up
-  assign keep_size = !restart && !abort && state == CODE_SEARCH && step == STEP_DECIDE
+  assign vote_keep = !restart && !abort && state == CODE_SEARCH && step == STEP_DECIDE
                    && odd_leads && dc != 4'd9;
 
   // Thermometer lines, each from its own flop, one line a clock towards the code
@@ -370,11 +388,12 @@ module pair_control #(
               timer <= TIMER_BITS'(SEARCH_SETTLE);
             end
             STEP_WAIT:
-              if (timer == 0) begin
+              if (timer == 0) step <= STEP_QUEUE;
+              else timer <= timer - 1'b1;
+            STEP_QUEUE:
+              if (vote_grant) begin
                 step  <= STEP_COUNT;
                 timer <= TIMER_BITS'(SEARCH_CYCLES - 1);
-              end else begin
-                timer <= timer - 1'b1;
               end
             STEP_COUNT:
               if (timer == 0) step <= STEP_WEIGH;
@@ -455,13 +474,14 @@ module pair_control #(
                 eye_height <= scan_height;
                 step       <= STEP_VREF_MOVE;
               end
-            STEP_VREF_MOVE:
-              if (vref_locked < vref_target) vref_locked <= vref_locked + 1'b1;
-              else if (vref_locked > vref_target) vref_locked <= vref_locked - 1'b1;
-              else begin
+            // The reference moves at once, and the scan walks Vref after it at its own pace
+            STEP_VREF_MOVE: begin
+              vref_locked <= vref_target;
+              if (vref == vref_target) begin
                 align_start <= 1'b1;
                 step        <= STEP_ALIGN;
               end
+            end
             STEP_ALIGN:
               if (align_done) begin
                 align_failed <= align_fail;

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "logic"
 
 from checks import (CheckError, clean_runs, decode_lines, fold, neighbours,  # noqa: E402
                     one_step, prbs_phase, search_code_error, serpentine, thermometer_value,
-                    toggles, unknown_bits, vref_step)
+                    toggles, unknown_bits, vref_step, vref_too_soon)
 from model.codes import interpolator_lines  # noqa: E402
 
 
@@ -95,6 +95,21 @@ def test_vref_step():
         vref_step(64, 63)
     with pytest.raises(CheckError):
         vref_step(None, 3)
+
+
+def test_vref_too_soon():
+    assert vref_too_soon(10, 11)
+    assert not vref_too_soon(10, 12)
+    assert not vref_too_soon(10, 30)
+    assert not vref_too_soon(None, 0)
+    with pytest.raises(CheckError):
+        vref_too_soon(12, 10)
+    with pytest.raises(CheckError):
+        vref_too_soon(10, 10)
+    with pytest.raises(CheckError):
+        vref_too_soon(10, None)
+    with pytest.raises(CheckError):
+        vref_too_soon("10", 12)
 
 
 def test_serpentine_order():

@@ -10,6 +10,9 @@ from model.codes import INTERP_CODES, INTERP_UNITS, interpolator_lines  # noqa: 
 
 
 VREF_CODES = 64
+# Two Vref changes of a lane are at least this many core clocks apart, so that the DAC's carry
+# step has settled before the next
+VREF_PACE_CLOCKS = 2
 PRBS7_PERIOD = 127
 
 
@@ -88,6 +91,18 @@ def vref_step(before, after):
         if not isinstance(code, int) or not 0 <= code < VREF_CODES:
             raise CheckError(f"Vref code {code!r} is out of 0..{VREF_CODES - 1}")
     return abs(after - before)
+
+
+def vref_too_soon(last_change, clock):
+    """True when a Vref change at this clock comes less than VREF_PACE_CLOCKS after the lane's
+    last one (None when it has not changed before)."""
+    if not isinstance(clock, int) or clock < 0:
+        raise CheckError(f"clock {clock!r} is not a clock number")
+    if last_change is None:
+        return False
+    if not isinstance(last_change, int) or not 0 <= last_change < clock:
+        raise CheckError(f"last Vref change at {last_change!r} does not come before clock {clock}")
+    return clock - last_change < VREF_PACE_CLOCKS
 
 
 def serpentine(half_span, low, high):

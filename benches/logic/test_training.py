@@ -15,7 +15,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parents[1]))
 
 from checks import (CheckError, decode_lines, one_step, prbs_phase, thermometer_value,  # noqa: E402
-                    vref_step)
+                    vref_step, vref_too_soon)
 
 from model.lane_model import LaneModel  # noqa: E402
 
@@ -115,6 +115,7 @@ class Bench:
         self.code = [0] * LANES
         self.lines = [None] * LANES
         self.vref = [None] * LANES
+        self.vref_changed = [None] * LANES
         self.dc = [None] * 4
         self.step_violations = [{"lines": 0, "vref": 0, "dc": 0} for _ in range(4)]
         self.line_errors = 0
@@ -143,8 +144,12 @@ class Bench:
         edge_i, edge_q = self.read_dut("edge_sign_i"), self.read_dut("edge_sign_q")
         for lane in range(LANES):
             pair = lane // 2
-            if self.vref[lane] is not None and vref_step(self.vref[lane], vref_codes[lane]) > 1:
-                self.step_violations[pair]["vref"] += 1
+            if self.vref[lane] is not None and vref_codes[lane] != self.vref[lane]:
+                if vref_step(self.vref[lane], vref_codes[lane]) > 1:
+                    self.step_violations[pair]["vref"] += 1
+                if vref_too_soon(self.vref_changed[lane], self.cycle):
+                    self.step_violations[pair]["vref"] += 1
+                self.vref_changed[lane] = self.cycle
             self.vref[lane] = vref_codes[lane]
             lines = ((data_units >> 16 * lane) & 0xFFFF, (data_i >> lane) & 1, (data_q >> lane) & 1)
             edge = ((edge_units >> 16 * lane) & 0xFFFF, (edge_i >> lane) & 1, (edge_q >> lane) & 1)
