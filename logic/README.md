@@ -76,9 +76,9 @@ search compares its candidates at a centred Vref. At the starting Vref (code 32)
 sits about 58 mV below the middle of the nominal eye (code 39), and the candidates' widths
 there say little about the eye at the centre.
 
-The search starts at compensation code 0. At every code it waits `SEARCH_SETTLE` clocks and
-then counts, for `SEARCH_CYCLES` words, the early and late votes of even-mode and odd-mode
-transitions of both victims apart. The odd cluster leads while its share of late votes
+The search starts at compensation code 0. At every code it waits `SEARCH_SETTLE` clocks,
+takes the vote (see below) and then counts, for `SEARCH_CYCLES` words, the early and late votes
+of even-mode and odd-mode transitions of both victims apart. The odd cluster leads while its share of late votes
 exceeds the even cluster's, and the code is stepped up while it does. The signed imbalance of
 the two shares is kept for the code below, and at the first code where the odd cluster no
 longer leads the vote takes whichever of the two codes has the smaller imbalance (this code on
@@ -95,14 +95,23 @@ are compared.
 Every transition gets one vote a lane, early or late, so a cluster's votes are twice its
 transitions and its lead is twice the transitions late on both lanes less those early on
 both. The search counts transitions and half-leads, which scales the products by exactly 1/4.
-A word's six counts (transitions, and late and early on both lanes, of each cluster) are
-registered before they are added up, so the subtraction of early from late falls after the
-register, and the imbalance
-(odd lead × even transitions − even lead × odd transitions) is worked out in STEP_WEIGH, one
-bit of the transition counts a clock on a 14-bit adder (11 clocks at `SEARCH_CYCLES` 64). The
-imbalance of the code below is kept while the odd cluster leads there, and at the sign change
-the code below is nearer when that imbalance and this code's (zero or less) add up to less than
-zero.
+The two windows are registered as they enter the vote, and a word's six counts (transitions,
+and late and early on both lanes, of each cluster) are added up from that register a clock
+later. The imbalance (odd lead × even transitions − even lead × odd transitions) is worked out
+in STEP_WEIGH, one bit of the transition counts a clock on a 14-bit adder (11 clocks at
+`SEARCH_CYCLES` 64). The imbalance of the code below is kept while the odd cluster leads there,
+and at the sign change the code below is nearer when that imbalance and this code's (zero or
+less) add up to less than zero.
+
+One vote (`code_vote`) serves all four pairs, which take it in turn. A pair asks for it once
+its code has settled (STEP_QUEUE) and holds it from the grant through counting, weighing and
+the decision, 80 clocks at the defaults and 47 in the bench. The pairs are served round
+robin, so a pair waits for at most the other three at every code, up to 240 clocks at the
+defaults. The vote keeps each pair's imbalance of the code below in a register of that pair's
+own, and a restart or time-out drops the request and frees the vote. Each pair keeps its own
+aligned windows (`pair_window`), so a pair's first word after the grant is already a true
+one. Four votes cost about 5,400 generic cells with their counts, and the shared one costs
+about 2,100 with its multiplexer.
 
 The margin scan then judges the vote's code, the one below and the one above. The widest
 clean run of offsets along the centred Vref row wins, and the vote's code on a tie. Every
@@ -136,11 +145,19 @@ after the move needs 13 clocks to get there:
 The default of 20 leaves 8 clocks of margin. With a settle of 10 in the bench, 2 to 3 of a
 point's 8 words belonged to the point before.
 
-Every code the pair drives moves by at most one step a clock: the interpolator codes (the
-loop's output code follows its target), Vref (the scan's own register, which walks to the
-locked code between scans) and the thermometer (one line a clock). A restart, a time-out or the end of a
-scan therefore never jumps a code. This matters most for Vref, because the DAC does not settle
-a jump from code 63 to 36 within 16 ns at slow and cold.
+Every code the pair drives moves by single steps. The interpolator codes (the loop's output
+code follows its target) and the thermometer move by at most one step a clock. Vref is the
+scan's own register, which walks to the locked code between scans, and it moves by at most one
+step every two clocks (16 ns). A restart, a time-out or the end of a scan therefore never
+jumps a code.
+
+Vref is paced for its DAC's carry step. Going from code 31 to 32 turns every bit, and at the
+crossed corners that single step takes 8.1 to 10.2 ns to settle within half a step (10.2 ns
+at slow and cold), while single steps elsewhere take 2.0 to 2.7 ns. At one step a clock (8 ns)
+the next step could start before the carry step has settled. The pace adds a clock to every
+Vref step of the walks: out to the first row and back, to the locked code after a restart, and
+to the centre after VREF_CENTER. Within a scan a point's settle and dwell lie between two Vref
+steps, so the pace never holds a point back, and a point still counts only after its settle.
 
 ### Margin scan from the host
 
@@ -163,20 +180,22 @@ which leaves time for the three reads. For example, 0xD = 0x2925 and 0xE = 0x000
 |---|---|---|---|---|
 | CLOCKS | 0 | both FIFOs are written, then re-centred | `TIMEOUT_CLOCKS` (1,024) | about 30 clocks once the receive clocks run |
 | CDR_LOCK | 1 | both lanes lock and align | `TIMEOUT_LOCK` (8,192) | up to 716 an attempt |
-| VREF_CENTER | 3 | Vref is centred and the pair realigned, then CODE_SEARCH the first time and VERIFY the second | `TIMEOUT_VREF` (8,192) | 2,400 |
-| CODE_SEARCH | 2 | search and candidate scans are done | `TIMEOUT_SEARCH` (32,768) | 11,208 |
+| VREF_CENTER | 3 | Vref is centred and the pair realigned, then CODE_SEARCH the first time and VERIFY the second | `TIMEOUT_VREF` (8,192) | 2,588 |
+| CODE_SEARCH | 2 | search and candidate scans are done | `TIMEOUT_SEARCH` (32,768) | 13,748 |
 | VERIFY | 4 | `VERIFY_CYCLES` words pass with no error on either lane | `TIMEOUT_VERIFY` (4,096) | 258 an attempt |
 | READY | 5 | a host scan starts | none | |
 | TIMED_OUT | 6 | a restart is written | none | |
 | MARGIN_SCAN | 7 | the host scan is back at the trained codes | none | |
 
 A time-out sets the flag, records the state it happened in and parks the pair in TIMED_OUT.
-A restart works from every state. The counts above assume every code moves one step a clock:
-a scan point takes 30 clocks, an alignment up to 204, a walk out to the first row or back up
-to 63. A VREF_CENTER pass is 65 clocks to settle, 64 points, the walks out and back, 21 to
-rest, up to 63 to move to the centre and an alignment. A search round is ten codes of 132
-clocks, and each candidate scan (33 offsets by 3 rows) takes 3,296 clocks with its walks, rest
-and alignment.
+A restart works from every state. The counts above assume that the interpolator codes move
+one step a clock and Vref one step every two clocks: a scan point takes 30 clocks, an
+alignment up to 204, a walk of Vref out to the first row or back up to 126. A VREF_CENTER pass
+is 65 clocks to settle, 64 points, the walks out and back, 21 to rest, up to 126 to move to
+the centre and an alignment. A code of the search takes 146 clocks and up to 240 more while
+the other three pairs hold the vote, so a round of ten codes takes up to 3,860. Each candidate
+scan (33 offsets by 3 rows) takes 3,296 clocks with its walks, rest and alignment, since its
+offset walk of 16 steps outlasts its Vref walk of one.
 
 ## Registers
 
@@ -237,7 +256,8 @@ bits queued ahead of each lane, and the lane takes 2 a clock.
 
 On every clock of the training runs the bench decodes every lane's interpolator lines, Vref code
 and thermometer code. An update that moves more than one unit line and one sign line, more than
-one Vref step or more than one thermometer line fails the pair's case.
+one Vref step or more than one thermometer line fails the pair's case, and so does a change of
+a lane's Vref code less than two clocks after its last one.
 
 Alignment is judged on the words themselves. When the figures are read, the bench finds the
 first bit of each lane's aligned word in that lane's sent bits, modulo the PRBS7 period, and
