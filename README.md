@@ -155,21 +155,21 @@ counts flops and generic cells after `synth -top odicij_logic -flatten`, then ma
 sizing for an 8 ns target. OpenSTA times the netlist at the slow and the fast
 (1.32 V, -40 °C) Liberty with `logic/synth/odicij_logic.sdc`: ideal clocks, no wires, a 5 %
 derate, and the FIFO crossings bounded at 8 ns (storage read) and 4 ns (Gray pointer). On
-commit 0e18c3d it gave:
+commit d438a06 it gave:
 
 | Figure | Value | Aim |
 |---|---|---|
-| Flops | 3,972 | ≤ 4,000 |
-| Generic cells (Yosys) | 26,788 | ≤ 25,000 |
-| Mapped cells | 29,611 | |
-| Area | 466,755 µm² | |
-| Worst setup / hold slack, slow | 0.776 / 0.277 ns | ≥ 0 |
-| Worst setup / hold slack, fast | 2.708 / 0.118 ns | ≥ 0 |
+| Flops | 3,737 | ≤ 4,000 |
+| Generic cells (Yosys) | 23,560 | ≤ 25,000 |
+| Mapped cells | 26,717 | |
+| Area | 414,230 µm² | |
+| Worst setup / hold slack, slow | 0.980 / 0.277 ns | ≥ 0 |
+| Worst setup / hold slack, fast | 2.734 / 0.118 ns | ≥ 0 |
 
-The same flow gave 4,532 flops, 29,926 generic cells, 35,090 mapped cells, 527,298 µm² and
--1.167 ns at slow on the commit before (ee234a7). The flops and the timing meet their aims, and
-the generic count is still about 1,800 cells over. `logic/README.md` breaks the count down by
-module. A run costs about 45 s of CPU, nearly all of it Yosys.
+The same flow gave 3,972 flops, 26,788 generic cells, 29,611 mapped cells, 466,755 µm² and
+0.776 ns at slow on commit 0e18c3d, where every pair had its own code-search vote. The four
+pairs now take one vote in turn, which brought every figure within its aim. `logic/README.md`
+breaks the count down by module. A run costs about 38 s of CPU, nearly all of it Yosys.
 
 ### Simulation cost
 

@@ -294,35 +294,36 @@ there the scan's choice between them is no better than the offset grid.
 
 The figures below are from one run of `python3 benches/logic.py` (RTL in Icarus 13 with
 cocotb 2.1, around the model with the typical block figures). They are RTL and model figures,
-with no transistor in the loop. The two training simulations ran 31,288 core clocks in all, and
-the whole run cost 225 CPU seconds (about 195 on an idle machine).
+with no transistor in the loop, on commit d438a06. The two training simulations ran 32,631 core
+clocks in all, and the whole run cost 185 CPU seconds.
 
 | Figure | Value | Limit |
 |---|---|---|
-| `trained_nominal` | 1 (code 4 against the model's best 4, PC 51, Vref code 38) | 1 |
+| `trained_nominal` | 1 (code 4 against the model's best 4, PC 52, Vref code 39) | 1 |
 | `search_code_error` | 1 (over the nominal channel, 20, 100 and 120 ps, and the three offset pairs) | ≤ 1 |
-| `timeout_flagged` | 1 (200 ps channel, 10 search rounds, time-out in CODE_SEARCH) | 1 |
+| `timeout_flagged` | 1 (200 ps channel, 9 search rounds, time-out in CODE_SEARCH) | 1 |
 | `reset_unknown_bits` | 0 | 0 |
 | `failed_cases` | 0 | 0 |
-| one-step violations of the encoder, lines, Vref and thermometer | 0, 0, 0 and 0 | |
+| one-step violations of the encoder, lines, Vref (steps and pace) and thermometer | 0, 0, 0 and 0 | |
 
-The trained codes against the model's best are below. Every miss is by one code, which the
-bench allows. On the 20 ps channel the model's widths of codes 1 and 2 differ by 12 mUI, below
-one offset.
+The trained codes against the model's best are below. The one miss is by one code, which the
+bench allows. On the 20 ps channel the vote found the model's best, code 1, and the candidate
+scans found code 2 wider. There the model's widths of codes 1 and 2 differ by 12 mUI,
+below one offset.
 
 | Case | Vote | Trained | Model's best |
 |---|---|---|---|
 | nominal | 4 | 4 | 4 |
-| skew_20ps | 2 | 2 | 1 |
-| skew_100ps | 7 | 6 | 7 |
-| skew_120ps | 8 | 7 | 8 |
+| skew_20ps | 1 | 2 | 1 |
+| skew_100ps | 7 | 7 | 7 |
+| skew_120ps | 8 | 8 | 8 |
 | lanes_1_bit_apart | 4 | 4 | 4 |
-| lanes_2_bits_apart, after its restart | 4 | 5 | 4 |
+| lanes_2_bits_apart, after its restart | 4 | 4 | 4 |
 | lanes_8_bits_apart | 3 | 3 | 3 |
 
 The nominal case's first scan read its 35 points with only the corrupted point dirty (255
-errors), an eye of 7 offsets by 5 Vref codes around the trained Vref 38, and frozen codes 53
-and 51. With the old settle of 10 clocks the same point read 174 errors and the point after it
+errors), an eye of 7 offsets by 5 Vref codes around the trained Vref 39, and frozen codes 52
+and 52. With the old settle of 10 clocks the same point read 174 errors and the point after it
 82. On the RTL before these repairs, the restart of lanes_2_bits_apart moved both lanes'
 interpolator lines and Vref by more than one step in an update.
 
@@ -334,39 +335,54 @@ CDR_LOCK and `trained_nominal` reads 0.
 
 `make synth` (`logic/synth/synth.py`) counts the flops and generic cells after Yosys's `synth`,
 maps to the kit's cells against the slow Liberty and times the netlist with OpenSTA at the slow
-and fast Liberty. On commit 0e18c3d it gave:
+and fast Liberty. On commit d438a06 it gave:
 
 | Figure | Value | Aim |
 |---|---|---|
-| Flops | 3,972 | ≤ 4,000 |
-| Generic cells (Yosys `synth`) | 26,788 | ≤ 25,000 |
-| Mapped cells (slow Liberty) | 29,611 | |
-| Area | 466,755 µm² | |
-| Worst setup / hold slack, slow (1.08 V, 125 °C) | 0.776 / 0.277 ns | ≥ 0 |
-| Worst setup / hold slack, fast (1.32 V, -40 °C) | 2.708 / 0.118 ns | ≥ 0 |
+| Flops | 3,737 | ≤ 4,000 |
+| Generic cells (Yosys `synth`) | 23,560 | ≤ 25,000 |
+| Mapped cells (slow Liberty) | 26,717 | |
+| Area | 414,230 µm² | |
+| Worst setup / hold slack, slow (1.08 V, 125 °C) | 0.980 / 0.277 ns | ≥ 0 |
+| Worst setup / hold slack, fast (1.32 V, -40 °C) | 2.734 / 0.118 ns | ≥ 0 |
+
+On commit 0e18c3d, with a vote in every pair and Vref stepped every clock, the same flow gave
+3,972 flops, 26,788 generic cells, 29,611 mapped cells, 466,755 µm², and setup slack of
+0.776 ns at slow. A run costs about 38 s of CPU, nearly all of it Yosys.
 
 By module with the hierarchy kept (`read_slang --keep-hierarchy`, `synth`), in generic cells and
-flops for all instances:
+flops for all instances, before (0e18c3d) and after (d438a06):
 
-| Module | Instances | Cells | Flops |
-|---|---|---|---|
-| `pair_control` (sequencer) | 4 | 4,337 | 504 |
-| `code_vote` | 4 | 3,856 | 456 |
-| `rx_deserializer_8to16` | 8 | 3,064 | 1,168 |
-| `margin_scan` | 4 | 2,900 | 480 |
-| `bit_count` (24 in the votes, 16 in the loops) | 40 | 2,560 | 0 |
-| `cdr_loop` | 8 | 2,222 | 240 |
-| register bus (`odicij_logic` itself) | 1 | 1,905 | 100 |
-| `pair_window` | 4 | 1,400 | 224 |
-| `lane_logic` | 8 | 1,152 | 280 |
-| `prbs7_checker` | 8 | 880 | 40 |
-| `pair_align` | 4 | 804 | 116 |
-| `interpolator_encoder` | 8 | 746 | 280 |
-| `phase_detector` | 8 | 512 | 0 |
-| `prbs7_generator` | 8 | 128 | 64 |
+| Module | Instances | Cells before | Cells after | Flops before | Flops after |
+|---|---|---|---|---|---|
+| `pair_control` (sequencer) | 4 | 4,353 | 4,186 | 504 | 508 |
+| `code_vote` | 4, then 1 | 3,880 | 1,734 | 456 | 213 |
+| `rx_deserializer_8to16` | 8 | 3,064 | 3,064 | 1,168 | 1,168 |
+| `margin_scan` | 4 | 2,900 | 2,884 | 480 | 484 |
+| `bit_count` (24, then 6, in the votes, and 16 in the loops) | 40, then 22 | 2,560 | 1,408 | 0 | 0 |
+| `cdr_loop` | 8 | 2,238 | 2,226 | 240 | 240 |
+| register bus (`odicij_logic` itself) | 1 | 1,905 | 1,903 | 100 | 100 |
+| `pair_window` | 4 | 1,400 | 1,400 | 224 | 224 |
+| `lane_logic` | 8 | 1,200 | 1,200 | 280 | 280 |
+| `prbs7_checker` | 8 | 880 | 888 | 40 | 40 |
+| `pair_align` | 4 | 804 | 804 | 116 | 116 |
+| `interpolator_encoder` | 8 | 746 | 748 | 280 | 280 |
+| `phase_detector` | 8 | 512 | 512 | 0 | 0 |
+| `prbs7_generator` | 8 | 128 | 128 | 64 | 64 |
+| `reset_sync` | 10 | 20 | 20 | 20 | 20 |
 
-These add up to 26,486 cells (with the ten reset synchronisers), a little under the flat count,
-where ABC maps the whole design at once. The generic count misses its aim by about 1,800 cells.
-The code vote (`code_vote`, its six counts and `pair_window`) costs about 1,700 cells a pair,
-and its products are what a smaller vote would have to give up, for example by counting both
-clusters to the same number of transitions, or by one vote shared by the four pairs in turn.
+These add up to 26,590 and 23,105 cells, a little under the flat counts, where ABC maps the
+whole design at once. Sharing the vote saved about 3,300 cells and 240 flops. The shared vote
+registers the owner's windows (66 flops) before it counts them, so that the pair's shifter and
+the vote's multiplexer end at a flop. The path through the shifter into the counts was the
+worst one at slow before. The worst now runs from the transmit PRBS state (`clk250`) through a
+lane's position search into the pair's position difference, in the half period up to the next
+core clock.
+
+The other large blocks were looked at and left as they are. `margin_scan` is mostly its point
+registers (offset, Vref, errors and a 16-bit count latched together for the host), the span
+and rows held through a scan, and the step, run and middle arithmetic, about 720 cells a pair.
+The register read multiplexer is a tree over 64 words of 16 bits, so only a smaller register
+map would shrink it much. The loops' 16 counts each weigh 16 early against 16 late votes. By
+our estimate, counting the difference as one 32-bit sum would cost about as much as the two
+16-bit counts and the compare, so it was not tried.
