@@ -76,9 +76,9 @@ search compares its candidates at a centred Vref. At the starting Vref (code 32)
 sits about 58 mV below the middle of the nominal eye (code 39), and the candidates' widths
 there say little about the eye at the centre.
 
-The search starts at compensation code 0. At every code it waits `SEARCH_SETTLE` clocks and
-then counts, for `SEARCH_CYCLES` words, the early and late votes of even-mode and odd-mode
-transitions of both victims apart. The odd cluster leads while its share of late votes
+The search starts at compensation code 0. At every code it waits `SEARCH_SETTLE` clocks,
+takes the vote (see below) and then counts, for `SEARCH_CYCLES` words, the early and late votes
+of even-mode and odd-mode transitions of both victims apart. The odd cluster leads while its share of late votes
 exceeds the even cluster's, and the code is stepped up while it does. The signed imbalance of
 the two shares is kept for the code below, and at the first code where the odd cluster no
 longer leads the vote takes whichever of the two codes has the smaller imbalance (this code on
@@ -95,14 +95,23 @@ are compared.
 Every transition gets one vote a lane, early or late, so a cluster's votes are twice its
 transitions and its lead is twice the transitions late on both lanes less those early on
 both. The search counts transitions and half-leads, which scales the products by exactly 1/4.
-A word's six counts (transitions, and late and early on both lanes, of each cluster) are
-registered before they are added up, so the subtraction of early from late falls after the
-register, and the imbalance
-(odd lead × even transitions − even lead × odd transitions) is worked out in STEP_WEIGH, one
-bit of the transition counts a clock on a 14-bit adder (11 clocks at `SEARCH_CYCLES` 64). The
-imbalance of the code below is kept while the odd cluster leads there, and at the sign change
-the code below is nearer when that imbalance and this code's (zero or less) add up to less than
-zero.
+The two windows are registered as they enter the vote, and a word's six counts (transitions,
+and late and early on both lanes, of each cluster) are added up from that register a clock
+later. The imbalance (odd lead × even transitions − even lead × odd transitions) is worked out
+in STEP_WEIGH, one bit of the transition counts a clock on a 14-bit adder (11 clocks at
+`SEARCH_CYCLES` 64). The imbalance of the code below is kept while the odd cluster leads there,
+and at the sign change the code below is nearer when that imbalance and this code's (zero or
+less) add up to less than zero.
+
+One vote (`code_vote`) serves all four pairs, which take it in turn. A pair asks for it once
+its code has settled (STEP_QUEUE) and holds it from the grant through counting, weighing and
+the decision, 80 clocks at the defaults and 47 in the bench. The pairs are served round
+robin, so a pair waits for at most the other three at every code, up to 240 clocks at the
+defaults. The vote keeps each pair's imbalance of the code below in a register of that pair's
+own, and a restart or time-out drops the request and frees the vote. Each pair keeps its own
+aligned windows (`pair_window`), so a pair's first word after the grant is already a true
+one. Four votes cost about 5,400 generic cells with their counts, and the shared one costs
+about 2,100 with its multiplexer.
 
 The margin scan then judges the vote's code, the one below and the one above. The widest
 clean run of offsets along the centred Vref row wins, and the vote's code on a tie. Every
@@ -136,11 +145,19 @@ after the move needs 13 clocks to get there:
 The default of 20 leaves 8 clocks of margin. With a settle of 10 in the bench, 2 to 3 of a
 point's 8 words belonged to the point before.
 
-Every code the pair drives moves by at most one step a clock: the interpolator codes (the
-loop's output code follows its target), Vref (the scan's own register, which walks to the
-locked code between scans) and the thermometer (one line a clock). A restart, a time-out or the end of a
-scan therefore never jumps a code. This matters most for Vref, because the DAC does not settle
-a jump from code 63 to 36 within 16 ns at slow and cold.
+Every code the pair drives moves by single steps. The interpolator codes (the loop's output
+code follows its target) and the thermometer move by at most one step a clock. Vref is the
+scan's own register, which walks to the locked code between scans, and it moves by at most one
+step every two clocks (16 ns). A restart, a time-out or the end of a scan therefore never
+jumps a code.
+
+Vref is paced for its DAC's carry step. Going from code 31 to 32 turns every bit, and at the
+crossed corners that single step takes 8.1 to 10.2 ns to settle within half a step (10.2 ns
+at slow and cold), while single steps elsewhere take 2.0 to 2.7 ns. At one step a clock (8 ns)
+the next step could start before the carry step has settled. The pace adds a clock to every
+Vref step of the walks: out to the first row and back, to the locked code after a restart, and
+to the centre after VREF_CENTER. Within a scan a point's settle and dwell lie between two Vref
+steps, so the pace never holds a point back, and a point still counts only after its settle.
 
 ### Margin scan from the host
 
@@ -163,20 +180,22 @@ which leaves time for the three reads. For example, 0xD = 0x2925 and 0xE = 0x000
 |---|---|---|---|---|
 | CLOCKS | 0 | both FIFOs are written, then re-centred | `TIMEOUT_CLOCKS` (1,024) | about 30 clocks once the receive clocks run |
 | CDR_LOCK | 1 | both lanes lock and align | `TIMEOUT_LOCK` (8,192) | up to 716 an attempt |
-| VREF_CENTER | 3 | Vref is centred and the pair realigned, then CODE_SEARCH the first time and VERIFY the second | `TIMEOUT_VREF` (8,192) | 2,400 |
-| CODE_SEARCH | 2 | search and candidate scans are done | `TIMEOUT_SEARCH` (32,768) | 11,208 |
+| VREF_CENTER | 3 | Vref is centred and the pair realigned, then CODE_SEARCH the first time and VERIFY the second | `TIMEOUT_VREF` (8,192) | 2,588 |
+| CODE_SEARCH | 2 | search and candidate scans are done | `TIMEOUT_SEARCH` (32,768) | 13,748 |
 | VERIFY | 4 | `VERIFY_CYCLES` words pass with no error on either lane | `TIMEOUT_VERIFY` (4,096) | 258 an attempt |
 | READY | 5 | a host scan starts | none | |
 | TIMED_OUT | 6 | a restart is written | none | |
 | MARGIN_SCAN | 7 | the host scan is back at the trained codes | none | |
 
 A time-out sets the flag, records the state it happened in and parks the pair in TIMED_OUT.
-A restart works from every state. The counts above assume every code moves one step a clock:
-a scan point takes 30 clocks, an alignment up to 204, a walk out to the first row or back up
-to 63. A VREF_CENTER pass is 65 clocks to settle, 64 points, the walks out and back, 21 to
-rest, up to 63 to move to the centre and an alignment. A search round is ten codes of 132
-clocks, and each candidate scan (33 offsets by 3 rows) takes 3,296 clocks with its walks, rest
-and alignment.
+A restart works from every state. The counts above assume that the interpolator codes move
+one step a clock and Vref one step every two clocks: a scan point takes 30 clocks, an
+alignment up to 204, a walk of Vref out to the first row or back up to 126. A VREF_CENTER pass
+is 65 clocks to settle, 64 points, the walks out and back, 21 to rest, up to 126 to move to
+the centre and an alignment. A code of the search takes 146 clocks and up to 240 more while
+the other three pairs hold the vote, so a round of ten codes takes up to 3,860. Each candidate
+scan (33 offsets by 3 rows) takes 3,296 clocks with its walks, rest and alignment, since its
+offset walk of 16 steps outlasts its Vref walk of one.
 
 ## Registers
 
@@ -237,7 +256,8 @@ bits queued ahead of each lane, and the lane takes 2 a clock.
 
 On every clock of the training runs the bench decodes every lane's interpolator lines, Vref code
 and thermometer code. An update that moves more than one unit line and one sign line, more than
-one Vref step or more than one thermometer line fails the pair's case.
+one Vref step or more than one thermometer line fails the pair's case, and so does a change of
+a lane's Vref code less than two clocks after its last one.
 
 Alignment is judged on the words themselves. When the figures are read, the bench finds the
 first bit of each lane's aligned word in that lane's sent bits, modulo the PRBS7 period, and
@@ -274,35 +294,36 @@ there the scan's choice between them is no better than the offset grid.
 
 The figures below are from one run of `python3 benches/logic.py` (RTL in Icarus 13 with
 cocotb 2.1, around the model with the typical block figures). They are RTL and model figures,
-with no transistor in the loop. The two training simulations ran 31,288 core clocks in all, and
-the whole run cost 225 CPU seconds (about 195 on an idle machine).
+with no transistor in the loop, on commit d438a06. The two training simulations ran 32,631 core
+clocks in all, and the whole run cost 185 CPU seconds.
 
 | Figure | Value | Limit |
 |---|---|---|
-| `trained_nominal` | 1 (code 4 against the model's best 4, PC 51, Vref code 38) | 1 |
+| `trained_nominal` | 1 (code 4 against the model's best 4, PC 52, Vref code 39) | 1 |
 | `search_code_error` | 1 (over the nominal channel, 20, 100 and 120 ps, and the three offset pairs) | ≤ 1 |
-| `timeout_flagged` | 1 (200 ps channel, 10 search rounds, time-out in CODE_SEARCH) | 1 |
+| `timeout_flagged` | 1 (200 ps channel, 9 search rounds, time-out in CODE_SEARCH) | 1 |
 | `reset_unknown_bits` | 0 | 0 |
 | `failed_cases` | 0 | 0 |
-| one-step violations of the encoder, lines, Vref and thermometer | 0, 0, 0 and 0 | |
+| one-step violations of the encoder, lines, Vref (steps and pace) and thermometer | 0, 0, 0 and 0 | |
 
-The trained codes against the model's best are below. Every miss is by one code, which the
-bench allows. On the 20 ps channel the model's widths of codes 1 and 2 differ by 12 mUI, below
-one offset.
+The trained codes against the model's best are below. The one miss is by one code, which the
+bench allows. On the 20 ps channel the vote found the model's best, code 1, and the candidate
+scans found code 2 wider. There the model's widths of codes 1 and 2 differ by 12 mUI,
+below one offset.
 
 | Case | Vote | Trained | Model's best |
 |---|---|---|---|
 | nominal | 4 | 4 | 4 |
-| skew_20ps | 2 | 2 | 1 |
-| skew_100ps | 7 | 6 | 7 |
-| skew_120ps | 8 | 7 | 8 |
+| skew_20ps | 1 | 2 | 1 |
+| skew_100ps | 7 | 7 | 7 |
+| skew_120ps | 8 | 8 | 8 |
 | lanes_1_bit_apart | 4 | 4 | 4 |
-| lanes_2_bits_apart, after its restart | 4 | 5 | 4 |
+| lanes_2_bits_apart, after its restart | 4 | 4 | 4 |
 | lanes_8_bits_apart | 3 | 3 | 3 |
 
 The nominal case's first scan read its 35 points with only the corrupted point dirty (255
-errors), an eye of 7 offsets by 5 Vref codes around the trained Vref 38, and frozen codes 53
-and 51. With the old settle of 10 clocks the same point read 174 errors and the point after it
+errors), an eye of 7 offsets by 5 Vref codes around the trained Vref 39, and frozen codes 52
+and 52. With the old settle of 10 clocks the same point read 174 errors and the point after it
 82. On the RTL before these repairs, the restart of lanes_2_bits_apart moved both lanes'
 interpolator lines and Vref by more than one step in an update.
 
@@ -314,39 +335,54 @@ CDR_LOCK and `trained_nominal` reads 0.
 
 `make synth` (`logic/synth/synth.py`) counts the flops and generic cells after Yosys's `synth`,
 maps to the kit's cells against the slow Liberty and times the netlist with OpenSTA at the slow
-and fast Liberty. On commit 0e18c3d it gave:
+and fast Liberty. On commit d438a06 it gave:
 
 | Figure | Value | Aim |
 |---|---|---|
-| Flops | 3,972 | ≤ 4,000 |
-| Generic cells (Yosys `synth`) | 26,788 | ≤ 25,000 |
-| Mapped cells (slow Liberty) | 29,611 | |
-| Area | 466,755 µm² | |
-| Worst setup / hold slack, slow (1.08 V, 125 °C) | 0.776 / 0.277 ns | ≥ 0 |
-| Worst setup / hold slack, fast (1.32 V, -40 °C) | 2.708 / 0.118 ns | ≥ 0 |
+| Flops | 3,737 | ≤ 4,000 |
+| Generic cells (Yosys `synth`) | 23,560 | ≤ 25,000 |
+| Mapped cells (slow Liberty) | 26,717 | |
+| Area | 414,230 µm² | |
+| Worst setup / hold slack, slow (1.08 V, 125 °C) | 0.980 / 0.277 ns | ≥ 0 |
+| Worst setup / hold slack, fast (1.32 V, -40 °C) | 2.734 / 0.118 ns | ≥ 0 |
+
+On commit 0e18c3d, with a vote in every pair and Vref stepped every clock, the same flow gave
+3,972 flops, 26,788 generic cells, 29,611 mapped cells, 466,755 µm², and setup slack of
+0.776 ns at slow. A run costs about 38 s of CPU, nearly all of it Yosys.
 
 By module with the hierarchy kept (`read_slang --keep-hierarchy`, `synth`), in generic cells and
-flops for all instances:
+flops for all instances, before (0e18c3d) and after (d438a06):
 
-| Module | Instances | Cells | Flops |
-|---|---|---|---|
-| `pair_control` (sequencer) | 4 | 4,337 | 504 |
-| `code_vote` | 4 | 3,856 | 456 |
-| `rx_deserializer_8to16` | 8 | 3,064 | 1,168 |
-| `margin_scan` | 4 | 2,900 | 480 |
-| `bit_count` (24 in the votes, 16 in the loops) | 40 | 2,560 | 0 |
-| `cdr_loop` | 8 | 2,222 | 240 |
-| register bus (`odicij_logic` itself) | 1 | 1,905 | 100 |
-| `pair_window` | 4 | 1,400 | 224 |
-| `lane_logic` | 8 | 1,152 | 280 |
-| `prbs7_checker` | 8 | 880 | 40 |
-| `pair_align` | 4 | 804 | 116 |
-| `interpolator_encoder` | 8 | 746 | 280 |
-| `phase_detector` | 8 | 512 | 0 |
-| `prbs7_generator` | 8 | 128 | 64 |
+| Module | Instances | Cells before | Cells after | Flops before | Flops after |
+|---|---|---|---|---|---|
+| `pair_control` (sequencer) | 4 | 4,353 | 4,186 | 504 | 508 |
+| `code_vote` | 4, then 1 | 3,880 | 1,734 | 456 | 213 |
+| `rx_deserializer_8to16` | 8 | 3,064 | 3,064 | 1,168 | 1,168 |
+| `margin_scan` | 4 | 2,900 | 2,884 | 480 | 484 |
+| `bit_count` (24, then 6, in the votes, and 16 in the loops) | 40, then 22 | 2,560 | 1,408 | 0 | 0 |
+| `cdr_loop` | 8 | 2,238 | 2,226 | 240 | 240 |
+| register bus (`odicij_logic` itself) | 1 | 1,905 | 1,903 | 100 | 100 |
+| `pair_window` | 4 | 1,400 | 1,400 | 224 | 224 |
+| `lane_logic` | 8 | 1,200 | 1,200 | 280 | 280 |
+| `prbs7_checker` | 8 | 880 | 888 | 40 | 40 |
+| `pair_align` | 4 | 804 | 804 | 116 | 116 |
+| `interpolator_encoder` | 8 | 746 | 748 | 280 | 280 |
+| `phase_detector` | 8 | 512 | 512 | 0 | 0 |
+| `prbs7_generator` | 8 | 128 | 128 | 64 | 64 |
+| `reset_sync` | 10 | 20 | 20 | 20 | 20 |
 
-These add up to 26,486 cells (with the ten reset synchronisers), a little under the flat count,
-where ABC maps the whole design at once. The generic count misses its aim by about 1,800 cells.
-The code vote (`code_vote`, its six counts and `pair_window`) costs about 1,700 cells a pair,
-and its products are what a smaller vote would have to give up, for example by counting both
-clusters to the same number of transitions, or by one vote shared by the four pairs in turn.
+These add up to 26,590 and 23,105 cells, a little under the flat counts, where ABC maps the
+whole design at once. Sharing the vote saved about 3,300 cells and 240 flops. The shared vote
+registers the owner's windows (66 flops) before it counts them, so that the pair's shifter and
+the vote's multiplexer end at a flop. The path through the shifter into the counts was the
+worst one at slow before. The worst now runs from the transmit PRBS state (`clk250`) through a
+lane's position search into the pair's position difference, in the half period up to the next
+core clock.
+
+The other large blocks were looked at and left as they are. `margin_scan` is mostly its point
+registers (offset, Vref, errors and a 16-bit count latched together for the host), the span
+and rows held through a scan, and the step, run and middle arithmetic, about 720 cells a pair.
+The register read multiplexer is a tree over 64 words of 16 bits, so only a smaller register
+map would shrink it much. The loops' 16 counts each weigh 16 early against 16 late votes. By
+our estimate, counting the difference as one 32-bit sum would cost about as much as the two
+16-bit counts and the compare, so it was not tried.
