@@ -30,7 +30,7 @@ BENCH_PARAMETERS = {
     "SEARCH_CYCLES": 32,
     "VERIFY_CYCLES": 256,
     "VREF_START": 32,
-    "SCAN_HALF_SPAN": 16,
+    "SCAN_HALF_SPAN": 20,
     # Candidates on their Vref row alone, where the width that ranks them is counted; the
     # host scans cover the serpentine over rows
     "SCAN_VREF_ROWS": 0,
@@ -44,9 +44,9 @@ BENCH_PARAMETERS = {
     "TIMEOUT_CLOCKS": 1024,
     "TIMEOUT_LOCK": 4096,
     # A round of ten codes up to 10 x 222 (81 of its own, up to 141 waiting for the other
-    # pairs' votes), three candidate scans 3 x 1,486 (settle, 33 points, walks out and back,
-    # rest, alignment): 6,678 clocks
-    "TIMEOUT_SEARCH": 8000,
+    # pairs' votes), three candidate scans 3 x 1,782 (settle, 41 points, walks out and back,
+    # rest, alignment): 7,566 clocks
+    "TIMEOUT_SEARCH": 9000,
     # Settle 33, the walk out up to 104 (Vref steps every other clock), 53 points, the walk
     # back 104, rest 27, the move to the centre 104 and alignment 204: 2,484 clocks
     "TIMEOUT_VREF": 3500,

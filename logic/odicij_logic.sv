@@ -14,7 +14,9 @@ module odicij_logic #(
   parameter int SEARCH_CYCLES = 64,
   parameter int VERIFY_CYCLES = 256,
   parameter int VREF_START = 32,
-  parameter int SCAN_HALF_SPAN = 16,
+  // The candidates' row spans the widest eye (about 29 offsets) with the loop's code up to
+  // 4 offsets off its centre, so the span's end never cuts the clean run
+  parameter int SCAN_HALF_SPAN = 20,
   parameter int SCAN_VREF_ROWS = 1,
   parameter int VREF_LOW = 0,
   parameter int VREF_HIGH = 63,
@@ -32,8 +34,8 @@ module odicij_logic #(
   // in it) and 204 to align, so 8192 allows 11 attempts
   parameter int TIMEOUT_LOCK = 8192,
   // A code takes 146 clocks and up to 240 more while the other three pairs hold the vote, so
-  // a round of ten codes takes up to 3,860. The three candidate scans (33 offsets by 3 rows)
-  // take 3 x 3,296 with their walks out and back and alignment: 13,748 in all
+  // a round of ten codes takes up to 3,860. The three candidate scans (41 offsets by 3 rows)
+  // take 3 x 4,024 with their walks out and back and alignment: 15,932 in all
   parameter int TIMEOUT_SEARCH = 32768,
   // Settle 65, the walk out to row 0 up to 126, 64 points, the walk back 126, rest 21, the
   // move to the centre 126 and alignment 204: 2,588 clocks a pass

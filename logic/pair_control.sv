@@ -14,7 +14,7 @@ module pair_control #(
   parameter int SEARCH_CYCLES = 64,
   parameter int VERIFY_CYCLES = 256,
   parameter int VREF_START = 32,
-  parameter int SCAN_HALF_SPAN = 16,
+  parameter int SCAN_HALF_SPAN = 20,
   parameter int SCAN_VREF_ROWS = 1,
   parameter int VREF_LOW = 0,
   parameter int VREF_HIGH = 63,
@@ -441,8 +441,10 @@ module pair_control #(
               end
             STEP_JUDGE: begin
               // Candidate scans cover three Vref rows only, so their height decides nothing.
-              // A neighbour must be strictly wider, so a tie keeps the vote's code.
-              if (candidate == 0 || scan_width > best_width) begin
+              // Either end of a clean run is a random event at the eye's edge, so a scan's
+              // width scatters by an offset. A neighbour must be wider by two offsets to
+              // displace the vote's code.
+              if (candidate == 0 || scan_width > best_width + 7'd1) begin
                 best_dc     <= dc;
                 best_width  <= scan_width;
               end

@@ -114,7 +114,10 @@ one. Four votes cost about 5,400 generic cells with their counts, and the shared
 about 2,100 with its multiplexer.
 
 The margin scan then judges the vote's code, the one below and the one above. The widest
-clean run of offsets along the centred Vref row wins, and the vote's code on a tie. Every
+clean run of offsets along the centred Vref row wins, but a neighbour must be wider than the
+vote's code by two offsets or more. Either end of a run is a random event at the eye's edge,
+so a width scatters by one offset from scan to scan, and on the nominal and 20 ps channels the
+model's widths of the vote's code and its neighbour differ by less than an offset. Every
 point dwells for `SCAN_DWELL` clocks (8 words, one PRBS7 period), so every pattern is seen at
 every point. With a dwell of 2 clocks a point saw a quarter of the patterns, and on the
 lane's latest typical block figures the scan ranked the code above the balance two offsets
@@ -194,8 +197,14 @@ alignment up to 204, a walk of Vref out to the first row or back up to 126. A VR
 is 65 clocks to settle, 64 points, the walks out and back, 21 to rest, up to 126 to move to
 the centre and an alignment. A code of the search takes 146 clocks and up to 240 more while
 the other three pairs hold the vote, so a round of ten codes takes up to 3,860. Each candidate
-scan (33 offsets by 3 rows) takes 3,296 clocks with its walks, rest and alignment, since its
-offset walk of 16 steps outlasts its Vref walk of one.
+scan (41 offsets by 3 rows) takes 4,024 clocks with its walks, rest and alignment, since its
+offset walk of 20 steps outlasts its Vref walk of one.
+
+The candidates' span of ±20 offsets holds the widest eye of the bench's channels (about 29
+offsets) with the loop's code up to 4 offsets off the eye's centre, where a bang-bang loop
+that centres on the median crossing can sit. At ±16 the span's end cut the clean run on one
+side, so the width followed where the loop sat and not the eye, and on the typical block
+figures the scans took code 5 over the vote's code 4, which the model makes wider.
 
 ## Registers
 
@@ -237,7 +246,7 @@ and reads the pair's figures 256 clocks into READY, so that the error counts cov
 it.
 
 The bench uses short time-outs and a narrow shmoo so that a whole run stays within a few CPU
-minutes: offsets ±16, the candidates on their Vref row alone (the width that ranks them is
+minutes: offsets ±20, the candidates on their Vref row alone (the width that ranks them is
 counted there, and the host scans cover the serpentine over rows), Vref codes 8 to 60 for the
 centring, and dwell 8 clocks. Its settle is 26 clocks, the logic's 20 and 6 more for the
 bench's own sample queue, which silicon does not have: the bench keeps up to 11 words of 8
