@@ -643,12 +643,25 @@ Logic too large for the flow
    vote's 13 by 14 bit products. The FIFO was cut to four entries written a byte at a time with
    no reset on its storage, the PRBS generator now runs in the transmit domain, the vote
    compares its clusters bit-serially with no multiplier, the popcounts are trees, each pair
-   keeps one alignment history, and every counter was cut to its range.
+   keeps one alignment history, every counter was cut to its range, and the four pairs take one
+   vote in turn. It now synthesises to 3,737 flops and 23,613 generic cells with 0.80 ns of
+   setup slack at slow before placement.
 
 Vref DAC carry step slower than a core clock
    Rerun at the crossed corners, the Vref DAC settled a single step at the carry from code 31
    to 32 in 8.1 to 10.2 ns, against 2.0 to 2.7 ns for other single steps, while the logic moved
-   Vref up to one step every 8 ns clock.
+   Vref up to one step every 8 ns clock. Vref now moves at most one step every two clocks
+   (16 ns), and the logic bench counts a change that comes sooner as a violation.
+
+Candidate scans cut by their span
+   After the vote was shared by the pairs, the lane's typical block figures trained to code 5
+   where the vote and the model gave 4, and the 20 ps channel to code 2 where both gave 1. The
+   candidate scans spanned ±16 offsets around the loop's code, and the loop can sit 4 offsets
+   off the centre of an eye some 29 offsets wide, so the span's end cut the clean run on one
+   side and the width followed where the loop sat. Requiring a neighbour to be two offsets
+   wider did not mend it. The candidates now span ±20 offsets, and a neighbour must still be
+   wider by two offsets, since either end of a run scatters by one. Every case of the logic
+   bench then trained to the model's best code.
 
 Carry step timed at its glitch
    The first measure of the DAC's carry step took the first rising crossing of half a step below

@@ -155,20 +155,21 @@ counts flops and generic cells after `synth -top odicij_logic -flatten`, then ma
 sizing for an 8 ns target. OpenSTA times the netlist at the slow and the fast
 (1.32 V, -40 °C) Liberty with `logic/synth/odicij_logic.sdc`: ideal clocks, no wires, a 5 %
 derate, and the FIFO crossings bounded at 8 ns (storage read) and 4 ns (Gray pointer). On
-commit d438a06 it gave:
+commit 97c1fbe (2026-12-21) it gave:
 
 | Figure | Value | Aim |
 |---|---|---|
 | Flops | 3,737 | ≤ 4,000 |
-| Generic cells (Yosys) | 23,560 | ≤ 25,000 |
-| Mapped cells | 26,717 | |
-| Area | 414,230 µm² | |
-| Worst setup / hold slack, slow | 0.980 / 0.277 ns | ≥ 0 |
-| Worst setup / hold slack, fast | 2.734 / 0.118 ns | ≥ 0 |
+| Generic cells (Yosys) | 23,613 | ≤ 25,000 |
+| Mapped cells | 26,620 | |
+| Area | 413,612 µm² | |
+| Worst setup / hold slack, slow | 0.799 / 0.277 ns | ≥ 0 |
+| Worst setup / hold slack, fast | 2.650 / 0.118 ns | ≥ 0 |
 
 The same flow gave 3,972 flops, 26,788 generic cells, 29,611 mapped cells, 466,755 µm² and
-0.776 ns at slow on commit 0e18c3d, where every pair had its own code-search vote. The four
-pairs now take one vote in turn, which brought every figure within its aim. `logic/README.md`
+0.776 ns at slow on commit 0e18c3d, where every pair had its own code-search vote, and 6,071
+flops and 43,096 generic cells on the logic as first built. The four pairs now take one vote in
+turn, which brought every figure within its aim. `logic/README.md`
 breaks the count down by module. A run costs about 38 s of CPU, nearly all of it Yosys.
 
 ### Simulation cost

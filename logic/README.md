@@ -303,27 +303,27 @@ there the scan's choice between them is no better than the offset grid.
 
 The figures below are from one run of `python3 benches/logic.py` (RTL in Icarus 13 with
 cocotb 2.1, around the model with the typical block figures). They are RTL and model figures,
-with no transistor in the loop, on commit d438a06. The two training simulations ran 32,631 core
-clocks in all, and the whole run cost 185 CPU seconds.
+with no transistor in the loop, on commit 97c1fbe (2026-12-21). The two training simulations
+ran 35,291 core clocks in all, and the whole run cost 173 CPU seconds.
 
 | Figure | Value | Limit |
 |---|---|---|
-| `trained_nominal` | 1 (code 4 against the model's best 4, PC 52, Vref code 39) | 1 |
-| `search_code_error` | 1 (over the nominal channel, 20, 100 and 120 ps, and the three offset pairs) | ≤ 1 |
-| `timeout_flagged` | 1 (200 ps channel, 9 search rounds, time-out in CODE_SEARCH) | 1 |
+| `trained_nominal` | 1 (code 4 against the model's best 4, PC 51, Vref code 38) | 1 |
+| `search_code_error` | 0 (over the nominal channel, 20, 100 and 120 ps, and the three offset pairs) | ≤ 1 |
+| `timeout_flagged` | 1 (200 ps channel, 10 search rounds, time-out in CODE_SEARCH) | 1 |
 | `reset_unknown_bits` | 0 | 0 |
 | `failed_cases` | 0 | 0 |
 | one-step violations of the encoder, lines, Vref (steps and pace) and thermometer | 0, 0, 0 and 0 | |
 
-The trained codes against the model's best are below. The one miss is by one code, which the
-bench allows. On the 20 ps channel the vote found the model's best, code 1, and the candidate
-scans found code 2 wider. There the model's widths of codes 1 and 2 differ by 12 mUI,
-below one offset.
+Every case trained to the model's best code, as below. On commit d438a06, with candidate scans
+of ±16 offsets, the 20 ps channel trained to code 2 although the vote and the model gave 1,
+and the typical block figures of the lane trained to code 5 where both gave 4 (see the design
+failures).
 
 | Case | Vote | Trained | Model's best |
 |---|---|---|---|
 | nominal | 4 | 4 | 4 |
-| skew_20ps | 1 | 2 | 1 |
+| skew_20ps | 1 | 1 | 1 |
 | skew_100ps | 7 | 7 | 7 |
 | skew_120ps | 8 | 8 | 8 |
 | lanes_1_bit_apart | 4 | 4 | 4 |
@@ -331,7 +331,7 @@ below one offset.
 | lanes_8_bits_apart | 3 | 3 | 3 |
 
 The nominal case's first scan read its 35 points with only the corrupted point dirty (255
-errors), an eye of 7 offsets by 5 Vref codes around the trained Vref 39, and frozen codes 52
+errors), an eye of 7 offsets by 5 Vref codes around the trained Vref 38, and frozen codes 52
 and 52. With the old settle of 10 clocks the same point read 174 errors and the point after it
 82. On the RTL before these repairs, the restart of lanes_2_bits_apart moved both lanes'
 interpolator lines and Vref by more than one step in an update.
@@ -344,16 +344,16 @@ CDR_LOCK and `trained_nominal` reads 0.
 
 `make synth` (`logic/synth/synth.py`) counts the flops and generic cells after Yosys's `synth`,
 maps to the kit's cells against the slow Liberty and times the netlist with OpenSTA at the slow
-and fast Liberty. On commit d438a06 it gave:
+and fast Liberty. On commit 97c1fbe (2026-12-21) it gave:
 
 | Figure | Value | Aim |
 |---|---|---|
 | Flops | 3,737 | ≤ 4,000 |
-| Generic cells (Yosys `synth`) | 23,560 | ≤ 25,000 |
-| Mapped cells (slow Liberty) | 26,717 | |
-| Area | 414,230 µm² | |
-| Worst setup / hold slack, slow (1.08 V, 125 °C) | 0.980 / 0.277 ns | ≥ 0 |
-| Worst setup / hold slack, fast (1.32 V, -40 °C) | 2.734 / 0.118 ns | ≥ 0 |
+| Generic cells (Yosys `synth`) | 23,613 | ≤ 25,000 |
+| Mapped cells (slow Liberty) | 26,620 | |
+| Area | 413,612 µm² | |
+| Worst setup / hold slack, slow (1.08 V, 125 °C) | 0.799 / 0.277 ns | ≥ 0 |
+| Worst setup / hold slack, fast (1.32 V, -40 °C) | 2.650 / 0.118 ns | ≥ 0 |
 
 On commit 0e18c3d, with a vote in every pair and Vref stepped every clock, the same flow gave
 3,972 flops, 26,788 generic cells, 29,611 mapped cells, 466,755 µm², and setup slack of
