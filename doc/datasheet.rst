@@ -392,15 +392,24 @@ Logic
 -----
 
 The logic in ``logic/`` is synthesisable SystemVerilog at 125 MHz for eight lanes as four pairs
-(top ``odicij_logic``). Each lane has a PRBS7 generator and checker, a 16:8 serializer into the
-250 MHz transmit domain, an 8:16 deserializer behind a Gray-coded FIFO from its RXCLK250, an
+(top ``odicij_logic``). Each lane has a PRBS7 generator in the 250 MHz transmit domain and a
+checker, an 8:16 deserializer behind a four-entry Gray-coded FIFO from its RXCLK250, an
 Alexander phase detector and a second-order bang-bang loop. The loop's code is turned into the 16
 unit lines and two sign lines of each interpolator (the edge interpolator at code + 16), every
-line straight from its own flop. Each pair has a sequencer (CLOCKS, CDR_LOCK, CODE_SEARCH,
-VREF_CENTER, VERIFY, READY, each with a time-out), the alignment of its two lanes by PRBS
-position, the compensation-code search and the margin scan. ``logic/README.md`` gives the ports,
-the register map and the bench cases. Yosys (``read_slang``, ``synth -flatten``, ``stat``) counts
-6,071 flops in 43,096 generic cells. The logic is not yet through the kit's place-and-route flow.
+line straight from a flop. Each pair has a sequencer (CLOCKS, CDR_LOCK, CODE_SEARCH,
+VREF_CENTER, VERIFY, READY and the host's MARGIN_SCAN, each training state with a time-out),
+the alignment of its two lanes by PRBS position, the compensation-code search and the margin
+scan, and the four pairs take one code-search vote in turn. Vref is centred once before the
+search and once after it, and every interpolator code moves one step a clock and every Vref
+code one step every two clocks. A host starts a margin scan of a pair in READY over the
+register bus and reads every point as it ends. ``logic/README.md`` gives the ports, the
+register map and the bench cases.
+
+``make synth`` (Yosys with ``read_slang``, ``abc`` against the kit's slow Liberty, OpenSTA at
+the slow and fast Liberty with a 5 % derate, ideal clocks, before placement) on commit 97c1fbe
+gave 3,737 flops, 23,613 generic cells, 26,620 mapped cells and 413,612 µm², with 0.80 ns of
+setup slack at slow (1.08 V, 125 °C) and 0.12 ns of hold slack at fast (1.32 V, -40 °C). The
+logic is not yet through the kit's place-and-route flow.
 
 The testbench closes both loops of the RTL around the model in cocotb with Icarus, with the typical
 block figures of the first lane (``tests/cases/blocks_typical.json``). ``signoff sim
