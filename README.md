@@ -102,41 +102,42 @@ trained codes DC 4, PC 54 and VC 39, with the trained sampling instant marked
 (`python -m model.lane_model BLOCKS.json --dc 4 --pc 54 --vc 39 --bathtub-png FILE`).
 
 The model bench holds the logic's margin scan against the statistical eye. After training, the
-pair scans a row of ±20 interpolator offsets along the trained Vref code and a column of Vref
-codes 8 to 60 at offset 0, with its loop frozen and eight words of 16 bits a point on each lane.
-For every point the model gives the expected number of wrong bits of both lanes, λ, with each
-lane at its own frozen code plus the offset, and the point's Vref code plus the sampler offset as
-the threshold. The count at a point near the edge of the eye is a random event, so we class a
-point clean when λ is below 0.05 with the bits beyond the model's patterns at their worst, dirty
-when λ is above 5 with those bits at their mean, and uncertain otherwise. The worst case alone
-would call points dirty that read clean, because one PRBS7 period seldom brings the least
-favourable older bits. Width and height are counted as the logic counts them, as the longest
-clean run along the row and down the column. The error in steps is the larger of two distances:
-from each end of the measured run to the nearest end that the predicted classes allow (an
-uncertain point allows one), and from the measured width to the range of predicted widths. A
-model three interpolator steps late or three Vref steps high fails by two steps or more in the
-tests. A missing scan, a point missing or out of the scan's order, or a width or height that the
+pair runs two scans from READY in the same simulation, started and read over the register bus
+as a host would: a row of ±20 interpolator offsets along the trained Vref code and a column of
+Vref codes 8 to 60 at offset 0, with its loop frozen and eight words of 16 bits a point on each
+lane. For every point the model gives the expected number of wrong bits of both lanes, λ, with
+each lane at its own frozen code plus the offset (through the model's per-code latency table),
+and the point's Vref code plus the sampler offset as the threshold, at the sampler input. The
+count at a point near the edge of the eye is a random event, so we class a point clean when λ
+is below 0.05 with the bits beyond the model's patterns at their worst, dirty when λ is above 5
+with those bits at their mean, and uncertain otherwise. The worst case alone would call points
+dirty that read clean, because one PRBS7 period seldom brings the least favourable older bits.
+Width and height are counted as the logic counts them, as the longest clean run along the row
+and down the column. The error in steps is the larger of two distances: from each end of the
+measured run to the nearest end that the predicted classes allow (an uncertain point allows
+one), and from the measured width to the range of predicted widths. A model three
+interpolator steps late or three Vref steps high fails by two steps or more in the tests. A
+missing scan, a point missing, torn or out of the scan's order, or a width or height that the
 scan's own points do not give fails the bench.
 
 ![Margin scan against the model, typical](doc/plots/shmoo_typical.png)
 
-The shmoo above is from `signoff sim signoff/odicij.toml model --corner typical` on this design
-(training DC 4, VC 39, 3 ngspice runs at once). Slow and fast in the table are the training and
-scans alone (`python benches/training.py BLOCKS.json --corner C`) on the block figures of a whole
-CI run of this design. The row and column ran at frozen codes 53 and 51, and 54 and 52, at
-typical, because the loop runs again between the two scans. The host writes the scan's rows only
-as Vref codes, and the trained Vref code is known only once training ends, so the scan stage
-trains a second time with the same seed and must reach the same compensation and Vref codes. At
-typical the stage cost 31.6 CPU seconds. Its simulation took 29.1 of them, and with the first
-training's 20.5 taken as the second's, the 94 points (4,076 core clocks at 36 clocks a point,
-with the walks) cost about 8.6. The prediction took about 2.
-Every model run leaves `shmoo.png` in its run folder.
+The shmoo above is from the training and scans alone (`python benches/training.py BLOCKS.json
+--corner typical --shmoo-png FILE`, commit 97c1fbe) on the typical block figures of the whole
+CI run of commit 0a28c32, whose circuits this design keeps: trained DC 4, PC 53, VC 38, width
+29 offsets against the model's 28 to 30 and height 32 Vref codes against 30 to 34, an error of
+0 steps on both. The training and both scans ran 14,816 core clocks in 32.6 CPU seconds. The
+model bench prints the scans' share of that by clocks as `scan_cpu_s`, and every model run
+leaves `shmoo.png` in its run folder.
 
 ![Training trace](doc/plots/training_trace.png)
 
 The training trace is from the logic bench's nominal case (RTL around the model with this
-design's typical block figures, pair 0, `python benches/logic.py --plot FILE`, 2026-12-21):
-sequencer state, compensation code, and lane A's interpolator and Vref codes against time.
+design's typical block figures, pair 0, `python benches/logic.py --plot FILE`, commit 97c1fbe,
+2026-12-21): sequencer state, compensation code, and lane A's interpolator and Vref codes
+against time. Vref is centred first, the search then steps the code up to the sign change of
+the vote, the three candidate scans sweep the interpolator ±20 offsets around the loop's code,
+and after the second centring and VERIFY the host runs the bench's two margin scans.
 
 ![Layout of tx_cij_clock](doc/plots/layout_tx_cij_clock.png)
 
