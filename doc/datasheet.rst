@@ -339,7 +339,7 @@ typical). Loaded as in the lane (both interpolators with their four samplers, th
 deserializer's clock input, ESD and pad capacitance at all eight clock pads), the block figures
 of the ``lane`` bench read 499, 619 and 422 ps at code 0 at typical, slow and fast, with steps of
 3.4 to 8.6° at typical and no seam in the walk, and the forwarded clock's delay from I_IN to the
-RX clock pad is 1,180, 1,365 and 1,062 ps (corner runs of the README, 2026-12-21).
+RX clock pad is 1,180, 1,365 and 1,062 ps (the CI run named in the README's results, 2026-12-21).
 
 Driver and receiver front end
 -----------------------------
@@ -413,7 +413,7 @@ logic is not yet through the kit's place-and-route flow.
 
 The testbench closes both loops of the RTL around the model in cocotb with Icarus, with the typical
 block figures of the first lane (``tests/cases/blocks_typical.json``). ``signoff sim
-signoff/odicij.toml logic``:
+signoff/odicij.toml logic`` on commit 97c1fbe (the CI run of 5f7975e gave the same):
 
 .. list-table::
    :header-rows: 1
@@ -424,9 +424,9 @@ signoff/odicij.toml logic``:
    * - Nominal channel trains to READY with a clean VERIFY
      - 1
      - 1
-   * - Largest distance of the trained code from the model's widest, channels of 20, 60, 100
-       and 120 ps and pairs whose lanes start 1, 2 and 8 bits apart
-     - 1 code
+   * - Largest distance of the trained code from the model's widest, channels of 20, 100 and
+       120 ps and pairs whose lanes start 1, 2 and 8 bits apart
+     - 0 codes
      - ≤ 1
    * - A 200 ps channel, beyond the code range, ends in a flagged time-out
      - 1
@@ -438,14 +438,24 @@ signoff/odicij.toml logic``:
        unit line or one sign line
      - 0
      -
+   * - Updates over the training, restart and host scans that move an interpolator code, a Vref
+       code or a thermometer code by more than one step, or Vref sooner than two clocks after
+       its last step
+     - 0
+     -
+   * - Host scan over the bus: the one corrupted point dirty at its own coordinates, its
+       neighbours clean
+     - yes
+     -
 
-On three of the seven channels the trained code is one from the model's widest, where the two
-codes' statistical widths differ by 2 to 11 mUI, well under one interpolator step.
+Every channel trains to the model's widest code.
 
 .. image:: plots/training_trace.png
 
 The training trace above is from the same bench (nominal channel, pair 0): sequencer state,
-compensation code, and lane A's interpolator and Vref codes against time.
+compensation code, and lane A's interpolator and Vref codes against time. Vref is centred
+before the search, the three candidate scans sweep ±20 offsets, Vref is centred again on the
+chosen code, and the host then runs two margin scans over the bus.
 
 Model
 -----
@@ -517,28 +527,29 @@ predicted widths.
      - fast
      - Limit
    * - Width, measured (model's range), codes
-     - 27 (25 to 27)
-     - 28 (27 to 28)
-     - 22 (21 to 24)
+     - 29 (28 to 30)
+     - 25 (25 to 27)
+     - 26 (24 to 27)
      -
    * - Height, measured (model's range), codes
-     - 33 (30 to 35)
+     - 32 (30 to 34)
+     - 32 (30 to 34)
      - 31 (28 to 32)
-     - 31 (28 to 33)
      -
    * - Error, interpolator steps / Vref steps
      - 0 / 0
      - 0 / 0
      - 0 / 0
      - ≤ 1 / ≤ 1
-   * - Trained DC / VC
-     - 4 / 39
-     - 3 / 39
-     - 5 / 39
+   * - Trained DC / PC / VC
+     - 4 / 53 / 38
+     - 3 / 56 / 39
+     - 5 / 16 / 39
      -
 
-Typical is the ``model`` bench on this design. Slow and fast are the training and scans alone
-(``benches/training.py``) on the block figures of a whole CI run of this design. A model three
+Every figure is from the ``model`` bench at its corner in the whole CI run of commit 5f7975e
+(2026-12-21), the logic's RTL trained and scanned around the model of the corner's block
+figures. The scans cost 9 CPU seconds at each corner. A model three
 interpolator steps late or three Vref steps high fails by two steps or more in the tests. The
 points the worst case calls dirty and the mean calls clean or uncertain are where the model is
 pessimistic: its statistical eye takes the bits beyond its four past bits at their least

@@ -36,42 +36,43 @@ Transistor figures are from the schematic of every block except the compensation
 the other blocks still carry estimated wire loads. Model figures are estimates that assume 1.5 ps
 rms random jitter on data and on clock and no voltage noise. The runs behind the table:
 
-- **Corner runs**: `signoff sim signoff/odicij.toml lane --corner C` at typical, slow and fast on
-  this design (2026-12-21, extracted `tx_cij_clock`; typical and fast side by side with 3
-  ngspice runs each, slow with 4, on 8 cores shared with other runs). Each corner's trained run
-  is two segments of 175 simulated bits, side by side, each with its own start-up and one whole
-  PRBS7 period; the code-zero run (typical only) simulates 168 bits. The lane bench runs the
-  model at the trained codes too, so the timing margin comes from the same block figures.
-- **Delay bench** and the other block benches: as in the whole `.ci/run` named under Simulation
-  cost, and `--samples 16` at typical for the mismatch rows.
-- **Logic bench**: `signoff sim signoff/odicij.toml logic` on this design, RTL around the model
-  with the typical block figures in `tests/cases/blocks_typical.json`, which the `model` bench
-  wrote at typical on this design.
+- **CI run**: the whole `.ci/run` (`make check`) on a clean clone of commit 5f7975e with an empty
+  HOME on 8 cores (2026-12-21, extracted `tx_cij_clock`), whose `signoff run
+  signoff/odicij.toml` ran the `lane` and `model` benches at typical, slow and fast side by side
+  with every other bench. Each corner's trained run is two segments of 175 simulated bits, side
+  by side, each with its own start-up and one whole PRBS7 period; the code-zero run (typical
+  only) simulates 168 bits. The lane bench runs the model at the trained codes too, so the
+  timing margin comes from the same block figures, and the `model` bench read those figures from
+  the lane bench's measurement of its corner (at slow the other way round).
+- **Delay bench** and the other block benches: the same CI run, with `--samples 16` at typical
+  for the mismatch rows.
+- **Logic bench**: the same CI run (`signoff sim signoff/odicij.toml logic` gives the same), RTL
+  around the model with the typical block figures in `tests/cases/blocks_typical.json`.
 
 | Figure | typical | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared | 0 / 272 | 0 / 256 | 0 / 272 | 0 / ≥ 254 | corner runs, extracted tx_cij_clock |
-| Receiver-pad eye, width and height at the centre (best phase) | 0.88 UI, 295 mV (304 mV) | 0.87 UI, 271 mV (276 mV) | 0.90 UI, 303 mV (319 mV) | ≥ 0.62 UI, ≥ 150 mV at slow | corner runs, extracted tx_cij_clock |
-| Crossing spread at the RX pad, trained / code 0 | 7.2 / 59.3 ps (even 2.9, static 0.4, odd -4.3 ps trained; 29.7, 4.1, -29.5 ps at code 0) | 8.6 ps trained | 2.9 ps trained | | corner runs, extracted tx_cij_clock |
-| Crossing spread cut against code 0 | 88 % | | | ≥ 70 % (stretch 85 %) | corner runs, extracted tx_cij_clock |
-| Energy, both ends, clocks included | 17.9 pJ/bit (TX 22.3 mW, RX 13.4 mW) | 14.6 pJ/bit (TX 17.7 mW, RX 11.6 mW) | 21.3 pJ/bit (TX 27.1 mW, RX 15.6 mW) | ≤ 28 pJ/bit (stretch 16) | corner runs, extracted tx_cij_clock |
-| Trained codes DC / PC / VC | 4 / 54 / 39 | 3 / 58 / 40 | 6 / 18 / 39 | | logic training on the model, in the corner runs |
-| Data samplers' instant from the centre of their own eye at the sampler input, transistors (model) | +41 to +60 ps (+42 to +53 ps) | -1 to +18 ps (+21 to +35 ps) | +6 to +8 ps (+15 to +20 ps) | | corner runs, extracted tx_cij_clock, and the model on the same bits |
-| Sampling instant, transistors against the model, worst of both samplers and segments | 12.0 ps | 23.4 ps | 12.2 ps | ≤ 31 ps (project row) | corner runs, extracted tx_cij_clock, and the model |
-| Model eye against transistors at the pad, width / height error | 0.9 % / 3.0 % | 2.5 % / 1.7 % | 1.9 % / 0.8 % | ≤ 20 % | corner runs, extracted tx_cij_clock, and the model |
-| Same at the sampler input (printed only) | 4.3 % / 32 % | 4.0 % / 35 % | 2.7 % / 32 % | | corner runs, extracted tx_cij_clock, and the model |
-| Line A's static TX edges against line B's placement, worse of rise and fall | +1.9 ps | +6.4 ps | +0.4 ps | within 10 ps (lane bench) | corner runs, extracted tx_cij_clock |
-| Timing margin at 1e-12 around the trained instant at the sampler input (eye width) | 0.55 UI (0.76 UI) | 0.63 UI (0.77 UI) | 0.68 UI (0.75 UI) | ≥ 0.5 UI | model, on the block figures of the corner runs (estimate) |
-| Margin scan against the model: width and height in codes, measured (model's range) | 27 (25 to 27), 33 (30 to 35) | 28 (27 to 28), 31 (28 to 32) | 22 (21 to 24), 31 (28 to 33) | | margin scans of the logic on the model, see below |
-| Same, error in interpolator / Vref steps | 0 / 0 | 0 / 0 | 0 / 0 | ≤ 1 / ≤ 1 | margin scans of the logic on the model, see below |
-| Logic: trains, code error, time-out flagged, unknown bits after reset | 1, 1 code, 1, 0 | | | 1, ≤ 1, 1, 0 | logic bench, RTL and model |
-| CLKT spread at code 0 / code 9 | 0.47 / 130.9 ps | 0.44 / 163.7 ps | 0.25 / 95.5 ps | ≤ 5 / ≥ 90 ps | `delay`, extracted tx_cij_clock |
-| Rise against fall spread at code 9, wrong CLKT edges | 0.46 %, 0 | 3.0 %, 0 | 5.8 %, 0 | ≤ 10 %, 0 | `delay`, extracted tx_cij_clock |
+| PRBS7 errors / bits compared | 0 / 286 | 0 / 256 | 0 / 272 | 0 / ≥ 254 | CI run, extracted tx_cij_clock |
+| Receiver-pad eye, width and height at the centre (best phase) | 0.87 UI, 294 mV (304 mV) | 0.87 UI, 270 mV (276 mV) | 0.89 UI, 304 mV (319 mV) | ≥ 0.62 UI, ≥ 150 mV at slow | CI run, extracted tx_cij_clock |
+| Crossing spread at the RX pad, trained / code 0 | 6.7 / 59.8 ps (even 5.0, static 2.2, odd -1.7 ps trained; 29.6, 3.8, -30.2 ps at code 0) | 8.9 ps trained | 7.8 ps trained | | CI run, extracted tx_cij_clock |
+| Crossing spread cut against code 0 | 89 % | | | ≥ 70 % (stretch 85 %) | CI run, extracted tx_cij_clock |
+| Energy, both ends, clocks included | 17.9 pJ/bit (TX 22.3 mW, RX 13.4 mW) | 14.6 pJ/bit (TX 17.7 mW, RX 11.6 mW) | 21.2 pJ/bit (TX 26.9 mW, RX 15.6 mW) | ≤ 28 pJ/bit (stretch 16) | CI run, extracted tx_cij_clock |
+| Trained codes DC / PC / VC | 4 / 53 / 38 | 3 / 56 / 39 | 5 / 16 / 39 | | logic training on the model, in the CI run |
+| Data samplers' instant from the centre of their own eye at the sampler input, transistors (model) | +13 to +37 ps (+22 to +33 ps) | -25 to -8 ps (-6 to +3 ps) | -16 to -14 ps (-6 to -1 ps) | | CI run, extracted tx_cij_clock, and the model on the same bits |
+| Sampling instant, transistors against the model, worst of both samplers and segments | 19.6 ps | 27.7 ps | 14.4 ps | ≤ 31 ps (project row) | CI run, extracted tx_cij_clock, and the model |
+| Model eye against transistors at the pad, width / height error | 1.0 % / 1.8 % | 2.7 % / 2.4 % | 1.4 % / 0.4 % | ≤ 20 % | CI run, extracted tx_cij_clock, and the model |
+| Same at the sampler input (printed only) | 4.8 % / 34 % | 9.5 % / 46 % | 1.6 % / 52 % | | CI run, extracted tx_cij_clock, and the model |
+| Line A's static TX edges against line B's placement, worse of rise and fall | -2.5 ps | +6.5 ps | +0.6 ps | within 10 ps (lane bench) | CI run, extracted tx_cij_clock |
+| Timing margin at 1e-12 around the trained instant at the sampler input (eye width) | 0.66 UI (0.78 UI) | 0.78 UI (0.79 UI) | 0.76 UI (0.77 UI) | ≥ 0.5 UI | model, on the block figures of the CI run (estimate) |
+| Margin scan against the model: width and height in codes, measured (model's range) | 29 (28 to 30), 32 (30 to 34) | 25 (25 to 27), 32 (30 to 34) | 26 (24 to 27), 31 (28 to 32) | | `model` bench in the CI run: the logic's scans on the model, see below |
+| Same, error in interpolator / Vref steps | 0 / 0 | 0 / 0 | 0 / 0 | ≤ 1 / ≤ 1 | `model` bench in the CI run, see below |
+| Logic: trains, code error, time-out flagged, unknown bits after reset | 1, 0 codes, 1, 0 | | | 1, ≤ 1, 1, 0 | logic bench in the CI run, RTL and model |
+| CLKT spread at code 0 / code 9 | 0.47 / 130.9 ps | 0.44 / 163.7 ps | 0.25 / 95.5 ps | ≤ 5 / ≥ 90 ps | `delay` in the CI run, extracted tx_cij_clock |
+| Rise against fall spread at code 9, wrong CLKT edges | 0.46 %, 0 | 3.0 %, 0 | 5.8 %, 0 | ≤ 10 %, 0 | `delay` in the CI run, extracted tx_cij_clock |
 | Drawn tx_cij_clock: DRC errors, LVS, area | 0, match, 25,984 µm² | | | 0, match | `signoff run signoff/tx_cij_clock.toml`, drawn layout |
-| CLKT spread at code 0, 16 mismatch samples | 0.04 to 4.76 ps (σ 1.27 ps) | | | ≤ 5 ps | `delay`, extracted tx_cij_clock |
-| Interpolator least step / INL, edges lost or added | 3.06° / 7.65°, 0 | 3.94° / 5.65°, 0 | 2.52° / 8.44°, 0 | ≥ 1°, ≤ 16° at slow, 0 | `interp`, schematic |
-| Preamp and sampler offset, 16 samples | ≤ 9.35 mV | | | ≤ 25 mV | `sampler`, schematic |
-| Channel thru loss at 1 GHz, mode delay, pad capacitance | 3.01 dB, 60.1 ps, 200.0 fF | | | 2.8 to 3.2 dB, 55 to 65 ps, 190 to 210 fF | `channel`, ladder from the model |
+| CLKT spread at code 0, 16 mismatch samples | 0.04 to 4.76 ps (σ 1.27 ps) | | | ≤ 5 ps | `delay` in the CI run, extracted tx_cij_clock |
+| Interpolator least step / INL, edges lost or added | 3.06° / 7.65°, 0 | 3.94° / 5.65°, 0 | 2.52° / 8.44°, 0 | ≥ 1°, ≤ 16° at slow, 0 | `interp` in the CI run, schematic |
+| Preamp and sampler offset, 16 samples | ≤ 9.35 mV | | | ≤ 25 mV | `sampler` in the CI run, schematic |
+| Channel thru loss at 1 GHz, mode delay, pad capacitance | 3.01 dB, 60.1 ps, 200.0 fF | | | 2.8 to 3.2 dB, 55 to 65 ps, 190 to 210 fF | `channel` in the CI run, ladder from the model |
 
 The sampling rows place each data sampler (on CLK and on CLKB) in the eye that it sees at its
 input, PRE_P minus PRE_N, for the bits of its own slot parity: the instant is the clock pin's
@@ -79,8 +80,8 @@ rising edge plus the sampler's measured aperture, and the eye spans from the lat
 into such a bit to the earliest crossing out of one. The model's figure is the same measurement
 on the model's sampler-input waveform of the same bits at the same codes. The logic's bang-bang
 loop centres the edge sampler on the median crossing, which is not the middle of the opening,
-so the trained data sampler sits 0 to 60 ps late in its eye; the timing margin is charged with
-that. At the sampler input the model's linear preamp gain overstates the eye height by about a
+so the trained data sampler sits up to 37 ps from the middle of its eye; the timing margin is
+charged with that. At the sampler input the model's linear preamp gain overstates the eye height by about a
 third, since the preamp limits on the lane's swing; no row reads that height.
 
 A short transistor run proves no low error rate, because ngspice's devices are silent in
@@ -90,16 +91,16 @@ transient. The error rate comes from the model, as an estimate under its stated 
 |---|---|---|
 | ![Receiver pad eye, typical](doc/plots/pad_eye_typical.png) | ![Receiver pad eye, slow](doc/plots/pad_eye_slow.png) | ![Receiver pad eye, fast](doc/plots/pad_eye_fast.png) |
 
-The pad eyes are from the corner runs above (extracted `tx_cij_clock`, trained codes, 272, 256
-and 272 bits compared). Every run of the lane bench leaves `pad_eye.png` in its run folder, and
+The pad eyes are from the lane bench in the CI run above (extracted `tx_cij_clock`, trained
+codes, 286, 256 and 272 bits compared). Every run of the lane bench leaves `pad_eye.png` in its run folder, and
 `make plots CORNER=C` copies one into `doc/plots/`.
 
 ![Model bathtub, typical](doc/plots/bathtub_typical.png)
 
 The bathtub is the model's at the sampler input (an estimate with 1.5 ps rms random jitter on
-data and on clock and no voltage noise), from the block figures of the typical corner run at its
-trained codes DC 4, PC 54 and VC 39, with the trained sampling instant marked
-(`python -m model.lane_model BLOCKS.json --dc 4 --pc 54 --vc 39 --bathtub-png FILE`).
+data and on clock and no voltage noise), from the typical block figures of the CI run at its
+trained codes DC 4, PC 53 and VC 38, with the trained sampling instant marked
+(`python -m model.lane_model BLOCKS.json --dc 4 --pc 53 --vc 38 --bathtub-png FILE`).
 
 The model bench holds the logic's margin scan against the statistical eye. After training, the
 pair runs two scans from READY in the same simulation, started and read over the register bus
@@ -122,13 +123,12 @@ scan's own points do not give fails the bench.
 
 ![Margin scan against the model, typical](doc/plots/shmoo_typical.png)
 
-The shmoo above is from the training and scans alone (`python benches/training.py BLOCKS.json
---corner typical --shmoo-png FILE`, commit 97c1fbe) on the typical block figures of the whole
-CI run of commit 0a28c32, whose circuits this design keeps: trained DC 4, PC 53, VC 38, width
-29 offsets against the model's 28 to 30 and height 32 Vref codes against 30 to 34, an error of
-0 steps on both. The training and both scans ran 14,816 core clocks in 32.6 CPU seconds. The
-model bench prints the scans' share of that by clocks as `scan_cpu_s`, and every model run
-leaves `shmoo.png` in its run folder.
+The shmoo above is from the `model` bench at typical in the CI run named under Results: trained
+DC 4, PC 53, VC 38, width 29 offsets against the model's 28 to 30 and height 32 Vref codes
+against 30 to 34, an error of 0 steps on both; slow and fast are in the table of results. The
+training and both scans ran 14,816 core clocks in 37 CPU seconds, of which the bench prints the
+scans' share by clocks as `scan_cpu_s` (9 CPU seconds). Every model run leaves `shmoo.png` in
+its run folder.
 
 ![Training trace](doc/plots/training_trace.png)
 
@@ -195,42 +195,42 @@ interpolators and the deserializer; line B is a bench source). The first lane he
 | rx_clock_receiver, two | 2 × 16 |
 | tx_pod_driver, bias generators, preamp | 28 |
 
-The corner runs above cost, in CPU seconds:
+The CI run above cost, in CPU seconds, with up to about twelve ngspice runs and the logic's
+simulations sharing the 8 cores:
 
-| Corner | Block figures | Training | Trained segments | CPU s a simulated bit | Code-zero run | Whole bench |
+| Corner | Block figures | Training and scans | Trained segments | CPU s a simulated bit | Code-zero run | Lane bench |
 |---|---|---|---|---|---|---|
-| typical | 572 | 17 | 1,061 and 1,065 | 6.1 | 1,057 | 3,755 |
-| slow | 388 | 21 | 757 and 759 | 4.3 | | 1,904 |
-| fast | 726 | 20 | 1,428 and 1,429 | 8.2 | | 3,583 |
+| typical | 907 (lane bench) | 28 (lane), 37 (model) | 1,680 and 1,702 | 9.7 | 1,575 | 4,916 |
+| slow | 702 (model bench) | 30 (lane), 37 (model) | 1,327 and 1,302 | 7.5 | | 2,039 |
+| fast | 1,252 (lane bench) | 25 (lane), 36 (model) | 2,121 and 2,105 | 12.1 | | 4,878 |
 
 The block figures are the decks that measure, at the corner, every figure the model reads and
-the timing of line B's bench sources. By deck, in CPU seconds at typical, slow and fast: delay
-268, 179 and 360; interpolator latency 141, 89 and 154; transmitter path 87, 62 and 126; front
-end 43, 36 and 45; forwarded clock 25, 15 and 35; channel 6, 6 and 6; the DC sweeps and the
-driver under 2. The `lane` and `model` benches of a corner share one measurement: the first
-to start measures and stores the figures under `build/block_figures/`, keyed by a hash of
-everything that decides them (the decks' sources, the netlist, every included file, the kit's
-set-up, the corner and the tool versions), and the other waits on the store's lock and reads
-them, printing the key and what the measurement cost. The planted model fault changes the
-netlist, so it measures its own. A whole sign-off thus runs the block decks twice a corner, and
-they stay under the budget of 1,000 CPU seconds a corner (aim 600, missed at fast). The runs took 23, 16 and 31 minutes of wall time. An iteration costs
-about 29 ms, about 10 µs for each transistor as in the first lane, and the trained deck takes
-129 to 167 time points a ns, because the clock and data edges of the two ends fall at unrelated
-times. The budget of 6 CPU seconds a bit at typical is missed by a little in these runs and
-stands in `signoff/pending`.
+the timing of line B's bench sources. By deck in the CI run, in CPU seconds at typical, slow and
+fast: delay 402, 302 and 580; interpolator latency 202, 158 and 299; transmitter path 152, 118
+and 213; front end 88, 75 and 92; forwarded clock 38, 27 and 43; channel 20, 18 and 24; the DC
+sweeps and the driver under 2. Alone on the machine they cost about half as much (572, 388 and
+726 in all in the corner runs of 2026-12-21, on the same circuits). The `lane` and `model` benches of a corner
+share one measurement: the first to start measures and stores the figures under
+`build/block_figures/`, keyed by a hash of everything that decides them (the decks' sources,
+the netlist, every included file, the kit's set-up, the corner and the tool versions), and the
+other waits on the store's lock and reads them, printing the key and what the measurement cost.
+The planted model fault changes the netlist, so it measures its own. A whole sign-off thus runs
+the block decks twice a corner. Under CI's load they exceed the budget of 1,000 CPU seconds a
+corner at fast, and the lane's CPU a bit exceeds its budget of 6 at every corner; both stand in
+`signoff/pending`. An iteration of the lane costs about 29 ms alone, about 10 µs for each
+transistor, and the trained deck takes 129 to 167 time points a ns, because the clock and data
+edges of the two ends fall at unrelated times. The margin scans cost 9 CPU seconds of the
+model bench's training at each corner (3,592 of its 14,816 to 14,864 core clocks).
 
-A whole `make check` runs the lane at three corners side by side, with the `model`, `delay`,
-`interp`, `sampler`, `channel` and `logic` benches and the planted faults, after the drawn
-block's own sign-off. On a clean clone of commit f8d65d1 with an empty HOME on 8 cores
-(2026-12-21) it took 3,428 s, within the 60-minute budget but against an aim of 30 minutes. The
-lanes gave the same bits, eyes, codes and sampling figures as the corner runs above. The slow
-lane ended 31 minutes into the run, the typical lane 38 and the fast lane 45, and the planted
-faults took the last 13 minutes. With up to about twelve ngspice runs on the 8 cores, every run
-reports more CPU than alone: the trained lane cost 8.3, 6.7 and 9.8 CPU seconds a simulated bit
-at typical, slow and fast, and the block figures 1,315, 1,033 and 1,618 CPU seconds in the lane
-bench (1,325, 1,015 and 1,616 in the model bench), over their budget of 1,000 at typical and
-fast. Both budgets stand in `signoff/pending`. The wall time is printed at the end of every CI
-run.
+A whole `make check` runs the lane and model benches at three corners side by side, with the
+`delay`, `interp`, `sampler`, `channel` and `logic` benches and the planted faults, after the
+drawn block's own sign-off. The CI run above took 3,954 s, over the 60-minute budget (the run of
+commit f8d65d1 took 3,428 s). The slow lane ended 31 minutes into the run, the typical lane 39
+and the fast lane 49, and the planted faults took the last 17 minutes, with the model fault's
+three corners in two rounds. The trained lane at fast cost 2,121 CPU seconds a segment against
+1,677 in the unfinished CI run of commit 0a28c32, on the same circuits at codes one step apart,
+so most of the longer run is the load on the shared cores. The wall time is printed at the end of every CI run and stands in
+`signoff/pending`.
 
 ## Sign-off
 
@@ -242,7 +242,10 @@ and a planted missing via), and `signoff run signoff/odicij.toml`, which judges 
 specification with that block simulated as extracted. Only a last line of **SIGNOFF PASS** is
 signed off. The project is not signed off now: the slice's last line is SIGNOFF OPEN, because
 every limit that is not yet met, and every part of the specification that is not built yet,
-stands in `signoff/pending` with its reason. CI prints that list on every run.
+stands in `signoff/pending` with its reason. CI prints that list on every run. In the CI run
+named under Results the drawn block gave SIGNOFF PASS, and the slice gave SIGNOFF OPEN with 31
+of its 34 rows met (the three open rows are the logic's place-and-route flow, not built yet) and
+its three planted faults caught.
 
 ## Getting started
 
@@ -260,6 +263,7 @@ scikit-rf, cocotb, matplotlib, pytest from PyPI).
 | `make layout` | draws `tx_cij_clock` with the kit's PCells and standard cells into `build/layout/` (KLayout) |
 | `make layout-caps` | extracts the drawn block and prints the wiring capacitance of its clock nets and loaded nodes |
 | `make channel` | regenerates the channel ladders and the loss plot |
+| `make synth` | synthesises the logic with Yosys and times it with OpenSTA at the slow and fast Liberty, before placement |
 | `make plots` | reruns the lane at one corner (`CORNER=typical` by default) and writes its pad-eye and bathtub plots and the margin-scan shmoo on its block figures, reruns the logic bench for the training trace, and draws the layout picture |
 
 `ODICIJ_JOBS` sets how many ngspice runs the lane bench keeps going at once (default 4).
