@@ -103,10 +103,10 @@ module code_vote #(
   assign both_early    = ~(window_delayed_late | window_plain_late);
 
   // Every transition gets exactly one vote a lane, early or late, so a cluster of n transitions
-  // holds 2n votes, and its lead (late votes less early ones) is twice the count of transitions
-  // late on both lanes less those early on both. The search keeps n and half the lead of each
-  // cluster, which scales every product below by exactly 1/4 and leaves each decision as it
-  // was.
+  // holds 2n votes, and its late votes less its early ones come to twice the count of
+  // transitions late on both lanes less those early on both. The search keeps n and half that
+  // difference for each cluster, which scales every product below by exactly 1/4 and leaves
+  // each decision as it was.
   localparam int COUNT_BITS = $clog2(16 * SEARCH_CYCLES + 1);
   localparam int SIZE_BITS  = $clog2(128 * SEARCH_CYCLES * SEARCH_CYCLES + 1);
 
