@@ -225,7 +225,9 @@ model bench's training at each corner (3,592 of its 14,816 to 14,864 core clocks
 A whole `make check` runs the lane and model benches at three corners side by side, with the
 `delay`, `interp`, `sampler`, `channel` and `logic` benches and the planted faults, after the
 drawn block's own sign-off. The CI run above took 3,954 s, over the 60-minute budget (the run of
-commit f8d65d1 took 3,428 s). The slow lane ended 31 minutes into the run, the typical lane 39
+commit f8d65d1 took 3,428 s). A second run, of commit 19d22ca (this one's documents and a
+comment later), gave every row the same figure and took 4,498 s, its fast lane's segments
+costing 2,530 and 2,588 CPU seconds. The slow lane ended 31 minutes into the run, the typical lane 39
 and the fast lane 49, and the planted faults took the last 17 minutes, with the model fault's
 three corners in two rounds. The trained lane at fast cost 2,121 CPU seconds a segment against
 1,677 in the unfinished CI run of commit 0a28c32, on the same circuits at codes one step apart,
