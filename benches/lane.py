@@ -171,9 +171,10 @@ def training_scans():
 
 
 def lane_runs(ctx, codes, blocks, jobs):
-    """The two trained segments, and at typical the code-zero run, side by side."""
+    """The trained segments, and at typical the code-zero run, side by side."""
     runs = [lane_deck.segment(f"trained{k}", codes, start, lane_deck.TRAINED_PREAMBLE, lane_deck.TRAINED_FLUSH,
-                              lane_deck.TRAINED_TAIL) for k, start in enumerate(lane_deck.SEGMENT_STARTS)]
+                              lane_deck.TRAINED_TAIL, length=length)
+            for k, (start, length) in enumerate(lane_deck.TRAINED_WINDOWS)]
     with ThreadPoolExecutor(jobs) as pool:
         trained = [pool.submit(lane_deck.measure_segment, ctx, run, blocks) for run in runs]
         zero = pool.submit(lane_deck.measure_code_zero, ctx, codes, blocks) \

@@ -26,10 +26,12 @@ SAMPLERS = (("clk", "v(CLK_D)"), ("clkb", "v(CLK_DB)"))
 # transistor eye at the sampler is cut at zero
 SAMPLER_THRESHOLD = 0.0
 
-# Each trained segment is a preamble, one whole PRBS7 period and a flush, and runs until its
-# last bit is out of the deserializer. The second segment starts 64 bits later in the pattern,
-# so the two see different mode sequences.
-SEGMENT_STARTS = (0, 64)
+# Each trained segment is a preamble, a window of the PRBS7 period and a flush, and runs until
+# its last bit is out of the deserializer. Three windows of 88 bits, at 0, 88 and 49, cover every
+# bit of the period at least once and most of them twice, in two different mode sequences, and
+# give 254 compared bits or more. Three short runs rather than two whole periods keep the
+# slowest corner's lane from finishing last alone.
+TRAINED_WINDOWS = ((0, 88), (88, 88), (49, 88))  # (start, length)
 TRAINED_PREAMBLE = 8
 TRAINED_FLUSH = 8
 TRAINED_TAIL = 6e-9
@@ -54,16 +56,17 @@ class Segment:
     tail: float
 
 
-def pattern(seed, preamble, flush, start=0):
-    """PRBS7 stream of whole words: preamble, one period from bit start, flush; and the period's window."""
-    sent = prbs.sent_bits(seed, periods=1, preamble=preamble, flush=flush + 8, start=start)
+def pattern(seed, preamble, flush, start=0, length=None):
+    """PRBS7 stream of whole words: preamble, a window from bit start (one period unless length is
+    given), flush; and the window."""
+    sent = prbs.sent_bits(seed, periods=1, preamble=preamble, flush=flush + 8, start=start, length=length)
     length = -(-(len(sent.bits) - 8) // 8) * 8
     return np.asarray(sent.bits[:length], dtype=int), sent.first, sent.count
 
 
-def segment(name, codes, start, preamble, flush, tail, dc=None):
-    bits_a, first, count = pattern(SEED_A, preamble, flush, start)
-    bits_b, _, _ = pattern(SEED_B, preamble, flush, start)
+def segment(name, codes, start, preamble, flush, tail, dc=None, length=None):
+    bits_a, first, count = pattern(SEED_A, preamble, flush, start, length)
+    bits_b, _, _ = pattern(SEED_B, preamble, flush, start, length)
     return Segment(name, codes["dc"] if dc is None else dc, codes["pc"], codes["vc"], bits_a, bits_b,
                    first, count, tail)
 

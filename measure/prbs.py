@@ -35,15 +35,21 @@ class SentBits:
     count: int
 
 
-def sent_bits(seed, periods=2, preamble=24, flush=24, start=0):
-    """Return preamble, whole PRBS7 periods and a flush as one stream, the periods from bit start of the sequence."""
+def sent_bits(seed, periods=2, preamble=24, flush=24, start=0, length=None):
+    """Return preamble, a window and a flush as one stream, the window from bit start of the sequence.
+
+    The window is whole PRBS7 periods, or its first length bits when length is given.
+    """
     if periods < 1 or preamble < 0 or flush < 0:
         raise MeasureError(f"bad pattern length: {periods} periods, preamble {preamble}, flush {flush}")
     if not 0 <= start < PERIOD:
         raise MeasureError(f"start must be 0 to {PERIOD - 1}, got {start}")
+    count = periods * PERIOD if length is None else length
+    if not 0 < count <= periods * PERIOD:
+        raise MeasureError(f"window must be 1 to {periods * PERIOD} bits, got {length}")
 
     # The preamble and flush continue the same sequence, so the stream has no seam
     # and the lag search sees PRBS everywhere.
     period = prbs7(PERIOD, seed)
-    index = (np.arange(-preamble, periods * PERIOD + flush) + start) % PERIOD
-    return SentBits(bits=period[index], first=preamble, count=periods * PERIOD)
+    index = (np.arange(-preamble, count + flush) + start) % PERIOD
+    return SentBits(bits=period[index], first=preamble, count=count)

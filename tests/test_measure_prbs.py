@@ -65,3 +65,14 @@ def test_sent_bits_from_a_later_start():
     assert np.array_equal(sent.bits[-8:], period[64:72])
     with pytest.raises(MeasureError):
         sent_bits(seed=0x2A, periods=1, start=PERIOD)
+
+
+def test_sent_bits_window_shorter_than_a_period():
+    period = prbs7(PERIOD, seed=0x2A)
+    sent = sent_bits(seed=0x2A, periods=1, preamble=8, flush=8, start=100, length=88)
+    assert (sent.first, sent.count, len(sent.bits)) == (8, 88, 104)
+    assert np.array_equal(sent.bits[8:96], np.roll(period, -100)[:88])
+    assert np.array_equal(sent.bits[96:], np.roll(period, -100)[88:96])
+    for length in (0, PERIOD + 1):
+        with pytest.raises(MeasureError):
+            sent_bits(seed=0x2A, periods=1, length=length)
