@@ -29,9 +29,11 @@ SAMPLER_THRESHOLD = 0.0
 # Each trained segment is a preamble, a window of the PRBS7 period and a flush, and runs until
 # its last bit is out of the deserializer. Three windows of 88 bits, at 0, 88 and 49, cover every
 # bit of the period at least once and most of them twice, in two different mode sequences, and
-# give 254 compared bits or more. Three short runs rather than two whole periods keep the
-# slowest corner's lane from finishing last alone.
-TRAINED_WINDOWS = ((0, 88), (88, 88), (49, 88))  # (start, length)
+# give 264 compared bits. Three short runs side by side keep the typical and fast lanes, which
+# cost the most CPU a bit, from finishing last alone. The slow lane simulates fastest and keeps
+# two whole periods, 64 bits apart, which cost 15 % less CPU than three windows.
+THREE_WINDOWS = ((0, 88), (88, 88), (49, 88))  # (start, length)
+TWO_PERIODS = ((0, 127), (64, 127))
 TRAINED_PREAMBLE = 8
 TRAINED_FLUSH = 8
 TRAINED_TAIL = 6e-9
@@ -54,6 +56,10 @@ class Segment:
     first: int
     count: int
     tail: float
+
+
+def trained_windows(corner):
+    return TWO_PERIODS if corner == "slow" else THREE_WINDOWS
 
 
 def pattern(seed, preamble, flush, start=0, length=None):
@@ -209,7 +215,7 @@ def compared_bits(data, run, vdd):
         raise BenchError(f"{run.name} bits: {error}") from None
 
 
-# Figures over both segments
+# Figures over all segments
 
 @dataclass
 class Measured:

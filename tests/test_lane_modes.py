@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from benches import lane_deck, stimulus
+from measure import prbs
 from benches.runner import BenchError
 
 
@@ -120,3 +121,20 @@ def test_line_b_receiver_pad_carries_the_preamp_input():
             blocks["preamp"]["input_capacitance"] = value
         with pytest.raises(BenchError):
             lane_deck.deck_body(ctx, run, blocks, 100e-9)
+
+
+@pytest.mark.parametrize("corner", ["typical", "slow", "fast"])
+def test_trained_windows_cover_the_period_and_the_bit_count(corner):
+    windows = lane_deck.trained_windows(corner)
+    covered = np.zeros(prbs.PERIOD, dtype=int)
+    for start, length in windows:
+        covered[(start + np.arange(length)) % prbs.PERIOD] += 1
+    assert covered.min() >= 1
+    assert sum(length for _, length in windows) >= 254
+
+
+def test_three_windows_at_typical_and_fast_two_periods_at_slow():
+    assert [len(lane_deck.trained_windows(c)) for c in ("typical", "fast", "slow")] == [3, 3, 2]
+    run = lane_deck.segment("trained1", {"dc": 4, "pc": 10, "vc": 39}, 88, 8, 8, 6e-9, length=88)
+    assert (run.first, run.count) == (8, 88)
+    assert len(run.bits_a) % 8 == 0 and len(run.bits_a) >= 8 + 88 + 8
