@@ -84,7 +84,16 @@ xlon VSS CLKTB VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u 
 
 .control
 set num_threads=1
-tran 5p 42.3n 0 20p
+
+* A mismatch sample sets code0_only and runs the first 8 ns alone, which hold every edge of the
+* code-0 spread. Its steps up to there are those of the whole run, so the spread comes out the same.
+if $?code0_only
+  tran 5p 8n 0 20p
+  let ncode = 1
+else
+  tran 5p 42.3n 0 20p
+  let ncode = 10
+end
 meas tran vsup find v(VDD) at=1n
 let half = vsup / 2
 
@@ -99,7 +108,7 @@ let odd_f = vector(10) * 0
 
 * held modes: cycle m0 even on both edges, m0+1 static then odd, m0+2 odd then static
 let c = 0
-while c < 10
+while c < ncode
   let m0 = start[c]
   let k = 0
   while k < 3
@@ -142,6 +151,13 @@ if abs(sf) > worst
   let worst = abs(sf)
 end
 echo "spread_code0_ps = $&worst"
+
+* the code-0 stretch ends here
+if $?code0_only
+  rusage time trantime traniter tranpoints
+  quit
+end
+
 let ins = even_r[0]
 if even_f[0] > ins
   let ins = even_f[0]

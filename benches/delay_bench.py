@@ -1,0 +1,137 @@
+"""Delay bench: benches/delay.sp whole at a corner, its code-0 stretch alone for a mismatch sample."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import MeasureError, spice  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "delay.sp"
+
+CORNER_FIGURES = (
+    "spread_code0_ps", "insertion_ps", *(f"spread_code{code}_ps" for code in range(1, 10)),
+    "clkt_duty_error_ps", "step_min_ps", "rise_fall_mismatch_pct", "spread_static_pct",
+    "setup_margin_code0_ps", "hold_margin_code0_ps", "setup_margin_code9_ps", "hold_margin_code9_ps",
+    "wrong_edges", "power_uw",
+)
+SAMPLE_FIGURES = ("spread_code0_ps",)
+
+LIB_LINE = re.compile(r"^\s*\.lib\s+(\S+)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+MOS_LIBRARIES = ("cornermoslv.lib", "cornermoshv.lib")
+MOS_SECTION = re.compile(r"mos_(tt|ss|ff|sf|fs)(_mismatch)?")
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
+
+
+class BenchError(Exception):
+    """A run of the delay bench that cannot give its figures."""
+
+
+def is_mismatch_sample(header_text):
+    """True when the header loads the kit's MOS mismatch sections, False when it loads plain corners."""
+    sections = [(Path(path.strip("\"'")).name.lower(), section.lower())
+                for path, section in LIB_LINE.findall(header_text)]
+    mos = [section for library, section in sections if library in MOS_LIBRARIES]
+    if not mos:
+        raise BenchError("the header loads no MOS section of the kit, so a corner and a sample look alike")
+
+    kinds = set()
+    for section in mos:
+        match = MOS_SECTION.fullmatch(section)
+        if not match:
+            raise BenchError(f"the header loads MOS section {section!r}, neither a corner nor its mismatch")
+        kinds.add(match.group(2) is not None)
+    if len(kinds) > 1:
+        raise BenchError("the header mixes MOS corner and mismatch sections")
+
+    mismatch = kinds.pop()
+    if not mismatch and any(section.endswith("_mismatch") for _, section in sections):
+        raise BenchError("the header loads mismatch sections beside plain MOS corners")
+    return mismatch
+
+
+def deck_text(source, header, netlist, code0_only):
+    """The deck with the header and netlist included after its title, and code0_only set for a sample."""
+    lines = source.splitlines()
+    controls = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if len(controls) != 1:
+        raise BenchError(f"the deck must hold exactly one .control line, it holds {len(controls)}")
+    if code0_only:
+        lines.insert(controls[0] + 1, "set code0_only")
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *lines[1:], ""])
+
+
+def analysis_cpu(log_text):
+    match = ANALYSIS_TIME.search(log_text)
+    if not match:
+        raise BenchError("the ngspice log has no analysis time")
+    return float(match.group(1))
+
+
+def check_run(log_text, returncode, code0_only):
+    """Return the figures and the analysis CPU of a finished run, or raise if it failed."""
+    if returncode != 0:
+        raise BenchError(f"ngspice ended with code {returncode}")
+    try:
+        spice.check_log(log_text)
+        figures = spice.read_figures(log_text, SAMPLE_FIGURES if code0_only else CORNER_FIGURES)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+    if code0_only and re.search(r"^insertion_ps\s*=", log_text, re.MULTILINE):
+        raise BenchError("a mismatch sample ran past the code-0 stretch")
+    return figures, analysis_cpu(log_text)
+
+
+def run(env):
+    """Write and run the deck in the run folder; print its log and cost, and return its figures."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not env.get(name)]
+    if missing:
+        raise BenchError(f"environment lacks {', '.join(missing)}")
+    header = Path(env["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
+    run_dir = Path(env["SIGNOFF_DIR"]).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"no file {path}")
+    run_dir.mkdir(parents=True, exist_ok=True)
+
+    code0_only = is_mismatch_sample(header.read_text())
+    deck = run_dir / "delay.sp"
+    deck.write_text(deck_text(DECK.read_text(), header, netlist, code0_only))
+
+    # Outside signoff the kit's own start-up file loads the device models
+    spice_env = dict(env)
+    if not spice_env.get("SPICE_USERINIT_DIR"):
+        if not env.get("PDK_ROOT"):
+            raise BenchError("neither SPICE_USERINIT_DIR nor PDK_ROOT is set, so no device models load")
+        spice_env["SPICE_USERINIT_DIR"] = f"{env['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice"
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=spice_env, stdin=subprocess.DEVNULL,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    (run_dir / "delay.log").write_text(result.stdout)
+    print(result.stdout, flush=True)
+
+    figures, cpu = check_run(result.stdout, result.returncode, code0_only)
+    corner = env.get("SIGNOFF_CORNER", "unnamed")
+    if code0_only:
+        print(f"delay bench: mismatch sample at {corner}, seed {env.get('SIGNOFF_SEED') or 'unset'}, "
+              f"code-0 stretch, {cpu:.1f} CPU s", flush=True)
+    else:
+        print(f"delay bench: corner {corner}, whole deck, {cpu:.1f} CPU s", flush=True)
+    return figures
+
+
+def main():
+    try:
+        run(os.environ)
+    except BenchError as error:
+        print(f"delay bench: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
