@@ -24,6 +24,7 @@ SAMPLE_FIGURES = ("spread_code0_ps",)
 LIB_LINE = re.compile(r"^\s*\.lib\s+(\S+)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 MOS_LIBRARIES = ("cornermoslv.lib", "cornermoshv.lib")
 MOS_SECTION = re.compile(r"mos_(tt|ss|ff|sf|fs)(_mismatch)?")
+VDD_PARAM = re.compile(r"^\s*\.param\s+vdd\s*=", re.IGNORECASE)
 ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
 
 
@@ -57,6 +58,14 @@ def is_mismatch_sample(header_text):
 def deck_text(source, header, netlist, code0_only):
     """The deck with the header and netlist included after its title, and code0_only set for a sample."""
     lines = source.splitlines()
+
+    # The deck's own supply goes, so the header's corner supply holds. Kept after the header,
+    # it would win and run every corner at 1.2 V.
+    supplies = [index for index, line in enumerate(lines) if VDD_PARAM.match(line)]
+    if len(supplies) != 1:
+        raise BenchError(f"the deck must set vdd exactly once, it does {len(supplies)} times")
+    del lines[supplies[0]]
+
     controls = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
     if len(controls) != 1:
         raise BenchError(f"the deck must hold exactly one .control line, it holds {len(controls)}")
@@ -99,7 +108,10 @@ def run(env):
             raise BenchError(f"no file {path}")
     run_dir.mkdir(parents=True, exist_ok=True)
 
-    code0_only = is_mismatch_sample(header.read_text())
+    header_text = header.read_text()
+    if not any(VDD_PARAM.match(line) for line in header_text.splitlines()):
+        raise BenchError(f"the header {header} sets no vdd")
+    code0_only = is_mismatch_sample(header_text)
     deck = run_dir / "delay.sp"
     deck.write_text(deck_text(DECK.read_text(), header, netlist, code0_only))
 

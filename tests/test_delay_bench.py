@@ -65,14 +65,24 @@ def test_sample_deck_sets_code0_only():
     assert lines.count("set code0_only") == 1
 
 
-def test_corner_deck_is_the_source_with_includes():
+def test_corner_deck_is_the_source_with_includes_and_the_header_supply():
     lines = delay_bench.deck_text(SOURCE, Path("/run/h.spice"), Path("/run/n.spice"), False).splitlines()
-    assert lines == ["title line", ".include /run/h.spice", ".include /run/n.spice", *SOURCE.splitlines()[1:]]
+    assert lines == ["title line", ".include /run/h.spice", ".include /run/n.spice", *SOURCE.splitlines()[2:]]
 
 
-def test_deck_without_control_fails():
+@pytest.mark.parametrize("source", [
+    "title\n.param vdd=1.2\nv1 a 0 1\n.end\n",
+    "title\nv1 a 0 1\n.control\n.endc\n.end\n",
+    "title\n.param vdd=1.2\n.PARAM VDD = 1.2\nv1 a 0 1\n.control\n.endc\n.end\n",
+])
+def test_deck_without_control_or_one_supply_fails(source):
     with pytest.raises(delay_bench.BenchError):
-        delay_bench.deck_text("title\nv1 a 0 1\n.end\n", Path("h"), Path("n"), True)
+        delay_bench.deck_text(source, Path("h"), Path("n"), True)
+
+
+def test_delay_deck_sets_its_supply_once():
+    text = delay_bench.deck_text(delay_bench.DECK.read_text(), Path("h"), Path("n"), False)
+    assert not any(delay_bench.VDD_PARAM.match(line) for line in text.splitlines())
 
 
 # Finished runs
@@ -169,6 +179,14 @@ def test_command_exits_non_zero(tmp_path, monkeypatch):
     assert delay_bench.main() == 1
 
 
+def test_command_fails_on_a_header_without_supply(tmp_path):
+    env = command_env(tmp_path, fake_ngspice(tmp_path, "spread_code0_ps = 1.25\n" + TAIL, 0))
+    path = Path(env["SIGNOFF_HEADER"])
+    path.write_text(path.read_text().replace(".param vdd=1.2\n", ""))
+    with pytest.raises(delay_bench.BenchError, match="vdd"):
+        delay_bench.run(env)
+
+
 def test_command_needs_the_signoff_environment(tmp_path):
     with pytest.raises(delay_bench.BenchError):
         delay_bench.run({"SIGNOFF_HEADER": str(tmp_path / "header.spice")})
@@ -195,8 +213,8 @@ def clkt_source(even, odd, last_cycle=7):
 
 
 def run_code0_stretch(tmp_path, even, odd, **kwargs):
-    empty = tmp_path / "empty.spice"
-    empty.write_text("* ideal sources, no devices\n")
+    supply = tmp_path / "supply.spice"
+    supply.write_text(".param vdd=1.2\n")
     source = delay_bench.DECK.read_text()
     control = source[source.index(".control"):source.index(".endc") + len(".endc")]
     deck = delay_bench.deck_text("\n".join([
@@ -208,7 +226,7 @@ def run_code0_stretch(tmp_path, even, odd, **kwargs):
         "rload CLKT 0 1meg",
         control,
         ".end",
-    ]), empty, empty, code0_only=True)
+    ]), supply, supply, code0_only=True)
     stdout = run_batch(tmp_path, "delay_code0.sp", deck.splitlines())
     return [float(value) for value in re.findall(r"^spread_code0_ps = (\S+)$", stdout, re.M)], stdout
 
