@@ -3,6 +3,7 @@
 import json
 import re
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -102,6 +103,11 @@ DELAY_PATTERN = (  # (bit, slot mode)
 DELAY_READ = (1, 2, 3, 4, 5, 6, 9, 10, 11, 12, 13, 14)
 DELAY_SWAP = 7
 DELAY_LEAD_SLOTS = 6
+# The codes run in two decks side by side. The lead slots of each repeat the end of the pattern
+# at the code before its first window (code 4 for the high codes), so every window follows the
+# same two slot modes and the same code step as in one run through all codes. The high deck's
+# time steps are not those of one run, which moves its pad edges by up to 1.3 ps at typical.
+DELAY_PARTS = {"delay_low": tuple(range(0, 5)), "delay_high": tuple(range(5, 10))}
 # Bench line timing against the I_IN edge that launches a slot. DE and DO change together, for
 # an even slot and the odd one after it, midway between the QB edges that retime them. The slot
 # modes change when the mode detector's would: the even-slot mode some 100 ps after the QB edge
@@ -112,15 +118,18 @@ DELAY_MODE_LEAD = 0.85e-9
 DELAY_CODE_LAG = 0.1e-9
 
 
-def delay_slots():
-    """(slot, code, pattern index) of every slot of the delay deck; slot k is launched at I_START + k UI.
+def delay_slots(part_codes):
+    """(slot, code, pattern index) of every slot of one delay deck; slot k is launched at I_START + k UI.
 
-    The slots before the first window repeat the pattern at code 0.
+    The slots before the first window repeat the pattern's end at the code before the deck's
+    first code (code 0 for the deck that starts at 0).
     """
+    part_codes = tuple(part_codes)
+    lead_code = max(part_codes[0] - 1, 0)
     slots = []
-    for k in range(DELAY_LEAD_SLOTS + len(CODES) * len(DELAY_PATTERN)):
+    for k in range(DELAY_LEAD_SLOTS + len(part_codes) * len(DELAY_PATTERN)):
         window, j = divmod(k - DELAY_LEAD_SLOTS, len(DELAY_PATTERN))
-        slots.append((k, max(window, 0), j))
+        slots.append((k, part_codes[window] if window >= 0 else lead_code, j))
     return slots
 
 
@@ -136,9 +145,9 @@ def changing_line(name, node, changes, vdd):
     return driven(name, node, level_points(initial * vdd, later, DATA_RAMP))
 
 
-def delay_sources(vdd):
-    """DE, DO, the slot mode lines and the code lines of the delay deck."""
-    slots = delay_slots()
+def delay_sources(part_codes, vdd):
+    """DE, DO, the slot mode lines and the code lines of one delay deck."""
+    slots = delay_slots(part_codes)
     body = []
     for parity, node in ((0, "DE"), (1, "DO")):
         # an odd slot's bit is retimed with the even slot before it
@@ -151,18 +160,30 @@ def delay_sources(vdd):
                        for k, _, j in slots if k % 2 == parity]
             body += changing_line(f"{prefix.lower()}{m}", f"{prefix}{m}", changes, vdd)
     for bit in range(codes.COMP_BITS):
-        changes = [(slot_launch(k) + DELAY_CODE_LAG, codes.thermometer(code)[bit])
-                   for k, code, j in slots if j == 0]
+        # the lead code is set from the start
+        changes = [(0.0, codes.thermometer(slots[0][1])[bit])]
+        changes += [(slot_launch(k) + DELAY_CODE_LAG, codes.thermometer(code)[bit])
+                    for k, code, j in slots if j == 0 and k >= DELAY_LEAD_SLOTS]
         body += changing_line(f"dc{bit}", f"DC{bit}", changes, vdd)
     return body
 
 
-def measure_delay(ctx):
-    """CLKT delay from I and TX pad delay from I_IN per code, slot mode, parity and pad edge direction."""
+@dataclass
+class DelayRun:
+    codes: tuple
+    time: np.ndarray
+    i_wave: np.ndarray
+    clkt: np.ndarray
+    pad: np.ndarray
+
+
+def run_delay(ctx, name):
+    """One delay deck over the codes of its part: buffered I, CLKT and the TX pad."""
     vdd = ctx.vdd
+    part_codes = DELAY_PARTS[name]
     # The last slot read is the one before the last slot; its pad edge lands some 1.3 ns after
     # its I_IN edge at slow
-    stop = slot_launch(delay_slots()[-1][0] - 1) + 1.6e-9
+    stop = slot_launch(delay_slots(part_codes)[-1][0] - 1) + 1.6e-9
 
     body = [supply("tx", "vdd", vdd)] + tx_clock_sources(vdd)
     body += ["xbuf I_IN Q_IN I IB Q QB vdd 0 tx_clock_buffer",
@@ -172,34 +193,52 @@ def measure_delay(ctx):
              "x21 DE DO Q QB CLKT CLKTB DOUT vdd 0 tx_serializer_2to1",
              "xpod DOUT PAD vdd 0 tx_pod_driver", "xesd PAD vdd 0 pad_esd", "xsh PAD 0 pad_shunt",
              "rline PAD vdd 50", "cwi I 0 10f", "cwib IB 0 10f"]
-    body += delay_sources(vdd)
-    control = [f"tran 1p {stop:.4e} 0 {MAX_STEP:.1e} uic", "wrdata delay.txt v(I) v(CLKT) v(PAD)"]
-    run_deck(ctx, "delay", deck_text(ctx, "* lane: compensation clock delays", body, control,
-                                     [ctx.root / "channel/dq_pair.spice"], UIC_OPTIONS), ["delay.txt"])
+    body += delay_sources(part_codes, vdd)
+    control = [f"tran 1p {stop:.4e} 0 {MAX_STEP:.1e} uic", f"wrdata {name}.txt v(I) v(CLKT) v(PAD)"]
+    title = f"* lane: compensation clock delays, codes {part_codes[0]} to {part_codes[-1]}"
+    run_deck(ctx, name, deck_text(ctx, title, body, control, [ctx.root / "channel/dq_pair.spice"], UIC_OPTIONS),
+             [f"{name}.txt"])
 
-    data = read_vectors(ctx, "delay.txt", ["v(I)", "v(CLKT)", "v(PAD)"])
-    return delay_tables(data["time"], data["v(I)"], data["v(CLKT)"], data["v(PAD)"], vdd)
+    data = read_vectors(ctx, f"{name}.txt", ["v(I)", "v(CLKT)", "v(PAD)"])
+    return DelayRun(part_codes, data["time"], data["v(I)"], data["v(CLKT)"], data["v(PAD)"])
 
 
-def delay_tables(t, i_wave, clkt_wave, pad_wave, vdd):
+def delay_tables(runs, vdd):
     """clkt[mode][code, edge] from I's edge (edge 0 the rising CLKT edge, of an even slot), and
     pad[mode][code, parity, direction] from the I_IN edge that launched the slot (direction 0 a
-    rising pad edge).
+    rising pad edge), from delay decks that together read every code once.
 
     Each read slot's CLKT edge is the first of its direction after its own buffered I edge, and
     exactly one pad crossing, the right way, must follow that CLKT edge within half a UI; the
     slot without a transition must have none.
     """
-    i_times, i_dirs = crossings.threshold_crossings(t, i_wave, vdd / 2)
-    c_times, c_dirs = crossings.threshold_crossings(t, clkt_wave, vdd / 2)
-    running = t > slot_launch(DELAY_LEAD_SLOTS)
-    pad_mid = (pad_wave[running].max() + pad_wave[running].min()) / 2
-    p_times, p_dirs = crossings.threshold_crossings(t, pad_wave, pad_mid)
-
+    read = sorted(code for run in runs for code in run.codes)
+    if read != list(CODES):
+        raise BenchError(f"delay deck: the runs read the codes {read}, not each of {CODES[0]} to {CODES[-1]} once")
     clkt = {mode: np.zeros((len(CODES), 2)) for mode in MODES}
     reads = {mode: np.zeros((len(CODES), 2), dtype=int) for mode in MODES}
     pad = {mode: np.full((len(CODES), 2, 2), np.nan) for mode in MODES}
-    for k, code, j in delay_slots():
+    for run in runs:
+        read_delay_run(run, vdd, clkt, reads, pad)
+    for mode in MODES:
+        if np.any(reads[mode] == 0) or np.any(np.isnan(pad[mode])):
+            raise BenchError(f"delay deck: the {mode} tables are not complete")
+        clkt[mode] = clkt[mode] / reads[mode]
+    return {"clkt": clkt, "pad": pad}
+
+
+def read_delay_run(run, vdd, clkt, reads, pad):
+    """Add one delay deck's read slots to the tables."""
+    t = run.time
+    i_times, i_dirs = crossings.threshold_crossings(t, run.i_wave, vdd / 2)
+    c_times, c_dirs = crossings.threshold_crossings(t, run.clkt, vdd / 2)
+    running = t > slot_launch(DELAY_LEAD_SLOTS)
+    if not np.any(running):
+        raise BenchError(f"delay deck of codes {run.codes[0]} to {run.codes[-1]}: the run stops in its lead slots")
+    pad_mid = (run.pad[running].max() + run.pad[running].min()) / 2
+    p_times, p_dirs = crossings.threshold_crossings(t, run.pad, pad_mid)
+
+    for k, code, j in delay_slots(run.codes):
         if k < DELAY_LEAD_SLOTS or not (j in DELAY_READ or j == DELAY_SWAP):
             continue
         parity = k % 2
@@ -221,11 +260,6 @@ def delay_tables(t, i_wave, clkt_wave, pad_wave, vdd):
         clkt[mode][code, parity] += clkt_edge - ref
         reads[mode][code, parity] += 1
         pad[mode][code, parity, 0 if bit else 1] = p_times[found][0] - launch
-    for mode in MODES:
-        if np.any(reads[mode] == 0) or np.any(np.isnan(pad[mode])):
-            raise BenchError(f"delay deck: the {mode} tables are not complete")
-        clkt[mode] = clkt[mode] / reads[mode]
-    return {"clkt": clkt, "pad": pad}
 
 
 def first_after(times, directions, direction, t0, t_end, where=""):
@@ -686,25 +720,31 @@ def held_interpolator_lines(tag, code, vdd):
     return body, " ".join(f"{tag.upper()}{node}" for node in nodes)
 
 
-# Interpolator latency. One deck replays the four RX clock pads and walks one RX clock path,
-# loaded as in the lane, through every code, with the edge interpolator a quarter turn ahead as
-# the logic sets it. The deck starts from its operating point with the pad swing fading in, and
-# the receivers' coupling capacitors and NBIAS then settle with time constants near 3 ns, so
-# the first code is held for 12 ns. A step settles within a clock, 1.4 ps off at 1 ns across a
-# quadrant boundary, so each code is read on the last CLK edge of a 2.2 ns window. The first
-# code is 63, read again at the end of the walk as a check on the settling.
+# Interpolator latency. Two decks side by side replay the four RX clock pads and walk one RX
+# clock path each, loaded as in the lane, through half of the codes, with the edge interpolator a
+# quarter turn ahead as the logic sets it. A deck starts from its operating point with the pad
+# swing fading in, and the receivers' coupling capacitors and NBIAS then settle with time
+# constants near 3 ns, so its first code, the one before its half, is held for 12 ns. A step
+# settles within a clock, 1.4 ps off at 1 ns across a quadrant boundary, so each code is read on
+# the last CLK edge of a 2.2 ns window. The settled first code of each deck (63 and 31) is the
+# last one that the other walks, as a check on the settling of both. The high half settles for
+# 0.4 ns more, so every code changes at the clock phase at which one walk through all codes
+# changes it. Its time steps still differ from one walk's, which moves a latency by up to 1 ps.
 INTERP_SETTLE = 12e-9
 INTERP_WINDOW = 2.2e-9
 INTERP_SEAM = 1.5e-12
+INTERP_PARTS = {"interp_low": tuple(range(0, 32)), "interp_high": tuple(range(32, INTERP_CODES))}
 
 
-def interpolator_walk():
-    return [INTERP_CODES - 1] + list(range(INTERP_CODES))
+def interpolator_walk(part_codes):
+    """The settled code, the one before the part's first, then the part's codes."""
+    return [(part_codes[0] - 1) % INTERP_CODES] + list(part_codes)
 
 
-def interpolator_changes():
-    """Start of each window of the walk, and the end of the last."""
-    return np.concatenate(([0.0], INTERP_SETTLE + INTERP_WINDOW * np.arange(len(interpolator_walk()))))
+def interpolator_changes(part_codes):
+    """Start of each window of a part's walk, and the end of the last."""
+    settle = INTERP_SETTLE + (part_codes[0] * INTERP_WINDOW) % CLOCK_PERIOD
+    return np.concatenate(([0.0], settle + INTERP_WINDOW * np.arange(len(part_codes) + 1)))
 
 
 def interpolator_source(name, code_sequence, changes_at, vdd):
@@ -721,12 +761,21 @@ def interpolator_source(name, code_sequence, changes_at, vdd):
     return body, " ".join(f"{name.upper()}{node}" for node in nodes)
 
 
-def measure_interpolator(ctx, pads):
-    """Latency from the RX clock pad's rising differential crossing to the data CLK for every
-    interpolator code, on the RX clock pads replayed from the clock deck."""
+@dataclass
+class InterpolatorRun:
+    walk: list
+    changes_at: np.ndarray
+    time: np.ndarray
+    pad_differential: np.ndarray
+    clk: np.ndarray
+
+
+def run_interpolator(ctx, pads, name):
+    """One walk of the interpolator codes of a part on the RX clock pads replayed from the clock
+    deck: the pads' differential and the data CLK."""
     vdd = ctx.vdd
-    walk = interpolator_walk()
-    changes_at = interpolator_changes()
+    walk = interpolator_walk(INTERP_PARTS[name])
+    changes_at = interpolator_changes(INTERP_PARTS[name])
     body = [f"vrx vdd 0 {vdd}"]
     for pad in CLOCK_PADS:
         body += series_source(pad.lower(), f"{pad}_RX", pads[pad])
@@ -737,11 +786,11 @@ def measure_interpolator(ctx, pads):
         body += sources
     body += receiver_clock_load("", "vdd", deserializer_clock_input(ctx.netlist.read_text()), lines["d"], lines["e"])
     vectors = ["v(CKP_RX)", "v(CKN_RX)", "v(CLK)"]
-    control = [f"tran 1p {changes_at[-1]:.4e} 0 {MAX_STEP:.1e}", "wrdata interp.txt " + " ".join(vectors)]
-    run_deck(ctx, "interp", deck_text(ctx, "* lane: interpolator latency", body, control), ["interp.txt"])
-    data = read_vectors(ctx, "interp.txt", vectors)
-    return interpolator_latency(data["time"], data["v(CKP_RX)"] - data["v(CKN_RX)"], data["v(CLK)"], walk,
-                                changes_at, vdd)
+    control = [f"tran 1p {changes_at[-1]:.4e} 0 {MAX_STEP:.1e}", f"wrdata {name}.txt " + " ".join(vectors)]
+    title = f"* lane: interpolator latency, codes {walk[1]} to {walk[-1]} after {walk[0]}"
+    run_deck(ctx, name, deck_text(ctx, title, body, control), [f"{name}.txt"])
+    data = read_vectors(ctx, f"{name}.txt", vectors)
+    return InterpolatorRun(walk, changes_at, data["time"], data["v(CKP_RX)"] - data["v(CKN_RX)"], data["v(CLK)"])
 
 
 def clock_forward(t, i_wave, tx_pair, rx_pair, vdd, t_from):
@@ -778,32 +827,50 @@ def last_clock_edge(rises, end, window):
     return float(edge[0])
 
 
-def interpolator_latency(t, pad_differential, clk, walk, changes_at, vdd):
-    """Latency table from the walk: each window's last CLK rising edge against the last rising pad
-    crossing before it. A code read twice must agree within INTERP_SEAM."""
-    pad_times, pad_dirs = crossings.threshold_crossings(t, pad_differential, 0.0)
-    pad_rise = pad_times[pad_dirs > 0]
-    clk_times, clk_dirs = crossings.threshold_crossings(t, clk, vdd / 2)
-    clk_rise = clk_times[clk_dirs > 0]
+def interpolator_latency(runs, vdd):
+    """Latency table from the walks: each window's last CLK rising edge against the last rising pad
+    crossing before it. The walked windows must read every code once. The settled first window of
+    each walk reads a code that a walk also steps to, and the two must agree within INTERP_SEAM.
+    The seam figure is the walked reading less the settled one, at the code where they differ most."""
     latency = np.full(INTERP_CODES, np.nan)
-    first, seam = {}, None
-    for window, code in enumerate(walk):
-        edge = last_clock_edge(clk_rise, changes_at[window + 1], window)
+    settled = []
+    for run in runs:
+        reads = window_latencies(run, vdd)
+        settled.append((run.walk[0], reads[0]))
+        for code, value in zip(run.walk[1:], reads[1:]):
+            if np.isfinite(latency[code]):
+                raise BenchError(f"interpolator: code {code} is walked twice")
+            latency[code] = value
+    if not np.all(np.isfinite(latency)):
+        raise BenchError("interpolator: a code was not measured")
+    if not settled:
+        raise BenchError("interpolator: no walk")
+    seams = {}
+    for code, value in settled:
+        seams[code] = float(wrap(latency[code] - value, CLOCK_PERIOD))
+        if abs(seams[code]) > INTERP_SEAM:
+            raise BenchError(f"interpolator: code {code} reads {seams[code] * 1e12:.1f} ps apart settled and "
+                             f"walked")
+    seam = max(seams.values(), key=abs)
+    return {"latency": latency, "seam": seam, "seams": {str(code): value for code, value in seams.items()}}
+
+
+def window_latencies(run, vdd):
+    """Latency read in each window of one walk."""
+    if len(run.changes_at) != len(run.walk) + 1:
+        raise BenchError(f"interpolator: {len(run.changes_at)} window bounds for a walk of {len(run.walk)} codes")
+    pad_times, pad_dirs = crossings.threshold_crossings(run.time, run.pad_differential, 0.0)
+    pad_rise = pad_times[pad_dirs > 0]
+    clk_times, clk_dirs = crossings.threshold_crossings(run.time, run.clk, vdd / 2)
+    clk_rise = clk_times[clk_dirs > 0]
+    reads = []
+    for window in range(len(run.walk)):
+        edge = last_clock_edge(clk_rise, run.changes_at[window + 1], window)
         before = pad_rise[pad_rise < edge]
         if before.size == 0:
             raise BenchError("interpolator: no clock pad edge before CLK")
-        if code in first:
-            seam = float(wrap(edge - before[-1] - first[code], CLOCK_PERIOD))
-            if abs(seam) > INTERP_SEAM:
-                raise BenchError(f"interpolator: code {code} reads {seam * 1e12:.1f} ps apart at the start and "
-                                 f"the end of the walk")
-        first.setdefault(code, edge - before[-1])
-        latency[code] = edge - before[-1]
-    if not np.all(np.isfinite(latency)):
-        raise BenchError("interpolator: a code was not measured")
-    if seam is None:
-        raise BenchError("interpolator: the walk reads no code twice")
-    return {"latency": latency, "seam": seam}
+        reads.append(edge - before[-1])
+    return reads
 
 
 def wrap(value, period):
@@ -1130,36 +1197,49 @@ def sampler_offset(t, difference, clock, q, vdd, begin, turn, end=None):
 
 # All blocks
 
-BLOCK_DECKS = ("channel", "delay", "driver", "lineb", "txpath", "clock", "interp", "vref", "frontend", "termination")
+BLOCK_DECKS = ("channel", *DELAY_PARTS, "driver", "lineb", "txpath", "clock", *INTERP_PARTS, "vref", "frontend",
+               "termination")
+# Decks that run in parts, whose CPU is also given in all
+SPLIT_DECKS = {"delay": tuple(DELAY_PARTS), "interp": tuple(INTERP_PARTS)}
 
 
 def measure_blocks(ctx, jobs=None):
-    """Every block deck at the corner, side by side. The driver feeds line B's deck, and the
-    transmitter path feeds the clock deck, which feeds the interpolator deck."""
+    """Every block deck at the corner, side by side, at most `jobs` ngspice runs at once.
+
+    Each task of the pool runs one deck at a time. The driver feeds line B's deck, and the
+    transmitter path feeds the clock deck, which feeds both interpolator decks. The delay decks
+    and that chain are the longest, so they are queued first, and the interpolator decks are
+    queued as soon as the clock deck is done.
+    """
     jobs = parallel_runs() if jobs is None else jobs
 
     def driver_and_line_b():
         driver = measure_driver(ctx)
         return driver, measure_line_b(ctx, driver)
 
-    def clock_path():
+    def path_and_clock():
         path = measure_tx_path(ctx)
-        forward, pads = measure_clock(ctx, path["clocks"])
-        return path, forward, measure_interpolator(ctx, pads)
+        return (path,) + measure_clock(ctx, path["clocks"])
 
-    with ThreadPoolExecutor(jobs) as pool:
-        delay = pool.submit(measure_delay, ctx)
-        clocks = pool.submit(clock_path)
+    pool = ThreadPoolExecutor(jobs)
+    try:
+        delay = [pool.submit(run_delay, ctx, name) for name in DELAY_PARTS]
+        chain = pool.submit(path_and_clock)
         frontend = pool.submit(measure_frontend, ctx)
         channel = pool.submit(measure_channel, ctx)
         driver = pool.submit(driver_and_line_b)
         vref = pool.submit(measure_vref, ctx)
         termination = pool.submit(measure_termination, ctx)
-        blocks = {"channel": channel.result(), "delay": delay.result(), "vref": vref.result(),
-                  "termination": termination.result()}
+        path, forward, pads = chain.result()
+        interp = [pool.submit(run_interpolator, ctx, pads, name) for name in INTERP_PARTS]
+        blocks = {"channel": channel.result(), "vref": vref.result(), "termination": termination.result()}
         blocks["driver"], blocks["lineb"] = driver.result()
         blocks.update(frontend.result())
-        path, forward, blocks["interp"] = clocks.result()
+        blocks["delay"] = delay_tables([run.result() for run in delay], ctx.vdd)
+        blocks["interp"] = interpolator_latency([run.result() for run in interp], ctx.vdd)
+    finally:
+        # after a failure the decks still queued are not started
+        pool.shutdown(wait=True, cancel_futures=True)
     blocks["clock"] = {"forward": forward}
     blocks["tx"] = {"launch": LAUNCH, "de": path["de"], "do": path["do"],
                     "correction": launch_correction(path, blocks["delay"], ctx.vdd)}
@@ -1193,12 +1273,17 @@ def shared_blocks(ctx, jobs=None, store=None):
 
 
 def block_cpu(ctx):
-    """CPU seconds of the block decks at the corner, each and in all."""
+    """CPU seconds of the block decks at the corner, each, each split deck in all, and the total."""
     missing = [name for name in BLOCK_DECKS if name not in ctx.cpu]
     if missing:
         raise BenchError(f"no CPU time for the block decks {', '.join(missing)}")
-    figures = {f"cpu_s_{name}": ctx.cpu[name] for name in BLOCK_DECKS}
-    figures["cpu_s_blocks"] = sum(figures.values())
+    figures = {}
+    for name in BLOCK_DECKS:
+        figures[f"cpu_s_{name}"] = ctx.cpu[name]
+        for whole, parts in SPLIT_DECKS.items():
+            if name == parts[-1]:
+                figures[f"cpu_s_{whole}"] = sum(ctx.cpu[part] for part in parts)
+    figures["cpu_s_blocks"] = sum(ctx.cpu[name] for name in BLOCK_DECKS)
     return figures
 
 

@@ -202,7 +202,7 @@ def main(argv=None):
         summary = block_figures.block_figures(blocks)
         print_figures(summary)
         if shared.measured_here:
-            print_figures(block_cpu(ctx, list(shared.record["cpu_s_decks"]), summary))
+            print_figures(block_figures.block_cpu(ctx))
         else:
             print_figures({"cpu_s_blocks": shared.cpu_here})
         print_figures({"cpu_s_blocks_measured": shared.record["cpu_s"], "blocks_read": int(not shared.measured_here)})

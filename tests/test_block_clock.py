@@ -97,12 +97,14 @@ def test_series_source_plays_the_series_in_ngspice(tmp_path):
     assert np.all(np.abs(crossing_phase(time[late], wave[late], series[0]) - 0.42e-9) < 0.2e-12)
 
 
+LOW, HIGH = bf.INTERP_PARTS["interp_low"], bf.INTERP_PARTS["interp_high"]
 
 
-def walk_waves(latency_of, seam=0.0, quiet_window=None):
-    """Pad difference and CLK of the walk, CLK rising latency_of(code) after each pad rise."""
-    walk = bf.interpolator_walk()
-    changes_at = bf.interpolator_changes()
+def walk_waves(part_codes, latency_of, shift=0.0, settle_shift=0.0, quiet_window=None):
+    """One walk: pad difference and CLK, CLK rising latency_of(code) after each pad rise, the whole
+    walk `shift` later and its settled window `settle_shift` more."""
+    walk = bf.interpolator_walk(part_codes)
+    changes_at = bf.interpolator_changes(part_codes)
     t = np.arange(0.0, changes_at[-1], 2e-12)
     pad_rises = I_START + 0.18e-9 + CLOCK_PERIOD * np.arange(int(changes_at[-1] / CLOCK_PERIOD) + 1)
     pad_edges = np.sort(np.concatenate((pad_rises, pad_rises + CLOCK_PERIOD / 2)))
@@ -111,13 +113,12 @@ def walk_waves(latency_of, seam=0.0, quiet_window=None):
     for window, code in enumerate(walk):
         if window == quiet_window:
             continue
-        shift = seam if window == len(walk) - 1 else 0.0
         for rise in pad_rises:
-            edge = rise + latency_of(code) + shift
+            edge = rise + latency_of(code) + shift + (settle_shift if window == 0 else 0.0)
             if changes_at[window] <= edge < changes_at[window + 1]:
                 clk_rises.append(edge)
     clk_edges = np.sort(np.concatenate((clk_rises, np.asarray(clk_rises) + CLOCK_PERIOD / 2)))
-    return t, pad, square(t, clk_edges), walk, changes_at
+    return bf.InterpolatorRun(walk, changes_at, t, pad, square(t, clk_edges))
 
 
 def known_latency(code):
@@ -125,33 +126,95 @@ def known_latency(code):
     return 380e-12 + code * CLOCK_PERIOD / 64 + 6e-12 * np.sin(2 * np.pi * code / 16)
 
 
-def test_interpolator_walk_reads_every_code_and_the_first_one_twice():
-    walk = bf.interpolator_walk()
-    assert sorted(set(walk)) == list(range(64)) and len(walk) == 65 and walk[0] == walk[-1]
-    assert all((b - a) % 64 == 1 for a, b in zip(walk, walk[1:]))
-    assert len(bf.interpolator_changes()) == len(walk) + 1
+def test_the_walks_read_every_code_once_each_after_the_code_before_it():
+    walks = [bf.interpolator_walk(part) for part in bf.INTERP_PARTS.values()]
+    assert walks[0][:2] == [63, 0] and walks[0][-1] == 31
+    assert walks[1][:2] == [31, 32] and walks[1][-1] == 63
+    walked = [code for walk in walks for code in walk[1:]]
+    assert sorted(walked) == list(range(64))
+    for walk in walks:
+        assert len(walk) == 33
+        assert all((b - a) % 64 == 1 for a, b in zip(walk, walk[1:]))
+    # each settled code is the last one that the other walk reads
+    assert walks[0][0] == walks[1][-1] and walks[1][0] == walks[0][-1]
+    for part in (LOW, HIGH):
+        assert len(bf.interpolator_changes(part)) == len(part) + 2
 
 
-def test_interpolator_latency_known_table():
-    t, pad, clk, walk, changes_at = walk_waves(known_latency)
-    result = bf.interpolator_latency(t, pad, clk, walk, changes_at, VDD)
+def test_every_code_changes_at_the_clock_phase_of_one_walk():
+    one_walk = {code: bf.INTERP_SETTLE + code * bf.INTERP_WINDOW for code in range(64)}
+    for part in (LOW, HIGH):
+        changes = bf.interpolator_changes(part)
+        # settled for 12 ns or a little longer
+        assert bf.INTERP_SETTLE <= changes[1] < bf.INTERP_SETTLE + CLOCK_PERIOD
+        for code, start in zip(part, changes[1:]):
+            assert bf.wrap(start - one_walk[code], CLOCK_PERIOD) == pytest.approx(0.0, abs=1e-15)
+        assert np.allclose(np.diff(changes[1:]), bf.INTERP_WINDOW)
+    assert bf.interpolator_changes(HIGH)[1] == pytest.approx(12.4e-9)
+
+
+def check_known_table(result):
     truth = np.array([known_latency(code) for code in range(64)]) % CLOCK_PERIOD
     assert np.abs(bf.wrap(result["latency"] - truth, CLOCK_PERIOD)).max() < 0.1e-12
     assert np.all((result["latency"] >= 0) & (result["latency"] < CLOCK_PERIOD))
-    assert abs(result["seam"]) < 0.1e-12
 
 
-@pytest.mark.parametrize("seam", [2e-12, -2e-12])
-def test_interpolator_latency_refuses_a_code_that_reads_apart(seam):
-    t, pad, clk, walk, changes_at = walk_waves(known_latency, seam=seam)
+def test_interpolator_latency_reads_both_walks_into_one_table():
+    result = bf.interpolator_latency([walk_waves(LOW, known_latency), walk_waves(HIGH, known_latency)], VDD)
+    check_known_table(result)
+    assert abs(result["seam"]) < 0.1e-12 and set(result["seams"]) == {"63", "31"}
+
+
+def test_interpolator_latency_reads_the_walks_in_either_order():
+    check_known_table(bf.interpolator_latency([walk_waves(HIGH, known_latency), walk_waves(LOW, known_latency)],
+                                              VDD))
+
+
+@pytest.mark.parametrize("settle_shift, code", [(1e-12, 63), (-1.2e-12, 31)])
+def test_interpolator_latency_gives_the_larger_seam_walked_less_settled(settle_shift, code):
+    runs = [walk_waves(LOW, known_latency, settle_shift=settle_shift if code == 63 else 0.3e-12),
+            walk_waves(HIGH, known_latency, settle_shift=settle_shift if code == 31 else 0.3e-12)]
+    result = bf.interpolator_latency(runs, VDD)
+    assert result["seam"] == pytest.approx(-settle_shift, abs=0.1e-12)
+    assert result["seams"][str(code)] == pytest.approx(-settle_shift, abs=0.1e-12)
+    check_known_table(result)
+
+
+@pytest.mark.parametrize("shift", [2e-12, -2e-12])
+def test_interpolator_latency_refuses_walks_that_read_apart(shift):
+    runs = [walk_waves(LOW, known_latency), walk_waves(HIGH, known_latency, shift=shift)]
     with pytest.raises(BenchError, match="apart"):
-        bf.interpolator_latency(t, pad, clk, walk, changes_at, VDD)
+        bf.interpolator_latency(runs, VDD)
+
+
+@pytest.mark.parametrize("name, code", [("interp_low", 63), ("interp_high", 31)])
+def test_interpolator_latency_refuses_a_settled_code_off_its_walked_reading(name, code):
+    runs = [walk_waves(part, known_latency, settle_shift=1.7e-12 if other == name else 0.0)
+            for other, part in bf.INTERP_PARTS.items()]
+    with pytest.raises(BenchError, match=f"code {code} reads -1.7 ps apart"):
+        bf.interpolator_latency(runs, VDD)
 
 
 def test_interpolator_latency_refuses_a_window_without_clk():
-    t, pad, clk, walk, changes_at = walk_waves(known_latency, quiet_window=20)
+    runs = [walk_waves(LOW, known_latency), walk_waves(HIGH, known_latency, quiet_window=20)]
     with pytest.raises(BenchError, match="CLK rising edges"):
-        bf.interpolator_latency(t, pad, clk, walk, changes_at, VDD)
+        bf.interpolator_latency(runs, VDD)
+
+
+def test_interpolator_latency_refuses_a_walk_missing_or_read_twice():
+    with pytest.raises(BenchError, match="not measured"):
+        bf.interpolator_latency([walk_waves(LOW, known_latency)], VDD)
+    with pytest.raises(BenchError, match="walked twice"):
+        bf.interpolator_latency([walk_waves(LOW, known_latency)] * 2 + [walk_waves(HIGH, known_latency)], VDD)
+    with pytest.raises(BenchError, match="not measured"):
+        bf.interpolator_latency([], VDD)
+
+
+def test_interpolator_latency_refuses_window_bounds_that_do_not_fit_the_walk():
+    run = walk_waves(LOW, known_latency)
+    run.changes_at = run.changes_at[:-1]
+    with pytest.raises(BenchError, match="window bounds"):
+        bf.interpolator_latency([run, walk_waves(HIGH, known_latency)], VDD)
 
 
 def test_interpolator_steps_close_the_turn():

@@ -17,6 +17,11 @@ OFFSET = 1.5e-3
 LATENCY = (470e-12 + np.arange(64) * 1e-9 / 64) % 1e-9
 
 
+def both_parts(runs, parts, tables):
+    assert runs == list(parts)
+    return tables
+
+
 def planted_decks(monkeypatch):
     """Every deck of measure_blocks replaced by round figures of the shapes the decks return."""
     codes = np.arange(10)
@@ -32,13 +37,16 @@ def planted_decks(monkeypatch):
     planted = {
         "measure_channel": lambda ctx: {"arrival": {"even": 746e-12, "static": 731e-12, "odd": 687e-12},
                                         "mode_delay": 59e-12},
-        "measure_delay": lambda ctx: {"clkt": clkt, "pad": pad},
+        "run_delay": lambda ctx, name: name,
+        "delay_tables": lambda runs, vdd: both_parts(runs, block_figures.DELAY_PARTS, {"clkt": clkt, "pad": pad}),
         "measure_driver": lambda ctx: driver,
         "measure_line_b": lambda ctx, drv: {"ramp": 85e-12, "offset_rise": 3e-12, "offset_fall": -4e-12,
                                             "edge": 50e-12},
         "measure_tx_path": lambda ctx: path,
         "measure_clock": lambda ctx, clocks: (FORWARD, {}),
-        "measure_interpolator": lambda ctx, pads: {"latency": LATENCY.copy(), "seam": 1e-12},
+        "run_interpolator": lambda ctx, pads, name: name,
+        "interpolator_latency": lambda runs, vdd: both_parts(runs, block_figures.INTERP_PARTS,
+                                                             {"latency": LATENCY.copy(), "seam": 1e-12}),
         "measure_frontend": lambda ctx: {"preamp": {"gain": GAIN, "delay": PREAMP_DELAY, "bandwidth": BANDWIDTH,
                                                     "input_capacitance": 50e-15, "vref": 0.96,
                                                     "step_delay": 70e-12, "step_ramp": 150e-12},

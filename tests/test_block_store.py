@@ -336,3 +336,46 @@ def test_the_bench_prints_where_its_block_figures_came_from(tmp_path, capsys):
     assert "measured here" in measured and "key k1" in measured and "274.0 CPU s of ngspice" in measured
     assert "read from" in read and "build/run/lane/typical" in read and "key k1" in read
     assert "274.0 CPU s of ngspice there" in read and "CPU s here" in read
+
+
+def measured_with_decks(monkeypatch, tmp_path, include_of=None):
+    """shared_blocks over planted decks that each write a deck text and its CPU, as run_deck does."""
+    planted_decks(monkeypatch)
+    kit = fake_kit(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    monkeypatch.setattr(store, "ngspice_version", lambda: VERSION)
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".param vdd=1.2\n")
+    netlist.write_text(".subckt x a\n.ends\n")
+    run = tmp_path / "lane"
+    run.mkdir()
+    ctx = SimpleNamespace(root=Path(bf.__file__).resolve().parents[1], header=header, netlist=netlist, vdd=1.2,
+                          run_dir=run, cpu={})
+
+    def deck(name, planted, cpu):
+        def run_part(*args):
+            extra = (include_of or {}).get(name, "")
+            (ctx.run_dir / f"{name}.sp").write_text(f"* {name}\n.include {header}\n.include {netlist}\n{extra}")
+            ctx.cpu[name] = cpu
+            return planted(*args)
+        return run_part
+
+    for function, names, cpu in (("run_delay", bf.DELAY_PARTS, 250.0), ("run_interpolator", bf.INTERP_PARTS, 110.0)):
+        parts = {name: deck(name, getattr(bf, function), cpu + 20.0 * k) for k, name in enumerate(names)}
+        monkeypatch.setattr(bf, function, lambda *args, parts=parts: parts[args[-1]](*args))
+    return bf.shared_blocks(ctx, jobs=2, store=tmp_path / "store")
+
+
+def test_the_store_records_the_cpu_of_every_part(monkeypatch, tmp_path):
+    record = measured_with_decks(monkeypatch, tmp_path).record
+    assert record["cpu_s_decks"] == {"delay_low": 250.0, "delay_high": 270.0, "interp_low": 110.0,
+                                     "interp_high": 130.0}
+    assert record["cpu_s"] == pytest.approx(760.0)
+
+
+@pytest.mark.parametrize("part", ["delay_high", "interp_low"])
+def test_either_part_including_a_file_outside_the_key_fails(monkeypatch, tmp_path, part):
+    other = tmp_path / "other.spice"
+    other.write_text("r1 a b 1\n")
+    with pytest.raises(BenchError, match=f"{part} includes .*other.spice"):
+        measured_with_decks(monkeypatch, tmp_path, {part: f".include {other}\n"})

@@ -100,13 +100,19 @@ def test_load_blocks_refuses_a_table_of_the_wrong_shape(tmp_path, case):
         bf.load_blocks(tmp_path / "blocks.json")
 
 
-def test_block_cpu_sums_every_block_deck():
+def test_block_cpu_sums_every_block_deck_and_each_split_deck():
     cpu = {name: float(k + 1) for k, name in enumerate(bf.BLOCK_DECKS)}
+    cpu.update(delay_low=250.0, delay_high=270.5, interp_low=110.0, interp_high=121.0)
     figures = bf.block_cpu(SimpleNamespace(cpu=dict(cpu, trained0=500.0)))
-    assert figures["cpu_s_blocks"] == pytest.approx(sum(range(1, len(bf.BLOCK_DECKS) + 1)))
-    assert figures["cpu_s_delay"] == cpu["delay"]
-    del cpu["interp"]
-    with pytest.raises(BenchError, match="interp"):
+    assert figures["cpu_s_blocks"] == pytest.approx(sum(cpu.values()))
+    assert figures["cpu_s_delay"] == pytest.approx(520.5) and figures["cpu_s_interp"] == pytest.approx(231.0)
+    assert figures["cpu_s_delay_high"] == 270.5 and figures["cpu_s_interp_low"] == 110.0
+    assert "cpu_s_trained0" not in figures
+    # the whole of a split deck is printed after its last part
+    names = list(figures)
+    assert names.index("cpu_s_delay") == names.index("cpu_s_delay_high") + 1
+    del cpu["interp_high"]
+    with pytest.raises(BenchError, match="interp_high"):
         bf.block_cpu(SimpleNamespace(cpu=cpu))
 
 
