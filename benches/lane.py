@@ -48,14 +48,6 @@ def print_cpu(ctx, names):
     sys.stdout.flush()
 
 
-def block_cpu(ctx, decks, summary):
-    """CPU seconds of each block deck and their total, unless the block figures give the total."""
-    figures = {f"cpu_s_{name}": ctx.cpu[name] for name in decks}
-    if "cpu_s_blocks" not in summary:
-        figures["cpu_s_blocks"] = sum(ctx.cpu[name] for name in decks)
-    return figures
-
-
 def print_block_source(ctx, shared):
     """Where the block figures came from: measured by this bench, or read from the store."""
     record = shared.record

@@ -47,15 +47,6 @@ def test_model_notes_one_line_each(capsys):
         "model note mode_delay_model_s: 6.01e-11"]
 
 
-def test_block_cpu_adds_the_block_decks():
-    ctx = SimpleNamespace(cpu={"delay": 120.5, "interp": 300.0, "trained0": 999.0})
-    figures = lane.block_cpu(ctx, ["delay", "interp"], {"clkt_insertion_ps": 200.0})
-    assert figures == {"cpu_s_delay": 120.5, "cpu_s_interp": 300.0, "cpu_s_blocks": 420.5}
-    assert "cpu_s_blocks" not in lane.block_cpu(ctx, ["delay"], {"cpu_s_blocks": 120.5})
-    with pytest.raises(KeyError):
-        lane.block_cpu(ctx, ["vref"], {})
-
-
 def fake_segments():
     """Two segments told apart by their bits, which the fake comparisons key on."""
     segments = []
