@@ -86,7 +86,7 @@ SIGNOFF_CONFIGS := signoff/tx_cij_clock.toml $(CONFIG)
 signoff: setup layout
 	@echo "== signoff/pending"
 	@cat signoff/pending
-	@failed=0; for config in $(SIGNOFF_CONFIGS); do \
+	@unset MAKEFLAGS MFLAGS; failed=0; for config in $(SIGNOFF_CONFIGS); do \
 	  log=build/signoff_$$(basename $$config .toml).log; \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config 2>&1 | tee $$log; status=$${PIPESTATUS[0]}; \
@@ -94,7 +94,9 @@ signoff: setup layout
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$status -eq 0 ] || failed=1 ;; *) failed=1 ;; esac; \
 	done; exit $$failed
 
-check: test signoff
+# The tests run beside the sign-off, which needs none of their output; either failing fails the check
+check:
+	$(MAKE) -j 2 test signoff
 
 # The logic mapped to the kit's cells, with its size and its timing at slow and fast
 synth:
