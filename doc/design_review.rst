@@ -151,10 +151,11 @@ plan was changed for every case below. The second table keeps those cases in the
      - The lane cost 12.5 CPU seconds a simulated bit, and a whole CI run came within minutes of
        its 120-minute limit before the model, the logic and the extracted block were added.
      - high
-     - No transistor code search, the trained run in two segments side by side, the code-zero
-       deck at typical alone, a shorter ``delay`` deck, no decoders in the interpolators, a
-       trimmed deserializer, lighter flops in the 8:2 trees and the mode detector, and line B's
-       8:2 tree replaced by bench sources.
+     - No transistor code search, the trained run in three windows side by side (two whole
+       periods at slow), the code-zero deck at typical alone, a shorter ``delay`` deck whose
+       mismatch samples run its code-0 stretch alone, block decks in halves side by side, no
+       decoders in the interpolators, a trimmed deserializer, lighter flops in the 8:2 trees and
+       the mode detector, and line B's 8:2 tree replaced by bench sources.
      - ``cpu_s_per_bit`` printed by the ``lane`` bench, and the CI wall time printed by
        ``.ci/run``.
    * - L5

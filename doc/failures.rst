@@ -710,3 +710,35 @@ Planted driver slip stopped the bench instead of failing its row
    crossed twice (a quarter), and the deck stopped. At a third, the size now planted, the model
    bench gives 0.43 UI at slow, a catch by value, and 0.59 UI at typical with every deck run to
    its end (the healthy margins are 0.63 and 0.55 UI there).
+
+Sign-off run time
+-----------------
+
+Mismatch samples repeated the whole delay deck
+   Each of the delay bench's 16 mismatch samples ran the whole 42 ns deck, about 210 CPU s, while
+   their row reads only the code-0 spread, which the first 8 ns give. The bench is now a command
+   that runs the deck's code-0 stretch alone for a sample (46 CPU s) and the whole deck at each
+   corner. The code-0 figures of a sample are the same to the printed digit either way, because
+   the stretch takes the same time steps as the start of the whole run. In command form the
+   deck's own ``vdd`` line would have come after the header's and held every corner at 1.2 V, so
+   the command drops it and fails if the header sets none.
+
+The fast lane finished last alone
+   In the CI run of 5f7975e the slow, typical and fast lanes ended 31, 39 and 49 minutes in, and
+   the fast lane's two trained segments, 2,121 CPU s each, ran on for ten minutes with most cores
+   idle. Typical and fast now run three 88-bit windows of the PRBS7 period side by side (135
+   simulated bits each, 176 before), which costs 15 % more CPU and ends each lane about a quarter
+   sooner. At slow, three windows gave 264 bits without error but a sampling offset error of
+   29.6 ps against 27.7 ps, the worst of six shorter eyes against four, so slow keeps its two
+   whole periods.
+
+Block decks in two halves moved figures by up to 1.3 ps
+   The delay and interpolator decks of the block figures now run as two halves side by side, so
+   a corner's block figures take the longest chain (transmitter path, clock, one interpolator
+   half) rather than the whole delay deck. The low halves give exactly the figures of one run.
+   The first codes of the high halves differ by up to 1.3 ps on pad delays and 0.8 ps on
+   latencies at typical, although they start after the same slot modes and code step, and the
+   later codes agree again; the time steps of a fresh run take a few windows to fall into those
+   of the long one. A high half that first ran the windows of codes 4 and 5 unread and read from
+   code 6 on still left code 6 1.24 ps off, at 23 % more CPU, so the halves stay as they are and
+   the difference stands as the measurement's resolution.
