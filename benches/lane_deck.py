@@ -43,6 +43,7 @@ CODE0_TAIL = 2.5e-9
 
 VECTORS = ["v(PAD_A_TX)", "v(PAD_A_RX)", "v(PAD_B_TX)", "v(VREF)", "v(PRE_P)", "v(PRE_N)", "v(CLK_D)",
            "v(CLK_DB)", "v(RXCLK250)", "i(vtx)", "i(vrx)"] + [f"v(RXD{i})" for i in range(8)]
+PAD_VECTORS = ["v(PAD_A_TX)", "v(PAD_A_RX)", "v(PAD_B_TX)", "v(VREF)"]
 
 
 @dataclass
@@ -163,17 +164,31 @@ def deck_body(ctx, run, blocks, stop):
     return body
 
 
-def run_lane(ctx, run, blocks):
-    """Simulate one segment; return its vectors and stop time."""
+def run_lane(ctx, run, blocks, pad_only=False):
+    """Simulate one segment; return its vectors and stop time. With pad_only, line A ends in its
+    receiver's pad load alone, and only the pads and Vref are kept."""
     stop = LAUNCH + len(run.bits_a) * UI + run.tail
-    body = deck_body(ctx, run, blocks, stop) + [".save " + " ".join(VECTORS)]
-    control = [f"tran 1p {stop:.4e} 0 {MAX_STEP:.1e} uic", f"wrdata {run.name}.txt " + " ".join(VECTORS)]
+    vectors = PAD_VECTORS if pad_only else VECTORS
+    body = deck_body(ctx, run, blocks, stop)
+    if pad_only:
+        body.append(f"vvref VREF 0 {vref_level(blocks, run.vc):.6f}")
+    body.append(".save " + " ".join(vectors))
+    control = [f"tran 1p {stop:.4e} 0 {MAX_STEP:.1e} uic", f"wrdata {run.name}.txt " + " ".join(vectors)]
+    receiver = "rx_pad_load.spice" if pad_only else "rx_receiver.spice"
     includes = [ctx.root / "channel/dq_pair.spice", ctx.root / "channel/clock_pair.spice",
                 ctx.root / "benches/lane/tx_slice.spice", ctx.root / "benches/lane/rx_slice.spice",
-                ctx.root / "benches/lane/lane.spice"]
+                ctx.root / "benches/lane/lane.spice", ctx.root / "benches/lane" / receiver]
     run_deck(ctx, run.name, deck_text(ctx, f"* lane: {run.name} run", body, control, includes, UIC_OPTIONS),
              [f"{run.name}.txt"])
-    return read_vectors(ctx, f"{run.name}.txt", VECTORS), stop
+    return read_vectors(ctx, f"{run.name}.txt", vectors), stop
+
+
+def vref_level(blocks, code):
+    """The Vref DAC's measured level at a code, for a deck without the DAC."""
+    table = np.asarray(block_figure(blocks, "vref", "vref"), dtype=float)
+    if table.ndim != 1 or not 0 <= code < table.size or not np.isfinite(table[code]):
+        raise BenchError(f"vref.vref holds no level for code {code}")
+    return float(table[code])
 
 
 # Received bits
@@ -454,9 +469,10 @@ def code_zero_figures(ctx, m):
 
 
 def measure_code_zero(ctx, codes, blocks):
-    """Code zero over one PRBS7 period, the same interpolator and Vref codes."""
+    """Code zero over one PRBS7 period and the same Vref code. Its figures come from the receiver
+    pad alone, so the receiver behind the pad is left out."""
     run = segment("code0", codes, 0, CODE0_PREAMBLE, CODE0_FLUSH, CODE0_TAIL, dc=0)
-    data, stop = run_lane(ctx, run, blocks)
+    data, stop = run_lane(ctx, run, blocks, pad_only=True)
     return Measured(run, data, stop, 0, 0, run.first, run.count)
 
 

@@ -138,3 +138,24 @@ def test_three_windows_at_typical_and_fast_two_periods_at_slow():
     run = lane_deck.segment("trained1", {"dc": 4, "pc": 10, "vc": 39}, 88, 8, 8, 6e-9, length=88)
     assert (run.first, run.count) == (8, 88)
     assert len(run.bits_a) % 8 == 0 and len(run.bits_a) >= 8 + 88 + 8
+
+
+def test_vref_level_reads_the_dac_table():
+    blocks = {"vref": {"vref": [0.5 + 0.01 * code for code in range(64)]}}
+    assert lane_deck.vref_level(blocks, 39) == pytest.approx(0.89)
+    assert lane_deck.vref_level(blocks, 0) == pytest.approx(0.5)
+    for bad in ({"vref": {"vref": [0.5] * 10}}, {"vref": {}}, {}):
+        with pytest.raises(BenchError):
+            lane_deck.vref_level(bad, 39)
+
+
+def test_code_zero_runs_the_pad_load_alone(monkeypatch):
+    seen = {}
+
+    def fake_run_lane(ctx, run, blocks, pad_only=False):
+        seen.update(name=run.name, dc=run.dc, pad_only=pad_only)
+        return {"time": np.zeros(2)}, 1e-9
+
+    monkeypatch.setattr(lane_deck, "run_lane", fake_run_lane)
+    lane_deck.measure_code_zero(None, {"dc": 4, "pc": 10, "vc": 39}, {})
+    assert seen == {"name": "code0", "dc": 0, "pad_only": True}
