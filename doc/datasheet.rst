@@ -1,18 +1,319 @@
 odicij datasheet
 ================
 
-odicij is one DQ slice of a DRAM write path in SG13G2 1.2 V CMOS. It sends 2 Gb/s per pin,
-single-ended and pseudo-open-drain, over one of two coupled 120 mm board microstrips, with the I
-and Q clocks forwarded on their own differential lines. The transmitter takes the crosstalk-induced
-jitter of the coupled pair back by launching every bit on one of three copies of the clock edge:
-early for an even-mode slot, middle for a static slot and late for an odd-mode slot.
+odicij is one DQ data slice of a DRAM write path, delivered as transistor-level IP in SG13G2
+1.2 V CMOS. It sends 2 Gb/s per pin, single-ended and pseudo-open-drain, over one of two coupled
+120 mm board microstrips, with the 1 GHz I and Q clocks forwarded on their own differential lines
+in the style of a graphics-DRAM interface. The slice holds line A's transmitter, its receiver
+with the forwarded clock path, and the synthesisable logic that sends and checks PRBS7 and trains
+the lane.
 
-Every figure below says which run made it and whether it comes from the schematic, the model or
-an extracted layout. One block, the compensation clock ``tx_cij_clock``, is drawn; the benches
-simulate it as extracted from its layout (capacitance only) unless a figure says schematic. Every
-other block is simulated from its schematic with estimated wire loads. Runs named ``signoff sim CONFIG BENCH --corner C`` are the project's benches
-run through the sign-off tool's simulation command (``make bench BENCH=... CORNER=...`` and
-``make blocks``). They are design figures, not a sign-off.
+Two DQ lines routed at minimum spacing see crosstalk-induced jitter. When both lines switch the
+same way (even mode) the edge arrives later than with a quiet neighbour (static), and when they
+switch opposite ways (odd mode) it arrives earlier. On our channel the two modes differ by
+60 ps in a bit of 500 ps. We take that timing back at the transmitter. A static CMOS
+mode detector classifies every bit slot of the coupled pair one clock ahead, and the half-rate
+2:1 stage is clocked by one of three copies of the clock edge from a fixed delay block: early
+for an even-mode slot, middle for a static slot and late for an odd-mode slot. A glitch-free 3:1
+multiplexer picks the copy, and its leg enables change only while the three copies agree. The
+spacing of the copies is set by a thermometer code of nine lines (DC0..DC8, codes 0 to 9), so the
+same slice serves channels of different coupling. The technique follows "A TX Clock Timing
+Technique for the CIJ Compensation of Coupled Microstrip Lines" (Jung, Lee, Sim and Park, 2010),
+Sections II and III.
+
+::
+
+          logic, 125 MHz: PRBS, 8:16, sequencer, bang-bang loops, code search, margin scan
+             | D0..D7 @250 MHz (A and B)                         ^ RXD, RXE @RXCLK250   | T, S lines, VC codes
+             v                                                   |                      v
+  I,Q -> 8:2 trees -> DE,DO -> 2:1 stage -> POD driver -> pad == channel A == pad -> preamp -> samplers -> 1:4
+   |          |                    ^ CLKT                          (B beside it)       ^ Vref    ^ CLK data, edge
+   |          +-> mode detector -> ME,MO -> 3:1 mux <- delay block <- I                             |
+   |                                        ^ DC0..DC8                              interpolators x2
+   +-> clock drivers ====== forwarded I, Q on differential lines ======> clock receivers ---+
+
+The logic trains the lane by itself. A bang-bang loop centres the data and edge interpolators
+on the eye, and Vref is centred in the eye's height. The compensation-code search then counts
+the phase detector's early and late votes of even-mode and odd-mode transitions apart and steps
+the code until the two clusters balance, and a margin scan checks the chosen code against its
+neighbours. At typical the trained code cuts the spread of the mode-dependent crossings at the
+receiver pad from 59.8 ps at code 0 to 6.7 ps. A host can run its own margin scan of a trained
+pair over the register bus.
+
+Every figure below names the run that made it and its source: the model, the schematic, or the
+transistor slice with the drawn block extracted. One block, the compensation clock
+``tx_cij_clock``, is drawn, and the benches simulate it as extracted from its layout
+(capacitance only). Every other block is simulated from its schematic with estimated wire loads.
+Model figures are estimates that assume 1.5 ps rms random jitter on data and on clock and no
+voltage noise. A short transistor run proves no low error rate, because ngspice's devices are
+silent in transient, so every error rate here is the model's.
+
+Ports
+-----
+
+The slice's analog pins are those of its two levels in ``benches/lane/``, ``tx_slice`` (line A's
+transmitter with the clock path) and ``rx_slice`` (line A's receiver with its clock path). Every
+digital pin swings 0 to VDD. Levels are at typical.
+
+.. list-table:: Transmitter pins (``tx_slice``)
+   :header-rows: 1
+   :widths: 16 8 6 30 40
+
+   * - Pin
+     - Direction
+     - Width
+     - Level or domain
+     - Function
+   * - I_IN, Q_IN
+     - in
+     - 1 each
+     - 1 GHz CMOS clock, Q_IN 250 ps after I_IN
+     - transmit I and Q clocks, driven through 50 Ω in the testbench
+   * - RSTB
+     - in
+     - 1
+     - CMOS, asynchronous
+     - reset of the transmit dividers, low active. It must be released about 750 ps after an
+       I_IN rising edge (about 450 ps after the buffered I), clear of the divider flops'
+       recovery and removal at every corner.
+   * - DA0..DA7
+     - in
+     - 8
+     - CMOS, 250 MHz words (the logic's ``tx_data``)
+     - line A's word, DA0 sent first
+   * - BE, BO
+     - in
+     - 1 each
+     - CMOS, 1 Gb/s each
+     - line B's even and odd half-rate streams, which the mode detector reads beside line A's
+   * - DC0..DC8
+     - in
+     - 9
+     - CMOS, static (the logic's ``dc_lines``)
+     - compensation thermometer code, code n sets DC0 to DC(n-1)
+   * - PAD
+     - out
+     - 1
+     - POD, 756 mV low, 1200 mV high
+     - line A's data pad, 50 Ω back-terminated driver
+   * - CKP, CKN, CQP, CQN
+     - out
+     - 4
+     - differential 1 GHz, source-series-terminated CMOS
+     - forwarded I and Q clocks
+   * - VDD, VSS
+     - supply
+     - 1 each
+     - 1.2 V
+     - supply and ground of every block
+
+.. list-table:: Receiver pins (``rx_slice``)
+   :header-rows: 1
+   :widths: 16 8 6 30 40
+
+   * - Pin
+     - Direction
+     - Width
+     - Level or domain
+     - Function
+   * - PAD
+     - in
+     - 1
+     - POD, terminated 50 Ω to VDD on die
+     - line A's receiver pad
+   * - CKP, CKN, CQP, CQN
+     - in
+     - 4
+     - differential 1 GHz, 100 Ω terminated, AC coupled
+     - forwarded I and Q clocks
+   * - TD0..TD15, SDI, SDQ
+     - in
+     - 18
+     - CMOS, each line from its own flop on the logic's ``clk``
+     - unit lines and quadrant signs of the data interpolator
+   * - TE0..TE15, SEI, SEQ
+     - in
+     - 18
+     - as TD
+     - unit lines and quadrant signs of the edge interpolator (code + 16)
+   * - VC0..VC5
+     - in
+     - 6
+     - CMOS, one step at most every 16 ns
+     - Vref DAC code, 650 mV at code 0 to 1191 mV at code 63
+   * - RSTB
+     - in
+     - 1
+     - CMOS
+     - reset of the deserializer's dividers, low active
+   * - RXD0..RXD7, RXE0..RXE7
+     - out
+     - 16
+     - CMOS on RXCLK250
+     - data and edge samples, RXD0 and RXE0 the earliest
+   * - RXCLK250
+     - out
+     - 1
+     - 250 MHz CMOS
+     - word clock of the samples (the logic's ``rx_clk``)
+   * - VREF, OUTP, OUTN, CLK, CLKB
+     - out
+     - 5
+     - analog, and 1 GHz CMOS on CLK and CLKB
+     - Vref, preamp outputs and data clock, brought out for the testbench's measurements
+   * - VDD, VSS
+     - supply
+     - 1 each
+     - 1.2 V
+     - supply and ground of every block
+
+In the testbench line B's streams BE and BO come from bench sources, and so does line B's pad.
+In a product they come from the neighbouring slice's 8:2 tree.
+
+The logic (``odicij_logic`` in ``logic/odicij_logic.sv``) serves eight lanes as four pairs.
+Lanes 2p and 2p+1 form pair p, and the even lane is lane A.
+
+.. list-table:: Logic ports (``odicij_logic``)
+   :header-rows: 1
+   :widths: 28 8 8 14 42
+
+   * - Port
+     - Direction
+     - Width
+     - Domain
+     - Function
+   * - ``clk``
+     - in
+     - 1
+     -
+     - 125 MHz core clock
+   * - ``clk250``
+     - in
+     - 1
+     -
+     - 250 MHz transmit clock, edge-aligned with ``clk``
+   * - ``reset``
+     - in
+     - 1
+     - any
+     - asynchronous, released on each domain's own clock
+   * - ``tx_data``
+     - out
+     - 64
+     - ``clk250``
+     - eight bits a lane, lane n at [8n+7:8n], bit 0 sent first
+   * - ``rx_clk``
+     - in
+     - 8
+     -
+     - each lane's RXCLK250
+   * - ``rx_data``, ``rx_edge``
+     - in
+     - 64 each
+     - ``rx_clk``
+     - eight data and eight edge samples a lane, bit 0 the earliest
+   * - ``data_units``, ``edge_units``
+     - out
+     - 128 each
+     - ``clk``
+     - T0..T15 of each lane's data and edge interpolators
+   * - ``data_sign_i``, ``data_sign_q``, ``edge_sign_i``, ``edge_sign_q``
+     - out
+     - 8 each
+     - ``clk``
+     - SI and SQ of each interpolator
+   * - ``vref_code``
+     - out
+     - 48
+     - ``clk``
+     - VC0..VC5 of each lane, six bits a lane
+   * - ``dc_lines``
+     - out
+     - 36
+     - ``clk``
+     - DC0..DC8 of pair p at [9p+8:9p]
+   * - ``bus_address``, ``bus_write_data``, ``bus_write``, ``bus_read``
+     - in
+     - 8, 16, 1, 1
+     - ``clk``
+     - register bus
+   * - ``bus_read_data``
+     - out
+     - 16
+     - ``clk``
+     - read data, one clock after the read strobe
+
+Every interpolator line, sign line and thermometer line comes straight from a flop. The data
+interpolator's SI and the edge interpolator's SQ are the same line.
+
+Registers
+---------
+
+Pair p sits at addresses 16p to 16p + 15, and a read returns its data one clock after the strobe.
+Registers 0x9, 0xA and 0xB change together, in the clock that ends a scan point. Address 0xFF
+reads 0x0D1C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 68
+
+   * - Offset
+     - Register
+     - Fields
+   * - 0x0
+     - status
+     - [2:0] state, [4] time-out, [5] alignment failed, [8:6] state at time-out, [13:10]
+       compensation code
+   * - 0x1
+     - codes
+     - [5:0] Vref code, [15:12] code found by the vote
+   * - 0x2
+     - interpolator codes
+     - [5:0] lane A, [11:6] lane B
+   * - 0x3, 0x4
+     - errors
+     - PRBS errors of lane A and lane B since the last clear (saturating)
+   * - 0x5
+     - alignment
+     - [4:0] delay of lane A, [9:5] delay of lane B, in bits
+   * - 0x6
+     - search rounds
+     - searches restarted at code 9
+   * - 0x7
+     - VERIFY errors
+     - errors in the last VERIFY window
+   * - 0x8
+     - eye
+     - [6:0] width in offsets, [14:8] height in Vref codes, of the chosen code after training
+       and of the last host scan after one
+   * - 0x9
+     - last point
+     - [5:0] Vref code, [12:6] offset, [15:13] point count [2:0]
+   * - 0xA
+     - last point errors
+     - [7:0] errors of both lanes (saturating), [15:8] point count [7:0]
+   * - 0xB
+     - point count
+     - points made since reset
+   * - 0xC
+     - lane flags
+     - [15:14] running, [13:12] FIFO valid, [11:10] slipped, [9:8] locked
+   * - 0xD
+     - scan rows (read and write)
+     - [5:0] ``vref_low``, [13:8] ``vref_high``, set to ``VREF_LOW`` and ``VREF_HIGH`` by reset
+   * - 0xE
+     - scan span (read and write)
+     - [5:0] ``half_span``, set to ``SCAN_HALF_SPAN`` by reset
+   * - 0xF
+     - control (write, reads 0)
+     - [0] restart the pair, [1] clear the error counts, [2] start a host scan
+
+The state field reads CLOCKS (0), CDR_LOCK (1), CODE_SEARCH (2), VREF_CENTER (3), VERIFY (4),
+READY (5), TIMED_OUT (6) and MARGIN_SCAN (7). A host scan runs only from READY. For example,
+0xD = 0x2925 and 0xE = 0x0003 scan Vref rows 37 to 41 at offsets -3 to +3, 35 points in
+serpentine order. The host polls 0xB until the count moves on by one and then reads 0x9 and 0xA,
+whose count bits must agree with it. ``logic/README.md`` gives the states' time-outs and the
+scan's timing.
 
 Operating conditions
 --------------------
@@ -33,6 +334,551 @@ Operating conditions
      - 2 Gb/s per pin (UI 500 ps), forwarded 1 GHz I and Q clocks
    * - Logic clock
      - 125 MHz (the logic in ``logic/``, eight lanes as four pairs)
+   * - Channel
+     - two coupled 120 mm board microstrips, 3.01 dB of loss at 1 GHz and 60.1 ps between the
+       even and odd modes (see Channel)
+
+Results
+-------
+
+Every row of the specification is listed, from ``signoff/odicij.limits.toml`` for the slice and
+``signoff/tx_cij_clock.limits.toml`` for the drawn block alone. Stretch rows are marked and
+printed with their figures. A dash marks a corner that the row does not judge. Where a row's
+source says extracted, the figure comes from the transistor slice with ``tx_cij_clock``
+extracted from its layout and every other block from its schematic.
+
+.. list-table:: Runs behind the results
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Run
+     - What it is
+   * - CI run
+     - The whole ``.ci/run`` (``make check``) on a clean clone of commit 5f7975e with an empty
+       HOME on 8 cores, 2026-12-21. Its ``signoff run signoff/odicij.toml`` ran every bench at
+       typical, slow and fast side by side, with the mismatch rows at typical with 16 samples,
+       and its ``signoff run signoff/tx_cij_clock.toml`` checked the drawn block alone. The logic
+       bench ran RTL around the model with the typical block figures in
+       ``tests/cases/blocks_typical.json``.
+   * - Delay run
+     - ``signoff sim signoff/odicij.toml delay --corner C --samples 0`` at each corner on the
+       design of 2026-12-20, with ``tx_cij_clock`` extracted. These are design figures, not a
+       sign-off.
+   * - Logic run
+     - ``python3 benches/logic.py`` on commit 97c1fbe (2026-12-21), RTL in Icarus 13 with
+       cocotb 2.1 around the model with the typical block figures.
+
+.. list-table:: Results
+   :header-rows: 1
+   :widths: 22 20 11 10 10 10 19 10
+
+   * - Row
+     - Figure
+     - Limit
+     - typical
+     - slow
+     - fast
+     - Run and source
+     - Status
+   * - ``prbs_errors_typical``
+     - PRBS7 errors on the transistor lane, typical
+     - 0 bits
+     - 0
+     - —
+     - —
+     - CI run, ``lane``, extracted
+     - met
+   * - ``prbs_bits_typical``
+     - PRBS7 bits compared, typical
+     - ≥ 254 bits
+     - 286
+     - —
+     - —
+     - CI run, ``lane``, extracted
+     - met
+   * - ``prbs_errors``
+     - PRBS7 errors on the transistor lane
+     - 0 bits
+     - 0
+     - 0
+     - 0
+     - CI run, ``lane``, extracted
+     - met
+   * - ``prbs_bits``
+     - PRBS7 bits compared
+     - ≥ 254 bits
+     - 286
+     - 256
+     - 272
+     - CI run, ``lane``, extracted
+     - met
+   * - ``pad_eye_width``
+     - Receiver-pad eye width
+     - ≥ 0.62 UI
+     - —
+     - 0.87 UI
+     - —
+     - CI run, ``lane``, extracted
+     - met
+   * - ``pad_eye_height``
+     - Receiver-pad eye height at the centre
+     - ≥ 150 mV
+     - —
+     - 270 mV
+     - —
+     - CI run, ``lane``, extracted
+     - met
+   * - ``pad_eye_width_every_corner``
+     - Receiver-pad eye width, every corner
+     - ≥ 0.62 UI
+     - 0.87 UI
+     - 0.87 UI
+     - 0.89 UI
+     - CI run, ``lane``, extracted
+     - met, stretch
+   * - ``pad_eye_height_every_corner``
+     - Receiver-pad eye height at the centre, every corner
+     - ≥ 150 mV
+     - 294 mV
+     - 270 mV
+     - 304 mV
+     - CI run, ``lane``, extracted
+     - met, stretch
+   * - ``crossing_spread_cut``
+     - Mode-dependent crossing spread at the pad, cut against code 0
+     - ≥ 70 %
+     - 89 %
+     - —
+     - —
+     - CI run, ``lane``, extracted
+     - met
+   * - ``crossing_spread_cut_stretch``
+     - Same
+     - ≥ 85 %
+     - 89 %
+     - —
+     - —
+     - CI run, ``lane``, extracted
+     - met, stretch
+   * - ``energy``
+     - Energy per bit, both ends, clocks included
+     - ≤ 28 pJ/bit
+     - 17.9 pJ/bit
+     - —
+     - —
+     - CI run, ``lane``, extracted
+     - met
+   * - ``energy_stretch``
+     - Same
+     - ≤ 16 pJ/bit
+     - 17.9 pJ/bit
+     - —
+     - —
+     - CI run, ``lane``, extracted
+     - not met, stretch
+   * - ``model_eye_width_error``
+     - Model eye width at the pad against transistors
+     - ≤ 20 %
+     - 1.0 %
+     - 2.7 %
+     - 1.4 %
+     - CI run, ``lane``, extracted and model
+     - met
+   * - ``model_eye_height_error``
+     - Model eye height at the pad against transistors
+     - ≤ 20 %
+     - 1.8 %
+     - 2.4 %
+     - 0.4 %
+     - CI run, ``lane``, extracted and model
+     - met
+   * - ``timing_margin``
+     - Timing margin at 1e-12 around the trained instant, 1.5 ps rms random jitter on data and
+       clock
+     - ≥ 0.5 UI
+     - 0.66 UI
+     - 0.78 UI
+     - 0.76 UI
+     - CI run, ``model``, model on the corner's block figures (estimate)
+     - met
+   * - ``scan_width_match``
+     - Margin-scan width against the statistical eye
+     - ≤ 1 step
+     - 0
+     - 0
+     - 0
+     - CI run, ``model``, RTL around the model
+     - met
+   * - ``scan_height_match``
+     - Margin-scan height against the statistical eye
+     - ≤ 1 step
+     - 0
+     - 0
+     - 0
+     - CI run, ``model``, RTL around the model
+     - met
+   * - ``edge_spread_code0``
+     - Even-to-odd CLKT edge spread at code 0
+     - ≤ 5 ps
+     - 0.47 ps
+     - 0.44 ps
+     - 0.25 ps
+     - CI run, ``delay``, extracted
+     - met
+   * - ``edge_spread_code9``
+     - Even-to-odd CLKT edge spread at code 9
+     - ≥ 90 ps
+     - 130.9 ps
+     - 163.7 ps
+     - 95.5 ps
+     - CI run, ``delay``, extracted
+     - met
+   * - ``edge_spread_monotonic``
+     - Least step of the spread over codes 0 to 9
+     - ≥ 1 ps
+     - 12.9 ps
+     - 13.2 ps
+     - 9.0 ps
+     - Delay run, extracted (the CI run's figure is not recorded)
+     - met
+   * - ``edge_rise_fall_match``
+     - Rising against falling CLKT spread at code 9
+     - ≤ 10 %
+     - 0.46 %
+     - 3.0 %
+     - 5.8 %
+     - CI run, ``delay``, extracted
+     - met
+   * - ``edge_select_clean``
+     - CLKT edges on a wrong copy or glitching, modes changing every slot at code 9
+     - 0 edges
+     - 0
+     - 0
+     - 0
+     - CI run, ``delay``, extracted
+     - met
+   * - ``edge_spread_code0_mismatch``
+     - Spread at code 0, every one of 16 mismatch samples
+     - ≤ 5 ps
+     - 0.04 to 4.76 ps (σ 1.27 ps)
+     - —
+     - —
+     - CI run, ``delay``, extracted
+     - met
+   * - ``interpolator_monotonic``
+     - Least phase step over 64 codes and the wrap
+     - ≥ 1°
+     - —
+     - 3.94°
+     - —
+     - CI run, ``interp``, schematic
+     - met
+   * - ``interpolator_inl``
+     - Interpolator INL over 64 codes
+     - ≤ 16°
+     - —
+     - 5.65°
+     - —
+     - CI run, ``interp``, schematic
+     - met
+   * - ``interpolator_code_step``
+     - Extra or missing edges while the code steps across quadrant boundaries
+     - 0 edges
+     - 0
+     - 0
+     - 0
+     - CI run, ``interp``, schematic
+     - met
+   * - ``rx_offset_mismatch``
+     - Preamp and data sampler offset, every one of 16 mismatch samples
+     - ≤ 25 mV
+     - ≤ 9.35 mV
+     - —
+     - —
+     - CI run, ``sampler``, schematic
+     - met
+   * - ``channel_loss``
+     - Thru loss of one line at 1 GHz, neighbour terminated, pads excluded
+     - 2.8 to 3.2 dB
+     - 3.01 dB
+     - —
+     - —
+     - CI run, ``channel``, ladder from the model
+     - met
+   * - ``channel_mode_delay``
+     - Even-mode minus odd-mode delay
+     - 55 to 65 ps
+     - 60.1 ps
+     - —
+     - —
+     - CI run, ``channel``, ladder from the model
+     - met
+   * - ``channel_pad_cap``
+     - Pad and ESD capacitance at the receiver pad
+     - 190 to 210 fF
+     - 200.0 fF
+     - —
+     - —
+     - CI run, ``channel``, schematic
+     - met
+   * - ``logic_trains``
+     - Both loops close around the model on the nominal channel
+     - 1
+     - 1
+     - —
+     - —
+     - CI run, ``logic``, RTL around the model
+     - met
+   * - ``logic_search_accuracy``
+     - Largest distance of the trained code from the model's best, over a set of channel skews
+     - ≤ 1 code
+     - 0 codes
+     - —
+     - —
+     - CI run, ``logic``, RTL around the model
+     - met
+   * - ``logic_flags_timeout``
+     - A channel skew beyond the code range ends in a flagged time-out
+     - 1
+     - 1
+     - —
+     - —
+     - CI run, ``logic``, RTL around the model
+     - met
+   * - ``logic_reset``
+     - Outputs unknown after reset (Icarus)
+     - 0 bits
+     - 0
+     - —
+     - —
+     - CI run, ``logic``, RTL
+     - met
+   * - ``logic_failed_cases``
+     - Failed cases of the logic bench
+     - 0 cases
+     - 0
+     - —
+     - —
+     - Logic run, RTL around the model
+     - met, stretch
+   * - ``flow_routed``
+     - Detailed-route violations of the logic
+     - 0
+     - not measured
+     - —
+     - —
+     -
+     - pending, the logic's OpenROAD flow script is not built
+   * - ``flow_setup``
+     - Worst setup slack, slow and fast, 5 % derate
+     - ≥ 0 ns
+     - not measured
+     - —
+     - —
+     -
+     - pending, the logic's OpenROAD flow script is not built
+   * - ``flow_hold``
+     - Worst hold slack, slow and fast, 5 % derate
+     - ≥ 0 ns
+     - not measured
+     - —
+     - —
+     -
+     - pending, the logic's OpenROAD flow script is not built
+   * - ``tx_cij_clock``: ``edge_spread_code0``
+     - Even-to-odd CLKT spread at code 0, the drawn block alone
+     - ≤ 5 ps
+     - not recorded
+     - not recorded
+     - not recorded
+     - CI run, ``cij_code0``, extracted
+     - met
+
+The three flow rows are judged once, at typical, because the flow runs both timing corners
+itself. Their figures will come from the kit's place-and-route flow, which is not built yet
+(see What is not met). The drawn block's own row passed at all three corners in the CI run, whose
+block sign-off ended in SIGNOFF PASS, but its figures are not recorded here. In that run the
+slice's sign-off ended SIGNOFF OPEN, with 31 of its 34 rows met and the three flow rows open, and
+all three of its planted faults were caught.
+
+The lane's further figures (crossing clusters, trained codes, the samplers' instants and the
+model at the sampler input) are under Lane, and the pad eyes at the three corners are plotted
+there.
+
+Energy
+------
+
+The lane bench measures the energy that line A's two supplies deliver while the trained lane
+runs PRBS7, the transmitter's (``tx_slice``, forwarded clock drivers included) and the
+receiver's (``rx_slice``, its termination and both interpolators included). Those two totals are
+all that the lane measures, so the slice's energy is not split by block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+     - Run and source
+   * - Energy per bit, both ends, clocks included
+     - 17.9 pJ/bit
+     - 14.6 pJ/bit
+     - 21.2 pJ/bit
+     - CI run, ``lane``, extracted
+   * - Transmitter supply
+     - 22.3 mW
+     - 17.7 mW
+     - 26.9 mW
+     - CI run, ``lane``, extracted
+   * - Receiver supply
+     - 13.4 mW
+     - 11.6 mW
+     - 15.6 mW
+     - CI run, ``lane``, extracted
+
+Some block decks print their own block's power, with their own stimulus and loads. These
+figures give the order of the large consumers, but they are not a split of the lane's totals and
+do not add up to them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power
+     - Run and source
+   * - ``tx_pod_driver`` with both terminations, 50 % ones
+     - 10.96 mW at typical
+     - ``make blocks`` (``pod_driver``), schematic
+   * - ``tx_cij_clock`` (delay block, select flops and multiplexer)
+     - 5.94 mW at typical, 5.33 mW at slow, 6.68 mW at fast
+     - Delay run, extracted
+   * - ``rx_interpolator``, one
+     - 2.15 mW at typical
+     - ``interp`` bench, schematic
+   * - ``rx_clock_receiver``, both
+     - 1.93 mW at typical
+     - ``interp`` bench, schematic
+
+The ``clock_path`` and ``rx_frontend`` decks also print the powers of the forwarded clock
+driver, the bias generator and the preamp with its samplers, but those figures are not recorded
+here.
+
+Area of the drawn block
+-----------------------
+
+Only the compensation clock ``tx_cij_clock`` is drawn, so it is the one block with an area. The
+other blocks are schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run and source
+   * - Area
+     - 103.6 × 250.9 µm = 25,984 µm²
+     - CI run, ``signoff run signoff/tx_cij_clock.toml``, drawn layout
+   * - DRC errors (the kit's KLayout deck)
+     - 0
+     - CI run, ``signoff run signoff/tx_cij_clock.toml``, drawn layout
+   * - LVS (Magic and netgen)
+     - match
+     - CI run, ``signoff run signoff/tx_cij_clock.toml``, drawn layout
+   * - Transistors
+     - 772 (568 drawn from PCells, six kit flops of 34)
+     - layout script
+
+.. image:: plots/layout_tx_cij_clock.png
+   :width: 300
+
+The picture is written by the layout script itself (``klayout -zz -rd png=1 -r
+layout/tx_cij_clock.py``, part of ``make plots``). The three path slices sit side by side at the
+bottom, with their unit rows below the loaded stages, output inverters and multiplexer legs. The
+code buffers, enable gates and flop clocks are above them, and the kit's select flops form the
+top row. Metal3 tracks run across and Metal4 spines run up.
+
+Logic area and timing
+---------------------
+
+``make synth`` maps ``odicij_logic`` (eight lanes as four pairs) to the kit's standard cells and
+times it before placement. Yosys reads ``logic/*.sv`` with ``read_slang`` and maps against the
+slow Liberty (1.08 V, 125 °C) for an 8 ns target. OpenSTA times the netlist at the slow and the
+fast (1.32 V, -40 °C) Liberty with ``logic/synth/odicij_logic.sdc``, with ideal clocks, no wires,
+a 5 % derate, and the FIFO crossings bounded at 8 ns (storage read) and 4 ns (Gray pointer). On
+commit 97c1fbe (2026-12-21) it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Aim
+   * - Flops
+     - 3,737
+     - ≤ 4,000
+   * - Generic cells (Yosys ``synth``)
+     - 23,613
+     - ≤ 25,000
+   * - Mapped cells (slow Liberty)
+     - 26,620
+     -
+   * - Area
+     - 413,612 µm²
+     -
+   * - Worst setup / hold slack, slow
+     - 0.799 / 0.277 ns
+     - ≥ 0
+   * - Worst setup / hold slack, fast
+     - 2.650 / 0.118 ns
+     - ≥ 0
+
+These are synthesis figures, before placement and without wires. The routed area and timing
+will come from the kit's place-and-route flow, which is not in this datasheet yet.
+``logic/README.md`` breaks the count down by module.
+
+What is not met
+---------------
+
+``signoff/pending`` lists every row that is not met and every part of the specification that
+is not built, with its reason. CI prints that list on every run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Item
+     - Status
+     - Reason
+   * - ``flow_routed``, ``flow_setup``, ``flow_hold``
+     - pending, not measured
+     - The logic's OpenROAD flow script is not built.
+   * - ``energy_stretch``
+     - not met, 17.9 against 16 pJ/bit at typical
+     - A stretch row, so the pending list holds no reason for it. The specification's limit of
+       28 pJ/bit is met.
+   * - Margin-scan points on transistors
+     - not built
+     - The make target that reruns a few margin-scan points on the transistor lane is not built.
+   * - Flow script
+     - not built
+     - The short script that takes the logic through the kit's OpenROAD flow at slow and fast
+       with a 5 % derate is not built.
+   * - 2:1 stage's even latch at slow
+     - open, no row holds it
+     - At slow and code 0 the even latch passes a new even bit only about 30 ps before CLKT
+       rises, so an even-slot rising edge whose bit two slots back was 0 follows the latch and
+       lands about 25 ps late at the pad. The model's delay table reads only edges where the
+       latches hold, so the model does not see this data-dependent delay. The even path is not
+       retimed yet.
+   * - CLKT insertion
+     - over its budget, no row holds it
+     - 329, 469 and 241 ps at typical, slow and fast (extracted) against a budget of 200 ps.
+       It costs latency but no row.
+
+The pending list also holds three budgets that concern the cost of our own simulations rather
+than the slice: the transistor lane's CPU time a simulated bit, the CPU time of the block
+figures at fast, and the wall time of a whole CI run, which exceeded its 60 minutes.
 
 Blocks
 ------
@@ -124,42 +970,29 @@ at 115 µm spacing. No compliance with any standard is claimed.
 
    * - Figure
      - Value
-     - Limit
      - Source
-   * - Thru loss at 1 GHz, pads excluded
-     - 3.01 dB
-     - 2.8 to 3.2 dB
-     - ladder, ``channel`` bench, typical
-   * - Even minus odd mode delay
-     - 60.1 ps
-     - 55 to 65 ps
-     - ladder, ``channel`` bench, typical
-   * - Pad and ESD capacitance at the RX pad
-     - 200.0 fF (147.2 fF pad and package plus 52.8 fF of ESD diodes)
-     - 190 to 210 fF
-     - ``channel`` bench, typical
    * - Mode impedances, even and odd
      - 60.1 Ω and 47.1 Ω
-     -
      - model (field solution)
    * - Clock pair, differential impedance and delay
      - 99.9 Ω, 671 ps, 2.9 dB at 1 GHz
-     -
      - model
 
-The ladder's response to a 500 ps pulse agrees with the inverse FFT of the analytic S21 of the
-same 60-section line within 0.2 % in peak and 0.3 ps at the half-height crossings
-(``tests/test_channel.py``).
+The loss, the mode delay and the pad capacitance are rows of the results. Of the 200.0 fF at the
+receiver pad, 147.2 fF is pad and package and 52.8 fF the ESD diodes. The ladder's response to a
+500 ps pulse agrees with the inverse FFT of the analytic S21 of the same 60-section line within
+0.2 % in peak and 0.3 ps at the half-height crossings (``tests/test_channel.py``).
 
 .. image:: plots/channel_loss.png
 
 Compensation clock
 ------------------
 
-``signoff sim signoff/odicij.toml delay --corner C --samples 0`` on this design (2026-12-20), once
-with ``--schematic`` and once as signed off, with ``tx_cij_clock`` extracted from its layout. Each
-cell gives the schematic figure first and the extracted one second. The spread is the
-even-to-odd CLKT edge spread, the worse of rising and falling edges. The set-up and hold margins
+The table is from the delay run (``signoff sim signoff/odicij.toml delay --corner C --samples 0``
+on the design of 2026-12-20), once with ``--schematic`` and once as signed off, with
+``tx_cij_clock`` extracted from its layout. Each cell gives the schematic figure first and the
+extracted one second. The spread is the even-to-odd CLKT edge spread, the worse of rising and
+falling edges. The set-up and hold margins
 are those of the select flops inside ``tx_cij_clock``, taken at their pins from 50 % crossings,
 without the flop's own set-up and hold times.
 
@@ -216,18 +1049,14 @@ without the flop's own set-up and hold times.
      - 4.45 / 5.33 mW
      - 5.78 / 6.68 mW
      -
-   * - Spread at code 0, 16 mismatch samples
-     - not run / 0.04 to 4.76 ps (σ 1.27 ps, all 16 under 5 ps)
-     -
-     -
-     - ≤ 5 ps
 
-The mismatch row is met on the extracted block, where the schematic had given 0.81 to 5.92 ps
-before the block was drawn. The extraction gives every finger of a multi-finger transistor, and
-every unit, a device of its own, and the kit's model draws mismatch for each device instance,
-so a four-finger PMOS averages four draws where the schematic's one instance drew one. We take
-that to be the reason, without a run that separates it from the new sizes; it is also how a
-real four-finger device behaves, whose mismatch falls with its whole gate area.
+The mismatch row is met on the extracted block, at 0.04 to 4.76 ps over 16 samples at typical in
+the CI run, where the schematic had given 0.81 to 5.92 ps before the block was drawn. The
+extraction gives every finger of a multi-finger transistor, and every unit, a device of its
+own, and the kit's model draws mismatch for each device instance, so a four-finger PMOS averages
+four draws where the schematic's one instance drew one. We take that to be the reason, without a
+run that separates it from the new sizes. It is also how a real four-finger device behaves,
+whose mismatch falls with its whole gate area.
 
 The extracted wiring costs about a sixth of the code-9 spread and adds 90 to 130 ps of
 insertion. The unit capacitors were widened for it (``doc/failures.rst``, Drawn compensation
@@ -236,10 +1065,11 @@ clock), which is why the schematic now runs well above its old code-9 figures.
 Each path has two equal loaded stages in series with its unit capacitors split over both nodes,
 so every CLKT edge sees one NMOS-driven and one PMOS-driven loaded edge, and each node carries
 half the load and settles within half a clock at slow and at 125 °C. The code-0 spread under
-mismatch is still open after three attempts (``signoff/pending`` records them). The kit's model
-gives every device instance about 2 nm of σ in channel length whatever its width, which moves a
-PMOS at 0.13 µm by about 1 ps of path delay, so widening alone no longer helps. The CLKT insertion
-is over its 200 ps budget, which costs latency but no row.
+mismatch took several attempts on the schematic (the design failures record them), and its worst
+sample is still close to the limit. The kit's model gives every device instance about 2 nm of σ
+in channel length whatever its width, which moves a PMOS at 0.13 µm by about 1 ps of path delay,
+so widening alone no longer helps. The CLKT insertion is over its 200 ps budget, which costs
+latency but no row.
 
 Drawn compensation clock
 ------------------------
@@ -254,9 +1084,6 @@ pair an NMOS row with a mirrored PMOS row around one shared channel, so each uni
 local. The select flops are the kit's ``sg13g2_dfrbp_1`` from its cell layout, in a row of
 their own. Every port is labelled on Metal3 in the top cell.
 
-.. image:: plots/layout_tx_cij_clock.png
-   :width: 300
-
 ``signoff run signoff/tx_cij_clock.toml`` checks the block alone: zero errors in the kit's KLayout
 deck, an LVS match (Magic and netgen), and a capacitance-only extraction, which every bench of
 the slice then simulates in place of the schematic. Its own row, the code-0 spread of the block
@@ -270,12 +1097,6 @@ fail LVS.
    * - Figure
      - Value
      - Source
-   * - Area
-     - 103.6 × 250.9 µm = 25,984 µm²
-     - ``signoff run signoff/tx_cij_clock.toml``, drawn layout
-   * - Transistors
-     - 772 (568 drawn from PCells, six flops of 34)
-     - layout script
    * - Wire capacitance on CLKD_E, CLKD_S, CLKD_O
      - 20.7, 19.2, 20.6 fF
      - ``make layout-caps``, extracted
@@ -339,7 +1160,7 @@ typical). Loaded as in the lane (both interpolators with their four samplers, th
 deserializer's clock input, ESD and pad capacitance at all eight clock pads), the block figures
 of the ``lane`` bench read 499, 619 and 422 ps at code 0 at typical, slow and fast, with steps of
 3.4 to 8.6° at typical and no seam in the walk, and the forwarded clock's delay from I_IN to the
-RX clock pad is 1,180, 1,365 and 1,062 ps (the CI run named in the README's results, 2026-12-21).
+RX clock pad is 1,180, 1,365 and 1,062 ps (the CI run, 2026-12-21).
 
 Driver and receiver front end
 -----------------------------
@@ -402,14 +1223,13 @@ the alignment of its two lanes by PRBS position, the compensation-code search an
 scan, and the four pairs take one code-search vote in turn. Vref is centred once before the
 search and once after it, and every interpolator code moves one step a clock and every Vref
 code one step every two clocks. A host starts a margin scan of a pair in READY over the
-register bus and reads every point as it ends. ``logic/README.md`` gives the ports, the
-register map and the bench cases.
+register bus and reads every point as it ends. ``logic/README.md`` describes the design and the
+bench cases in detail.
 
-``make synth`` (Yosys with ``read_slang``, ``abc`` against the kit's slow Liberty, OpenSTA at
-the slow and fast Liberty with a 5 % derate, ideal clocks, before placement) on commit 97c1fbe
-gave 3,737 flops, 23,613 generic cells, 26,620 mapped cells and 413,612 µm², with 0.80 ns of
-setup slack at slow (1.08 V, 125 °C) and 0.12 ns of hold slack at fast (1.32 V, -40 °C). The
-logic is not yet through the kit's place-and-route flow.
+The logic's synthesis figures are under Logic area and timing. The same flow gave 3,972 flops,
+26,788 generic cells, 29,611 mapped cells, 466,755 µm² and 0.776 ns of setup slack at slow on
+commit 0e18c3d, where every pair had its own code-search vote, and 6,071 flops and 43,096
+generic cells on the logic as first built. Sharing the vote brought every figure within its aim.
 
 The testbench closes both loops of the RTL around the model in cocotb with Icarus, with the typical
 block figures of the first lane (``tests/cases/blocks_typical.json``). ``signoff sim
@@ -452,8 +1272,9 @@ Every channel trains to the model's widest code.
 
 .. image:: plots/training_trace.png
 
-The training trace above is from the same bench (nominal channel, pair 0): sequencer state,
-compensation code, and lane A's interpolator and Vref codes against time. Vref is centred
+The training trace above is from the same bench on commit 97c1fbe (nominal channel, pair 0,
+``python benches/logic.py --plot FILE``). It shows the sequencer state, compensation code, and
+lane A's interpolator and Vref codes against time. Vref is centred
 before the search, the three candidate scans sweep ±20 offsets, Vref is centred again on the
 chosen code, and the host then runs two margin scans over the bus.
 
@@ -491,8 +1312,12 @@ of impedance with state (it uses the mean), and it takes the neighbour's driver 
 
 .. image:: plots/bathtub_typical.png
 
+The bathtub is the model's at the sampler input, from the typical block figures of the CI run at
+its trained codes DC 4, PC 53 and VC 38, with the trained sampling instant marked (``python -m
+model.lane_model BLOCKS.json --dc 4 --pc 53 --vc 38 --bathtub-png FILE``).
+
 Margin scan against the model
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+-----------------------------
 
 The rows ``scan_width_match`` and ``scan_height_match`` hold the logic's own margin scan against
 the statistical eye at every corner, within one interpolator step and one Vref step. The
@@ -525,37 +1350,37 @@ predicted widths.
      - typical
      - slow
      - fast
-     - Limit
    * - Width, measured (model's range), codes
      - 29 (28 to 30)
      - 25 (25 to 27)
      - 26 (24 to 27)
-     -
    * - Height, measured (model's range), codes
      - 32 (30 to 34)
      - 32 (30 to 34)
      - 31 (28 to 32)
-     -
-   * - Error, interpolator steps / Vref steps
-     - 0 / 0
-     - 0 / 0
-     - 0 / 0
-     - ≤ 1 / ≤ 1
    * - Trained DC / PC / VC
      - 4 / 53 / 38
      - 3 / 56 / 39
      - 5 / 16 / 39
-     -
 
 Every figure is from the ``model`` bench at its corner in the whole CI run of commit 5f7975e
 (2026-12-21), the logic's RTL trained and scanned around the model of the corner's block
-figures. The scans cost 9 CPU seconds at each corner. A model three
-interpolator steps late or three Vref steps high fails by two steps or more in the tests. The
+figures. The scans cost 9 CPU seconds at each corner. A model three interpolator steps late or
+three Vref steps high fails by two steps or more in the tests. The
 points the worst case calls dirty and the mean calls clean or uncertain are where the model is
-pessimistic: its statistical eye takes the bits beyond its four past bits at their least
+pessimistic, because its statistical eye takes the bits beyond its four past bits at their least
 favourable sum, up to 15 mV at the sampler input at typical, and a PRBS7 period seldom brings it.
 
 .. image:: plots/shmoo_typical.png
+
+The shmoo is the typical corner's scan in the same run, its measured points drawn over the
+classes that the model predicts. Every run of the ``model`` bench leaves ``shmoo.png`` in its
+run folder.
+
+Margin scan on transistors
+--------------------------
+
+The table of the margin-scan points rerun on the transistor lane is added in this section.
 
 Crossed corners
 ---------------
@@ -756,7 +1581,101 @@ settle of 20 clocks. Every deck read every bit at every crossing. The slow and c
 its 63 to 36 jump as not settled within its 16 ns window, which signoff lists as a measure that
 found nothing.
 
+
 Lane
 ----
 
-See the table of results in the README, which names each run.
+The lane bench simulates line A end to end on transistors, with line B beside it in the coupled
+channel. Line A's transmitter with its clock path and its receiver with both interpolators and
+the deserializer hold about 3,100 transistors, besides the ladders of the data channel and the
+two forwarded clock channels. Line B is driven by bench sources, which carry the same pad loads
+and are timed from the block figures measured at the corner. The logic's training runs around
+the model of the corner's block figures, and the lane then runs at the codes it finds. In the CI
+run each corner's trained run was two segments of 175 simulated bits side by side, each with its
+own start-up and one whole PRBS7 period, and the code-0 run (typical only) simulated 168 bits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 17 19
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+     - Limit
+   * - Receiver-pad eye height at the centre (best phase)
+     - 294 mV (304 mV)
+     - 270 mV (276 mV)
+     - 304 mV (319 mV)
+     - ≥ 150 mV at slow
+   * - Crossing spread at the RX pad, trained
+     - 6.7 ps (even 5.0, static 2.2, odd -1.7 ps)
+     - 8.9 ps
+     - 7.8 ps
+     -
+   * - Crossing spread at the RX pad, code 0
+     - 59.8 ps (even 29.6, static 3.8, odd -30.2 ps)
+     -
+     -
+     -
+   * - Trained codes DC / PC / VC
+     - 4 / 53 / 38
+     - 3 / 56 / 39
+     - 5 / 16 / 39
+     -
+   * - Data samplers' instant from the centre of their own eye at the sampler input,
+       transistors (model)
+     - +13 to +37 ps (+22 to +33 ps)
+     - -25 to -8 ps (-6 to +3 ps)
+     - -16 to -14 ps (-6 to -1 ps)
+     -
+   * - Sampling instant, transistors against the model, worst of both samplers and segments
+     - 19.6 ps
+     - 27.7 ps
+     - 14.4 ps
+     - ≤ 31 ps (project row)
+   * - Model eye against transistors at the sampler input, width / height error (printed
+       only)
+     - 4.8 % / 34 %
+     - 9.5 % / 46 %
+     - 1.6 % / 52 %
+     -
+   * - Line A's static TX edges against line B's placement, worse of rise and fall
+     - -2.5 ps
+     - +6.5 ps
+     - +0.6 ps
+     - within 10 ps (lane bench)
+   * - Whole eye width at 1e-12 at the sampler input (model, estimate)
+     - 0.78 UI
+     - 0.79 UI
+     - 0.77 UI
+     -
+
+Every figure is from the CI run's ``lane`` bench, extracted, with the model on the same bits
+where a row says so. The trained codes come from the logic's training on the model in the same
+run. The crossing spread is the distance between the earliest and the latest centre of the three
+crossing clusters (even, static and odd) at the receiver pad.
+
+The sampling rows place each data sampler (on CLK and on CLKB) in the eye that it sees at its
+input, PRE_P minus PRE_N, for the bits of its own slot parity. The instant is the clock pin's
+rising edge plus the sampler's measured aperture, and the eye spans from the latest crossing
+into such a bit to the earliest crossing out of one. The model's figure is the same measurement
+on the model's sampler-input waveform of the same bits at the same codes. The logic's bang-bang
+loop centres the edge sampler on the median crossing, which is not the middle of the opening,
+so the trained data sampler sits up to 37 ps from the middle of its eye, and the timing margin
+is charged with that. At the sampler input the model's linear preamp gain overstates the eye
+height by about a third, since the preamp limits on the lane's swing. No row reads that height.
+
+.. list-table::
+   :header-rows: 1
+
+   * - typical
+     - slow
+     - fast
+   * - .. image:: plots/pad_eye_typical.png
+     - .. image:: plots/pad_eye_slow.png
+     - .. image:: plots/pad_eye_fast.png
+
+The pad eyes are from the lane bench in the CI run (extracted ``tx_cij_clock``, trained codes,
+286, 256 and 272 bits compared). Every run of the lane bench leaves ``pad_eye.png`` in its run
+folder, and ``make plots CORNER=C`` copies one into ``doc/plots/``.
