@@ -742,3 +742,11 @@ Block decks in two halves moved figures by up to 1.3 ps
    of the long one. A high half that first ran the windows of codes 4 and 5 unread and read from
    code 6 on still left code 6 1.24 ps off, at 23 % more CPU, so the halves stay as they are and
    the difference stands as the measurement's resolution.
+
+Code-zero run simulated a receiver that it does not read
+   The code-zero run gives only the crossing clusters at line A's receiver pad, yet it simulated
+   the whole receive slice behind the pad, 1,562 CPU s at typical. It now ends line A in the
+   receiver's pad load alone (termination, pad protection, preamp and samplers with their
+   clocks held low, Vref at the DAC's measured level), 1,278 fewer transistors. On the same
+   typical block figures and codes it took 726 CPU s, and the code-zero spread read 59.2 ps
+   against 59.8 ps with the whole receiver, the cluster centres within 0.8 ps.
