@@ -9,11 +9,12 @@ xrdo DO DOR QB Q VDD VSS tx_serializer_2to1_flop
 * local clock for the storage cells, keeps their load off CLKT
 xck1 CKLB CLKT VDD VSS sg13g2_inv_1
 xck2 CKL CKLB VDD VSS sg13g2_inv_2
-cwck CKL VSS 3f     ; wire to five cells
+cwck CKL VSS 3f     ; wire to four cells
+cwckb CKLB VSS 1f   ; wire to the even latch
 
 * even bit: capture, then hold through the high phase
 xfe QE CKL DER VDD VDD VSS sg13g2_dfrbpq_1
-xle LE QE CKL VDD VDD VSS sg13g2_dllrq_1
+xle LE QE CKLB VDD VSS sg13g2_dlhq_1    ; on CKLB and without reset, so LE leads CLKT by 144 ps at slow (35 ps as a dllrq on CKL)
 
 * odd bit: capture, then two latches to hold it through the following low phase
 xfo QO CKL DOR VDD VDD VSS sg13g2_dfrbpq_1

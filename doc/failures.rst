@@ -490,11 +490,26 @@ Pad delays of one edge direction for each slot parity
    directions in both parities.
 
 Even-slot rising edges late after a new even bit at slow
-   At slow, code 0, the 2:1 stage's even latch passes a new even bit only some 30 ps before CLKT
-   rises, so an even-slot rising edge whose bit two slots back was 0 follows the latch, not CLKT,
-   and lands some 25 ps late at the pad. The delay deck reads only edges after two alternating
-   bits, where the latches hold and CLKT times the edge, and the transmitter deck's 16 bits give
-   even slots as many edges of each kind, so ``tx.correction`` carries their mean as a PRBS does.
+   At slow, code 0, an even-slot rising pad edge whose bit two slots back was 0 landed 18 ps
+   later than one after alternating bits (``tx_2to1_history`` block deck), while falling edges
+   and odd slots moved by less than 1 ps. The even bit has the low phase of CLKT, 500 ps, to get
+   from the capture flop through the even latch to EB. The latch was a kit ``dllrq_1`` on CKL,
+   which falls 129 ps after CLKT through the two local clock inverters, and its gate-to-output
+   path through the cell's own clock inverters and reset gate took 250 ps falling and 320 ps
+   rising. LE thus rose only 35 ps before the next CLKT edge and EB 29 ps after it, so the pad
+   edge followed EB rather than CLKT. A falling LE still led by 103 ps and the odd path's last
+   latch by 145 ps, which is why only rising even edges showed it. The delay table reads edges
+   after alternating bits only, so the model did not see this delay.
+
+   The even latch is now a ``dlhq_1`` without reset, gated by CKLB, one inverter earlier than CKL.
+   LE now leads CLKT by 144 ps at slow, 233 ps at typical and 310 ps at fast, and the largest
+   difference between edges after a new and a held bit, of any parity and direction, is 1.1, 0.3
+   and 1.6 ps (18.2, 0.3 and 1.6 ps before). The new latch has two transistors fewer, 166 in the
+   stage. CKLB now carries that latch, so CKL rises later and the odd path's margin at slow fell
+   from 145 to 133 ps. At slow the transmitter deck's correction for even rising edges fell from
+   31.5 to 19.6 ps, in line with the other edges (17 to 23 ps). Training on the model gives the
+   same codes as before, DC 3, PC 56 and VC 39 at slow with a timing margin of 0.780 UI against
+   0.778, and at typical and fast the codes of the last CI run.
 
 Line B's edges off by direction
    Line B's source offset was the mean of its rising and falling edges, so at slow its rising
