@@ -91,9 +91,8 @@ def channel_arrivals(t, waves, ends, edge):
 # bits and slot modes, so that every mode meets a rising and a falling pad edge in an even and in
 # an odd slot once. A run of transitions gives rising edges to one parity and falling edges to
 # the other, so slot 7 holds its bit to swap them. Each slot read follows two slots of
-# alternating bits, so the 2:1 stage's latches hold their bits and CLKT alone times the edge:
-# at slow the even latch rises only some 30 ps before CLKT at code 0, and later than CLKT when
-# the odd slot before is late, so a new even bit lands late. The first transition of each run is
+# alternating bits, so the 2:1 stage's latches hold their bits and CLKT alone times the edge,
+# even where a latch passes a new bit close to CLKT. The first transition of each run is
 # therefore not read, and neither is slot 15, whose CLKT edge is still on its way when the code
 # changes. Slot 14, the last one read, takes the even path, the earliest one.
 DELAY_PATTERN = (  # (bit, slot mode)
@@ -406,10 +405,9 @@ def tx_path_bits():
     """Two words of line A for the transmitter path deck.
 
     In this stretch of PRBS7 both half-rate streams toggle both ways, and of the edges of each
-    direction in even slots, as many have the same bit two slots back as a different one. At
-    slow the 2:1 stage's even latch passes a new even bit only just before CLKT, so an even-slot
-    edge after a different bit comes later, and tx.correction takes the mean of both kinds, as a
-    PRBS does. Odd slots show no such difference.
+    direction in even slots, as many have the same bit two slots back as a different one, so
+    tx.correction takes the mean of both kinds, as a PRBS does, should the 2:1 stage's latches
+    time a new bit differently from a held one.
     """
     return np.asarray(prbs.sent_bits(SEED_A, periods=1, preamble=0, flush=0, start=67).bits[:16], dtype=int)
 

@@ -76,7 +76,7 @@ cwtb CLKTB VSS 5f  ; wire to the 2:1 stage, outside the drawn block
 * its two output pass gates. The rest of that stage never loads CLKT, so it is left out to keep
 * the deck short.
 xlck CKLB CLKT VDD VSS sg13g2_inv_1
-cwck CKLB VSS 4f   ; next inverter and wire
+cwck CKLB VSS 7f   ; next inverter, the even latch's clock pin and wire
 xlen VSS CLKT VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u
 xlop VDD CLKT VDD VDD sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 xlep VDD CLKTB VDD VDD sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u

@@ -864,13 +864,6 @@ is not built, with its reason. CI prints that list on every run.
      - not built
      - The short script that takes the logic through the kit's OpenROAD flow at slow and fast
        with a 5 % derate is not built.
-   * - 2:1 stage's even latch at slow
-     - open, no row holds it
-     - At slow and code 0 the even latch passes a new even bit only about 30 ps before CLKT
-       rises, so an even-slot rising edge whose bit two slots back was 0 follows the latch and
-       lands about 25 ps late at the pad. The model's delay table reads only edges where the
-       latches hold, so the model does not see this data-dependent delay. The even path is not
-       retimed yet.
    * - CLKT insertion
      - over its budget, no row holds it
      - 329, 469 and 241 ps at typical, slow and fast (extracted) against a budget of 200 ps.
@@ -1307,7 +1300,7 @@ The timing margin is twice the smaller distance from the trained sampling instan
 contour at the sampler input, at the trained Vref, so a sampler off the eye's centre costs margin.
 The eye's whole width at 1e-12 is printed beside it. Error rates from the model are estimates
 under these assumptions. It leaves out voltage noise, supply noise, other aggressors, the duty
-error of the receive clocks, the 2:1 stage's data-dependent delay at slow and the driver's change
+error of the receive clocks, any delay of the 2:1 stage that depends on the bit before, and the driver's change
 of impedance with state (it uses the mean), and it takes the neighbour's driver equal to line A's.
 
 .. image:: plots/bathtub_typical.png

@@ -187,7 +187,7 @@ interpolators and the deserializer; line B is a bench source). The first lane he
 | rx_vref_dac | 276 |
 | tx_mode_detector | 222 |
 | tx_serializer_8to2 (line A; line B's is replaced by bench sources) | 228 |
-| tx_serializer_2to1 | 168 |
+| tx_serializer_2to1 | 166 |
 | tx_clock_divider | 150 |
 | rx_sampler, four | 4 × 23 |
 | tx_clock_driver, two | 2 × 40 |
