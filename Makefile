@@ -13,7 +13,7 @@ export PDK  ?= ihp-sg13g2
 export MPLBACKEND := Agg
 
 .PHONY: all setup lane check test layout layout-caps signoff channel plots bench blocks crossed synth clean
-BLOCKS  := tx_clock_path tx_cij_path pod_driver rx_frontend clock_path rx_deserializer
+BLOCKS  := tx_clock_path tx_cij_path tx_2to1_history pod_driver rx_frontend clock_path rx_deserializer
 
 all: check
 
