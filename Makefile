@@ -12,7 +12,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK  ?= ihp-sg13g2
 export MPLBACKEND := Agg
 
-.PHONY: all setup lane check test layout layout-caps signoff channel plots bench blocks crossed synth clean
+.PHONY: all setup lane check test layout layout-caps signoff channel plots bench blocks crossed scan-points synth clean
 BLOCKS  := tx_clock_path tx_cij_path pod_driver rx_frontend clock_path rx_deserializer
 
 all: check
@@ -53,6 +53,13 @@ crossed: setup layout
 	status=$$?; cat build/signoff/crossed/spec/table.md; \
 	signoff sim -j 3 --samples 0 --out build/signoff/crossed_rx benches/crossed/rx.toml interp sampler || status=1; \
 	cat build/signoff/crossed_rx/spec/table.md; exit $$status
+
+# Margin-scan points of the model rerun on the transistor lane at typical, once by hand and never in
+# CI: the centre, both width and height edges and a dirty point, each on one PRBS7 period
+SCAN_POINTS_RUN = build/signoff/scan_points/spec/scan_points/typical
+scan-points: setup layout
+	signoff sim benches/scan_points/scan_points.toml scan_points --corner typical --out build/signoff/scan_points; \
+	status=$$?; cat $(SCAN_POINTS_RUN)/scan_points.rst || status=1; exit $$status
 
 # The committed plots: pad eye, model bathtub and margin-scan shmoo of one corner's lane run, the
 # logic's training trace and the picture of the drawn block

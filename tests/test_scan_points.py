@@ -1,0 +1,221 @@
+import numpy as np
+import pytest
+
+from benches import scan_points as sp
+from benches.lane_deck import Measured
+from benches.runner import BenchError
+from model.scan import CLEAN, DIRTY, UNCERTAIN
+
+C, U, D = CLEAN, UNCERTAIN, DIRTY
+
+# A made-up row of offsets -6..+6: clean from -3 to +2, dirty at -6 and from +4, clean again at
+# +6 past the crossing
+OFFSETS = list(range(-6, 7))
+ROW = [D, U, U, C, C, C, C, C, C, U, D, D, C]
+VREFS = list(range(30, 41))
+COLUMN = [D, D, U, C, C, C, C, C, C, U, D]
+VREF = 35
+
+
+# Offset arithmetic
+
+@pytest.mark.parametrize("pc, offset, data, edge", [
+    (53, 0, 53, 5),
+    (53, 12, 1, 17),
+    (53, -15, 38, 54),
+    (5, -20, 49, 1),
+    (40, 20, 60, 12),
+    (0, -1, 63, 15),
+])
+def test_offset_wraps_in_six_bits_and_the_edge_follows_a_quarter_turn_later(pc, offset, data, edge):
+    assert sp.scan_codes(pc, offset) == (data, edge)
+
+
+def test_offset_of_an_interpolator_code_out_of_range_fails():
+    with pytest.raises(BenchError):
+        sp.scan_codes(64, 0)
+
+
+def test_point_segment_runs_at_the_offset_code_and_the_point_vref():
+    run = sp.point_segment(sp.Point("width_high", 12, 41), {"dc": 4, "pc": 53, "vc": 38})
+    assert (run.dc, run.pc, run.vc) == (4, 1, 41)
+    assert run.count == sp.WINDOW_BITS
+    assert run.name == "point_width_high"
+
+
+# Choice of points
+
+def test_edges_of_the_row_are_the_last_clean_points_on_each_side():
+    assert sp.clean_edges(OFFSETS, ROW, 0) == (-3, 2)
+
+
+def test_edges_of_the_mirrored_row():
+    mirrored = [-k for k in OFFSETS[::-1]]
+    assert sp.clean_edges(mirrored, ROW[::-1], 0) == (-2, 3)
+
+
+def test_column_edges_around_the_trained_vref():
+    assert sp.clean_edges(VREFS, COLUMN, VREF) == (33, 38)
+
+
+def test_row_with_no_clean_point_fails():
+    with pytest.raises(BenchError, match="no clean run"):
+        sp.clean_edges(OFFSETS, [U] * 6 + [D] * 7, 0)
+
+
+def test_clean_run_to_the_end_of_the_axis_fails():
+    with pytest.raises(BenchError, match="end of the axis"):
+        sp.clean_edges(OFFSETS, [D] + [C] * 12, 0)
+
+
+@pytest.mark.parametrize("positions, kinds", [
+    ([0, 1, 3], [C, C, C]),
+    ([0, 1, 2], [C, C]),
+    ([], []),
+])
+def test_garbled_axis_fails(positions, kinds):
+    with pytest.raises(BenchError):
+        sp.clean_edges(positions, kinds, 1)
+
+
+def test_points_of_an_asymmetric_row():
+    points = sp.choose_points(OFFSETS, ROW, VREFS, COLUMN, VREF)
+    found = {p.name: (p.offset, p.vref) for p in points}
+    assert found == {"centre": (0, 35), "width_low": (-3, 35), "width_high": (2, 35), "height_low": (0, 33),
+                     "height_high": (0, 38), "beyond": (4, 35)}
+    assert tuple(found) == sp.POINT_NAMES
+
+
+def test_points_of_the_mirrored_row_take_the_dirty_point_on_the_lower_side():
+    mirrored = [-k for k in OFFSETS[::-1]]
+    points = sp.choose_points(mirrored, ROW[::-1], VREFS, COLUMN, VREF)
+    found = {p.name: p.offset for p in points}
+    assert (found["width_low"], found["width_high"], found["beyond"]) == (-2, 3, -4)
+
+
+def test_dirty_point_nearest_its_edge_wins_and_a_clean_point_past_the_crossing_is_skipped():
+    # upper side: uncertain, uncertain, then dirty three past the edge; lower side dirty two past
+    row = [C, D, U, C, C, C, C, C, U, U, D, C, C]
+    points = sp.choose_points(OFFSETS, row, VREFS, COLUMN, VREF)
+    found = {p.name: p.offset for p in points}
+    assert (found["width_low"], found["width_high"], found["beyond"]) == (-3, 1, -5)
+
+
+def test_row_with_no_dirty_point_beyond_its_edges_fails():
+    row = [C, U, C, C, C, C, C, C, C, U, U, U, C]
+    with pytest.raises(BenchError, match="no dirty point"):
+        sp.choose_points(OFFSETS, row, VREFS, COLUMN, VREF)
+
+
+def test_column_that_is_not_clean_at_the_trained_vref_fails():
+    with pytest.raises(BenchError):
+        sp.choose_points(OFFSETS, ROW, VREFS, COLUMN, 39)
+
+
+# Prediction
+
+class FlatModel:
+    """Error ratio 1e-3 a code above pc 60, 0.2 at Vref 50, nothing elsewhere; the mean half the worst."""
+
+    def error_ratios(self, dc, codes, vref, tails):
+        ratio = np.array([1e-3 if code > 60 else 0.0 for code in codes])
+        if vref == 50:
+            ratio = ratio + 0.2
+        return ratio * (1.0 if tails == "worst" else 0.5)
+
+
+def test_expected_errors_scale_with_each_point_bits_at_the_wrapped_code():
+    points = [(0, 38), (5, 38), (-2, 38), (0, 50)]
+    worst, mean, kinds = sp.predict(FlatModel(), 4, 53, points, [100, 200, 135, 50])
+    assert worst == pytest.approx([0.0, 0.0, 0.0, 10.0])
+    assert mean == pytest.approx([0.0, 0.0, 0.0, 5.0])
+
+    # pc 62 is past 60, and 62 + 4 wraps to 2
+    worst, _, kinds = sp.predict(FlatModel(), 4, 62, [(0, 38), (4, 38)], [100, 100])
+    assert worst == pytest.approx([0.1, 0.0])
+    assert kinds == (UNCERTAIN, CLEAN)
+
+
+def test_prediction_needs_one_bit_count_a_point():
+    with pytest.raises(BenchError):
+        sp.predict(FlatModel(), 4, 53, [(0, 38), (1, 38)], [100])
+
+
+# Results and table
+
+POINTS = [sp.Point("centre", 0, 38), sp.Point("width_high", 12, 38), sp.Point("beyond", 14, 38)]
+
+
+def measured(errors, compared, stop=80e-9):
+    return Measured(run=None, data={}, stop=stop, errors=errors, compared=compared, first=9, count=120)
+
+
+class EdgeModel:
+    def error_ratios(self, dc, codes, vref, tails):
+        table = {53: 0.0, 1: 1e-5, 3: 0.2}
+        return np.array([table[code] * (1.0 if tails == "worst" else 0.8) for code in codes])
+
+
+def test_results_count_the_model_on_the_bits_each_run_compared():
+    runs = [(measured(0, 134), ""), (measured(1, 130), ""), (None, "point_beyond bits: no lag overlaps 64 bits")]
+    cpu = {"point_centre": 1010.4, "point_width_high": 990.0}
+    found = sp.results(EdgeModel(), {"dc": 4, "pc": 53, "vc": 38}, POINTS, runs, cpu, 135)
+    assert [r.bits for r in found] == [134, 130, 135]
+    assert [r.errors for r in found] == [0, 1, None]
+    assert found[1].lambda_worst == pytest.approx(130e-5)
+    assert found[1].lambda_mean == pytest.approx(104e-5)
+    assert found[2].lambda_worst == pytest.approx(27.0)
+    assert [r.kind for r in found] == [CLEAN, CLEAN, DIRTY]
+    assert (found[1].pc, found[1].edge) == (1, 17)
+    assert found[0].simulated_bits == 160
+    assert found[2].cpu_s is None and found[2].failure
+
+
+def test_table_lists_every_point_with_its_failure():
+    runs = [(measured(0, 134), ""), (measured(1, 130), ""), (None, "no lag overlaps 64 bits")]
+    found = sp.results(EdgeModel(), {"dc": 4, "pc": 53, "vc": 38}, POINTS, runs, {"point_centre": 1010.4,
+                                                                                  "point_width_high": 990.0}, 135)
+    text = sp.table_text(found)
+    lines = text.splitlines()
+    assert lines[:3] == [".. list-table::", "   :header-rows: 1", ""]
+    rows = text.split("   * - ")[1:]
+    assert len(rows) == 4
+    assert rows[1].split("\n     - ")[:5] == ["centre", "+0 (53)", "38", "134", "0"]
+    assert rows[2].split("\n     - ") == ["width high", "+12 (1)", "38", "130", "1", "0.0013 / 0.00104", "clean",
+                                         "990\n"]
+    beyond = rows[3].split("\n     - ")
+    assert beyond[:7] == ["beyond", "+14 (3)", "38", "(135 planned)", "failed", "27 / 21.6", "dirty"]
+    assert lines[-1] == "beyond: no lag overlaps 64 bits"
+
+
+def test_tiny_expected_counts_print_as_powers_of_ten():
+    assert sp.number(4.2e-16) == "4.2e-16"
+    assert sp.number(0.0) == "0"
+    assert sp.number(26.04) == "26"
+
+
+def test_figures_of_a_failed_point_leave_its_count_out():
+    runs = [(measured(0, 134), ""), (measured(1, 130), ""), (None, "failed")]
+    found = sp.results(EdgeModel(), {"dc": 4, "pc": 53, "vc": 38}, POINTS, runs, {"point_centre": 1.0,
+                                                                                  "point_width_high": 2.0}, 135)
+    figures = sp.point_figures(found)
+    assert figures["errors_width_high"] == 1 and figures["bits_width_high"] == 130
+    assert "errors_beyond" not in figures and "bits_beyond" not in figures
+    assert figures["model_class_beyond"] == 2
+
+
+def test_empty_table_fails():
+    with pytest.raises(BenchError):
+        sp.table_text([])
+
+
+def test_bench_without_the_sign_off_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert sp.main() == 1
+
+
+def test_dirty_points_as_far_from_both_edges_take_the_upper_side():
+    row = [D, U, C, C, C, C, C, C, C, U, D, D, C]
+    found = {p.name: p.offset for p in sp.choose_points(OFFSETS, row, VREFS, COLUMN, VREF)}
+    assert (found["width_low"], found["width_high"], found["beyond"]) == (-4, 2, 4)
