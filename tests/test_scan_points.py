@@ -1,3 +1,7 @@
+import json
+from pathlib import Path
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -219,3 +223,56 @@ def test_dirty_points_as_far_from_both_edges_take_the_upper_side():
     row = [D, U, C, C, C, C, C, C, C, U, D, D, C]
     found = {p.name: p.offset for p in sp.choose_points(OFFSETS, row, VREFS, COLUMN, VREF)}
     assert (found["width_low"], found["width_high"], found["beyond"]) == (-4, 2, 4)
+
+
+# The bench around stand-ins for ngspice and the training
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture
+def bench(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
+    blocks = json.loads((CASES / "blocks_typical.json").read_text())
+    shared = SimpleNamespace(blocks=blocks, key="test", folder=tmp_path, record={"cpu_s": 0.0}, measured_here=False)
+    monkeypatch.setattr(sp.block_figures, "shared_blocks", lambda ctx, jobs: shared)
+    monkeypatch.setattr(sp.lane_codes, "trained_codes",
+                        lambda blocks, run_dir, corner: {"dc": 4, "pc": 53, "vc": 38, "state": "READY",
+                                                         "source": "a stand-in"})
+    runs = []
+
+    def measure(ctx, run, blocks):
+        runs.append(run)
+        if run.name == "point_beyond" and ctx.corner == "broken":
+            raise BenchError("no lag overlaps 64 bits")
+        ctx.cpu[run.name] = 1000.0
+        errors = 30 if run.name == "point_beyond" else 0
+        return Measured(run=run, data={}, stop=80e-9, errors=errors, compared=134, first=8, count=127)
+
+    monkeypatch.setattr(sp.lane_deck, "measure_segment", measure)
+    return tmp_path / "run", runs
+
+
+def test_bench_runs_six_points_and_writes_its_table(bench, capsys):
+    run_dir, runs = bench
+    assert sp.main() == 0
+    assert sorted(run.name for run in runs) == sorted(f"point_{name}" for name in sp.POINT_NAMES)
+    out = capsys.readouterr().out
+    assert "errors_beyond = 30" in out and "bits_centre = 134" in out and "cpu_s_width_low = 1000" in out
+    table = (run_dir / "scan_points.rst").read_text()
+    assert table.count("   * - ") == 7
+
+
+def test_bench_fails_when_a_point_gives_no_count(bench, monkeypatch, capsys):
+    run_dir, runs = bench
+    monkeypatch.setenv("SIGNOFF_CORNER", "broken")
+    assert sp.main() == 1
+    assert "no count at beyond" in capsys.readouterr().err
+    assert "failed" in (run_dir / "scan_points.rst").read_text()
