@@ -14,7 +14,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import block_figures, lane_codes, lane_deck  # noqa: E402
 from benches.runner import BenchError, Stage, context_from_env, own_cpu, parallel_runs  # noqa: E402
-from benches.stimulus import UI  # noqa: E402
+from benches.stimulus import LAUNCH, UI  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from measure import bits as bitmeasure  # noqa: E402
 from model import codes as code_map  # noqa: E402
 from model.scan import CLEAN, DIRTY, ScanError, classify  # noqa: E402
 
@@ -25,9 +27,13 @@ COLUMN_LOW = 8
 COLUMN_HIGH = 60
 
 # One whole PRBS7 period a point, so every pattern of seven bits is sent once, with the trained
-# segments' preamble, flush and tail. About 134 bits are compared.
+# segments' preamble, flush and tail. Some 100 to 115 bits of it are sent after VREF settles.
 WINDOW_START = 0
 WINDOW_BITS = 127
+
+# VREF is averaged over 4 ns to find when it has settled
+AVERAGE_S = 4e-9
+AVERAGE_STEP = 10e-12
 
 # Three ngspice runs at once unless ODICIJ_JOBS says otherwise
 DEFAULT_JOBS = "3"
@@ -43,6 +49,16 @@ class Point:
     vref: int
 
 
+@dataclass(frozen=True)
+class Settled:
+    """Count over the window's bits sent after VREF has settled."""
+    errors: int
+    compared: int
+    first_bit: int
+    settle_s: float
+    vref_v: float
+
+
 @dataclass
 class Result:
     point: Point
@@ -56,6 +72,9 @@ class Result:
     cpu_s: object = None
     simulated_bits: object = None
     failure: str = ""
+    all_bits: object = None
+    all_errors: object = None
+    vref_v: object = None
 
 
 # Codes of a point
@@ -171,14 +190,58 @@ def model_axes(model, codes, bits):
 
 
 def nominal_bits():
-    """Bits that a point is expected to compare, its preamble and window, for the choice of
-    points; the table counts the bits that each run compared."""
-    run = lane_deck.segment("nominal", {"dc": 0, "pc": 0, "vc": 0}, WINDOW_START, lane_deck.TRAINED_PREAMBLE,
-                            lane_deck.TRAINED_FLUSH, lane_deck.TRAINED_TAIL, length=WINDOW_BITS)
-    return run.first + run.count
+    """Bits of a point's window, for the choice of points; the table counts the bits that each
+    run compared after VREF settled."""
+    return WINDOW_BITS
 
 
 # Transistor runs
+
+def settle_time(t, vref, tolerance):
+    """First time at which VREF, averaged over the AVERAGE_S before it, comes within tolerance of
+    its mean over the run's second half; and that mean.
+
+    VREF carries some 15 mV of ripple that follows the data, so its raw trace never stays
+    within half a step, while its start-up from the initial conditions is a slow rise.
+    """
+    t = np.asarray(t, dtype=float)
+    vref = np.asarray(vref, dtype=float)
+    if t.size < 4 or t.shape != vref.shape or not np.all(np.isfinite(vref)) or t[-1] - t[0] <= 2 * AVERAGE_S:
+        raise BenchError("VREF is too short or holds a value that is not finite")
+    grid = np.arange(t[0], t[-1], AVERAGE_STEP)
+    level = float(np.mean(np.interp(grid[grid >= (t[0] + t[-1]) / 2], t, vref)))
+    width = int(round(AVERAGE_S / AVERAGE_STEP))
+    average = np.convolve(np.interp(grid, t, vref), np.ones(width) / width, mode="valid")
+    near = np.flatnonzero(np.abs(average - level) <= tolerance)
+    if not near.size:
+        raise BenchError(f"VREF never comes within {tolerance * 1e3:.1f} mV of {level * 1e3:.1f} mV")
+    return float(grid[near[0] + width - 1]), level
+
+
+def settled_count(run, received, lag, t, vref, tolerance):
+    """Errors over the window's bits launched after VREF has settled.
+
+    The lane starts from its initial conditions, and the Vref DAC takes some 20 ns to settle
+    from there, so the preamble's and the window's first bits are decided against a low VREF.
+    """
+    settle, level = settle_time(t, vref, tolerance)
+    first = max(run.first, int(np.ceil((settle - LAUNCH) / UI)))
+    stop = run.first + run.count
+    if first >= stop:
+        raise BenchError(f"{run.name}: VREF settles at {settle * 1e9:.1f} ns, after the window's last bit")
+    try:
+        found = bitmeasure.compare(run.bits_a, received, lag, first, stop - first)
+    except MeasureError as error:
+        raise BenchError(f"{run.name}: {error}") from None
+    return Settled(errors=found.errors, compared=found.compared, first_bit=first, settle_s=settle, vref_v=level)
+
+
+def vref_tolerance(blocks):
+    """Half the Vref DAC's mean step."""
+    levels = np.asarray(lane_deck.block_figure(blocks, "vref", "vref"), dtype=float)
+    if levels.shape != (64,) or not np.all(np.isfinite(levels)):
+        raise BenchError("the Vref table is not 64 finite levels")
+    return abs(levels[-1] - levels[0]) / 63 / 2
 
 def point_segment(point, codes):
     data, _ = scan_codes(codes["pc"], point.offset)
@@ -188,13 +251,20 @@ def point_segment(point, codes):
 
 
 def run_point(ctx, blocks, point, codes):
-    """(errors, compared, stop) of one point, or the reason that it gave none."""
+    """The measured segment of one point and its settled count, or the reason that it gave none."""
     run = point_segment(point, codes)
     try:
         measured = lane_deck.measure_segment(ctx, run, blocks)
+        settled = count_settled(ctx, blocks, measured)
     except BenchError as error:
         return None, str(error)
-    return measured, ""
+    return (measured, settled), ""
+
+
+def count_settled(ctx, blocks, measured):
+    result, received = lane_deck.compared_bits(measured.data, measured.run, ctx.vdd)
+    return settled_count(measured.run, received, result.lag, measured.data["time"], measured.data["v(VREF)"],
+                         vref_tolerance(blocks))
 
 
 def run_points(ctx, blocks, points, codes, jobs):
@@ -206,16 +276,20 @@ def run_points(ctx, blocks, points, codes, jobs):
 def results(model, codes, points, runs, ctx_cpu, bits_planned):
     """Each point's transistor count beside the model's expectation on the same bits."""
     found = []
-    bits = [bits_planned if measured is None else measured.compared for measured, _ in runs]
+    bits = [bits_planned if outcome is None else outcome[1].compared for outcome, _ in runs]
     worst, mean, kinds = predict(model, codes["dc"], codes["pc"], [(p.offset, p.vref) for p in points], bits)
-    for index, (point, (measured, failure)) in enumerate(zip(points, runs)):
+    for index, (point, (outcome, failure)) in enumerate(zip(points, runs)):
         pc, edge = scan_codes(codes["pc"], point.offset)
         name = f"point_{point.name}"
         result = Result(point=point, pc=pc, edge=edge, bits=bits[index], errors=None,
                         lambda_worst=float(worst[index]), lambda_mean=float(mean[index]), kind=kinds[index],
                         cpu_s=ctx_cpu.get(name), failure=failure)
-        if measured is not None:
-            result.errors = measured.errors
+        if outcome is not None:
+            measured, settled = outcome
+            result.errors = settled.errors
+            result.all_errors = measured.errors
+            result.all_bits = measured.compared
+            result.vref_v = settled.vref_v
             result.simulated_bits = int(round(measured.stop / UI))
         found.append(result)
     return found
@@ -238,16 +312,18 @@ def table_text(found):
     the model's expected errors and class."""
     if not found:
         raise BenchError("no points to tabulate")
-    header = ("Point", "Offset (PC)", "Vref code", "Bits", "Errors", "Model λ, worst / mean", "Model class",
-              "CPU s")
+    header = ("Point", "Offset (PC)", "Vref code (VREF)", "Bits settled (all)", "Errors settled (all)",
+              "Model λ, worst / mean", "Model class", "CPU s")
     lines = [".. list-table::", "   :header-rows: 1", ""]
     rows = [header]
     for result in found:
-        errors = "failed" if result.errors is None else str(result.errors)
-        bits = str(result.bits) if result.errors is not None else f"({result.bits} planned)"
+        if result.errors is None:
+            vref, bits, errors = str(result.point.vref), f"({result.bits} planned)", "failed"
+        else:
+            vref = f"{result.point.vref} ({result.vref_v * 1e3:.0f} mV)"
+            bits, errors = f"{result.bits} ({result.all_bits})", f"{result.errors} ({result.all_errors})"
         cpu = "" if result.cpu_s is None else f"{result.cpu_s:.0f}"
-        rows.append((result.point.name.replace("_", " "), f"{result.point.offset:+d} ({result.pc})",
-                     str(result.point.vref), bits, errors,
+        rows.append((result.point.name.replace("_", " "), f"{result.point.offset:+d} ({result.pc})", vref, bits, errors,
                      f"{number(result.lambda_worst)} / {number(result.lambda_mean)}", result.kind, cpu))
     for row in rows:
         lines.append(f"   * - {row[0]}")
@@ -268,6 +344,9 @@ def point_figures(found):
         if result.errors is not None:
             figures[f"errors_{name}"] = result.errors
             figures[f"bits_{name}"] = result.bits
+            figures[f"errors_all_{name}"] = result.all_errors
+            figures[f"bits_all_{name}"] = result.all_bits
+            figures[f"vref_mv_{name}"] = result.vref_v * 1e3
             figures[f"simulated_bits_{name}"] = result.simulated_bits
             figures[f"cpu_s_{name}"] = result.cpu_s
         figures[f"model_lambda_worst_{name}"] = result.lambda_worst

@@ -150,8 +150,10 @@ def test_prediction_needs_one_bit_count_a_point():
 POINTS = [sp.Point("centre", 0, 38), sp.Point("width_high", 12, 38), sp.Point("beyond", 14, 38)]
 
 
-def measured(errors, compared, stop=80e-9):
-    return Measured(run=None, data={}, stop=stop, errors=errors, compared=compared, first=9, count=120)
+def outcome(errors, compared, settled_errors, settled_bits, stop=80e-9):
+    measured = Measured(run=None, data={}, stop=stop, errors=errors, compared=compared, first=9, count=120)
+    return measured, sp.Settled(errors=settled_errors, compared=settled_bits, first_bit=40, settle_s=30e-9,
+                                vref_v=0.9654)
 
 
 class EdgeModel:
@@ -160,15 +162,19 @@ class EdgeModel:
         return np.array([table[code] * (1.0 if tails == "worst" else 0.8) for code in codes])
 
 
-def test_results_count_the_model_on_the_bits_each_run_compared():
-    runs = [(measured(0, 134), ""), (measured(1, 130), ""), (None, "point_beyond bits: no lag overlaps 64 bits")]
-    cpu = {"point_centre": 1010.4, "point_width_high": 990.0}
-    found = sp.results(EdgeModel(), {"dc": 4, "pc": 53, "vc": 38}, POINTS, runs, cpu, 135)
-    assert [r.bits for r in found] == [134, 130, 135]
+RUNS = [(outcome(0, 143, 0, 95), ""), (outcome(2, 143, 1, 100), ""),
+        (None, "point_beyond bits: no lag overlaps 64 bits")]
+CPU = {"point_centre": 1010.4, "point_width_high": 990.0}
+
+
+def test_results_count_the_model_on_the_settled_bits_of_each_run():
+    found = sp.results(EdgeModel(), {"dc": 4, "pc": 53, "vc": 38}, POINTS, RUNS, CPU, 127)
+    assert [r.bits for r in found] == [95, 100, 127]
     assert [r.errors for r in found] == [0, 1, None]
-    assert found[1].lambda_worst == pytest.approx(130e-5)
-    assert found[1].lambda_mean == pytest.approx(104e-5)
-    assert found[2].lambda_worst == pytest.approx(27.0)
+    assert [r.all_errors for r in found] == [0, 2, None]
+    assert found[1].lambda_worst == pytest.approx(100e-5)
+    assert found[1].lambda_mean == pytest.approx(80e-5)
+    assert found[2].lambda_worst == pytest.approx(25.4)
     assert [r.kind for r in found] == [CLEAN, CLEAN, DIRTY]
     assert (found[1].pc, found[1].edge) == (1, 17)
     assert found[0].simulated_bits == 160
@@ -176,36 +182,109 @@ def test_results_count_the_model_on_the_bits_each_run_compared():
 
 
 def test_table_lists_every_point_with_its_failure():
-    runs = [(measured(0, 134), ""), (measured(1, 130), ""), (None, "no lag overlaps 64 bits")]
-    found = sp.results(EdgeModel(), {"dc": 4, "pc": 53, "vc": 38}, POINTS, runs, {"point_centre": 1010.4,
-                                                                                  "point_width_high": 990.0}, 135)
+    found = sp.results(EdgeModel(), {"dc": 4, "pc": 53, "vc": 38}, POINTS, RUNS, CPU, 127)
     text = sp.table_text(found)
     lines = text.splitlines()
     assert lines[:3] == [".. list-table::", "   :header-rows: 1", ""]
     rows = text.split("   * - ")[1:]
     assert len(rows) == 4
-    assert rows[1].split("\n     - ")[:5] == ["centre", "+0 (53)", "38", "134", "0"]
-    assert rows[2].split("\n     - ") == ["width high", "+12 (1)", "38", "130", "1", "0.0013 / 0.00104", "clean",
-                                         "990\n"]
+    assert rows[1].split("\n     - ")[:5] == ["centre", "+0 (53)", "38 (965 mV)", "95 (143)", "0 (0)"]
+    assert rows[2].split("\n     - ") == ["width high", "+12 (1)", "38 (965 mV)", "100 (143)", "1 (2)",
+                                         "0.001 / 8.0e-4", "clean", "990\n"]
     beyond = rows[3].split("\n     - ")
-    assert beyond[:7] == ["beyond", "+14 (3)", "38", "(135 planned)", "failed", "27 / 21.6", "dirty"]
-    assert lines[-1] == "beyond: no lag overlaps 64 bits"
+    assert beyond[:7] == ["beyond", "+14 (3)", "38", "(127 planned)", "failed", "25.4 / 20.3", "dirty"]
+    assert lines[-1] == "beyond: point_beyond bits: no lag overlaps 64 bits"
+
+
+def test_figures_of_a_failed_point_leave_its_count_out():
+    found = sp.results(EdgeModel(), {"dc": 4, "pc": 53, "vc": 38}, POINTS, RUNS, CPU, 127)
+    figures = sp.point_figures(found)
+    assert figures["errors_width_high"] == 1 and figures["bits_width_high"] == 100
+    assert figures["errors_all_width_high"] == 2 and figures["bits_all_width_high"] == 143
+    assert figures["vref_mv_centre"] == pytest.approx(965.4)
+    assert "errors_beyond" not in figures and "bits_beyond" not in figures
+    assert figures["model_class_beyond"] == 2
+
+
+# Count after VREF settles
+
+def settling_vref(tau=5e-9, level=0.84, start=0.76, stop=90e-9):
+    t = np.arange(0, stop, 10e-12)
+    return t, level + (start - level) * np.exp(-t / tau)
+
+
+def average_settle(amplitude=0.08, tau=5e-9, tolerance=4e-3):
+    """When the trailing 4 ns average of level + amplitude exp(-t / tau) comes within tolerance."""
+    width = sp.AVERAGE_S
+    return tau * np.log(amplitude * tau * (np.exp(width / tau) - 1) / (width * tolerance))
+
+
+def test_vref_settles_when_its_average_comes_within_the_tolerance():
+    t, vref = settling_vref()
+    settle, level = sp.settle_time(t, vref, 4e-3)
+    assert settle == pytest.approx(average_settle(), abs=30e-12)
+    assert settle == pytest.approx(17.1e-9, abs=0.1e-9)
+    assert level == pytest.approx(0.84, abs=1e-5)
+    assert sp.settle_time(t, 2 * 0.84 - vref, 4e-3)[0] == pytest.approx(settle, abs=30e-12)
+
+
+def test_ripple_on_a_settled_vref_does_not_hold_the_settling_back():
+    t, vref = settling_vref()
+    ripple = 0.015 * np.sign(np.sin(2 * np.pi * t / 0.5e-9))
+    settle, level = sp.settle_time(t, vref + ripple, 4e-3)
+    assert settle == pytest.approx(average_settle(), abs=0.3e-9)
+    assert abs(level - 0.84) <= 0.016
+
+
+def test_vref_that_cannot_be_read_fails():
+    t = np.arange(0, 90e-9, 10e-12)
+    with pytest.raises(BenchError):
+        sp.settle_time(t[:3], t[:3], 4e-3)
+    with pytest.raises(BenchError):
+        sp.settle_time(t, np.full(t.size, np.nan), 4e-3)
+    with pytest.raises(BenchError):
+        sp.settle_time(t[:600], np.full(600, 0.8), 4e-3)
+
+
+def test_settled_count_leaves_out_the_bits_launched_before_vref_settles():
+    run = sp.point_segment(sp.Point("height_low", 0, 23), {"dc": 4, "pc": 53, "vc": 38})
+    received = np.array(run.bits_a[1:])
+    for bit in (8, 10, 60, 120, 140):
+        received[bit - 1] ^= 1
+    t, vref = settling_vref(tau=5e-9, start=0.70)
+
+    # the average of 140 mV decaying comes within 4 mV 19.9 ns in, 21.9 ns after launch: bit 44
+    found = sp.settled_count(run, received, -1, t + sp.LAUNCH + 2e-9, vref, 4e-3)
+    assert found.settle_s == pytest.approx(sp.LAUNCH + 2e-9 + average_settle(0.14), abs=30e-12)
+    assert found.first_bit == 44
+    assert (found.errors, found.compared) == (2, 135 - 44)
+    assert found.vref_v == pytest.approx(0.84, abs=1e-5)
+
+    # settled before the window: its first bit counts, the flush never does
+    found = sp.settled_count(run, received, -1, t + sp.LAUNCH - 20e-9, vref, 4e-3)
+    assert (found.first_bit, found.errors, found.compared) == (8, 4, 127)
+
+
+def test_vref_settling_after_the_window_fails():
+    run = sp.point_segment(sp.Point("height_low", 0, 23), {"dc": 4, "pc": 53, "vc": 38})
+    t, vref = settling_vref(tau=20e-9, start=0.70, stop=300e-9)
+    with pytest.raises(BenchError, match="after the window"):
+        sp.settled_count(run, np.array(run.bits_a), 0, t + sp.LAUNCH, vref, 4e-3)
+
+
+def test_tolerance_is_half_the_mean_vref_step():
+    levels = 0.65 + 0.0085 * np.arange(64)
+    assert sp.vref_tolerance({"vref": {"vref": levels}}) == pytest.approx(4.25e-3)
+    with pytest.raises(BenchError):
+        sp.vref_tolerance({"vref": {"vref": levels[:63]}})
+    with pytest.raises(BenchError):
+        sp.vref_tolerance({})
 
 
 def test_tiny_expected_counts_print_as_powers_of_ten():
     assert sp.number(4.2e-16) == "4.2e-16"
     assert sp.number(0.0) == "0"
     assert sp.number(26.04) == "26"
-
-
-def test_figures_of_a_failed_point_leave_its_count_out():
-    runs = [(measured(0, 134), ""), (measured(1, 130), ""), (None, "failed")]
-    found = sp.results(EdgeModel(), {"dc": 4, "pc": 53, "vc": 38}, POINTS, runs, {"point_centre": 1.0,
-                                                                                  "point_width_high": 2.0}, 135)
-    figures = sp.point_figures(found)
-    assert figures["errors_width_high"] == 1 and figures["bits_width_high"] == 130
-    assert "errors_beyond" not in figures and "bits_beyond" not in figures
-    assert figures["model_class_beyond"] == 2
 
 
 def test_empty_table_fails():
@@ -254,9 +333,13 @@ def bench(monkeypatch, tmp_path):
             raise BenchError("no lag overlaps 64 bits")
         ctx.cpu[run.name] = 1000.0
         errors = 30 if run.name == "point_beyond" else 0
-        return Measured(run=run, data={}, stop=80e-9, errors=errors, compared=134, first=8, count=127)
+        return Measured(run=run, data={}, stop=80e-9, errors=errors, compared=143, first=8, count=127)
+
+    def settled(ctx, blocks, measured):
+        return sp.Settled(errors=measured.errors // 2, compared=100, first_bit=35, settle_s=22e-9, vref_v=0.9)
 
     monkeypatch.setattr(sp.lane_deck, "measure_segment", measure)
+    monkeypatch.setattr(sp, "count_settled", settled)
     return tmp_path / "run", runs
 
 
@@ -265,7 +348,8 @@ def test_bench_runs_six_points_and_writes_its_table(bench, capsys):
     assert sp.main() == 0
     assert sorted(run.name for run in runs) == sorted(f"point_{name}" for name in sp.POINT_NAMES)
     out = capsys.readouterr().out
-    assert "errors_beyond = 30" in out and "bits_centre = 134" in out and "cpu_s_width_low = 1000" in out
+    assert "errors_beyond = 15" in out and "errors_all_beyond = 30" in out and "bits_centre = 100" in out
+    assert "bits_all_centre = 143" in out and "cpu_s_width_low = 1000" in out
     table = (run_dir / "scan_points.rst").read_text()
     assert table.count("   * - ") == 7
 
