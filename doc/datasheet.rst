@@ -557,6 +557,106 @@ favourable sum, up to 15 mV at the sampler input at typical, and a PRBS7 period 
 
 .. image:: plots/shmoo_typical.png
 
+Margin scan on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The scan above never leaves the model, so a few of its points were rerun on the transistor lane
+at typical. ``make scan-points`` runs ``signoff sim benches/scan_points/scan_points.toml
+scan_points --corner typical --out build/signoff/scan_points``, once and outside CI. The bench
+measures the block figures and trains the logic around the model as the lane bench does, and then
+predicts the model's row (offsets -20 to +20 along the trained Vref code) and column (Vref codes 8
+to 60 at offset 0) for line A alone, λ = *N* · BER(*c* + *k*, *v*) for *N* bits at trained code
+*c*, with the classes above. From that prediction it takes the centre, the last clean offset on
+each side of the centre, the last clean Vref code above and below the trained one, and the first
+dirty offset beyond the nearer width edge (the upper one on a tie).
+
+Each point is one segment of the lane, frozen at its codes the way the logic freezes them during a
+scan: the trained compensation code, the data interpolator at *c* + *k* modulo 64 (the logic adds
+the offset in six bits), the edge interpolator 16 codes after it, and Vref at the point's code.
+A segment sends one whole PRBS7 period, so every pattern of seven bits comes once, with the
+trained segments' preamble of 8 bits and flush. The lane starts from its initial conditions, and
+VREF takes about 20 ns to come up, so the first bits are decided against a low threshold. We
+therefore count the window's bits launched after VREF, averaged over 4 ns, has come within half a
+DAC step of its mean over the run's second half, and λ is taken on those bits. The count over
+every compared bit is given in parentheses. The bench fails when a point gives no count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Offset (PC)
+     - Vref code (VREF)
+     - Bits settled (all)
+     - Errors settled (all)
+     - Model λ, worst / mean
+     - Model class
+     - CPU s
+   * - centre
+     - +0 (53)
+     - 38 (976 mV)
+     - 109 (143)
+     - 0 (0)
+     - 0 / 0
+     - clean
+     - 1278
+   * - width low
+     - -15 (38)
+     - 38 (976 mV)
+     - 109 (143)
+     - 0 (0)
+     - 3.4e-16 / 1.4e-29
+     - clean
+     - 1289
+   * - width high
+     - +12 (1)
+     - 38 (976 mV)
+     - 109 (143)
+     - 0 (1)
+     - 0.00112 / 1.3e-6
+     - clean
+     - 1296
+   * - height low
+     - +0 (53)
+     - 23 (847 mV)
+     - 98 (143)
+     - 2 (7)
+     - 9.5e-6 / 0
+     - clean
+     - 1348
+   * - height high
+     - +0 (53)
+     - 54 (1114 mV)
+     - 113 (143)
+     - 0 (0)
+     - 4.2e-17 / 0
+     - clean
+     - 1347
+   * - beyond
+     - +14 (3)
+     - 38 (976 mV)
+     - 109 (143)
+     - 11 (14)
+     - 21 / 16.8
+     - dirty
+     - 1385
+
+The simulations ran on commit 91d9f76 (2026-12-21), ``tx_cij_clock`` extracted from its layout
+and every other block from its schematic, at trained DC 4, PC 53 and VC 38. That commit counted
+every compared bit. The settled counts and their λ were taken from the same waveforms by the
+counting of commit e04ee3c, without a new simulation. The block figures cost 770 CPU seconds of
+ngspice, the training 35, and each point 1,278 to 1,385 (175 simulated bits, 7.3 to 7.9 CPU
+seconds a bit), three points at a time.
+
+Transistors and model agree at the centre, at both width edges, at the upper height edge and at
+the dirty point, where the lane counts 11 errors against the model's 16.8 to 21. They disagree at
+the lower height edge, Vref code 23, where the lane counts 2 errors in 98 bits and the model
+expects 1e-5. Both are zeros read as ones, each after three or four ones in its last four bits.
+The model takes Vref at the DAC's DC level. On the lane VREF's mean is within 1 mV of that level,
+but VREF swings some 15 mV either side of it with the data, close to two codes, and the model
+leaves that out. The single error at the upper width edge, among all compared bits, is on line
+A's first bit. Only the two points at wrapped codes (PC 1 and 3) compare that bit, because there
+the received words line up two bits away from the other points'.
+
 Crossed corners
 ---------------
 
