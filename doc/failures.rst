@@ -590,6 +590,14 @@ Sampler instant 65 ps from the model's at slow
    front end on a 300 mV pad edge (``preamp.step_delay``, 78 ps at slow against a group delay of
    53 ps). On the same waveforms and codes the difference fell to 30 ps.
 
+Vref's ripple with the data left out (open)
+   At the lower height edge of the margin scan, Vref code 23 at typical, the transistor lane
+   counted 2 errors in 98 settled bits where the model expects 1e-5, both zeros read as ones
+   after three or four ones (``make scan-points``, commit 91d9f76). VREF's mean on the lane is
+   within 1 mV of the DAC's DC table, but it swings some 15 mV either side with the data, close
+   to two DAC steps, and the model takes Vref at its DC level. The model does not carry the
+   ripple yet.
+
 Logic
 -----
 
