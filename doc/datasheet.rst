@@ -857,9 +857,6 @@ is not built, with its reason. CI prints that list on every run.
      - not met, 17.9 against 16 pJ/bit at typical
      - A stretch row, so the pending list holds no reason for it. The specification's limit of
        28 pJ/bit is met.
-   * - Margin-scan points on transistors
-     - not built
-     - The make target that reruns a few margin-scan points on the transistor lane is not built.
    * - Flow script
      - not built
      - The short script that takes the logic through the kit's OpenROAD flow at slow and fast
