@@ -12,7 +12,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK  ?= ihp-sg13g2
 export MPLBACKEND := Agg
 
-.PHONY: all setup lane check test layout layout-caps signoff channel plots bench blocks crossed synth clean
+.PHONY: all setup lane check test layout layout-caps signoff channel plots bench blocks crossed synth flow clean
 BLOCKS  := tx_clock_path tx_cij_path pod_driver rx_frontend clock_path rx_deserializer
 
 all: check
@@ -99,6 +99,11 @@ check: test signoff
 # The logic mapped to the kit's cells, with its size and its timing at slow and fast
 synth:
 	python3 logic/synth/synth.py
+
+# The logic placed and routed by the kit's OpenROAD flow, timed at slow and fast after routing
+# (ODICIJ_FLOW_CORES=2 by default)
+flow:
+	python3 benches/flow.py --run-dir build/flow
 
 clean:
 	rm -rf build

@@ -1,0 +1,2 @@
+# ABC's buffers out before the core is sized
+remove_buffers

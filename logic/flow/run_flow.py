@@ -1,0 +1,185 @@
+#!/usr/bin/env python3
+"""odicij_logic through the kit's OpenROAD flow scripts, routed and timed at slow and fast."""
+
+import argparse
+import os
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(HERE))
+
+from flow_reports import (ReportError, design_summary, route_violations,  # noqa: E402
+                          timing_summary, worst_over_corners)
+
+CONFIG = HERE / "config.mk"
+TIMING_SCRIPT = HERE / "timing.tcl"
+PLATFORM = "ihp-sg13g2"
+TOP = "odicij_logic"
+LIBERTY = {
+    "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+}
+# Make targets of the stock flow, in order; "route" holds detailed routing and the fill cells
+STAGES = ("synth", "floorplan", "place", "cts", "grt", "route")
+DEFAULT_CORES = 2
+
+
+class FlowError(RuntimeError):
+    """A stage that did not run to a usable result."""
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_step(name, command, log, cwd, env):
+    """Run one step with its output in log, and return its wall and CPU seconds."""
+    wall, cpu = time.monotonic(), child_cpu()
+    with open(log, "w") as handle:
+        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=cwd,
+                                env=env)
+    wall, cpu = time.monotonic() - wall, child_cpu() - cpu
+    print(f"{name}: {wall:.1f} s wall, {cpu:.1f} s CPU (log {log})", flush=True)
+    if result.returncode != 0:
+        raise FlowError(f"{name} exited with {result.returncode}; see {log}")
+    return wall, cpu
+
+
+def cores_from_environment():
+    text = os.environ.get("ODICIJ_FLOW_CORES", str(DEFAULT_CORES))
+    try:
+        cores = int(text)
+    except ValueError as error:
+        raise FlowError(f"ODICIJ_FLOW_CORES is {text!r}, not a whole number") from error
+    if cores < 1:
+        raise FlowError(f"ODICIJ_FLOW_CORES is {cores}")
+    return cores
+
+
+def read_report(path, parse, *more):
+    for name in (path, *more):
+        if not name.is_file():
+            raise FlowError(f"no report {name}")
+    try:
+        return parse(*(name.read_text() for name in (path, *more)))
+    except ReportError as error:
+        raise FlowError(f"{path}: {error}") from error
+
+
+def run(out, cores, start="synth"):
+    """Run the stages from start on, then the post-route timing; return figures and costs."""
+    for variable in ("FLOW_HOME", "PDK_ROOT"):
+        if not os.environ.get(variable):
+            raise FlowError(f"{variable} is not set")
+    for tool in ("make", "openroad", "yosys"):
+        if shutil.which(tool) is None:
+            raise FlowError(f"{tool} is not on PATH")
+    flow_home = Path(os.environ["FLOW_HOME"])
+    library = Path(os.environ["PDK_ROOT"]) / PLATFORM / "libs.ref" / "sg13g2_stdcell" / "lib"
+    liberty = {corner: library / name for corner, name in LIBERTY.items()}
+    for path in [flow_home / "Makefile", *liberty.values()]:
+        if not path.is_file():
+            raise FlowError(f"no {path}")
+    rules = flow_home / "platforms" / PLATFORM / "rcx_patterns.rules"
+    if not rules.is_file():
+        raise FlowError(f"no extraction rules {rules}")
+    if start not in STAGES:
+        raise FlowError(f"no stage {start!r}; the stages are {', '.join(STAGES)}")
+
+    # Every run of the whole flow starts from an empty work area
+    if start == STAGES[0] and out.exists():
+        shutil.rmtree(out)
+    out.mkdir(parents=True, exist_ok=True)
+    steps = out / "steps"
+    steps.mkdir(exist_ok=True)
+    results = out / "results" / PLATFORM / TOP / "base"
+
+    env = dict(os.environ)
+    make = ["make", "--no-print-directory", f"--file={flow_home / 'Makefile'}",
+            f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={out}", f"NUM_CORES={cores}"]
+    costs = {}
+    for stage in STAGES[STAGES.index(start):]:
+        costs[stage] = run_step(stage, make + [stage], steps / f"{stage}.log", out, env)
+
+    timing_report = out / "timing.rpt"
+    timing_report.unlink(missing_ok=True)
+    timing_env = dict(env, ODICIJ_SLOW_LIB=str(liberty["slow"]), ODICIJ_FAST_LIB=str(liberty["fast"]),
+                      ODICIJ_ROUTED_ODB=str(results / "5_route.odb"),
+                      ODICIJ_ROUTED_SDC=str(results / "5_route.sdc"),
+                      ODICIJ_RCX_RULES=str(rules), ODICIJ_SPEF=str(results / "5_route.spef"))
+    costs["timing"] = run_step("timing", ["openroad", "-no_init", "-no_splash", "-threads",
+                                          str(cores), "-exit", str(TIMING_SCRIPT)],
+                               timing_report, out, timing_env)
+    return dict(read_results(out), costs=costs)
+
+
+def read_results(out):
+    """Route violations, timing at both corners and the design's size from a finished run."""
+    logs = out / "logs" / PLATFORM / TOP / "base"
+    reports = out / "reports" / PLATFORM / TOP / "base"
+    timing_report = out / "timing.rpt"
+    violations = read_report(logs / "5_2_route.log", route_violations,
+                             reports / "5_route_drc.rpt")
+    timing = read_report(timing_report, timing_summary)
+    design = read_report(timing_report, design_summary)
+    try:
+        worst = worst_over_corners(timing)
+    except ReportError as error:
+        raise FlowError(f"{timing_report}: {error}") from error
+    return {"violations": violations, "timing": timing, "worst": worst, "design": design}
+
+
+def figures(result, cores):
+    """The bench's name = number lines."""
+    lines = [f"cores = {cores}", f"route_violations = {result['violations']}"]
+    worst = result["worst"]
+    lines.append(f"setup_slack_ns = {worst['setup'][0]:.3f}")
+    lines.append(f"hold_slack_ns = {worst['hold'][0]:.3f}")
+    for corner in LIBERTY:
+        lines.append(f"setup_slack_{corner}_ns = {result['timing'][corner]['setup']:.3f}")
+        lines.append(f"hold_slack_{corner}_ns = {result['timing'][corner]['hold']:.3f}")
+    design = result["design"]
+    lines.append(f"cells = {design['cells']}")
+    lines.append(f"core_area_um2 = {design['core_area_um2']:.0f}")
+    for clock, period in design["clocks"].items():
+        lines.append(f"period_{clock}_ns = {period:g}")
+    costs = result.get("costs", {})
+    for stage, (wall, cpu) in costs.items():
+        lines.append(f"{stage}_wall_s = {wall:.0f}")
+        lines.append(f"{stage}_cpu_s = {cpu:.0f}")
+    if costs:
+        lines.append(f"wall_s = {sum(wall for wall, _ in costs.values()):.0f}")
+        lines.append(f"cpu_s = {sum(cpu for _, cpu in costs.values()):.0f}")
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "flow")
+    parser.add_argument("--start", default=STAGES[0],
+                        help="first stage to run on the results already in --out")
+    args = parser.parse_args()
+    cores = cores_from_environment()
+    print(f"flow: {cores} cores (ODICIJ_FLOW_CORES)", flush=True)
+    result = run(args.out.resolve(), cores, args.start)
+    worst = result["worst"]
+    print(f"flow: worst setup {worst['setup'][0]:.3f} ns ({worst['setup'][1]}), "
+          f"worst hold {worst['hold'][0]:.3f} ns ({worst['hold'][1]})")
+    for line in figures(result, cores):
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except FlowError as error:
+        print(f"flow: {error}", file=sys.stderr)
+        sys.exit(1)
