@@ -129,9 +129,23 @@ def test_timing_unfinished_report_raises():
         timing_summary(text)
 
 
-def test_timing_unannotated_nets_raise():
-    text = read("timing.rpt").replace("Found 0 unannotated", "Found 9 unannotated")
-    with pytest.raises(ReportError, match="unannotated"):
+def test_timing_unannotated_driver_with_loads_raises():
+    text = read("timing.rpt").replace("clkload0/X loads 0", "clkbuf_0_rx_clk[7]/X loads 16")
+    with pytest.raises(ReportError, match="clkbuf_0_rx_clk"):
+        timing_summary(text)
+
+
+def test_timing_unannotated_count_not_listed_raises():
+    text = read("timing.rpt").replace("Found 2 unannotated", "Found 3 unannotated")
+    with pytest.raises(ReportError):
+        timing_summary(text)
+
+
+def test_timing_partially_unannotated_driver_raises():
+    text = read("timing.rpt").replace(
+        "Found 0 partially unannotated drivers.",
+        "Found 1 partially unannotated drivers.\npartially _27445_/X loads 3")
+    with pytest.raises(ReportError, match="partly"):
         timing_summary(text)
 
 

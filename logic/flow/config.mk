@@ -28,7 +28,7 @@ export FASTROUTE_TCL      = $(FLOW_SOURCES)/fastroute.tcl
 
 # Placement
 export PLACE_DENSITY     ?= 0.45
-export GPL_TIMING_DRIVEN ?= 0
+export GPL_TIMING_DRIVEN ?= 1
 export GPL_ROUTABILITY_DRIVEN ?= 0
 
 # Clock tree

@@ -6,6 +6,8 @@ import re
 CORNERS = ("slow", "fast")
 # Masters that fill rows and carry no logic
 PHYSICAL_ONLY = ("CORE_SPACER",)
+# OpenSTA gives a huge slack where no path is timed
+UNTIMED_NS = 1e6
 
 
 class ReportError(ValueError):
@@ -90,16 +92,29 @@ def timing_summary(text):
     """Worst setup and hold slack (ns) at each corner, after checks that every net was annotated."""
     _no_errors(text)
     sections = _sections(text)
-    unannotated = {}
+    found = {}
+    listed = {"unannotated": [], "partially": []}
     for line in _section(sections, "parasitics"):
         match = re.fullmatch(r"Found (\S+) (unannotated|partially unannotated) drivers\.", line)
         if match:
-            unannotated[match.group(2)] = _count(match.group(1))
-    for kind in ("unannotated", "partially unannotated"):
-        if kind not in unannotated:
-            raise ReportError(f"the parasitics section gives no count of {kind} drivers")
-        if unannotated[kind]:
-            raise ReportError(f"{unannotated[kind]} {kind} drivers after extraction")
+            found[match.group(2).split()[0]] = _count(match.group(1))
+            continue
+        match = re.fullmatch(r"(unannotated|partially) (\S+) loads (\S+)", line)
+        if not match:
+            raise ReportError(f"unparsed line in the parasitics section: {line!r}")
+        listed[match.group(1)].append((match.group(2), _count(match.group(3))))
+    for kind, label in (("unannotated", "unannotated"), ("partially", "partially unannotated")):
+        if kind not in found:
+            raise ReportError(f"the parasitics section gives no count of {label} drivers")
+        if found[kind] != len(listed[kind]):
+            raise ReportError(f"{found[kind]} {label} drivers counted, {len(listed[kind])} listed")
+    if listed["partially"]:
+        raise ReportError(f"{len(listed['partially'])} drivers partly without parasitics, "
+                          f"first {listed['partially'][0][0]}")
+    loaded = [name for name, loads in listed["unannotated"] if loads]
+    if loaded:
+        raise ReportError(f"{len(loaded)} drivers with loads but no parasitics after extraction, "
+                          f"first {loaded[0]}")
     timing = {}
     for corner in CORNERS:
         values = {}
@@ -111,6 +126,9 @@ def timing_summary(text):
             if kind in values:
                 raise ReportError(f"{kind} slack given twice at the {corner} corner")
             values[kind] = _number(match.group(2))
+            if abs(values[kind]) > UNTIMED_NS:
+                raise ReportError(f"{kind} slack {values[kind]} ns at the {corner} corner, "
+                                  f"so nothing was timed")
         for kind in ("setup", "hold"):
             if kind not in values:
                 raise ReportError(f"no {kind} slack at the {corner} corner")

@@ -90,8 +90,8 @@ def run(out, cores, start="synth"):
     rules = flow_home / "platforms" / PLATFORM / "rcx_patterns.rules"
     if not rules.is_file():
         raise FlowError(f"no extraction rules {rules}")
-    if start not in STAGES:
-        raise FlowError(f"no stage {start!r}; the stages are {', '.join(STAGES)}")
+    if start not in STAGES + ("timing",):
+        raise FlowError(f"no stage {start!r}; the stages are {', '.join(STAGES)} and timing")
 
     # Every run of the whole flow starts from an empty work area
     if start == STAGES[0] and out.exists():
@@ -105,7 +105,7 @@ def run(out, cores, start="synth"):
     make = ["make", "--no-print-directory", f"--file={flow_home / 'Makefile'}",
             f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={out}", f"NUM_CORES={cores}"]
     costs = {}
-    for stage in STAGES[STAGES.index(start):]:
+    for stage in STAGES[STAGES.index(start):] if start in STAGES else ():
         costs[stage] = run_step(stage, make + [stage], steps / f"{stage}.log", out, env)
 
     timing_report = out / "timing.rpt"

@@ -16,8 +16,40 @@ extract_parasitics -ext_model_file $::env(ODICIJ_RCX_RULES)
 write_spef $::env(ODICIJ_SPEF)
 read_spef $::env(ODICIJ_SPEF)
 
+# Every driver without parasitics, with the loads on its net. Dangling inputs and the clock
+# tree's dummy loads drive nothing, so they are listed and left unrouted.
+proc load_count {driver} {
+  set net [get_nets -quiet -of_objects $driver]
+  if {[llength $net] == 0 || $net eq "NULL"} {
+    return 0
+  }
+  set loads [get_pins -quiet -of_objects $net -filter "direction == input"]
+  set outputs [get_ports -quiet -of_objects $net -filter "direction == output"]
+  return [expr {[llength $loads] + [llength $outputs]}]
+}
+
 puts "== parasitics"
-report_parasitic_annotation
+sta::redirect_string_begin
+report_parasitic_annotation -report_unannotated
+set annotation [sta::redirect_string_end]
+set kind none
+foreach line [split $annotation "\n"] {
+  if {[string match "Found * partially unannotated drivers." $line]} {
+    set kind partially
+    puts $line
+  } elseif {[string match "Found * unannotated drivers." $line]} {
+    set kind unannotated
+    puts $line
+  } elseif {[string trim $line] ne ""} {
+    set name [string trim $line]
+    set driver [sta::find_pin $name]
+    if {$driver eq "NULL" || $driver eq ""} {
+      puts "$kind $name unknown"
+    } else {
+      puts "$kind $name loads [load_count $driver]"
+    }
+  }
+}
 
 puts "== design"
 set block [ord::get_db_block]
@@ -37,11 +69,11 @@ foreach clock [all_clocks] {
 
 foreach corner {slow fast} {
   puts "== corner $corner"
-  report_worst_slack -max -corner $corner -digits 3
-  report_worst_slack -min -corner $corner -digits 3
+  puts [format "worst slack max %.3f" [sta::worst_slack -max -corner $corner]]
+  puts [format "worst slack min %.3f" [sta::worst_slack -min -corner $corner]]
   puts "== paths $corner"
-  report_checks -path_delay max -corner $corner -group_path_count 1 -digits 3
-  report_checks -path_delay min -corner $corner -group_path_count 1 -digits 3
+  report_checks -path_delay max -scenes $corner -group_path_count 1 -digits 3
+  report_checks -path_delay min -scenes $corner -group_path_count 1 -digits 3
 }
 
 puts "== electrical"
