@@ -101,7 +101,10 @@ def run(out, cores, start="synth"):
     steps.mkdir(exist_ok=True)
     results = out / "results" / PLATFORM / TOP / "base"
 
+    # Yosys keeps its command history under XDG_STATE_HOME, or else in HOME
     env = dict(os.environ)
+    for variable in ("XDG_STATE_HOME", "XDG_CACHE_HOME", "XDG_CONFIG_HOME", "XDG_DATA_HOME"):
+        env[variable] = str(out / "xdg" / variable.split("_")[1].lower())
     make = ["make", "--no-print-directory", f"--file={flow_home / 'Makefile'}",
             f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={out}", f"NUM_CORES={cores}"]
     costs = {}
