@@ -17,7 +17,7 @@ write_spef $::env(ODICIJ_SPEF)
 read_spef $::env(ODICIJ_SPEF)
 
 # Every driver without parasitics, with the loads on its net. Dangling inputs and the clock
-# tree's dummy loads drive nothing, so they are listed and left unrouted.
+# tree's dummy loads drive no wire, so they have none; a driver with loads and none fails.
 proc load_count {driver} {
   set net [get_nets -quiet -of_objects $driver]
   if {[llength $net] == 0 || $net eq "NULL"} {
