@@ -668,7 +668,7 @@ extracted from its layout and every other block from its schematic.
      - —
      - —
      -
-     - pending, the logic's OpenROAD flow script is not built
+     - pending, the logic's flow is built but not routed clean, and not run in sign-off
    * - ``flow_setup``
      - Worst setup slack, slow and fast, 5 % derate
      - ≥ 0 ns
@@ -676,7 +676,7 @@ extracted from its layout and every other block from its schematic.
      - —
      - —
      -
-     - pending, the logic's OpenROAD flow script is not built
+     - pending, the logic's flow is built but not routed clean, and not run in sign-off
    * - ``flow_hold``
      - Worst hold slack, slow and fast, 5 % derate
      - ≥ 0 ns
@@ -684,7 +684,7 @@ extracted from its layout and every other block from its schematic.
      - —
      - —
      -
-     - pending, the logic's OpenROAD flow script is not built
+     - pending, the logic's flow is built but not routed clean, and not run in sign-off
    * - ``tx_cij_clock``: ``edge_spread_code0``
      - Even-to-odd CLKT spread at code 0, the drawn block alone
      - ≤ 5 ps
@@ -695,8 +695,8 @@ extracted from its layout and every other block from its schematic.
      - met
 
 The three flow rows are judged once, at typical, because the flow runs both timing corners
-itself. Their figures will come from the kit's place-and-route flow, which is not built yet
-(see What is not met). The drawn block's own row passed at all three corners in the CI run, whose
+itself. Their figures will come from the kit's place-and-route flow (``make flow``), which
+does not route the logic clean yet and is too long to run in CI (see What is not met). The drawn block's own row passed at all three corners in the CI run, whose
 block sign-off ended in SIGNOFF PASS, but its figures are not recorded here. In that run the
 slice's sign-off ended SIGNOFF OPEN, with 31 of its 34 rows met and the three flow rows open, and
 all three of its planted faults were caught.
@@ -852,15 +852,14 @@ is not built, with its reason. CI prints that list on every run.
      - Reason
    * - ``flow_routed``, ``flow_setup``, ``flow_hold``
      - pending, not measured
-     - The logic's OpenROAD flow script is not built.
+     - ``make flow`` takes the logic through the kit's OpenROAD flow, but its detailed routing
+       left 3,146 violations after two iterations, about 40 minutes on 2 cores, in the one run
+       of 2026-12-21. The whole flow runs about an hour, too long to sit beside the lanes within
+       CI's 60 minutes, so sign-off does not run it yet.
    * - ``energy_stretch``
      - not met, 17.9 against 16 pJ/bit at typical
      - A stretch row, so the pending list holds no reason for it. The specification's limit of
        28 pJ/bit is met.
-   * - Flow script
-     - not built
-     - The short script that takes the logic through the kit's OpenROAD flow at slow and fast
-       with a 5 % derate is not built.
    * - CLKT insertion
      - over its budget, no row holds it
      - 329, 469 and 241 ps at typical, slow and fast (extracted) against a budget of 200 ps.
