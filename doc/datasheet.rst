@@ -354,7 +354,7 @@ extracted from its layout and every other block from its schematic.
    * - Run
      - What it is
    * - CI run
-     - The whole ``.ci/run`` (``make check``) on a clean clone of commit 5f7975e with an empty
+     - The whole ``.ci/run`` (``make check``) on a clean clone of commit 7480cf1 with an empty
        HOME on 8 cores, 2026-12-21. Its ``signoff run signoff/odicij.toml`` ran every bench at
        typical, slow and fast side by side, with the mismatch rows at typical with 16 samples,
        and its ``signoff run signoff/tx_cij_clock.toml`` checked the drawn block alone. The logic
@@ -391,7 +391,7 @@ extracted from its layout and every other block from its schematic.
    * - ``prbs_bits_typical``
      - PRBS7 bits compared, typical
      - ≥ 254 bits
-     - 286
+     - 309
      - —
      - —
      - CI run, ``lane``, extracted
@@ -407,9 +407,9 @@ extracted from its layout and every other block from its schematic.
    * - ``prbs_bits``
      - PRBS7 bits compared
      - ≥ 254 bits
-     - 286
+     - 309
      - 256
-     - 272
+     - 288
      - CI run, ``lane``, extracted
      - met
    * - ``pad_eye_width``
@@ -433,15 +433,15 @@ extracted from its layout and every other block from its schematic.
      - ≥ 0.62 UI
      - 0.87 UI
      - 0.87 UI
-     - 0.89 UI
+     - 0.90 UI
      - CI run, ``lane``, extracted
      - met, stretch
    * - ``pad_eye_height_every_corner``
      - Receiver-pad eye height at the centre, every corner
      - ≥ 150 mV
-     - 294 mV
+     - 293 mV
      - 270 mV
-     - 304 mV
+     - 305 mV
      - CI run, ``lane``, extracted
      - met, stretch
    * - ``crossing_spread_cut``
@@ -463,7 +463,7 @@ extracted from its layout and every other block from its schematic.
    * - ``energy``
      - Energy per bit, both ends, clocks included
      - ≤ 28 pJ/bit
-     - 17.9 pJ/bit
+     - 17.8 pJ/bit
      - —
      - —
      - CI run, ``lane``, extracted
@@ -471,7 +471,7 @@ extracted from its layout and every other block from its schematic.
    * - ``energy_stretch``
      - Same
      - ≤ 16 pJ/bit
-     - 17.9 pJ/bit
+     - 17.8 pJ/bit
      - —
      - —
      - CI run, ``lane``, extracted
@@ -479,17 +479,17 @@ extracted from its layout and every other block from its schematic.
    * - ``model_eye_width_error``
      - Model eye width at the pad against transistors
      - ≤ 20 %
-     - 1.0 %
-     - 2.7 %
-     - 1.4 %
+     - 2.1 %
+     - 1.9 %
+     - 2.2 %
      - CI run, ``lane``, extracted and model
      - met
    * - ``model_eye_height_error``
      - Model eye height at the pad against transistors
      - ≤ 20 %
-     - 1.8 %
-     - 2.4 %
-     - 0.4 %
+     - 2.0 %
+     - 2.6 %
+     - 1.6 %
      - CI run, ``lane``, extracted and model
      - met
    * - ``timing_margin``
@@ -498,7 +498,7 @@ extracted from its layout and every other block from its schematic.
      - ≥ 0.5 UI
      - 0.66 UI
      - 0.78 UI
-     - 0.76 UI
+     - 0.71 UI
      - CI run, ``model``, model on the corner's block figures (estimate)
      - met
    * - ``scan_width_match``
@@ -539,14 +539,14 @@ extracted from its layout and every other block from its schematic.
      - 12.9 ps
      - 13.2 ps
      - 9.0 ps
-     - Delay run, extracted (the CI run's figure is not recorded)
+     - CI run, ``delay``, extracted
      - met
    * - ``edge_rise_fall_match``
      - Rising against falling CLKT spread at code 9
      - ≤ 10 %
      - 0.46 %
      - 3.0 %
-     - 5.8 %
+     - 5.7 %
      - CI run, ``delay``, extracted
      - met
    * - ``edge_select_clean``
@@ -560,7 +560,7 @@ extracted from its layout and every other block from its schematic.
    * - ``edge_spread_code0_mismatch``
      - Spread at code 0, every one of 16 mismatch samples
      - ≤ 5 ps
-     - 0.04 to 4.76 ps (σ 1.27 ps)
+     - 0.05 to 4.76 ps (σ 1.27 ps)
      - —
      - —
      - CI run, ``delay``, extracted
@@ -659,7 +659,7 @@ extracted from its layout and every other block from its schematic.
      - 0
      - —
      - —
-     - Logic run, RTL around the model
+     - CI run, ``logic``, RTL around the model
      - met, stretch
    * - ``flow_routed``
      - Detailed-route violations of the logic
@@ -688,16 +688,17 @@ extracted from its layout and every other block from its schematic.
    * - ``tx_cij_clock``: ``edge_spread_code0``
      - Even-to-odd CLKT spread at code 0, the drawn block alone
      - ≤ 5 ps
-     - not recorded
-     - not recorded
-     - not recorded
+     - 0.41 ps
+     - 0.37 ps
+     - 0.24 ps
      - CI run, ``cij_code0``, extracted
      - met
 
 The three flow rows are judged once, at typical, because the flow runs both timing corners
 itself. Their figures will come from the kit's place-and-route flow (``make flow``), which
-does not route the logic clean yet and is too long to run in CI (see What is not met). The drawn block's own row passed at all three corners in the CI run, whose
-block sign-off ended in SIGNOFF PASS, but its figures are not recorded here. In that run the
+does not route the logic clean yet and is too long to run in CI (see What is not met). The
+drawn block's own row passed at all three corners in the CI run, whose block sign-off ended in
+SIGNOFF PASS. In that run the
 slice's sign-off ended SIGNOFF OPEN, with 31 of its 34 rows met and the three flow rows open, and
 all three of its planted faults were caught.
 
@@ -722,19 +723,19 @@ all that the lane measures, so the slice's energy is not split by block.
      - fast
      - Run and source
    * - Energy per bit, both ends, clocks included
-     - 17.9 pJ/bit
+     - 17.8 pJ/bit
      - 14.6 pJ/bit
-     - 21.2 pJ/bit
+     - 21.3 pJ/bit
      - CI run, ``lane``, extracted
    * - Transmitter supply
      - 22.3 mW
      - 17.7 mW
-     - 26.9 mW
+     - 27.0 mW
      - CI run, ``lane``, extracted
    * - Receiver supply
      - 13.4 mW
      - 11.6 mW
-     - 15.6 mW
+     - 15.7 mW
      - CI run, ``lane``, extracted
 
 Some block decks print their own block's power, with their own stimulus and loads. These
@@ -853,11 +854,11 @@ is not built, with its reason. CI prints that list on every run.
    * - ``flow_routed``, ``flow_setup``, ``flow_hold``
      - pending, not measured
      - ``make flow`` takes the logic through the kit's OpenROAD flow, but its detailed routing
-       left 3,146 violations after two iterations, about 40 minutes on 2 cores, in the one run
-       of 2026-12-21. The whole flow runs about an hour, too long to sit beside the lanes within
-       CI's 60 minutes, so sign-off does not run it yet.
+       left 3,146 violations after two iterations, 26 minutes on 2 cores, in the one run of
+       2026-12-21. With more iterations to go the whole flow would run near an hour, too long to
+       sit beside the lanes within CI's 60 minutes, so sign-off does not run it yet.
    * - ``energy_stretch``
-     - not met, 17.9 against 16 pJ/bit at typical
+     - not met, 17.8 against 16 pJ/bit at typical
      - A stretch row, so the pending list holds no reason for it. The specification's limit of
        28 pJ/bit is met.
    * - CLKT insertion
@@ -865,9 +866,9 @@ is not built, with its reason. CI prints that list on every run.
      - 329, 469 and 241 ps at typical, slow and fast (extracted) against a budget of 200 ps.
        It costs latency but no row.
 
-The pending list also holds three budgets that concern the cost of our own simulations rather
-than the slice: the transistor lane's CPU time a simulated bit, the CPU time of the block
-figures at fast, and the wall time of a whole CI run, which exceeded its 60 minutes.
+The pending list also holds two budgets that concern the cost of our own simulations rather
+than the slice: the transistor lane's CPU time a simulated bit and the CPU time of the block
+figures under CI's load. A whole CI run of commit 7480cf1 took 2,998 s, within its 60 minutes.
 
 Blocks
 ------
@@ -1222,7 +1223,7 @@ generic cells on the logic as first built. Sharing the vote brought every figure
 
 The testbench closes both loops of the RTL around the model in cocotb with Icarus, with the typical
 block figures of the first lane (``tests/cases/blocks_typical.json``). ``signoff sim
-signoff/odicij.toml logic`` on commit 97c1fbe (the CI run of 5f7975e gave the same):
+signoff/odicij.toml logic`` on commit 97c1fbe (the CI run of 7480cf1 gave the same):
 
 .. list-table::
    :header-rows: 1
@@ -1340,21 +1341,21 @@ predicted widths.
      - slow
      - fast
    * - Width, measured (model's range), codes
-     - 29 (28 to 30)
-     - 25 (25 to 27)
-     - 26 (24 to 27)
+     - 28 (27 to 29)
+     - 26 (26 to 27)
+     - 25 (24 to 26)
    * - Height, measured (model's range), codes
      - 32 (30 to 34)
-     - 32 (30 to 34)
+     - 31 (30 to 33)
      - 31 (28 to 32)
    * - Trained DC / PC / VC
      - 4 / 53 / 38
      - 3 / 56 / 39
-     - 5 / 16 / 39
+     - 5 / 15 / 39
 
-Every figure is from the ``model`` bench at its corner in the whole CI run of commit 5f7975e
+Every figure is from the ``model`` bench at its corner in the whole CI run of commit 7480cf1
 (2026-12-21), the logic's RTL trained and scanned around the model of the corner's block
-figures. The scans cost 9 CPU seconds at each corner. A model three interpolator steps late or
+figures. The scans cost 7.5 to 10.6 CPU seconds at each corner. A model three interpolator steps late or
 three Vref steps high fails by two steps or more in the tests. The
 points the worst case calls dirty and the mean calls clean or uncertain are where the model is
 pessimistic, because its statistical eye takes the bits beyond its four past bits at their least
@@ -1676,8 +1677,11 @@ the deserializer hold about 3,100 transistors, besides the ladders of the data c
 two forwarded clock channels. Line B is driven by bench sources, which carry the same pad loads
 and are timed from the block figures measured at the corner. The logic's training runs around
 the model of the corner's block figures, and the lane then runs at the codes it finds. In the CI
-run each corner's trained run was two segments of 175 simulated bits side by side, each with its
-own start-up and one whole PRBS7 period, and the code-0 run (typical only) simulated 168 bits.
+run the trained run at typical and fast was three windows of 88 bits of the PRBS7 period side by
+side, 135 simulated bits each with its own start-up, and at slow two whole periods of 176
+simulated bits. The code-0 run (typical only) simulated 168 bits with line A ending in its
+receiver's pad load alone (termination, pad protection, preamp and samplers, Vref at the DAC's
+measured level), because only the pad is read.
 
 .. list-table::
    :header-rows: 1
@@ -1689,45 +1693,45 @@ own start-up and one whole PRBS7 period, and the code-0 run (typical only) simul
      - fast
      - Limit
    * - Receiver-pad eye height at the centre (best phase)
-     - 294 mV (304 mV)
+     - 293 mV (303 mV)
      - 270 mV (276 mV)
-     - 304 mV (319 mV)
+     - 305 mV (320 mV)
      - ≥ 150 mV at slow
    * - Crossing spread at the RX pad, trained
-     - 6.7 ps (even 5.0, static 2.2, odd -1.7 ps)
-     - 8.9 ps
-     - 7.8 ps
+     - 6.4 ps (even 6.0, static -0.5, odd 2.0 ps)
+     - 3.3 ps
+     - 6.1 ps
      -
    * - Crossing spread at the RX pad, code 0
-     - 59.8 ps (even 29.6, static 3.8, odd -30.2 ps)
+     - 59.3 ps (even 29.1, static 3.8, odd -30.2 ps)
      -
      -
      -
    * - Trained codes DC / PC / VC
      - 4 / 53 / 38
      - 3 / 56 / 39
-     - 5 / 16 / 39
+     - 5 / 15 / 39
      -
    * - Data samplers' instant from the centre of their own eye at the sampler input,
        transistors (model)
-     - +13 to +37 ps (+22 to +33 ps)
-     - -25 to -8 ps (-6 to +3 ps)
-     - -16 to -14 ps (-6 to -1 ps)
+     - +20 to +38 ps (+28 to +33 ps)
+     - -23 to -5 ps (+1 to +3 ps)
+     - -30 to -24 ps (-18 to -11 ps)
      -
    * - Sampling instant, transistors against the model, worst of both samplers and segments
-     - 19.6 ps
-     - 27.7 ps
-     - 14.4 ps
+     - 13.5 ps
+     - 25.7 ps
+     - 15.6 ps
      - ≤ 31 ps (project row)
    * - Model eye against transistors at the sampler input, width / height error (printed
        only)
-     - 4.8 % / 34 %
-     - 9.5 % / 46 %
-     - 1.6 % / 52 %
+     - 10.2 % / 53 %
+     - 12.2 % / 47 %
+     - 2.1 % / 47 %
      -
    * - Line A's static TX edges against line B's placement, worse of rise and fall
-     - -2.5 ps
-     - +6.5 ps
+     - -3.2 ps
+     - +5.7 ps
      - +0.6 ps
      - within 10 ps (lane bench)
    * - Whole eye width at 1e-12 at the sampler input (model, estimate)
@@ -1747,7 +1751,7 @@ rising edge plus the sampler's measured aperture, and the eye spans from the lat
 into such a bit to the earliest crossing out of one. The model's figure is the same measurement
 on the model's sampler-input waveform of the same bits at the same codes. The logic's bang-bang
 loop centres the edge sampler on the median crossing, which is not the middle of the opening,
-so the trained data sampler sits up to 37 ps from the middle of its eye, and the timing margin
+so the trained data sampler sits up to 38 ps from the middle of its eye, and the timing margin
 is charged with that. At the sampler input the model's linear preamp gain overstates the eye
 height by about a third, since the preamp limits on the lane's swing. No row reads that height.
 
@@ -1762,5 +1766,5 @@ height by about a third, since the preamp limits on the lane's swing. No row rea
      - .. image:: plots/pad_eye_fast.png
 
 The pad eyes are from the lane bench in the CI run (extracted ``tx_cij_clock``, trained codes,
-286, 256 and 272 bits compared). Every run of the lane bench leaves ``pad_eye.png`` in its run
+309, 256 and 288 bits compared). Every run of the lane bench leaves ``pad_eye.png`` in its run
 folder, and ``make plots CORNER=C`` copies one into ``doc/plots/``.

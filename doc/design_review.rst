@@ -372,12 +372,12 @@ built, and the margin scan is held against the model at every corner (rows
        The logic is trimmed to 3,737 flops and 23,613 generic cells and closes 8 ns at the
        slow Liberty with the 5 % derate before placement (``make synth``).
      - ``cpu_s_blocks`` (572, 388 and 726 CPU s at typical, slow and fast in the corner runs,
-       907, 702 and 1,252 under the load of the whole CI run of commit 5f7975e, over budget at
-       fast there: ``block_figures_cpu`` in ``signoff/pending``) and the CI wall time printed
-       by ``.ci/run`` (3,954 s for that run, over the 60-minute budget: ``ci_wall_time`` in
-       ``signoff/pending``). ``make synth`` prints the logic's flops, cells, area and slack at
-       slow and fast; the flow's own wall time waits for its script (``flow_script`` in
-       ``signoff/pending``).
+       1,423, 1,231 and 1,672 under the load of the whole CI run of commit 7480cf1, over budget
+       there: ``block_figures_cpu`` in ``signoff/pending``) and the CI wall time printed by
+       ``.ci/run`` (2,998 s for that run, within the 60-minute budget; 3,954 s for commit
+       5f7975e). ``make synth`` prints the logic's flops, cells, area and slack at slow and
+       fast. ``make flow`` prints each stage's wall and CPU time; its one run has not routed
+       clean and does not yet fit in CI (``flow_script`` in ``signoff/pending``).
    * - R14
      - The reset test reads the outputs at two instants and the bus at register 0 only, and the
        lane-alignment check compares offsets modulo 8 bits.

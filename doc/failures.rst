@@ -753,7 +753,8 @@ The fast lane finished last alone
    simulated bits each, 176 before), which costs 15 % more CPU and ends each lane about a quarter
    sooner. At slow, three windows gave 264 bits without error but a sampling offset error of
    29.6 ps against 27.7 ps, the worst of six shorter eyes against four, so slow keeps its two
-   whole periods.
+   whole periods. In the CI run of 7480cf1 the slow, typical and fast lanes ended 29, 30
+   and 36 minutes into the slice's sign-off, and the whole run took 2,998 s.
 
 Block decks in two halves moved figures by up to 1.3 ps
    The delay and interpolator decks of the block figures now run as two halves side by side, so
@@ -764,7 +765,8 @@ Block decks in two halves moved figures by up to 1.3 ps
    later codes agree again; the time steps of a fresh run take a few windows to fall into those
    of the long one. A high half that first ran the windows of codes 4 and 5 unread and read from
    code 6 on still left code 6 1.24 ps off, at 23 % more CPU, so the halves stay as they are and
-   the difference stands as the measurement's resolution.
+   the difference stands as the measurement's resolution. In the CI run of 7480cf1 the planted model fault, which
+   measures its own block figures at three corners in two rounds, took 12 minutes against 17.
 
 Code-zero run simulated a receiver that it does not read
    The code-zero run gives only the crossing clusters at line A's receiver pad, yet it simulated

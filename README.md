@@ -36,40 +36,42 @@ Transistor figures are from the schematic of every block except the compensation
 the other blocks still carry estimated wire loads. Model figures are estimates that assume 1.5 ps
 rms random jitter on data and on clock and no voltage noise. The runs behind the table:
 
-- **CI run**: the whole `.ci/run` (`make check`) on a clean clone of commit 5f7975e with an empty
+- **CI run**: the whole `.ci/run` (`make check`) on a clean clone of commit 7480cf1 with an empty
   HOME on 8 cores (2026-12-21, extracted `tx_cij_clock`), whose `signoff run
   signoff/odicij.toml` ran the `lane` and `model` benches at typical, slow and fast side by side
-  with every other bench. Each corner's trained run is two segments of 175 simulated bits, side
-  by side, each with its own start-up and one whole PRBS7 period; the code-zero run (typical
-  only) simulates 168 bits. The lane bench runs the model at the trained codes too, so the
-  timing margin comes from the same block figures, and the `model` bench read those figures from
-  the lane bench's measurement of its corner (at slow the other way round).
+  with every other bench. The trained run at typical and fast is three windows of 88 bits of
+  the PRBS7 period, side by side, each 135 simulated bits with its own start-up; at slow it is
+  two whole periods, 176 simulated bits each. The code-zero run (typical only) simulates 168
+  bits with line A ending in its receiver's pad load alone. The lane bench runs the model at the
+  trained codes too, so the timing margin comes from the same block figures, which the `model`
+  bench of each corner measured and the lane bench read from the store.
 - **Delay bench** and the other block benches: the same CI run, with `--samples 16` at typical
-  for the mismatch rows.
+  for the mismatch rows. A mismatch sample of the `delay` bench runs the deck's first 8 ns alone,
+  which hold every edge of the code-0 spread that its row reads.
 - **Logic bench**: the same CI run (`signoff sim signoff/odicij.toml logic` gives the same), RTL
   around the model with the typical block figures in `tests/cases/blocks_typical.json`.
 
 | Figure | typical | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared | 0 / 286 | 0 / 256 | 0 / 272 | 0 / ≥ 254 | CI run, extracted tx_cij_clock |
-| Receiver-pad eye, width and height at the centre (best phase) | 0.87 UI, 294 mV (304 mV) | 0.87 UI, 270 mV (276 mV) | 0.89 UI, 304 mV (319 mV) | ≥ 0.62 UI, ≥ 150 mV at slow | CI run, extracted tx_cij_clock |
-| Crossing spread at the RX pad, trained / code 0 | 6.7 / 59.8 ps (even 5.0, static 2.2, odd -1.7 ps trained; 29.6, 3.8, -30.2 ps at code 0) | 8.9 ps trained | 7.8 ps trained | | CI run, extracted tx_cij_clock |
+| PRBS7 errors / bits compared | 0 / 309 | 0 / 256 | 0 / 288 | 0 / ≥ 254 | CI run, extracted tx_cij_clock |
+| Receiver-pad eye, width and height at the centre (best phase) | 0.87 UI, 293 mV (303 mV) | 0.87 UI, 270 mV (276 mV) | 0.90 UI, 305 mV (320 mV) | ≥ 0.62 UI, ≥ 150 mV at slow | CI run, extracted tx_cij_clock |
+| Crossing spread at the RX pad, trained / code 0 | 6.4 / 59.3 ps (even 6.0, static -0.5, odd 2.0 ps trained; 29.1, 3.8, -30.2 ps at code 0) | 3.3 ps trained | 6.1 ps trained | | CI run, extracted tx_cij_clock |
 | Crossing spread cut against code 0 | 89 % | | | ≥ 70 % (stretch 85 %) | CI run, extracted tx_cij_clock |
-| Energy, both ends, clocks included | 17.9 pJ/bit (TX 22.3 mW, RX 13.4 mW) | 14.6 pJ/bit (TX 17.7 mW, RX 11.6 mW) | 21.2 pJ/bit (TX 26.9 mW, RX 15.6 mW) | ≤ 28 pJ/bit (stretch 16) | CI run, extracted tx_cij_clock |
-| Trained codes DC / PC / VC | 4 / 53 / 38 | 3 / 56 / 39 | 5 / 16 / 39 | | logic training on the model, in the CI run |
-| Data samplers' instant from the centre of their own eye at the sampler input, transistors (model) | +13 to +37 ps (+22 to +33 ps) | -25 to -8 ps (-6 to +3 ps) | -16 to -14 ps (-6 to -1 ps) | | CI run, extracted tx_cij_clock, and the model on the same bits |
-| Sampling instant, transistors against the model, worst of both samplers and segments | 19.6 ps | 27.7 ps | 14.4 ps | ≤ 31 ps (project row) | CI run, extracted tx_cij_clock, and the model |
-| Model eye against transistors at the pad, width / height error | 1.0 % / 1.8 % | 2.7 % / 2.4 % | 1.4 % / 0.4 % | ≤ 20 % | CI run, extracted tx_cij_clock, and the model |
-| Same at the sampler input (printed only) | 4.8 % / 34 % | 9.5 % / 46 % | 1.6 % / 52 % | | CI run, extracted tx_cij_clock, and the model |
-| Line A's static TX edges against line B's placement, worse of rise and fall | -2.5 ps | +6.5 ps | +0.6 ps | within 10 ps (lane bench) | CI run, extracted tx_cij_clock |
-| Timing margin at 1e-12 around the trained instant at the sampler input (eye width) | 0.66 UI (0.78 UI) | 0.78 UI (0.79 UI) | 0.76 UI (0.77 UI) | ≥ 0.5 UI | model, on the block figures of the CI run (estimate) |
-| Margin scan against the model: width and height in codes, measured (model's range) | 29 (28 to 30), 32 (30 to 34) | 25 (25 to 27), 32 (30 to 34) | 26 (24 to 27), 31 (28 to 32) | | `model` bench in the CI run: the logic's scans on the model, see below |
+| Energy, both ends, clocks included | 17.8 pJ/bit (TX 22.3 mW, RX 13.4 mW) | 14.6 pJ/bit (TX 17.7 mW, RX 11.6 mW) | 21.3 pJ/bit (TX 27.0 mW, RX 15.7 mW) | ≤ 28 pJ/bit (stretch 16) | CI run, extracted tx_cij_clock |
+| Trained codes DC / PC / VC | 4 / 53 / 38 | 3 / 56 / 39 | 5 / 15 / 39 | | logic training on the model, in the CI run |
+| Data samplers' instant from the centre of their own eye at the sampler input, transistors (model) | +20 to +38 ps (+28 to +33 ps) | -23 to -5 ps (+1 to +3 ps) | -30 to -24 ps (-18 to -11 ps) | | CI run, extracted tx_cij_clock, and the model on the same bits |
+| Sampling instant, transistors against the model, worst of both samplers and segments | 13.5 ps | 25.7 ps | 15.6 ps | ≤ 31 ps (project row) | CI run, extracted tx_cij_clock, and the model |
+| Model eye against transistors at the pad, width / height error | 2.1 % / 2.0 % | 1.9 % / 2.6 % | 2.2 % / 1.6 % | ≤ 20 % | CI run, extracted tx_cij_clock, and the model |
+| Same at the sampler input (printed only) | 10.2 % / 53 % | 12.2 % / 47 % | 2.1 % / 47 % | | CI run, extracted tx_cij_clock, and the model |
+| Line A's static TX edges against line B's placement, worse of rise and fall | -3.2 ps | +5.7 ps | +0.6 ps | within 10 ps (lane bench) | CI run, extracted tx_cij_clock |
+| Timing margin at 1e-12 around the trained instant at the sampler input (eye width) | 0.66 UI (0.78 UI) | 0.78 UI (0.79 UI) | 0.71 UI (0.77 UI) | ≥ 0.5 UI | model, on the block figures of the CI run (estimate) |
+| Margin scan against the model: width and height in codes, measured (model's range) | 28 (27 to 29), 32 (30 to 34) | 26 (26 to 27), 31 (30 to 33) | 25 (24 to 26), 31 (28 to 32) | | `model` bench in the CI run: the logic's scans on the model, see below |
 | Same, error in interpolator / Vref steps | 0 / 0 | 0 / 0 | 0 / 0 | ≤ 1 / ≤ 1 | `model` bench in the CI run, see below |
 | Logic: trains, code error, time-out flagged, unknown bits after reset | 1, 0 codes, 1, 0 | | | 1, ≤ 1, 1, 0 | logic bench in the CI run, RTL and model |
 | CLKT spread at code 0 / code 9 | 0.47 / 130.9 ps | 0.44 / 163.7 ps | 0.25 / 95.5 ps | ≤ 5 / ≥ 90 ps | `delay` in the CI run, extracted tx_cij_clock |
-| Rise against fall spread at code 9, wrong CLKT edges | 0.46 %, 0 | 3.0 %, 0 | 5.8 %, 0 | ≤ 10 %, 0 | `delay` in the CI run, extracted tx_cij_clock |
+| Rise against fall spread at code 9, wrong CLKT edges | 0.46 %, 0 | 3.0 %, 0 | 5.7 %, 0 | ≤ 10 %, 0 | `delay` in the CI run, extracted tx_cij_clock |
 | Drawn tx_cij_clock: DRC errors, LVS, area | 0, match, 25,984 µm² | | | 0, match | `signoff run signoff/tx_cij_clock.toml`, drawn layout |
-| CLKT spread at code 0, 16 mismatch samples | 0.04 to 4.76 ps (σ 1.27 ps) | | | ≤ 5 ps | `delay` in the CI run, extracted tx_cij_clock |
+| CLKT spread at code 0, 16 mismatch samples | 0.05 to 4.76 ps (σ 1.27 ps) | | | ≤ 5 ps | `delay` in the CI run, extracted tx_cij_clock |
 | Interpolator least step / INL, edges lost or added | 3.06° / 7.65°, 0 | 3.94° / 5.65°, 0 | 2.52° / 8.44°, 0 | ≥ 1°, ≤ 16° at slow, 0 | `interp` in the CI run, schematic |
 | Preamp and sampler offset, 16 samples | ≤ 9.35 mV | | | ≤ 25 mV | `sampler` in the CI run, schematic |
 | Channel thru loss at 1 GHz, mode delay, pad capacitance | 3.01 dB, 60.1 ps, 200.0 fF | | | 2.8 to 3.2 dB, 55 to 65 ps, 190 to 210 fF | `channel` in the CI run, ladder from the model |
@@ -80,7 +82,7 @@ rising edge plus the sampler's measured aperture, and the eye spans from the lat
 into such a bit to the earliest crossing out of one. The model's figure is the same measurement
 on the model's sampler-input waveform of the same bits at the same codes. The logic's bang-bang
 loop centres the edge sampler on the median crossing, which is not the middle of the opening,
-so the trained data sampler sits up to 37 ps from the middle of its eye; the timing margin is
+so the trained data sampler sits up to 38 ps from the middle of its eye; the timing margin is
 charged with that. At the sampler input the model's linear preamp gain overstates the eye height by about a
 third, since the preamp limits on the lane's swing; no row reads that height.
 
@@ -92,7 +94,7 @@ transient. The error rate comes from the model, as an estimate under its stated 
 | ![Receiver pad eye, typical](doc/plots/pad_eye_typical.png) | ![Receiver pad eye, slow](doc/plots/pad_eye_slow.png) | ![Receiver pad eye, fast](doc/plots/pad_eye_fast.png) |
 
 The pad eyes are from the lane bench in the CI run above (extracted `tx_cij_clock`, trained
-codes, 286, 256 and 272 bits compared). Every run of the lane bench leaves `pad_eye.png` in its run folder, and
+codes, 309, 256 and 288 bits compared). Every run of the lane bench leaves `pad_eye.png` in its run folder, and
 `make plots CORNER=C` copies one into `doc/plots/`.
 
 ![Model bathtub, typical](doc/plots/bathtub_typical.png)
@@ -124,10 +126,10 @@ scan's own points do not give fails the bench.
 ![Margin scan against the model, typical](doc/plots/shmoo_typical.png)
 
 The shmoo above is from the `model` bench at typical in the CI run named under Results: trained
-DC 4, PC 53, VC 38, width 29 offsets against the model's 28 to 30 and height 32 Vref codes
+DC 4, PC 53, VC 38, width 28 offsets against the model's 27 to 29 and height 32 Vref codes
 against 30 to 34, an error of 0 steps on both; slow and fast are in the table of results. The
-training and both scans ran 14,816 core clocks in 37 CPU seconds, of which the bench prints the
-scans' share by clocks as `scan_cpu_s` (9 CPU seconds). Every model run leaves `shmoo.png` in
+training and both scans ran 14,912 core clocks in 31 CPU seconds, of which the bench prints the
+scans' share by clocks as `scan_cpu_s` (7.5 CPU seconds). Every model run leaves `shmoo.png` in
 its run folder.
 
 ![Training trace](doc/plots/training_trace.png)
@@ -173,6 +175,21 @@ flops and 43,096 generic cells on the logic as first built. The four pairs now t
 turn, which brought every figure within its aim. `logic/README.md`
 breaks the count down by module. A run costs about 38 s of CPU, nearly all of it Yosys.
 
+`make flow` takes the logic through the kit's stock OpenROAD flow (`logic/flow/`, platform
+ihp-sg13g2): synthesis with `read_slang`, floorplan at 35 % utilisation, timing-driven placement,
+clock tree, global routing with one timing repair, detailed routing on Metal2 to Metal5, and then
+times the routed logic at the slow and fast Liberty with extracted parasitics and a 5 % derate.
+Its one run (2026-12-21, 2 cores, a shared machine) placed 23,407 cells in a core of
+1,153,733 µm² with clocks of 8 ns (`clk`) and 4 ns (`clk250` and the eight `rx_clk`), and took
+100 s of synthesis, 165 s of placement, 17 s of clock tree and 335 s of global routing, after
+which the flow's own estimate gave +0.091 ns of setup and +0.053 ns of hold slack. Detailed
+routing then took 26 minutes to the end of its second iteration (pin access 4.5 minutes, then
+9,332 violations after the first iteration and 3,146 after the second), and the run was not
+carried to the end, so no routed figure exists yet. The flow is not part of `make check`: with
+more iterations to go it would run near an hour on 2 cores, which does not fit beside the lanes
+in CI's 60 minutes. Its three rows stand
+in `signoff/pending`.
+
 ### Simulation cost
 
 CPU seconds are ngspice's own analysis time, one thread a run. The lane holds about 3,100
@@ -195,44 +212,46 @@ interpolators and the deserializer; line B is a bench source). The first lane he
 | rx_clock_receiver, two | 2 × 16 |
 | tx_pod_driver, bias generators, preamp | 28 |
 
-The CI run above cost, in CPU seconds, with up to about twelve ngspice runs and the logic's
+The CI run above cost, in CPU seconds by ngspice's own count (which, with more runs than cores,
+includes time spent waiting for a core), with up to about twenty ngspice runs and the logic's
 simulations sharing the 8 cores:
 
 | Corner | Block figures | Training and scans | Trained segments | CPU s a simulated bit | Code-zero run | Lane bench |
 |---|---|---|---|---|---|---|
-| typical | 907 (lane bench) | 28 (lane), 37 (model) | 1,680 and 1,702 | 9.7 | 1,575 | 4,916 |
-| slow | 702 (model bench) | 30 (lane), 37 (model) | 1,327 and 1,302 | 7.5 | | 2,039 |
-| fast | 1,252 (lane bench) | 25 (lane), 36 (model) | 2,121 and 2,105 | 12.1 | | 4,878 |
+| typical | 1,423 (model bench) | 26 (lane), 31 (model) | 1,326, 1,321 and 1,294 | 9.7 | 1,053 | 4,032 |
+| slow | 1,231 (model bench) | 29 (lane), 39 (model) | 1,294 and 1,301 | 7.4 | | 2,104 |
+| fast | 1,672 (model bench) | 31 (lane), 45 (model) | 1,542, 1,583 and 1,577 | 11.6 | | 4,116 |
 
 The block figures are the decks that measure, at the corner, every figure the model reads and
 the timing of line B's bench sources. By deck in the CI run, in CPU seconds at typical, slow and
-fast: delay 402, 302 and 580; interpolator latency 202, 158 and 299; transmitter path 152, 118
-and 213; front end 88, 75 and 92; forwarded clock 38, 27 and 43; channel 20, 18 and 24; the DC
-sweeps and the driver under 2. Alone on the machine they cost about half as much (572, 388 and
-726 in all in the corner runs of 2026-12-21, on the same circuits). The `lane` and `model` benches of a corner
-share one measurement: the first to start measures and stores the figures under
-`build/block_figures/`, keyed by a hash of everything that decides them (the decks' sources,
-the netlist, every included file, the kit's set-up, the corner and the tool versions), and the
-other waits on the store's lock and reads them, printing the key and what the measurement cost.
-The planted model fault changes the netlist, so it measures its own. A whole sign-off thus runs
-the block decks twice a corner. Under CI's load they exceed the budget of 1,000 CPU seconds a
-corner at fast, and the lane's CPU a bit exceeds its budget of 6 at every corner; both stand in
-`signoff/pending`. An iteration of the lane costs about 29 ms alone, about 10 µs for each
-transistor, and the trained deck takes 129 to 167 time points a ns, because the clock and data
-edges of the two ends fall at unrelated times. The margin scans cost 9 CPU seconds of the
-model bench's training at each corner (3,592 of its 14,816 to 14,864 core clocks).
+fast: delay 698, 566 and 824 in two halves side by side; interpolator latency 225, 190 and 280 in
+two halves; transmitter path 248, 205 and 296; front end 144, 151 and 178; forwarded clock 52,
+58 and 51; channel 53, 56 and 40; the DC sweeps and the driver under 3. These ran in the first
+minutes of the run, with every bench starting at once; alone on the machine they cost about
+half as much (572, 388 and 726 in all in the corner runs of 2026-12-21, with the delay and
+interpolator decks each in one piece). The `lane` and `model` benches of a corner share one
+measurement: the first to start measures and stores the figures under `build/block_figures/`,
+keyed by a hash of everything that decides them (the decks' sources, the netlist, every included
+file, the kit's set-up, the corner and the tool versions), and the other waits on the store's
+lock and reads them, printing the key and what the measurement cost. The planted model fault
+changes the netlist, so it measures its own. A whole sign-off thus runs the block decks twice a
+corner. Under CI's load they exceed the budget of 1,000 CPU seconds a corner, and the lane's CPU
+a bit exceeds its budget of 6 at typical and fast; both stand in `signoff/pending`. An iteration
+of the lane costs about 29 ms alone, about 10 µs for each transistor, and the trained deck takes
+129 to 167 time points a ns, because the clock and data edges of the two ends fall at unrelated
+times. The margin scans cost 7.5 to 10.6 CPU seconds of the model bench's training at each corner
+(3,592 of its 14,912 core clocks at typical). The `delay` bench's 16 mismatch samples cost 35 to
+76 CPU seconds each, 851 in all.
 
-A whole `make check` runs the lane and model benches at three corners side by side, with the
-`delay`, `interp`, `sampler`, `channel` and `logic` benches and the planted faults, after the
-drawn block's own sign-off. The CI run above took 3,954 s, over the 60-minute budget (the run of
-commit f8d65d1 took 3,428 s). A second run, of commit 19d22ca (this one's documents and a
-comment later), gave every row the same figure and took 4,498 s, its fast lane's segments
-costing 2,530 and 2,588 CPU seconds. The slow lane ended 31 minutes into the run, the typical lane 39
-and the fast lane 49, and the planted faults took the last 17 minutes, with the model fault's
-three corners in two rounds. The trained lane at fast cost 2,121 CPU seconds a segment against
-1,677 in the unfinished CI run of commit 0a28c32, on the same circuits at codes one step apart,
-so most of the longer run is the load on the shared cores. The wall time is printed at the end of every CI run and stands in
-`signoff/pending`.
+A whole `make check` runs the tests beside the sign-off, and the lane and model benches at three
+corners side by side, with the `delay`, `interp`, `sampler`, `channel` and `logic` benches and
+the planted faults, after the drawn block's own sign-off. The CI run above took 2,998 s, within
+the 60-minute budget. Setting up and the drawn block's sign-off took the first 1.6 minutes (the
+tests ran on beside the slice's sign-off for another minute), the slice's rows 36.4 minutes (the
+slow, typical and fast lanes ended 29, 30 and 36 minutes into them) and the planted faults the
+last 12 minutes, with the model fault's three corners in two rounds. The run of commit 5f7975e, with two trained segments a corner, a whole receiver in the
+code-zero run, whole delay decks in the mismatch samples and the block decks in one piece, took
+3,954 s. The wall time is printed at the end of every CI run.
 
 ## Sign-off
 
@@ -246,8 +265,8 @@ signed off. The project is not signed off now: the slice's last line is SIGNOFF 
 every limit that is not yet met, and every part of the specification that is not built yet,
 stands in `signoff/pending` with its reason. CI prints that list on every run. In the CI run
 named under Results the drawn block gave SIGNOFF PASS, and the slice gave SIGNOFF OPEN with 31
-of its 34 rows met (the three open rows are the logic's place-and-route flow, not built yet) and
-its three planted faults caught.
+of its 34 rows met (the three open rows are the logic's place-and-route flow, which does not
+route clean yet and is not run in sign-off) and its three planted faults caught.
 
 ## Getting started
 
@@ -258,7 +277,7 @@ scikit-rf, cocotb, matplotlib, pytest from PyPI).
 | Command | What it does |
 |---|---|
 | `make lane` | sets up, runs the whole transistor lane at typical (`CORNER=slow` for another), shows each stage's line of the progress file as it ends, and prints its table |
-| `make check` | sets up, runs the tests and then `signoff run` whole (CI's command) |
+| `make check` | sets up, runs the tests beside `signoff run` whole (CI's command) |
 | `make bench BENCH=delay CORNER=slow` | one bench at one corner |
 | `make blocks` | the block check decks in `benches/blocks/` at typical |
 | `make crossed` | the `delay` bench and the block decks at the crossed corners, then the `interp` and `sampler` benches, once, outside CI |
@@ -266,6 +285,8 @@ scikit-rf, cocotb, matplotlib, pytest from PyPI).
 | `make layout-caps` | extracts the drawn block and prints the wiring capacitance of its clock nets and loaded nodes |
 | `make channel` | regenerates the channel ladders and the loss plot |
 | `make synth` | synthesises the logic with Yosys and times it with OpenSTA at the slow and fast Liberty, before placement |
+| `make flow` | places and routes the logic with the kit's OpenROAD flow and times it at slow and fast after routing, outside CI (`ODICIJ_FLOW_CORES`, default 2) |
+| `make scan-points` | reruns the model's margin-scan centre, edges and one dirty point on the transistor lane at typical, once, outside CI |
 | `make plots` | reruns the lane at one corner (`CORNER=typical` by default) and writes its pad-eye and bathtub plots and the margin-scan shmoo on its block figures, reruns the logic bench for the training trace, and draws the layout picture |
 
 `ODICIJ_JOBS` sets how many ngspice runs the lane bench keeps going at once (default 4).
