@@ -102,7 +102,7 @@ DELAY_PATTERN = (  # (bit, slot mode)
 DELAY_READ = (1, 2, 3, 4, 5, 6, 9, 10, 11, 12, 13, 14)
 DELAY_SWAP = 7
 DELAY_LEAD_SLOTS = 6
-# The codes run in two decks side by side. The lead slots of each repeat the end of the pattern
+# The codes run in two decks side by side. The leading slots of each repeat the end of the pattern
 # at the code before its first window (code 4 for the high codes), so every window follows the
 # same two slot modes and the same code step as in one run through all codes. The high deck's
 # time steps are not those of one run, which moves its pad edges by up to 1.3 ps at typical.
@@ -159,7 +159,7 @@ def delay_sources(part_codes, vdd):
                        for k, _, j in slots if k % 2 == parity]
             body += changing_line(f"{prefix.lower()}{m}", f"{prefix}{m}", changes, vdd)
     for bit in range(codes.COMP_BITS):
-        # the lead code is set from the start
+        # the leading code is set from the start
         changes = [(0.0, codes.thermometer(slots[0][1])[bit])]
         changes += [(slot_launch(k) + DELAY_CODE_LAG, codes.thermometer(code)[bit])
                     for k, code, j in slots if j == 0 and k >= DELAY_LEAD_SLOTS]
@@ -233,7 +233,7 @@ def read_delay_run(run, vdd, clkt, reads, pad):
     c_times, c_dirs = crossings.threshold_crossings(t, run.clkt, vdd / 2)
     running = t > slot_launch(DELAY_LEAD_SLOTS)
     if not np.any(running):
-        raise BenchError(f"delay deck of codes {run.codes[0]} to {run.codes[-1]}: the run stops in its lead slots")
+        raise BenchError(f"delay deck of codes {run.codes[0]} to {run.codes[-1]}: the run stops in its leading slots")
     pad_mid = (run.pad[running].max() + run.pad[running].min()) / 2
     p_times, p_dirs = crossings.threshold_crossings(t, run.pad, pad_mid)
 

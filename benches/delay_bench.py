@@ -8,6 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches.runner import BenchError, signoff_paths  # noqa: E402
 from measure import MeasureError, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,10 +27,6 @@ MOS_LIBRARIES = ("cornermoslv.lib", "cornermoshv.lib")
 MOS_SECTION = re.compile(r"mos_(tt|ss|ff|sf|fs)(_mismatch)?")
 VDD_PARAM = re.compile(r"^\s*\.param\s+vdd\s*=", re.IGNORECASE)
 ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
-
-
-class BenchError(Exception):
-    """A run of the delay bench that cannot give its figures."""
 
 
 def is_mismatch_sample(header_text):
@@ -97,16 +94,7 @@ def check_run(log_text, returncode, code0_only):
 
 def run(env):
     """Write and run the deck in the run folder; print its log and cost, and return its figures."""
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not env.get(name)]
-    if missing:
-        raise BenchError(f"environment lacks {', '.join(missing)}")
-    header = Path(env["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
-    run_dir = Path(env["SIGNOFF_DIR"]).resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"no file {path}")
-    run_dir.mkdir(parents=True, exist_ok=True)
+    header, netlist, run_dir = signoff_paths(env)
 
     header_text = header.read_text()
     if not any(VDD_PARAM.match(line) for line in header_text.splitlines()):

@@ -10,7 +10,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "logic" / "flow"))
 
-from run_flow import FlowError, cores_from_environment, figures, read_results, run  # noqa: E402
+from run_flow import STAGES, FlowError, cores_from_environment, figures, read_results, run  # noqa: E402
 from flow_reports import ReportError  # noqa: E402
 
 
@@ -19,11 +19,13 @@ def main(argv=None):
     parser.add_argument("--run-dir", default=os.environ.get("SIGNOFF_DIR", "build/flow"))
     parser.add_argument("--read-only", action="store_true",
                         help="read the reports of a finished run in --run-dir and run nothing")
+    parser.add_argument("--start", default=STAGES[0], choices=STAGES,
+                        help="first stage to run on the results already in --run-dir")
     args = parser.parse_args(argv)
     cores = cores_from_environment()
     print(f"flow: {cores} cores (ODICIJ_FLOW_CORES)", flush=True)
     run_dir = Path(args.run_dir).resolve()
-    result = read_results(run_dir) if args.read_only else run(run_dir, cores)
+    result = read_results(run_dir) if args.read_only else run(run_dir, cores, args.start)
     worst = result["worst"]
     print(f"flow: worst setup at {worst['setup'][1]}, worst hold at {worst['hold'][1]}")
     for line in figures(result, cores):

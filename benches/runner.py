@@ -40,8 +40,8 @@ class Context:
     lock: threading.Lock = field(default_factory=threading.Lock)
 
 
-def context_from_env(env=None):
-    env = os.environ if env is None else env
+def signoff_paths(env):
+    """The header, netlist and run folder that signoff hands a command, the folder made."""
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not env.get(name)]
     if missing:
         raise BenchError(f"environment lacks {', '.join(missing)}")
@@ -52,6 +52,12 @@ def context_from_env(env=None):
         if not path.is_file():
             raise BenchError(f"no file {path}")
     run_dir.mkdir(parents=True, exist_ok=True)
+    return header, netlist, run_dir
+
+
+def context_from_env(env=None):
+    env = os.environ if env is None else env
+    header, netlist, run_dir = signoff_paths(env)
     vdd = supply_voltage(env, header.read_text())
     return Context(root=Path(__file__).resolve().parent.parent, header=header, netlist=netlist,
                    run_dir=run_dir, vdd=vdd, corner=env.get("SIGNOFF_CORNER", "unnamed"),

@@ -76,7 +76,7 @@ def test_the_delay_parts_read_every_code_once_in_decks_of_one_length():
 
 
 def one_run_lead_up():
-    """{code: (code, pattern index) of the lead slots' span before its window} in one run through all codes."""
+    """{code: (code, pattern index) of the leading slots' span before its window} in one run through all codes."""
     slots = bf.delay_slots(bf.CODES)
     return {code: [(c, j) for _, c, j in slots[start - bf.DELAY_LEAD_SLOTS:start]]
             for code, start in ((code, bf.DELAY_LEAD_SLOTS + code * WINDOW) for code in bf.CODES)}
@@ -210,5 +210,5 @@ def test_delay_tables_refuse_a_run_that_stops_in_its_lead_slots():
     low, high = split_runs()
     short = high.time < bf.slot_launch(bf.DELAY_LEAD_SLOTS)
     high = bf.DelayRun(high.codes, high.time[short], high.i_wave[short], high.clkt[short], high.pad[short])
-    with pytest.raises(BenchError, match="lead slots"):
+    with pytest.raises(BenchError, match="leading slots"):
         bf.delay_tables([low, high], VDD)

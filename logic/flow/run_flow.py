@@ -1,21 +1,22 @@
-#!/usr/bin/env python3
 """odicij_logic through the kit's OpenROAD flow scripts, routed and timed at slow and fast."""
 
-import argparse
 import os
-import resource
 import shutil
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT / "logic" / "synth"))
 
 from flow_reports import (ReportError, design_summary, route_violations,  # noqa: E402
                           timing_summary, worst_over_corners)
+from synth import run_step as synth_step  # noqa: E402
+
+
+def run_step(name, command, log, cwd, env):
+    return synth_step(name, command, log, env=env, cwd=cwd, error=FlowError)
 
 CONFIG = HERE / "config.mk"
 TIMING_SCRIPT = HERE / "timing.tcl"
@@ -32,24 +33,6 @@ DEFAULT_CORES = 2
 
 class FlowError(RuntimeError):
     """A stage that did not run to a usable result."""
-
-
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def run_step(name, command, log, cwd, env):
-    """Run one step with its output in log, and return its wall and CPU seconds."""
-    wall, cpu = time.monotonic(), child_cpu()
-    with open(log, "w") as handle:
-        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=cwd,
-                                env=env)
-    wall, cpu = time.monotonic() - wall, child_cpu() - cpu
-    print(f"{name}: {wall:.1f} s wall, {cpu:.1f} s CPU (log {log})", flush=True)
-    if result.returncode != 0:
-        raise FlowError(f"{name} exited with {result.returncode}; see {log}")
-    return wall, cpu
 
 
 def cores_from_environment():
@@ -161,28 +144,3 @@ def figures(result, cores):
         lines.append(f"wall_s = {sum(wall for wall, _ in costs.values()):.0f}")
         lines.append(f"cpu_s = {sum(cpu for _, cpu in costs.values()):.0f}")
     return lines
-
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", type=Path, default=ROOT / "build" / "flow")
-    parser.add_argument("--start", default=STAGES[0],
-                        help="first stage to run on the results already in --out")
-    args = parser.parse_args()
-    cores = cores_from_environment()
-    print(f"flow: {cores} cores (ODICIJ_FLOW_CORES)", flush=True)
-    result = run(args.out.resolve(), cores, args.start)
-    worst = result["worst"]
-    print(f"flow: worst setup {worst['setup'][0]:.3f} ns ({worst['setup'][1]}), "
-          f"worst hold {worst['hold'][0]:.3f} ns ({worst['hold'][1]})")
-    for line in figures(result, cores):
-        print(line)
-    return 0
-
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except FlowError as error:
-        print(f"flow: {error}", file=sys.stderr)
-        sys.exit(1)

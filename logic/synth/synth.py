@@ -42,16 +42,17 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_step(name, command, log, env=None):
+def run_step(name, command, log, env=None, cwd=ROOT, error=SynthError):
     """Run one tool, keep its output in log, and return its wall and CPU seconds."""
     wall, cpu = time.monotonic(), child_cpu()
     with open(log, "w") as handle:
-        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=ROOT,
+        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=cwd,
                                 env=env)
     wall, cpu = time.monotonic() - wall, child_cpu() - cpu
-    print(f"{name}: {wall:.1f} s wall, {cpu:.1f} s CPU (log {log.relative_to(ROOT)})", flush=True)
+    shown = log.relative_to(ROOT) if log.is_relative_to(ROOT) else log
+    print(f"{name}: {wall:.1f} s wall, {cpu:.1f} s CPU (log {shown})", flush=True)
     if result.returncode != 0:
-        raise SynthError(f"{name} exited with {result.returncode}; see {log}")
+        raise error(f"{name} exited with {result.returncode}; see {log}")
     return wall, cpu
 
 
