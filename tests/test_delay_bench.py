@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from benches import delay_bench
-from ngspice_run import run_batch
+from ngspice_run import clkt_source, run_batch
 
 MODELS = "/kit/libs.tech/ngspice/models"
 
@@ -194,25 +194,7 @@ def test_command_needs_the_signoff_environment(tmp_path):
 
 # The deck's code-0 stretch on a CLKT of known edges
 
-I_RISE = 1.025e-9
-PERIOD = 1e-9
-RAMP = 30e-12
-STATIC = (250e-12, 260e-12)
-
-
-def clkt_source(even, odd, last_cycle=7):
-    """PWL of CLKT: cycle 3 even on both edges, 4 static then odd, 5 odd then static, others static."""
-    delays = {3: (even[0], even[1]), 4: (STATIC[0], odd[1]), 5: (odd[0], STATIC[1])}
-    points = [(0.0, 0.0)]
-    for cycle in range(last_cycle):
-        rise, fall = delays.get(cycle, STATIC)
-        start = I_RISE + cycle * PERIOD
-        for t, level in ((start + rise, 1.2), (start + PERIOD / 2 + fall, 0.0)):
-            points += [(t - RAMP / 2, 1.2 - level), (t + RAMP / 2, level)]
-    return "vclkt CLKT 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
-
-
-def run_code0_stretch(tmp_path, even, odd, **kwargs):
+def run_code0_stretch(tmp_path, even, odd, last_cycle=7):
     supply = tmp_path / "supply.spice"
     supply.write_text(".param vdd=1.2\n")
     source = delay_bench.DECK.read_text()
@@ -222,7 +204,7 @@ def run_code0_stretch(tmp_path, even, odd, **kwargs):
         ".param vdd=1.2",
         "vdd VDD 0 {vdd}",
         *re.findall(r"^(?:vi|ri) .*$", source, re.M),
-        clkt_source(even, odd, **kwargs),
+        clkt_source(even, odd, last_cycle),
         "rload CLKT 0 1meg",
         control,
         ".end",
