@@ -249,7 +249,9 @@ the planted faults, after the drawn block's own sign-off. The CI run above took 
 the 60-minute budget. Setting up and the drawn block's sign-off took the first 1.6 minutes (the
 tests ran on beside the slice's sign-off for another minute), the slice's rows 36.4 minutes (the
 slow, typical and fast lanes ended 29, 30 and 36 minutes into them) and the planted faults the
-last 12 minutes, with the model fault's three corners in two rounds. The run of commit 5f7975e, with two trained segments a corner, a whole receiver in the
+last 12 minutes, with the model fault's three corners in two rounds. A second run, of commit 5c98ea6 (the
+documents, the flow's script and two shared helpers later), gave every row the same figure and
+took 2,700 s. The run of commit 5f7975e, with two trained segments a corner, a whole receiver in the
 code-zero run, whole delay decks in the mismatch samples and the block decks in one piece, took
 3,954 s. The wall time is printed at the end of every CI run.
 
