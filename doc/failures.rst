@@ -491,7 +491,8 @@ Pad delays of one edge direction for each slot parity
 
 Even-slot rising edges late after a new even bit at slow
    At slow, code 0, an even-slot rising pad edge whose bit two slots back was 0 landed 18 ps
-   later than one after alternating bits (``tx_2to1_history`` block deck), while falling edges
+   later than one after alternating bits (``tx_2to1_history`` block deck, 2026-12-21, extracted
+   ``tx_cij_clock`` and every other block from its schematic), while falling edges
    and odd slots moved by less than 1 ps. The even bit has the low phase of CLKT, 500 ps, to get
    from the capture flop through the even latch to EB. The latch was a kit ``dllrq_1`` on CKL,
    which falls 129 ps after CLKT through the two local clock inverters, and its gate-to-output
@@ -734,6 +735,15 @@ Planted driver slip stopped the bench instead of failing its row
    bench gives 0.43 UI at slow, a catch by value, and 0.59 UI at typical with every deck run to
    its end (the healthy margins are 0.63 and 0.55 UI there).
 
+Routing the logic with the kit's flow (open)
+   The first run of ``make flow`` (2026-12-21, 2 cores, 35 % utilisation, 23,407 cells after
+   ABC's buffers were removed) met timing by the flow's own estimate after global routing
+   (+0.091 ns setup, +0.053 ns hold), but detailed routing left 9,332 violations after its first
+   iteration and 3,146 after its second, mostly Metal2 spacing and shorts, after 26 minutes. The
+   run was not carried to the end. Global routing's pin access alone took 233 s and detailed
+   routing repeats it. A higher layer adjustment on Metal2 to push wire onto the nearly empty
+   Metal4 and Metal5, one pin-access pass and a smaller die are not tried yet.
+
 Sign-off run time
 -----------------
 
@@ -772,6 +782,6 @@ Code-zero run simulated a receiver that it does not read
    The code-zero run gives only the crossing clusters at line A's receiver pad, yet it simulated
    the whole receive slice behind the pad, 1,562 CPU s at typical. It now ends line A in the
    receiver's pad load alone (termination, pad protection, preamp and samplers with their
-   clocks held low, Vref at the DAC's measured level), 1,278 fewer transistors. On the same
-   typical block figures and codes it took 726 CPU s, and the code-zero spread read 59.2 ps
+   clocks held low, Vref at the DAC's measured level), 1,278 fewer transistors. Run alone on the
+   same typical block figures and codes (2026-12-21, extracted ``tx_cij_clock``) it took 726 CPU s, and the code-zero spread read 59.2 ps
    against 59.8 ps with the whole receiver, the cluster centres within 0.8 ps.
