@@ -8,8 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import block_store
-from benches.runner import (MAX_STEP, UIC_OPTIONS, BenchError, deck_text, own_cpu, parallel_runs,
+from benches.runner import (MAX_STEP, UIC_OPTIONS, BenchError, deck_text, parallel_runs,
                             read_vectors, run_deck)
 from benches.stimulus import (CLOCK_PERIOD, CLOCK_RAMP, DATA_RAMP, I_START, LAUNCH, MODES, POWER_UP, TX_RESET, UI,
                               WORD_LOAD, driven, held, held_dc, level_points, line_b_pad_source, pwl, smooth,
@@ -1242,32 +1241,6 @@ def measure_blocks(ctx, jobs=None):
     blocks["tx"] = {"launch": LAUNCH, "de": path["de"], "do": path["do"],
                     "correction": launch_correction(path, blocks["delay"], ctx.vdd)}
     return blocks
-
-
-def shared_blocks(ctx, jobs=None, store=None):
-    """The corner's block figures from the tree's store, measured here if no other bench has
-    stored them under the same key; both ways they come back through blocks.json."""
-    cpu_start = own_cpu()
-    key, manifest = block_store.block_key(ctx.root, ctx.header, ctx.netlist, ctx.vdd)
-
-    def measure():
-        before = set(ctx.cpu)
-        blocks = measure_blocks(ctx, jobs)
-        decks = {name: ctx.cpu[name] for name in ctx.cpu if name not in before}
-        texts = {}
-        for name in decks:
-            try:
-                texts[name] = (ctx.run_dir / f"{name}.sp").read_text()
-            except OSError as error:
-                raise BenchError(f"cannot read back the block deck {name}: {error}") from None
-        block_store.check_deck_includes(texts, [ctx.root / name for name in block_store.INCLUDES],
-                                        ctx.header, ctx.netlist)
-        return blocks, decks
-
-    store = ctx.root / block_store.STORE if store is None else store
-    shared = block_store.shared_blocks(store, key, manifest, measure, load_blocks, blocks_text, ctx.run_dir)
-    shared.cpu_here = own_cpu() - cpu_start
-    return shared
 
 
 def block_cpu(ctx):

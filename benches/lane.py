@@ -48,19 +48,6 @@ def print_cpu(ctx, names):
     sys.stdout.flush()
 
 
-def print_block_source(ctx, shared):
-    """Where the block figures came from: measured by this bench, or read from the store."""
-    record = shared.record
-    if shared.measured_here:
-        print(f"block figures at {ctx.corner} measured here, key {shared.key}: {record['cpu_s']:.1f} CPU s of "
-              f"ngspice, {shared.cpu_here:.1f} CPU s in all; stored in {shared.folder}")
-    else:
-        print(f"block figures at {record['corner']} read from {shared.folder}, as measured by the bench in "
-              f"{record['measured_in']} ({record['finished']}), key {shared.key}: {record['cpu_s']:.1f} CPU s of "
-              f"ngspice there; {shared.cpu_here:.1f} CPU s here, after {record['waited_s']:.0f} s on its lock")
-    sys.stdout.flush()
-
-
 def print_notes(notes):
     for name, value in notes.items():
         text = f"{value:.6g}" if isinstance(value, (float, np.floating)) else str(value)
@@ -187,18 +174,12 @@ def main(argv=None):
         ctx = context_from_env()
         jobs = parallel_runs()
 
+        # Every bench measures its own block figures at its corner
         with Stage(ctx, "blocks"):
-            shared = block_figures.shared_blocks(ctx, jobs)
-        blocks = shared.blocks
-        print_block_source(ctx, shared)
+            blocks = block_figures.measure_blocks(ctx, jobs)
         print_tables(blocks)
-        summary = block_figures.block_figures(blocks)
-        print_figures(summary)
-        if shared.measured_here:
-            print_figures(block_figures.block_cpu(ctx))
-        else:
-            print_figures({"cpu_s_blocks": shared.cpu_here})
-        print_figures({"cpu_s_blocks_measured": shared.record["cpu_s"], "blocks_read": int(not shared.measured_here)})
+        print_figures(block_figures.block_figures(blocks))
+        print_figures(block_figures.block_cpu(ctx))
         block_figures.save_blocks(ctx, blocks)
 
         with Stage(ctx, "training"):

@@ -28,8 +28,9 @@ SAMPLER_THRESHOLD = 0.0
 
 # Each trained segment is a preamble, a window of the PRBS7 period and a flush, and runs until
 # its last bit is out of the deserializer. Three windows of 88 bits, at 0, 88 and 49, cover every
-# bit of the period at least once and most of them twice, in two different mode sequences, and
-# give 264 compared bits. Three short runs side by side keep the typical and fast lanes, which
+# bit of the period at least once and most of them twice. Line B starts at the same offset as
+# line A in every window, so a bit seen twice comes in the same mode sequence both times; the
+# bench prints the distinct bits of the period beside the count. Three short runs side by side keep the typical and fast lanes, which
 # cost the most CPU a bit, from finishing last alone. The slow lane simulates fastest and keeps
 # two whole periods, 64 bits apart, which cost 15 % less CPU than three windows.
 THREE_WINDOWS = ((0, 88), (88, 88), (49, 88))  # (start, length)
@@ -57,6 +58,7 @@ class Segment:
     first: int
     count: int
     tail: float
+    start: int = 0
 
 
 def trained_windows(corner):
@@ -75,7 +77,7 @@ def segment(name, codes, start, preamble, flush, tail, dc=None, length=None):
     bits_a, first, count = pattern(SEED_A, preamble, flush, start, length)
     bits_b, _, _ = pattern(SEED_B, preamble, flush, start, length)
     return Segment(name, codes["dc"] if dc is None else dc, codes["pc"], codes["vc"], bits_a, bits_b,
-                   first, count, tail)
+                   first, count, tail, start)
 
 
 def block_figure(blocks, section, name):
@@ -241,16 +243,31 @@ class Measured:
     compared: int
     first: int
     count: int
+    positions: frozenset = frozenset()
+
+
+def compared_positions(run, result, received):
+    """Positions in the PRBS7 period of the bits that a comparison counted."""
+    low = max(0, -result.lag)
+    high = min(len(run.bits_a), len(received) - result.lag)
+    if high - low != result.compared:
+        raise BenchError(f"{run.name}: {result.compared} bits compared, but bits {low} to {high - 1} "
+                         f"overlap at lag {result.lag}")
+    try:
+        return prbs.period_positions(run.start, run.first, low, high - low)
+    except MeasureError as error:
+        raise BenchError(f"{run.name}: {error}") from None
 
 
 def measure_segment(ctx, run, blocks):
     data, stop = run_lane(ctx, run, blocks)
     result, received = compared_bits(data, run, ctx.vdd)
+    positions = compared_positions(run, result, received)
 
     # Every sent bit that came through is compared; the eye and crossings fold the same bits
     first = max(1, -result.lag)
     count = min(len(run.bits_a), len(received) - result.lag) - first
-    return Measured(run, data, stop, result.errors, result.compared, first, count)
+    return Measured(run, data, stop, result.errors, result.compared, first, count, positions)
 
 
 def edge_reference(t, v, threshold, bits, first, count):
@@ -424,7 +441,8 @@ def segment_energy(m, vdd):
 
 
 def trained_figures(ctx, segments, blocks):
-    figures = {"bit_errors": sum(m.errors for m in segments), "bits_checked": sum(m.compared for m in segments)}
+    figures = {"bit_errors": sum(m.errors for m in segments), "bits_checked": sum(m.compared for m in segments),
+               "bits_checked_distinct": len(frozenset().union(*(m.positions for m in segments)))}
     for m in segments:
         figures[f"bits_checked_{m.run.name}"] = m.compared
         figures[f"bit_errors_{m.run.name}"] = m.errors

@@ -385,11 +385,8 @@ def main():
         jobs = parallel_runs({"ODICIJ_JOBS": os.environ.get("ODICIJ_JOBS", DEFAULT_JOBS)})
 
         with Stage(ctx, "blocks"):
-            shared = block_figures.shared_blocks(ctx, jobs)
-        blocks = shared.blocks
-        source = "measured here" if shared.measured_here else f"read from {shared.folder}"
-        print(f"block figures at {ctx.corner} {source}, key {shared.key}, {shared.record['cpu_s']:.1f} CPU s of "
-              "ngspice where measured")
+            blocks = block_figures.measure_blocks(ctx, jobs)
+        print(f"block figures at {ctx.corner}: {block_figures.block_cpu(ctx)['cpu_s_blocks']:.1f} CPU s of ngspice")
 
         with Stage(ctx, "training"):
             codes = lane_codes.trained_codes(blocks, ctx.run_dir, ctx.corner)

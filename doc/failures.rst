@@ -597,7 +597,8 @@ Vref's ripple with the data left out (open)
    after three or four ones (``make scan-points``, commit 91d9f76). VREF's mean on the lane is
    within 1 mV of the DAC's DC table, but it swings some 15 mV either side with the data, close
    to two DAC steps, and the model takes Vref at its DC level. The model does not carry the
-   ripple yet.
+   ripple yet, and the miss stands in ``signoff/pending`` (``vref_ripple``) until VREF is
+   decoupled at the preamp or the model carries the ripple as measured.
 
 Logic
 -----

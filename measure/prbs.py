@@ -53,3 +53,13 @@ def sent_bits(seed, periods=2, preamble=24, flush=24, start=0, length=None):
     period = prbs7(PERIOD, seed)
     index = (np.arange(-preamble, count + flush) + start) % PERIOD
     return SentBits(bits=period[index], first=preamble, count=count)
+
+
+def period_positions(start, preamble, first, count):
+    """Positions in the PRBS7 period of stream bits first to first + count - 1, for a stream whose
+    window starts at bit start of the sequence after a preamble of preamble bits."""
+    if not 0 <= start < PERIOD:
+        raise MeasureError(f"start must be 0 to {PERIOD - 1}, got {start}")
+    if preamble < 0 or first < 0 or count < 0:
+        raise MeasureError(f"bad stream range: preamble {preamble}, bits {first} to {first + count - 1}")
+    return frozenset(((np.arange(first, first + count) - preamble + start) % PERIOD).tolist())

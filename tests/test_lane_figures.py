@@ -1,3 +1,5 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -297,3 +299,39 @@ def test_sampling_figures_refuse_samplers_on_one_parity():
         lane_deck.sampling_figures(transistor, modelled)
     with pytest.raises(BenchError):
         lane_deck.sampling_figures({}, modelled)
+
+
+# Distinct bits of the PRBS7 period among those compared
+
+def compared_run(start, lag, received_length):
+    run = lane_deck.segment("trained0", {"dc": 4, "pc": 10, "vc": 39}, start, 8, 8, 6e-9, length=88)
+    low = max(0, -lag)
+    high = min(len(run.bits_a), received_length - lag)
+    result = SimpleNamespace(lag=lag, compared=high - low)
+    return run, result, np.zeros(received_length)
+
+
+def test_three_windows_cover_the_period_once_each_bit():
+    positions = [lane_deck.compared_positions(*compared_run(start, 0, 200))
+                 for start, _ in lane_deck.THREE_WINDOWS]
+    assert sum(len(p) for p in positions) == 3 * 104
+    assert len(frozenset().union(*positions)) == 127
+    # a window repeated at the same start adds no distinct bit
+    assert len(positions[0] | positions[0]) == len(positions[0]) == 104
+
+
+def test_compared_positions_follow_the_lag():
+    run, result, received = compared_run(0, 5, 60)
+    # bits 0 to 54 reach the 60 received ones; stream bit 8 is sequence bit 0
+    assert result.compared == 55
+    assert lane_deck.compared_positions(run, result, received) == frozenset(range(119, 127)) | frozenset(range(47))
+    run, result, received = compared_run(88, -3, 200)
+    assert lane_deck.compared_positions(run, result, received) == frozenset(
+        (k - 8 + 88) % 127 for k in range(3, 104))
+
+
+def test_compared_positions_refuse_a_count_that_the_lag_does_not_give():
+    run, result, received = compared_run(0, 0, 200)
+    result.compared += 1
+    with pytest.raises(BenchError):
+        lane_deck.compared_positions(run, result, received)

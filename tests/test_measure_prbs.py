@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.prbs import PERIOD, prbs7, sent_bits
+from measure.prbs import PERIOD, period_positions, prbs7, sent_bits
 
 
 def test_prbs7_period_and_balance():
@@ -76,3 +76,18 @@ def test_sent_bits_window_shorter_than_a_period():
     for length in (0, PERIOD + 1):
         with pytest.raises(MeasureError):
             sent_bits(seed=0x2A, periods=1, length=length)
+
+
+def test_period_positions_of_a_stream_range():
+    # preamble of 8 before a window from bit 100: stream bit 8 is sequence bit 100
+    assert period_positions(100, 8, 8, 30) == frozenset(list(range(100, PERIOD)) + [0, 1, 2])
+    assert period_positions(0, 8, 0, 8) == frozenset(range(119, PERIOD))
+    assert period_positions(0, 8, 8, 10) == frozenset(range(10))
+    assert len(period_positions(0, 8, 0, 143)) == PERIOD
+    assert period_positions(5, 0, 0, 0) == frozenset()
+
+
+def test_period_positions_refuses_a_bad_range():
+    for args in ((PERIOD, 8, 0, 10), (-1, 8, 0, 10), (0, -1, 0, 10), (0, 8, -3, 10), (0, 8, 0, -1)):
+        with pytest.raises(MeasureError):
+            period_positions(*args)

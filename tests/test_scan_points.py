@@ -1,6 +1,5 @@
 import json
 from pathlib import Path
-from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -320,8 +319,12 @@ def bench(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_CORNER", "typical")
     blocks = json.loads((CASES / "blocks_typical.json").read_text())
-    shared = SimpleNamespace(blocks=blocks, key="test", folder=tmp_path, record={"cpu_s": 0.0}, measured_here=False)
-    monkeypatch.setattr(sp.block_figures, "shared_blocks", lambda ctx, jobs: shared)
+
+    def measure_blocks(ctx, jobs):
+        ctx.cpu.update({name: 10.0 for name in sp.block_figures.BLOCK_DECKS})
+        return blocks
+
+    monkeypatch.setattr(sp.block_figures, "measure_blocks", measure_blocks)
     monkeypatch.setattr(sp.lane_codes, "trained_codes",
                         lambda blocks, run_dir, corner: {"dc": 4, "pc": 53, "vc": 38, "state": "READY",
                                                          "source": "a stand-in"})
