@@ -1,4 +1,5 @@
-// One lane: PRBS generator on clk250, 8:16 and FIFO in, checker, loop and encoders.
+// One lane: PRBS generator out to the 16:8, 8:16 and FIFO in, checker, loop and encoders.
+// The generator makes sixteen bits a core clock, and the shared 16:8 sends them on clk250.
 // The phase detector works on the word as it is read, and the pair takes that word and its
 // late votes to align the two lanes and count the code search's votes. The position search
 // walks the received PRBS state forward one bit a clock until it meets the generator's state,
@@ -10,12 +11,11 @@ module lane_logic #(
 ) (
   input  logic              clk,
   input  logic              reset,
-  input  logic              clk250,
-  input  logic              reset250,
   input  logic              rx_clk,
   input  logic              rx_reset,
 
-  output logic [7:0]        tx_data,
+  input  logic              tx_advance,
+  output logic [15:0]       tx_word,
   input  logic [7:0]        rx_data,
   input  logic [7:0]        rx_edge,
 
@@ -55,7 +55,7 @@ module lane_logic #(
   logic [6:0] tx_state;
 
   prbs7_generator #(.SEED(SEED)) generator (
-    .clk250, .reset250, .data(tx_data), .state(tx_state)
+    .clk, .reset, .advance(tx_advance), .word(tx_word), .state(tx_state)
   );
 
   // Receive
@@ -130,7 +130,8 @@ module lane_logic #(
   // Position search. The walk moves one bit a clock and the generator sixteen, so every step
   // gains 15 bits on the generator's state at the start. Every nonzero state lies on the
   // sequence, and 15 is prime to 127, so the two meet within 127 clocks; an all-zero word
-  // never does.
+  // never does. The state leads the bits on tx_data by the 16:8's latency, which is the same
+  // on every lane and drops out of the pair's difference.
   logic [6:0] walk;
   logic       searching;
 

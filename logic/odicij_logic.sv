@@ -1,5 +1,6 @@
 // Logic of the slice: eight lanes as four pairs, with a register bus.
-// Every lane runs its own PRBS, 16:8 and 8:16, checker and interpolator loop. Every pair runs
+// Every lane runs its own PRBS, 8:16, checker and interpolator loop, and one 16:8 takes the
+// lanes' sixteen-bit words from the core clock to eight bits a clk250 clock. Every pair runs
 // its own sequencer, alignment, code search and margin scan, and the pairs take the search's
 // vote in turn. Lanes 2p and 2p+1 form pair p, the even lane being lane A. Registers are read
 // one clock after the read strobe, and a scan point's three registers are latched together,
@@ -84,6 +85,15 @@ module odicij_logic #(
   reset_sync core_sync (.clk, .reset_in(reset), .reset_out(core_reset));
   reset_sync tx_sync (.clk(clk250), .reset_in(reset), .reset_out(tx_reset));
 
+  // Transmit words, lane 0 at [15:0]
+  logic [127:0]      tx_words;
+  logic              tx_advance;
+
+  tx_serializer_16to8 #(.LANES(8)) serializer (
+    .clk, .reset(core_reset), .clk250, .reset250(tx_reset), .words(tx_words),
+    .advance(tx_advance), .data(tx_data)
+  );
+
   // Lane signals
   logic [7:0]        running, valid, slipped, locked, position_done, position_found, stepping;
   logic [6:0]        last_bits [8];
@@ -143,9 +153,8 @@ module odicij_logic #(
     reset_sync rx_sync (.clk(rx_clk[lane]), .reset_in(reset), .reset_out(rx_reset[lane]));
 
     lane_logic #(.SEED(SEEDS[7*lane +: 7]), .LOCK_REVERSALS(LOCK_REVERSALS)) lane_unit (
-      .clk, .reset(core_reset), .clk250, .reset250(tx_reset),
-      .rx_clk(rx_clk[lane]), .rx_reset(rx_reset[lane]),
-      .tx_data(tx_data[8*lane +: 8]),
+      .clk, .reset(core_reset), .rx_clk(rx_clk[lane]), .rx_reset(rx_reset[lane]),
+      .tx_advance, .tx_word(tx_words[16*lane +: 16]),
       .rx_data(rx_data[8*lane +: 8]), .rx_edge(rx_edge[8*lane +: 8]),
       .recentre(recentre[PAIR]), .loop_enable(loop_enable[PAIR]),
       .loop_restart(loop_restart[PAIR]), .loop_kick(loop_kick[PAIR][lane % 2]),

@@ -1,32 +1,30 @@
-// PRBS7 (x^7 + x^6 + 1), eight bits a clock on clk250, bit 0 sent first
+// PRBS7 (x^7 + x^6 + 1), sixteen bits a clock, bit 0 sent first
 module prbs7_generator #(
   parameter logic [6:0] SEED = 7'h7F
 ) (
-  input  logic       clk250,
-  input  logic       reset250,
-  output logic [7:0] data,
-  output logic [6:0] state
+  input  logic        clk,
+  input  logic        reset,
+  input  logic        advance,
+  output logic [15:0] word,
+  output logic [6:0]  state
 );
-  // The byte just sent holds the generator's state: its last seven bits, the newest in state[0]
-  logic [14:0] sequence_bits;
+  // The word is the sixteen bits that follow the state, and it is sent while the state holds.
+  // state[0] is the newest bit before the word, and the seed is the state at reset.
+  logic [22:0] sequence_bits;
+  logic [6:0]  next_state;
 
   for (genvar k = 0; k < 7; k++) begin : earlier
-    assign state[k] = data[7 - k];
-    assign sequence_bits[k] = data[k + 1];
+    assign sequence_bits[k] = state[6 - k];
+    assign next_state[k] = sequence_bits[22 - k];
   end
 
-  for (genvar i = 0; i < 8; i++) begin : next_bits
+  for (genvar i = 0; i < 16; i++) begin : next_bits
     assign sequence_bits[i + 7] = sequence_bits[i + 1] ^ sequence_bits[i];
   end
 
-  // The seed is taken as the last seven bits sent before reset was released
-  logic [7:0] seed_byte;
-  for (genvar k = 0; k < 7; k++) begin : seeded
-    assign seed_byte[7 - k] = SEED[k];
-  end
-  assign seed_byte[0] = 1'b0;
+  assign word = sequence_bits[22:7];
 
-  always_ff @(posedge clk250 or posedge reset250)
-    if (reset250) data <= seed_byte;
-    else data <= sequence_bits[14:7];
+  always_ff @(posedge clk or posedge reset)
+    if (reset) state <= SEED;
+    else if (advance) state <= next_state;
 endmodule
