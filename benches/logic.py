@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Logic bench: training around the lane model, encoder steps and reset test in Icarus."""
+"""Logic bench: training around the lane model, encoder steps, transmitted bytes and reset test
+in Icarus."""
 
 import argparse
 import json
@@ -54,6 +55,8 @@ BENCH_PARAMETERS = {
     "TIMEOUT_VERIFY": 2048,
 }
 MAX_CYCLES = 30000
+# clk250 clocks after reset on which the reset test reads tx_data, as many as its 256 core clocks
+RESET_TRANSMIT_CLOCKS = 512
 
 # Four pairs a run; the nominal channel's own mode delay where none is given, every other
 # delay inside the code range unless named over-range. After READY the host runs the scans
@@ -272,12 +275,23 @@ def encoder_case(run_dir):
     return json.loads(result_file.read_text())
 
 
+def transmit_case(run_dir):
+    build_dir = Path(run_dir) / "transmit"
+    result_file = Path(run_dir) / "transmit.result.json"
+    result_file.unlink(missing_ok=True)
+    runner = runner_for(build_dir, "tb_transmit", extra_sources=[BENCH / "tb_transmit.sv"])
+    simulate(runner, build_dir, "tb_transmit", "test_transmit", {"ODICIJ_LOGIC_RESULT": str(result_file)})
+    return json.loads(result_file.read_text())
+
+
 def reset_case(run_dir):
     build_dir = Path(run_dir) / "reset"
     result_file = Path(run_dir) / "reset.result.json"
     result_file.unlink(missing_ok=True)
     runner = runner_for(build_dir, "odicij_logic")
-    simulate(runner, build_dir, "odicij_logic", "test_reset", {"ODICIJ_LOGIC_RESULT": str(result_file)})
+    simulate(runner, build_dir, "odicij_logic", "test_reset",
+             {"ODICIJ_LOGIC_RESULT": str(result_file),
+              "ODICIJ_LOGIC_TRANSMIT_CLOCKS": str(RESET_TRANSMIT_CLOCKS)})
     return json.loads(result_file.read_text())
 
 
@@ -380,9 +394,23 @@ def main(argv=None):
     if encoder["violations"] or encoder["wrong_codes"] or encoder["updates"] < 128:
         failed.append("encoder_one_step")
 
+    transmit = transmit_case(run_dir)
+    for case in transmit["cases"]:
+        starts = sorted({lane["start"] for lane in case["lanes"]}, key=lambda start: (start is None, start))
+        wrong = sum(lane["wrong"] for lane in case["lanes"])
+        print(f"# transmit {case['name']}: first byte at clk250 edge {starts} (due by "
+              f"{case['lanes'][0]['due']}), {wrong} wrong bytes")
+    # Every case checks at least a full period of the byte pattern on every lane
+    if (transmit["wrong_words"] or transmit["not_started"]
+            or min(lane["checked"] for case in transmit["cases"] for lane in case["lanes"]) < 127):
+        failed.append("transmit_prbs")
+
     reset = reset_case(run_dir)
     if reset["unknown_bits"]:
         failed.append("reset_unknown")
+    if reset.get("transmit_clocks") != RESET_TRANSMIT_CLOCKS:
+        print(f"# reset: tx_data seen on {reset.get('transmit_clocks')} clk250 clocks")
+        failed.append("reset_transmit_clocks")
     # The identity word proves that the test read the bus where it meant to
     if len(reset["registers"]) != 65 or reset["identity"] != 0x0D1C:
         print(f"# reset: {len(reset['registers'])} registers read, identity {reset['identity']}")
@@ -392,6 +420,8 @@ def main(argv=None):
     print(f"search_code_error = {figures['search_code_error']}")
     print(f"timeout_flagged = {figures.get('timeout_flagged', 0)}")
     print(f"reset_unknown_bits = {reset['unknown_bits']}")
+    print(f"tx_word_errors = {transmit['wrong_words']}")
+    print(f"tx_words_checked = {transmit['checked_words']}")
     print(f"encoder_step_violations = {encoder['violations']}")
     print(f"encoder_wrong_codes = {encoder['wrong_codes']}")
     print(f"training_step_violations = {training_steps}")

@@ -8,8 +8,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "logic"))
 
 from checks import (CheckError, clean_runs, decode_lines, fold, neighbours,  # noqa: E402
-                    one_step, prbs_phase, search_code_error, serpentine, thermometer_value,
-                    toggles, unknown_bits, vref_step, vref_too_soon)
+                    one_step, prbs7_bytes, prbs_phase, search_code_error, serpentine,
+                    thermometer_value, toggles, transmit_errors, unknown_bits, vref_step,
+                    vref_too_soon)
 from model.codes import interpolator_lines  # noqa: E402
 
 
@@ -203,3 +204,101 @@ def test_fold():
     assert fold(127) == 0
     assert fold(63) == 63
     assert fold(64) == -63
+
+
+# Transmitted bytes
+
+def transmitted(seed, idle, count, first_low=True):
+    """Bytes and edge kinds of a lane that idles, then sends count bytes from its seed."""
+    sent = [0] * idle + prbs7_bytes(seed, count)
+    low = [(index - idle) % 2 == 0 if first_low else (index - idle) % 2 == 1
+           for index in range(idle + count)]
+    return sent, low
+
+
+def test_prbs7_bytes_known_answer():
+    # Six zeros after an all-ones seed, then a one: bit 0 sent first
+    assert prbs7_bytes(0x7F, 4) == [0x40, 0x30, 0x14, 0x4F]
+    assert prbs7_bytes(0x35, 2) == [0xBD, 0xB1]
+    # 127 bytes hold the 127-bit period eight times over, so the pattern repeats after them
+    assert prbs7_bytes(0x35, 130)[127:] == prbs7_bytes(0x35, 3)
+
+
+def test_prbs7_bytes_rejects_bad_seed_and_count():
+    for seed in (0, 128, -1):
+        with pytest.raises(CheckError):
+            prbs7_bytes(seed, 4)
+    with pytest.raises(CheckError):
+        prbs7_bytes(0x7F, 0)
+
+
+def test_transmit_clean_start():
+    sent, low = transmitted(0x7F, 3, 40)
+    assert transmit_errors(sent, low, 0x7F, due=3) == (3, 0)
+    assert transmit_errors(sent, low, 0x7F, due=10) == (3, 0)
+    sent, low = transmitted(0x0E, 0, 40)
+    assert transmit_errors(sent, low, 0x0E, due=0) == (0, 0)
+
+
+def test_transmit_swapped_bytes_fail():
+    sent, low = transmitted(0x35, 2, 40)
+    swapped = sent[:2] + [sent[index ^ 1] for index in range(2, 42)]
+    start, wrong = transmit_errors(swapped, low, 0x35, due=4)
+    assert start == 2
+    assert wrong == sum(1 for index in range(2, 42) if swapped[index] != sent[index])
+    assert wrong >= 30
+
+
+def test_transmit_one_bit_shift_fails():
+    sent, low = transmitted(0x35, 2, 41)
+    bits = [(value >> n) & 1 for value in sent[2:] for n in range(8)]
+    for shifted in (bits[1:] + [0], [0] + bits[:-1]):
+        moved = sent[:2] + [sum(shifted[8 * index + n] << n for n in range(8))
+                            for index in range(40)]
+        start, wrong = transmit_errors(moved, low[:42], 0x35, due=4)
+        assert start == 2 and wrong >= 35
+
+
+def test_transmit_high_byte_first_fails():
+    # The right bytes, but the first taken on an edge that coincides with a core edge
+    sent, low = transmitted(0x4B, 2, 40, first_low=False)
+    assert transmit_errors(sent, low, 0x4B, due=4) == (2, 40)
+
+
+def test_transmit_other_lane_seed_fails():
+    sent, low = transmitted(0x4B, 2, 40)
+    start, wrong = transmit_errors(sent, low, 0x12, due=4)
+    assert start == 2 and wrong >= 35
+
+
+def test_transmit_late_or_missing_start_fails():
+    sent, low = transmitted(0x7F, 6, 40)
+    assert transmit_errors(sent, low, 0x7F, due=5) == (None, 41)
+    assert transmit_errors([0] * 20, [True, False] * 10, 0x7F, due=4) == (None, 16)
+
+
+def test_transmit_unknown_byte_counts_wrong():
+    sent, low = transmitted(0x7F, 2, 40)
+    sent[17] = None
+    assert transmit_errors(sent, low, 0x7F, due=2) == (2, 1)
+    # An unknown byte before the start is not idle
+    sent, low = transmitted(0x7F, 3, 40)
+    sent[0] = None
+    start, wrong = transmit_errors(sent, low, 0x7F, due=3)
+    assert start == 0 and wrong >= 38
+
+
+def test_transmit_rejects_garbled_input():
+    sent, low = transmitted(0x7F, 2, 20)
+    with pytest.raises(CheckError):
+        transmit_errors([], [], 0x7F, due=0)
+    with pytest.raises(CheckError):
+        transmit_errors(sent, low[:-1], 0x7F, due=2)
+    with pytest.raises(CheckError):
+        transmit_errors(sent[:-1] + [256], low, 0x7F, due=2)
+    with pytest.raises(CheckError):
+        transmit_errors(sent, low[:-1] + [2], 0x7F, due=2)
+    with pytest.raises(CheckError):
+        transmit_errors(sent, low, 0x7F, due=len(sent))
+    with pytest.raises(CheckError):
+        transmit_errors(sent, low, 0, due=2)

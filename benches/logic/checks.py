@@ -1,11 +1,13 @@
 """Figures of the logic bench: line decoding, one-step checks, search error, unknown bits, scan
-points and lane alignment."""
+points, lane alignment and the transmitted bytes."""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
+from measure import MeasureError  # noqa: E402
+from measure.prbs import prbs7  # noqa: E402
 from model.codes import INTERP_CODES, INTERP_UNITS, interpolator_lines  # noqa: E402
 
 
@@ -184,3 +186,42 @@ def fold(difference, period=PRBS7_PERIOD):
     """A difference modulo the period, into -(period // 2)..period // 2."""
     difference %= period
     return difference - period if difference > period // 2 else difference
+
+
+def prbs7_bytes(seed, count):
+    """The first count bytes of PRBS7 after a seed (newest seed bit in bit 0), bit 0 first."""
+    if not isinstance(count, int) or count < 1:
+        raise CheckError(f"byte count {count!r} is not a positive number")
+    try:
+        bits = prbs7(8 * count, seed)
+    except MeasureError as error:
+        raise CheckError(str(error)) from None
+    return [sum(int(bit) << n for n, bit in enumerate(bits[8 * index:8 * index + 8]))
+            for index in range(count)]
+
+
+def transmit_errors(sent, low_edges, seed, due):
+    """(start, wrong) of one lane's tx_data, taken after every clk250 edge from reset on.
+
+    low_edges[j] is true when edge j fell between two core edges. Bytes are zero (idle) up to
+    the start, which must come on a low edge by sample due. From there every byte must be the
+    next of the PRBS7 from the seed, a low byte on every low edge. An unknown byte (None) is
+    never right. A lane not started by due has every byte from due on wrong, and start None."""
+    sent, low_edges = list(sent), list(low_edges)
+    if not sent or len(sent) != len(low_edges):
+        raise CheckError(f"{len(sent)} bytes against {len(low_edges)} edge kinds")
+    if any(value is not None and (not isinstance(value, int) or not 0 <= value < 256)
+           for value in sent):
+        raise CheckError("a sent value is not a byte")
+    if any(kind not in (0, 1) for kind in low_edges):
+        raise CheckError("an edge kind is neither low nor high")
+    if not isinstance(due, int) or not 0 <= due < len(sent):
+        raise CheckError(f"start due at {due!r} lies outside {len(sent)} bytes")
+    start = next((index for index, value in enumerate(sent) if value != 0), None)
+    reference = prbs7_bytes(seed, len(sent))
+    if start is None or start > due:
+        return None, len(sent) - due
+    wrong = sum(1 for index in range(start, len(sent))
+                if sent[index] != reference[index - start]
+                or bool(low_edges[index]) != ((index - start) % 2 == 0))
+    return start, wrong

@@ -30,7 +30,8 @@ module tb_top #(
   output logic [47:0]  queue_level,
   output logic [7:0]   underflow
 );
-  logic clk250 = 1'b0;
+  // Edge-aligned, both rising at 4 ns
+  logic clk250 = 1'b1;
   initial clk = 1'b0;
   always #4 clk = ~clk;
   always #2 clk250 = ~clk250;

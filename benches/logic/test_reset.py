@@ -1,5 +1,5 @@
 """Reset test: every output of the logic must be known while reset is applied and on every clock
-after it, and every register must read known bits."""
+after it, tx_data on every clk250 clock, and every register must read known bits."""
 
 import json
 import os
@@ -26,6 +26,13 @@ ADDRESSES = [16 * pair + register for pair in range(4) for register in range(16)
 
 def count_unknown(dut):
     return {name: unknown_bits(str(getattr(dut, name).value)) for name in OUTPUTS}
+
+
+async def transmit_unknown(dut, clocks, counts):
+    # tx_data after every clk250 edge, both the ones between core edges and the shared ones
+    for _ in range(clocks):
+        await FallingEdge(dut.clk250)
+        counts.append(unknown_bits(str(dut.tx_data.value)))
 
 
 async def receive_clocks(dut):
@@ -55,6 +62,9 @@ async def outputs_known_after_reset(dut):
     dut.bus_read.value = 0
     await FallingEdge(dut.clk)
     dut.reset.value = 0
+    transmit = []
+    transmit_clocks = int(os.environ["ODICIJ_LOGIC_TRANSMIT_CLOCKS"])
+    transmit_watch = cocotb.start_soon(transmit_unknown(dut, transmit_clocks, transmit))
 
     # One read a clock from the first clock on; each value shows on the clock after its strobe
     after = dict.fromkeys(OUTPUTS, 0)
@@ -72,7 +82,10 @@ async def outputs_known_after_reset(dut):
         if pending is not None:
             dut.bus_address.value = pending
 
+    await transmit_watch
+    after["tx_data_clk250"] = sum(transmit)
+
     result = {"during_reset": during, "after_reset": after, "registers": registers,
-              "identity": registers.get(f"{0xFF:#04x}"),
+              "identity": registers.get(f"{0xFF:#04x}"), "transmit_clocks": len(transmit),
               "unknown_bits": sum(during.values()) + sum(after.values())}
     Path(os.environ["ODICIJ_LOGIC_RESULT"]).write_text(json.dumps(result))
