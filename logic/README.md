@@ -2,8 +2,9 @@
 
 The slice's logic is synthesisable SystemVerilog at 125 MHz (`clk`) for eight lanes as four
 pairs. Lanes 2p and 2p+1 form pair p, and the even lane is lane A. Each lane runs its own PRBS7
-generator, eight bits a clock in the 250 MHz transmit domain (`clk250`, edge-aligned with
-`clk`), its own 8:16 deserializer and Gray-coded FIFO from its RXCLK250, a self-synchronising
+generator, sixteen bits a core clock, which a 16:8 shared by all lanes sends eight bits a clock
+in the 250 MHz transmit domain (`clk250`, edge-aligned with `clk`). Each lane also runs its own
+8:16 deserializer and Gray-coded FIFO from its RXCLK250, a self-synchronising
 PRBS7 checker, an Alexander phase detector and a second-order bang-bang loop that sets its
 6-bit interpolator code. Each pair runs a sequencer, the alignment of its two lanes, the
 compensation-code search and the margin scan. The top level is `odicij_logic`.
@@ -15,7 +16,7 @@ compensation-code search and the margin scan. The top level is `odicij_logic`.
 | `clk` | 1 | | 125 MHz core clock |
 | `clk250` | 1 | | 250 MHz transmit clock, edge-aligned with `clk` |
 | `reset` | 1 | any | asynchronous, released on each domain's own clock |
-| `tx_data` | 64 | `clk250` | eight bits a lane, lane n at [8n+7:8n], bit 0 sent first |
+| `tx_data` | 64 | `clk250` | eight bits a lane, lane n at [8n+7:8n], bit 0 sent first, zero until the transmit path starts |
 | `rx_clk` | 8 | | each lane's RXCLK250 |
 | `rx_data`, `rx_edge` | 64 each | `rx_clk` | eight data and eight edge samples a lane, bit 0 the earliest |
 | `data_units`, `edge_units` | 128 each | `clk` | T0..T15 of each lane's data and edge interpolators |
@@ -30,6 +31,26 @@ interpolator's SI and the edge interpolator's SQ are the same line, and Yosys dr
 one flop.
 
 ## Lane
+
+The generator holds a 7-bit PRBS7 state (x^7 + x^6 + 1), reset to the lane's seed, and its
+word is the sixteen bits that follow that state, bit 0 first. The state moves on by sixteen
+bits every core clock. The 16:8 sends the word's low byte on the clk250 edge between two core
+edges and its high byte on the next clk250 edge, which coincides with the core edge that moves
+the generator on and so still sees the old word. To tell the two edges apart, the transmit
+side compares a core-clock toggle with the toggle it took on its previous edge, and they differ
+only on the edge in between. This is the transmit path's one crossing from `clk` to `clk250`,
+and with the clocks edge-aligned it is timed like any other path, in the 4 ns from a core edge
+to the next clk250 edge. The `tx_data` flops are the only byte registers, and the whole
+16:8 costs 69 flops: 64 for `tx_data`, three on the core side and two on the transmit side.
+
+The two reset synchronisers can release in either order, for example when one clock starts
+late. The core side therefore registers the transmit side's reset and starts its toggle only
+once that reset has gone, and the generators move on from the clock after. Until then the
+transmit side sends zero bytes, which PRBS7 never contains, and its first data byte is always
+the low byte of the word that follows the seed. With both clocks running it comes on the ninth
+clk250 edge at the latest after reset is released: two core clocks for the synchroniser, one
+to register the transmit reset, one for the first toggle, and the edge in between. For seed
+0x7F the first bytes are 0x40, 0x30, 0x14 and 0x4F.
 
 The checker predicts every bit from the seven before it, so it needs no lock. One wrong bit
 is counted up to three times, because it also spoils the next two predictions.
@@ -66,9 +87,10 @@ written.
 Each lane's divider and FIFO start on their own, so the two lanes' words are misaligned by any
 number of bits. After lock and after every FIFO re-centre, both lanes wait for two clean words,
 and the received PRBS state of each lane is walked forward one bit a clock until it meets its
-generator's state. The pair counts the steps that one lane takes while the other does not, 15
-bits modulo 127 each, and that difference (folded into -63..63) delays the newer lane by up to 31
-bits. Only the delayed lane needs its last two words, so the pair keeps one history of data and
+generator's state, which moves sixteen bits a core clock. The pair counts the steps that one
+lane takes while the other does not, 15 bits modulo 127 each, and that difference (folded into -63..63) delays the newer lane by up to 31
+bits. Every generator's state leads its lane's bits on `tx_data` by the same 16:8 latency, so
+that latency drops out of the difference. Only the delayed lane needs its last two words, so the pair keeps one history of data and
 late votes for whichever lane it delays, and the other lane's window is its word as read. A pair whose data stays dirty after lock is kicked again.
 
 After lock and alignment the pair runs VREF_CENTER once at compensation code 0, so that the
@@ -261,7 +283,16 @@ bits queued ahead of each lane, and the lane takes 2 a clock.
 | lanes_2_bits_apart | lane B starts 2 bits ahead | restarted from READY by the host, then as nominal |
 | over_range_200ps | mode delay 200 ps, beyond code 9 | time-out in CODE_SEARCH |
 | encoder | codes 0 to 63 and back, through the wrap | every line matches `model/codes.py`, one unit line and one sign line at most a step |
-| reset | reset with every clock running | no output bit is x or z while reset is applied and on each of the 256 clocks after it, and all 64 registers of the four pairs and 0xFF read known bits (0xFF reads 0x0D1C) |
+| transmit | reset released at 1, 3, 5 and 7 ns after a core edge with both clocks running, `clk250` started 5 and 6 core clocks late, `clk` 3 and 6 late, both 4 late | on every lane, zero bytes until the first data byte by the ninth clk250 edge after the clocks run and reset is released, then every byte of the lane's PRBS7 from its seed, each low byte on an edge between two core edges, for 300 clk250 edges in all |
+| reset | reset with every clock running | no output bit is x or z while reset is applied and on each of the 256 clocks after it, `tx_data` also on each of the 512 clk250 clocks after it, and all 64 registers of the four pairs and 0xFF read known bits (0xFF reads 0x0D1C) |
+
+The transmit case runs in its own shell (`benches/logic/tb_transmit.sv`), whose edge-aligned
+clocks the bench can hold off, so that either reset synchroniser can release first. The bench
+takes every lane's byte half a clk250 period after each edge, with `clk` telling a shared edge
+(still high) from one in between (low), and compares it with `measure/prbs.py`'s PRBS7 from the
+lane's `SEED`. A byte that differs, is unknown, or comes on the wrong kind of edge counts as
+wrong, and so does every byte of a lane that has not started by its ninth edge.
+`tx_word_errors` is the sum over all lanes and cases.
 
 On every clock of the training runs the bench decodes every lane's interpolator lines, Vref code
 and thermometer code. An update that moves more than one unit line and one sign line, more than
@@ -303,22 +334,18 @@ there the scan's choice between them is no better than the offset grid.
 
 The figures below are from one run of `python3 benches/logic.py` (RTL in Icarus 13 with
 cocotb 2.1, around the model with the typical block figures). They are RTL and model figures,
-with no transistor in the loop, on commit 97c1fbe (2026-12-21). The two training simulations
-ran 35,291 core clocks in all, and the whole run cost 173 CPU seconds.
+with no transistor in the loop, on commit 94dfb7b (2026-12-22). The two training simulations
+ran 35,491 core clocks in all, and the whole run cost 358 CPU seconds.
 
 | Figure | Value | Limit |
 |---|---|---|
-| `trained_nominal` | 1 (code 4 against the model's best 4, PC 51, Vref code 38) | 1 |
-| `search_code_error` | 0 (over the nominal channel, 20, 100 and 120 ps, and the three offset pairs) | ≤ 1 |
+| `trained_nominal` | 1 (code 4 against the model's best 4, PC 53, Vref code 38) | 1 |
+| `search_code_error` | 1 (lanes_8_bits_apart, code 2 against the model's best 3) | ≤ 1 |
 | `timeout_flagged` | 1 (200 ps channel, 10 search rounds, time-out in CODE_SEARCH) | 1 |
 | `reset_unknown_bits` | 0 | 0 |
+| `tx_word_errors` | 0 (of 20,704 bytes checked) | |
 | `failed_cases` | 0 | 0 |
 | one-step violations of the encoder, lines, Vref (steps and pace) and thermometer | 0, 0, 0 and 0 | |
-
-Every case trained to the model's best code, as below. On commit d438a06, with candidate scans
-of ±16 offsets, the 20 ps channel trained to code 2 although the vote and the model gave 1,
-and the typical block figures of the lane trained to code 5 where both gave 4 (see the design
-failures).
 
 | Case | Vote | Trained | Model's best |
 |---|---|---|---|
@@ -328,13 +355,22 @@ failures).
 | skew_120ps | 8 | 8 | 8 |
 | lanes_1_bit_apart | 4 | 4 | 4 |
 | lanes_2_bits_apart, after its restart | 4 | 4 | 4 |
-| lanes_8_bits_apart | 3 | 3 | 3 |
+| lanes_8_bits_apart | 2 | 2 | 3 |
 
-The nominal case's first scan read its 35 points with only the corrupted point dirty (255
-errors), an eye of 7 offsets by 5 Vref codes around the trained Vref 38, and frozen codes 52
-and 52. With the old settle of 10 clocks the same point read 174 errors and the point after it
-82. On the RTL before these repairs, the restart of lanes_2_bits_apart moved both lanes'
-interpolator lines and Vref by more than one step in an update.
+On commit 97c1fbe, before the 16:8, every case trained to the model's best code, and
+lanes_8_bits_apart took code 3. The same second training run with the shell's old clock phase
+also gave code 2, so the change comes from what the lanes now send after reset (zero bytes,
+then the PRBS7 from the seed), presumably through the bits that the model's noise falls on. On that case's 40 ps channel the model makes code 3 only 3.7 ps wider than
+code 2 (0.762 against 0.754 UI), well under one interpolator offset. On commit d438a06, with
+candidate scans of ±16 offsets, the 20 ps channel trained to code 2 although the vote and the
+model gave 1, and the typical block figures of the lane trained to code 5 where both gave 4
+(see the design failures).
+
+The nominal case's first scan read its 35 points with only the corrupted point dirty, an eye
+of 7 offsets by 5 Vref codes around the trained Vref 38, and frozen codes 51 and 52. With the
+old settle of 10 clocks the same point read 174 errors and the point after it 82. On the RTL
+before these repairs, the restart of lanes_2_bits_apart moved both lanes' interpolator lines
+and Vref by more than one step in an update.
 
 A case that does not train has no code distance, and `search_code_error` is then printed as 10.
 With early and late swapped in the phase detector, no pair locks, every case times out in
@@ -344,20 +380,22 @@ CDR_LOCK and `trained_nominal` reads 0.
 
 `make synth` (`logic/synth/synth.py`) counts the flops and generic cells after Yosys's `synth`,
 maps to the kit's cells against the slow Liberty and times the netlist with OpenSTA at the slow
-and fast Liberty. On commit 97c1fbe (2026-12-21) it gave:
+and fast Liberty. On commit be7c410 (2026-12-22) it gave:
 
 | Figure | Value | Aim |
 |---|---|---|
-| Flops | 3,737 | ≤ 4,000 |
-| Generic cells (Yosys `synth`) | 23,613 | ≤ 25,000 |
-| Mapped cells (slow Liberty) | 26,620 | |
-| Area | 413,612 µm² | |
-| Worst setup / hold slack, slow (1.08 V, 125 °C) | 0.799 / 0.277 ns | ≥ 0 |
-| Worst setup / hold slack, fast (1.32 V, -40 °C) | 2.650 / 0.118 ns | ≥ 0 |
+| Flops | 3,798 | ≤ 4,000 |
+| Generic cells (Yosys `synth`) | 23,785 | ≤ 25,000 |
+| Mapped cells (slow Liberty) | 27,597 | |
+| Area | 421,308 µm² | |
+| Worst setup / hold slack, slow (1.08 V, 125 °C) | 1.407 / 0.277 ns | ≥ 0 |
+| Worst setup / hold slack, fast (1.32 V, -40 °C) | 3.014 / 0.118 ns | ≥ 0 |
 
-On commit 0e18c3d, with a vote in every pair and Vref stepped every clock, the same flow gave
+On commit 97c1fbe, before the 16:8, it gave 3,737 flops, 23,613 generic cells, 26,620 mapped
+cells, 413,612 µm², and setup slack of 0.799 ns at slow and 2.650 ns at fast. On commit 0e18c3d, with a vote in every pair and Vref stepped every clock, the same flow gave
 3,972 flops, 26,788 generic cells, 29,611 mapped cells, 466,755 µm², and setup slack of
-0.776 ns at slow. A run costs about 38 s of CPU, nearly all of it Yosys.
+0.776 ns at slow. A run costs about 40 to 55 s of CPU, nearly all of it Yosys (55 s on
+be7c410).
 
 By module with the hierarchy kept (`read_slang --keep-hierarchy`, `synth`), in generic cells and
 flops for all instances, before (0e18c3d) and after (d438a06):
@@ -381,12 +419,17 @@ flops for all instances, before (0e18c3d) and after (d438a06):
 | `reset_sync` | 10 | 20 | 20 | 20 | 20 |
 
 These add up to 26,590 and 23,105 cells, a little under the flat counts, where ABC maps the
-whole design at once. Sharing the vote saved about 3,300 cells and 240 flops. The shared vote
+whole design at once. The 16:8 (be7c410) brings `prbs7_generator` to 192 cells and 56 flops for
+its 8 instances, and `tx_serializer_16to8` (1 instance) adds 137 cells and 69 flops, so the same
+count gives 23,303 cells and 3,798 flops in all. Sharing the vote saved about 3,300 cells and 240 flops. The shared vote
 registers the owner's windows (66 flops) before it counts them, so that the pair's shifter and
 the vote's multiplexer end at a flop. The path through the shifter into the counts was the
-worst one at slow before. The worst now runs from the transmit PRBS state (`clk250`) through a
-lane's position search into the pair's position difference, in the half period up to the next
-core clock.
+worst one at slow before. Until the 16:8 the worst ran from the transmit PRBS state, then on
+`clk250`, through a lane's position search into the pair's position difference, in the half
+period up to the next core clock. With the generators on `clk` that path has a whole clock.
+The worst at slow now runs from a lane's FIFO read pointer through the storage read and the
+phase detector into the loop's registered vote (1.407 ns), and the worst of the 16:8's paths
+into `clk250` (the toggle into `tx_data`) has 2.082 ns in its 4 ns.
 
 The other large blocks were looked at and left as they are. `margin_scan` is mostly its point
 registers (offset, Vref, errors and a 16-bit count latched together for the host), the span
