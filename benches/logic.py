@@ -422,6 +422,7 @@ def main(argv=None):
     print(f"reset_unknown_bits = {reset['unknown_bits']}")
     print(f"tx_word_errors = {transmit['wrong_words']}")
     print(f"tx_words_checked = {transmit['checked_words']}")
+    print(f"transmit_failed = {int('transmit_prbs' in failed)}")
     print(f"encoder_step_violations = {encoder['violations']}")
     print(f"encoder_wrong_codes = {encoder['wrong_codes']}")
     print(f"training_step_violations = {training_steps}")
