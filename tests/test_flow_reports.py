@@ -11,7 +11,8 @@ sys.path.insert(0, str(ROOT / "logic" / "flow"))
 
 from flow_reports import (ReportError, design_summary, route_violations,  # noqa: E402
                           timing_summary, worst_over_corners)
-from run_flow import FlowError, cores_from_environment, figures, read_results  # noqa: E402
+from run_flow import (WORK_ENTRIES, FlowError, clear_work_area, cores_from_environment,  # noqa: E402
+                      figures, read_results)
 
 PLACE = Path("ihp-sg13g2") / "odicij_logic" / "base"
 
@@ -149,6 +150,33 @@ def test_timing_partially_unannotated_driver_raises():
         timing_summary(text)
 
 
+def test_timing_partially_unannotated_driver_with_its_loads_raises():
+    text = read("timing.rpt").replace(
+        "Found 0 partially unannotated drivers.",
+        "Found 2 partially unannotated drivers.\n"
+        "partially clkbuf_0_rx_clk[7]/X loads 8\n"
+        "load clkbuf_3_0_0_rx_clk[7]/A\n"
+        "load clkbuf_3_1_0_rx_clk[7]/A\n"
+        "partially rx_clk[7] loads 1\n"
+        "load clkbuf_0_rx_clk[7]/A")
+    with pytest.raises(ReportError, match=r"2 drivers partly .*\(3 load pins"):
+        timing_summary(text)
+
+
+def test_timing_load_line_under_an_unannotated_driver_raises():
+    text = read("timing.rpt").replace("clkload0/X loads 0",
+                                      "clkload0/X loads 0\nload _27445_/A")
+    with pytest.raises(ReportError, match="load pin"):
+        timing_summary(text)
+
+
+def test_timing_load_line_without_a_driver_raises():
+    text = read("timing.rpt").replace("Found 0 partially unannotated drivers.",
+                                      "Found 0 partially unannotated drivers.\nload _27445_/A")
+    with pytest.raises(ReportError, match="load pin"):
+        timing_summary(text)
+
+
 def test_timing_missing_parasitics_section_raises():
     text = read("timing.rpt").replace("== parasitics\n", "")
     with pytest.raises(ReportError):
@@ -232,6 +260,25 @@ def test_bench_prints_the_rows_of_a_finished_run(tmp_path):
                             cwd=ROOT)
     assert result.returncode == 0, result.stderr
     assert "setup_slack_ns = -0.123" in result.stdout.splitlines()
+
+
+def test_clear_work_area_keeps_the_folder_and_other_files(tmp_path):
+    work_area(tmp_path)
+    (tmp_path / "objects" / PLACE).mkdir(parents=True)
+    (tmp_path / "steps").mkdir()
+    (tmp_path / "steps" / "route.log").write_text("route")
+    (tmp_path / "command.log").write_text("bench log")
+    (tmp_path / "header.spice").write_text("* header")
+    clear_work_area(tmp_path)
+    assert tmp_path.is_dir()
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["command.log", "header.spice"]
+    assert (tmp_path / "command.log").read_text() == "bench log"
+    assert not any((tmp_path / name).exists() for name in WORK_ENTRIES)
+
+
+def test_clear_work_area_on_an_empty_folder(tmp_path):
+    clear_work_area(tmp_path)
+    assert list(tmp_path.iterdir()) == []
 
 
 # Cores

@@ -94,23 +94,33 @@ def timing_summary(text):
     sections = _sections(text)
     found = {}
     listed = {"unannotated": [], "partially": []}
+    bare_loads = 0
+    previous = None
     for line in _section(sections, "parasitics"):
         match = re.fullmatch(r"Found (\S+) (unannotated|partially unannotated) drivers\.", line)
         if match:
             found[match.group(2).split()[0]] = _count(match.group(1))
+            previous = None
+            continue
+        match = re.fullmatch(r"load (\S+)", line)
+        if match:
+            if previous != "partially":
+                raise ReportError(f"load pin without a partially annotated driver: {line!r}")
+            bare_loads += 1
             continue
         match = re.fullmatch(r"(unannotated|partially) (\S+) loads (\S+)", line)
         if not match:
             raise ReportError(f"unparsed line in the parasitics section: {line!r}")
         listed[match.group(1)].append((match.group(2), _count(match.group(3))))
+        previous = match.group(1)
     for kind, label in (("unannotated", "unannotated"), ("partially", "partially unannotated")):
         if kind not in found:
             raise ReportError(f"the parasitics section gives no count of {label} drivers")
         if found[kind] != len(listed[kind]):
             raise ReportError(f"{found[kind]} {label} drivers counted, {len(listed[kind])} listed")
     if listed["partially"]:
-        raise ReportError(f"{len(listed['partially'])} drivers partly without parasitics, "
-                          f"first {listed['partially'][0][0]}")
+        raise ReportError(f"{len(listed['partially'])} drivers partly without parasitics "
+                          f"({bare_loads} load pins without), first {listed['partially'][0][0]}")
     loaded = [name for name, loads in listed["unannotated"] if loads]
     if loaded:
         raise ReportError(f"{len(loaded)} drivers with loads but no parasitics after extraction, "

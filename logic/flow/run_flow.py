@@ -29,6 +29,9 @@ LIBERTY = {
 # Make targets of the stock flow, in order; "route" holds detailed routing and the fill cells
 STAGES = ("synth", "floorplan", "place", "cts", "grt", "route")
 DEFAULT_CORES = 2
+# What a run writes in its folder: the stock flow's four trees, the stage logs, the tools'
+# home folders and the timing report
+WORK_ENTRIES = ("logs", "objects", "reports", "results", "steps", "xdg", "timing.rpt")
 
 
 class FlowError(RuntimeError):
@@ -56,6 +59,19 @@ def read_report(path, parse, *more):
         raise FlowError(f"{path}: {error}") from error
 
 
+def clear_work_area(out):
+    """Remove an earlier run's entries from out, and keep everything else in it.
+
+    Sign-off runs the bench in a folder of its own that holds the bench's log, so the folder
+    itself must stay."""
+    for name in WORK_ENTRIES:
+        path = out / name
+        if path.is_dir() and not path.is_symlink():
+            shutil.rmtree(path)
+        elif path.exists() or path.is_symlink():
+            path.unlink()
+
+
 def run(out, cores, start="synth"):
     """Run the stages from start on, then the post-route timing; return figures and costs."""
     for variable in ("FLOW_HOME", "PDK_ROOT"):
@@ -77,9 +93,9 @@ def run(out, cores, start="synth"):
         raise FlowError(f"no stage {start!r}; the stages are {', '.join(STAGES)} and timing")
 
     # Every run of the whole flow starts from an empty work area
-    if start == STAGES[0] and out.exists():
-        shutil.rmtree(out)
     out.mkdir(parents=True, exist_ok=True)
+    if start == STAGES[0]:
+        clear_work_area(out)
     steps = out / "steps"
     steps.mkdir(exist_ok=True)
     results = out / "results" / PLATFORM / TOP / "base"
