@@ -90,6 +90,9 @@ layout-caps: setup layout
 # Whole sign-off, the drawn block first and then the slice, each with its own log. Both run even
 # when the first fails. OPEN (everything failing is pending) passes, FAIL and ERROR do not.
 SIGNOFF_CONFIGS := signoff/tx_cij_clock.toml $(CONFIG)
+# The flow's detailed routing runs beside the three lanes and must end before the planted faults
+# start, so it gets 4 threads there rather than make flow's 2
+signoff: export ODICIJ_FLOW_CORES ?= 4
 signoff: setup layout
 	@echo "== signoff/pending"
 	@cat signoff/pending
