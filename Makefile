@@ -93,13 +93,17 @@ SIGNOFF_CONFIGS := signoff/tx_cij_clock.toml $(CONFIG)
 # The flow's detailed routing runs beside the three lanes and must end before the planted faults
 # start, so it gets 4 threads there rather than make flow's 2
 signoff: export ODICIJ_FLOW_CORES ?= 4
+# signoff starts its runs in the order of the rows, one a core, and the flow's rows come last, so
+# with the default the flow would wait some 20 minutes for a slot. Every run of the slice (47 with
+# the mismatch samples) gets a slot at once instead, and the kernel shares the cores.
+SIGNOFF_JOBS ?= 48
 signoff: setup layout
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	@unset MAKEFLAGS MFLAGS; failed=0; for config in $(SIGNOFF_CONFIGS); do \
 	  log=build/signoff_$$(basename $$config .toml).log; \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config 2>&1 | tee $$log; status=$${PIPESTATUS[0]}; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config 2>&1 | tee $$log; status=$${PIPESTATUS[0]}; \
 	  last=$$(tail -n 1 $$log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$status -eq 0 ] || failed=1 ;; *) failed=1 ;; esac; \
 	done; exit $$failed
