@@ -444,3 +444,98 @@ built, and the margin scan is held against the model at every corner (rows
        counts.
      - Rows ``scan_width_match`` and ``scan_height_match`` at every corner, and
        ``tests/test_model_scan.py`` and ``tests/test_model_scan_compare.py``.
+
+Review of the trained lane, the trimmed logic and the flow
+----------------------------------------------------------
+
+The changes since the drawn block landed were read again, with a whole CI run on a clean clone,
+the waveforms of its trained segments, one trained window at typical rerun at finer step
+ceilings, and one run of ``make flow``. On those waveforms the data clock's edge plus the
+measured aperture sat +16, -15 and -26 ps from the centre of the preamp-output crossings at
+typical, slow and fast, in line with the lane's own sampling figures. T4 and T5 are the next
+work on the lane, and T8 is later work on the scan rows. Until then each stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The RTL 16:8 serialiser of the transmitter had been deleted when the logic was trimmed,
+       and the generators made eight bits a clock on ``clk250``.
+     - high
+     - Each lane's PRBS7 generator makes sixteen bits a core clock, and one 16:8
+       (``logic/tx_serializer_16to8.sv``) hands eight bits a clock on ``clk250`` to
+       ``tx_data``, low byte first. It is the transmit side's only crossing from ``clk`` to
+       ``clk250``, and nothing is sent before both domains are out of reset.
+     - Logic-bench case ``transmit``: every lane's ``tx_data`` after every ``clk250`` edge
+       against the PRBS7 of its seed, from reset on, under nine orders of reset release and
+       clock start (project row ``logic_transmit``). The reset test reads ``tx_data`` on 512
+       ``clk250`` clocks (row ``logic_reset``). ``make synth``: 3,798 flops and 23,785
+       generic cells, +1.407 ns of setup slack at slow.
+   * - T2
+     - The lane and model benches shared their block figures through a store under ``build/``,
+       so a figure read from it could outlive an input that its key missed, and a sign-off that
+       read it had not simulated it.
+     - high
+     - The store is removed. The ``lane`` and ``model`` benches each measure their own block
+       figures at their corner.
+     - ``signoff run`` whole, where each bench's run folder holds its own block decks and the
+       bench prints their CPU (``cpu_s_blocks``).
+   * - T3
+     - The routed logic's timing could not be read. The receive clock trees' buffers were named
+       after the bus port (``clkbuf_0_rx_clk[7]``), and in the SPEF written and read back every
+       such name was lost, so 344 drivers of the eight receive domains had no wires.
+     - high
+     - The flow's timing step renames every instance whose name holds an unescaped bracket
+       (``clkbuf_0_rx_clk_7_``) before extraction, and still fails on any partially
+       annotated driver with loads. The flow runs in the slice's sign-off as bench ``flow``,
+       beside the lanes, with four threads.
+     - Rows ``flow_routed``, ``flow_setup`` and ``flow_hold`` in the whole CI run, and
+       ``tests/test_flow_reports.py``.
+   * - T4
+     - The lane's timing was not converged in the time step. One trained window at typical
+       moved its RX pad crossings by -14 ps and its preamp-output crossings by -12 ps from a
+       20 ps to a 5 ps step ceiling, and by a further 2.9 and 1.7 ps from 5 to 2 ps.
+     - high
+     - Not done yet. A step setting at which halving the step moves no cluster centre or
+       sampling instant against its eye by more than 1 ps and no absolute crossing by more
+       than 2 ps, for the lane and every deck that the model reads.
+     - None yet (``signoff/pending``, ``time_step``).
+   * - T5
+     - Each trained window starts from zero and VREF rises for about 20 ns, so some 20 bits a
+       window are decided against a threshold 15 to 30 mV low and fold into the sampler-input
+       eye and the sampling figures.
+     - high
+     - Not done yet. VREF and its ladder are to start at the trained level, or the sampling and
+       eye figures are to fold only bits decided after VREF settles.
+     - None yet (``signoff/pending``, ``vref_start``).
+   * - T6
+     - Settled, VREF swings about 15 mV either side with the data, and at the scan's lower
+       height edge the transistor lane counted 2 errors in 98 bits where the model expects
+       1e-5. The miss was noted but not listed as open.
+     - medium
+     - Not mended yet. It stands in ``signoff/pending`` (``vref_ripple``) with its figures.
+     - ``signoff/pending``, printed by every CI run.
+   * - T7
+     - The 309 bits compared at typical hold each window's preamble and flush, and bits seen
+       twice come in the same pattern context, because line B starts at the same offset in
+       every window.
+     - medium
+     - The lane prints ``bits_checked_distinct``, the distinct bits of the PRBS7 period among
+       those compared, and the deck's comment says that a bit seen twice sees the same modes.
+     - ``tests/test_lane_figures.py`` and ``tests/test_measure_prbs.py`` (known positions, a
+       repeated window adds none, a count that the lag does not give fails). The lane bench at
+       typical printed 309 bits compared, 127 of them distinct.
+   * - T8
+     - The scan rows' bands are wide: at fast the height band spans 28 to 32 codes, so the
+       one-step row passes anything from 27 to 33.
+     - medium
+     - Later work: each point predicted from the 127 patterns that PRBS7 sends, and the band
+       printed.
+     - None yet (``signoff/pending``, ``scan_band``).
