@@ -91,7 +91,8 @@ layout-caps: setup layout
 # when the first fails. OPEN (everything failing is pending) passes, FAIL and ERROR do not.
 SIGNOFF_CONFIGS := signoff/tx_cij_clock.toml $(CONFIG)
 # The flow's detailed routing runs beside the three lanes and must end before the planted faults
-# start, so it gets 4 threads there rather than make flow's 2
+# start. With some 50 runs sharing the cores at first, it gets 4 threads there rather than make
+# flow's 2, so that its share keeps it off the end of the run.
 signoff: export ODICIJ_FLOW_CORES ?= 4
 # signoff starts its runs in the order of the rows, one a core, and the flow's rows come last, so
 # with the default the flow would wait some 20 minutes for a slot. Every run of the slice (47 with

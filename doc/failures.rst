@@ -736,14 +736,25 @@ Planted driver slip stopped the bench instead of failing its row
    bench gives 0.43 UI at slow, a catch by value, and 0.59 UI at typical with every deck run to
    its end (the healthy margins are 0.63 and 0.55 UI there).
 
-Routing the logic with the kit's flow (open)
+Routing the logic with the kit's flow
    The first run of ``make flow`` (2026-12-21, 2 cores, 35 % utilisation, 23,407 cells after
-   ABC's buffers were removed) met timing by the flow's own estimate after global routing
-   (+0.091 ns setup, +0.053 ns hold), but detailed routing left 9,332 violations after its first
-   iteration and 3,146 after its second, mostly Metal2 spacing and shorts, after 26 minutes. The
-   run was not carried to the end. Global routing's pin access alone took 233 s and detailed
-   routing repeats it. A higher layer adjustment on Metal2 to push wire onto the nearly empty
-   Metal4 and Metal5, one pin-access pass and a smaller die are not tried yet.
+   ABC's buffers were removed) left 9,332 violations after the first iteration of detailed
+   routing and 3,146 after the second, mostly Metal2 spacing and shorts, and was stopped after
+   26 minutes. Carried on, the router reached 0 at its 9th to 21st iteration on the same
+   settings, in 25 to 38 minutes of detailed routing (6,636 CPU s on 3 threads for commit
+   bae099f). Global routing had put 556 mm of wire on Metal2, which also carries the cells' pin
+   access, and 43 mm on Metal4. A layer adjustment of 0.5 on Metal2, 0.3 on Metal3 and 0.15
+   above moved 70 mm of it to Metal4, and the violations after the first three iterations fell
+   from 9,484, 3,225 and 2,754 to 7,306, 1,686 and 1,168. The router reached 0 at its seventh
+   iteration in 5,019 CPU s on 2 threads (commit a98e3d8), and the flow keeps that setting.
+
+Routed timing lost the receive clock trees
+   The clock-tree builder names its buffers after the root net, brackets and all
+   (``clkbuf_0_rx_clk[7]``). ``write_spef`` escapes the brackets, and ``read_spef`` then finds no
+   such instance (STA-1648), so 344 drivers of the eight receive domains had no wires and the
+   timing step stopped on them. It now renames every instance whose name holds an unescaped
+   bracket before extraction (336 clock buffers), and no driver with loads is left without
+   parasitics. The check also counts the loads of top-level ports, which OpenSTA gives no net.
 
 Sign-off run time
 -----------------

@@ -158,37 +158,56 @@ counts flops and generic cells after `synth -top odicij_logic -flatten`, then ma
 sizing for an 8 ns target. OpenSTA times the netlist at the slow and the fast
 (1.32 V, -40 °C) Liberty with `logic/synth/odicij_logic.sdc`: ideal clocks, no wires, a 5 %
 derate, and the FIFO crossings bounded at 8 ns (storage read) and 4 ns (Gray pointer). On
-commit 97c1fbe (2026-12-21) it gave:
+commit be7c410 (2026-12-22), with each lane's PRBS7 generator making sixteen bits a core clock
+and one 16:8 onto `clk250`, it gave:
 
 | Figure | Value | Aim |
 |---|---|---|
-| Flops | 3,737 | ≤ 4,000 |
-| Generic cells (Yosys) | 23,613 | ≤ 25,000 |
-| Mapped cells | 26,620 | |
-| Area | 413,612 µm² | |
-| Worst setup / hold slack, slow | 0.799 / 0.277 ns | ≥ 0 |
-| Worst setup / hold slack, fast | 2.650 / 0.118 ns | ≥ 0 |
+| Flops | 3,798 | ≤ 4,000 |
+| Generic cells (Yosys) | 23,785 | ≤ 25,000 |
+| Mapped cells | 27,597 | |
+| Area | 421,308 µm² | |
+| Worst setup / hold slack, slow | 1.407 / 0.277 ns | ≥ 0 |
+| Worst setup / hold slack, fast | 3.014 / 0.118 ns | ≥ 0 |
 
-The same flow gave 3,972 flops, 26,788 generic cells, 29,611 mapped cells, 466,755 µm² and
-0.776 ns at slow on commit 0e18c3d, where every pair had its own code-search vote, and 6,071
-flops and 43,096 generic cells on the logic as first built. The four pairs now take one vote in
-turn, which brought every figure within its aim. `logic/README.md`
-breaks the count down by module. A run costs about 38 s of CPU, nearly all of it Yosys.
+Before the 16:8 was put back, with the generators making eight bits a clock on `clk250`, the
+same flow gave 3,737 flops, 23,613 generic cells and 0.799 ns at slow (commit 97c1fbe). The
+worst path at slow then ran from a generator's state on `clk250` into the position search, and
+it now has a whole core clock. It gave 3,972 flops, 26,788 generic cells, 29,611 mapped cells,
+466,755 µm² and 0.776 ns at slow on commit 0e18c3d, where every pair had its own code-search
+vote, and 6,071 flops and 43,096 generic cells on the logic as first built. The four pairs now
+take one vote in turn, which brought every figure within its aim. `logic/README.md` breaks the
+count down by module. A run costs about 55 s of CPU, nearly all of it Yosys.
 
 `make flow` takes the logic through the kit's stock OpenROAD flow (`logic/flow/`, platform
 ihp-sg13g2): synthesis with `read_slang`, floorplan at 35 % utilisation, timing-driven placement,
 clock tree, global routing with one timing repair, detailed routing on Metal2 to Metal5, and then
-times the routed logic at the slow and fast Liberty with extracted parasitics and a 5 % derate.
-Its one run (2026-12-21, 2 cores, a shared machine) placed 23,407 cells in a core of
-1,153,733 µm² with clocks of 8 ns (`clk`) and 4 ns (`clk250` and the eight `rx_clk`), and took
-100 s of synthesis, 165 s of placement, 17 s of clock tree and 335 s of global routing, after
-which the flow's own estimate gave +0.091 ns of setup and +0.053 ns of hold slack. Detailed
-routing then took 26 minutes to the end of its second iteration (pin access 4.5 minutes, then
-9,332 violations after the first iteration and 3,146 after the second), and the run was not
-carried to the end, so no routed figure exists yet. The flow is not part of `make check`: with
-more iterations to go it would run near an hour on 2 cores, which does not fit beside the lanes
-in CI's 60 minutes. Its three rows stand
-in `signoff/pending`.
+times the routed logic at the slow and fast Liberty with extracted parasitics, propagated clocks
+and a 5 % derate. The same script is the `flow` bench of the slice's sign-off, which runs it
+beside the lanes with four threads. The clock-tree builder names its buffers after the bus port
+(`clkbuf_0_rx_clk[7]`), and such names do not survive the SPEF written and read back, so the
+timing step renames them (`clkbuf_0_rx_clk_7_`) before extraction and fails on any driver with
+loads that has no parasitics. Global routing leaves Metal2, which carries the cells' pin
+access, more room than the layers above (adjustment 0.5 against 0.3 on Metal3 and 0.15 on
+Metal4 and Metal5), which moves long wires up to Metal4. Its run on commit a98e3d8 (2026-12-22,
+2 threads on a machine that other runs shared) gave:
+
+| Figure | Value |
+|---|---|
+| Detailed-route violations | 0 (7,306 after the first iteration, 0 at the seventh) |
+| Worst setup / hold slack, slow | +0.592 / +0.231 ns |
+| Worst setup / hold slack, fast | +2.617 / +0.097 ns |
+| Cells placed, fill included | 29,429 |
+| Core area | 1,170,680 µm² |
+| Clocks | `clk` 8 ns, `clk250` and `rx_clk0` to `rx_clk7` 4 ns |
+| Wall time, CPU | 3,481 s, 6,561 CPU s (detailed routing 2,543 s and 5,019 CPU s) |
+
+With 0.3 on every layer the same logic (commit bae099f, 3 threads) routed clean at the ninth
+iteration in 6,636 CPU s of detailed routing, 8,026 in all, with +0.567 and +0.096 ns of slack.
+The 336 renamed clock buffers all carry their wires, and the 598 drivers without parasitics
+drive no load (the clock tree's dummy loads and unused bus inputs). One electrical violation
+is left: the root buffer of one receive clock tree drives 16 pins against the Liberty's fanout
+limit of 8. No row holds it. The flow's figures in the table of results are from the CI run.
 
 ### Simulation cost
 
