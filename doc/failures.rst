@@ -768,6 +768,13 @@ Mismatch samples repeated the whole delay deck
    deck's own ``vdd`` line would have come after the header's and held every corner at 1.2 V, so
    the command drops it and fails if the header sets none.
 
+Block figures shared through a store
+   To save CPU, the lane and model benches of a corner once shared their block figures through a
+   store under ``build/``, keyed by a hash of the decks' sources, the netlist, the kit's set-up
+   and the tool versions. A figure read from such a store outlives any input that its key
+   misses, and a sign-off that reads it has not simulated it. The store is removed, and each
+   bench measures its own block figures, about 1,000 CPU s a corner more in a whole sign-off.
+
 The fast lane finished last alone
    In the CI run of 5f7975e the slow, typical and fast lanes ended 31, 39 and 49 minutes in, and
    the fast lane's two trained segments, 2,121 CPU s each, ran on for ten minutes with most cores
