@@ -40,13 +40,13 @@ neighbours. At typical the trained code cuts the spread of the mode-dependent cr
 receiver pad from 59.8 ps at code 0 to 6.7 ps. A host can run its own margin scan of a trained
 pair over the register bus.
 
-Every figure below names the run that made it and its source: the model, the schematic, or the
-transistor slice with the drawn block extracted. One block, the compensation clock
-``tx_cij_clock``, is drawn, and the benches simulate it as extracted from its layout
-(capacitance only). Every other block is simulated from its schematic with estimated wire loads.
-Model figures are estimates that assume 1.5 ps rms random jitter on data and on clock and no
-voltage noise. A short transistor run proves no low error rate, because ngspice's devices are
-silent in transient, so every error rate here is the model's.
+Every figure below names the run that made it and its source: the model, the logic's RTL, the
+schematic, the transistor slice with the drawn block extracted, or the routed logic. One block,
+the compensation clock ``tx_cij_clock``, is drawn, and the benches simulate it as extracted from
+its layout (capacitance only). Every other block is simulated from its schematic with estimated
+wire loads. Model figures are estimates that assume 1.5 ps rms random jitter on data and on
+clock and no voltage noise. A short transistor run proves no low error rate, because ngspice's
+devices are silent in transient, so every error rate here is the model's.
 
 Ports
 -----
@@ -201,7 +201,8 @@ Lanes 2p and 2p+1 form pair p, and the even lane is lane A.
      - out
      - 64
      - ``clk250``
-     - eight bits a lane, lane n at [8n+7:8n], bit 0 sent first
+     - eight bits a lane, lane n at [8n+7:8n], bit 0 sent first, zero until the transmit path
+       starts after reset
    * - ``rx_clk``
      - in
      - 8
@@ -342,8 +343,9 @@ Results
 -------
 
 Every row of the specification is listed, from ``signoff/odicij.limits.toml`` for the slice and
-``signoff/tx_cij_clock.limits.toml`` for the drawn block alone. Stretch rows are marked and
-printed with their figures. A dash marks a corner that the row does not judge. Where a row's
+``signoff/tx_cij_clock.limits.toml`` for the drawn block alone, together with the project's own
+two rows from ``signoff/odicij.toml``, which are marked. Stretch rows are marked and printed
+with their figures. A dash marks a corner that the row does not judge. Where a row's
 source says extracted, the figure comes from the transistor slice with ``tx_cij_clock``
 extracted from its layout and every other block from its schematic.
 
@@ -365,8 +367,13 @@ extracted from its layout and every other block from its schematic.
        design of 2026-12-20, with ``tx_cij_clock`` extracted. These are design figures, not a
        sign-off.
    * - Logic run
-     - ``python3 benches/logic.py`` on commit 97c1fbe (2026-12-21), RTL in Icarus 13 with
-       cocotb 2.1 around the model with the typical block figures.
+     - ``python3 benches/logic.py --run-dir build/logic`` on commit 24198d2 (2026-12-22), RTL in
+       Icarus 13 with cocotb 2.1 around the model with the typical block figures, 313 CPU s. This
+       is the logic with the 16:8 serialiser back in the transmit path.
+   * - Flow runs
+     - ``make flow`` on commit bae099f (3 threads) and on commit a98e3d8 (2 threads on a shared
+       machine), both 2026-12-22, the logic placed and routed by the kit's OpenROAD flow and
+       timed at slow and fast with extracted parasitics (see Routed logic).
 
 .. list-table:: Results
    :header-rows: 1
@@ -490,6 +497,14 @@ extracted from its layout and every other block from its schematic.
      - 2.0 %
      - 2.6 %
      - 1.6 %
+     - CI run, ``lane``, extracted and model
+     - met
+   * - ``sampling_offset_error`` (project row)
+     - Transistor sampling instant against the model's prediction, worst of both data samplers
+     - ≤ 31 ps
+     - 13.5 ps
+     - 25.7 ps
+     - 15.6 ps
      - CI run, ``lane``, extracted and model
      - met
    * - ``timing_margin``
@@ -627,64 +642,76 @@ extracted from its layout and every other block from its schematic.
      - 1
      - —
      - —
-     - CI run, ``logic``, RTL around the model
-     - met
+     - Logic run, RTL around the model
+     - met in the logic run of commit 24198d2; the CI figure is in the README
    * - ``logic_search_accuracy``
      - Largest distance of the trained code from the model's best, over a set of channel skews
      - ≤ 1 code
-     - 0 codes
+     - 1 code
      - —
      - —
-     - CI run, ``logic``, RTL around the model
-     - met
+     - Logic run, RTL around the model
+     - met in the logic run of commit 24198d2; the CI figure is in the README
    * - ``logic_flags_timeout``
      - A channel skew beyond the code range ends in a flagged time-out
      - 1
      - 1
      - —
      - —
-     - CI run, ``logic``, RTL around the model
-     - met
+     - Logic run, RTL around the model
+     - met in the logic run of commit 24198d2; the CI figure is in the README
    * - ``logic_reset``
      - Outputs unknown after reset (Icarus)
      - 0 bits
      - 0
      - —
      - —
-     - CI run, ``logic``, RTL
-     - met
+     - Logic run, RTL
+     - met in the logic run of commit 24198d2; the CI figure is in the README
    * - ``logic_failed_cases``
      - Failed cases of the logic bench
      - 0 cases
      - 0
      - —
      - —
-     - CI run, ``logic``, RTL around the model
-     - met, stretch
+     - Logic run, RTL around the model
+     - met, stretch, in the logic run of commit 24198d2; the CI figure is in the README
+   * - ``logic_transmit`` (project row)
+     - Every lane's ``tx_data`` after the 16:8 against its PRBS7 from reset on, every ``clk250``
+       byte
+     - 0
+     - 0
+     - —
+     - —
+     - Logic run, RTL
+     - met in the logic run of commit 24198d2; the CI figure is in the README
    * - ``flow_routed``
      - Detailed-route violations of the logic
      - 0
-     - not measured
+     - 0 in both runs
      - —
      - —
-     -
-     - pending, the logic's flow is built but not routed clean, and not run in sign-off
+     - Flow runs, routed layout
+     - met in the runs of commits bae099f and a98e3d8 (``make flow``); the CI figure is in the
+       README
    * - ``flow_setup``
      - Worst setup slack, slow and fast, 5 % derate
      - ≥ 0 ns
-     - not measured
+     - +0.592 ns (a98e3d8), +0.567 ns (bae099f), both at slow
      - —
      - —
-     -
-     - pending, the logic's flow is built but not routed clean, and not run in sign-off
+     - Flow runs, routed layout
+     - met in the runs of commits bae099f and a98e3d8 (``make flow``); the CI figure is in the
+       README
    * - ``flow_hold``
      - Worst hold slack, slow and fast, 5 % derate
      - ≥ 0 ns
-     - not measured
+     - +0.097 ns (a98e3d8), +0.096 ns (bae099f), both at fast
      - —
      - —
-     -
-     - pending, the logic's flow is built but not routed clean, and not run in sign-off
+     - Flow runs, routed layout
+     - met in the runs of commits bae099f and a98e3d8 (``make flow``); the CI figure is in the
+       README
    * - ``tx_cij_clock``: ``edge_spread_code0``
      - Even-to-odd CLKT spread at code 0, the drawn block alone
      - ≤ 5 ps
@@ -694,13 +721,18 @@ extracted from its layout and every other block from its schematic.
      - CI run, ``cij_code0``, extracted
      - met
 
-The three flow rows are judged once, at typical, because the flow runs both timing corners
-itself. Their figures will come from the kit's place-and-route flow (``make flow``), which
-does not route the logic clean yet and is too long to run in CI (see What is not met). The
-drawn block's own row passed at all three corners in the CI run, whose block sign-off ended in
-SIGNOFF PASS. In that run the
-slice's sign-off ended SIGNOFF OPEN, with 31 of its 34 rows met and the three flow rows open, and
-all three of its planted faults were caught.
+The logic and flow rows are judged once, at typical. The logic bench runs RTL, which no corner
+moves, and the flow times the routed logic at the slow and fast Liberty itself. The logic rows
+are from the logic run on commit 24198d2, after the 16:8 serialiser came back. On the logic
+before it, the CI run of 7480cf1 gave 1, 0 codes, 1, 0 bits and 0 cases on the first five of
+them. The flow rows are from two runs of ``make flow``, and the sign-off now runs the same
+script as its ``flow`` bench. The whole CI run with the 16:8 and the flow in sign-off is named
+in the README, with its figures for these rows.
+
+The drawn block's own row passed at all three corners in the CI run of 7480cf1, whose block
+sign-off ended in SIGNOFF PASS. In that run the slice's sign-off ended SIGNOFF OPEN, with 31 of
+its 34 rows met and the three flow rows open (at that time in the pending list, since the flow
+did not yet route clean), and all three of its planted faults were caught.
 
 The lane's further figures (crossing clusters, trained codes, the samplers' instants and the
 model at the sampler input) are under Lane, and the pad eyes at the three corners are plotted
@@ -807,7 +839,7 @@ times it before placement. Yosys reads ``logic/*.sv`` with ``read_slang`` and ma
 slow Liberty (1.08 V, 125 °C) for an 8 ns target. OpenSTA times the netlist at the slow and the
 fast (1.32 V, -40 °C) Liberty with ``logic/synth/odicij_logic.sdc``, with ideal clocks, no wires,
 a 5 % derate, and the FIFO crossings bounded at 8 ns (storage read) and 4 ns (Gray pointer). On
-commit 97c1fbe (2026-12-21) it gave:
+commit be7c410 (2026-12-22, RTL with the 16:8 serialiser) it gave:
 
 .. list-table::
    :header-rows: 1
@@ -816,59 +848,170 @@ commit 97c1fbe (2026-12-21) it gave:
      - Value
      - Aim
    * - Flops
-     - 3,737
+     - 3,798
      - ≤ 4,000
    * - Generic cells (Yosys ``synth``)
-     - 23,613
+     - 23,785
      - ≤ 25,000
    * - Mapped cells (slow Liberty)
-     - 26,620
+     - 27,597
      -
    * - Area
-     - 413,612 µm²
+     - 421,308 µm²
      -
    * - Worst setup / hold slack, slow
-     - 0.799 / 0.277 ns
+     - +1.407 / +0.277 ns
      - ≥ 0
    * - Worst setup / hold slack, fast
-     - 2.650 / 0.118 ns
+     - +3.014 / +0.118 ns
      - ≥ 0
 
-These are synthesis figures, before placement and without wires. The routed area and timing
-will come from the kit's place-and-route flow, which is not in this datasheet yet.
-``logic/README.md`` breaks the count down by module.
+These are synthesis figures, before placement and without wires. The run cost 55 CPU s, nearly
+all of it Yosys. Before the 16:8 came back, when the generators made eight bits a clock on
+``clk250``, the same flow gave 3,737 flops, 23,613 generic cells, 26,620 mapped cells,
+413,612 µm², +0.799 / +0.277 ns at slow and +2.650 / +0.118 ns at fast (commit 97c1fbe,
+2026-12-21). The worst path at slow then ran from a generator's state on ``clk250`` through a
+lane's position search, in the half period up to the next core clock. With the generators on
+``clk`` that path has a whole clock, and the worst path at slow now runs from a lane's FIFO read
+pointer through the storage read and the phase detector into the loop's registered vote. The
+16:8 itself costs 69 flops, 64 of them the ``tx_data`` register. ``logic/README.md`` breaks the
+count down by module.
+
+Routed logic
+------------
+
+``make flow`` takes the logic through the kit's stock OpenROAD flow (``logic/flow/``, platform
+ihp-sg13g2). It synthesises with ``read_slang``, floorplans at 35 % utilisation, places the
+cells with timing-driven placement, builds the clock trees, routes globally with one timing
+repair, and routes in detail on Metal2 to Metal5. The routed logic is then timed at the slow and
+fast Liberty with parasitics from the flow's RC extraction (RCX), propagated clocks and a 5 %
+derate, with ``clk`` at 8 ns and ``clk250`` and ``rx_clk0`` to ``rx_clk7`` at 4 ns. The same
+script is the slice's ``flow`` bench, which the sign-off in ``make check`` runs beside the lanes
+with four threads. Both runs below are of the same RTL as the synthesis above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Figure
+     - Commit a98e3d8
+     - Commit bae099f
+   * - Global-routing layer adjustment
+     - 0.5 on Metal2, 0.3 on Metal3, 0.15 on Metal4 and Metal5
+     - 0.3 on every layer
+   * - Threads
+     - 2, on a shared machine
+     - 3
+   * - Detailed-route violations
+     - 0 at the seventh iteration (7,306 after the first)
+     - 0 at the ninth iteration
+   * - Worst setup / hold slack, slow
+     - +0.592 / +0.231 ns
+     - +0.567 / +0.228 ns
+   * - Worst setup / hold slack, fast
+     - +2.617 / +0.097 ns
+     - +2.618 / +0.096 ns
+   * - Cells placed, fill included
+     - 29,429
+     - not recorded
+   * - Core area
+     - 1,170,680 µm²
+     - not recorded
+   * - Wall time
+     - 3,481 s (detailed routing 2,543 s)
+     - 2,962 s
+   * - CPU time
+     - 6,561 CPU s (detailed routing 5,019)
+     - 8,026 CPU s (detailed routing 6,636)
+
+Both runs are from 2026-12-22. Metal2 carries the cells' pin access, and with 0.3 on every layer
+global routing put much of the wire there, so detailed routing needed nine iterations to clear
+its spacing violations and shorts. The flow now leaves Metal2 more room than the layers above,
+which moves long wires up to Metal4, and the router then needed seven iterations and about a
+quarter less CPU, with the slack within 0.03 ns of the other run (Design failures, Logic,
+Routing the logic with the kit's flow). Against synthesis, the setup slack at slow falls from
++1.407 to +0.592 ns once the clocks are propagated and the wires are in.
+
+The clock-tree builder names its buffers after the bus port (``clkbuf_0_rx_clk[7]``).
+``write_spef`` escapes the brackets and ``read_spef`` then finds no such instance (STA-1648), so
+before the fix 344 drivers of the eight receive domains had no wires. The timing step therefore
+renames every instance whose name holds an unescaped bracket (``clkbuf_0_rx_clk_7_``, 336 clock
+buffers) before extraction. It still fails on any driver with loads that is left partly or
+wholly without parasitics.
+
+One electrical violation is left that no row holds. The root buffer of one receive clock tree
+(``clkbuf_0_rx_clk_4_`` in both runs) drives 16 pins against the Liberty's fanout limit of 8,
+although the clock-tree cluster size (``CTS_CLUSTER_SIZE``) is 8. It stands in the pending list
+as ``flow_clock_fanout``. The flow's figures from the whole CI run are in the README.
 
 What is not met
 ---------------
 
-``signoff/pending`` lists every row that is not met and every part of the specification that
-is not built, with its reason. CI prints that list on every run.
+``signoff/pending`` lists what is not met or not built yet, each entry with its reason, and CI
+prints it on every run. It holds no row of the specification now. Every entry is a fault or a
+budget of the project that no row holds, and none is closed yet.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 50
+   :widths: 20 20 60
 
    * - Item
      - Status
      - Reason
-   * - ``flow_routed``, ``flow_setup``, ``flow_hold``
-     - pending, not measured
-     - ``make flow`` takes the logic through the kit's OpenROAD flow, but its detailed routing
-       left 3,146 violations after two iterations, 26 minutes on 2 cores, in the one run of
-       2026-12-21. With more iterations to go the whole flow would run near an hour, too long to
-       sit beside the lanes within CI's 60 minutes, so sign-off does not run it yet.
-   * - ``energy_stretch``
-     - not met, 17.8 against 16 pJ/bit at typical
-     - A stretch row, so the pending list holds no reason for it. The specification's limit of
-       28 pJ/bit is met.
-   * - CLKT insertion
-     - over its budget, no row holds it
-     - 329, 469 and 241 ps at typical, slow and fast (extracted) against a budget of 200 ps.
-       It costs latency but no row.
+   * - ``lane_cpu_budget``
+     - over budget, 9.7, 7.4 and 11.6 against 6 CPU s a bit (aim 4)
+     - The trained transistor lane's CPU time a simulated bit at typical, slow and fast in the
+       CI run of 7480cf1, by ngspice's count, which includes waits for a core. The lane holds
+       about 3,100 transistors at some 10 µs an iteration and 129 to 167 time points a ns.
+       Lighter blocks and smoother sources have been tried. Looser simulator tolerances saved 12
+       to 25 % but moved edges by 4.5 to 9.5 ps, so they were not taken.
+   * - ``block_figures_cpu``
+     - over budget, 1,423, 1,231 and 1,672 against 1,000 CPU s a corner (aim 600)
+     - The decks that measure every figure the model reads, at typical, slow and fast in the CI
+       run of 7480cf1, by ngspice's count, which includes waits for a core. The lane bench, the
+       model bench and the planted model fault each measure their own block figures, so a whole
+       sign-off runs the decks three times a corner. The delay deck (268 to 360 CPU s alone) is
+       the one left to cut.
+   * - ``vref_ripple``
+     - open, no attempt recorded
+     - Settled, VREF swings about 15 mV either side with the data (0.960 to 0.992 V at typical
+       on the first trained window of the CI run of 8a203d5), close to two DAC steps, while the
+       model takes Vref at its DC level. At the scan's lower height edge the transistor lane
+       counted 2 errors in 98 settled bits where the model expects 1e-5 (see Margin scan on
+       transistors). VREF is to be decoupled at the preamp, or the model is to carry the ripple.
+   * - ``time_step``
+     - open, no attempt recorded
+     - The lane and the decks that the model reads run at a 20 ps step ceiling, where the lane's
+       timing has not converged. One trained window at typical (CI run of 8a203d5) moved its RX
+       pad crossings by -14.2 ps and its preamp-output crossings by -12.0 ps from a 20 ps to a
+       5 ps ceiling, and by a further -2.9 and -1.7 ps from 5 to 2 ps.
+   * - ``vref_start``
+     - open, no attempt recorded
+     - Each trained window starts from zero, and VREF rises for about 20 ns at typical while the
+       preamble ends at 13.5 ns. Some 20 bits a window are decided against a threshold 15 to
+       30 mV low and still fold into the sampler-input eye and the sampling figures.
+   * - ``scan_band``
+     - open, no attempt recorded
+     - The bands of the scan rows are wide. At fast the height band spans 28 to 32 codes, so
+       the one-step row passes anything from 27 to 33. Each point is to be predicted from the
+       127 patterns that PRBS7 sends, with the band printed.
+   * - ``flow_clock_fanout``
+     - open, no attempt recorded
+     - The root buffer of one receive clock tree drives 16 pins against the Liberty's fanout
+       limit of 8 (``clkbuf_0_rx_clk_4_`` in the flow runs of bae099f and a98e3d8,
+       ``clkbuf_0_rx_clk_7_`` on 8a203d5), although the clock-tree cluster size is 8.
 
-The pending list also holds two budgets that concern the cost of our own simulations rather
-than the slice: the transistor lane's CPU time a simulated bit and the CPU time of the block
-figures under CI's load. A whole CI run of commit 7480cf1 took 2,998 s, within its 60 minutes.
+The items ``time_step``, ``vref_start`` and ``scan_band`` are T4, T5 and T8 of the design review
+(Design review, Review of the trained lane, the trimmed logic and the flow).
+
+Two more figures miss their mark without an entry in the pending list. The stretch row
+``energy_stretch`` reads 17.8 against 16 pJ/bit at typical in the CI run of 7480cf1, and a
+stretch row needs no reason there. The specification's 28 pJ/bit is met. The CLKT insertion of
+329, 469 and 241 ps at typical, slow and fast (Delay run, extracted) is over its budget of
+200 ps, which costs latency but no row.
+
+A whole CI run of commit 7480cf1 took 2,998 s, within its 60 minutes. The flow now runs in
+sign-off as well, and the time of the whole CI run with it is in the README.
 
 Blocks
 ------
@@ -1203,27 +1346,36 @@ Logic
 -----
 
 The logic in ``logic/`` is synthesisable SystemVerilog at 125 MHz for eight lanes as four pairs
-(top ``odicij_logic``). Each lane has a PRBS7 generator in the 250 MHz transmit domain and a
-checker, an 8:16 deserializer behind a four-entry Gray-coded FIFO from its RXCLK250, an
-Alexander phase detector and a second-order bang-bang loop. The loop's code is turned into the 16
-unit lines and two sign lines of each interpolator (the edge interpolator at code + 16), every
-line straight from a flop. Each pair has a sequencer (CLOCKS, CDR_LOCK, CODE_SEARCH,
-VREF_CENTER, VERIFY, READY and the host's MARGIN_SCAN, each training state with a time-out),
-the alignment of its two lanes by PRBS position, the compensation-code search and the margin
-scan, and the four pairs take one code-search vote in turn. Vref is centred once before the
-search and once after it, and every interpolator code moves one step a clock and every Vref
-code one step every two clocks. A host starts a margin scan of a pair in READY over the
-register bus and reads every point as it ends. ``logic/README.md`` describes the design and the
-bench cases in detail.
+(top ``odicij_logic``). Each lane has a PRBS7 generator, which makes sixteen bits a core clock,
+a checker, an 8:16 deserializer behind a four-entry Gray-coded FIFO from its RXCLK250, an
+Alexander phase detector and a second-order bang-bang loop. The loop's code is turned into the
+16 unit lines and two sign lines of each interpolator (the edge interpolator at code + 16),
+every line straight from a flop. Each pair has a sequencer (CLOCKS, CDR_LOCK, CODE_SEARCH,
+VREF_CENTER, VERIFY, READY and the host's MARGIN_SCAN, each training state with a time-out), the
+alignment of its two lanes by PRBS position, the compensation-code search and the margin scan,
+and the four pairs take one code-search vote in turn. Vref is centred once before the search and
+once after it, and every interpolator code moves one step a clock and every Vref code one step
+every two clocks. A host starts a margin scan of a pair in READY over the register bus and reads
+every point as it ends. ``logic/README.md`` describes the design and the bench cases in detail.
 
-The logic's synthesis figures are under Logic area and timing. The same flow gave 3,972 flops,
-26,788 generic cells, 29,611 mapped cells, 466,755 µm² and 0.776 ns of setup slack at slow on
-commit 0e18c3d, where every pair had its own code-search vote, and 6,071 flops and 43,096
-generic cells on the logic as first built. Sharing the vote brought every figure within its aim.
+One 16:8 serialiser (``logic/tx_serializer_16to8.sv``) serves all lanes. It takes each
+generator's sixteen bits on the core clock and hands them to ``tx_data`` eight a clock on
+``clk250``, low byte first, and it is the transmit path's one crossing from ``clk`` to
+``clk250``. Either domain's reset synchroniser can release first, so the logic sends nothing
+until both domains are out of reset. Until then every lane sends zero bytes, which PRBS7 never
+contains, and the first data byte, the low byte of the word after the seed, comes by the ninth ``clk250``
+edge after both clocks run and reset is released.
 
-The testbench closes both loops of the RTL around the model in cocotb with Icarus, with the typical
-block figures of the first lane (``tests/cases/blocks_typical.json``). ``signoff sim
-signoff/odicij.toml logic`` on commit 97c1fbe (the CI run of 7480cf1 gave the same):
+The logic's synthesis figures are under Logic area and timing, and its routed figures under
+Routed logic. The same synthesis gave 3,972 flops, 26,788 generic cells, 29,611 mapped cells,
+466,755 µm² and 0.776 ns of setup slack at slow on commit 0e18c3d, where every pair had its own
+code-search vote, and 6,071 flops and 43,096 generic cells on the logic as first built. Sharing
+the vote brought every figure within its aim.
+
+The testbench closes both loops of the RTL around the model in cocotb with Icarus, with the
+typical block figures of the first lane (``tests/cases/blocks_typical.json``). The logic run
+(``python3 benches/logic.py --run-dir build/logic`` on commit 24198d2, 2026-12-22, RTL around
+the model) gave:
 
 .. list-table::
    :header-rows: 1
@@ -1236,14 +1388,19 @@ signoff/odicij.toml logic`` on commit 97c1fbe (the CI run of 7480cf1 gave the sa
      - 1
    * - Largest distance of the trained code from the model's widest, channels of 20, 100 and
        120 ps and pairs whose lanes start 1, 2 and 8 bits apart
-     - 0 codes
+     - 1 code (lanes 8 bits apart)
      - ≤ 1
    * - A 200 ps channel, beyond the code range, ends in a flagged time-out
      - 1
      - 1
-   * - Output bits unknown after reset (Icarus)
+   * - Output bits unknown during reset and on the 256 clocks after it, ``tx_data`` on the 512
+       ``clk250`` clocks after it (Icarus)
      - 0
      - 0
+   * - Wrong ``tx_data`` bytes against each lane's PRBS7 from its seed, after every ``clk250``
+       edge under nine orders of reset release and clock start, 300 edges each
+     - 0 of 20,704
+     - 0 (``logic_transmit``)
    * - Interpolator lines: updates over all 64 codes, both directions, that move more than one
        unit line or one sign line
      - 0
@@ -1257,12 +1414,31 @@ signoff/odicij.toml logic`` on commit 97c1fbe (the CI run of 7480cf1 gave the sa
        neighbours clean
      - yes
      -
+   * - Failed cases
+     - 0
+     - 0 (stretch)
 
-Every channel trains to the model's widest code.
+The two training simulations ran 35,491 core clocks in all, and the whole run cost 313 CPU s.
+Every channel but one trained to the model's widest code. The pair whose lanes start 8 bits
+apart trained to code 2 against the model's 3, which the model makes only 3.7 ps wider on that
+case's 40 ps channel (0.762 against 0.754 UI), well under one interpolator step of 15.6 ps. On
+commit 97c1fbe, before the 16:8, that case took code 3, and in the CI run of 7480cf1 every case
+trained to the model's best. ``logic/README.md`` traces the change to what the lanes now send
+after reset (zero bytes, then the PRBS7 from the seed), since the second training with the
+shell's old clock phase also gave code 2.
+
+The transmit case runs in its own shell (``benches/logic/tb_transmit.sv``), which can hold off
+either clock, so that either reset synchroniser releases first. It takes every lane's byte half
+a ``clk250`` period after each edge. A byte that differs from the lane's PRBS7, is unknown, or
+comes on the wrong kind of edge counts as wrong, and so does every byte of a lane that has not
+started by its ninth edge. The sign-off also plants ``phase_detector_swap``, early and late
+swapped in the phase detector, which must fail ``logic_trains``. With it no pair locks, every
+case times out in CDR_LOCK and ``trained_nominal`` reads 0.
 
 .. image:: plots/training_trace.png
 
-The training trace above is from the same bench on commit 97c1fbe (nominal channel, pair 0,
+The training trace above is from the logic bench on commit 97c1fbe (2026-12-21), before the
+16:8 came back, and was not drawn again on the current logic (nominal channel, pair 0,
 ``python benches/logic.py --plot FILE``). It shows the sequencer state, compensation code, and
 lane A's interpolator and Vref codes against time. Vref is centred
 before the search, the three candidate scans sweep ±20 offsets, Vref is centred again on the
@@ -1682,6 +1858,14 @@ side, 135 simulated bits each with its own start-up, and at slow two whole perio
 simulated bits. The code-0 run (typical only) simulated 168 bits with line A ending in its
 receiver's pad load alone (termination, pad protection, preamp and samplers, Vref at the DAC's
 measured level), because only the pad is read.
+
+The three windows at typical and fast start at bits 0, 88 and 49 of the period, so they cover
+every bit of it at least once and most bits twice. Line B starts at the same offset as line A in
+every window, so a bit seen twice comes with the same line-B mode sequence both times and adds
+no new pattern. The lane bench therefore prints ``bits_checked_distinct``, the distinct bits of
+the period among those compared, beside the count. In a run of the lane bench at typical with
+the lane code of commit 24198d2, 127 of the 309 bits compared were distinct. The CI run of
+7480cf1 predates that figure.
 
 .. list-table::
    :header-rows: 1
