@@ -1363,8 +1363,8 @@ generator's sixteen bits on the core clock and hands them to ``tx_data`` eight a
 ``clk250``, low byte first, and it is the transmit path's one crossing from ``clk`` to
 ``clk250``. Either domain's reset synchroniser can release first, so the logic sends nothing
 until both domains are out of reset. Until then every lane sends zero bytes, which PRBS7 never
-contains, and the first data byte, the low byte of the word after the seed, comes by the ninth ``clk250``
-edge after both clocks run and reset is released.
+contains, and the first data byte, the low byte of the word after the seed, comes by the ninth
+``clk250`` edge after both clocks run and reset is released.
 
 The logic's synthesis figures are under Logic area and timing, and its routed figures under
 Routed logic. The same synthesis gave 3,972 flops, 26,788 generic cells, 29,611 mapped cells,
