@@ -913,10 +913,10 @@ with four threads. Both runs below are of the same RTL as the synthesis above.
      - +2.618 / +0.096 ns
    * - Cells placed, fill included
      - 29,429
-     - not recorded
+     - 29,420
    * - Core area
      - 1,170,680 µm²
-     - not recorded
+     - 1,170,680 µm²
    * - Wall time
      - 3,481 s (detailed routing 2,543 s)
      - 2,962 s
