@@ -36,38 +36,41 @@ Transistor figures are from the schematic of every block except the compensation
 the other blocks still carry estimated wire loads. Model figures are estimates that assume 1.5 ps
 rms random jitter on data and on clock and no voltage noise. The runs behind the table:
 
-- **CI run**: the whole `.ci/run` (`make check`) on a clean clone of commit 7480cf1 with an empty
-  HOME on 8 cores (2026-12-21, extracted `tx_cij_clock`), whose `signoff run
-  signoff/odicij.toml` ran the `lane` and `model` benches at typical, slow and fast side by side
-  with every other bench. The trained run at typical and fast is three windows of 88 bits of
-  the PRBS7 period, side by side, each 135 simulated bits with its own start-up; at slow it is
-  two whole periods, 176 simulated bits each. The code-zero run (typical only) simulates 168
-  bits with line A ending in its receiver's pad load alone. The lane bench runs the model at the
-  trained codes too, so the timing margin comes from the same block figures, which the `model`
-  bench of each corner measured and the lane bench read from the store.
+- **CI run**: the whole `.ci/run` (`make check`) on a clean clone of commit 83f6d33 with an empty
+  HOME on 8 cores (2026-12-22, extracted `tx_cij_clock`), whose `signoff run
+  signoff/odicij.toml` ran every bench of the slice at once, the `lane` and `model` benches at
+  typical, slow and fast and the logic's flow among them. The trained run at typical and fast
+  is three windows of 88 bits of the PRBS7 period, side by side, each 135 simulated bits with
+  its own start-up; at slow it is two whole periods, 176 simulated bits each. The code-zero run
+  (typical only) simulates 168 bits with line A ending in its receiver's pad load alone. The
+  lane bench runs the model at the trained codes too, on the block figures that it measured
+  itself. The `model` bench of each corner measures its own block figures in the same way.
 - **Delay bench** and the other block benches: the same CI run, with `--samples 16` at typical
   for the mismatch rows. A mismatch sample of the `delay` bench runs the deck's first 8 ns alone,
   which hold every edge of the code-0 spread that its row reads.
-- **Logic bench**: the same CI run (`signoff sim signoff/odicij.toml logic` gives the same), RTL
-  around the model with the typical block figures in `tests/cases/blocks_typical.json`.
+- **Logic bench** and **flow**: the same CI run. The logic bench runs the RTL around the model
+  with the typical block figures in `tests/cases/blocks_typical.json`, and the flow bench places,
+  routes and times the logic (see Logic size and timing).
 
 | Figure | typical | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared | 0 / 309 | 0 / 256 | 0 / 288 | 0 / ≥ 254 | CI run, extracted tx_cij_clock |
-| Receiver-pad eye, width and height at the centre (best phase) | 0.87 UI, 293 mV (303 mV) | 0.87 UI, 270 mV (276 mV) | 0.90 UI, 305 mV (320 mV) | ≥ 0.62 UI, ≥ 150 mV at slow | CI run, extracted tx_cij_clock |
-| Crossing spread at the RX pad, trained / code 0 | 6.4 / 59.3 ps (even 6.0, static -0.5, odd 2.0 ps trained; 29.1, 3.8, -30.2 ps at code 0) | 3.3 ps trained | 6.1 ps trained | | CI run, extracted tx_cij_clock |
-| Crossing spread cut against code 0 | 89 % | | | ≥ 70 % (stretch 85 %) | CI run, extracted tx_cij_clock |
-| Energy, both ends, clocks included | 17.8 pJ/bit (TX 22.3 mW, RX 13.4 mW) | 14.6 pJ/bit (TX 17.7 mW, RX 11.6 mW) | 21.3 pJ/bit (TX 27.0 mW, RX 15.7 mW) | ≤ 28 pJ/bit (stretch 16) | CI run, extracted tx_cij_clock |
-| Trained codes DC / PC / VC | 4 / 53 / 38 | 3 / 56 / 39 | 5 / 15 / 39 | | logic training on the model, in the CI run |
-| Data samplers' instant from the centre of their own eye at the sampler input, transistors (model) | +20 to +38 ps (+28 to +33 ps) | -23 to -5 ps (+1 to +3 ps) | -30 to -24 ps (-18 to -11 ps) | | CI run, extracted tx_cij_clock, and the model on the same bits |
-| Sampling instant, transistors against the model, worst of both samplers and segments | 13.5 ps | 25.7 ps | 15.6 ps | ≤ 31 ps (project row) | CI run, extracted tx_cij_clock, and the model |
-| Model eye against transistors at the pad, width / height error | 2.1 % / 2.0 % | 1.9 % / 2.6 % | 2.2 % / 1.6 % | ≤ 20 % | CI run, extracted tx_cij_clock, and the model |
-| Same at the sampler input (printed only) | 10.2 % / 53 % | 12.2 % / 47 % | 2.1 % / 47 % | | CI run, extracted tx_cij_clock, and the model |
-| Line A's static TX edges against line B's placement, worse of rise and fall | -3.2 ps | +5.7 ps | +0.6 ps | within 10 ps (lane bench) | CI run, extracted tx_cij_clock |
-| Timing margin at 1e-12 around the trained instant at the sampler input (eye width) | 0.66 UI (0.78 UI) | 0.78 UI (0.79 UI) | 0.71 UI (0.77 UI) | ≥ 0.5 UI | model, on the block figures of the CI run (estimate) |
-| Margin scan against the model: width and height in codes, measured (model's range) | 28 (27 to 29), 32 (30 to 34) | 26 (26 to 27), 31 (30 to 33) | 25 (24 to 26), 31 (28 to 32) | | `model` bench in the CI run: the logic's scans on the model, see below |
+| PRBS7 errors / bits compared (distinct bits of the period) | 0 / 309 (127) | 0 / 256 (127) | 0 / 288 (127) | 0 / ≥ 254 | CI run, extracted tx_cij_clock |
+| Receiver-pad eye, width and height at the centre (best phase) | 0.88 UI, 294 mV (304 mV) | 0.87 UI, 270 mV (276 mV) | 0.90 UI, 305 mV (321 mV) | ≥ 0.62 UI, ≥ 150 mV at slow | CI run, extracted tx_cij_clock |
+| Crossing spread at the RX pad, trained / code 0 | 5.6 / 58.9 ps (even 4.1, static -1.5, odd 1.0 ps trained; 28.7, 3.5, -30.1 ps at code 0) | 2.9 ps trained | 7.1 ps trained | | CI run, extracted tx_cij_clock |
+| Crossing spread cut against code 0 | 90 % | | | ≥ 70 % (stretch 85 %) | CI run, extracted tx_cij_clock |
+| Energy, both ends, clocks included | 17.8 pJ/bit (TX 22.2 mW, RX 13.4 mW) | 14.6 pJ/bit (TX 17.7 mW, RX 11.6 mW) | 21.3 pJ/bit (TX 27.0 mW, RX 15.7 mW) | ≤ 28 pJ/bit (stretch 16) | CI run, extracted tx_cij_clock |
+| Trained codes DC / PC / VC | 4 / 51 / 39 | 3 / 55 / 39 | 5 / 17 / 39 | | logic training on the model, in the CI run |
+| Data samplers' instant from the centre of their own eye at the sampler input, transistors (model) | -23 to -7 ps (-12 to -7 ps) | -39 to -21 ps (-15 to -13 ps) | -4 to +2 ps (+8 to +15 ps) | | CI run, extracted tx_cij_clock, and the model on the same bits |
+| Sampling instant, transistors against the model, worst of both samplers and segments | 13.2 ps | 26.3 ps | 15.7 ps | ≤ 31 ps (project row) | CI run, extracted tx_cij_clock, and the model |
+| Model eye against transistors at the pad, width / height error | 0.7 % / 2.0 % | 2.1 % / 2.6 % | 2.2 % / 1.6 % | ≤ 20 % | CI run, extracted tx_cij_clock, and the model |
+| Same at the sampler input (printed only) | 4.5 % / 60 % | 12.9 % / 48 % | 2.6 % / 43 % | | CI run, extracted tx_cij_clock, and the model |
+| Line A's static TX edges against line B's placement, worse of rise and fall | -2.4 ps | +5.8 ps | -0.5 ps | within 10 ps (lane bench) | CI run, extracted tx_cij_clock |
+| Timing margin at 1e-12 around the trained instant at the sampler input (eye width) | 0.72 UI (0.76 UI) | 0.74 UI (0.79 UI) | 0.73 UI (0.77 UI) | ≥ 0.5 UI | model, on the block figures of the CI run (estimate) |
+| Margin scan against the model: width and height in codes, measured (model's range) | 27 (26 to 28), 32 (30 to 34) | 26 (26 to 27), 32 (30 to 34) | 25 (24 to 26), 32 (29 to 33) | | `model` bench in the CI run: the logic's scans on the model, see below |
 | Same, error in interpolator / Vref steps | 0 / 0 | 0 / 0 | 0 / 0 | ≤ 1 / ≤ 1 | `model` bench in the CI run, see below |
-| Logic: trains, code error, time-out flagged, unknown bits after reset | 1, 0 codes, 1, 0 | | | 1, ≤ 1, 1, 0 | logic bench in the CI run, RTL and model |
+| Logic: trains, code error, time-out flagged, unknown bits after reset | 1, 1 code, 1, 0 | | | 1, ≤ 1, 1, 0 | logic bench in the CI run, RTL and model |
+| Logic: transmitted bytes after the 16:8 against PRBS7, wrong of checked | 0 of 20,704 | | | 0 (project row) | logic bench in the CI run, RTL |
+| Routed logic: detailed-route violations, worst setup / hold slack at slow and fast | 0, +0.592 / +0.231 ns slow, +2.617 / +0.097 ns fast | | | 0, ≥ 0 ns | `flow` in the CI run, routed layout with RCX parasitics |
 | CLKT spread at code 0 / code 9 | 0.47 / 130.9 ps | 0.44 / 163.7 ps | 0.25 / 95.5 ps | ≤ 5 / ≥ 90 ps | `delay` in the CI run, extracted tx_cij_clock |
 | Rise against fall spread at code 9, wrong CLKT edges | 0.46 %, 0 | 3.0 %, 0 | 5.7 %, 0 | ≤ 10 %, 0 | `delay` in the CI run, extracted tx_cij_clock |
 | Drawn tx_cij_clock: DRC errors, LVS, area | 0, match, 25,984 µm² | | | 0, match | `signoff run signoff/tx_cij_clock.toml`, drawn layout |
@@ -82,7 +85,7 @@ rising edge plus the sampler's measured aperture, and the eye spans from the lat
 into such a bit to the earliest crossing out of one. The model's figure is the same measurement
 on the model's sampler-input waveform of the same bits at the same codes. The logic's bang-bang
 loop centres the edge sampler on the median crossing, which is not the middle of the opening,
-so the trained data sampler sits up to 38 ps from the middle of its eye; the timing margin is
+so the trained data sampler sits up to 39 ps from the middle of its eye; the timing margin is
 charged with that. At the sampler input the model's linear preamp gain overstates the eye height by about a
 third, since the preamp limits on the lane's swing; no row reads that height.
 
@@ -101,7 +104,7 @@ codes, 309, 256 and 288 bits compared). Every run of the lane bench leaves `pad_
 
 The bathtub is the model's at the sampler input (an estimate with 1.5 ps rms random jitter on
 data and on clock and no voltage noise), from the typical block figures of the CI run at its
-trained codes DC 4, PC 53 and VC 38, with the trained sampling instant marked
+trained codes DC 4, PC 51 and VC 39, with the trained sampling instant marked
 (`python -m model.lane_model BLOCKS.json --dc 4 --pc 53 --vc 38 --bathtub-png FILE`).
 
 The model bench holds the logic's margin scan against the statistical eye. After training, the
@@ -126,10 +129,10 @@ scan's own points do not give fails the bench.
 ![Margin scan against the model, typical](doc/plots/shmoo_typical.png)
 
 The shmoo above is from the `model` bench at typical in the CI run named under Results: trained
-DC 4, PC 53, VC 38, width 28 offsets against the model's 27 to 29 and height 32 Vref codes
+DC 4, PC 51, VC 39, width 27 offsets against the model's 26 to 28 and height 32 Vref codes
 against 30 to 34, an error of 0 steps on both; slow and fast are in the table of results. The
-training and both scans ran 14,912 core clocks in 31 CPU seconds, of which the bench prints the
-scans' share by clocks as `scan_cpu_s` (7.5 CPU seconds). Every model run leaves `shmoo.png` in
+training and both scans ran 15,008 core clocks in 71 CPU seconds on the loaded machine, of which
+the bench prints the scans' share by clocks as `scan_cpu_s` (17.1 CPU seconds). Every model run leaves `shmoo.png` in
 its run folder.
 
 ![Training trace](doc/plots/training_trace.png)
@@ -231,48 +234,43 @@ interpolators and the deserializer; line B is a bench source). The first lane he
 | rx_clock_receiver, two | 2 × 16 |
 | tx_pod_driver, bias generators, preamp | 28 |
 
-The CI run above cost, in CPU seconds by ngspice's own count (which, with more runs than cores,
-includes time spent waiting for a core), with up to about twenty ngspice runs and the logic's
-simulations sharing the 8 cores:
+The CI run above started every run of the slice's sign-off at once (47 in all, some 30
+ngspice runs at first) beside the flow's four threads on the 8 cores, so ngspice's own count,
+which is its analysis time, holds the time that each run waited for a core and reads three to
+four times the CPU that the benches measure for themselves. Both are given, in seconds:
 
-| Corner | Block figures | Training and scans | Trained segments | CPU s a simulated bit | Code-zero run | Lane bench |
+| Corner | Lane bench, own CPU | Block figures, ngspice's count (lane, model) | Trained segments, ngspice's count | CPU s a simulated bit, ngspice's count | Code-zero run | Model bench, own CPU |
 |---|---|---|---|---|---|---|
-| typical | 1,423 (model bench) | 26 (lane), 31 (model) | 1,326, 1,321 and 1,294 | 9.7 | 1,053 | 4,032 |
-| slow | 1,231 (model bench) | 29 (lane), 39 (model) | 1,294 and 1,301 | 7.4 | | 2,104 |
-| fast | 1,672 (model bench) | 31 (lane), 45 (model) | 1,542, 1,583 and 1,577 | 11.6 | | 4,116 |
+| typical | 6,288 | 4,239, 4,285 | 2,047, 2,090 and 2,058 | 15.3 | 1,494 | 1,273 |
+| slow | 3,590 | 3,683, 3,679 | 2,022 and 1,985 | 11.4 | | 1,018 |
+| fast | 6,382 | 4,820, 4,830 | 2,270, 2,249 and 2,237 | 16.7 | | 1,601 |
 
 The block figures are the decks that measure, at the corner, every figure the model reads and
-the timing of line B's bench sources. By deck in the CI run, in CPU seconds at typical, slow and
-fast: delay 698, 566 and 824 in two halves side by side; interpolator latency 225, 190 and 280 in
-two halves; transmitter path 248, 205 and 296; front end 144, 151 and 178; forwarded clock 52,
-58 and 51; channel 53, 56 and 40; the DC sweeps and the driver under 3. These ran in the first
-minutes of the run, with every bench starting at once; alone on the machine they cost about
-half as much (572, 388 and 726 in all in the corner runs of 2026-12-21, with the delay and
-interpolator decks each in one piece). The `lane` and `model` benches of a corner share one
-measurement: the first to start measures and stores the figures under `build/block_figures/`,
-keyed by a hash of everything that decides them (the decks' sources, the netlist, every included
-file, the kit's set-up, the corner and the tool versions), and the other waits on the store's
-lock and reads them, printing the key and what the measurement cost. The planted model fault
-changes the netlist, so it measures its own. A whole sign-off thus runs the block decks twice a
-corner. Under CI's load they exceed the budget of 1,000 CPU seconds a corner, and the lane's CPU
-a bit exceeds its budget of 6 at typical and fast; both stand in `signoff/pending`. An iteration
+the timing of line B's bench sources: the delay deck in two halves, the interpolator latency in
+two halves, the transmitter path, the front end, the forwarded clock, the channel, the DC sweeps
+and the driver. Alone on the machine they cost 572, 388 and 726 CPU s at typical, slow and fast
+(corner runs of 2026-12-21), and 961 to 997 CPU s at typical with three ngspice runs at once on
+a machine that the flow shared (2026-12-22). The `lane` and `model` benches of a corner each
+measure their own, and the planted model fault measures them once more at each corner, so a
+whole sign-off runs them nine times. Against the budgets of 1,000 CPU s a corner for the block
+figures and 6 CPU s a simulated bit for the lane, both stand in `signoff/pending`. An iteration
 of the lane costs about 29 ms alone, about 10 µs for each transistor, and the trained deck takes
 129 to 167 time points a ns, because the clock and data edges of the two ends fall at unrelated
-times. The margin scans cost 7.5 to 10.6 CPU seconds of the model bench's training at each corner
-(3,592 of its 14,912 core clocks at typical). The `delay` bench's 16 mismatch samples cost 35 to
-76 CPU seconds each, 851 in all.
+times. The margin scans cost about 17 CPU seconds of the model bench's training at each corner
+(3,592 of its 15,008 core clocks at typical). The logic bench cost 453 CPU s, and the flow 7,729
+CPU s in 4,079 s (synthesis 164, placement 363, global routing 1,044, detailed routing 6,050).
 
-A whole `make check` runs the tests beside the sign-off, and the lane and model benches at three
-corners side by side, with the `delay`, `interp`, `sampler`, `channel` and `logic` benches and
-the planted faults, after the drawn block's own sign-off. The CI run above took 2,998 s, within
-the 60-minute budget. Setting up and the drawn block's sign-off took the first 1.6 minutes (the
-tests ran on beside the slice's sign-off for another minute), the slice's rows 36.4 minutes (the
-slow, typical and fast lanes ended 29, 30 and 36 minutes into them) and the planted faults the
-last 12 minutes, with the model fault's three corners in two rounds. A second run, of commit 5c98ea6 (the
-documents, the flow's script and two shared helpers later), gave every row the same figure and
-took 2,700 s. The run of commit 5f7975e, with two trained segments a corner, a whole receiver in the
-code-zero run, whole delay decks in the mismatch samples and the block decks in one piece, took
-3,954 s. The wall time is printed at the end of every CI run.
+A whole `make check` runs the tests beside the sign-off, and in the slice's sign-off every bench
+at once, the lanes at three corners, the model, `delay`, `interp`, `sampler`, `channel`, `logic`
+and `flow` benches, then the planted faults, after the drawn block's own sign-off. The CI run
+above took 4,823 s, over the 60-minute budget, which stands in `signoff/pending`. Setting up and
+the drawn block's sign-off took the first 2 minutes, the slice's rows 68 minutes and the planted
+faults the last 10 minutes. The flow was the last run of the rows to end, 68 minutes in: its
+single-threaded stages ran slowly beside some 30 ngspice runs (synthesis 751 s of wall time for
+164 CPU s), and the slow, typical and fast lanes ended 55, 58 and 64 minutes in. The run of
+commit 7480cf1, before the flow was in the sign-off and while the lane and model benches shared
+their block figures, took 2,998 s, and that of e7a66c4 2,395 s. The wall time is printed at the
+end of every CI run.
 
 ## Sign-off
 
@@ -282,12 +280,12 @@ runs: `signoff run signoff/tx_cij_clock.toml`, which checks the drawn compensati
 own (the kit's KLayout DRC deck, LVS, capacitance extraction, its code-0 deck at three corners
 and a planted missing via), and `signoff run signoff/odicij.toml`, which judges every row of the
 specification with that block simulated as extracted. Only a last line of **SIGNOFF PASS** is
-signed off. The project is not signed off now: the slice's last line is SIGNOFF OPEN, because
-every limit that is not yet met, and every part of the specification that is not built yet,
-stands in `signoff/pending` with its reason. CI prints that list on every run. In the CI run
-named under Results the drawn block gave SIGNOFF PASS, and the slice gave SIGNOFF OPEN with 31
-of its 34 rows met (the three open rows are the logic's place-and-route flow, which does not
-route clean yet and is not run in sign-off) and its three planted faults caught.
+signed off. In the CI run named under Results both gave SIGNOFF PASS: the slice met all 35 of
+its rows (the specification's and the project's own, the logic's routed flow among them) at every
+corner, and its three planted faults were caught. What the project itself still holds open, such
+as the time step of the lane, VREF's start-up and ripple, the scan rows' band, the CPU budgets
+and CI's wall time, stands in `signoff/pending` under keys of its own with the reasons, and CI
+prints that list on every run.
 
 ## Getting started
 
