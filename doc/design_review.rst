@@ -476,8 +476,9 @@ work on the lane, and T8 is later work on the scan rows. Until then each stands 
      - Logic-bench case ``transmit``: every lane's ``tx_data`` after every ``clk250`` edge
        against the PRBS7 of its seed, from reset on, under nine orders of reset release and
        clock start (project row ``logic_transmit``). The reset test reads ``tx_data`` on 512
-       ``clk250`` clocks (row ``logic_reset``). ``make synth``: 3,798 flops and 23,785
-       generic cells, +1.407 ns of setup slack at slow.
+       ``clk250`` clocks (row ``logic_reset``). Both were met in the CI run of commit 83f6d33
+       (0 wrong of 20,704 bytes). ``make synth``: 3,798 flops and 23,785 generic cells,
+       +1.407 ns of setup slack at slow.
    * - T2
      - The lane and model benches shared their block figures through a store under ``build/``,
        so a figure read from it could outlive an input that its key missed, and a sign-off that
@@ -486,7 +487,8 @@ work on the lane, and T8 is later work on the scan rows. Until then each stands 
      - The store is removed. The ``lane`` and ``model`` benches each measure their own block
        figures at their corner.
      - ``signoff run`` whole, where each bench's run folder holds its own block decks and the
-       bench prints their CPU (``cpu_s_blocks``).
+       bench prints their CPU (``cpu_s_blocks``). The CI run of commit 83f6d33 took 4,823 s with
+       the flow in the sign-off, over its 60 minutes (``signoff/pending``, ``ci_wall_time``).
    * - T3
      - The routed logic's timing could not be read. The receive clock trees' buffers were named
        after the bus port (``clkbuf_0_rx_clk[7]``), and in the SPEF written and read back every
@@ -496,7 +498,8 @@ work on the lane, and T8 is later work on the scan rows. Until then each stands 
        (``clkbuf_0_rx_clk_7_``) before extraction, and still fails on any partially
        annotated driver with loads. The flow runs in the slice's sign-off as bench ``flow``,
        beside the lanes, with four threads.
-     - Rows ``flow_routed``, ``flow_setup`` and ``flow_hold`` in the whole CI run, and
+     - Rows ``flow_routed``, ``flow_setup`` and ``flow_hold``, met in the whole CI run of commit
+       83f6d33 (0 violations, +0.592 ns setup at slow, +0.097 ns hold at fast), and
        ``tests/test_flow_reports.py``.
    * - T4
      - The lane's timing was not converged in the time step. One trained window at typical
