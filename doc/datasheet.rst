@@ -37,7 +37,7 @@ on the eye, and Vref is centred in the eye's height. The compensation-code searc
 the phase detector's early and late votes of even-mode and odd-mode transitions apart and steps
 the code until the two clusters balance, and a margin scan checks the chosen code against its
 neighbours. At typical the trained code cuts the spread of the mode-dependent crossings at the
-receiver pad from 59.8 ps at code 0 to 6.7 ps. A host can run its own margin scan of a trained
+receiver pad from 58.9 ps at code 0 to 5.6 ps (CI run, extracted). A host can run its own margin scan of a trained
 pair over the register bus.
 
 Every figure below names the run that made it and its source: the model, the logic's RTL, the
@@ -356,12 +356,14 @@ extracted from its layout and every other block from its schematic.
    * - Run
      - What it is
    * - CI run
-     - The whole ``.ci/run`` (``make check``) on a clean clone of commit 7480cf1 with an empty
-       HOME on 8 cores, 2026-12-21. Its ``signoff run signoff/odicij.toml`` ran every bench at
-       typical, slow and fast side by side, with the mismatch rows at typical with 16 samples,
-       and its ``signoff run signoff/tx_cij_clock.toml`` checked the drawn block alone. The logic
-       bench ran RTL around the model with the typical block figures in
-       ``tests/cases/blocks_typical.json``.
+     - The whole ``.ci/run`` (``make check``) on a clean clone of commit 83f6d33 with an empty
+       HOME on 8 cores, 2026-12-22, green in 4,823 s of wall time. Its ``signoff run
+       signoff/odicij.toml`` started every run of the slice at once (``-j 48``): the ``lane``
+       and ``model`` benches at typical, slow and fast, each measuring its own block figures,
+       the other benches with the mismatch rows at typical with 16 samples, and the logic's
+       ``flow`` bench with 4 threads. Its ``signoff run signoff/tx_cij_clock.toml`` checked the
+       drawn block alone. The logic bench ran RTL around the model with the typical block
+       figures in ``tests/cases/blocks_typical.json``.
    * - Delay run
      - ``signoff sim signoff/odicij.toml delay --corner C --samples 0`` at each corner on the
        design of 2026-12-20, with ``tx_cij_clock`` extracted. These are design figures, not a
@@ -438,7 +440,7 @@ extracted from its layout and every other block from its schematic.
    * - ``pad_eye_width_every_corner``
      - Receiver-pad eye width, every corner
      - ≥ 0.62 UI
-     - 0.87 UI
+     - 0.88 UI
      - 0.87 UI
      - 0.90 UI
      - CI run, ``lane``, extracted
@@ -446,7 +448,7 @@ extracted from its layout and every other block from its schematic.
    * - ``pad_eye_height_every_corner``
      - Receiver-pad eye height at the centre, every corner
      - ≥ 150 mV
-     - 293 mV
+     - 294 mV
      - 270 mV
      - 305 mV
      - CI run, ``lane``, extracted
@@ -454,7 +456,7 @@ extracted from its layout and every other block from its schematic.
    * - ``crossing_spread_cut``
      - Mode-dependent crossing spread at the pad, cut against code 0
      - ≥ 70 %
-     - 89 %
+     - 90 %
      - —
      - —
      - CI run, ``lane``, extracted
@@ -462,7 +464,7 @@ extracted from its layout and every other block from its schematic.
    * - ``crossing_spread_cut_stretch``
      - Same
      - ≥ 85 %
-     - 89 %
+     - 90 %
      - —
      - —
      - CI run, ``lane``, extracted
@@ -486,8 +488,8 @@ extracted from its layout and every other block from its schematic.
    * - ``model_eye_width_error``
      - Model eye width at the pad against transistors
      - ≤ 20 %
+     - 0.7 %
      - 2.1 %
-     - 1.9 %
      - 2.2 %
      - CI run, ``lane``, extracted and model
      - met
@@ -502,18 +504,18 @@ extracted from its layout and every other block from its schematic.
    * - ``sampling_offset_error`` (project row)
      - Transistor sampling instant against the model's prediction, worst of both data samplers
      - ≤ 31 ps
-     - 13.5 ps
-     - 25.7 ps
-     - 15.6 ps
+     - 13.2 ps
+     - 26.3 ps
+     - 15.7 ps
      - CI run, ``lane``, extracted and model
      - met
    * - ``timing_margin``
      - Timing margin at 1e-12 around the trained instant, 1.5 ps rms random jitter on data and
        clock
      - ≥ 0.5 UI
-     - 0.66 UI
-     - 0.78 UI
-     - 0.71 UI
+     - 0.72 UI
+     - 0.74 UI
+     - 0.73 UI
      - CI run, ``model``, model on the corner's block figures (estimate)
      - met
    * - ``scan_width_match``
@@ -642,40 +644,40 @@ extracted from its layout and every other block from its schematic.
      - 1
      - —
      - —
-     - Logic run, RTL around the model
-     - met in the logic run of commit 24198d2; the CI figure is in the README
+     - CI run, ``logic``, RTL around the model
+     - met
    * - ``logic_search_accuracy``
      - Largest distance of the trained code from the model's best, over a set of channel skews
      - ≤ 1 code
      - 1 code
      - —
      - —
-     - Logic run, RTL around the model
-     - met in the logic run of commit 24198d2; the CI figure is in the README
+     - CI run, ``logic``, RTL around the model
+     - met
    * - ``logic_flags_timeout``
      - A channel skew beyond the code range ends in a flagged time-out
      - 1
      - 1
      - —
      - —
-     - Logic run, RTL around the model
-     - met in the logic run of commit 24198d2; the CI figure is in the README
+     - CI run, ``logic``, RTL around the model
+     - met
    * - ``logic_reset``
      - Outputs unknown after reset (Icarus)
      - 0 bits
      - 0
      - —
      - —
-     - Logic run, RTL
-     - met in the logic run of commit 24198d2; the CI figure is in the README
+     - CI run, ``logic``, RTL
+     - met
    * - ``logic_failed_cases``
      - Failed cases of the logic bench
      - 0 cases
      - 0
      - —
      - —
-     - Logic run, RTL around the model
-     - met, stretch, in the logic run of commit 24198d2; the CI figure is in the README
+     - CI run, ``logic``, RTL around the model
+     - met, stretch
    * - ``logic_transmit`` (project row)
      - Every lane's ``tx_data`` after the 16:8 against its PRBS7 from reset on, every ``clk250``
        byte
@@ -683,56 +685,51 @@ extracted from its layout and every other block from its schematic.
      - 0
      - —
      - —
-     - Logic run, RTL
-     - met in the logic run of commit 24198d2; the CI figure is in the README
+     - CI run, ``logic``, RTL
+     - met
    * - ``flow_routed``
      - Detailed-route violations of the logic
      - 0
-     - 0 in both runs
+     - 0
      - —
      - —
-     - Flow runs, routed layout
-     - met in the runs of commits bae099f and a98e3d8 (``make flow``); the CI figure is in the
-       README
+     - CI run, ``flow``, routed layout
+     - met
    * - ``flow_setup``
      - Worst setup slack, slow and fast, 5 % derate
      - ≥ 0 ns
-     - +0.592 ns (a98e3d8), +0.567 ns (bae099f), both at slow
+     - +0.592 ns at slow, +2.617 ns at fast
      - —
      - —
-     - Flow runs, routed layout
-     - met in the runs of commits bae099f and a98e3d8 (``make flow``); the CI figure is in the
-       README
+     - CI run, ``flow``, routed layout
+     - met
    * - ``flow_hold``
      - Worst hold slack, slow and fast, 5 % derate
      - ≥ 0 ns
-     - +0.097 ns (a98e3d8), +0.096 ns (bae099f), both at fast
+     - +0.231 ns at slow, +0.097 ns at fast
      - —
      - —
-     - Flow runs, routed layout
-     - met in the runs of commits bae099f and a98e3d8 (``make flow``); the CI figure is in the
-       README
+     - CI run, ``flow``, routed layout
+     - met
    * - ``tx_cij_clock``: ``edge_spread_code0``
      - Even-to-odd CLKT spread at code 0, the drawn block alone
      - ≤ 5 ps
      - 0.41 ps
      - 0.37 ps
      - 0.24 ps
-     - CI run, ``cij_code0``, extracted
-     - met
+     - CI run of 7480cf1, ``cij_code0``, extracted
+     - met in the CI runs of 7480cf1 and 83f6d33
 
 The logic and flow rows are judged once, at typical. The logic bench runs RTL, which no corner
-moves, and the flow times the routed logic at the slow and fast Liberty itself. The logic rows
-are from the logic run on commit 24198d2, after the 16:8 serialiser came back. On the logic
-before it, the CI run of 7480cf1 gave 1, 0 codes, 1, 0 bits and 0 cases on the first five of
-them. The flow rows are from two runs of ``make flow``, and the sign-off now runs the same
-script as its ``flow`` bench. The whole CI run with the 16:8 and the flow in sign-off is named
-in the README, with its figures for these rows.
+moves, and the flow times the routed logic at the slow and fast Liberty itself. In the CI run
+the logic bench checked 20,704 transmitted bytes with none wrong and cost 453 CPU s, and the
+``flow`` bench placed 29,429 cells, fill included, in 4,079 s and 7,729 CPU s.
 
-The drawn block's own row passed at all three corners in the CI run of 7480cf1, whose block
-sign-off ended in SIGNOFF PASS. In that run the slice's sign-off ended SIGNOFF OPEN, with 31 of
-its 34 rows met and the three flow rows open (at that time in the pending list, since the flow
-did not yet route clean), and all three of its planted faults were caught.
+Both sign-offs of the CI run ended in SIGNOFF PASS. The drawn block passed all five of its
+checks, its code-0 row among them. The slice met all 35 of its rows, the
+specification's and the project's own, in 4,083 s, and caught all three of its planted faults
+in 624 s. The CI run of 7480cf1 before it had ended SIGNOFF OPEN for the slice, with 31 of 34
+rows met and the three flow rows still in the pending list.
 
 The lane's further figures (crossing clusters, trained codes, the samplers' instants and the
 model at the sampler input) are under Lane, and the pad eyes at the three corners are plotted
@@ -760,7 +757,7 @@ all that the lane measures, so the slice's energy is not split by block.
      - 21.3 pJ/bit
      - CI run, ``lane``, extracted
    * - Transmitter supply
-     - 22.3 mW
+     - 22.2 mW
      - 17.7 mW
      - 27.0 mW
      - CI run, ``lane``, extracted
@@ -942,7 +939,9 @@ wholly without parasitics.
 One electrical violation is left that no row holds. The root buffer of one receive clock tree
 (``clkbuf_0_rx_clk_4_`` in both runs) drives 16 pins against the Liberty's fanout limit of 8,
 although the clock-tree cluster size (``CTS_CLUSTER_SIZE``) is 8. It stands in the pending list
-as ``flow_clock_fanout``. The flow's figures from the whole CI run are in the README.
+as ``flow_clock_fanout``. In the CI run the ``flow`` bench, with four threads beside some 30
+ngspice runs, gave the same violations, slack, cells and core area as the run of a98e3d8, in
+4,079 s and 7,729 CPU s (detailed routing 6,050 CPU s).
 
 What is not met
 ---------------
@@ -959,19 +958,24 @@ budget of the project that no row holds, and none is closed yet.
      - Status
      - Reason
    * - ``lane_cpu_budget``
-     - over budget, 9.7, 7.4 and 11.6 against 6 CPU s a bit (aim 4)
+     - over budget, 15.3, 11.4 and 16.7 against 6 CPU s a bit (aim 4)
      - The trained transistor lane's CPU time a simulated bit at typical, slow and fast in the
-       CI run of 7480cf1, by ngspice's count, which includes waits for a core. The lane holds
+       CI run, by ngspice's count. Every run of the slice started at once there, some 30
+       ngspice runs and the flow on 8 cores, and that count reads three to four times the CPU
+       that the benches measure for themselves. The CI run of 7480cf1, with up to about twenty
+       runs at once, gave 9.7, 7.4 and 11.6. The lane holds
        about 3,100 transistors at some 10 µs an iteration and 129 to 167 time points a ns.
        Lighter blocks and smoother sources have been tried. Looser simulator tolerances saved 12
        to 25 % but moved edges by 4.5 to 9.5 ps, so they were not taken.
    * - ``block_figures_cpu``
-     - over budget, 1,423, 1,231 and 1,672 against 1,000 CPU s a corner (aim 600)
-     - The decks that measure every figure the model reads, at typical, slow and fast in the CI
-       run of 7480cf1, by ngspice's count, which includes waits for a core. The lane bench, the
-       model bench and the planted model fault each measure their own block figures, so a whole
-       sign-off runs the decks three times a corner. The delay deck (268 to 360 CPU s alone) is
-       the one left to cut.
+     - over budget, 4,239, 3,683 and 4,820 against 1,000 CPU s a corner (aim 600)
+     - The decks that measure every figure the model reads, in the ``lane`` bench at typical,
+       slow and fast in the CI run, by ngspice's count under the same load as above (the
+       ``model`` bench's own read 4,285, 3,679 and 4,830). Alone on the machine they cost 572,
+       388 and 726 CPU s (corner runs of 2026-12-21). The lane bench, the model bench and the
+       planted model fault each measure their own block figures, so a whole sign-off runs the
+       decks three times a corner. The delay deck (268 to 360 CPU s alone) is the one left to
+       cut.
    * - ``vref_ripple``
      - open, no attempt recorded
      - Settled, VREF swings about 15 mV either side with the data (0.960 to 0.992 V at typical
@@ -1000,18 +1004,24 @@ budget of the project that no row holds, and none is closed yet.
      - The root buffer of one receive clock tree drives 16 pins against the Liberty's fanout
        limit of 8 (``clkbuf_0_rx_clk_4_`` in the flow runs of bae099f and a98e3d8,
        ``clkbuf_0_rx_clk_7_`` on 8a203d5), although the clock-tree cluster size is 8.
+   * - ``ci_wall_time``
+     - over budget, 4,823 s against 60 minutes
+     - A whole CI run must end within 60 minutes on 8 cores, and the CI run took 4,823 s with
+       the flow in the slice's sign-off. Every run of the slice already starts at once and the
+       flow has four threads, but the flow still ended last, 68 minutes into the slice's rows,
+       because its single-threaded stages ran slowly beside some 30 ngspice runs. The planted
+       faults took 10 minutes after it. Less CPU in the lanes' start-up and the block figures,
+       and the flow's cheaper stages ahead of the ngspice runs, are left to try. The CI run of
+       7480cf1, before the flow was in the sign-off, took 2,998 s.
 
 The items ``time_step``, ``vref_start`` and ``scan_band`` are T4, T5 and T8 of the design review
 (Design review, Review of the trained lane, the trimmed logic and the flow).
 
 Two more figures miss their mark without an entry in the pending list. The stretch row
-``energy_stretch`` reads 17.8 against 16 pJ/bit at typical in the CI run of 7480cf1, and a
+``energy_stretch`` reads 17.8 against 16 pJ/bit at typical in the CI run, and a
 stretch row needs no reason there. The specification's 28 pJ/bit is met. The CLKT insertion of
 329, 469 and 241 ps at typical, slow and fast (Delay run, extracted) is over its budget of
 200 ps, which costs latency but no row.
-
-A whole CI run of commit 7480cf1 took 2,998 s, within its 60 minutes. The flow now runs in
-sign-off as well, and the time of the whole CI run with it is in the README.
 
 Blocks
 ------
@@ -1183,7 +1193,7 @@ without the flop's own set-up and hold times.
      - 5.78 / 6.68 mW
      -
 
-The mismatch row is met on the extracted block, at 0.04 to 4.76 ps over 16 samples at typical in
+The mismatch row is met on the extracted block, at 0.05 to 4.76 ps over 16 samples at typical in
 the CI run, where the schematic had given 0.81 to 5.92 ps before the block was drawn. The
 extraction gives every finger of a multi-finger transistor, and every unit, a device of its
 own, and the kit's model draws mismatch for each device instance, so a four-finger PMOS averages
@@ -1291,9 +1301,9 @@ The interpolator holds 182 transistors, no decoder and no flops. At typical its 
 pad to CLK is 467 ps at code 0 (``signoff sim benches/blocks/blocks.toml clock_path``, schematic,
 typical). Loaded as in the lane (both interpolators with their four samplers, the
 deserializer's clock input, ESD and pad capacitance at all eight clock pads), the block figures
-of the ``lane`` bench read 499, 619 and 422 ps at code 0 at typical, slow and fast, with steps of
-3.4 to 8.6° at typical and no seam in the walk, and the forwarded clock's delay from I_IN to the
-RX clock pad is 1,180, 1,365 and 1,062 ps (the CI run, 2026-12-21).
+of the ``lane`` bench read 499, 618 and 422 ps at code 0 at typical, slow and fast, with steps of
+3.5 to 8.7° at typical and no seam in the walk, and the forwarded clock's delay from I_IN to the
+RX clock pad is 1,180, 1,365 and 1,062 ps (the CI run).
 
 Driver and receiver front end
 -----------------------------
@@ -1419,6 +1429,9 @@ the model) gave:
      - 0 (stretch)
 
 The two training simulations ran 35,491 core clocks in all, and the whole run cost 313 CPU s.
+The logic bench in the CI run gave the same figures on the rows of the specification (1, 1 code,
+1, 0 bits, 0 of 20,704 bytes and 0 failed cases) and the same 35,491 core clocks, in 453 CPU s
+on the loaded machine.
 Every channel but one trained to the model's widest code. The pair whose lanes start 8 bits
 apart trained to code 2 against the model's 3, which the model makes only 3.7 ps wider on that
 case's 40 ps channel (0.762 against 0.754 UI), well under one interpolator step of 15.6 ps. On
@@ -1478,8 +1491,8 @@ of impedance with state (it uses the mean), and it takes the neighbour's driver 
 
 .. image:: plots/bathtub_typical.png
 
-The bathtub is the model's at the sampler input, from the typical block figures of the CI run at
-its trained codes DC 4, PC 53 and VC 38, with the trained sampling instant marked (``python -m
+The bathtub is the model's at the sampler input, from the typical block figures of the CI run
+of 7480cf1 at its trained codes DC 4, PC 53 and VC 38, with the trained sampling instant marked (``python -m
 model.lane_model BLOCKS.json --dc 4 --pc 53 --vc 38 --bathtub-png FILE``).
 
 Margin scan against the model
@@ -1517,21 +1530,22 @@ predicted widths.
      - slow
      - fast
    * - Width, measured (model's range), codes
-     - 28 (27 to 29)
+     - 27 (26 to 28)
      - 26 (26 to 27)
      - 25 (24 to 26)
    * - Height, measured (model's range), codes
      - 32 (30 to 34)
-     - 31 (30 to 33)
-     - 31 (28 to 32)
+     - 32 (30 to 34)
+     - 32 (29 to 33)
    * - Trained DC / PC / VC
-     - 4 / 53 / 38
-     - 3 / 56 / 39
-     - 5 / 15 / 39
+     - 4 / 51 / 39
+     - 3 / 55 / 39
+     - 5 / 17 / 39
 
-Every figure is from the ``model`` bench at its corner in the whole CI run of commit 7480cf1
-(2026-12-21), the logic's RTL trained and scanned around the model of the corner's block
-figures. The scans cost 7.5 to 10.6 CPU seconds at each corner. A model three interpolator steps late or
+Every figure is from the ``model`` bench at its corner in the whole CI run of commit 83f6d33
+(2026-12-22), the logic's RTL trained and scanned around the model of the corner's block
+figures. The scans cost about 17 CPU seconds at each corner on the loaded machine (3,592 of
+15,008 core clocks at typical). A model three interpolator steps late or
 three Vref steps high fails by two steps or more in the tests. The
 points the worst case calls dirty and the mean calls clean or uncertain are where the model is
 pessimistic, because its statistical eye takes the bits beyond its four past bits at their least
@@ -1864,8 +1878,8 @@ every bit of it at least once and most bits twice. Line B starts at the same off
 every window, so a bit seen twice comes with the same line-B mode sequence both times and adds
 no new pattern. The lane bench therefore prints ``bits_checked_distinct``, the distinct bits of
 the period among those compared, beside the count. In a run of the lane bench at typical with
-the lane code of commit 24198d2, 127 of the 309 bits compared were distinct. The CI run of
-7480cf1 predates that figure.
+the lane code of commit 24198d2, 127 of the 309 bits compared were distinct. In the CI run all
+127 bits of the period were among those compared at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -1877,49 +1891,49 @@ the lane code of commit 24198d2, 127 of the 309 bits compared were distinct. The
      - fast
      - Limit
    * - Receiver-pad eye height at the centre (best phase)
-     - 293 mV (303 mV)
+     - 294 mV (304 mV)
      - 270 mV (276 mV)
-     - 305 mV (320 mV)
+     - 305 mV (321 mV)
      - ≥ 150 mV at slow
    * - Crossing spread at the RX pad, trained
-     - 6.4 ps (even 6.0, static -0.5, odd 2.0 ps)
-     - 3.3 ps
-     - 6.1 ps
+     - 5.6 ps (even 4.1, static -1.5, odd 1.0 ps)
+     - 2.9 ps
+     - 7.1 ps
      -
    * - Crossing spread at the RX pad, code 0
-     - 59.3 ps (even 29.1, static 3.8, odd -30.2 ps)
+     - 58.9 ps (even 28.7, static 3.5, odd -30.1 ps)
      -
      -
      -
    * - Trained codes DC / PC / VC
-     - 4 / 53 / 38
-     - 3 / 56 / 39
-     - 5 / 15 / 39
+     - 4 / 51 / 39
+     - 3 / 55 / 39
+     - 5 / 17 / 39
      -
    * - Data samplers' instant from the centre of their own eye at the sampler input,
        transistors (model)
-     - +20 to +38 ps (+28 to +33 ps)
-     - -23 to -5 ps (+1 to +3 ps)
-     - -30 to -24 ps (-18 to -11 ps)
+     - -23 to -7 ps (-12 to -7 ps)
+     - -39 to -21 ps (-15 to -13 ps)
+     - -4 to +2 ps (+8 to +15 ps)
      -
    * - Sampling instant, transistors against the model, worst of both samplers and segments
-     - 13.5 ps
-     - 25.7 ps
-     - 15.6 ps
+     - 13.2 ps
+     - 26.3 ps
+     - 15.7 ps
      - ≤ 31 ps (project row)
    * - Model eye against transistors at the sampler input, width / height error (printed
        only)
-     - 10.2 % / 53 %
-     - 12.2 % / 47 %
-     - 2.1 % / 47 %
+     - 4.5 % / 60 %
+     - 12.9 % / 48 %
+     - 2.6 % / 43 %
      -
    * - Line A's static TX edges against line B's placement, worse of rise and fall
-     - -3.2 ps
-     - +5.7 ps
-     - +0.6 ps
+     - -2.4 ps
+     - +5.8 ps
+     - -0.5 ps
      - within 10 ps (lane bench)
    * - Whole eye width at 1e-12 at the sampler input (model, estimate)
-     - 0.78 UI
+     - 0.76 UI
      - 0.79 UI
      - 0.77 UI
      -
@@ -1935,7 +1949,7 @@ rising edge plus the sampler's measured aperture, and the eye spans from the lat
 into such a bit to the earliest crossing out of one. The model's figure is the same measurement
 on the model's sampler-input waveform of the same bits at the same codes. The logic's bang-bang
 loop centres the edge sampler on the median crossing, which is not the middle of the opening,
-so the trained data sampler sits up to 38 ps from the middle of its eye, and the timing margin
+so the trained data sampler sits up to 39 ps from the middle of its eye, and the timing margin
 is charged with that. At the sampler input the model's linear preamp gain overstates the eye
 height by about a third, since the preamp limits on the lane's swing. No row reads that height.
 
