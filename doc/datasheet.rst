@@ -1492,8 +1492,9 @@ of impedance with state (it uses the mean), and it takes the neighbour's driver 
 .. image:: plots/bathtub_typical.png
 
 The bathtub is the model's at the sampler input, from the typical block figures of the CI run
-of 7480cf1 at its trained codes DC 4, PC 53 and VC 38, with the trained sampling instant marked (``python -m
-model.lane_model BLOCKS.json --dc 4 --pc 53 --vc 38 --bathtub-png FILE``).
+of 83f6d33 at its trained codes DC 4, PC 51 and VC 39, with the trained sampling instant marked
+(``python -m model.lane_model BLOCKS.json --dc 4 --pc 51 --vc 39 --bathtub-png FILE``). It
+assumes 1.5 ps rms random jitter on data and on clock and no voltage noise.
 
 Margin scan against the model
 -----------------------------

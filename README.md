@@ -105,7 +105,7 @@ codes, 309, 256 and 288 bits compared). Every run of the lane bench leaves `pad_
 The bathtub is the model's at the sampler input (an estimate with 1.5 ps rms random jitter on
 data and on clock and no voltage noise), from the typical block figures of the CI run at its
 trained codes DC 4, PC 51 and VC 39, with the trained sampling instant marked
-(`python -m model.lane_model BLOCKS.json --dc 4 --pc 53 --vc 38 --bathtub-png FILE`).
+(`python -m model.lane_model BLOCKS.json --dc 4 --pc 51 --vc 39 --bathtub-png FILE`).
 
 The model bench holds the logic's margin scan against the statistical eye. After training, the
 pair runs two scans from READY in the same simulation, started and read over the register bus
