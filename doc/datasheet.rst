@@ -717,8 +717,8 @@ extracted from its layout and every other block from its schematic.
      - 0.41 ps
      - 0.37 ps
      - 0.24 ps
-     - CI run of 7480cf1, ``cij_code0``, extracted
-     - met in the CI runs of 7480cf1 and 83f6d33
+     - CI run, ``cij_code0``, extracted
+     - met
 
 The logic and flow rows are judged once, at typical. The logic bench runs RTL, which no corner
 moves, and the flow times the routed logic at the slow and fast Liberty itself. In the CI run
