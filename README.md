@@ -304,11 +304,11 @@ scikit-rf, cocotb, matplotlib, pytest from PyPI).
 | `make layout-caps` | extracts the drawn block and prints the wiring capacitance of its clock nets and loaded nodes |
 | `make channel` | regenerates the channel ladders and the loss plot |
 | `make synth` | synthesises the logic with Yosys and times it with OpenSTA at the slow and fast Liberty, before placement |
-| `make flow` | places and routes the logic with the kit's OpenROAD flow and times it at slow and fast after routing, outside CI (`ODICIJ_FLOW_CORES`, default 2) |
+| `make flow` | places and routes the logic with the kit's OpenROAD flow and times it at slow and fast after routing, the same script as the sign-off's `flow` bench (`ODICIJ_FLOW_CORES`, default 2; 4 in `make check`) |
 | `make scan-points` | reruns the model's margin-scan centre, edges and one dirty point on the transistor lane at typical, once, outside CI |
 | `make plots` | reruns the lane at one corner (`CORNER=typical` by default) and writes its pad-eye and bathtub plots and the margin-scan shmoo on its block figures, reruns the logic bench for the training trace, and draws the layout picture |
 
-`ODICIJ_JOBS` sets how many ngspice runs the lane bench keeps going at once (default 4).
+`ODICIJ_JOBS` sets how many ngspice runs the lane bench keeps going at once (default 4). `SIGNOFF_JOBS` sets how many runs the slice's sign-off starts at once in `make check` (default 48, every run of the slice).
 
 ## Tree
 
