@@ -90,14 +90,14 @@ layout-caps: setup layout
 # Whole sign-off, the drawn block first and then the slice, each with its own log. Both run even
 # when the first fails. OPEN (everything failing is pending) passes, FAIL and ERROR do not.
 SIGNOFF_CONFIGS := signoff/tx_cij_clock.toml $(CONFIG)
-# The flow's detailed routing runs beside the three lanes and must end before the planted faults
-# start. With some 50 runs sharing the cores at first, it gets 4 threads there rather than make
-# flow's 2, so that its share keeps it off the end of the run.
-signoff: export ODICIJ_FLOW_CORES ?= 4
-# signoff starts its runs in the order of the rows, one a core, and the flow's rows come last, so
-# with the default the flow would wait some 20 minutes for a slot. Every run of the slice (47 with
-# the mismatch samples) gets a slot at once instead, and the kernel shares the cores.
+# signoff starts its runs in the order of the rows, one a job, and the flow's rows come last, so
+# every run of the slice (47 with the mismatch samples) is started at once. The benches' ngspice
+# runs then queue for ODICIJ_SLOTS slots, which leave the flow's threads their own cores. Some 70
+# runs at once on 8 cores would each cost more CPU (a quarter more at two runs a core).
 SIGNOFF_JOBS ?= 48
+signoff: export ODICIJ_FLOW_CORES ?= 2
+signoff: export ODICIJ_SLOTS ?= 6
+signoff: export ODICIJ_SLOT_DIR := $(CURDIR)/build/slots
 signoff: setup layout
 	@echo "== signoff/pending"
 	@cat signoff/pending

@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.runner import BenchError, signoff_paths  # noqa: E402
+from benches.slots import SlotError, slot  # noqa: E402
 from measure import MeasureError, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -109,8 +110,12 @@ def run(env):
         if not env.get("PDK_ROOT"):
             raise BenchError("neither SPICE_USERINIT_DIR nor PDK_ROOT is set, so no device models load")
         spice_env["SPICE_USERINIT_DIR"] = f"{env['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice"
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=spice_env, stdin=subprocess.DEVNULL,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    try:
+        with slot(env):
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=spice_env, stdin=subprocess.DEVNULL,
+                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    except SlotError as error:
+        raise BenchError(str(error)) from None
     (run_dir / "delay.log").write_text(result.stdout)
     print(result.stdout, flush=True)
 

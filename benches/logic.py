@@ -7,6 +7,7 @@ import json
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -129,7 +130,7 @@ def simulate(runner, build_dir, toplevel, module, env):
 def run_training(run_dir, pairs, blocks, seed=1, name="training", build=None):
     """Run up to four pair cases in one simulation and return the bench's result."""
     run_dir = Path(run_dir).resolve()
-    build_dir = run_dir / "tb_top"
+    build_dir = run_dir / "tb_top" if name == "training" else run_dir / f"tb_top_{name}"
     runner = build or runner_for(build_dir, "tb_top", BENCH_PARAMETERS, [BENCH / "tb_top.sv"])
     case_file = run_dir / f"{name}.case.json"
     blocks_file = run_dir / f"{name}.blocks.json"
@@ -319,15 +320,20 @@ def main(argv=None):
                 models[delay] = LaneModel.from_blocks(blocks, mode_delay_s=delay)
                 best_by_delay[delay] = models[delay].best_dc()
 
+    # Every simulation of the bench runs side by side, each in a build folder of its own
+    with ThreadPoolExecutor(len(RUNS) + 3) as pool:
+        training = [pool.submit(run_training, run_dir, pairs, blocks, seed=index + 1, name=f"run{index}")
+                    for index, pairs in enumerate(RUNS)]
+        encoder_run = pool.submit(encoder_case, run_dir)
+        transmit_run = pool.submit(transmit_case, run_dir)
+        reset_run = pool.submit(reset_case, run_dir)
+        results = [future.result()[0] for future in training]
+        encoder, transmit, reset = encoder_run.result(), transmit_run.result(), reset_run.result()
+
     # Training runs, four pairs each
     trained, best = [], []
     trace = None
-    runner = None
-    results = []
-    for index, pairs in enumerate(RUNS):
-        result, runner = run_training(run_dir, pairs, blocks, seed=index + 1, name=f"run{index}",
-                                      build=runner)
-        results.append(result)
+    for index, (pairs, result) in enumerate(zip(RUNS, results)):
         for case, outcome in zip(pairs, result["pairs"]):
             outcome["best_dc"] = best_by_delay[case.get("mode_delay_s")]
             reasons = judge(case, outcome, models[case.get("mode_delay_s")])
@@ -390,11 +396,9 @@ def main(argv=None):
     if args.plot:
         plot_trace(args.plot, trace)
 
-    encoder = encoder_case(run_dir)
     if encoder["violations"] or encoder["wrong_codes"] or encoder["updates"] < 128:
         failed.append("encoder_one_step")
 
-    transmit = transmit_case(run_dir)
     for case in transmit["cases"]:
         starts = sorted({lane["start"] for lane in case["lanes"]}, key=lambda start: (start is None, start))
         wrong = sum(lane["wrong"] for lane in case["lanes"])
@@ -405,7 +409,6 @@ def main(argv=None):
             or min(lane["checked"] for case in transmit["cases"] for lane in case["lanes"]) < 127):
         failed.append("transmit_prbs")
 
-    reset = reset_case(run_dir)
     if reset["unknown_bits"]:
         failed.append("reset_unknown")
     if reset.get("transmit_clocks") != RESET_TRANSMIT_CLOCKS:

@@ -12,6 +12,7 @@ from dataclasses import dataclass, field
 from datetime import datetime, timezone
 from pathlib import Path
 
+from benches.slots import SlotError, slot
 from measure import MeasureError
 from measure import spice
 
@@ -160,11 +161,14 @@ def run_deck(ctx, name, text, outputs=()):
     for output in outputs:
         (ctx.run_dir / output).unlink(missing_ok=True)
 
-    start = time.time()
     env = dict(os.environ, PDK="ihp-sg13g2")
-    with log.open("w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=ctx.run_dir, env=env,
-                                stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    try:
+        with slot(), log.open("w") as stream:
+            start = time.time()
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=ctx.run_dir, env=env,
+                                    stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    except SlotError as error:
+        raise BenchError(str(error)) from None
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice ended with code {result.returncode} on {deck.name}, see {log.name}")

@@ -304,11 +304,11 @@ scikit-rf, cocotb, matplotlib, pytest from PyPI).
 | `make layout-caps` | extracts the drawn block and prints the wiring capacitance of its clock nets and loaded nodes |
 | `make channel` | regenerates the channel ladders and the loss plot |
 | `make synth` | synthesises the logic with Yosys and times it with OpenSTA at the slow and fast Liberty, before placement |
-| `make flow` | places and routes the logic with the kit's OpenROAD flow and times it at slow and fast after routing, the same script as the sign-off's `flow` bench (`ODICIJ_FLOW_CORES`, default 2; 4 in `make check`) |
+| `make flow` | places and routes the logic with the kit's OpenROAD flow and times it at slow and fast after routing, the same script as the sign-off's `flow` bench (`ODICIJ_FLOW_CORES`, default 2, also in `make check`) |
 | `make scan-points` | reruns the model's margin-scan centre, edges and one dirty point on the transistor lane at typical, once, outside CI |
 | `make plots` | reruns the lane at one corner (`CORNER=typical` by default) and writes its pad-eye and bathtub plots and the margin-scan shmoo on its block figures, reruns the logic bench for the training trace, and draws the layout picture |
 
-`ODICIJ_JOBS` sets how many ngspice runs the lane bench keeps going at once (default 4). `SIGNOFF_JOBS` sets how many runs the slice's sign-off starts at once in `make check` (default 48, every run of the slice).
+`ODICIJ_JOBS` sets how many ngspice runs the lane bench keeps going at once (default 4). `SIGNOFF_JOBS` sets how many runs the slice's sign-off starts at once in `make check` (default 48, every run of the slice). In `make check` the benches' ngspice runs then wait for one of `ODICIJ_SLOTS` slots (default 6) in `build/slots`, first come first served, so that they and the flow's two threads keep to the 8 cores. A bench run by hand has no `ODICIJ_SLOT_DIR` and starts its runs at once.
 
 ## Tree
 
@@ -316,7 +316,7 @@ scikit-rf, cocotb, matplotlib, pytest from PyPI).
 |---|---|
 | `circuits/` | one hand-written subcircuit a block, on kit devices |
 | `layout/` | the script that draws `tx_cij_clock` (`tx_cij_clock.py`) and the net capacitance report of its extraction |
-| `benches/` | the sign-off decks (`channel`, `delay`, `interp`, `sampler`), the lane bench (`lane.py` with `block_figures.py`, `lane_deck.py`, `lane_codes.py`, `stimulus.py`, `runner.py`) and its level decks in `benches/lane/` |
+| `benches/` | the sign-off decks (`channel`, `delay`, `interp`, `sampler`), the lane bench (`lane.py` with `block_figures.py`, `lane_deck.py`, `lane_codes.py`, `stimulus.py`, `runner.py`), the simulator slots of a whole sign-off (`slots.py`) and the lane's level decks in `benches/lane/` |
 | `benches/logic/`, `benches/logic.py`, `benches/training.py` | the cocotb testbench and reset test around the model, and the training that the lane bench calls |
 | `benches/blocks/` | block check decks, with their own configuration for `make blocks` |
 | `benches/crossed/` | configurations for the crossed corners |
