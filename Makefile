@@ -92,11 +92,12 @@ layout-caps: setup layout
 SIGNOFF_CONFIGS := signoff/tx_cij_clock.toml $(CONFIG)
 # signoff starts its runs in the order of the rows, one a job, and the flow's rows come last, so
 # every run of the slice (47 with the mismatch samples) is started at once. The benches' ngspice
-# runs then queue for ODICIJ_SLOTS slots, which leave the flow's threads their own cores. Some 70
-# runs at once on 8 cores would each cost more CPU (a quarter more at two runs a core).
+# runs then queue for ODICIJ_SLOTS slots, seven beside the flow's two threads, so that the lanes'
+# seven long runs go in one round. Some 70 runs at once on 8 cores would each cost more CPU (a
+# quarter more at two runs a core).
 SIGNOFF_JOBS ?= 48
 signoff: export ODICIJ_FLOW_CORES ?= 2
-signoff: export ODICIJ_SLOTS ?= 6
+signoff: export ODICIJ_SLOTS ?= 7
 signoff: export ODICIJ_SLOT_DIR := $(CURDIR)/build/slots
 signoff: setup layout
 	@echo "== signoff/pending"

@@ -153,7 +153,7 @@ def lane_runs(ctx, codes, blocks, jobs):
     """The trained segments, and at typical the code-zero run, side by side."""
     runs = [lane_deck.segment(f"trained{k}", codes, start, lane_deck.TRAINED_PREAMBLE, lane_deck.TRAINED_FLUSH,
                               lane_deck.TRAINED_TAIL, length=length)
-            for k, (start, length) in enumerate(lane_deck.trained_windows(ctx.corner))]
+            for k, (start, length) in enumerate(lane_deck.TWO_PERIODS)]
     with ThreadPoolExecutor(jobs) as pool:
         trained = [pool.submit(lane_deck.measure_segment, ctx, run, blocks) for run in runs]
         zero = pool.submit(lane_deck.measure_code_zero, ctx, codes, blocks) \

@@ -27,14 +27,12 @@ SAMPLERS = (("clk", "v(CLK_D)"), ("clkb", "v(CLK_DB)"))
 SAMPLER_THRESHOLD = 0.0
 
 # Each trained segment is a preamble, a window of the PRBS7 period and a flush, and runs until
-# its last bit is out of the deserializer. Three windows of 88 bits, at 0, 88 and 49, cover every
-# bit of the period at least once and most of them twice. Line B starts at the same offset as
-# line A in every window, so a bit seen twice comes in the same mode sequence both times; the
-# bench prints the distinct bits of the period beside the count. Three short runs side by side keep the typical and fast lanes, which
-# cost the most CPU a bit, from finishing last alone. The slow lane simulates fastest and keeps
-# two whole periods, 64 bits apart, which cost 15 % less CPU than three windows.
-THREE_WINDOWS = ((0, 88), (88, 88), (49, 88))  # (start, length)
-TWO_PERIODS = ((0, 127), (64, 127))
+# its last bit is out of the deserializer. Two whole periods, 64 bits apart, cover every bit of the
+# period twice. Line B starts at the same offset as line A in both, so a bit comes in the same mode
+# sequence both times; the bench prints the distinct bits of the period beside the count. Every
+# corner runs the same two segments, so the lanes' seven long runs (with the code-zero run) fit
+# the sign-off's simulator slots in one round.
+TWO_PERIODS = ((0, 127), (64, 127))  # (start, length)
 TRAINED_PREAMBLE = 8
 TRAINED_FLUSH = 8
 TRAINED_TAIL = 6e-9
@@ -59,10 +57,6 @@ class Segment:
     count: int
     tail: float
     start: int = 0
-
-
-def trained_windows(corner):
-    return TWO_PERIODS if corner == "slow" else THREE_WINDOWS
 
 
 def pattern(seed, preamble, flush, start=0, length=None):

@@ -303,21 +303,28 @@ def test_sampling_figures_refuse_samplers_on_one_parity():
 
 # Distinct bits of the PRBS7 period among those compared
 
-def compared_run(start, lag, received_length):
-    run = lane_deck.segment("trained0", {"dc": 4, "pc": 10, "vc": 39}, start, 8, 8, 6e-9, length=88)
+def compared_run(start, lag, received_length, length=88):
+    run = lane_deck.segment("trained0", {"dc": 4, "pc": 10, "vc": 39}, start, 8, 8, 6e-9, length=length)
     low = max(0, -lag)
     high = min(len(run.bits_a), received_length - lag)
     result = SimpleNamespace(lag=lag, compared=high - low)
     return run, result, np.zeros(received_length)
 
 
-def test_three_windows_cover_the_period_once_each_bit():
+def test_windows_count_each_bit_of_the_period_once():
     positions = [lane_deck.compared_positions(*compared_run(start, 0, 200))
-                 for start, _ in lane_deck.THREE_WINDOWS]
+                 for start in (0, 88, 49)]
     assert sum(len(p) for p in positions) == 3 * 104
     assert len(frozenset().union(*positions)) == 127
     # a window repeated at the same start adds no distinct bit
     assert len(positions[0] | positions[0]) == len(positions[0]) == 104
+
+
+def test_two_periods_give_every_bit_of_the_period():
+    positions = [lane_deck.compared_positions(*compared_run(start, 0, 200, length=127))
+                 for start, _ in lane_deck.TWO_PERIODS]
+    assert [len(p) for p in positions] == [127, 127]
+    assert len(positions[0] | positions[1]) == 127
 
 
 def test_compared_positions_follow_the_lag():

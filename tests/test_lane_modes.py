@@ -123,21 +123,19 @@ def test_line_b_receiver_pad_carries_the_preamp_input():
             lane_deck.deck_body(ctx, run, blocks, 100e-9)
 
 
-@pytest.mark.parametrize("corner", ["typical", "slow", "fast"])
-def test_trained_windows_cover_the_period_and_the_bit_count(corner):
-    windows = lane_deck.trained_windows(corner)
+def test_two_periods_cover_the_period_twice_and_the_bit_count():
     covered = np.zeros(prbs.PERIOD, dtype=int)
-    for start, length in windows:
+    for start, length in lane_deck.TWO_PERIODS:
         covered[(start + np.arange(length)) % prbs.PERIOD] += 1
-    assert covered.min() >= 1
-    assert sum(length for _, length in windows) >= 254
+    assert covered.min() == covered.max() == 2
+    assert sum(length for _, length in lane_deck.TWO_PERIODS) >= 254
 
 
-def test_three_windows_at_typical_and_fast_two_periods_at_slow():
-    assert [len(lane_deck.trained_windows(c)) for c in ("typical", "fast", "slow")] == [3, 3, 2]
-    run = lane_deck.segment("trained1", {"dc": 4, "pc": 10, "vc": 39}, 88, 8, 8, 6e-9, length=88)
-    assert (run.first, run.count) == (8, 88)
-    assert len(run.bits_a) % 8 == 0 and len(run.bits_a) >= 8 + 88 + 8
+def test_second_period_starts_half_a_period_on():
+    run = lane_deck.segment("trained1", {"dc": 4, "pc": 10, "vc": 39}, 64, 8, 8, 6e-9, length=127)
+    assert (run.first, run.count) == (8, 127)
+    assert run.start == 64
+    assert len(run.bits_a) % 8 == 0 and len(run.bits_a) >= 8 + 127 + 8
 
 
 def test_vref_level_reads_the_dac_table():

@@ -308,7 +308,7 @@ scikit-rf, cocotb, matplotlib, pytest from PyPI).
 | `make scan-points` | reruns the model's margin-scan centre, edges and one dirty point on the transistor lane at typical, once, outside CI |
 | `make plots` | reruns the lane at one corner (`CORNER=typical` by default) and writes its pad-eye and bathtub plots and the margin-scan shmoo on its block figures, reruns the logic bench for the training trace, and draws the layout picture |
 
-`ODICIJ_JOBS` sets how many ngspice runs the lane bench keeps going at once (default 4). `SIGNOFF_JOBS` sets how many runs the slice's sign-off starts at once in `make check` (default 48, every run of the slice). In `make check` the benches' ngspice runs then wait for one of `ODICIJ_SLOTS` slots (default 6) in `build/slots`, first come first served, so that they and the flow's two threads keep to the 8 cores. A bench run by hand has no `ODICIJ_SLOT_DIR` and starts its runs at once.
+`ODICIJ_JOBS` sets how many ngspice runs the lane bench keeps going at once (default 4). `SIGNOFF_JOBS` sets how many runs the slice's sign-off starts at once in `make check` (default 48, every run of the slice). In `make check` the benches' ngspice runs then wait for one of `ODICIJ_SLOTS` slots (default 7) in `build/slots`, first come first served, so that they and the flow's two threads keep close to the 8 cores. A bench run by hand has no `ODICIJ_SLOT_DIR` and starts its runs at once.
 
 ## Tree
 
