@@ -804,3 +804,19 @@ Code-zero run simulated a receiver that it does not read
    clocks held low, Vref at the DAC's measured level), 1,278 fewer transistors. Run alone on the
    same typical block figures and codes (2026-12-21, extracted ``tx_cij_clock``) it took 726 CPU s, and the code-zero spread read 59.2 ps
    against 59.8 ps with the whole receiver, the cluster centres within 0.8 ps.
+
+Runs beyond the cores
+   The CI run of 83f6d33 started every run of the slice at once, and each lane and model bench
+   kept four ngspice runs going, so some 70 processes shared the 8 cores with the flow's four
+   threads. Every run then cost far more CPU than alone. The typical lane bench took 6,288 CPU s
+   there against 2,980 in a corner run of 7470a6c (2026-12-22, four runs at once beside two flow
+   runs), and the flow 7,729 CPU s against 2,922 for ``make flow`` with 2 threads on the same
+   commit. On the forwarded-clock deck, 8 copies at once cost 13 % more CPU each than one alone
+   and 16 copies 25 % more, besides sharing the cores. The benches' ngspice runs now queue for
+   seven slots (``benches/slots.py``, first come first served) beside the flow's two threads, and
+   the logic bench runs its five simulations side by side. The three 88-bit windows at typical
+   and fast would then have left a second round of long runs on the slots, so every corner runs
+   two whole periods, and the lanes' seven long runs (with the code-zero run) go in one round.
+   Corner runs of 29fafd4 (2026-12-22) met every row at typical and fast with two periods: 286
+   and 272 bits without error, sampling offset errors of 12.4 and 15.0 ps, pad eyes of 0.88 UI
+   and 295 mV and 0.89 UI and 305 mV, and a spread cut of 90.6 % at typical.
