@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "logic" / "flow"))
 from flow_reports import (ReportError, design_summary, route_violations,  # noqa: E402
                           timing_summary, worst_over_corners)
 from run_flow import (WORK_ENTRIES, FlowError, clear_work_area, cores_from_environment,  # noqa: E402
-                      figures, read_results)
+                      figures, flow_environment, read_results)
 
 PLACE = Path("ihp-sg13g2") / "odicij_logic" / "base"
 
@@ -295,3 +295,14 @@ def test_cores_garbled_raises(monkeypatch, text):
     monkeypatch.setenv("ODICIJ_FLOW_CORES", text)
     with pytest.raises(FlowError):
         cores_from_environment()
+
+
+# Tool environment
+
+def test_flow_environment_keeps_tool_state_in_the_run(monkeypatch, tmp_path):
+    monkeypatch.setenv("XDG_STATE_HOME", "/elsewhere")
+    monkeypatch.setenv("OMP_WAIT_POLICY", "ACTIVE")
+    env = flow_environment(tmp_path)
+    assert env["XDG_STATE_HOME"] == str(tmp_path / "xdg" / "state")
+    assert env["XDG_DATA_HOME"] == str(tmp_path / "xdg" / "data")
+    assert env["OMP_WAIT_POLICY"] == "PASSIVE"

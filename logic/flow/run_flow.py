@@ -72,6 +72,20 @@ def clear_work_area(out):
             path.unlink()
 
 
+def flow_environment(out):
+    """The tools' environment for a run in out."""
+    # Yosys keeps its command history under XDG_STATE_HOME, or else in HOME
+    env = dict(os.environ)
+    for variable in ("XDG_STATE_HOME", "XDG_CACHE_HOME", "XDG_CONFIG_HOME", "XDG_DATA_HOME"):
+        env[variable] = str(out / "xdg" / variable.split("_")[1].lower())
+
+    # OpenMP threads wait at barriers asleep, not spinning. Spinning threads are counted as CPU
+    # and take cores from the simulations beside the flow, and in placement they raised the CPU
+    # time of a step by up to 70 %.
+    env["OMP_WAIT_POLICY"] = "PASSIVE"
+    return env
+
+
 def run(out, cores, start="synth"):
     """Run the stages from start on, then the post-route timing; return figures and costs."""
     for variable in ("FLOW_HOME", "PDK_ROOT"):
@@ -100,10 +114,7 @@ def run(out, cores, start="synth"):
     steps.mkdir(exist_ok=True)
     results = out / "results" / PLATFORM / TOP / "base"
 
-    # Yosys keeps its command history under XDG_STATE_HOME, or else in HOME
-    env = dict(os.environ)
-    for variable in ("XDG_STATE_HOME", "XDG_CACHE_HOME", "XDG_CONFIG_HOME", "XDG_DATA_HOME"):
-        env[variable] = str(out / "xdg" / variable.split("_")[1].lower())
+    env = flow_environment(out)
     make = ["make", "--no-print-directory", f"--file={flow_home / 'Makefile'}",
             f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={out}", f"NUM_CORES={cores}"]
     costs = {}
