@@ -488,7 +488,10 @@ work on the lane, and T8 is later work on the scan rows. Until then each stands 
        figures at their corner.
      - ``signoff run`` whole, where each bench's run folder holds its own block decks and the
        bench prints their CPU (``cpu_s_blocks``). The CI run of commit 83f6d33 took 4,823 s with
-       the flow in the sign-off, over its 60 minutes (``signoff/pending``, ``ci_wall_time``).
+       the flow in the sign-off. With the benches' ngspice runs queued for seven slots, two
+       whole periods at every corner and the flow on two threads, the CI run of commit e8dd953
+       took 1,934 s, with the block figures at 457, 358 and 611 CPU s in the lane bench at
+       typical, slow and fast.
    * - T3
      - The routed logic's timing could not be read. The receive clock trees' buffers were named
        after the bus port (``clkbuf_0_rx_clk[7]``), and in the SPEF written and read back every
@@ -497,9 +500,10 @@ work on the lane, and T8 is later work on the scan rows. Until then each stands 
      - The flow's timing step renames every instance whose name holds an unescaped bracket
        (``clkbuf_0_rx_clk_7_``) before extraction, and still fails on any partially
        annotated driver with loads. The flow runs in the slice's sign-off as bench ``flow``,
-       beside the lanes, with four threads.
-     - Rows ``flow_routed``, ``flow_setup`` and ``flow_hold``, met in the whole CI run of commit
-       83f6d33 (0 violations, +0.592 ns setup at slow, +0.097 ns hold at fast), and
+       beside the lanes, with two threads.
+     - Rows ``flow_routed``, ``flow_setup`` and ``flow_hold``, met in the whole CI runs of
+       commits 83f6d33 (0 violations, +0.592 ns setup at slow, +0.097 ns hold at fast) and
+       e8dd953 (0 violations, +0.577 and +0.097 ns, 1,271 s and 2,007 CPU s), and
        ``tests/test_flow_reports.py``.
    * - T4
      - The lane's timing was not converged in the time step. One trained window at typical
@@ -509,7 +513,10 @@ work on the lane, and T8 is later work on the scan rows. Until then each stands 
      - Not done yet. A step setting at which halving the step moves no cluster centre or
        sampling instant against its eye by more than 1 ps and no absolute crossing by more
        than 2 ps, for the lane and every deck that the model reads.
-     - None yet (``signoff/pending``, ``time_step``).
+     - None yet (``signoff/pending``, ``time_step``). One trained window at typical rerun at
+       several settings found trap at 5 ps within 1.0 ps of trap at 2.5 ps on every absolute
+       crossing and within 0.22 ps on the cluster centres, but the lane and the decks still
+       run with gear at 20 ps.
    * - T5
      - Each trained window starts from zero and VREF rises for about 20 ns, so some 20 bits a
        window are decided against a threshold 15 to 30 mV low and fold into the sampler-input

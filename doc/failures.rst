@@ -820,3 +820,7 @@ Runs beyond the cores
    Corner runs of 29fafd4 (2026-12-22) met every row at typical and fast with two periods: 286
    and 272 bits without error, sampling offset errors of 12.4 and 15.0 ps, pad eyes of 0.88 UI
    and 295 mV and 0.89 UI and 305 mV, and a spread cut of 90.6 % at typical.
+   The flow also leaves Metal2 more room in global routing (adjustment 0.75 against 0.5), which
+   cut its detailed routing by about 40 % of CPU. The CI run of e8dd953 then took 1,934 s
+   (8 cores, empty HOME), with the lanes' trained segments at 4.9, 3.7 and 5.9 CPU s a simulated
+   bit at typical, slow and fast and the flow at 1,271 s and 2,007 CPU s.

@@ -36,12 +36,12 @@ Transistor figures are from the schematic of every block except the compensation
 the other blocks still carry estimated wire loads. Model figures are estimates that assume 1.5 ps
 rms random jitter on data and on clock and no voltage noise. The runs behind the table:
 
-- **CI run**: the whole `.ci/run` (`make check`) on a clean clone of commit 83f6d33 with an empty
-  HOME on 8 cores (2026-12-22, extracted `tx_cij_clock`), whose `signoff run
+- **CI run**: the whole `.ci/run` (`make check`) on a clean clone of commit e8dd953 with an empty
+  HOME on 8 cores (2026-12-22, extracted `tx_cij_clock`), green in 1,934 s, whose `signoff run
   signoff/odicij.toml` ran every bench of the slice at once, the `lane` and `model` benches at
-  typical, slow and fast and the logic's flow among them. The trained run at typical and fast
-  is three windows of 88 bits of the PRBS7 period, side by side, each 135 simulated bits with
-  its own start-up; at slow it is two whole periods, 176 simulated bits each. The code-zero run
+  typical, slow and fast and the logic's flow among them, with the ngspice runs queued for seven
+  slots. The trained run at every corner is two whole periods of PRBS7, 64 bits apart, side by
+  side, 175 simulated bits each. The code-zero run
   (typical only) simulates 168 bits with line A ending in its receiver's pad load alone. The
   lane bench runs the model at the trained codes too, on the block figures that it measured
   itself. The `model` bench of each corner measures its own block figures in the same way.
@@ -54,23 +54,23 @@ rms random jitter on data and on clock and no voltage noise. The runs behind the
 
 | Figure | typical | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared (distinct bits of the period) | 0 / 309 (127) | 0 / 256 (127) | 0 / 288 (127) | 0 / ≥ 254 | CI run, extracted tx_cij_clock |
-| Receiver-pad eye, width and height at the centre (best phase) | 0.88 UI, 294 mV (304 mV) | 0.87 UI, 270 mV (276 mV) | 0.90 UI, 305 mV (321 mV) | ≥ 0.62 UI, ≥ 150 mV at slow | CI run, extracted tx_cij_clock |
-| Crossing spread at the RX pad, trained / code 0 | 5.6 / 58.9 ps (even 4.1, static -1.5, odd 1.0 ps trained; 28.7, 3.5, -30.1 ps at code 0) | 2.9 ps trained | 7.1 ps trained | | CI run, extracted tx_cij_clock |
-| Crossing spread cut against code 0 | 90 % | | | ≥ 70 % (stretch 85 %) | CI run, extracted tx_cij_clock |
-| Energy, both ends, clocks included | 17.8 pJ/bit (TX 22.2 mW, RX 13.4 mW) | 14.6 pJ/bit (TX 17.7 mW, RX 11.6 mW) | 21.3 pJ/bit (TX 27.0 mW, RX 15.7 mW) | ≤ 28 pJ/bit (stretch 16) | CI run, extracted tx_cij_clock |
+| PRBS7 errors / bits compared (distinct bits of the period) | 0 / 286 (127) | 0 / 256 (127) | 0 / 272 (127) | 0 / ≥ 254 | CI run, extracted tx_cij_clock |
+| Receiver-pad eye, width and height at the centre (best phase) | 0.88 UI, 295 mV (305 mV) | 0.87 UI, 270 mV (276 mV) | 0.89 UI, 305 mV (320 mV) | ≥ 0.62 UI, ≥ 150 mV at slow | CI run, extracted tx_cij_clock |
+| Crossing spread at the RX pad, trained / code 0 | 5.6 / 58.9 ps (even 3.2, static 1.4, odd -2.4 ps trained; 28.7, 3.5, -30.1 ps at code 0) | 2.9 ps trained | 8.3 ps trained | | CI run, extracted tx_cij_clock |
+| Crossing spread cut against code 0 | 90.6 % | | | ≥ 70 % (stretch 85 %) | CI run, extracted tx_cij_clock |
+| Energy, both ends, clocks included | 17.9 pJ/bit (TX 22.3 mW, RX 13.4 mW) | 14.6 pJ/bit (TX 17.7 mW, RX 11.6 mW) | 21.2 pJ/bit (TX 26.9 mW, RX 15.6 mW) | ≤ 28 pJ/bit (stretch 16) | CI run, extracted tx_cij_clock |
 | Trained codes DC / PC / VC | 4 / 51 / 39 | 3 / 55 / 39 | 5 / 17 / 39 | | logic training on the model, in the CI run |
-| Data samplers' instant from the centre of their own eye at the sampler input, transistors (model) | -23 to -7 ps (-12 to -7 ps) | -39 to -21 ps (-15 to -13 ps) | -4 to +2 ps (+8 to +15 ps) | | CI run, extracted tx_cij_clock, and the model on the same bits |
-| Sampling instant, transistors against the model, worst of both samplers and segments | 13.2 ps | 26.3 ps | 15.7 ps | ≤ 31 ps (project row) | CI run, extracted tx_cij_clock, and the model |
-| Model eye against transistors at the pad, width / height error | 0.7 % / 2.0 % | 2.1 % / 2.6 % | 2.2 % / 1.6 % | ≤ 20 % | CI run, extracted tx_cij_clock, and the model |
-| Same at the sampler input (printed only) | 4.5 % / 60 % | 12.9 % / 48 % | 2.6 % / 43 % | | CI run, extracted tx_cij_clock, and the model |
-| Line A's static TX edges against line B's placement, worse of rise and fall | -2.4 ps | +5.8 ps | -0.5 ps | within 10 ps (lane bench) | CI run, extracted tx_cij_clock |
+| Data samplers' instant from the centre of their own eye at the sampler input, transistors (model) | -25 to -8 ps (-18 to -7 ps) | -39 to -21 ps (-15 to -13 ps) | -2 to +0 ps (+8 to +13 ps) | | CI run, extracted tx_cij_clock, and the model on the same bits |
+| Sampling instant, transistors against the model, worst of both samplers and segments | 12.4 ps | 26.3 ps | 15.0 ps | ≤ 31 ps (project row) | CI run, extracted tx_cij_clock, and the model |
+| Model eye against transistors at the pad, width / height error | 1.5 % / 2.0 % | 2.1 % / 2.6 % | 1.3 % / 0.4 % | ≤ 20 % | CI run, extracted tx_cij_clock, and the model |
+| Same at the sampler input (printed only) | 3.1 % / 46 % | 12.9 % / 48 % | 1.9 % / 42 % | | CI run, extracted tx_cij_clock, and the model |
+| Line A's static TX edges against line B's placement, worse of rise and fall | -2.0 ps | +5.8 ps | -0.5 ps | within 10 ps (lane bench) | CI run, extracted tx_cij_clock |
 | Timing margin at 1e-12 around the trained instant at the sampler input (eye width) | 0.72 UI (0.76 UI) | 0.74 UI (0.79 UI) | 0.73 UI (0.77 UI) | ≥ 0.5 UI | model, on the block figures of the CI run (estimate) |
 | Margin scan against the model: width and height in codes, measured (model's range) | 27 (26 to 28), 32 (30 to 34) | 26 (26 to 27), 32 (30 to 34) | 25 (24 to 26), 32 (29 to 33) | | `model` bench in the CI run: the logic's scans on the model, see below |
 | Same, error in interpolator / Vref steps | 0 / 0 | 0 / 0 | 0 / 0 | ≤ 1 / ≤ 1 | `model` bench in the CI run, see below |
 | Logic: trains, code error, time-out flagged, unknown bits after reset | 1, 1 code, 1, 0 | | | 1, ≤ 1, 1, 0 | logic bench in the CI run, RTL and model |
 | Logic: transmitted bytes after the 16:8 against PRBS7, wrong of checked | 0 of 20,704 | | | 0 (project row) | logic bench in the CI run, RTL |
-| Routed logic: detailed-route violations, worst setup / hold slack at slow and fast | 0, +0.592 / +0.231 ns slow, +2.617 / +0.097 ns fast | | | 0, ≥ 0 ns | `flow` in the CI run, routed layout with RCX parasitics |
+| Routed logic: detailed-route violations, worst setup / hold slack at slow and fast | 0, +0.577 / +0.224 ns slow, +2.604 / +0.097 ns fast | | | 0, ≥ 0 ns | `flow` in the CI run, routed layout with RCX parasitics |
 | CLKT spread at code 0 / code 9 | 0.47 / 130.9 ps | 0.44 / 163.7 ps | 0.25 / 95.5 ps | ≤ 5 / ≥ 90 ps | `delay` in the CI run, extracted tx_cij_clock |
 | Rise against fall spread at code 9, wrong CLKT edges | 0.46 %, 0 | 3.0 %, 0 | 5.7 %, 0 | ≤ 10 %, 0 | `delay` in the CI run, extracted tx_cij_clock |
 | Drawn tx_cij_clock: DRC errors, LVS, area | 0, match, 25,984 µm² | | | 0, match | `signoff run signoff/tx_cij_clock.toml`, drawn layout |
@@ -97,14 +97,16 @@ transient. The error rate comes from the model, as an estimate under its stated 
 | ![Receiver pad eye, typical](doc/plots/pad_eye_typical.png) | ![Receiver pad eye, slow](doc/plots/pad_eye_slow.png) | ![Receiver pad eye, fast](doc/plots/pad_eye_fast.png) |
 
 The pad eyes are from the lane bench in the CI run above (extracted `tx_cij_clock`, trained
-codes, 309, 256 and 288 bits compared). Every run of the lane bench leaves `pad_eye.png` in its run folder, and
+codes, 286, 256 and 272 bits compared). Every run of the lane bench leaves `pad_eye.png` in its run folder, and
 `make plots CORNER=C` copies one into `doc/plots/`.
 
 ![Model bathtub, typical](doc/plots/bathtub_typical.png)
 
 The bathtub is the model's at the sampler input (an estimate with 1.5 ps rms random jitter on
-data and on clock and no voltage noise), from the typical block figures of the CI run at its
-trained codes DC 4, PC 51 and VC 39, with the trained sampling instant marked
+data and on clock and no voltage noise), from the typical block figures at the trained codes
+DC 4, PC 51 and VC 39. It was drawn from the CI run of 83f6d33. Only documents, plots and the pending list changed from there
+to 7470a6c, and the typical block figures of a corner run of 7470a6c are the same to the last digit
+as those of the CI run above, with the trained sampling instant marked
 (`python -m model.lane_model BLOCKS.json --dc 4 --pc 51 --vc 39 --bathtub-png FILE`).
 
 The model bench holds the logic's margin scan against the statistical eye. After training, the
@@ -131,8 +133,8 @@ scan's own points do not give fails the bench.
 The shmoo above is from the `model` bench at typical in the CI run named under Results: trained
 DC 4, PC 51, VC 39, width 27 offsets against the model's 26 to 28 and height 32 Vref codes
 against 30 to 34, an error of 0 steps on both; slow and fast are in the table of results. The
-training and both scans ran 15,008 core clocks in 71 CPU seconds on the loaded machine, of which
-the bench prints the scans' share by clocks as `scan_cpu_s` (17.1 CPU seconds). Every model run leaves `shmoo.png` in
+training and both scans ran 15,008 core clocks in 19.5 CPU seconds, of which the bench prints
+the scans' share by clocks as `scan_cpu_s` (4.7 CPU seconds). Every model run leaves `shmoo.png` in
 its run folder.
 
 ![Training trace](doc/plots/training_trace.png)
@@ -187,26 +189,31 @@ ihp-sg13g2): synthesis with `read_slang`, floorplan at 35 % utilisation, timing-
 clock tree, global routing with one timing repair, detailed routing on Metal2 to Metal5, and then
 times the routed logic at the slow and fast Liberty with extracted parasitics, propagated clocks
 and a 5 % derate. The same script is the `flow` bench of the slice's sign-off, which runs it
-beside the lanes with four threads. The clock-tree builder names its buffers after the bus port
+beside the lanes with two threads. The clock-tree builder names its buffers after the bus port
 (`clkbuf_0_rx_clk[7]`), and such names do not survive the SPEF written and read back, so the
 timing step renames them (`clkbuf_0_rx_clk_7_`) before extraction and fails on any driver with
 loads that has no parasitics. Global routing leaves Metal2, which carries the cells' pin
-access, more room than the layers above (adjustment 0.5 against 0.3 on Metal3 and 0.15 on
-Metal4 and Metal5), which moves long wires up to Metal4. Its run on commit a98e3d8 (2026-12-22,
-2 threads on a machine that other runs shared) gave:
+access, more room than the layers above (adjustment 0.75 against 0.3 on Metal3 and 0.15 on
+Metal4 and Metal5), which moves long wires up to Metal4. The detailed router's first three
+passes re-route the whole block, and they cost about 40 % less CPU than at 0.5. The flow's
+OpenMP threads wait asleep (`OMP_WAIT_POLICY=PASSIVE`) rather than spinning on a loaded
+machine. Its run with these settings (commit a9fc335, 2026-12-22, 2 threads on a machine that
+ngspice runs shared) gave:
 
 | Figure | Value |
 |---|---|
-| Detailed-route violations | 0 (7,306 after the first iteration, 0 at the seventh) |
-| Worst setup / hold slack, slow | +0.592 / +0.231 ns |
-| Worst setup / hold slack, fast | +2.617 / +0.097 ns |
-| Cells placed, fill included | 29,429 |
+| Detailed-route violations | 0 (4,967 after the first iteration, 0 at the seventh) |
+| Worst setup / hold slack, slow | +0.577 / +0.224 ns |
+| Worst setup / hold slack, fast | +2.604 / +0.097 ns |
+| Cells placed, fill included | 29,423 |
 | Core area | 1,170,680 µm² |
 | Clocks | `clk` 8 ns, `clk250` and `rx_clk0` to `rx_clk7` 4 ns |
-| Wall time, CPU | 3,481 s, 6,561 CPU s (detailed routing 2,543 s and 5,019 CPU s) |
+| Wall time, CPU | 1,116 s, 2,063 CPU s (detailed routing 754 s and 1,479 CPU s) |
 
-With 0.3 on every layer the same logic (commit bae099f, 3 threads) routed clean at the ninth
-iteration in 6,636 CPU s of detailed routing, 8,026 in all, with +0.567 and +0.096 ns of slack.
+With 0.5 on Metal2 the same logic (commit 7470a6c with the passive wait, 2 threads, the same
+machine) routed clean at the seventh iteration in 1,554 s and 2,889 CPU s, with +0.592 and +0.097 ns of slack, and with
+0.3 on every layer (commit bae099f, 3 threads) at the ninth iteration in 6,636 CPU s of
+detailed routing, 8,026 in all, with +0.567 and +0.096 ns of slack.
 The 336 renamed clock buffers all carry their wires, and the 598 drivers without parasitics
 drive no load (the clock tree's dummy loads and unused bus inputs). One electrical violation
 is left: the root buffer of one receive clock tree drives 16 pins against the Liberty's fanout
@@ -234,43 +241,44 @@ interpolators and the deserializer; line B is a bench source). The first lane he
 | rx_clock_receiver, two | 2 × 16 |
 | tx_pod_driver, bias generators, preamp | 28 |
 
-The CI run above started every run of the slice's sign-off at once (47 in all, some 30
-ngspice runs at first) beside the flow's four threads on the 8 cores, so ngspice's own count,
-which is its analysis time, holds the time that each run waited for a core and reads three to
-four times the CPU that the benches measure for themselves. Both are given, in seconds:
+The CI run above started every run of the slice's sign-off at once (47 in all), and the
+benches' ngspice runs queued for seven slots beside the flow's two threads. Apart from the first
+minutes, when the sign-off's own short decks and the logic bench ran outside the slots, no more
+than these nine shared the 8 cores, so ngspice's count, which is its analysis time and holds any
+wait for a core, is close to the CPU that the benches measure for themselves. Both are given, in seconds:
 
 | Corner | Lane bench, own CPU | Block figures, ngspice's count (lane, model) | Trained segments, ngspice's count | CPU s a simulated bit, ngspice's count | Code-zero run | Model bench, own CPU |
 |---|---|---|---|---|---|---|
-| typical | 6,288 | 4,239, 4,285 | 2,047, 2,090 and 2,058 | 15.3 | 1,494 | 1,273 |
-| slow | 3,590 | 3,683, 3,679 | 2,022 and 1,985 | 11.4 | | 1,018 |
-| fast | 6,382 | 4,820, 4,830 | 2,270, 2,249 and 2,237 | 16.7 | | 1,601 |
+| typical | 2,511 | 457, 462 | 855 and 859 | 4.9 | 502 | 451 |
+| slow | 1,542 | 358, 344 | 644 and 647 | 3.7 | | 353 |
+| fast | 2,539 | 611, 686 | 1,020 and 1,040 | 5.9 | | 602 |
 
 The block figures are the decks that measure, at the corner, every figure the model reads and
 the timing of line B's bench sources: the delay deck in two halves, the interpolator latency in
 two halves, the transmitter path, the front end, the forwarded clock, the channel, the DC sweeps
-and the driver. Alone on the machine they cost 572, 388 and 726 CPU s at typical, slow and fast
-(corner runs of 2026-12-21), and 961 to 997 CPU s at typical with three ngspice runs at once on
-a machine that the flow shared (2026-12-22). The `lane` and `model` benches of a corner each
-measure their own, and the planted model fault measures them once more at each corner, so a
-whole sign-off runs them nine times. Against the budgets of 1,000 CPU s a corner for the block
-figures and 6 CPU s a simulated bit for the lane, both stand in `signoff/pending`. An iteration
+and the driver. The `lane` and `model` benches of a corner each measure their own, and the
+planted model fault measures them once more at each corner, so a whole sign-off runs them nine
+times. Both budgets are met in the CI run, 1,000 CPU s a corner for the block figures (aim 600,
+met at typical and slow) and 6 CPU s a simulated bit for the trained lane (aim 4, met at slow).
+In the CI run of 83f6d33, with some 70 processes on the 8 cores, the typical lane bench's own CPU
+read 2.5 times this run's and ngspice's count of its block figures 9 times (Design failures,
+Sign-off run time). An iteration
 of the lane costs about 29 ms alone, about 10 µs for each transistor, and the trained deck takes
 129 to 167 time points a ns, because the clock and data edges of the two ends fall at unrelated
-times. The margin scans cost about 17 CPU seconds of the model bench's training at each corner
-(3,592 of its 15,008 core clocks at typical). The logic bench cost 453 CPU s, and the flow 7,729
-CPU s in 4,079 s (synthesis 164, placement 363, global routing 1,044, detailed routing 6,050).
+times. The margin scans cost about 5 CPU seconds of the model bench's training at each corner
+(3,592 of its 15,008 core clocks). The logic bench cost 146 CPU s with its five simulations side
+by side, and the flow 2,007 CPU s in 1,271 s (synthesis 65, placement 100, global routing 338,
+detailed routing 1,458).
 
 A whole `make check` runs the tests beside the sign-off, and in the slice's sign-off every bench
 at once, the lanes at three corners, the model, `delay`, `interp`, `sampler`, `channel`, `logic`
 and `flow` benches, then the planted faults, after the drawn block's own sign-off. The CI run
-above took 4,823 s, over the 60-minute budget, which stands in `signoff/pending`. Setting up and
-the drawn block's sign-off took the first 2 minutes, the slice's rows 68 minutes and the planted
-faults the last 10 minutes. The flow was the last run of the rows to end, 68 minutes in: its
-single-threaded stages ran slowly beside some 30 ngspice runs (synthesis 751 s of wall time for
-164 CPU s), and the slow, typical and fast lanes ended 55, 58 and 64 minutes in. The run of
-commit 7480cf1, before the flow was in the sign-off and while the lane and model benches shared
-their block figures, took 2,998 s, and that of e7a66c4 2,395 s. The wall time is printed at the
-end of every CI run.
+above took 1,934 s, within the 60-minute budget. Setting up and the drawn block's sign-off took
+the first minute, the slice's rows 1,607 s and the planted faults 280 s. The flow ended 22
+minutes into the run, and the slow, typical and fast lanes 21, 25 and 28 minutes in. The run of
+commit 83f6d33, with every run of the slice and four ngspice runs a bench let loose on the cores
+at once, took 4,823 s, and that of 7480cf1, before the flow was in the sign-off, 2,998 s. The
+wall time is printed at the end of every CI run.
 
 ## Sign-off
 
@@ -283,8 +291,8 @@ specification with that block simulated as extracted. Only a last line of **SIGN
 signed off. In the CI run named under Results both gave SIGNOFF PASS: the slice met all 35 of
 its rows (the specification's and the project's own, the logic's routed flow among them) at every
 corner, and its three planted faults were caught. What the project itself still holds open, such
-as the time step of the lane, VREF's start-up and ripple, the scan rows' band, the CPU budgets
-and CI's wall time, stands in `signoff/pending` under keys of its own with the reasons, and CI
+as the time step of the lane, VREF's start-up and ripple, the scan rows' band and the fanout of
+one receive clock root, stands in `signoff/pending` under keys of its own with the reasons, and CI
 prints that list on every run.
 
 ## Getting started
