@@ -37,7 +37,7 @@ on the eye, and Vref is centred in the eye's height. The compensation-code searc
 the phase detector's early and late votes of even-mode and odd-mode transitions apart and steps
 the code until the two clusters balance, and a margin scan checks the chosen code against its
 neighbours. At typical the trained code cuts the spread of the mode-dependent crossings at the
-receiver pad from 58.9 ps at code 0 to 5.6 ps (CI run, extracted). A host can run its own margin scan of a trained
+receiver pad from 58.9 ps at code 0 to 5.6 ps (CI run of e8dd953, extracted). A host can run its own margin scan of a trained
 pair over the register bus.
 
 Every figure below names the run that made it and its source: the model, the logic's RTL, the
@@ -355,15 +355,21 @@ extracted from its layout and every other block from its schematic.
 
    * - Run
      - What it is
-   * - CI run
-     - The whole ``.ci/run`` (``make check``) on a clean clone of commit 83f6d33 with an empty
-       HOME on 8 cores, 2026-12-22, green in 4,823 s of wall time. Its ``signoff run
+   * - CI run of e8dd953
+     - The whole ``.ci/run`` (``make check``) on a clean clone of commit e8dd953 with an empty
+       HOME on 8 cores, 2026-12-22, exit 0 in 1,934 s of wall time. Its ``signoff run
        signoff/odicij.toml`` started every run of the slice at once (``-j 48``): the ``lane``
        and ``model`` benches at typical, slow and fast, each measuring its own block figures,
        the other benches with the mismatch rows at typical with 16 samples, and the logic's
-       ``flow`` bench with 4 threads. Its ``signoff run signoff/tx_cij_clock.toml`` checked the
-       drawn block alone. The logic bench ran RTL around the model with the typical block
-       figures in ``tests/cases/blocks_typical.json``.
+       ``flow`` bench with 2 threads. The ngspice runs then queued for seven simulator slots
+       (``benches/slots.py``, first come first served, ``ODICIJ_SLOTS=7``). Its ``signoff run
+       signoff/tx_cij_clock.toml`` checked the drawn block alone. The logic bench ran RTL
+       around the model with the typical block figures in ``tests/cases/blocks_typical.json``,
+       and pytest passed 892 tests.
+   * - CI run of 83f6d33
+     - The CI run before it, the same ``.ci/run`` on commit 83f6d33 (2026-12-22, 4,823 s of
+       wall time), with every ngspice run started at once and the flow on 4 threads. Figures
+       that the CI run of e8dd953 does not print are left from this run and name it.
    * - Delay run
      - ``signoff sim signoff/odicij.toml delay --corner C --samples 0`` at each corner on the
        design of 2026-12-20, with ``tx_cij_clock`` extracted. These are design figures, not a
@@ -373,8 +379,8 @@ extracted from its layout and every other block from its schematic.
        Icarus 13 with cocotb 2.1 around the model with the typical block figures, 313 CPU s. This
        is the logic with the 16:8 serialiser back in the transmit path.
    * - Flow runs
-     - ``make flow`` on commit bae099f (3 threads) and on commit a98e3d8 (2 threads on a shared
-       machine), both 2026-12-22, the logic placed and routed by the kit's OpenROAD flow and
+     - ``make flow`` on commits a9fc335 and 7470a6c (2 threads on a machine shared with
+       ngspice runs), a98e3d8 (2 threads, shared) and bae099f (3 threads), all 2026-12-22, the logic placed and routed by the kit's OpenROAD flow and
        timed at slow and fast with extracted parasitics (see Routed logic).
 
 .. list-table:: Results
@@ -395,15 +401,15 @@ extracted from its layout and every other block from its schematic.
      - 0
      - —
      - —
-     - CI run, ``lane``, extracted
+     - CI run of e8dd953, ``lane``, extracted
      - met
    * - ``prbs_bits_typical``
      - PRBS7 bits compared, typical
      - ≥ 254 bits
-     - 309
+     - 286
      - —
      - —
-     - CI run, ``lane``, extracted
+     - CI run of e8dd953, ``lane``, extracted
      - met
    * - ``prbs_errors``
      - PRBS7 errors on the transistor lane
@@ -411,15 +417,15 @@ extracted from its layout and every other block from its schematic.
      - 0
      - 0
      - 0
-     - CI run, ``lane``, extracted
+     - CI run of e8dd953, ``lane``, extracted
      - met
    * - ``prbs_bits``
      - PRBS7 bits compared
      - ≥ 254 bits
-     - 309
+     - 286
      - 256
-     - 288
-     - CI run, ``lane``, extracted
+     - 272
+     - CI run of e8dd953, ``lane``, extracted
      - met
    * - ``pad_eye_width``
      - Receiver-pad eye width
@@ -427,7 +433,7 @@ extracted from its layout and every other block from its schematic.
      - —
      - 0.87 UI
      - —
-     - CI run, ``lane``, extracted
+     - CI run of e8dd953, ``lane``, extracted
      - met
    * - ``pad_eye_height``
      - Receiver-pad eye height at the centre
@@ -435,79 +441,79 @@ extracted from its layout and every other block from its schematic.
      - —
      - 270 mV
      - —
-     - CI run, ``lane``, extracted
+     - CI run of e8dd953, ``lane``, extracted
      - met
    * - ``pad_eye_width_every_corner``
      - Receiver-pad eye width, every corner
      - ≥ 0.62 UI
      - 0.88 UI
      - 0.87 UI
-     - 0.90 UI
-     - CI run, ``lane``, extracted
+     - 0.89 UI
+     - CI run of e8dd953, ``lane``, extracted
      - met, stretch
    * - ``pad_eye_height_every_corner``
      - Receiver-pad eye height at the centre, every corner
      - ≥ 150 mV
-     - 294 mV
+     - 295 mV
      - 270 mV
      - 305 mV
-     - CI run, ``lane``, extracted
+     - CI run of e8dd953, ``lane``, extracted
      - met, stretch
    * - ``crossing_spread_cut``
      - Mode-dependent crossing spread at the pad, cut against code 0
      - ≥ 70 %
-     - 90 %
+     - 91 %
      - —
      - —
-     - CI run, ``lane``, extracted
+     - CI run of e8dd953, ``lane``, extracted
      - met
    * - ``crossing_spread_cut_stretch``
      - Same
      - ≥ 85 %
-     - 90 %
+     - 91 %
      - —
      - —
-     - CI run, ``lane``, extracted
+     - CI run of e8dd953, ``lane``, extracted
      - met, stretch
    * - ``energy``
      - Energy per bit, both ends, clocks included
      - ≤ 28 pJ/bit
-     - 17.8 pJ/bit
+     - 17.9 pJ/bit
      - —
      - —
-     - CI run, ``lane``, extracted
+     - CI run of e8dd953, ``lane``, extracted
      - met
    * - ``energy_stretch``
      - Same
      - ≤ 16 pJ/bit
-     - 17.8 pJ/bit
+     - 17.9 pJ/bit
      - —
      - —
-     - CI run, ``lane``, extracted
+     - CI run of e8dd953, ``lane``, extracted
      - not met, stretch
    * - ``model_eye_width_error``
      - Model eye width at the pad against transistors
      - ≤ 20 %
-     - 0.7 %
+     - 1.5 %
      - 2.1 %
-     - 2.2 %
-     - CI run, ``lane``, extracted and model
+     - 1.3 %
+     - CI run of e8dd953, ``lane``, extracted and model
      - met
    * - ``model_eye_height_error``
      - Model eye height at the pad against transistors
      - ≤ 20 %
      - 2.0 %
      - 2.6 %
-     - 1.6 %
-     - CI run, ``lane``, extracted and model
+     - 0.4 %
+     - CI run of e8dd953, ``lane``, extracted and model
      - met
    * - ``sampling_offset_error`` (project row)
      - Transistor sampling instant against the model's prediction, worst of both data samplers
      - ≤ 31 ps
-     - 13.2 ps
+     - 12.4 ps
      - 26.3 ps
-     - 15.7 ps
-     - CI run, ``lane``, extracted and model
+     - 15.0 ps
+     - CI run of e8dd953, ``lane``, extracted and model
      - met
    * - ``timing_margin``
      - Timing margin at 1e-12 around the trained instant, 1.5 ps rms random jitter on data and
@@ -516,7 +522,7 @@ extracted from its layout and every other block from its schematic.
      - 0.72 UI
      - 0.74 UI
      - 0.73 UI
-     - CI run, ``model``, model on the corner's block figures (estimate)
+     - CI run of e8dd953, ``model``, model on the corner's block figures (estimate)
      - met
    * - ``scan_width_match``
      - Margin-scan width against the statistical eye
@@ -524,7 +530,7 @@ extracted from its layout and every other block from its schematic.
      - 0
      - 0
      - 0
-     - CI run, ``model``, RTL around the model
+     - CI run of e8dd953, ``model``, RTL around the model
      - met
    * - ``scan_height_match``
      - Margin-scan height against the statistical eye
@@ -532,7 +538,7 @@ extracted from its layout and every other block from its schematic.
      - 0
      - 0
      - 0
-     - CI run, ``model``, RTL around the model
+     - CI run of e8dd953, ``model``, RTL around the model
      - met
    * - ``edge_spread_code0``
      - Even-to-odd CLKT edge spread at code 0
@@ -540,7 +546,7 @@ extracted from its layout and every other block from its schematic.
      - 0.47 ps
      - 0.44 ps
      - 0.25 ps
-     - CI run, ``delay``, extracted
+     - CI run of e8dd953 at typical, of 83f6d33 at slow and fast, ``delay``, extracted
      - met
    * - ``edge_spread_code9``
      - Even-to-odd CLKT edge spread at code 9
@@ -548,7 +554,7 @@ extracted from its layout and every other block from its schematic.
      - 130.9 ps
      - 163.7 ps
      - 95.5 ps
-     - CI run, ``delay``, extracted
+     - CI run of e8dd953 at fast, of 83f6d33 at typical and slow, ``delay``, extracted
      - met
    * - ``edge_spread_monotonic``
      - Least step of the spread over codes 0 to 9
@@ -556,7 +562,7 @@ extracted from its layout and every other block from its schematic.
      - 12.9 ps
      - 13.2 ps
      - 9.0 ps
-     - CI run, ``delay``, extracted
+     - CI run of e8dd953 at fast, of 83f6d33 at typical and slow, ``delay``, extracted
      - met
    * - ``edge_rise_fall_match``
      - Rising against falling CLKT spread at code 9
@@ -564,7 +570,7 @@ extracted from its layout and every other block from its schematic.
      - 0.46 %
      - 3.0 %
      - 5.7 %
-     - CI run, ``delay``, extracted
+     - CI run of e8dd953 at fast, of 83f6d33 at typical and slow, ``delay``, extracted
      - met
    * - ``edge_select_clean``
      - CLKT edges on a wrong copy or glitching, modes changing every slot at code 9
@@ -572,7 +578,7 @@ extracted from its layout and every other block from its schematic.
      - 0
      - 0
      - 0
-     - CI run, ``delay``, extracted
+     - CI run of e8dd953, ``delay``, extracted
      - met
    * - ``edge_spread_code0_mismatch``
      - Spread at code 0, every one of 16 mismatch samples
@@ -580,7 +586,7 @@ extracted from its layout and every other block from its schematic.
      - 0.05 to 4.76 ps (σ 1.27 ps)
      - —
      - —
-     - CI run, ``delay``, extracted
+     - CI run of e8dd953, ``delay``, extracted
      - met
    * - ``interpolator_monotonic``
      - Least phase step over 64 codes and the wrap
@@ -588,7 +594,7 @@ extracted from its layout and every other block from its schematic.
      - —
      - 3.94°
      - —
-     - CI run, ``interp``, schematic
+     - CI run of e8dd953, ``interp``, schematic
      - met
    * - ``interpolator_inl``
      - Interpolator INL over 64 codes
@@ -596,7 +602,7 @@ extracted from its layout and every other block from its schematic.
      - —
      - 5.65°
      - —
-     - CI run, ``interp``, schematic
+     - CI run of e8dd953, ``interp``, schematic
      - met
    * - ``interpolator_code_step``
      - Extra or missing edges while the code steps across quadrant boundaries
@@ -604,7 +610,7 @@ extracted from its layout and every other block from its schematic.
      - 0
      - 0
      - 0
-     - CI run, ``interp``, schematic
+     - CI run of e8dd953, ``interp``, schematic
      - met
    * - ``rx_offset_mismatch``
      - Preamp and data sampler offset, every one of 16 mismatch samples
@@ -612,7 +618,7 @@ extracted from its layout and every other block from its schematic.
      - ≤ 9.35 mV
      - —
      - —
-     - CI run, ``sampler``, schematic
+     - CI run of e8dd953, ``sampler``, schematic
      - met
    * - ``channel_loss``
      - Thru loss of one line at 1 GHz, neighbour terminated, pads excluded
@@ -620,7 +626,7 @@ extracted from its layout and every other block from its schematic.
      - 3.01 dB
      - —
      - —
-     - CI run, ``channel``, ladder from the model
+     - CI run of e8dd953, ``channel``, ladder from the model
      - met
    * - ``channel_mode_delay``
      - Even-mode minus odd-mode delay
@@ -628,7 +634,7 @@ extracted from its layout and every other block from its schematic.
      - 60.1 ps
      - —
      - —
-     - CI run, ``channel``, ladder from the model
+     - CI run of e8dd953, ``channel``, ladder from the model
      - met
    * - ``channel_pad_cap``
      - Pad and ESD capacitance at the receiver pad
@@ -636,7 +642,7 @@ extracted from its layout and every other block from its schematic.
      - 200.0 fF
      - —
      - —
-     - CI run, ``channel``, schematic
+     - CI run of e8dd953, ``channel``, schematic
      - met
    * - ``logic_trains``
      - Both loops close around the model on the nominal channel
@@ -644,7 +650,7 @@ extracted from its layout and every other block from its schematic.
      - 1
      - —
      - —
-     - CI run, ``logic``, RTL around the model
+     - CI run of e8dd953, ``logic``, RTL around the model
      - met
    * - ``logic_search_accuracy``
      - Largest distance of the trained code from the model's best, over a set of channel skews
@@ -652,7 +658,7 @@ extracted from its layout and every other block from its schematic.
      - 1 code
      - —
      - —
-     - CI run, ``logic``, RTL around the model
+     - CI run of e8dd953, ``logic``, RTL around the model
      - met
    * - ``logic_flags_timeout``
      - A channel skew beyond the code range ends in a flagged time-out
@@ -660,7 +666,7 @@ extracted from its layout and every other block from its schematic.
      - 1
      - —
      - —
-     - CI run, ``logic``, RTL around the model
+     - CI run of e8dd953, ``logic``, RTL around the model
      - met
    * - ``logic_reset``
      - Outputs unknown after reset (Icarus)
@@ -668,7 +674,7 @@ extracted from its layout and every other block from its schematic.
      - 0
      - —
      - —
-     - CI run, ``logic``, RTL
+     - CI run of e8dd953, ``logic``, RTL
      - met
    * - ``logic_failed_cases``
      - Failed cases of the logic bench
@@ -676,7 +682,7 @@ extracted from its layout and every other block from its schematic.
      - 0
      - —
      - —
-     - CI run, ``logic``, RTL around the model
+     - CI run of e8dd953, ``logic``, RTL around the model
      - met, stretch
    * - ``logic_transmit`` (project row)
      - Every lane's ``tx_data`` after the 16:8 against its PRBS7 from reset on, every ``clk250``
@@ -685,7 +691,7 @@ extracted from its layout and every other block from its schematic.
      - 0
      - —
      - —
-     - CI run, ``logic``, RTL
+     - CI run of e8dd953, ``logic``, RTL
      - met
    * - ``flow_routed``
      - Detailed-route violations of the logic
@@ -693,23 +699,23 @@ extracted from its layout and every other block from its schematic.
      - 0
      - —
      - —
-     - CI run, ``flow``, routed layout
+     - CI run of e8dd953, ``flow``, routed layout
      - met
    * - ``flow_setup``
      - Worst setup slack, slow and fast, 5 % derate
      - ≥ 0 ns
-     - +0.592 ns at slow, +2.617 ns at fast
+     - +0.577 ns at slow, +2.604 ns at fast
      - —
      - —
-     - CI run, ``flow``, routed layout
+     - CI run of e8dd953, ``flow``, routed layout
      - met
    * - ``flow_hold``
      - Worst hold slack, slow and fast, 5 % derate
      - ≥ 0 ns
-     - +0.231 ns at slow, +0.097 ns at fast
+     - +0.224 ns at slow, +0.097 ns at fast
      - —
      - —
-     - CI run, ``flow``, routed layout
+     - CI run of e8dd953, ``flow``, routed layout
      - met
    * - ``tx_cij_clock``: ``edge_spread_code0``
      - Even-to-odd CLKT spread at code 0, the drawn block alone
@@ -717,19 +723,25 @@ extracted from its layout and every other block from its schematic.
      - 0.41 ps
      - 0.37 ps
      - 0.24 ps
-     - CI run, ``cij_code0``, extracted
+     - CI run of 83f6d33, ``cij_code0``, extracted
      - met
 
 The logic and flow rows are judged once, at typical. The logic bench runs RTL, which no corner
-moves, and the flow times the routed logic at the slow and fast Liberty itself. In the CI run
-the logic bench checked 20,704 transmitted bytes with none wrong and cost 453 CPU s, and the
-``flow`` bench placed 29,429 cells, fill included, in 4,079 s and 7,729 CPU s.
+moves, and the flow times the routed logic at the slow and fast Liberty itself. In the CI run of
+e8dd953 the logic bench checked 20,704 transmitted bytes with none wrong and cost 146 CPU s, and
+the ``flow`` bench placed 29,423 cells, fill included, in 1,271 s and 2,007 CPU s.
 
-Both sign-offs of the CI run ended in SIGNOFF PASS. The drawn block passed all five of its
-checks, its code-0 row among them. The slice met all 35 of its rows, the
-specification's and the project's own, in 4,083 s, and caught all three of its planted faults
-in 624 s. The CI run of 7480cf1 before it had ended SIGNOFF OPEN for the slice, with 31 of 34
-rows met and the three flow rows still in the pending list.
+Both sign-offs of the CI run of e8dd953 ended in SIGNOFF PASS. The drawn block passed all five of
+its checks, its code-0 row among them. The slice met all 35 of its rows, the specification's and
+the project's own, in 1,607 s, and caught all three of its planted faults in 280 s. The CI run of
+83f6d33 before it had also passed, but took 4,823 s, over the 60-minute budget of a whole run.
+
+The ``delay`` bench prints each row's worst corner and its range over the corners. In the CI run
+of e8dd953 the code-0 spread ranged from 0.25 to 0.47 ps, the code-9 spread from 95.5 to
+163.7 ps, the least step from 9.0 to 13.2 ps and the rise against fall spread from 0.46 to
+5.7 %. The other corners' cells of those rows are from the CI run of 83f6d33, and each lies in
+that range. The drawn block's own code-0 row is not in the figures of the new run, so it is left
+from the CI run of 83f6d33.
 
 The lane's further figures (crossing clusters, trained codes, the samplers' instants and the
 model at the sampler input) are under Lane, and the pad eyes at the three corners are plotted
@@ -752,20 +764,20 @@ all that the lane measures, so the slice's energy is not split by block.
      - fast
      - Run and source
    * - Energy per bit, both ends, clocks included
-     - 17.8 pJ/bit
+     - 17.9 pJ/bit
      - 14.6 pJ/bit
-     - 21.3 pJ/bit
-     - CI run, ``lane``, extracted
+     - 21.2 pJ/bit
+     - CI run of e8dd953, ``lane``, extracted
    * - Transmitter supply
-     - 22.2 mW
+     - 22.3 mW
      - 17.7 mW
-     - 27.0 mW
-     - CI run, ``lane``, extracted
+     - 26.9 mW
+     - CI run of e8dd953, ``lane``, extracted
    * - Receiver supply
      - 13.4 mW
      - 11.6 mW
-     - 15.7 mW
-     - CI run, ``lane``, extracted
+     - 15.6 mW
+     - CI run of e8dd953, ``lane``, extracted
 
 Some block decks print their own block's power, with their own stimulus and loads. These
 figures give the order of the large consumers, but they are not a split of the lane's totals and
@@ -808,13 +820,13 @@ other blocks are schematics.
      - Run and source
    * - Area
      - 103.6 × 250.9 µm = 25,984 µm²
-     - CI run, ``signoff run signoff/tx_cij_clock.toml``, drawn layout
+     - CI run of 83f6d33, ``signoff run signoff/tx_cij_clock.toml``, drawn layout
    * - DRC errors (the kit's KLayout deck)
      - 0
-     - CI run, ``signoff run signoff/tx_cij_clock.toml``, drawn layout
+     - CI run of 83f6d33, ``signoff run signoff/tx_cij_clock.toml``, drawn layout
    * - LVS (Magic and netgen)
      - match
-     - CI run, ``signoff run signoff/tx_cij_clock.toml``, drawn layout
+     - CI run of e8dd953, ``signoff run signoff/tx_cij_clock.toml``, drawn layout
    * - Transistors
      - 772 (568 drawn from PCells, six kit flops of 34)
      - layout script
@@ -884,50 +896,75 @@ repair, and routes in detail on Metal2 to Metal5. The routed logic is then timed
 fast Liberty with parasitics from the flow's RC extraction (RCX), propagated clocks and a 5 %
 derate, with ``clk`` at 8 ns and ``clk250`` and ``rx_clk0`` to ``rx_clk7`` at 4 ns. The same
 script is the slice's ``flow`` bench, which the sign-off in ``make check`` runs beside the lanes
-with four threads. Both runs below are of the same RTL as the synthesis above.
+with two threads. The flow's OpenMP threads wait asleep (``OMP_WAIT_POLICY=PASSIVE``) rather
+than spin, because spinning threads take cores from the ngspice runs beside them. Every run
+below is of the same RTL as the synthesis above.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 33 33
+   :widths: 24 19 19 19 19
 
    * - Figure
+     - Commit a9fc335
+     - Commit 7470a6c
      - Commit a98e3d8
      - Commit bae099f
-   * - Global-routing layer adjustment
-     - 0.5 on Metal2, 0.3 on Metal3, 0.15 on Metal4 and Metal5
+   * - Global-routing adjustment on Metal2 (Metal3, Metal4 and Metal5)
+     - 0.75 (0.3, 0.15)
+     - 0.5 (0.3, 0.15)
+     - 0.5 (0.3, 0.15)
      - 0.3 on every layer
    * - Threads
-     - 2, on a shared machine
+     - 2, passive wait, shared machine
+     - 2, passive wait, shared machine
+     - 2, shared machine
      - 3
    * - Detailed-route violations
+     - 0 at the seventh iteration (4,967 after the first)
+     - 0 at the seventh iteration
      - 0 at the seventh iteration (7,306 after the first)
      - 0 at the ninth iteration
    * - Worst setup / hold slack, slow
+     - +0.577 / +0.224 ns
+     - +0.592 ns setup
      - +0.592 / +0.231 ns
      - +0.567 / +0.228 ns
    * - Worst setup / hold slack, fast
+     - +2.604 / +0.097 ns
+     - +0.097 ns hold
      - +2.617 / +0.097 ns
      - +2.618 / +0.096 ns
    * - Cells placed, fill included
+     - 29,423
+     - not recorded
      - 29,429
      - 29,420
    * - Core area
      - 1,170,680 µm²
+     - not recorded
+     - 1,170,680 µm²
      - 1,170,680 µm²
    * - Wall time
+     - 1,116 s (detailed routing 754 s)
+     - 1,554 s
      - 3,481 s (detailed routing 2,543 s)
      - 2,962 s
    * - CPU time
+     - 2,063 CPU s (detailed routing 1,479)
+     - 2,889 CPU s
      - 6,561 CPU s (detailed routing 5,019)
      - 8,026 CPU s (detailed routing 6,636)
 
-Both runs are from 2026-12-22. Metal2 carries the cells' pin access, and with 0.3 on every layer
-global routing put much of the wire there, so detailed routing needed nine iterations to clear
-its spacing violations and shorts. The flow now leaves Metal2 more room than the layers above,
-which moves long wires up to Metal4, and the router then needed seven iterations and about a
-quarter less CPU, with the slack within 0.03 ns of the other run (Design failures, Logic,
-Routing the logic with the kit's flow). Against synthesis, the setup slack at slow falls from
-+1.407 to +0.592 ns once the clocks are propagated and the wires are in.
+All four runs are from 2026-12-22, and a9fc335 and 7470a6c ran on the same machine. Metal2
+carries the cells' pin access, and with 0.3 on every layer global routing put much of the wire
+there, so detailed routing needed nine iterations to clear its spacing violations and shorts.
+Leaving Metal2 more room than the layers above moves long wires up to Metal4. At 0.5 the router
+needed seven iterations, and at 0.75 it still needs seven but starts from 4,967 violations
+instead of 7,306. Against 0.5 with the same passive wait on the same machine, 0.75 saves about
+a quarter of the wall time and of the CPU, with the setup slack at slow 0.015 ns lower and the
+same hold slack at fast (Design failures, Logic, Routing the logic with the kit's flow). Against
+synthesis, the setup slack at slow falls from +1.407 to +0.577 ns once the clocks are
+propagated and the wires are in.
 
 The clock-tree builder names its buffers after the bus port (``clkbuf_0_rx_clk[7]``).
 ``write_spef`` escapes the brackets and ``read_spef`` then finds no such instance (STA-1648), so
@@ -937,18 +974,26 @@ buffers) before extraction. It still fails on any driver with loads that is left
 wholly without parasitics.
 
 One electrical violation is left that no row holds. The root buffer of one receive clock tree
-(``clkbuf_0_rx_clk_4_`` in both runs) drives 16 pins against the Liberty's fanout limit of 8,
-although the clock-tree cluster size (``CTS_CLUSTER_SIZE``) is 8. It stands in the pending list
-as ``flow_clock_fanout``. In the CI run the ``flow`` bench, with four threads beside some 30
-ngspice runs, gave the same violations, slack, cells and core area as the run of a98e3d8, in
-4,079 s and 7,729 CPU s (detailed routing 6,050 CPU s).
+(``clkbuf_0_rx_clk_4_`` on bae099f and a98e3d8 and in the CI run of e8dd953) drives 16 pins
+against the Liberty's fanout limit of 8, although the clock-tree cluster size
+(``CTS_CLUSTER_SIZE``) is 8. It stands in the pending list as ``flow_clock_fanout``. In the CI
+run of e8dd953 the ``flow`` bench ran with two threads beside the lanes and gave the same
+violations, slack, cells and core area as ``make flow`` on a9fc335, in 1,271 s and 2,007 CPU s
+(synthesis 65, placement 100, global routing 338 and detailed routing 1,458 CPU s).
 
 What is not met
 ---------------
 
 ``signoff/pending`` lists what is not met or not built yet, each entry with its reason, and CI
 prints it on every run. It holds no row of the specification now. Every entry is a fault or a
-budget of the project that no row holds, and none is closed yet.
+budget of the project that no row holds, and none of the five below is closed yet.
+
+Three budgets left the list with the CI run of e8dd953, which met them all. The trained
+transistor lane took 4.9, 3.7 and 5.9 CPU s a simulated bit at typical, slow and fast against
+the budget of 6 (``lane_cpu_budget``, whose aim of 4 is met only at slow). The block figures
+took 457, 358 and 611 CPU s in the ``lane`` bench and 462, 344 and 686 in the ``model`` bench
+against 1,000 a corner (``block_figures_cpu``, aim 600, met at typical and slow). The whole run
+took 1,934 s against 60 minutes (``ci_wall_time``).
 
 .. list-table::
    :header-rows: 1
@@ -957,25 +1002,6 @@ budget of the project that no row holds, and none is closed yet.
    * - Item
      - Status
      - Reason
-   * - ``lane_cpu_budget``
-     - over budget, 15.3, 11.4 and 16.7 against 6 CPU s a bit (aim 4)
-     - The trained transistor lane's CPU time a simulated bit at typical, slow and fast in the
-       CI run, by ngspice's count. Every run of the slice started at once there, some 30
-       ngspice runs and the flow on 8 cores, and that count reads three to four times the CPU
-       that the benches measure for themselves. The CI run of 7480cf1, with up to about twenty
-       runs at once, gave 9.7, 7.4 and 11.6. The lane holds
-       about 3,100 transistors at some 10 µs an iteration and 129 to 167 time points a ns.
-       Lighter blocks and smoother sources have been tried. Looser simulator tolerances saved 12
-       to 25 % but moved edges by 4.5 to 9.5 ps, so they were not taken.
-   * - ``block_figures_cpu``
-     - over budget, 4,239, 3,683 and 4,820 against 1,000 CPU s a corner (aim 600)
-     - The decks that measure every figure the model reads, in the ``lane`` bench at typical,
-       slow and fast in the CI run, by ngspice's count under the same load as above (the
-       ``model`` bench's own read 4,285, 3,679 and 4,830). Alone on the machine they cost 572,
-       388 and 726 CPU s (corner runs of 2026-12-21). The lane bench, the model bench and the
-       planted model fault each measure their own block figures, so a whole sign-off runs the
-       decks three times a corner. The delay deck (268 to 360 CPU s alone) is the one left to
-       cut.
    * - ``vref_ripple``
      - open, no attempt recorded
      - Settled, VREF swings about 15 mV either side with the data (0.960 to 0.992 V at typical
@@ -985,10 +1011,14 @@ budget of the project that no row holds, and none is closed yet.
        transistors). VREF is to be decoupled at the preamp, or the model is to carry the ripple.
    * - ``time_step``
      - open, no attempt recorded
-     - The lane and the decks that the model reads run at a 20 ps step ceiling, where the lane's
-       timing has not converged. One trained window at typical (CI run of 8a203d5) moved its RX
-       pad crossings by -14.2 ps and its preamp-output crossings by -12.0 ps from a 20 ps to a
-       5 ps ceiling, and by a further -2.9 and -1.7 ps from 5 to 2 ps.
+     - The lane and the decks that the model reads run at a 20 ps step ceiling with gear, where
+       the lane's timing has not converged. One trained window at typical from a corner run of
+       7470a6c (DC 4, PC 51, VC 39, 135 simulated bits) was rerun with only the method and the
+       ceiling changed and compared edge by edge with gear at 2 ps. Gear at 20 ps read the RX
+       pad 17.0 ps late, and trap at 5 ps 0.3 ps late. Halving trap's ceiling to 2.5 ps moved no
+       absolute crossing by more than 1.0 ps, no cluster centre by more than 0.22 ps and the
+       samplers' instants by at most 0.07 ps. Trap at 5 ps (976 against 784 CPU s for gear at
+       20 ps) is the candidate setting, but it is not yet taken into the lane or the decks.
    * - ``vref_start``
      - open, no attempt recorded
      - Each trained window starts from zero, and VREF rises for about 20 ns at typical while the
@@ -1002,23 +1032,15 @@ budget of the project that no row holds, and none is closed yet.
    * - ``flow_clock_fanout``
      - open, no attempt recorded
      - The root buffer of one receive clock tree drives 16 pins against the Liberty's fanout
-       limit of 8 (``clkbuf_0_rx_clk_4_`` in the flow runs of bae099f and a98e3d8,
-       ``clkbuf_0_rx_clk_7_`` on 8a203d5), although the clock-tree cluster size is 8.
-   * - ``ci_wall_time``
-     - over budget, 4,823 s against 60 minutes
-     - A whole CI run must end within 60 minutes on 8 cores, and the CI run took 4,823 s with
-       the flow in the slice's sign-off. Every run of the slice already starts at once and the
-       flow has four threads, but the flow still ended last, 68 minutes into the slice's rows,
-       because its single-threaded stages ran slowly beside some 30 ngspice runs. The planted
-       faults took 10 minutes after it. Less CPU in the lanes' start-up and the block figures,
-       and the flow's cheaper stages ahead of the ngspice runs, are left to try. The CI run of
-       7480cf1, before the flow was in the sign-off, took 2,998 s.
+       limit of 8 (``clkbuf_0_rx_clk_4_`` in the flow runs of bae099f and a98e3d8 and in the CI
+       run of e8dd953, ``clkbuf_0_rx_clk_7_`` on 8a203d5), although the clock-tree cluster size
+       is 8.
 
 The items ``time_step``, ``vref_start`` and ``scan_band`` are T4, T5 and T8 of the design review
 (Design review, Review of the trained lane, the trimmed logic and the flow).
 
 Two more figures miss their mark without an entry in the pending list. The stretch row
-``energy_stretch`` reads 17.8 against 16 pJ/bit at typical in the CI run, and a
+``energy_stretch`` reads 17.9 against 16 pJ/bit at typical in the CI run of e8dd953, and a
 stretch row needs no reason there. The specification's 28 pJ/bit is met. The CLKT insertion of
 329, 469 and 241 ps at typical, slow and fast (Delay run, extracted) is over its budget of
 200 ps, which costs latency but no row.
@@ -1194,7 +1216,7 @@ without the flop's own set-up and hold times.
      -
 
 The mismatch row is met on the extracted block, at 0.05 to 4.76 ps over 16 samples at typical in
-the CI run, where the schematic had given 0.81 to 5.92 ps before the block was drawn. The
+the CI run of e8dd953, where the schematic had given 0.81 to 5.92 ps before the block was drawn. The
 extraction gives every finger of a multi-finger transistor, and every unit, a device of its
 own, and the kit's model draws mismatch for each device instance, so a four-finger PMOS averages
 four draws where the schematic's one instance drew one. We take that to be the reason, without a
@@ -1303,7 +1325,7 @@ typical). Loaded as in the lane (both interpolators with their four samplers, th
 deserializer's clock input, ESD and pad capacitance at all eight clock pads), the block figures
 of the ``lane`` bench read 499, 618 and 422 ps at code 0 at typical, slow and fast, with steps of
 3.5 to 8.7° at typical and no seam in the walk, and the forwarded clock's delay from I_IN to the
-RX clock pad is 1,180, 1,365 and 1,062 ps (the CI run).
+RX clock pad is 1,180, 1,365 and 1,062 ps (CI run of e8dd953, extracted).
 
 Driver and receiver front end
 -----------------------------
@@ -1429,9 +1451,9 @@ the model) gave:
      - 0 (stretch)
 
 The two training simulations ran 35,491 core clocks in all, and the whole run cost 313 CPU s.
-The logic bench in the CI run gave the same figures on the rows of the specification (1, 1 code,
-1, 0 bits, 0 of 20,704 bytes and 0 failed cases) and the same 35,491 core clocks, in 453 CPU s
-on the loaded machine.
+The logic bench in the CI run of e8dd953 gave the same figures on the rows of the specification
+(1, 1 code, 1, 0 bits, 0 of 20,704 bytes and 0 failed cases) and the same 35,491 core clocks, in
+146 CPU s with its five simulations side by side.
 Every channel but one trained to the model's widest code. The pair whose lanes start 8 bits
 apart trained to code 2 against the model's 3, which the model makes only 3.7 ps wider on that
 case's 40 ps channel (0.762 against 0.754 UI), well under one interpolator step of 15.6 ps. On
@@ -1492,7 +1514,8 @@ of impedance with state (it uses the mean), and it takes the neighbour's driver 
 .. image:: plots/bathtub_typical.png
 
 The bathtub is the model's at the sampler input, from the typical block figures of the CI run
-of 83f6d33 at its trained codes DC 4, PC 51 and VC 39, with the trained sampling instant marked
+of 83f6d33 at its trained codes DC 4, PC 51 and VC 39 (the CI run of e8dd953 measured the same
+block figures and trained to the same codes), with the trained sampling instant marked
 (``python -m model.lane_model BLOCKS.json --dc 4 --pc 51 --vc 39 --bathtub-png FILE``). It
 assumes 1.5 ps rms random jitter on data and on clock and no voltage noise.
 
@@ -1543,10 +1566,10 @@ predicted widths.
      - 3 / 55 / 39
      - 5 / 17 / 39
 
-Every figure is from the ``model`` bench at its corner in the whole CI run of commit 83f6d33
+Every figure is from the ``model`` bench at its corner in the whole CI run of commit e8dd953
 (2026-12-22), the logic's RTL trained and scanned around the model of the corner's block
-figures. The scans cost about 17 CPU seconds at each corner on the loaded machine (3,592 of
-15,008 core clocks at typical). A model three interpolator steps late or
+figures. The scans cost about 5 CPU seconds at each corner (3,592 of 15,008 core clocks at
+typical). A model three interpolator steps late or
 three Vref steps high fails by two steps or more in the tests. The
 points the worst case calls dirty and the mean calls clean or uncertain are where the model is
 pessimistic, because its statistical eye takes the bits beyond its four past bits at their least
@@ -1554,7 +1577,7 @@ favourable sum, up to 15 mV at the sampler input at typical, and a PRBS7 period 
 
 .. image:: plots/shmoo_typical.png
 
-The shmoo is the typical corner's scan in the same run, its measured points drawn over the
+The shmoo is the typical corner's scan in the CI run of e8dd953, its measured points drawn over the
 classes that the model predicts. Every run of the ``model`` bench leaves ``shmoo.png`` in its
 run folder.
 
@@ -1867,20 +1890,31 @@ channel. Line A's transmitter with its clock path and its receiver with both int
 the deserializer hold about 3,100 transistors, besides the ladders of the data channel and the
 two forwarded clock channels. Line B is driven by bench sources, which carry the same pad loads
 and are timed from the block figures measured at the corner. The logic's training runs around
-the model of the corner's block figures, and the lane then runs at the codes it finds. In the CI
-run the trained run at typical and fast was three windows of 88 bits of the PRBS7 period side by
-side, 135 simulated bits each with its own start-up, and at slow two whole periods of 176
-simulated bits. The code-0 run (typical only) simulated 168 bits with line A ending in its
-receiver's pad load alone (termination, pad protection, preamp and samplers, Vref at the DAC's
-measured level), because only the pad is read.
+the model of the corner's block figures, and the lane then runs at the codes it finds. At every
+corner the trained run is two whole PRBS7 periods, 64 bits apart, 175 simulated bits each with
+its own start-up, so 286, 256 and 272 bits are compared at typical, slow and fast. The code-0
+run (typical only) simulated 168 bits with line A ending in its receiver's pad load alone
+(termination, pad protection, preamp and samplers, Vref at the DAC's measured level), because
+only the pad is read.
 
-The three windows at typical and fast start at bits 0, 88 and 49 of the period, so they cover
-every bit of it at least once and most bits twice. Line B starts at the same offset as line A in
-every window, so a bit seen twice comes with the same line-B mode sequence both times and adds
-no new pattern. The lane bench therefore prints ``bits_checked_distinct``, the distinct bits of
-the period among those compared, beside the count. In a run of the lane bench at typical with
-the lane code of commit 24198d2, 127 of the 309 bits compared were distinct. In the CI run all
-127 bits of the period were among those compared at every corner.
+Line B starts at the same offset as line A in every segment, so a bit seen twice comes with the
+same line-B mode sequence both times and adds no new pattern. The lane bench therefore prints
+``bits_checked_distinct``, the distinct bits of the period among those compared, beside the
+count. In the CI run of e8dd953 all 127 bits of the period were among those compared at every
+corner. Before commit 29fafd4 the trained run at typical and fast was three windows of 88 bits
+(309 and 288 bits compared in the CI run of 83f6d33), and at slow the same two periods.
+
+In ``make check`` the benches' ngspice runs queue for seven simulator slots, first come first
+served (``benches/slots.py``, ``ODICIJ_SLOTS=7``, slot files in ``build/slots``), while the
+slice's sign-off still starts every run at once. With some 70 processes on 8 cores each run
+cost far more CPU than alone (the typical lane bench 6,288 CPU s in the CI run of 83f6d33), and
+ngspice's own count, which holds every wait for a core, read three to four times the benches' own
+CPU. Now that runs no longer exceed the cores, the two agree closely again. In the CI run of e8dd953 the lane bench
+took 2,511, 1,542 and 2,539 CPU s at typical, slow and fast and the ``model`` bench 451, 353
+and 602. By ngspice's count the two trained segments took 855 and 859 CPU s at typical, 644 and
+647 at slow, and 1,020 and 1,040 at fast, and the code-0 run 502. The slice's benches started
+their first runs at 08:25 UTC, and the slow, typical and fast lanes ended at 08:42, 08:46 and
+08:48, about 17, 21 and 23.5 minutes in.
 
 .. list-table::
    :header-rows: 1
@@ -1892,14 +1926,14 @@ the lane code of commit 24198d2, 127 of the 309 bits compared were distinct. In 
      - fast
      - Limit
    * - Receiver-pad eye height at the centre (best phase)
-     - 294 mV (304 mV)
+     - 295 mV (305 mV)
      - 270 mV (276 mV)
-     - 305 mV (321 mV)
+     - 305 mV (320 mV)
      - ≥ 150 mV at slow
    * - Crossing spread at the RX pad, trained
-     - 5.6 ps (even 4.1, static -1.5, odd 1.0 ps)
+     - 5.6 ps (even 3.2, static 1.4, odd -2.4 ps)
      - 2.9 ps
-     - 7.1 ps
+     - 8.3 ps
      -
    * - Crossing spread at the RX pad, code 0
      - 58.9 ps (even 28.7, static 3.5, odd -30.1 ps)
@@ -1913,23 +1947,23 @@ the lane code of commit 24198d2, 127 of the 309 bits compared were distinct. In 
      -
    * - Data samplers' instant from the centre of their own eye at the sampler input,
        transistors (model)
-     - -23 to -7 ps (-12 to -7 ps)
+     - -25 to -8 ps (-18 to -7 ps)
      - -39 to -21 ps (-15 to -13 ps)
-     - -4 to +2 ps (+8 to +15 ps)
+     - -2 to 0 ps (+8 to +13 ps)
      -
    * - Sampling instant, transistors against the model, worst of both samplers and segments
-     - 13.2 ps
+     - 12.4 ps
      - 26.3 ps
-     - 15.7 ps
+     - 15.0 ps
      - ≤ 31 ps (project row)
    * - Model eye against transistors at the sampler input, width / height error (printed
        only)
-     - 4.5 % / 60 %
+     - 3.1 % / 46 %
      - 12.9 % / 48 %
-     - 2.6 % / 43 %
+     - 1.9 % / 42 %
      -
    * - Line A's static TX edges against line B's placement, worse of rise and fall
-     - -2.4 ps
+     - -2.0 ps
      - +5.8 ps
      - -0.5 ps
      - within 10 ps (lane bench)
@@ -1939,7 +1973,7 @@ the lane code of commit 24198d2, 127 of the 309 bits compared were distinct. In 
      - 0.77 UI
      -
 
-Every figure is from the CI run's ``lane`` bench, extracted, with the model on the same bits
+Every figure is from the ``lane`` bench in the CI run of e8dd953, extracted, with the model on the same bits
 where a row says so. The trained codes come from the logic's training on the model in the same
 run. The crossing spread is the distance between the earliest and the latest centre of the three
 crossing clusters (even, static and odd) at the receiver pad.
@@ -1964,6 +1998,6 @@ height by about a third, since the preamp limits on the lane's swing. No row rea
      - .. image:: plots/pad_eye_slow.png
      - .. image:: plots/pad_eye_fast.png
 
-The pad eyes are from the lane bench in the CI run (extracted ``tx_cij_clock``, trained codes,
-309, 256 and 288 bits compared). Every run of the lane bench leaves ``pad_eye.png`` in its run
+The pad eyes are from the lane bench in the CI run of e8dd953 (extracted ``tx_cij_clock``,
+trained codes, 286, 256 and 272 bits compared). Every run of the lane bench leaves ``pad_eye.png`` in its run
 folder, and ``make plots CORNER=C`` copies one into ``doc/plots/``.
