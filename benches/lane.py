@@ -66,7 +66,8 @@ def load_model(blocks):
 
 def model_agreement(model, model_error, codes, segments, threshold):
     """Model eye against the transistor eye on the same bits of each segment, in percent; the worse
-    segment counts. The pad eyes give the rows, the sampler-input eyes are printed beside them."""
+    segment counts. The pad eyes give the rows, the sampler-input eyes are printed beside them;
+    those fold only the bits sent after VREF settled."""
     from model.compare import compare_eyes, compare_sampler_eyes
 
     figures = {}
@@ -76,7 +77,8 @@ def model_agreement(model, model_error, codes, segments, threshold):
             pad = compare_eyes(model, t, m.data["v(PAD_A_RX)"], m.run.bits_a, m.run.bits_b,
                                codes["dc"], LAUNCH, threshold, m.first, m.count)
             sampler = compare_sampler_eyes(model, t, m.data["v(PRE_P)"] - m.data["v(PRE_N)"], m.run.bits_a,
-                                           m.run.bits_b, codes["dc"], codes["vc"], LAUNCH, m.first, m.count)
+                                           m.run.bits_b, codes["dc"], codes["vc"], LAUNCH, m.fold_first,
+                                           m.fold_count)
         except model_error as error:
             raise BenchError(f"model comparison, {name}: {error}") from None
         figures[f"model_width_error_pct_{name}"] = pad.width_error_pct

@@ -44,6 +44,11 @@ VECTORS = ["v(PAD_A_TX)", "v(PAD_A_RX)", "v(PAD_B_TX)", "v(VREF)", "v(PRE_P)", "
            "v(CLK_DB)", "v(RXCLK250)", "i(vtx)", "i(vrx)"] + [f"v(RXD{i})" for i in range(8)]
 PAD_VECTORS = ["v(PAD_A_TX)", "v(PAD_A_RX)", "v(PAD_B_TX)", "v(VREF)"]
 
+# VREF is averaged over 4 ns to find when it has settled: it carries some 15 mV of ripple that
+# follows the data, so its raw trace never stays within half a DAC step
+VREF_AVERAGE_S = 4e-9
+VREF_AVERAGE_STEP = 10e-12
+
 
 @dataclass
 class Segment:
@@ -168,6 +173,10 @@ def run_lane(ctx, run, blocks, pad_only=False):
     body = deck_body(ctx, run, blocks, stop)
     if pad_only:
         body.append(f"vvref VREF 0 {vref_level(blocks, run.vc):.6f}")
+    else:
+        # The Vref DAC holds its trained code from before the window, so its output capacitor
+        # starts charged to the DAC's measured level instead of rising from zero for some 20 ns
+        body.append(f".ic v(VREF)={vref_level(blocks, run.vc):.6f}")
     body.append(".save " + " ".join(vectors))
     control = [f"tran 1p {stop:.4e} 0 {MAX_STEP:.1e} uic", f"wrdata {run.name}.txt " + " ".join(vectors)]
     receiver = "rx_pad_load.spice" if pad_only else "rx_receiver.spice"
@@ -238,6 +247,20 @@ class Measured:
     first: int
     count: int
     positions: frozenset = frozenset()
+    fold_first: int = None
+    vref_settle_s: float = None
+
+    def __post_init__(self):
+        if self.fold_first is None:
+            self.fold_first = self.first
+        if not self.first <= self.fold_first < self.first + self.count:
+            raise BenchError(f"{self.run.name if self.run else 'segment'}: first settled bit {self.fold_first} "
+                             f"lies outside bits {self.first} to {self.first + self.count - 1}")
+
+    @property
+    def fold_count(self):
+        """Bits from the first decided against a settled VREF to the end of the compared bits."""
+        return self.first + self.count - self.fold_first
 
 
 def compared_positions(run, result, received):
@@ -258,10 +281,54 @@ def measure_segment(ctx, run, blocks):
     result, received = compared_bits(data, run, ctx.vdd)
     positions = compared_positions(run, result, received)
 
-    # Every sent bit that came through is compared; the eye and crossings fold the same bits
+    # Every sent bit that came through is compared, and the pad eye and crossings fold the same
+    # bits. The sampler-input eye and the sampling instants fold only the bits sent after VREF
+    # has settled, since the preamp decides against VREF.
     first = max(1, -result.lag)
     count = min(len(run.bits_a), len(received) - result.lag) - first
-    return Measured(run, data, stop, result.errors, result.compared, first, count, positions)
+    fold_first, settle = sampling_fold(run.name, data, blocks, first, count)
+    return Measured(run, data, stop, result.errors, result.compared, first, count, positions, fold_first, settle)
+
+
+def sampling_fold(name, data, blocks, first, count):
+    """First compared bit launched after VREF settled, and the time it settled."""
+    if "v(VREF)" not in data:
+        raise BenchError(f"{name}: no VREF to find its settling from")
+    settle, _ = settle_time(data["time"], data["v(VREF)"], vref_tolerance(blocks))
+    return settled_first(name, settle, first, count), settle
+
+
+def settle_time(t, vref, tolerance):
+    """First time at which VREF, averaged over the VREF_AVERAGE_S before it, comes within tolerance
+    of its mean over the run's second half; and that mean."""
+    t = np.asarray(t, dtype=float)
+    vref = np.asarray(vref, dtype=float)
+    if t.size < 4 or t.shape != vref.shape or not np.all(np.isfinite(vref)) or t[-1] - t[0] <= 2 * VREF_AVERAGE_S:
+        raise BenchError("VREF is too short or holds a value that is not finite")
+    grid = np.arange(t[0], t[-1], VREF_AVERAGE_STEP)
+    level = float(np.mean(np.interp(grid[grid >= (t[0] + t[-1]) / 2], t, vref)))
+    width = int(round(VREF_AVERAGE_S / VREF_AVERAGE_STEP))
+    average = np.convolve(np.interp(grid, t, vref), np.ones(width) / width, mode="valid")
+    near = np.flatnonzero(np.abs(average - level) <= tolerance)
+    if not near.size:
+        raise BenchError(f"VREF never comes within {tolerance * 1e3:.1f} mV of {level * 1e3:.1f} mV")
+    return float(grid[near[0] + width - 1]), level
+
+
+def vref_tolerance(blocks):
+    """Half the Vref DAC's mean step."""
+    levels = np.asarray(block_figure(blocks, "vref", "vref"), dtype=float)
+    if levels.shape != (64,) or not np.all(np.isfinite(levels)):
+        raise BenchError("the Vref table is not 64 finite levels")
+    return abs(levels[-1] - levels[0]) / 63 / 2
+
+
+def settled_first(name, settle, first, count):
+    """First compared bit launched after VREF settled at time settle."""
+    found = max(first, int(np.ceil((settle - LAUNCH) / UI)))
+    if found >= first + count:
+        raise BenchError(f"{name}: VREF settles at {settle * 1e9:.1f} ns, after the last compared bit")
+    return found
 
 
 def edge_reference(t, v, threshold, bits, first, count):
@@ -324,8 +391,8 @@ def transistor_sampling(m, blocks, vdd):
     for name, vector in SAMPLERS:
         try:
             instants = sampling.clock_instants(t, m.data.get(vector), vdd / 2, aperture)
-            found[name] = sampling.sampling_offset(t, difference, SAMPLER_THRESHOLD, m.run.bits_a, m.first, m.count,
-                                                   instants, UI, LAUNCH, MAX_LATENCY_UI)
+            found[name] = sampling.sampling_offset(t, difference, SAMPLER_THRESHOLD, m.run.bits_a, m.fold_first,
+                                                   m.fold_count, instants, UI, LAUNCH, MAX_LATENCY_UI)
         except MeasureError as error:
             raise BenchError(f"{m.run.name}, sampler on {vector}: {error}") from None
     return found
@@ -342,7 +409,7 @@ def model_sampling(model, m):
     for start in (0, 1):
         chosen = instants[instants % 2 == start]
         try:
-            result = sampling.sampling_offset(t, v, threshold, m.run.bits_a, m.first, m.count,
+            result = sampling.sampling_offset(t, v, threshold, m.run.bits_a, m.fold_first, m.fold_count,
                                               LAUNCH + chosen * UI + tau, UI, LAUNCH, MAX_LATENCY_UI)
         except MeasureError as error:
             raise BenchError(f"{m.run.name}, model instants of {('even', 'odd')[start]} k: {error}") from None
@@ -440,6 +507,8 @@ def trained_figures(ctx, segments, blocks):
     for m in segments:
         figures[f"bits_checked_{m.run.name}"] = m.compared
         figures[f"bit_errors_{m.run.name}"] = m.errors
+        figures[f"vref_settle_ns_{m.run.name}"] = m.vref_settle_s * 1e9
+        figures[f"sampling_first_bit_{m.run.name}"] = m.fold_first
 
     opening, t_edge, threshold = pad_eye(segments)
     figures["pad_eye_width_ui"] = opening.width_ui

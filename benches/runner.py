@@ -16,12 +16,15 @@ from benches.slots import SlotError, slot
 from measure import MeasureError
 from measure import spice
 
-# Simulator settings: default tolerances and a 20 ps step ceiling, so truncation error sets
-# the step on every edge; gear for the stiff skin-effect ladders. KLU only in decks that
-# start from uic, because the receiver's operating point fails under it.
-MAX_STEP = 20e-12
-OPTIONS = ".options method=gear"
-UIC_OPTIONS = ".options method=gear klu"
+# Simulator settings: default tolerances, trapezoidal integration and a 5 ps step ceiling. On a
+# trained lane window at typical, halving the ceiling to 2.5 ps moved no crossing of the TX pad,
+# RX pad, preamp output or data clock by more than 1.0 ps and no sampling instant in its eye by
+# more than 0.1 ps, while gear at 20 ps read the RX pad 17 ps late (doc/failures.rst, "Timing
+# read at a step that moved it"). KLU only in decks that start from uic, because the receiver's
+# operating point fails under it.
+MAX_STEP = 5e-12
+OPTIONS = ".options method=trap"
+UIC_OPTIONS = ".options method=trap klu"
 
 
 class BenchError(Exception):

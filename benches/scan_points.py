@@ -27,13 +27,10 @@ COLUMN_LOW = 8
 COLUMN_HIGH = 60
 
 # One whole PRBS7 period a point, so every pattern of seven bits is sent once, with the trained
-# segments' preamble, flush and tail. Some 100 to 115 bits of it are sent after VREF settles.
+# segments' preamble, flush and tail.
 WINDOW_START = 0
 WINDOW_BITS = 127
 
-# VREF is averaged over 4 ns to find when it has settled
-AVERAGE_S = 4e-9
-AVERAGE_STEP = 10e-12
 
 # Three ngspice runs at once unless ODICIJ_JOBS says otherwise
 DEFAULT_JOBS = "3"
@@ -197,34 +194,14 @@ def nominal_bits():
 
 # Transistor runs
 
-def settle_time(t, vref, tolerance):
-    """First time at which VREF, averaged over the AVERAGE_S before it, comes within tolerance of
-    its mean over the run's second half; and that mean.
-
-    VREF carries some 15 mV of ripple that follows the data, so its raw trace never stays
-    within half a step, while its start-up from the initial conditions is a slow rise.
-    """
-    t = np.asarray(t, dtype=float)
-    vref = np.asarray(vref, dtype=float)
-    if t.size < 4 or t.shape != vref.shape or not np.all(np.isfinite(vref)) or t[-1] - t[0] <= 2 * AVERAGE_S:
-        raise BenchError("VREF is too short or holds a value that is not finite")
-    grid = np.arange(t[0], t[-1], AVERAGE_STEP)
-    level = float(np.mean(np.interp(grid[grid >= (t[0] + t[-1]) / 2], t, vref)))
-    width = int(round(AVERAGE_S / AVERAGE_STEP))
-    average = np.convolve(np.interp(grid, t, vref), np.ones(width) / width, mode="valid")
-    near = np.flatnonzero(np.abs(average - level) <= tolerance)
-    if not near.size:
-        raise BenchError(f"VREF never comes within {tolerance * 1e3:.1f} mV of {level * 1e3:.1f} mV")
-    return float(grid[near[0] + width - 1]), level
-
-
 def settled_count(run, received, lag, t, vref, tolerance):
     """Errors over the window's bits launched after VREF has settled.
 
-    The lane starts from its initial conditions, and the Vref DAC takes some 20 ns to settle
-    from there, so the preamble's and the window's first bits are decided against a low VREF.
+    VREF starts at the DAC's measured level at the point's code, but settles to its level under
+    the data and the preamp's kick; bits before that are left out, as in the lane's sampling
+    figures.
     """
-    settle, level = settle_time(t, vref, tolerance)
+    settle, level = lane_deck.settle_time(t, vref, tolerance)
     first = max(run.first, int(np.ceil((settle - LAUNCH) / UI)))
     stop = run.first + run.count
     if first >= stop:
@@ -235,13 +212,6 @@ def settled_count(run, received, lag, t, vref, tolerance):
         raise BenchError(f"{run.name}: {error}") from None
     return Settled(errors=found.errors, compared=found.compared, first_bit=first, settle_s=settle, vref_v=level)
 
-
-def vref_tolerance(blocks):
-    """Half the Vref DAC's mean step."""
-    levels = np.asarray(lane_deck.block_figure(blocks, "vref", "vref"), dtype=float)
-    if levels.shape != (64,) or not np.all(np.isfinite(levels)):
-        raise BenchError("the Vref table is not 64 finite levels")
-    return abs(levels[-1] - levels[0]) / 63 / 2
 
 def point_segment(point, codes):
     data, _ = scan_codes(codes["pc"], point.offset)
@@ -264,7 +234,7 @@ def run_point(ctx, blocks, point, codes):
 def count_settled(ctx, blocks, measured):
     result, received = lane_deck.compared_bits(measured.data, measured.run, ctx.vdd)
     return settled_count(measured.run, received, result.lag, measured.data["time"], measured.data["v(VREF)"],
-                         vref_tolerance(blocks))
+                         lane_deck.vref_tolerance(blocks))
 
 
 def run_points(ctx, blocks, points, codes, jobs):

@@ -53,7 +53,7 @@ def fake_segments():
     for k, name in enumerate(("trained0", "trained1")):
         run = SimpleNamespace(name=name, bits_a=(k, 1 - k), bits_b=(1, 0))
         data = {name: np.zeros(3) for name in ("time", "v(PAD_A_RX)", "v(PRE_P)", "v(PRE_N)")}
-        segments.append(SimpleNamespace(run=run, data=data, first=8, count=120))
+        segments.append(SimpleNamespace(run=run, data=data, first=8, count=120, fold_first=20, fold_count=108))
     return segments
 
 
@@ -62,8 +62,11 @@ def test_model_agreement_takes_the_worse_segment_at_pad_and_sampler(monkeypatch,
     # Each error is worse in one segment and better in the other
     pad = [EyeComparison(0.80, 300.0, 0.84, 310.0), EyeComparison(0.90, 250.0, 0.85, 320.0)]
     sampler = [EyeComparison(0.70, 900.0, 0.77, 1000.0), EyeComparison(0.75, 1000.0, 0.75, 980.0)]
-    monkeypatch.setattr(compare, "compare_eyes", lambda model, t, v, a, *rest: pad[a[0]])
-    monkeypatch.setattr(compare, "compare_sampler_eyes", lambda model, t, v, a, *rest: sampler[a[0]])
+    # The pad eyes fold every compared bit, the sampler-input eyes those sent after VREF settled
+    monkeypatch.setattr(compare, "compare_eyes", lambda model, t, v, a, *rest: pad[a[0]] if rest[-2:] == (8, 120)
+                        else None)
+    monkeypatch.setattr(compare, "compare_sampler_eyes",
+                        lambda model, t, v, a, *rest: sampler[a[0]] if rest[-2:] == (20, 108) else None)
     segments = [fake_segments()[k] for k in order]
     figures = lane.model_agreement(None, FakeError, {"dc": 4, "vc": 39}, segments, 0.97)
     assert figures["model_width_error_pct"] == pytest.approx(100 * 0.05 / 0.85)

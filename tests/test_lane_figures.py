@@ -33,7 +33,7 @@ def measured(name, start, delays_ps, current=-20e-3):
     stop = t[-1]
     data = {"time": t, "v(PAD_A_RX)": v, "v(VREF)": np.full_like(t, VREF),
             "i(vtx)": np.full_like(t, current), "i(vrx)": np.full_like(t, current / 2)}
-    return lane_deck.Measured(run, data, stop, 0, 0, run.first, run.count - 8)
+    return lane_deck.Measured(run, data, stop, 0, 0, run.first, run.count - 8, vref_settle_s=LAUNCH)
 
 
 def test_pad_eye_and_clusters_over_both_segments():
@@ -342,3 +342,81 @@ def test_compared_positions_refuse_a_count_that_the_lag_does_not_give():
     result.compared += 1
     with pytest.raises(BenchError):
         lane_deck.compared_positions(run, result, received)
+
+
+# Bits decided before VREF settles
+
+SETTLED_VREF = 0.975
+PREAMP_GAIN = 3.0
+
+
+def started_up(start_low, tau=10e-9, early=None):
+    """A segment whose VREF rises from start_low below its level with time constant tau, and whose
+    sampler input carries the preamp's gain times the shortfall: rising edges slow and falling
+    edges fast, so a low threshold moves the eye's centre. The data samplers sit 30 ps late.
+    early = (time, volts) adds a further shortfall at the sampler input before that time."""
+    m = measured("trained0", 0, {"even": 0.0, "static": 0.0, "odd": 0.0})
+    edges = ARRIVAL + np.arange(len(m.run.bits_a)) * UI
+    t, v = pwl_bits(np.where(m.run.bits_a == 1, 0.2, -0.2), edges, threshold=0.0, ramp=0.4 * UI,
+                    fall_ramp=0.1 * UI, t0=0.0, extra=20)
+    vref = SETTLED_VREF - start_low * np.exp(-t / tau)
+    v = v + PREAMP_GAIN * (SETTLED_VREF - vref)
+    if early is not None:
+        v = v + np.where(t < early[0], early[1], 0.0)
+    m.data = {"time": t, "v(VREF)": vref}
+    with_wave(m, "v(PRE_P)", t, v / 2)
+    with_wave(m, "v(PRE_N)", t, -v / 2)
+    for parity, name in enumerate(("v(CLK_D)", "v(CLK_DB)")):
+        centre = ARRIVAL + parity * UI + 250e-12
+        with_wave(m, name, *clock_wave(centre + 30e-12 - APERTURE, m.data["time"][-1]))
+    return m
+
+
+VREF_BLOCKS = {"sampler": {"aperture": APERTURE}, "vref": {"vref": 0.65 + 0.0085 * np.arange(64)}}
+
+
+def offsets_ps(m, fold_first):
+    m.fold_first = fold_first
+    found = lane_deck.transistor_sampling(m, VREF_BLOCKS, 1.2)
+    return np.array([found["clk"].offset_s, found["clkb"].offset_s]) * 1e12
+
+
+def test_bits_before_vref_settles_no_longer_move_the_sampling_offset():
+    settled = started_up(0.0)
+    assert offsets_ps(settled, settled.first) == pytest.approx([30.0, 30.0], abs=0.3)
+    m = started_up(0.1)
+
+    # The 4 ns average of 100 mV decaying over 10 ns comes within 4.25 mV some 33 ns in, so the
+    # fold starts some 47 bits after launch (the level, VREF's mean over the second half, still
+    # sits about 1 mV low, so a little sooner)
+    fold_first, settle = lane_deck.sampling_fold("trained0", m.data, VREF_BLOCKS, m.first, m.count)
+    expected = 10e-9 * np.log(0.1 * 10e-9 * (np.exp(0.4) - 1) / (4e-9 * 4.25e-3))
+    assert settle == pytest.approx(expected, abs=1e-9)
+    assert fold_first == int(np.ceil((settle - LAUNCH) / UI))
+
+    # Folded from the first compared bit, the start-up moves a sampler's offset by over 5 ps, and
+    # a worse start-up moves it further; folded from the first settled bit, neither moves it by
+    # more than the half DAC step left at settling does, and the worse start-up not at all
+    worse = started_up(0.1, early=(ARRIVAL + (fold_first - 2) * UI, 0.05))
+    everything = offsets_ps(m, m.first)
+    assert np.max(np.abs(everything - offsets_ps(settled, m.first))) > 5.0
+    assert np.max(np.abs(offsets_ps(worse, m.first) - everything)) > 5.0
+    folded = offsets_ps(m, fold_first)
+    assert folded == pytest.approx(offsets_ps(settled, fold_first), abs=2.0)
+    assert offsets_ps(worse, fold_first) == pytest.approx(folded, abs=0.01)
+    assert m.fold_count == m.first + m.count - fold_first
+
+
+def test_a_settled_vref_folds_every_compared_bit():
+    m = started_up(0.0)
+    assert lane_deck.sampling_fold("trained0", m.data, VREF_BLOCKS, m.first, m.count)[0] == m.first
+
+
+def test_vref_settling_after_the_compared_bits_fails():
+    m = started_up(0.3, tau=40e-9)
+    with pytest.raises(BenchError, match="after the last compared bit"):
+        lane_deck.sampling_fold("trained0", m.data, VREF_BLOCKS, m.first, 20)
+    with pytest.raises(BenchError):
+        lane_deck.sampling_fold("trained0", {"time": m.data["time"]}, VREF_BLOCKS, m.first, m.count)
+    with pytest.raises(BenchError):
+        lane_deck.Measured(m.run, m.data, 0.0, 0, 0, m.first, m.count, fold_first=m.first + m.count)

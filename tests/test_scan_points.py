@@ -214,23 +214,23 @@ def settling_vref(tau=5e-9, level=0.84, start=0.76, stop=90e-9):
 
 def average_settle(amplitude=0.08, tau=5e-9, tolerance=4e-3):
     """When the trailing 4 ns average of level + amplitude exp(-t / tau) comes within tolerance."""
-    width = sp.AVERAGE_S
+    width = sp.lane_deck.VREF_AVERAGE_S
     return tau * np.log(amplitude * tau * (np.exp(width / tau) - 1) / (width * tolerance))
 
 
 def test_vref_settles_when_its_average_comes_within_the_tolerance():
     t, vref = settling_vref()
-    settle, level = sp.settle_time(t, vref, 4e-3)
+    settle, level = sp.lane_deck.settle_time(t, vref, 4e-3)
     assert settle == pytest.approx(average_settle(), abs=30e-12)
     assert settle == pytest.approx(17.1e-9, abs=0.1e-9)
     assert level == pytest.approx(0.84, abs=1e-5)
-    assert sp.settle_time(t, 2 * 0.84 - vref, 4e-3)[0] == pytest.approx(settle, abs=30e-12)
+    assert sp.lane_deck.settle_time(t, 2 * 0.84 - vref, 4e-3)[0] == pytest.approx(settle, abs=30e-12)
 
 
 def test_ripple_on_a_settled_vref_does_not_hold_the_settling_back():
     t, vref = settling_vref()
     ripple = 0.015 * np.sign(np.sin(2 * np.pi * t / 0.5e-9))
-    settle, level = sp.settle_time(t, vref + ripple, 4e-3)
+    settle, level = sp.lane_deck.settle_time(t, vref + ripple, 4e-3)
     assert settle == pytest.approx(average_settle(), abs=0.3e-9)
     assert abs(level - 0.84) <= 0.016
 
@@ -238,11 +238,11 @@ def test_ripple_on_a_settled_vref_does_not_hold_the_settling_back():
 def test_vref_that_cannot_be_read_fails():
     t = np.arange(0, 90e-9, 10e-12)
     with pytest.raises(BenchError):
-        sp.settle_time(t[:3], t[:3], 4e-3)
+        sp.lane_deck.settle_time(t[:3], t[:3], 4e-3)
     with pytest.raises(BenchError):
-        sp.settle_time(t, np.full(t.size, np.nan), 4e-3)
+        sp.lane_deck.settle_time(t, np.full(t.size, np.nan), 4e-3)
     with pytest.raises(BenchError):
-        sp.settle_time(t[:600], np.full(600, 0.8), 4e-3)
+        sp.lane_deck.settle_time(t[:600], np.full(600, 0.8), 4e-3)
 
 
 def test_settled_count_leaves_out_the_bits_launched_before_vref_settles():
@@ -273,11 +273,11 @@ def test_vref_settling_after_the_window_fails():
 
 def test_tolerance_is_half_the_mean_vref_step():
     levels = 0.65 + 0.0085 * np.arange(64)
-    assert sp.vref_tolerance({"vref": {"vref": levels}}) == pytest.approx(4.25e-3)
+    assert sp.lane_deck.vref_tolerance({"vref": {"vref": levels}}) == pytest.approx(4.25e-3)
     with pytest.raises(BenchError):
-        sp.vref_tolerance({"vref": {"vref": levels[:63]}})
+        sp.lane_deck.vref_tolerance({"vref": {"vref": levels[:63]}})
     with pytest.raises(BenchError):
-        sp.vref_tolerance({})
+        sp.lane_deck.vref_tolerance({})
 
 
 def test_tiny_expected_counts_print_as_powers_of_ten():
