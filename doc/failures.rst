@@ -444,7 +444,8 @@ Lane far slower than planned
    truncation-error control sets the step on every edge, KLU solves the decks that start from
    initial conditions, and independent decks run side by side. That gives about 6 CPU seconds a
    bit. Block figures moved by up to 4 ps against the 5 ps ceiling (clock latency 504 against
-   500 ps, CLKT insertion 259 against 263 ps).
+   500 ps, CLKT insertion 259 against 263 ps). The 20 ps ceiling did not converge the lane's
+   timing, and the lane is back at 5 ps with trap ("Timing read at a step that moved it").
 
 Interpolator clocks late and drifting in the latency deck
    From a ramped start the interpolated clocks came up 12.6 ns in, and 5 ns in from an operating
@@ -511,6 +512,41 @@ Even-slot rising edges late after a new even bit at slow
    31.5 to 19.6 ps, in line with the other edges (17 to 23 ps). Training on the model gives the
    same codes as before, DC 3, PC 56 and VC 39 at slow with a timing margin of 0.780 UI against
    0.778, and at typical and fast the codes of the last CI run.
+
+Timing read at a step that moved it
+   The lane and the decks whose figures the model reads ran with gear and a 20 ps step ceiling.
+   The first trained window at typical of a corner run of 7470a6c (2026-12-22, extracted
+   ``tx_cij_clock``, DC 4, PC 51, VC 39, 135 simulated bits) was rerun with nothing changed but
+   the integration method and the ceiling, and its crossings after 25 ns were matched edge by
+   edge. Against gear at 2 ps, gear at 20 ps read the RX pad 17.0 ps late (TX pad 7.5, preamp
+   output 13.7, data clock 10.1 ps), gear at 4 ps 1.7 ps late, and trap at 20, 10 and 5 ps 10.7,
+   3.0 and 0.3 ps late. The lag grows from the TX pad to the RX pad, along the channel ladder,
+   whose sections are some 12 ps each. Trap at 5 ps against trap at 2.5 ps (the run at half the setting) moved no
+   crossing of the TX pad, RX pad, preamp output or data clock by more than 1.0 ps (RX pad, mean
+   0.7 ps), no cluster centre at the RX pad against its own edge reference by more than 0.22 ps,
+   and neither data sampler's instant against the eye at its input by more than 0.07 ps; trap
+   from 10 to 5 ps still moved the RX pad by up to 4.3 ps. The window took 976 CPU s at trap
+   5 ps, 1,934 at 2.5 ps and 784 at gear 20 ps, and the supply currents agreed within 0.1 %.
+   The lane's trained and code-zero runs and every block deck now run with trap at a 5 ps
+   ceiling (``benches/runner.py``); the channel deck keeps its 1 ps ceiling over the edges.
+   Read again at that setting, the block figures cost about 1,050 CPU s a corner against some
+   460 to 690 before, in corner runs of aec5a6a (2026-12-22, typical and fast, schematic with
+   the extracted ``tx_cij_clock``).
+
+VREF rose through the first bits
+   Each trained window started from zero, and the Vref DAC's 0.34 pF output capacitor charged
+   through the ladder and its switch tree for about 20 ns (mean 0.944 V at 12 to 16 ns and
+   0.975 V from about 24 ns on, typical), while the preamble ends at 13.5 ns. Some 20 bits a
+   window were decided against a threshold 15 to 30 mV low and folded into the sampler-input
+   eye and the sampling instants, whose eye edges are extremes. The DAC holds its trained code
+   before a window, so the lane deck now starts VREF at the DAC's level measured by the block
+   figures at the run's Vref code (``.ic``), and the sampler-input eye and the sampling
+   instants fold only the bits sent after VREF has settled, found as in the scan points (its
+   4 ns average within half a DAC step of its mean over the run's second half). Every bit
+   compared still counts, and the pad eye and crossing clusters, which take VREF's median as
+   their threshold, fold every compared bit. On a synthetic start-up
+   (``tests/test_lane_figures.py``) the bits before settling move a sampler's offset by over
+   5 ps when folded and leave it unmoved when left out.
 
 Line B's edges off by direction
    Line B's source offset was the mean of its rising and falling edges, so at slow its rising
