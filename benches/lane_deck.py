@@ -173,10 +173,6 @@ def run_lane(ctx, run, blocks, pad_only=False):
     body = deck_body(ctx, run, blocks, stop)
     if pad_only:
         body.append(f"vvref VREF 0 {vref_level(blocks, run.vc):.6f}")
-    else:
-        # The Vref DAC holds its trained code from before the window, so its output capacitor
-        # starts charged to the DAC's measured level instead of rising from zero for some 20 ns
-        body.append(f".ic v(VREF)={vref_level(blocks, run.vc):.6f}")
     body.append(".save " + " ".join(vectors))
     control = [f"tran 1p {stop:.4e} 0 {MAX_STEP:.1e} uic", f"wrdata {run.name}.txt " + " ".join(vectors)]
     receiver = "rx_pad_load.spice" if pad_only else "rx_receiver.spice"

@@ -523,10 +523,9 @@ T6 and T8 stand in ``signoff/pending``.
        window are decided against a threshold 15 to 30 mV low and fold into the sampler-input
        eye and the sampling figures.
      - high
-     - The lane deck starts VREF at the DAC's level measured at the run's Vref code (``.ic``),
-       and the sampler-input eye and the sampling instants fold only the bits sent after VREF
-       has settled (its 4 ns average within half a DAC step of its settled mean). Every bit
-       compared still counts.
+     - The sampler-input eye and the sampling instants fold only the bits sent after VREF has
+       settled (its 4 ns average within half a DAC step of its settled mean), from bit 24 or 25
+       of the 143 compared in a window at typical. Every bit compared still counts.
      - ``tests/test_lane_figures.py``, a synthetic start-up whose early bits move a sampler's
        offset by over 5 ps when folded and not at all when left out; the lane prints
        ``vref_settle_ns`` and ``sampling_first_bit`` of each segment, and its rows

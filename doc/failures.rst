@@ -538,11 +538,13 @@ VREF rose through the first bits
    through the ladder and its switch tree for about 20 ns (mean 0.944 V at 12 to 16 ns and
    0.975 V from about 24 ns on, typical), while the preamble ends at 13.5 ns. Some 20 bits a
    window were decided against a threshold 15 to 30 mV low and folded into the sampler-input
-   eye and the sampling instants, whose eye edges are extremes. The DAC holds its trained code
-   before a window, so the lane deck now starts VREF at the DAC's level measured by the block
-   figures at the run's Vref code (``.ic``), and the sampler-input eye and the sampling
-   instants fold only the bits sent after VREF has settled, found as in the scan points (its
-   4 ns average within half a DAC step of its mean over the run's second half). Every bit
+   eye and the sampling instants, whose eye edges are extremes. A node ``.ic`` on VREF at the
+   DAC's measured level, tried in a corner run of aec5a6a (typical, 2026-12-22), left VREF
+   rising from zero as before (0.18 V in the first 2 ns, 0.94 V at 12 to 14 ns); why the
+   condition did not hold in a deck that starts with ``uic`` was not found, and it was taken
+   out. The sampler-input eye and the sampling instants now fold only the bits
+   sent after VREF has settled, found as in the scan points (its 4 ns average within half a DAC
+   step of its mean over the run's second half). Every bit
    compared still counts, and the pad eye and crossing clusters, which take VREF's median as
    their threshold, fold every compared bit. On a synthetic start-up
    (``tests/test_lane_figures.py``) the bits before settling move a sampler's offset by over
