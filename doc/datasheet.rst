@@ -342,6 +342,12 @@ Operating conditions
 Results
 -------
 
+The lane and every deck that the model reads now run with trap at a 5 ps step ceiling, and the
+sampler-input figures fold only bits sent after VREF settled. The CI run of 0e9bfe0 (2026-12-22,
+3,388 s, extracted ``tx_cij_clock``) met every row at that setting; its lane figures are in the
+README's table of results. Figures below that name the CI run of e8dd953 were read with gear at
+a 20 ps ceiling and are not yet replaced here.
+
 Every row of the specification is listed, from ``signoff/odicij.limits.toml`` for the slice and
 ``signoff/tx_cij_clock.limits.toml`` for the drawn block alone, together with the project's own
 two rows from ``signoff/odicij.toml``, which are marked. Stretch rows are marked and printed
@@ -1009,21 +1015,15 @@ took 1,934 s against 60 minutes (``ci_wall_time``).
        model takes Vref at its DC level. At the scan's lower height edge the transistor lane
        counted 2 errors in 98 settled bits where the model expects 1e-5 (see Margin scan on
        transistors). VREF is to be decoupled at the preamp, or the model is to carry the ripple.
-   * - ``time_step``
+   * - ``lane_cpu_budget``
      - open, no attempt recorded
-     - The lane and the decks that the model reads run at a 20 ps step ceiling with gear, where
-       the lane's timing has not converged. One trained window at typical from a corner run of
-       7470a6c (DC 4, PC 51, VC 39, 135 simulated bits) was rerun with only the method and the
-       ceiling changed and compared edge by edge with gear at 2 ps. Gear at 20 ps read the RX
-       pad 17.0 ps late, and trap at 5 ps 0.3 ps late. Halving trap's ceiling to 2.5 ps moved no
-       absolute crossing by more than 1.0 ps, no cluster centre by more than 0.22 ps and the
-       samplers' instants by at most 0.07 ps. Trap at 5 ps (976 against 784 CPU s for gear at
-       20 ps) is the candidate setting, but it is not yet taken into the lane or the decks.
-   * - ``vref_start``
+     - With the lane at trap and a 5 ps step ceiling, where its timing converged, the trained
+       lane costs 7.8, 7.3 and 8.5 CPU s a simulated bit at typical, slow and fast in the CI run
+       of 0e9bfe0, against the budget of 6.
+   * - ``block_figures_cpu``
      - open, no attempt recorded
-     - Each trained window starts from zero, and VREF rises for about 20 ns at typical while the
-       preamble ends at 13.5 ns. Some 20 bits a window are decided against a threshold 15 to
-       30 mV low and still fold into the sampler-input eye and the sampling figures.
+     - At the same setting the block figures cost 1,126 to 1,320 CPU s a corner in the CI run of
+       0e9bfe0, against the budget of 1,000.
    * - ``scan_band``
      - open, no attempt recorded
      - The bands of the scan rows are wide. At fast the height band spans 28 to 32 codes, so
@@ -1036,7 +1036,7 @@ took 1,934 s against 60 minutes (``ci_wall_time``).
        run of e8dd953, ``clkbuf_0_rx_clk_7_`` on 8a203d5), although the clock-tree cluster size
        is 8.
 
-The items ``time_step``, ``vref_start`` and ``scan_band`` are T4, T5 and T8 of the design review
+The items ``vref_ripple`` and ``scan_band`` are T6 and T8 of the design review (T4 and T5 are done, see Design failures)
 (Design review, Review of the trained lane, the trimmed logic and the flow).
 
 Two more figures miss their mark without an entry in the pending list. The stretch row

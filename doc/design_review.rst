@@ -517,7 +517,7 @@ T6 and T8 stand in ``signoff/pending``.
        rerun at trap 5 and 2.5 ps moved no absolute crossing by more than 1.0 ps, no cluster
        centre by more than 0.22 ps and neither sampler's instant in its eye by more than
        0.07 ps. Every lane and model row at every corner is read at the setting in the CI run
-       of CIRUN.
+       of 0e9bfe0 (3,388 s).
    * - T5
      - Each trained window starts from zero and VREF rises for about 20 ns, so some 20 bits a
        window are decided against a threshold 15 to 30 mV low and fold into the sampler-input
@@ -529,7 +529,7 @@ T6 and T8 stand in ``signoff/pending``.
      - ``tests/test_lane_figures.py``, a synthetic start-up whose early bits move a sampler's
        offset by over 5 ps when folded and not at all when left out; the lane prints
        ``vref_settle_ns`` and ``sampling_first_bit`` of each segment, and its rows
-       ``sampling_offset_error_ps`` at every corner in the CI run of CIRUN.
+       ``sampling_offset_error_ps`` at every corner in the CI run of 0e9bfe0 (3,388 s).
    * - T6
      - Settled, VREF swings about 15 mV either side with the data, and at the scan's lower
        height edge the transistor lane counted 2 errors in 98 bits where the model expects

@@ -36,15 +36,20 @@ Transistor figures are from the schematic of every block except the compensation
 the other blocks still carry estimated wire loads. Model figures are estimates that assume 1.5 ps
 rms random jitter on data and on clock and no voltage noise. The runs behind the table:
 
-- **CI run**: the whole `.ci/run` (`make check`) on a clean clone of commit e8dd953 with an empty
-  HOME on 8 cores (2026-12-22, extracted `tx_cij_clock`), green in 1,934 s, whose `signoff run
+- **CI run**: the whole `.ci/run` (`make check`) on a clean clone of commit 0e9bfe0 with an empty
+  HOME on 8 cores (2026-12-22, extracted `tx_cij_clock`), green in 3,388 s, whose `signoff run
   signoff/odicij.toml` ran every bench of the slice at once, the `lane` and `model` benches at
   typical, slow and fast and the logic's flow among them, with the ngspice runs queued for seven
   slots. The trained run at every corner is two whole periods of PRBS7, 64 bits apart, side by
   side, 175 simulated bits each. The code-zero run
   (typical only) simulates 168 bits with line A ending in its receiver's pad load alone. The
   lane bench runs the model at the trained codes too, on the block figures that it measured
-  itself. The `model` bench of each corner measures its own block figures in the same way.
+  itself. The `model` bench of each corner measures its own block figures in the same way. The
+  lane and every deck that the model reads run with trap at a 5 ps step ceiling, where halving
+  the ceiling moved no crossing of a trained window by more than 1.0 ps (Design failures,
+  "Timing read at a step that moved it"). Rows below that name the CI run of e8dd953 come from
+  the run before, with gear at a 20 ps ceiling; in the CI run of 0e9bfe0 they were run again and
+  met, and their figures are in its report.
 - **Delay bench** and the other block benches: the same CI run, with `--samples 16` at typical
   for the mismatch rows. A mismatch sample of the `delay` bench runs the deck's first 8 ns alone,
   which hold every edge of the code-0 spread that its row reads.
@@ -54,30 +59,30 @@ rms random jitter on data and on clock and no voltage noise. The runs behind the
 
 | Figure | typical | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared (distinct bits of the period) | 0 / 286 (127) | 0 / 256 (127) | 0 / 272 (127) | 0 / ≥ 254 | CI run, extracted tx_cij_clock |
-| Receiver-pad eye, width and height at the centre (best phase) | 0.88 UI, 295 mV (305 mV) | 0.87 UI, 270 mV (276 mV) | 0.89 UI, 305 mV (320 mV) | ≥ 0.62 UI, ≥ 150 mV at slow | CI run, extracted tx_cij_clock |
-| Crossing spread at the RX pad, trained / code 0 | 5.6 / 58.9 ps (even 3.2, static 1.4, odd -2.4 ps trained; 28.7, 3.5, -30.1 ps at code 0) | 2.9 ps trained | 8.3 ps trained | | CI run, extracted tx_cij_clock |
-| Crossing spread cut against code 0 | 90.6 % | | | ≥ 70 % (stretch 85 %) | CI run, extracted tx_cij_clock |
-| Energy, both ends, clocks included | 17.9 pJ/bit (TX 22.3 mW, RX 13.4 mW) | 14.6 pJ/bit (TX 17.7 mW, RX 11.6 mW) | 21.2 pJ/bit (TX 26.9 mW, RX 15.6 mW) | ≤ 28 pJ/bit (stretch 16) | CI run, extracted tx_cij_clock |
-| Trained codes DC / PC / VC | 4 / 51 / 39 | 3 / 55 / 39 | 5 / 17 / 39 | | logic training on the model, in the CI run |
-| Data samplers' instant from the centre of their own eye at the sampler input, transistors (model) | -25 to -8 ps (-18 to -7 ps) | -39 to -21 ps (-15 to -13 ps) | -2 to +0 ps (+8 to +13 ps) | | CI run, extracted tx_cij_clock, and the model on the same bits |
-| Sampling instant, transistors against the model, worst of both samplers and segments | 12.4 ps | 26.3 ps | 15.0 ps | ≤ 31 ps (project row) | CI run, extracted tx_cij_clock, and the model |
-| Model eye against transistors at the pad, width / height error | 1.5 % / 2.0 % | 2.1 % / 2.6 % | 1.3 % / 0.4 % | ≤ 20 % | CI run, extracted tx_cij_clock, and the model |
-| Same at the sampler input (printed only) | 3.1 % / 46 % | 12.9 % / 48 % | 1.9 % / 42 % | | CI run, extracted tx_cij_clock, and the model |
-| Line A's static TX edges against line B's placement, worse of rise and fall | -2.0 ps | +5.8 ps | -0.5 ps | within 10 ps (lane bench) | CI run, extracted tx_cij_clock |
-| Timing margin at 1e-12 around the trained instant at the sampler input (eye width) | 0.72 UI (0.76 UI) | 0.74 UI (0.79 UI) | 0.73 UI (0.77 UI) | ≥ 0.5 UI | model, on the block figures of the CI run (estimate) |
-| Margin scan against the model: width and height in codes, measured (model's range) | 27 (26 to 28), 32 (30 to 34) | 26 (26 to 27), 32 (30 to 34) | 25 (24 to 26), 32 (29 to 33) | | `model` bench in the CI run: the logic's scans on the model, see below |
-| Same, error in interpolator / Vref steps | 0 / 0 | 0 / 0 | 0 / 0 | ≤ 1 / ≤ 1 | `model` bench in the CI run, see below |
-| Logic: trains, code error, time-out flagged, unknown bits after reset | 1, 1 code, 1, 0 | | | 1, ≤ 1, 1, 0 | logic bench in the CI run, RTL and model |
-| Logic: transmitted bytes after the 16:8 against PRBS7, wrong of checked | 0 of 20,704 | | | 0 (project row) | logic bench in the CI run, RTL |
-| Routed logic: detailed-route violations, worst setup / hold slack at slow and fast | 0, +0.577 / +0.224 ns slow, +2.604 / +0.097 ns fast | | | 0, ≥ 0 ns | `flow` in the CI run, routed layout with RCX parasitics |
-| CLKT spread at code 0 / code 9 | 0.47 / 130.9 ps | 0.44 / 163.7 ps | 0.25 / 95.5 ps | ≤ 5 / ≥ 90 ps | `delay` in the CI run, extracted tx_cij_clock |
-| Rise against fall spread at code 9, wrong CLKT edges | 0.46 %, 0 | 3.0 %, 0 | 5.7 %, 0 | ≤ 10 %, 0 | `delay` in the CI run, extracted tx_cij_clock |
+| PRBS7 errors / bits compared (distinct bits of the period) | 0 / 286 (127) | 0 / 256 (127) | 0 / 272 (127) | 0 / ≥ 254 | CI run of 0e9bfe0, extracted tx_cij_clock |
+| Receiver-pad eye, width and height at the centre (best phase) | 0.88 UI, 290 mV (310 mV) | 0.85 UI, 269 mV (283 mV) | 0.90 UI, 301 mV (323 mV) | ≥ 0.62 UI, ≥ 150 mV at slow | CI run of 0e9bfe0, extracted tx_cij_clock |
+| Crossing spread at the RX pad, trained / code 0 | 9.0 / 57.8 ps | 20.5 ps trained | 10.1 ps trained | | CI run of 0e9bfe0, extracted tx_cij_clock |
+| Crossing spread cut against code 0 | 84.4 % (stretch missed) | | | ≥ 70 % (stretch 85 %) | CI run of 0e9bfe0, extracted tx_cij_clock |
+| Energy, both ends, clocks included | 17.9 pJ/bit (TX 22.3 mW, RX 13.4 mW) | 14.5 pJ/bit (TX 17.5 mW, RX 11.6 mW) | 21.2 pJ/bit (TX 26.9 mW, RX 15.6 mW) | ≤ 28 pJ/bit (stretch 16) | CI run of 0e9bfe0, extracted tx_cij_clock |
+| Trained codes DC / PC / VC | 4 / 52 / 38 | 2 / 55 / 39 | 5 / 17 / 39 | | logic training on the model, in the CI run of 0e9bfe0 |
+| Data samplers' instant from the centre of their own eye at the sampler input, largest of both samplers and segments, bits after VREF settled | -4.0 ps | -16.4 ps | +2.8 ps | | CI run of 0e9bfe0, extracted tx_cij_clock |
+| Sampling instant, transistors against the model, worst of both samplers and segments | 11.7 ps | 14.7 ps | 6.9 ps | ≤ 31 ps (project row) | CI run of 0e9bfe0, extracted tx_cij_clock, and the model |
+| Model eye against transistors at the pad, width / height error | 1.6 % / 0.6 % | 1.6 % / 3.3 % | 0.8 % / 1.1 % | ≤ 20 % | CI run of 0e9bfe0, extracted tx_cij_clock, and the model |
+| Same at the sampler input, bits after VREF settled (printed only) | 2.8 % / 34 % | 3.4 % / 36 % | 0.6 % / 37 % | | CI run of 0e9bfe0, extracted tx_cij_clock, and the model |
+| Line A's static TX edges against line B's placement, worse of rise and fall | +2.7 ps | +6.3 ps | +1.7 ps | within 10 ps (lane bench) | CI run of 0e9bfe0, extracted tx_cij_clock |
+| Timing margin at 1e-12 around the trained instant at the sampler input (eye width) | 0.76 UI (0.78 UI) | 0.75 UI (0.77 UI) | 0.74 UI (0.77 UI) | ≥ 0.5 UI | model, on the block figures of the CI run of 0e9bfe0 (estimate) |
+| Margin scan against the model: width and height in codes, measured (model's range) | 27 (26 to 28), 32 (30 to 34) | 26 (26 to 27), 32 (30 to 34) | 25 (24 to 26), 32 (29 to 33) | | `model` bench in the CI run of e8dd953: the logic's scans on the model, see below |
+| Same, error in interpolator / Vref steps | 0 / 0 | 0 / 0 | 0 / 0 | ≤ 1 / ≤ 1 | `model` bench in the CI run of e8dd953, see below |
+| Logic: trains, code error, time-out flagged, unknown bits after reset | 1, 1 code, 1, 0 | | | 1, ≤ 1, 1, 0 | logic bench in the CI run of e8dd953, RTL and model |
+| Logic: transmitted bytes after the 16:8 against PRBS7, wrong of checked | 0 of 20,704 | | | 0 (project row) | logic bench in the CI run of e8dd953, RTL |
+| Routed logic: detailed-route violations, worst setup / hold slack at slow and fast | 0, +0.577 / +0.224 ns slow, +2.604 / +0.097 ns fast | | | 0, ≥ 0 ns | `flow` in the CI run of e8dd953, routed layout with RCX parasitics |
+| CLKT spread at code 0 / code 9 | 0.47 / 130.9 ps | 0.44 / 163.7 ps | 0.25 / 95.5 ps | ≤ 5 / ≥ 90 ps | `delay` in the CI run of e8dd953, extracted tx_cij_clock |
+| Rise against fall spread at code 9, wrong CLKT edges | 0.46 %, 0 | 3.0 %, 0 | 5.7 %, 0 | ≤ 10 %, 0 | `delay` in the CI run of e8dd953, extracted tx_cij_clock |
 | Drawn tx_cij_clock: DRC errors, LVS, area | 0, match, 25,984 µm² | | | 0, match | `signoff run signoff/tx_cij_clock.toml`, drawn layout |
-| CLKT spread at code 0, 16 mismatch samples | 0.05 to 4.76 ps (σ 1.27 ps) | | | ≤ 5 ps | `delay` in the CI run, extracted tx_cij_clock |
-| Interpolator least step / INL, edges lost or added | 3.06° / 7.65°, 0 | 3.94° / 5.65°, 0 | 2.52° / 8.44°, 0 | ≥ 1°, ≤ 16° at slow, 0 | `interp` in the CI run, schematic |
-| Preamp and sampler offset, 16 samples | ≤ 9.35 mV | | | ≤ 25 mV | `sampler` in the CI run, schematic |
-| Channel thru loss at 1 GHz, mode delay, pad capacitance | 3.01 dB, 60.1 ps, 200.0 fF | | | 2.8 to 3.2 dB, 55 to 65 ps, 190 to 210 fF | `channel` in the CI run, ladder from the model |
+| CLKT spread at code 0, 16 mismatch samples | 0.05 to 4.76 ps (σ 1.27 ps) | | | ≤ 5 ps | `delay` in the CI run of e8dd953, extracted tx_cij_clock |
+| Interpolator least step / INL, edges lost or added | 3.06° / 7.65°, 0 | 3.94° / 5.65°, 0 | 2.52° / 8.44°, 0 | ≥ 1°, ≤ 16° at slow, 0 | `interp` in the CI run of e8dd953, schematic |
+| Preamp and sampler offset, 16 samples | ≤ 9.35 mV | | | ≤ 25 mV | `sampler` in the CI run of e8dd953, schematic |
+| Channel thru loss at 1 GHz, mode delay, pad capacitance | 3.01 dB, 60.1 ps, 200.0 fF | | | 2.8 to 3.2 dB, 55 to 65 ps, 190 to 210 fF | `channel` in the CI run of e8dd953, ladder from the model |
 
 The sampling rows place each data sampler (on CLK and on CLKB) in the eye that it sees at its
 input, PRE_P minus PRE_N, for the bits of its own slot parity: the instant is the clock pin's
@@ -96,8 +101,10 @@ transient. The error rate comes from the model, as an estimate under its stated 
 |---|---|---|
 | ![Receiver pad eye, typical](doc/plots/pad_eye_typical.png) | ![Receiver pad eye, slow](doc/plots/pad_eye_slow.png) | ![Receiver pad eye, fast](doc/plots/pad_eye_fast.png) |
 
-The pad eyes are from the lane bench in the CI run above (extracted `tx_cij_clock`, trained
-codes, 286, 256 and 272 bits compared). Every run of the lane bench leaves `pad_eye.png` in its run folder, and
+The pad eyes are from the lane bench in the CI run of 0e9bfe0 (extracted `tx_cij_clock`, trained
+codes, 286, 256 and 272 bits compared). The sampler-input figures fold only the bits sent after
+VREF settled, which rises from zero at the start of each window: from bit 24 to 26 at typical,
+36 to 38 at slow and 14 to 23 at fast, of the 143 compared in a window (`sampling_first_bit`). Every run of the lane bench leaves `pad_eye.png` in its run folder, and
 `make plots CORNER=C` copies one into `doc/plots/`.
 
 ![Model bathtub, typical](doc/plots/bathtub_typical.png)
@@ -249,18 +256,20 @@ wait for a core, is close to the CPU that the benches measure for themselves. Bo
 
 | Corner | Lane bench, own CPU | Block figures, ngspice's count (lane, model) | Trained segments, ngspice's count | CPU s a simulated bit, ngspice's count | Code-zero run | Model bench, own CPU |
 |---|---|---|---|---|---|---|
-| typical | 2,511 | 457, 462 | 855 and 859 | 4.9 | 502 | 451 |
-| slow | 1,542 | 358, 344 | 644 and 647 | 3.7 | | 353 |
-| fast | 2,539 | 611, 686 | 1,020 and 1,040 | 5.9 | | 602 |
+| typical | | 1,320, 1,287 | 1,372 and 1,375 | 7.8 | 802 | |
+| slow | | 1,267, 1,126 | 1,282 and 1,290 | 7.3 | | |
+| fast | | 1,313, 1,258 | 1,501 and 1,466 | 8.5 | | |
 
 The block figures are the decks that measure, at the corner, every figure the model reads and
 the timing of line B's bench sources: the delay deck in two halves, the interpolator latency in
 two halves, the transmitter path, the front end, the forwarded clock, the channel, the DC sweeps
 and the driver. The `lane` and `model` benches of a corner each measure their own, and the
 planted model fault measures them once more at each corner, so a whole sign-off runs them nine
-times. Both budgets are met in the CI run, 1,000 CPU s a corner for the block figures (aim 600,
-met at typical and slow) and 6 CPU s a simulated bit for the trained lane (aim 4, met at slow).
-In the CI run of 83f6d33, with some 70 processes on the 8 cores, the typical lane bench's own CPU
+times. The figures above are from the CI run of 0e9bfe0, where the benches' own CPU was not
+copied here. With the lane and its decks at trap and a 5 ps ceiling, neither budget is met: the
+block figures cost 1,126 to 1,320 CPU s a corner against 1,000, and the trained lane 7.3 to
+8.5 CPU s a simulated bit against 6 (4.9, 3.7 and 5.9 with gear at 20 ps in the CI run of
+e8dd953). Both stand in `signoff/pending`. In the CI run of 83f6d33, with some 70 processes on the 8 cores, the typical lane bench's own CPU
 read 2.5 times this run's and ngspice's count of its block figures 9 times (Design failures,
 Sign-off run time). An iteration
 of the lane costs about 29 ms alone, about 10 µs for each transistor, and the trained deck takes
@@ -273,9 +282,8 @@ detailed routing 1,458).
 A whole `make check` runs the tests beside the sign-off, and in the slice's sign-off every bench
 at once, the lanes at three corners, the model, `delay`, `interp`, `sampler`, `channel`, `logic`
 and `flow` benches, then the planted faults, after the drawn block's own sign-off. The CI run
-above took 1,934 s, within the 60-minute budget. Setting up and the drawn block's sign-off took
-the first minute, the slice's rows 1,607 s and the planted faults 280 s. The flow ended 22
-minutes into the run, and the slow, typical and fast lanes 21, 25 and 28 minutes in. The run of
+above took 3,388 s, within the 60-minute budget: the slice's rows 2,800 s and the planted
+faults 523 s. The run of
 commit 83f6d33, with every run of the slice and four ngspice runs a bench let loose on the cores
 at once, took 4,823 s, and that of 7480cf1, before the flow was in the sign-off, 2,998 s. The
 wall time is printed at the end of every CI run.
@@ -288,11 +296,12 @@ runs: `signoff run signoff/tx_cij_clock.toml`, which checks the drawn compensati
 own (the kit's KLayout DRC deck, LVS, capacitance extraction, its code-0 deck at three corners
 and a planted missing via), and `signoff run signoff/odicij.toml`, which judges every row of the
 specification with that block simulated as extracted. Only a last line of **SIGNOFF PASS** is
-signed off. In the CI run named under Results both gave SIGNOFF PASS: the slice met all 35 of
+signed off. `signoff run signoff/odicij.toml --release` has not been run yet. In the CI run
+named under Results both gave SIGNOFF PASS: the slice met all 35 of
 its rows (the specification's and the project's own, the logic's routed flow among them) at every
 corner, and its three planted faults were caught. What the project itself still holds open, such
-as the time step of the lane, VREF's start-up and ripple, the scan rows' band and the fanout of
-one receive clock root, stands in `signoff/pending` under keys of its own with the reasons, and CI
+as VREF's ripple, the scan rows' band, the fanout of one receive clock root and the CPU of the
+lane and of the block figures at the converged time step, stands in `signoff/pending` under keys of its own with the reasons, and CI
 prints that list on every run.
 
 ## Getting started
