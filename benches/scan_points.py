@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import block_figures, lane_codes, lane_deck  # noqa: E402
 from benches.runner import BenchError, Stage, context_from_env, own_cpu, parallel_runs  # noqa: E402
-from benches.stimulus import LAUNCH, UI  # noqa: E402
+from benches.stimulus import UI  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure import bits as bitmeasure  # noqa: E402
 from model import codes as code_map  # noqa: E402
@@ -197,15 +197,13 @@ def nominal_bits():
 def settled_count(run, received, lag, t, vref, tolerance):
     """Errors over the window's bits launched after VREF has settled.
 
-    VREF starts at the DAC's measured level at the point's code, but settles to its level under
-    the data and the preamp's kick; bits before that are left out, as in the lane's sampling
-    figures.
+    The lane starts from zero, and the Vref DAC takes some 20 ns to settle from there, so the
+    preamble's and the window's first bits are decided against a low VREF; they are left out,
+    as in the lane's sampling figures.
     """
     settle, level = lane_deck.settle_time(t, vref, tolerance)
-    first = max(run.first, int(np.ceil((settle - LAUNCH) / UI)))
+    first = lane_deck.settled_first(run.name, settle, run.first, run.count)
     stop = run.first + run.count
-    if first >= stop:
-        raise BenchError(f"{run.name}: VREF settles at {settle * 1e9:.1f} ns, after the window's last bit")
     try:
         found = bitmeasure.compare(run.bits_a, received, lag, first, stop - first)
     except MeasureError as error:

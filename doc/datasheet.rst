@@ -1039,9 +1039,12 @@ took 1,934 s against 60 minutes (``ci_wall_time``).
 The items ``vref_ripple`` and ``scan_band`` are T6 and T8 of the design review (T4 and T5 are done, see Design failures)
 (Design review, Review of the trained lane, the trimmed logic and the flow).
 
-Two more figures miss their mark without an entry in the pending list. The stretch row
-``energy_stretch`` reads 17.9 against 16 pJ/bit at typical in the CI run of e8dd953, and a
-stretch row needs no reason there. The specification's 28 pJ/bit is met. The CLKT insertion of
+Three more figures miss their mark without an entry in the pending list. The stretch row
+``energy_stretch`` reads 17.9 against 16 pJ/bit at typical in the CI runs of e8dd953 and 0e9bfe0,
+and a stretch row needs no reason there. The specification's 28 pJ/bit is met. The stretch row
+``crossing_spread_cut_stretch`` reads 84.4 against 85 % at typical in the CI run of 0e9bfe0
+(extracted), at the converged step; it read 90.6 % in the CI run of e8dd953 with gear at 20 ps,
+and its row of 70 % is met. The CLKT insertion of
 329, 469 and 241 ps at typical, slow and fast (Delay run, extracted) is over its budget of
 200 ps, which costs latency but no row.
 

@@ -516,7 +516,9 @@ T6 and T8 stand in ``signoff/pending``.
        step that moved it"): the first trained window at typical of a corner run of 7470a6c
        rerun at trap 5 and 2.5 ps moved no absolute crossing by more than 1.0 ps, no cluster
        centre by more than 0.22 ps and neither sampler's instant in its eye by more than
-       0.07 ps. Every lane and model row at every corner is read at the setting in the CI run
+       0.07 ps. The ``delay``, ``interp`` and ``cij_code0`` benches' own ceilings were halved
+       once at typical, and no row moved by as much as its margin (same entry). Every lane and
+       model row at every corner is read at the setting in the CI run
        of 0e9bfe0 (3,388 s).
    * - T5
      - Each trained window starts from zero and VREF rises for about 20 ns, so some 20 bits a

@@ -531,7 +531,15 @@ Timing read at a step that moved it
    ceiling (``benches/runner.py``); the channel deck keeps its 1 ps ceiling over the edges.
    Read again at that setting, the block figures cost about 1,050 CPU s a corner against some
    460 to 690 before, in corner runs of aec5a6a (2026-12-22, typical and fast, schematic with
-   the extracted ``tx_cij_clock``).
+   the extracted ``tx_cij_clock``). The row benches keep their own ceilings, and each was
+   halved once at typical on 0e9bfe0 (2026-12-22): ``delay`` from 20 to 10 ps moved the code-0
+   spread from 0.472 to 0.419 ps, the code-9 spread from 130.93 to 131.84 ps, the least code
+   step from 12.86 to 13.12 ps and the worst of 16 mismatch samples from 4.76 to 4.80 ps (row
+   at most 5, schematic with the extracted ``tx_cij_clock``); ``interp`` from 20 to 10 ps moved
+   the least step from 3.06 to 3.42° and the INL from 7.65 to 7.17° (rows at least 1° and at
+   most 16°, schematic); the drawn block's ``cij_code0`` from 10 to 5 ps moved its spread from
+   0.405 to 0.410 ps (extracted). The sampler deck's 10 ps ceiling was shown before (I input
+   stage loaded by the wider predrivers). No row moved by as much as its margin.
 
 VREF rose through the first bits
    Each trained window started from zero, and the Vref DAC's 0.34 pF output capacitor charged

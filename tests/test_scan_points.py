@@ -7,6 +7,7 @@ import pytest
 from benches import scan_points as sp
 from benches.lane_deck import Measured
 from benches.runner import BenchError
+from benches.stimulus import LAUNCH
 from model.scan import CLEAN, DIRTY, UNCERTAIN
 
 C, U, D = CLEAN, UNCERTAIN, DIRTY
@@ -253,22 +254,22 @@ def test_settled_count_leaves_out_the_bits_launched_before_vref_settles():
     t, vref = settling_vref(tau=5e-9, start=0.70)
 
     # the average of 140 mV decaying comes within 4 mV 19.9 ns in, 21.9 ns after launch: bit 44
-    found = sp.settled_count(run, received, -1, t + sp.LAUNCH + 2e-9, vref, 4e-3)
-    assert found.settle_s == pytest.approx(sp.LAUNCH + 2e-9 + average_settle(0.14), abs=30e-12)
+    found = sp.settled_count(run, received, -1, t + LAUNCH + 2e-9, vref, 4e-3)
+    assert found.settle_s == pytest.approx(LAUNCH + 2e-9 + average_settle(0.14), abs=30e-12)
     assert found.first_bit == 44
     assert (found.errors, found.compared) == (2, 135 - 44)
     assert found.vref_v == pytest.approx(0.84, abs=1e-5)
 
     # settled before the window: its first bit counts, the flush never does
-    found = sp.settled_count(run, received, -1, t + sp.LAUNCH - 20e-9, vref, 4e-3)
+    found = sp.settled_count(run, received, -1, t + LAUNCH - 20e-9, vref, 4e-3)
     assert (found.first_bit, found.errors, found.compared) == (8, 4, 127)
 
 
 def test_vref_settling_after_the_window_fails():
     run = sp.point_segment(sp.Point("height_low", 0, 23), {"dc": 4, "pc": 53, "vc": 38})
     t, vref = settling_vref(tau=20e-9, start=0.70, stop=300e-9)
-    with pytest.raises(BenchError, match="after the window"):
-        sp.settled_count(run, np.array(run.bits_a), 0, t + sp.LAUNCH, vref, 4e-3)
+    with pytest.raises(BenchError, match="after the last compared bit"):
+        sp.settled_count(run, np.array(run.bits_a), 0, t + LAUNCH, vref, 4e-3)
 
 
 def test_tolerance_is_half_the_mean_vref_step():

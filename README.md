@@ -50,10 +50,12 @@ rms random jitter on data and on clock and no voltage noise. The runs behind the
   "Timing read at a step that moved it"). Rows below that name the CI run of e8dd953 come from
   the run before, with gear at a 20 ps ceiling; in the CI run of 0e9bfe0 they were run again and
   met, and their figures are in its report.
-- **Delay bench** and the other block benches: the same CI run, with `--samples 16` at typical
+- **Delay bench** and the other block benches: the CI run of e8dd953 for the table's figures (run
+  again and met in that of 0e9bfe0), with `--samples 16` at typical
   for the mismatch rows. A mismatch sample of the `delay` bench runs the deck's first 8 ns alone,
   which hold every edge of the code-0 spread that its row reads.
-- **Logic bench** and **flow**: the same CI run. The logic bench runs the RTL around the model
+- **Logic bench** and **flow**: the CI run of e8dd953 for the table's figures (run again and met
+  in that of 0e9bfe0). The logic bench runs the RTL around the model
   with the typical block figures in `tests/cases/blocks_typical.json`, and the flow bench places,
   routes and times the logic (see Logic size and timing).
 
@@ -113,7 +115,7 @@ The bathtub is the model's at the sampler input (an estimate with 1.5 ps rms ran
 data and on clock and no voltage noise), from the typical block figures at the trained codes
 DC 4, PC 51 and VC 39. It was drawn from the CI run of 83f6d33. Only documents, plots and the pending list changed from there
 to 7470a6c, and the typical block figures of a corner run of 7470a6c are the same to the last digit
-as those of the CI run above, with the trained sampling instant marked
+as those of the CI run of e8dd953, with the trained sampling instant marked
 (`python -m model.lane_model BLOCKS.json --dc 4 --pc 51 --vc 39 --bathtub-png FILE`).
 
 The model bench holds the logic's margin scan against the statistical eye. After training, the
@@ -137,7 +139,7 @@ scan's own points do not give fails the bench.
 
 ![Margin scan against the model, typical](doc/plots/shmoo_typical.png)
 
-The shmoo above is from the `model` bench at typical in the CI run named under Results: trained
+The shmoo above is from the `model` bench at typical in the CI run of e8dd953: trained
 DC 4, PC 51, VC 39, width 27 offsets against the model's 26 to 28 and height 32 Vref codes
 against 30 to 34, an error of 0 steps on both; slow and fast are in the table of results. The
 training and both scans ran 15,008 core clocks in 19.5 CPU seconds, of which the bench prints
@@ -248,7 +250,7 @@ interpolators and the deserializer; line B is a bench source). The first lane he
 | rx_clock_receiver, two | 2 × 16 |
 | tx_pod_driver, bias generators, preamp | 28 |
 
-The CI run above started every run of the slice's sign-off at once (47 in all), and the
+The CI runs of e8dd953 and 0e9bfe0 started every run of the slice's sign-off at once (47 in all), and the
 benches' ngspice runs queued for seven slots beside the flow's two threads. Apart from the first
 minutes, when the sign-off's own short decks and the logic bench ran outside the slots, no more
 than these nine shared the 8 cores, so ngspice's count, which is its analysis time and holds any
