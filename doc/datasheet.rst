@@ -37,7 +37,7 @@ on the eye, and Vref is centred in the eye's height. The compensation-code searc
 the phase detector's early and late votes of even-mode and odd-mode transitions apart and steps
 the code until the two clusters balance, and a margin scan checks the chosen code against its
 neighbours. At typical the trained code cuts the spread of the mode-dependent crossings at the
-receiver pad from 58.9 ps at code 0 to 5.6 ps (CI run of e8dd953, extracted). A host can run its own margin scan of a trained
+receiver pad from 57.8 ps at code 0 to 9.0 ps (release run of 61d8e11, extracted). A host can run its own margin scan of a trained
 pair over the register bus.
 
 Every figure below names the run that made it and its source: the model, the logic's RTL, the
@@ -342,11 +342,21 @@ Operating conditions
 Results
 -------
 
-The lane and every deck that the model reads now run with trap at a 5 ps step ceiling, and the
-sampler-input figures fold only bits sent after VREF settled. The CI run of 0e9bfe0 (2026-12-22,
-3,388 s, extracted ``tx_cij_clock``) met every row at that setting; its lane figures are in the
-README's table of results. Figures below that name the CI run of e8dd953 were read with gear at
-a 20 ps ceiling and are not yet replaced here.
+The lane and every deck that the model reads run with trap at a 5 ps step ceiling, and the
+sampler-input figures fold only bits sent after VREF settled. Every figure that the release run
+of 61d8e11 printed is taken from it here, from the lane, ``model``, ``delay``, ``interp``,
+``sampler``, ``channel``, ``logic`` and ``flow`` benches, with the mismatch samples and the CPU
+and wall times. The CI run of 0e9bfe0 (2026-12-22, 3,388 s, extracted ``tx_cij_clock``) met every
+row at the same setting, and the lane figures that both runs print agree to the digits shown.
+Against the CI run of e8dd953, which used gear at a 20 ps ceiling, the lane's figures, the
+trained codes and the margin scans moved, while the ``delay``, ``interp``, ``sampler``,
+``channel``, ``logic`` and ``flow`` benches gave the same figures on their rows.
+
+A figure still names an older run where the release run did not make it. The release run does
+not run ``signoff/tx_cij_clock.toml``, so the drawn block's own code-0 row, its DRC, LVS and area
+keep the CI runs of 83f6d33 and e8dd953. The bathtub and the training trace were not drawn again,
+and the schematic figures of the delay run, the logic and flow runs, the block decks, the crossed
+corners and the scan points on transistors come from design runs outside the sign-off.
 
 Every row of the specification is listed, from ``signoff/odicij.limits.toml`` for the slice and
 ``signoff/tx_cij_clock.limits.toml`` for the drawn block alone, together with the project's own
@@ -374,8 +384,20 @@ extracted from its layout and every other block from its schematic.
        and pytest passed 892 tests.
    * - CI run of 83f6d33
      - The CI run before it, the same ``.ci/run`` on commit 83f6d33 (2026-12-22, 4,823 s of
-       wall time), with every ngspice run started at once and the flow on 4 threads. Figures
-       that the CI run of e8dd953 does not print are left from this run and name it.
+       wall time), with every ngspice run started at once and the flow on 4 threads. The drawn
+       block's own code-0 row, its area and its DRC are left from this run and name it, and so
+       is the bathtub.
+   * - Release run of 61d8e11
+     - ``signoff run signoff/odicij.toml --release`` once on a clean clone of commit 61d8e11 with
+       an empty HOME on 8 cores, 2026-12-22, with nothing else on the machine and the same 48
+       jobs and seven ngspice slots as in CI. It took 3,059 s of wall time with setup and layout,
+       of which the slice's rows took 2,405 s and the planted faults 631 s, and caught 3 of 3
+       faults. Its last line read ``SIGNOFF PASS odicij: 2 passed; not applicable: lock, logic,
+       liberty, arcs, reference, rebuilt, goals``. The lock comparison had no locked copy of the
+       limits beside the clone, and the logic, Liberty, arcs and reference checks judge Liberty
+       views, which the slice does not give. The lane and every deck that the model reads ran
+       with trap at a 5 ps step ceiling, with ``tx_cij_clock`` extracted from its layout. It did
+       not run ``signoff/tx_cij_clock.toml``, and no tests ran beside it.
    * - Delay run
      - ``signoff sim signoff/odicij.toml delay --corner C --samples 0`` at each corner on the
        design of 2026-12-20, with ``tx_cij_clock`` extracted. These are design figures, not a
@@ -407,7 +429,7 @@ extracted from its layout and every other block from its schematic.
      - 0
      - —
      - —
-     - CI run of e8dd953, ``lane``, extracted
+     - release run of 61d8e11, ``lane``, extracted
      - met
    * - ``prbs_bits_typical``
      - PRBS7 bits compared, typical
@@ -415,7 +437,7 @@ extracted from its layout and every other block from its schematic.
      - 286
      - —
      - —
-     - CI run of e8dd953, ``lane``, extracted
+     - release run of 61d8e11, ``lane``, extracted
      - met
    * - ``prbs_errors``
      - PRBS7 errors on the transistor lane
@@ -423,7 +445,7 @@ extracted from its layout and every other block from its schematic.
      - 0
      - 0
      - 0
-     - CI run of e8dd953, ``lane``, extracted
+     - release run of 61d8e11, ``lane``, extracted
      - met
    * - ``prbs_bits``
      - PRBS7 bits compared
@@ -431,63 +453,63 @@ extracted from its layout and every other block from its schematic.
      - 286
      - 256
      - 272
-     - CI run of e8dd953, ``lane``, extracted
+     - release run of 61d8e11, ``lane``, extracted
      - met
    * - ``pad_eye_width``
      - Receiver-pad eye width
      - ≥ 0.62 UI
      - —
-     - 0.87 UI
+     - 0.85 UI
      - —
-     - CI run of e8dd953, ``lane``, extracted
+     - release run of 61d8e11, ``lane``, extracted
      - met
    * - ``pad_eye_height``
      - Receiver-pad eye height at the centre
      - ≥ 150 mV
      - —
-     - 270 mV
+     - 269 mV
      - —
-     - CI run of e8dd953, ``lane``, extracted
+     - release run of 61d8e11, ``lane``, extracted
      - met
    * - ``pad_eye_width_every_corner``
      - Receiver-pad eye width, every corner
      - ≥ 0.62 UI
      - 0.88 UI
-     - 0.87 UI
-     - 0.89 UI
-     - CI run of e8dd953, ``lane``, extracted
+     - 0.85 UI
+     - 0.90 UI
+     - release run of 61d8e11, ``lane``, extracted
      - met, stretch
    * - ``pad_eye_height_every_corner``
      - Receiver-pad eye height at the centre, every corner
      - ≥ 150 mV
-     - 295 mV
-     - 270 mV
-     - 305 mV
-     - CI run of e8dd953, ``lane``, extracted
+     - 290 mV
+     - 269 mV
+     - 301 mV
+     - release run of 61d8e11, ``lane``, extracted
      - met, stretch
    * - ``crossing_spread_cut``
      - Mode-dependent crossing spread at the pad, cut against code 0
      - ≥ 70 %
-     - 91 %
+     - 84.4 %
      - —
      - —
-     - CI run of e8dd953, ``lane``, extracted
+     - release run of 61d8e11, ``lane``, extracted
      - met
    * - ``crossing_spread_cut_stretch``
      - Same
      - ≥ 85 %
-     - 91 %
+     - 84.4 %
      - —
      - —
-     - CI run of e8dd953, ``lane``, extracted
-     - met, stretch
+     - release run of 61d8e11, ``lane``, extracted
+     - not met, stretch
    * - ``energy``
      - Energy per bit, both ends, clocks included
      - ≤ 28 pJ/bit
      - 17.9 pJ/bit
      - —
      - —
-     - CI run of e8dd953, ``lane``, extracted
+     - release run of 61d8e11, ``lane``, extracted
      - met
    * - ``energy_stretch``
      - Same
@@ -495,40 +517,40 @@ extracted from its layout and every other block from its schematic.
      - 17.9 pJ/bit
      - —
      - —
-     - CI run of e8dd953, ``lane``, extracted
+     - release run of 61d8e11, ``lane``, extracted
      - not met, stretch
    * - ``model_eye_width_error``
      - Model eye width at the pad against transistors
      - ≤ 20 %
-     - 1.5 %
-     - 2.1 %
-     - 1.3 %
-     - CI run of e8dd953, ``lane``, extracted and model
+     - 1.6 %
+     - 1.6 %
+     - 0.8 %
+     - release run of 61d8e11, ``lane``, extracted and model
      - met
    * - ``model_eye_height_error``
      - Model eye height at the pad against transistors
      - ≤ 20 %
-     - 2.0 %
-     - 2.6 %
-     - 0.4 %
-     - CI run of e8dd953, ``lane``, extracted and model
+     - 0.6 %
+     - 3.3 %
+     - 1.1 %
+     - release run of 61d8e11, ``lane``, extracted and model
      - met
    * - ``sampling_offset_error`` (project row)
      - Transistor sampling instant against the model's prediction, worst of both data samplers
      - ≤ 31 ps
-     - 12.4 ps
-     - 26.3 ps
-     - 15.0 ps
-     - CI run of e8dd953, ``lane``, extracted and model
+     - 11.7 ps
+     - 14.7 ps
+     - 6.9 ps
+     - release run of 61d8e11, ``lane``, extracted and model
      - met
    * - ``timing_margin``
      - Timing margin at 1e-12 around the trained instant, 1.5 ps rms random jitter on data and
        clock
      - ≥ 0.5 UI
-     - 0.72 UI
+     - 0.76 UI
+     - 0.75 UI
      - 0.74 UI
-     - 0.73 UI
-     - CI run of e8dd953, ``model``, model on the corner's block figures (estimate)
+     - release run of 61d8e11, ``model``, model on the corner's block figures (estimate)
      - met
    * - ``scan_width_match``
      - Margin-scan width against the statistical eye
@@ -536,7 +558,7 @@ extracted from its layout and every other block from its schematic.
      - 0
      - 0
      - 0
-     - CI run of e8dd953, ``model``, RTL around the model
+     - release run of 61d8e11, ``model``, RTL around the model
      - met
    * - ``scan_height_match``
      - Margin-scan height against the statistical eye
@@ -544,7 +566,7 @@ extracted from its layout and every other block from its schematic.
      - 0
      - 0
      - 0
-     - CI run of e8dd953, ``model``, RTL around the model
+     - release run of 61d8e11, ``model``, RTL around the model
      - met
    * - ``edge_spread_code0``
      - Even-to-odd CLKT edge spread at code 0
@@ -552,7 +574,7 @@ extracted from its layout and every other block from its schematic.
      - 0.47 ps
      - 0.44 ps
      - 0.25 ps
-     - CI run of e8dd953 at typical, of 83f6d33 at slow and fast, ``delay``, extracted
+     - release run of 61d8e11, ``delay``, extracted
      - met
    * - ``edge_spread_code9``
      - Even-to-odd CLKT edge spread at code 9
@@ -560,7 +582,7 @@ extracted from its layout and every other block from its schematic.
      - 130.9 ps
      - 163.7 ps
      - 95.5 ps
-     - CI run of e8dd953 at fast, of 83f6d33 at typical and slow, ``delay``, extracted
+     - release run of 61d8e11, ``delay``, extracted
      - met
    * - ``edge_spread_monotonic``
      - Least step of the spread over codes 0 to 9
@@ -568,7 +590,7 @@ extracted from its layout and every other block from its schematic.
      - 12.9 ps
      - 13.2 ps
      - 9.0 ps
-     - CI run of e8dd953 at fast, of 83f6d33 at typical and slow, ``delay``, extracted
+     - release run of 61d8e11, ``delay``, extracted
      - met
    * - ``edge_rise_fall_match``
      - Rising against falling CLKT spread at code 9
@@ -576,7 +598,7 @@ extracted from its layout and every other block from its schematic.
      - 0.46 %
      - 3.0 %
      - 5.7 %
-     - CI run of e8dd953 at fast, of 83f6d33 at typical and slow, ``delay``, extracted
+     - release run of 61d8e11, ``delay``, extracted
      - met
    * - ``edge_select_clean``
      - CLKT edges on a wrong copy or glitching, modes changing every slot at code 9
@@ -584,7 +606,7 @@ extracted from its layout and every other block from its schematic.
      - 0
      - 0
      - 0
-     - CI run of e8dd953, ``delay``, extracted
+     - release run of 61d8e11, ``delay``, extracted
      - met
    * - ``edge_spread_code0_mismatch``
      - Spread at code 0, every one of 16 mismatch samples
@@ -592,7 +614,7 @@ extracted from its layout and every other block from its schematic.
      - 0.05 to 4.76 ps (σ 1.27 ps)
      - —
      - —
-     - CI run of e8dd953, ``delay``, extracted
+     - release run of 61d8e11, ``delay``, extracted
      - met
    * - ``interpolator_monotonic``
      - Least phase step over 64 codes and the wrap
@@ -600,7 +622,7 @@ extracted from its layout and every other block from its schematic.
      - —
      - 3.94°
      - —
-     - CI run of e8dd953, ``interp``, schematic
+     - release run of 61d8e11, ``interp``, schematic
      - met
    * - ``interpolator_inl``
      - Interpolator INL over 64 codes
@@ -608,7 +630,7 @@ extracted from its layout and every other block from its schematic.
      - —
      - 5.65°
      - —
-     - CI run of e8dd953, ``interp``, schematic
+     - release run of 61d8e11, ``interp``, schematic
      - met
    * - ``interpolator_code_step``
      - Extra or missing edges while the code steps across quadrant boundaries
@@ -616,7 +638,7 @@ extracted from its layout and every other block from its schematic.
      - 0
      - 0
      - 0
-     - CI run of e8dd953, ``interp``, schematic
+     - release run of 61d8e11, ``interp``, schematic
      - met
    * - ``rx_offset_mismatch``
      - Preamp and data sampler offset, every one of 16 mismatch samples
@@ -624,7 +646,7 @@ extracted from its layout and every other block from its schematic.
      - ≤ 9.35 mV
      - —
      - —
-     - CI run of e8dd953, ``sampler``, schematic
+     - release run of 61d8e11, ``sampler``, schematic
      - met
    * - ``channel_loss``
      - Thru loss of one line at 1 GHz, neighbour terminated, pads excluded
@@ -632,7 +654,7 @@ extracted from its layout and every other block from its schematic.
      - 3.01 dB
      - —
      - —
-     - CI run of e8dd953, ``channel``, ladder from the model
+     - release run of 61d8e11, ``channel``, ladder from the model
      - met
    * - ``channel_mode_delay``
      - Even-mode minus odd-mode delay
@@ -640,7 +662,7 @@ extracted from its layout and every other block from its schematic.
      - 60.1 ps
      - —
      - —
-     - CI run of e8dd953, ``channel``, ladder from the model
+     - release run of 61d8e11, ``channel``, ladder from the model
      - met
    * - ``channel_pad_cap``
      - Pad and ESD capacitance at the receiver pad
@@ -648,7 +670,7 @@ extracted from its layout and every other block from its schematic.
      - 200.0 fF
      - —
      - —
-     - CI run of e8dd953, ``channel``, schematic
+     - release run of 61d8e11, ``channel``, schematic
      - met
    * - ``logic_trains``
      - Both loops close around the model on the nominal channel
@@ -656,7 +678,7 @@ extracted from its layout and every other block from its schematic.
      - 1
      - —
      - —
-     - CI run of e8dd953, ``logic``, RTL around the model
+     - release run of 61d8e11, ``logic``, RTL around the model
      - met
    * - ``logic_search_accuracy``
      - Largest distance of the trained code from the model's best, over a set of channel skews
@@ -664,7 +686,7 @@ extracted from its layout and every other block from its schematic.
      - 1 code
      - —
      - —
-     - CI run of e8dd953, ``logic``, RTL around the model
+     - release run of 61d8e11, ``logic``, RTL around the model
      - met
    * - ``logic_flags_timeout``
      - A channel skew beyond the code range ends in a flagged time-out
@@ -672,7 +694,7 @@ extracted from its layout and every other block from its schematic.
      - 1
      - —
      - —
-     - CI run of e8dd953, ``logic``, RTL around the model
+     - release run of 61d8e11, ``logic``, RTL around the model
      - met
    * - ``logic_reset``
      - Outputs unknown after reset (Icarus)
@@ -680,7 +702,7 @@ extracted from its layout and every other block from its schematic.
      - 0
      - —
      - —
-     - CI run of e8dd953, ``logic``, RTL
+     - release run of 61d8e11, ``logic``, RTL
      - met
    * - ``logic_failed_cases``
      - Failed cases of the logic bench
@@ -688,7 +710,7 @@ extracted from its layout and every other block from its schematic.
      - 0
      - —
      - —
-     - CI run of e8dd953, ``logic``, RTL around the model
+     - release run of 61d8e11, ``logic``, RTL around the model
      - met, stretch
    * - ``logic_transmit`` (project row)
      - Every lane's ``tx_data`` after the 16:8 against its PRBS7 from reset on, every ``clk250``
@@ -697,7 +719,7 @@ extracted from its layout and every other block from its schematic.
      - 0
      - —
      - —
-     - CI run of e8dd953, ``logic``, RTL
+     - release run of 61d8e11, ``logic``, RTL
      - met
    * - ``flow_routed``
      - Detailed-route violations of the logic
@@ -705,7 +727,7 @@ extracted from its layout and every other block from its schematic.
      - 0
      - —
      - —
-     - CI run of e8dd953, ``flow``, routed layout
+     - release run of 61d8e11, ``flow``, routed layout
      - met
    * - ``flow_setup``
      - Worst setup slack, slow and fast, 5 % derate
@@ -713,7 +735,7 @@ extracted from its layout and every other block from its schematic.
      - +0.577 ns at slow, +2.604 ns at fast
      - —
      - —
-     - CI run of e8dd953, ``flow``, routed layout
+     - release run of 61d8e11, ``flow``, routed layout
      - met
    * - ``flow_hold``
      - Worst hold slack, slow and fast, 5 % derate
@@ -721,7 +743,7 @@ extracted from its layout and every other block from its schematic.
      - +0.224 ns at slow, +0.097 ns at fast
      - —
      - —
-     - CI run of e8dd953, ``flow``, routed layout
+     - release run of 61d8e11, ``flow``, routed layout
      - met
    * - ``tx_cij_clock``: ``edge_spread_code0``
      - Even-to-odd CLKT spread at code 0, the drawn block alone
@@ -733,21 +755,25 @@ extracted from its layout and every other block from its schematic.
      - met
 
 The logic and flow rows are judged once, at typical. The logic bench runs RTL, which no corner
-moves, and the flow times the routed logic at the slow and fast Liberty itself. In the CI run of
-e8dd953 the logic bench checked 20,704 transmitted bytes with none wrong and cost 146 CPU s, and
-the ``flow`` bench placed 29,423 cells, fill included, in 1,271 s and 2,007 CPU s.
+moves, and the flow times the routed logic at the slow and fast Liberty itself. In the release
+run of 61d8e11 the logic bench checked 20,704 transmitted bytes with none wrong and cost
+137 CPU s, and the ``flow`` bench placed 29,423 cells, fill included, in 1,479 s and 2,346 CPU s.
 
-Both sign-offs of the CI run of e8dd953 ended in SIGNOFF PASS. The drawn block passed all five of
-its checks, its code-0 row among them. The slice met all 35 of its rows, the specification's and
-the project's own, in 1,607 s, and caught all three of its planted faults in 280 s. The CI run of
-83f6d33 before it had also passed, but took 4,823 s, over the 60-minute budget of a whole run.
+In the release run of 61d8e11 the slice's sign-off ended in SIGNOFF PASS. It met all 35 of the
+slice's rows, the specification's and the project's own, in 2,405 s, and caught all three of its
+planted faults in 631 s. The two stretch rows ``crossing_spread_cut_stretch`` and
+``energy_stretch`` were printed as missed, which fails no sign-off. Both sign-offs of the CI run
+of e8dd953 had ended in SIGNOFF PASS too, with gear at a 20 ps ceiling, where the slice's rows took 1,607 s
+and the planted faults 280 s, and the drawn block passed all five of its checks, its code-0 row
+among them. The CI run of 83f6d33 before it had also passed, but took 4,823 s, over the
+60-minute budget of a whole run.
 
-The ``delay`` bench prints each row's worst corner and its range over the corners. In the CI run
-of e8dd953 the code-0 spread ranged from 0.25 to 0.47 ps, the code-9 spread from 95.5 to
-163.7 ps, the least step from 9.0 to 13.2 ps and the rise against fall spread from 0.46 to
-5.7 %. The other corners' cells of those rows are from the CI run of 83f6d33, and each lies in
-that range. The drawn block's own code-0 row is not in the figures of the new run, so it is left
-from the CI run of 83f6d33.
+The sign-off prints each row's worst corner and its range over the corners. In the release run of
+61d8e11 the ``delay`` bench ran at all three corners, and the code-0 spread ranged from 0.25 to
+0.47 ps, the code-9 spread from 95.5 to 163.7 ps, the least step from 9.0 to 13.2 ps and the
+rise against fall spread from 0.46 to 5.7 %. The drawn block's own code-0 row is judged only by
+``signoff/tx_cij_clock.toml``, which the release run did not run, so it is left from the CI run
+of 83f6d33.
 
 The lane's further figures (crossing clusters, trained codes, the samplers' instants and the
 model at the sampler input) are under Lane, and the pad eyes at the three corners are plotted
@@ -771,19 +797,19 @@ all that the lane measures, so the slice's energy is not split by block.
      - Run and source
    * - Energy per bit, both ends, clocks included
      - 17.9 pJ/bit
-     - 14.6 pJ/bit
+     - 14.5 pJ/bit
      - 21.2 pJ/bit
-     - CI run of e8dd953, ``lane``, extracted
+     - release run of 61d8e11, ``lane``, extracted
    * - Transmitter supply
      - 22.3 mW
-     - 17.7 mW
+     - 17.5 mW
      - 26.9 mW
-     - CI run of e8dd953, ``lane``, extracted
+     - release run of 61d8e11, ``lane``, extracted
    * - Receiver supply
      - 13.4 mW
      - 11.6 mW
      - 15.6 mW
-     - CI run of e8dd953, ``lane``, extracted
+     - release run of 61d8e11, ``lane``, extracted
 
 Some block decks print their own block's power, with their own stimulus and loads. These
 figures give the order of the large consumers, but they are not a split of the lane's totals and
@@ -799,14 +825,14 @@ do not add up to them.
      - 10.96 mW at typical
      - ``make blocks`` (``pod_driver``), schematic
    * - ``tx_cij_clock`` (delay block, select flops and multiplexer)
-     - 5.94 mW at typical, 5.33 mW at slow, 6.68 mW at fast
-     - Delay run, extracted
+     - 5.94 mW at typical, 5.33 mW at slow, 6.69 mW at fast
+     - release run of 61d8e11, ``delay``, extracted
    * - ``rx_interpolator``, one
      - 2.15 mW at typical
-     - ``interp`` bench, schematic
+     - release run of 61d8e11, ``interp``, schematic
    * - ``rx_clock_receiver``, both
      - 1.93 mW at typical
-     - ``interp`` bench, schematic
+     - release run of 61d8e11, ``interp``, schematic
 
 The ``clock_path`` and ``rx_frontend`` decks also print the powers of the forwarded clock
 driver, the bias generator and the preamp with its samplers, but those figures are not recorded
@@ -980,12 +1006,14 @@ buffers) before extraction. It still fails on any driver with loads that is left
 wholly without parasitics.
 
 One electrical violation is left that no row holds. The root buffer of one receive clock tree
-(``clkbuf_0_rx_clk_4_`` on bae099f and a98e3d8 and in the CI run of e8dd953) drives 16 pins
-against the Liberty's fanout limit of 8, although the clock-tree cluster size
-(``CTS_CLUSTER_SIZE``) is 8. It stands in the pending list as ``flow_clock_fanout``. In the CI
-run of e8dd953 the ``flow`` bench ran with two threads beside the lanes and gave the same
-violations, slack, cells and core area as ``make flow`` on a9fc335, in 1,271 s and 2,007 CPU s
-(synthesis 65, placement 100, global routing 338 and detailed routing 1,458 CPU s).
+(``clkbuf_0_rx_clk_4_`` on bae099f and a98e3d8, in the CI run of e8dd953 and in the release
+run of 61d8e11) drives 16 pins against the Liberty's fanout limit of 8, although the clock-tree
+cluster size (``CTS_CLUSTER_SIZE``) is 8. It stands in the pending list as
+``flow_clock_fanout``. In the release run of 61d8e11 the ``flow`` bench ran with two threads
+beside the lanes and gave the same violations, slack, cells and core area as ``make flow`` on
+a9fc335, with 4,967 violations after the first routing pass, in 1,479 s and 2,346 CPU s
+(synthesis 60, placement 97, global routing 429 and detailed routing 1,719 CPU s). In the CI run
+of e8dd953 the same bench had taken 1,271 s and 2,007 CPU s.
 
 What is not met
 ---------------
@@ -994,12 +1022,15 @@ What is not met
 prints it on every run. It holds no row of the specification now. Every entry is a fault or a
 budget of the project that no row holds, and none of the five below is closed yet.
 
-Three budgets left the list with the CI run of e8dd953, which met them all. The trained
-transistor lane took 4.9, 3.7 and 5.9 CPU s a simulated bit at typical, slow and fast against
-the budget of 6 (``lane_cpu_budget``, whose aim of 4 is met only at slow). The block figures
-took 457, 358 and 611 CPU s in the ``lane`` bench and 462, 344 and 686 in the ``model`` bench
-against 1,000 a corner (``block_figures_cpu``, aim 600, met at typical and slow). The whole run
-took 1,934 s against 60 minutes (``ci_wall_time``).
+Three budgets left the list with the CI run of e8dd953, which met them all with gear at a 20 ps
+ceiling. The trained transistor lane took 4.9, 3.7 and 5.9 CPU s a simulated bit at typical,
+slow and fast against the budget of 6 (``lane_cpu_budget``, whose aim of 4 was met only at
+slow). The block figures took 457, 358 and 611 CPU s in the ``lane`` bench and 462, 344 and 686
+in the ``model`` bench against 1,000 a corner (``block_figures_cpu``, aim 600, met at typical
+and slow). The whole run took 1,934 s against 60 minutes (``ci_wall_time``). The first two came
+back when the lane and its decks moved to trap at 5 ps. The whole CI run of 0e9bfe0 still took
+3,388 s, within the 60 minutes, and the release run of 61d8e11, which ran the slice's sign-off
+without the tests, 3,059 s.
 
 .. list-table::
    :header-rows: 1
@@ -1019,16 +1050,19 @@ took 1,934 s against 60 minutes (``ci_wall_time``).
      - open, no attempt recorded
      - With the lane at trap and a 5 ps step ceiling, where its timing converged, the trained
        lane costs 7.8, 7.3 and 8.5 CPU s a simulated bit at typical, slow and fast in the CI run
-       of 0e9bfe0, against the budget of 6.
+       of 0e9bfe0, and 7.1, 6.5 and 7.6 in the release run of 61d8e11 with the machine to itself,
+       against the budget of 6.
    * - ``block_figures_cpu``
      - open, no attempt recorded
      - At the same setting the block figures cost 1,126 to 1,320 CPU s a corner in the CI run of
-       0e9bfe0, against the budget of 1,000.
+       0e9bfe0, against the budget of 1,000. In the release run of 61d8e11, with the machine to
+       itself and no tests beside the sign-off, they cost 875 to 987, so the budget is missed in
+       CI, where the tests run beside the sign-off.
    * - ``scan_band``
      - open, no attempt recorded
-     - The bands of the scan rows are wide. At fast the height band spans 28 to 32 codes, so
-       the one-step row passes anything from 27 to 33. Each point is to be predicted from the
-       127 patterns that PRBS7 sends, with the band printed.
+     - The bands of the scan rows are wide. At fast in the release run of 61d8e11 the height
+       band spans 28 to 33 codes, so the one-step row passes anything from 27 to 34. Each point
+       is to be predicted from the 127 patterns that PRBS7 sends, with the band printed.
    * - ``flow_clock_fanout``
      - open, no attempt recorded
      - The root buffer of one receive clock tree drives 16 pins against the Liberty's fanout
@@ -1040,13 +1074,13 @@ The items ``vref_ripple`` and ``scan_band`` are T6 and T8 of the design review (
 (Design review, Review of the trained lane, the trimmed logic and the flow).
 
 Three more figures miss their mark without an entry in the pending list. The stretch row
-``energy_stretch`` reads 17.9 against 16 pJ/bit at typical in the CI runs of e8dd953 and 0e9bfe0,
-and a stretch row needs no reason there. The specification's 28 pJ/bit is met. The stretch row
-``crossing_spread_cut_stretch`` reads 84.4 against 85 % at typical in the CI run of 0e9bfe0
-(extracted), at the converged step; it read 90.6 % in the CI run of e8dd953 with gear at 20 ps,
-and its row of 70 % is met. The CLKT insertion of
-329, 469 and 241 ps at typical, slow and fast (Delay run, extracted) is over its budget of
-200 ps, which costs latency but no row.
+``energy_stretch`` reads 17.9 against 16 pJ/bit at typical in the release run of 61d8e11, as in
+the CI runs of e8dd953 and 0e9bfe0, and a stretch row needs no reason there. The specification's
+28 pJ/bit is met. The stretch row ``crossing_spread_cut_stretch`` reads 84.4 against 85 % at
+typical in the release run of 61d8e11 and the CI run of 0e9bfe0 (extracted), at the converged
+step. It read 90.6 % in the CI run of e8dd953 with gear at 20 ps, and its row of 70 % is met.
+The CLKT insertion of 329, 469 and 241 ps at typical, slow and fast (release run of 61d8e11,
+``delay``, extracted) is over its budget of 200 ps, which costs latency but no row.
 
 Blocks
 ------
@@ -1156,13 +1190,13 @@ receiver pad, 147.2 fF is pad and package and 52.8 fF the ESD diodes. The ladder
 Compensation clock
 ------------------
 
-The table is from the delay run (``signoff sim signoff/odicij.toml delay --corner C --samples 0``
-on the design of 2026-12-20), once with ``--schematic`` and once as signed off, with
-``tx_cij_clock`` extracted from its layout. Each cell gives the schematic figure first and the
-extracted one second. The spread is the even-to-odd CLKT edge spread, the worse of rising and
-falling edges. The set-up and hold margins
-are those of the select flops inside ``tx_cij_clock``, taken at their pins from 50 % crossings,
-without the flop's own set-up and hold times.
+Each cell of the table gives the schematic figure first and the extracted one second. The
+schematic figures are from the delay run (``signoff sim signoff/odicij.toml delay --corner C
+--samples 0 --schematic`` on the design of 2026-12-20). The extracted ones, with ``tx_cij_clock``
+extracted from its layout, are from the ``delay`` bench in the release run of 61d8e11. The
+spread is the even-to-odd CLKT edge spread, the worse of rising and falling edges. The set-up and
+hold margins are those of the select flops inside ``tx_cij_clock``, taken at their pins from
+50 % crossings, without the flop's own set-up and hold times.
 
 .. list-table::
    :header-rows: 1
@@ -1190,7 +1224,7 @@ without the flop's own set-up and hold times.
    * - Rise against fall spread, code 9
      - 0.23 / 0.46 %
      - 2.6 / 3.0 %
-     - 0.84 / 5.8 %
+     - 0.84 / 5.7 %
      - ≤ 10 %
    * - Wrong or glitching CLKT edges, modes changing every slot at codes 2 and 9
      - 0 / 0
@@ -1215,11 +1249,14 @@ without the flop's own set-up and hold times.
    * - Power of delay block, select flops and multiplexer
      - 5.04 / 5.94 mW
      - 4.45 / 5.33 mW
-     - 5.78 / 6.68 mW
+     - 5.78 / 6.69 mW
      -
 
+At fast the delay run had given 5.8 % and 6.68 mW for the extracted block, the only cells in
+which it and the release run differ in the digits shown.
+
 The mismatch row is met on the extracted block, at 0.05 to 4.76 ps over 16 samples at typical in
-the CI run of e8dd953, where the schematic had given 0.81 to 5.92 ps before the block was drawn. The
+the release run of 61d8e11, where the schematic had given 0.81 to 5.92 ps before the block was drawn. The
 extraction gives every finger of a multi-finger transistor, and every unit, a device of its
 own, and the kit's model draws mismatch for each device instance, so a four-finger PMOS averages
 four draws where the schematic's one instance drew one. We take that to be the reason, without a
@@ -1290,7 +1327,11 @@ Receiver clock
 and one interpolator loaded like the data interpolator. The unit and sign lines come from bench
 sources through 1 kΩ with 50 ps edges, as from the logic's flops. Across every quadrant boundary,
 in both directions, the lines are skewed by 40 and by 200 ps with the sign line first and with
-the unit line first.
+the unit line first. The table's figures are from the ``interp`` bench in the release run of
+61d8e11. Its deck prints the least step and the INL at every corner, although the rows read
+them at slow only. The least step is the smallest difference between the phases of neighbouring
+codes, over codes 0 to 63 and the wrap from 63 to 0, and the INL is the largest distance of a
+code's phase from the least-squares line through the phases of the 64 codes.
 
 .. list-table::
    :header-rows: 1
@@ -1326,15 +1367,16 @@ The interpolator holds 182 transistors, no decoder and no flops. At typical its 
 pad to CLK is 467 ps at code 0 (``signoff sim benches/blocks/blocks.toml clock_path``, schematic,
 typical). Loaded as in the lane (both interpolators with their four samplers, the
 deserializer's clock input, ESD and pad capacitance at all eight clock pads), the block figures
-of the ``lane`` bench read 499, 618 and 422 ps at code 0 at typical, slow and fast, with steps of
-3.5 to 8.7° at typical and no seam in the walk, and the forwarded clock's delay from I_IN to the
-RX clock pad is 1,180, 1,365 and 1,062 ps (CI run of e8dd953, extracted).
+of the ``lane`` bench read 505, 622 and 428 ps at code 0 at typical, slow and fast, with steps of
+3.6 to 8.4° at typical and no seam in the walk, and the forwarded clock's delay from I_IN to the
+RX clock pad is 1,160, 1,347 and 1,043 ps (release run of 61d8e11, extracted).
 
 Driver and receiver front end
 -----------------------------
 
 Typical corner, schematic, from ``make blocks`` (``pod_driver``, ``rx_frontend``) and
-``signoff sim signoff/odicij.toml sampler``.
+``signoff sim signoff/odicij.toml sampler``. The block figures and the 16 mismatch samples are
+from the release run of 61d8e11.
 
 .. list-table::
    :header-rows: 1
@@ -1358,7 +1400,7 @@ Typical corner, schematic, from ``make blocks`` (``pod_driver``, ``rx_frontend``
    * - Sampler clock to Q, pad 100 mV above Vref
      - 105 ps
    * - Sampler aperture, clock edge to decision (block figures)
-     - 13.2 ps (slow 16.5 ps, fast 11.0 ps)
+     - 13.7 ps (slow 18.1 ps, fast 11.6 ps)
    * - Preamp -3 dB bandwidth and low-frequency delay (block figures)
      - 2.22 GHz, 44 ps (slow 2.12 GHz, fast 2.33 GHz)
    * - Capacitance at the pad of driver and preamp (block figures)
@@ -1370,12 +1412,14 @@ Typical corner, schematic, from ``make blocks`` (``pod_driver``, ``rx_frontend``
 
 The low-state output impedance is 50 Ω in parallel with the pull-down leg, which the
 pseudo-open-drain topology with a fixed back-termination gives. The rows marked block figures come
-from the decks that the ``model`` and ``lane`` benches run at each corner (``signoff sim
-signoff/odicij.toml model --corner C`` on this design, 2026-12-21, schematic front end). The
-aperture is found by sliding a differential data edge across the sampler's clock in 2 ps steps
-and taking the point where the sampler resolves half the edges. The driver's pad capacitance is
-the mean of its high and low states (52 and 82 fF at typical), and both pad capacitances come on
-top of the 200 fF of pad and ESD capacitance. Line B's bench source carries the same loads.
+from the decks that the ``model`` and ``lane`` benches run at each corner, here in the release
+run of 61d8e11 (schematic front end), where both benches measured the same figures. Those decks
+also give the same driver low level, swing, edges and impedances and the same Vref at codes 0
+and 63 as the table. The aperture is found
+by sliding a differential data edge across the sampler's clock in 2 ps steps and taking the
+point where the sampler resolves half the edges. The driver's pad capacitance is the mean of its
+high and low states (52 and 82 fF at typical in a ``model`` run of 2026-12-21), and both pad
+capacitances come on top of the 200 fF of pad and ESD capacitance. Line B's bench source carries the same loads.
 
 Logic
 -----
@@ -1454,9 +1498,9 @@ the model) gave:
      - 0 (stretch)
 
 The two training simulations ran 35,491 core clocks in all, and the whole run cost 313 CPU s.
-The logic bench in the CI run of e8dd953 gave the same figures on the rows of the specification
-(1, 1 code, 1, 0 bits, 0 of 20,704 bytes and 0 failed cases) and the same 35,491 core clocks, in
-146 CPU s with its five simulations side by side.
+The logic bench in the release run of 61d8e11 gave the same figures on the rows of the
+specification (1, 1 code, 1, 0 bits, 0 of 20,704 bytes and 0 failed cases) and the same 35,491
+core clocks, in 137 CPU s with its five simulations side by side.
 Every channel but one trained to the model's widest code. The pair whose lanes start 8 bits
 apart trained to code 2 against the model's 3, which the model makes only 3.7 ps wider on that
 case's 40 ps channel (0.762 against 0.754 UI), well under one interpolator step of 15.6 ps. On
@@ -1520,7 +1564,9 @@ The bathtub is the model's at the sampler input, from the typical block figures 
 of 83f6d33 at its trained codes DC 4, PC 51 and VC 39 (the CI run of e8dd953 measured the same
 block figures and trained to the same codes), with the trained sampling instant marked
 (``python -m model.lane_model BLOCKS.json --dc 4 --pc 51 --vc 39 --bathtub-png FILE``). It
-assumes 1.5 ps rms random jitter on data and on clock and no voltage noise.
+assumes 1.5 ps rms random jitter on data and on clock and no voltage noise. It was drawn with
+gear at a 20 ps ceiling and has not been drawn again since. In the release run of 61d8e11 the typical corner trained
+to DC 4, PC 52 and VC 38, with a timing margin of 0.76 UI and a whole eye of 0.78 UI at 1e-12.
 
 Margin scan against the model
 -----------------------------
@@ -1557,22 +1603,28 @@ predicted widths.
      - slow
      - fast
    * - Width, measured (model's range), codes
+     - 28 (28 to 30)
      - 27 (26 to 28)
-     - 26 (26 to 27)
-     - 25 (24 to 26)
+     - 25 (23 to 27)
    * - Height, measured (model's range), codes
      - 32 (30 to 34)
-     - 32 (30 to 34)
-     - 32 (29 to 33)
+     - 33 (31 to 33)
+     - 32 (28 to 33)
+   * - Error in interpolator / Vref steps
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
    * - Trained DC / PC / VC
-     - 4 / 51 / 39
-     - 3 / 55 / 39
+     - 4 / 52 / 38
+     - 2 / 55 / 39
      - 5 / 17 / 39
 
-Every figure is from the ``model`` bench at its corner in the whole CI run of commit e8dd953
+Every figure is from the ``model`` bench at its corner in the release run of 61d8e11
 (2026-12-22), the logic's RTL trained and scanned around the model of the corner's block
-figures. The scans cost about 5 CPU seconds at each corner (3,592 of 15,008 core clocks at
-typical). A model three interpolator steps late or
+figures. With the block figures at trap and 5 ps, the widths, the heights and the model's ranges
+moved by up to 2 codes from the CI run of e8dd953, and the error stayed 0 steps at every corner.
+The scans cost 5.4, 5.7 and 5.6 CPU seconds at typical, slow and fast (3,592 of 14,928 core
+clocks at typical). A model three interpolator steps late or
 three Vref steps high fails by two steps or more in the tests. The
 points the worst case calls dirty and the mean calls clean or uncertain are where the model is
 pessimistic, because its statistical eye takes the bits beyond its four past bits at their least
@@ -1580,8 +1632,8 @@ favourable sum, up to 15 mV at the sampler input at typical, and a PRBS7 period 
 
 .. image:: plots/shmoo_typical.png
 
-The shmoo is the typical corner's scan in the CI run of e8dd953, its measured points drawn over the
-classes that the model predicts. Every run of the ``model`` bench leaves ``shmoo.png`` in its
+The shmoo is the typical corner's scan in the release run of 61d8e11, its measured points drawn
+over the classes that the model predicts. Every run of the ``model`` bench leaves ``shmoo.png`` in its
 run folder.
 
 Margin scan on transistors
@@ -1903,8 +1955,8 @@ only the pad is read.
 Line B starts at the same offset as line A in every segment, so a bit seen twice comes with the
 same line-B mode sequence both times and adds no new pattern. The lane bench therefore prints
 ``bits_checked_distinct``, the distinct bits of the period among those compared, beside the
-count. In the CI run of e8dd953 all 127 bits of the period were among those compared at every
-corner. Before commit 29fafd4 the trained run at typical and fast was three windows of 88 bits
+count. In the release run of 61d8e11 all 127 bits of the period were among those compared at
+every corner. Before commit 29fafd4 the trained run at typical and fast was three windows of 88 bits
 (309 and 288 bits compared in the CI run of 83f6d33), and at slow the same two periods.
 
 In ``make check`` the benches' ngspice runs queue for seven simulator slots, first come first
@@ -1912,12 +1964,16 @@ served (``benches/slots.py``, ``ODICIJ_SLOTS=7``, slot files in ``build/slots``)
 slice's sign-off still starts every run at once. With some 70 processes on 8 cores each run
 cost far more CPU than alone (the typical lane bench 6,288 CPU s in the CI run of 83f6d33), and
 ngspice's own count, which holds every wait for a core, read three to four times the benches' own
-CPU. Now that runs no longer exceed the cores, the two agree closely again. In the CI run of e8dd953 the lane bench
-took 2,511, 1,542 and 2,539 CPU s at typical, slow and fast and the ``model`` bench 451, 353
-and 602. By ngspice's count the two trained segments took 855 and 859 CPU s at typical, 644 and
-647 at slow, and 1,020 and 1,040 at fast, and the code-0 run 502. The slice's benches started
-their first runs at 08:25 UTC, and the slow, typical and fast lanes ended at 08:42, 08:46 and
-08:48, about 17, 21 and 23.5 minutes in.
+CPU. Now that runs no longer exceed the cores, the two agree closely again. In the release run
+of 61d8e11 the lane bench took 3,898, 3,028 and 3,493 CPU s at typical, slow and fast and the
+``model`` bench 872, 824 and 912. By ngspice's count the block figures took 927, 899 and 987 CPU s
+in the lane bench and 938, 875 and 981 in the ``model`` bench, the two trained segments 1,220
+and 1,249 CPU s at typical, 1,128 and 1,149 at slow, and 1,328 and 1,337 at fast, and the code-0
+run 733. That is 7.1, 6.5 and 7.6 CPU s a simulated bit of the trained lane. The slice's benches
+started their first runs at 20:33 UTC, and the typical, slow and fast lanes ended at 21:08,
+21:09 and 21:13, about 35, 35.5 and 40 minutes in. With gear at a 20 ps ceiling, in the CI run of
+e8dd953, the lane bench had taken 2,511, 1,542 and 2,539 CPU s and the lanes had ended about 17
+to 23.5 minutes in.
 
 .. list-table::
    :header-rows: 1
@@ -1929,57 +1985,60 @@ their first runs at 08:25 UTC, and the slow, typical and fast lanes ended at 08:
      - fast
      - Limit
    * - Receiver-pad eye height at the centre (best phase)
-     - 295 mV (305 mV)
-     - 270 mV (276 mV)
-     - 305 mV (320 mV)
+     - 290 mV (310 mV)
+     - 269 mV (283 mV)
+     - 301 mV (323 mV)
      - ≥ 150 mV at slow
    * - Crossing spread at the RX pad, trained
-     - 5.6 ps (even 3.2, static 1.4, odd -2.4 ps)
-     - 2.9 ps
-     - 8.3 ps
+     - 9.0 ps (even -4.5, static 2.5, odd -6.6 ps)
+     - 20.5 ps
+     - 10.1 ps
      -
    * - Crossing spread at the RX pad, code 0
-     - 58.9 ps (even 28.7, static 3.5, odd -30.1 ps)
+     - 57.8 ps (even 26.1, static 8.2, odd -31.8 ps)
      -
      -
      -
    * - Trained codes DC / PC / VC
-     - 4 / 51 / 39
-     - 3 / 55 / 39
+     - 4 / 52 / 38
+     - 2 / 55 / 39
      - 5 / 17 / 39
      -
-   * - Data samplers' instant from the centre of their own eye at the sampler input,
-       transistors (model)
-     - -25 to -8 ps (-18 to -7 ps)
-     - -39 to -21 ps (-15 to -13 ps)
-     - -2 to 0 ps (+8 to +13 ps)
+   * - Data samplers' instant from the centre of their own eye at the sampler input, bits after
+       VREF settled, transistors (model)
+     - -4 to +1 ps (+3 to +8 ps)
+     - -16 to -8 ps (-7 to -2 ps)
+     - +1 to +3 ps (+5 to +8 ps)
      -
    * - Sampling instant, transistors against the model, worst of both samplers and segments
-     - 12.4 ps
-     - 26.3 ps
-     - 15.0 ps
+     - 11.7 ps
+     - 14.7 ps
+     - 6.9 ps
      - ≤ 31 ps (project row)
-   * - Model eye against transistors at the sampler input, width / height error (printed
-       only)
-     - 3.1 % / 46 %
-     - 12.9 % / 48 %
-     - 1.9 % / 42 %
+   * - Model eye against transistors at the sampler input, bits after VREF settled, width /
+       height error (printed only)
+     - 2.8 % / 34 %
+     - 3.4 % / 36 %
+     - 0.6 % / 37 %
      -
    * - Line A's static TX edges against line B's placement, worse of rise and fall
-     - -2.0 ps
-     - +5.8 ps
-     - -0.5 ps
+     - +2.7 ps
+     - +6.3 ps
+     - +1.7 ps
      - within 10 ps (lane bench)
    * - Whole eye width at 1e-12 at the sampler input (model, estimate)
-     - 0.76 UI
-     - 0.79 UI
+     - 0.78 UI
+     - 0.77 UI
      - 0.77 UI
      -
 
-Every figure is from the ``lane`` bench in the CI run of e8dd953, extracted, with the model on the same bits
-where a row says so. The trained codes come from the logic's training on the model in the same
+Every figure is from the ``lane`` bench in the release run of 61d8e11, extracted, with the model
+on the same bits where a row says so. The trained codes come from the logic's training on the model in the same
 run. The crossing spread is the distance between the earliest and the latest centre of the three
-crossing clusters (even, static and odd) at the receiver pad.
+crossing clusters (even, static and odd) at the receiver pad. VREF rises from zero at the start
+of each window, so the sampler-input rows fold only the bits sent after it settled, from bit 24
+to 26 at typical, 36 to 38 at slow and 14 to 23 at fast (``sampling_first_bit``), of the 143, 128
+and 136 bits compared in a window.
 
 The sampling rows place each data sampler (on CLK and on CLKB) in the eye that it sees at its
 input, PRE_P minus PRE_N, for the bits of its own slot parity. The instant is the clock pin's
@@ -1987,8 +2046,8 @@ rising edge plus the sampler's measured aperture, and the eye spans from the lat
 into such a bit to the earliest crossing out of one. The model's figure is the same measurement
 on the model's sampler-input waveform of the same bits at the same codes. The logic's bang-bang
 loop centres the edge sampler on the median crossing, which is not the middle of the opening,
-so the trained data sampler sits up to 39 ps from the middle of its eye, and the timing margin
-is charged with that. At the sampler input the model's linear preamp gain overstates the eye
+so the trained data sampler sits up to 16 ps from the middle of its eye in the release run of
+61d8e11, and the timing margin is charged with that. At the sampler input the model's linear preamp gain overstates the eye
 height by about a third, since the preamp limits on the lane's swing. No row reads that height.
 
 .. list-table::
@@ -2001,6 +2060,7 @@ height by about a third, since the preamp limits on the lane's swing. No row rea
      - .. image:: plots/pad_eye_slow.png
      - .. image:: plots/pad_eye_fast.png
 
-The pad eyes are from the lane bench in the CI run of e8dd953 (extracted ``tx_cij_clock``,
-trained codes, 286, 256 and 272 bits compared). Every run of the lane bench leaves ``pad_eye.png`` in its run
+The pad eyes are from the lane bench in the CI run of 0e9bfe0 (extracted ``tx_cij_clock``,
+trained codes, 286, 256 and 272 bits compared), and the release run of 61d8e11 drew the same
+plots. Every run of the lane bench leaves ``pad_eye.png`` in its run
 folder, and ``make plots CORNER=C`` copies one into ``doc/plots/``.

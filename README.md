@@ -50,6 +50,22 @@ rms random jitter on data and on clock and no voltage noise. The runs behind the
   "Timing read at a step that moved it"). Rows below that name the CI run of e8dd953 come from
   the run before, with gear at a 20 ps ceiling; in the CI run of 0e9bfe0 they were run again and
   met, and their figures are in its report.
+- **Release run**: `signoff run signoff/odicij.toml --release` once on a clean clone of commit
+  61d8e11 with an empty HOME on 8 cores (2026-12-22), with nothing else on the machine and the
+  same 48 jobs and seven ngspice slots as CI: 3,059 s of wall time with setup and layout, the
+  slice's rows 2,405 s and the planted faults 631 s. Between 0e9bfe0 and 61d8e11 only
+  `benches/scan_points.py` (not a bench of the sign-off), its test, the pending list and the
+  documents changed, and every figure that the release run and the CI run of 0e9bfe0 both
+  print read the same to the digits in the table. The release run also read the rows that
+  name the CI run of e8dd953 at the current settings, and they printed the same figures, but
+  for the margin scans, which the table takes from the release run: with the block figures
+  that the `model` bench now measures at trap and 5 ps, the scanned widths and heights and the
+  model's ranges moved by up to 2 codes, and the error in steps stayed 0 at every corner. The
+  interpolator deck prints its least step and INL at every corner, and the release run read
+  3.06° / 7.65°, 3.94° / 5.65° and 2.52° / 8.44°, as in the table. The sign-off tool calls
+  every row of the slice "met on the schematic", as it reads the benches' netlists as
+  schematics; those netlists hold `tx_cij_clock` as extracted from its layout, which is what
+  the table's sources say.
 - **Delay bench** and the other block benches: the CI run of e8dd953 for the table's figures (run
   again and met in that of 0e9bfe0), with `--samples 16` at typical
   for the mismatch rows. A mismatch sample of the `delay` bench runs the deck's first 8 ns alone,
@@ -73,8 +89,8 @@ rms random jitter on data and on clock and no voltage noise. The runs behind the
 | Same at the sampler input, bits after VREF settled (printed only) | 2.8 % / 34 % | 3.4 % / 36 % | 0.6 % / 37 % | | CI run of 0e9bfe0, extracted tx_cij_clock, and the model |
 | Line A's static TX edges against line B's placement, worse of rise and fall | +2.7 ps | +6.3 ps | +1.7 ps | within 10 ps (lane bench) | CI run of 0e9bfe0, extracted tx_cij_clock |
 | Timing margin at 1e-12 around the trained instant at the sampler input (eye width) | 0.76 UI (0.78 UI) | 0.75 UI (0.77 UI) | 0.74 UI (0.77 UI) | ≥ 0.5 UI | model, on the block figures of the CI run of 0e9bfe0 (estimate) |
-| Margin scan against the model: width and height in codes, measured (model's range) | 27 (26 to 28), 32 (30 to 34) | 26 (26 to 27), 32 (30 to 34) | 25 (24 to 26), 32 (29 to 33) | | `model` bench in the CI run of e8dd953: the logic's scans on the model, see below |
-| Same, error in interpolator / Vref steps | 0 / 0 | 0 / 0 | 0 / 0 | ≤ 1 / ≤ 1 | `model` bench in the CI run of e8dd953, see below |
+| Margin scan against the model: width and height in codes, measured (model's range) | 28 (28 to 30), 32 (30 to 34) | 27 (26 to 28), 33 (31 to 33) | 25 (23 to 27), 32 (28 to 33) | | `model` bench in the release run of 61d8e11: the logic's scans on the model, see below |
+| Same, error in interpolator / Vref steps | 0 / 0 | 0 / 0 | 0 / 0 | ≤ 1 / ≤ 1 | `model` bench in the release run of 61d8e11, see below |
 | Logic: trains, code error, time-out flagged, unknown bits after reset | 1, 1 code, 1, 0 | | | 1, ≤ 1, 1, 0 | logic bench in the CI run of e8dd953, RTL and model |
 | Logic: transmitted bytes after the 16:8 against PRBS7, wrong of checked | 0 of 20,704 | | | 0 (project row) | logic bench in the CI run of e8dd953, RTL |
 | Routed logic: detailed-route violations, worst setup / hold slack at slow and fast | 0, +0.577 / +0.224 ns slow, +2.604 / +0.097 ns fast | | | 0, ≥ 0 ns | `flow` in the CI run of e8dd953, routed layout with RCX parasitics |
@@ -92,7 +108,8 @@ rising edge plus the sampler's measured aperture, and the eye spans from the lat
 into such a bit to the earliest crossing out of one. The model's figure is the same measurement
 on the model's sampler-input waveform of the same bits at the same codes. The logic's bang-bang
 loop centres the edge sampler on the median crossing, which is not the middle of the opening,
-so the trained data sampler sits up to 39 ps from the middle of its eye; the timing margin is
+so the trained data sampler sits up to 16 ps from the middle of its eye (slow, in the CI run of
+0e9bfe0 and the release run of 61d8e11); the timing margin is
 charged with that. At the sampler input the model's linear preamp gain overstates the eye height by about a
 third, since the preamp limits on the lane's swing; no row reads that height.
 
@@ -139,11 +156,11 @@ scan's own points do not give fails the bench.
 
 ![Margin scan against the model, typical](doc/plots/shmoo_typical.png)
 
-The shmoo above is from the `model` bench at typical in the CI run of e8dd953: trained
-DC 4, PC 51, VC 39, width 27 offsets against the model's 26 to 28 and height 32 Vref codes
+The shmoo above is from the `model` bench at typical in the release run of 61d8e11: trained
+DC 4, PC 52, VC 38, width 28 offsets against the model's 28 to 30 and height 32 Vref codes
 against 30 to 34, an error of 0 steps on both; slow and fast are in the table of results. The
-training and both scans ran 15,008 core clocks in 19.5 CPU seconds, of which the bench prints
-the scans' share by clocks as `scan_cpu_s` (4.7 CPU seconds). Every model run leaves `shmoo.png` in
+training and both scans ran 14,928 core clocks in 22.4 CPU seconds, of which the bench prints
+the scans' share by clocks as `scan_cpu_s` (5.4 CPU seconds for 3,592 clocks). Every model run leaves `shmoo.png` in
 its run folder.
 
 ![Training trace](doc/plots/training_trace.png)
@@ -277,9 +294,18 @@ Sign-off run time). An iteration
 of the lane costs about 29 ms alone, about 10 µs for each transistor, and the trained deck takes
 129 to 167 time points a ns, because the clock and data edges of the two ends fall at unrelated
 times. The margin scans cost about 5 CPU seconds of the model bench's training at each corner
-(3,592 of its 15,008 core clocks). The logic bench cost 146 CPU s with its five simulations side
-by side, and the flow 2,007 CPU s in 1,271 s (synthesis 65, placement 100, global routing 338,
-detailed routing 1,458).
+(3,592 of its 14,928 core clocks at typical in the release run of 61d8e11). In that run the
+logic bench cost 137 CPU s with its five simulations side by side, and the flow 2,346 CPU s in
+1,479 s on two threads (synthesis 60, placement 97, global routing 429, detailed routing 1,719).
+
+The release run of 61d8e11 had the machine to itself, without the tests beside it. There the
+block figures cost 927, 899 and 987 CPU s at typical, slow and fast in the lane bench and 938,
+875 and 981 in the model bench (ngspice's count), under the budget of 1,000, while the trained
+lane still cost 7.1, 6.5 and 7.6 CPU s a simulated bit against 6 (trained segments 1,220 and
+1,249, 1,128 and 1,149, 1,328 and 1,337; code-zero run 733). The lane bench's own CPU, which
+holds both trained segments, its block figures and the model, was 3,898, 3,028 and 3,493 CPU s,
+the code-zero run in the typical one. The same decks cost 9 to 42 % more in the CI run of
+0e9bfe0, where pytest ran beside the sign-off.
 
 A whole `make check` runs the tests beside the sign-off, and in the slice's sign-off every bench
 at once, the lanes at three corners, the model, `delay`, `interp`, `sampler`, `channel`, `logic`
@@ -298,13 +324,21 @@ runs: `signoff run signoff/tx_cij_clock.toml`, which checks the drawn compensati
 own (the kit's KLayout DRC deck, LVS, capacitance extraction, its code-0 deck at three corners
 and a planted missing via), and `signoff run signoff/odicij.toml`, which judges every row of the
 specification with that block simulated as extracted. Only a last line of **SIGNOFF PASS** is
-signed off. `signoff run signoff/odicij.toml --release` has not been run yet. In the CI run
+signed off. `signoff run signoff/odicij.toml --release` was run once, on a clean clone of commit
+61d8e11 on 2026-12-22 (the release run under Results), and its last line read
+`SIGNOFF PASS odicij: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`.
+The lock comparison had nothing to compare, as the clone had no locked copy of the limits beside
+it; `signoff lock` run in the project's working copy of 61d8e11 on the same day found none of
+the 2 locked files missing or changed and printed LOCK PASS. The logic, Liberty, arcs and reference checks judge Liberty views, which the slice does not
+give, as it is judged by its own benches and model. In the CI run
 named under Results both gave SIGNOFF PASS: the slice met all 35 of
 its rows (the specification's and the project's own, the logic's routed flow among them) at every
 corner, and its three planted faults were caught. What the project itself still holds open, such
 as VREF's ripple, the scan rows' band, the fanout of one receive clock root and the CPU of the
 lane and of the block figures at the converged time step, stands in `signoff/pending` under keys of its own with the reasons, and CI
-prints that list on every run.
+prints that list on every run. The release run judges only the rows and faults that the
+sign-off holds, so its SIGNOFF PASS does not close these five: none has three recorded attempts,
+and the slice is not released while they stand open.
 
 ## Getting started
 
