@@ -1029,8 +1029,9 @@ slow). The block figures took 457, 358 and 611 CPU s in the ``lane`` bench and 4
 in the ``model`` bench against 1,000 a corner (``block_figures_cpu``, aim 600, met at typical
 and slow). The whole run took 1,934 s against 60 minutes (``ci_wall_time``). The first two came
 back when the lane and its decks moved to trap at 5 ps. The whole CI run of 0e9bfe0 still took
-3,388 s, within the 60 minutes, and the release run of 61d8e11, which ran the slice's sign-off
-without the tests, 3,059 s.
+3,388 s, within the 60 minutes, the release run of 61d8e11, which ran the slice's sign-off
+without the tests, 3,059 s, and the CI run of 84ce5c7 3,164 s, with the same figures as the
+release run.
 
 .. list-table::
    :header-rows: 1

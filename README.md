@@ -311,7 +311,13 @@ A whole `make check` runs the tests beside the sign-off, and in the slice's sign
 at once, the lanes at three corners, the model, `delay`, `interp`, `sampler`, `channel`, `logic`
 and `flow` benches, then the planted faults, after the drawn block's own sign-off. The CI run
 above took 3,388 s, within the 60-minute budget: the slice's rows 2,800 s and the planted
-faults 523 s. The run of
+faults 523 s. The CI run of 84ce5c7, the commit that wrote the release run into these
+documents, on a clean clone with an empty HOME on 8 cores (2026-12-22), was green in 3,164 s:
+895 tests passed, the slice's rows took 2,507 s and the planted faults 571 s, and every figure in
+its sign-off report and every line of its `lane` and `model` benches but their CPU read the same
+as in the release run of 61d8e11. There the trained lane cost 6.7, 6.3 and 7.1 CPU s a simulated
+bit and the block figures 1,146, 1,130 and 1,276 CPU s (lane) and 1,237, 1,036 and 1,201
+(model) at typical, slow and fast, by ngspice's count. The run of
 commit 83f6d33, with every run of the slice and four ngspice runs a bench let loose on the cores
 at once, took 4,823 s, and that of 7480cf1, before the flow was in the sign-off, 2,998 s. The
 wall time is printed at the end of every CI run.
