@@ -107,6 +107,10 @@ digital pin swings 0 to VDD. Levels are at typical.
      - 1.2 V
      - supply and ground of every block
 
+The 8:2 tree loads DA0..DA7 4.75 ns after the first I_IN rise that follows the release of RSTB
+and every 4 ns after, and the testbenches change them midway between loads (``WORD_LOAD`` and
+``word_changes`` in ``benches/stimulus.py``).
+
 .. list-table:: Receiver pins (``rx_slice``)
    :header-rows: 1
    :widths: 16 8 6 30 40
